@@ -1,0 +1,146 @@
+"""ngspice runs for the ilcm benches, under signoff or by hand."""
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
+STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    vdd_logic: float
+    temp: float
+    fref: float
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+
+
+# signoff's corners, and the crossings the specification's ranges allow
+CORNERS = {
+    "tt": Corner("tt", "tt", 1.5, 1.2, 27, 312.5e6),
+    "slow": Corner("slow", "ss", 1.425, 1.14, 125, 318.75e6, "wcs", "wcs", "wcs"),
+    "fast": Corner("fast", "ff", 1.575, 1.26, -40, 306.25e6, "bcs", "bcs", "bcs"),
+    "slow_cold": Corner("slow_cold", "ss", 1.425, 1.14, -40, 318.75e6, "wcs", "wcs", "wcs"),
+    "fast_hot_low": Corner("fast_hot_low", "ff", 1.425, 1.14, 125, 306.25e6, "bcs", "bcs", "bcs"),
+    "passives_slow": Corner("passives_slow", "ff", 1.575, 1.26, 27, 312.5e6, "wcs", "wcs", "bcs"),
+    "passives_fast": Corner("passives_fast", "ss", 1.425, 1.14, 27, 312.5e6, "bcs", "bcs", "wcs"),
+}
+
+
+def corner_from_env(default="tt"):
+    """The corner signoff gives through SIGNOFF_*, or a named one for runs by hand."""
+    if "SIGNOFF_CORNER" not in os.environ:
+        return CORNERS[os.environ.get("ILCM_CORNER", default)]
+    env = os.environ
+    return Corner(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], float(env["SIGNOFF_VDD"]),
+                  float(env["SIGNOFF_VDD_LOGIC"]), float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_FREF"]),
+                  env.get("SIGNOFF_RES", "typ"), env.get("SIGNOFF_CAP", "typ"), env.get("SIGNOFF_HBT", "typ"))
+
+
+def header(corner):
+    """Model and parameter lines: signoff's header where it gives one, else the same for this corner."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
+    mos = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}[corner.process]
+    dio = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff"}[corner.process]
+    return "\n".join([
+        f".lib {MODELS}/cornerMOSlv.lib {mos}",
+        f".lib {MODELS}/cornerMOShv.lib {mos}",
+        f".lib {MODELS}/cornerRES.lib res_{corner.res}",
+        f".lib {MODELS}/cornerCAP.lib cap_{corner.cap}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{corner.hbt}",
+        f".lib {MODELS}/cornerDIO.lib {dio}",
+        f".temp {corner.temp}",
+        f".param vdd={corner.vdd}",
+        f".param vdd_logic={corner.vdd_logic}",
+        f".param fref={corner.fref}",
+    ]) + "\n"
+
+
+def cells(names):
+    """Leaf netlists: signoff's where it gives them, else build/netlist."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+    return "".join(f'.include "{ROOT}/build/netlist/{name}.spice"\n' for name in names)
+
+
+def work_dir(bench):
+    if "SIGNOFF_DIR" in os.environ:
+        return Path(os.environ["SIGNOFF_DIR"])
+    folder = ROOT / "build/runs" / bench / corner_from_env().name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+# SOA checks are off in the kit's libraries and .spiceinit
+SOA_LINES = ".param SWSOA=1\n.option warn=1 maxwarns=100000\n"
+
+
+def _spiceinit(folder):
+    if "SPICE_USERINIT_DIR" in os.environ:
+        return {}
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in sorted(OSDI.glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return {"SPICE_USERINIT_DIR": str(folder)}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+FATAL = re.compile(r"(?im)^\s*(error\b|.*\bfatal\b|.*singular matrix|.*timestep too small|.*could not find|.*unknown subckt)")
+
+
+def run(deck, folder, name, timeout=None):
+    """Run one deck in batch mode; returns the log. Any error line or a non-zero exit raises."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", **_spiceinit(folder))
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True, timeout=timeout)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or FATAL.search(log):
+        bad = FATAL.search(log)
+        raise SimulationError(f"{path}: ngspice exit {done.returncode}" + (f": {bad.group(0).strip()}" if bad else ""))
+    return log
+
+
+def soa_violations(log):
+    """Distinct device and quantity pairs that ngspice reported beyond the kit's limits."""
+    found = set()
+    for line in log.splitlines():
+        hit = re.search(r"(?:Instance: (\S+).*?|OSDI\(debug\) (\S+): .*?)(\w+)=\S+ has exceeded", line)
+        if hit:
+            found.add((hit.group(1) or hit.group(2), hit.group(3)))
+    return sorted(found)
+
+
+def read_columns(path, names):
+    """wrdata output as {name: array}; wrdata repeats the time column before every vector."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names):
+        raise SimulationError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
+    columns = {"time": data[:, 0]}
+    for k, name in enumerate(names):
+        columns[name] = data[:, 2 * k + 1]
+    return columns
+
+
+def ngspice_exists():
+    return shutil.which("ngspice") is not None

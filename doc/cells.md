@@ -1,0 +1,41 @@
+# Leaf cells
+
+Every leaf cell is an xschem schematic in `xschem/`, netlisted by `make netlist` into `build/netlist/CELL.spice`. The port order of the subcircuit is the order of the pin symbols in the schematic and must match the table below, because the hand-written levels in `spice/` instantiate the cells by position.
+
+Supplies are vdd (1.5 V, oscillator and CML) and vdd_logic (1.2 V, CMOS), each within 5%, and gnd. Every schematic carries its own estimated wire loads as capacitors named `Cw*` on its long nets, and the kit computes junction areas from w and ng.
+
+## Signal levels
+
+| Net | Level |
+|---|---|
+| tank_p, tank_n | DC at vdd through the coil's centre tap, swing about 0.5 V peak on each side |
+| CML nets (`*_p`, `*_n` between tank_buffer, cml_div23, cml_div2, cml_to_cmos and replica) | high level vdd, about 0.35 V single-ended swing |
+| ib_osc, ib_cml, ib_inj | bias voltages at the base of a unit npn13G2 (Nx=1) carrying 100 uA over a 2 kOhm rppd emitter resistor. A consumer tail of N x 100 uA uses npn13G2 with its base on the line and 2 kOhm / N of rppd in its emitter |
+| vbase | Colpitts base bias, one VBE plus the tail headroom, tracking VBE |
+| ctrl[15:0] | varactor controls, 0 to vdd_logic, filtered |
+| band[2:0], code[9:0], inj_en, hold, rst, en | 1.2 V CMOS, active high |
+| ref_in, ref_clk, pulse_centre, div_i, div_q, clk_logic, q | 1.2 V CMOS |
+| clk_out | 1.2 V CMOS into 50 fF |
+
+Increasing band or code lowers the oscillator frequency. The sampling flop's q is 1 when the divided edge (div_i rising) arrives before its clock edge, which means the oscillator leads and its frequency must come down.
+
+## Ports
+
+| Cell | Ports, in order |
+|---|---|
+| bias | vdd gnd en ib_osc ib_cml ib_inj vbase |
+| colpitts | vdd gnd tank_p tank_n ib_osc vbase |
+| capbank | tank_p tank_n band[2:0] ctrl[15:0] vdd vdd_logic gnd |
+| varactor_dac | code[9:0] ctrl[15:0] vdd_logic gnd |
+| ref_buffer | ref_in ref_clk vdd_logic gnd |
+| injector | ref_clk inj_en tank_p tank_n pulse_centre ib_inj vdd vdd_logic gnd |
+| tank_buffer | tank_p tank_n out_p out_n ib_cml vdd gnd |
+| cml_div23 | in_p in_n hold out_p out_n ib_cml vdd vdd_logic gnd |
+| cml_div2 | in_p in_n out_p out_n ib_cml vdd gnd |
+| cml_to_cmos | in_p in_n out ib_cml vdd vdd_logic gnd |
+| tspc_div4 | clk rst div_i div_q vdd_logic gnd |
+| replica | in out ib_cml vdd vdd_logic gnd |
+| bb_flop | d clk q vdd_logic gnd |
+| output_buffer | in_p in_n clk_out ib_cml vdd vdd_logic gnd |
+
+Buses are written bit by bit in the netlist, most significant bit first (band[2] band[1] band[0]). In xschem a bus pin is labelled `band[2:0]`, which the netlister expands in that order.
