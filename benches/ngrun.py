@@ -122,12 +122,16 @@ def run(deck, folder, name, timeout=None):
 
 
 def soa_violations(log):
-    """Distinct device and quantity pairs that ngspice reported beyond the kit's limits."""
+    """Distinct device and quantity pairs beyond the kit's limits at accepted transient points.
+
+    Only ngspice's own check counts ("Instance: ... Time: ..."), which runs on accepted time points.
+    The PSP model's reports ("OSDI(debug)") come from Newton iterates too, most of which are never a
+    solution, so MOS devices are not counted here."""
     found = set()
     for line in log.splitlines():
-        hit = re.search(r"(?:Instance: (\S+).*?|OSDI\(debug\) (\S+): .*?)(\w+)=\S+ has exceeded", line)
+        hit = re.search(r"Instance: (\S+) .*Time: \S+ \|?(\w+)\|?=\S+ has exceeded", line)
         if hit:
-            found.add((hit.group(1) or hit.group(2), hit.group(3)))
+            found.add((hit.group(1), hit.group(2)))
     return sorted(found)
 
 

@@ -1,0 +1,70 @@
+"""Largest voltages across a cell's MOS and HBT terminals, from recorded node voltages."""
+
+import numpy as np
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+HBT_MODELS = ("npn13G2",)
+
+
+def cell_devices(netlist, cell, models):
+    """Ports of the subcircuit and its four-terminal instances of the given models as {name: nodes}."""
+    ports, devices, inside = None, {}, False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports, inside = words[2:], True
+        elif inside and words[0].lower() == ".ends":
+            break
+        elif inside and words[0][0] in "Xx" and len(words) > 5 and words[5] in models:
+            devices[words[0]] = tuple(words[1:5])
+    if ports is None:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    return ports, devices
+
+
+def mos_devices(netlist, cell):
+    """Ports and MOS instances as {name: (drain, gate, source, body)}; a cell without MOS is an error."""
+    ports, devices = cell_devices(netlist, cell, MOS_MODELS)
+    if not devices:
+        raise ValueError(f"subcircuit {cell} holds no MOS device")
+    return ports, devices
+
+
+def _stack(name, nodes, voltages):
+    missing = [node for node in nodes if node not in voltages]
+    if missing:
+        raise KeyError(f"{name}: no voltage for {', '.join(missing)}")
+    values = [np.asarray(voltages[node], dtype=float) for node in nodes]
+    shape = np.broadcast_shapes(*(value.shape for value in values))
+    stack = np.vstack([np.broadcast_to(value, shape).reshape(1, -1) for value in values])
+    if not np.all(np.isfinite(stack)):
+        raise ValueError(f"{name}: voltage holds a NaN or an infinity")
+    return stack
+
+
+def peak_hbt(devices, voltages):
+    """Worst HBT and its largest |VCE| or |VBE| over the record; devices map to (c, b, e, substrate)."""
+    worst, peak = None, -np.inf
+    for name, nodes in devices.items():
+        collector, base, emitter = _stack(name, nodes[:3], voltages)
+        across = max(np.abs(collector - emitter).max(), np.abs(base - emitter).max())
+        if across > peak:
+            worst, peak = name, float(across)
+    if worst is None:
+        raise ValueError("no HBT to check")
+    return worst, peak
+
+
+def peak_across(devices, voltages):
+    """Worst device and its largest voltage between any two terminals over the record."""
+    worst, peak = None, -np.inf
+    for name, nodes in devices.items():
+        stack = _stack(name, nodes, voltages)
+        across = (stack.max(axis=0) - stack.min(axis=0)).max()
+        if across > peak:
+            worst, peak = name, float(across)
+    if worst is None:
+        raise ValueError("no MOS device to check")
+    return worst, peak

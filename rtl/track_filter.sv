@@ -1,0 +1,124 @@
+// Tracking filter of the frequency-tracking loop. It turns the sampling flop's
+// early/late decisions into the varactor DAC code, first as a fast integrator of one
+// LSB per decision and then, once the code only dithers about its target, as a slow
+// +-K accumulator that steps the code by one LSB on each overflow. An early decision
+// raises the code, which lowers the oscillator frequency. While enable is low the code
+// follows the preset and the filter returns to the fast gear.
+
+`timescale 1ns / 1ps
+
+module track_filter #(
+    parameter int LATENCY = 3,
+    parameter int WINDOW = 64,
+    parameter int MIN_CHANGES = 12
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       early,
+    input  logic       enable,
+    input  logic [9:0] preset,
+    input  logic [9:0] slow_k,
+    output logic [9:0] code,
+    output logic       slow_gear
+);
+
+    localparam int MAX_EXCURSION = 2 * (LATENCY + 1);
+    localparam int COUNT_BITS = $clog2(WINDOW);
+
+    // reset synchronizer
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    assign reset_n = reset_sync[1];
+
+    // decision retiming
+    logic [1:0] early_sync;
+    logic       decision;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) early_sync <= 2'b00;
+        else          early_sync <= {early_sync[0], early};
+
+    assign decision = early_sync[1];
+
+    // code step, saturating at both ends
+    logic       step;
+    logic [9:0] code_moved;
+
+    assign code_moved = (decision && code != 10'd1023) ? code + 10'd1 :
+                        (!decision && code != 10'd0)   ? code - 10'd1 : code;
+
+    // gear change window
+    logic [COUNT_BITS-1:0] decisions;
+    logic [COUNT_BITS:0]   changes;
+    logic                  previous;
+    logic [9:0]            lowest, highest;
+    logic [9:0]            lowest_next, highest_next;
+    logic                  window_end, too_wide, settled;
+
+    assign lowest_next  = (code_moved < lowest)  ? code_moved : lowest;
+    assign highest_next = (code_moved > highest) ? code_moved : highest;
+    assign too_wide     = (highest_next - lowest_next) > 10'(MAX_EXCURSION);
+    assign window_end   = decisions == COUNT_BITS'(WINDOW - 1);
+    assign settled      = window_end && !too_wide
+                          && (changes + (decision != previous)) >= (COUNT_BITS + 1)'(MIN_CHANGES);
+
+    // A window restarts as soon as its excursion is too wide, so that the count
+    // starts again near the target rather than waiting for the window to run out.
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            decisions <= '0;
+            changes   <= '0;
+            previous  <= 1'b0;
+            lowest    <= 10'd512;
+            highest   <= 10'd512;
+            slow_gear <= 1'b0;
+        end else if (!enable) begin
+            decisions <= '0;
+            changes   <= '0;
+            previous  <= 1'b0;
+            lowest    <= preset;
+            highest   <= preset;
+            slow_gear <= 1'b0;
+        end else if (!slow_gear) begin
+            previous <= decision;
+            if (too_wide || window_end) begin
+                decisions <= '0;
+                changes   <= '0;
+                lowest    <= code_moved;
+                highest   <= code_moved;
+                slow_gear <= settled;
+            end else begin
+                decisions <= decisions + 1'b1;
+                changes   <= changes + (decision != previous);
+                lowest    <= lowest_next;
+                highest   <= highest_next;
+            end
+        end
+
+    // slow gear accumulator
+    logic signed [10:0] accumulator, accumulator_next;
+    logic               overflow;
+
+    assign accumulator_next = decision ? accumulator + 11'sd1 : accumulator - 11'sd1;
+    assign overflow = (accumulator_next >= $signed({1'b0, slow_k}))
+                      || (accumulator_next <= -$signed({1'b0, slow_k}));
+    assign step = slow_gear ? overflow : 1'b1;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)                      accumulator <= '0;
+        else if (!enable || !slow_gear)    accumulator <= '0;
+        else if (overflow)                 accumulator <= '0;
+        else                               accumulator <= accumulator_next;
+
+    // code register
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)     code <= 10'd512;
+        else if (!enable) code <= preset;
+        else if (step)    code <= code_moved;
+
+endmodule

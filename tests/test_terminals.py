@@ -1,0 +1,74 @@
+import numpy as np
+import pytest
+
+from measure.terminals import HBT_MODELS, cell_devices, mos_devices, peak_across, peak_hbt
+
+NETLIST = """* two cells
+.subckt other a b
+XM1 a b a a sg13_lv_nmos w=1u l=0.13u
+.ends
+.subckt buffer in out vdd gnd
+XMP out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMN out in gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XR out gnd gnd rppd w=1u l=1u
+.ends
+"""
+
+
+def test_mos_devices_reads_only_the_named_cell():
+    ports, devices = mos_devices(NETLIST, "buffer")
+    assert ports == ["in", "out", "vdd", "gnd"]
+    assert devices == {"XMP": ("out", "in", "vdd", "vdd"), "XMN": ("out", "in", "gnd", "gnd")}
+
+
+def test_mos_devices_rejects_missing_cell():
+    with pytest.raises(ValueError):
+        mos_devices(NETLIST, "absent")
+
+
+@pytest.mark.parametrize("high, low", [(1.7, 1.5), (1.5, 1.7)])
+def test_peak_across_picks_the_worst_device_either_way(high, low):
+    time = np.linspace(0, 1, 9)
+    swing = np.sin(2 * np.pi * time)
+    voltages = {"a": high / 2 * (1 + swing), "b": low / 2 * (1 + swing), "gnd": 0.0, "top": 1.0}
+    devices = {"first": ("a", "top", "gnd", "gnd"), "second": ("b", "top", "gnd", "gnd")}
+    name, peak = peak_across(devices, voltages)
+    assert name == ("first" if high > low else "second")
+    assert peak == pytest.approx(max(high, low), rel=1e-3)
+
+
+def test_peak_across_counts_undershoot_against_the_supply():
+    voltages = {"out": np.array([0.0, -0.1, 0.5]), "vdd": 1.55, "gnd": 0.0}
+    name, peak = peak_across({"XMP": ("out", "vdd", "vdd", "vdd")}, voltages)
+    assert peak == pytest.approx(1.65)
+
+
+def test_peak_across_rejects_missing_or_garbled_nodes():
+    with pytest.raises(KeyError):
+        peak_across({"XM": ("a", "b", "gnd", "gnd")}, {"a": np.zeros(3), "gnd": 0.0})
+    with pytest.raises(ValueError):
+        peak_across({"XM": ("a", "gnd", "gnd", "gnd")}, {"a": np.array([0.0, np.nan, 1.0]), "gnd": 0.0})
+
+
+def test_cell_devices_reads_hbts():
+    text = ".subckt pair a b e vdd gnd\nXQ1 a b e gnd npn13G2 Nx=6\nXM a b gnd gnd sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+    ports, devices = cell_devices(text, "pair", HBT_MODELS)
+    assert devices == {"XQ1": ("a", "b", "e", "gnd")}
+
+
+@pytest.mark.parametrize("first, second", [(1.55, 1.65), (1.65, 1.55)])
+def test_peak_hbt_picks_the_worst_vce_either_way(first, second):
+    voltages = {"c1": np.array([1.0, first]), "c2": np.array([second, 1.0]), "b": 0.9, "e": 0.0, "gnd": 0.0}
+    devices = {"Q1": ("c1", "b", "e", "gnd"), "Q2": ("c2", "b", "e", "gnd")}
+    name, peak = peak_hbt(devices, voltages)
+    assert name == ("Q2" if second > first else "Q1")
+    assert peak == pytest.approx(1.65)
+
+
+def test_peak_hbt_ignores_the_substrate_and_rejects_gaps():
+    voltages = {"c": 2.0, "b": 1.4, "e": 0.6, "s": -1.0}
+    assert peak_hbt({"Q": ("c", "b", "e", "s")}, voltages)[1] == pytest.approx(1.4)
+    with pytest.raises(KeyError):
+        peak_hbt({"Q": ("c", "b", "x", "s")}, voltages)
+    with pytest.raises(ValueError):
+        peak_hbt({}, voltages)
