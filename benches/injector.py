@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ngrun  # noqa: E402
 from measure import harmonic  # noqa: E402
 from measure.edges import crossings  # noqa: E402
-from measure.terminals import HBT_MODELS, MOS_MODELS, cell_devices, peak_across, peak_hbt  # noqa: E402
+from measure import terminals  # noqa: E402
+from measure.terminals import peak_across, peak_hbt  # noqa: E402
 
 CELLS = ["bias", "ref_buffer", "injector", "tspc_div4"]
 CYCLES = 3
@@ -28,16 +29,11 @@ LIMIT = 1.6
 
 
 def cell_nodes():
-    """The injector's MOS and HBT devices and the bench vectors of their nodes."""
     path = os.environ.get("SIGNOFF_NETLIST") or ngrun.ROOT / "build/netlist/injector.spice"
-    text = Path(path).read_text()
-    ports, mos = cell_devices(text, "injector", MOS_MODELS)
-    _, hbt = cell_devices(text, "injector", HBT_MODELS)
-    if list(PORT_NETS) != ports:
-        raise SystemExit(f"injector ports {ports} differ from the bench's {list(PORT_NETS)}")
-    nodes = sorted({node for group in (mos, hbt) for terminals in group.values() for node in terminals} - {"gnd"})
-    vectors = {node: f"v({PORT_NETS[node]})" if node in PORT_NETS else f"v(xinj.{node})" for node in nodes}
-    return mos, hbt, vectors
+    try:
+        return terminals.cell_nodes(Path(path).read_text(), "injector", PORT_NETS, "xinj")
+    except ValueError as error:
+        raise SystemExit(str(error))
 
 
 def deck(corner, name, enable, reference, phase, extra=()):

@@ -18,15 +18,19 @@ CELLS = ["bias", "colpitts", "capbank", "varactor_dac", "ref_buffer", "injector"
          "cml_div2", "cml_to_cmos", "tspc_div4", "replica", "bb_flop", "output_buffer"]
 LEVELS = ["coil_pi.sp", "oscillator.sp", "divider.sp", "core.sp", "logic.sp"]
 BAND = 3
-CODE_OFFSET = 4
+# the tracking filter's preset, a few LSB above band 3's centre at tt
+PRESET = 512
+MOST_OFFSET = 8
 STEP = 4e-12
 # the bias cell takes about 20 ns to come up after the supplies
 START = 25e-9
 KICK_NS = 26
 INJ_ON_NS = 28
-FIRST_HOLD_NS = 75
-HOLD_SPACING_NS = 4
-TRACK_NS = 100
+FIRST_HOLD_NS = 78
+HOLD_SPACING_NS = 6
+TRACK_NS = 300
+FREE_NS = 55
+SETTLED_PS = 3
 
 
 def models(behavioural):
@@ -100,6 +104,15 @@ SIGNALS = ["clk_out", "ref_in", "div_i", "replica_clk", "early", "i_vdd", "i_vdd
 FREE_CODES = (384, 640)
 
 
+def slot_lead(wave, period):
+    """The flop clock's lead on the nearest divided edge, at the last flop clock of a slot run."""
+    div_edges = crossings(wave["time"], wave["div_i"], 0.6)
+    clock_edges = crossings(wave["time"], wave["replica_clk"], 0.6)
+    if clock_edges.size == 0 or div_edges.size == 0 or clock_edges[-1] < wave["time"][-1] - 30e-9:
+        raise SystemExit("the slot run gave no divided edge or no flop clock edge in its last 30 ns")
+    return float(phase_error(div_edges, clock_edges[-1:], period)[0])
+
+
 def simulate(corner, behavioural, folder, name, **settings):
     record = f"{name}.txt"
     log = ngrun.run(deck(corner, behavioural, record=record, **settings), folder, name)
@@ -130,42 +143,38 @@ def main():
     period = 1 / corner.fref
     target = 16 * corner.fref
 
-    # free-running frequency at two codes, injection off
-    free = dict(stop=55, inj_on_ns=1e3, holds_at_ns=[], track_on_ns=1e3)
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    # free-running frequency at two codes with injection off, and a locked run at the preset for the slot
+    free = dict(stop=FREE_NS, inj_on_ns=1e3, holds_at_ns=[], track_on_ns=1e3)
+    lock = dict(stop=FIRST_HOLD_NS, inj_on_ns=INJ_ON_NS, holds_at_ns=[], track_on_ns=1e3)
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
         runs = [pool.submit(simulate, corner, behavioural, folder, f"free{code}", code=code, **free) for code in FREE_CODES]
+        slot = pool.submit(simulate, corner, behavioural, folder, "slot", code=PRESET, **lock)
         waves = [run.result()[0] for run in runs]
-    freqs = [output_frequency(wave, 40e-9) for wave in waves]
+        slot_wave = slot.result()[0]
+    freqs = [output_frequency(wave, (FREE_NS - 15) * 1e-9) for wave in waves]
     for code, freq in zip(FREE_CODES, freqs):
         print(f"free_code{code}_ghz = {freq / 1e9:.5f}")
     slope = (freqs[1] - freqs[0]) / (FREE_CODES[1] - FREE_CODES[0])
     centre = FREE_CODES[0] + (target - freqs[0]) / slope
     print(f"centre_code = {centre:.1f}")
     print(f"dac_gain_mhz_per_lsb = {slope / 1e6:.4f}")
-    if not 0 <= centre <= 1023 or slope >= 0:
-        raise SystemExit(f"band {BAND} cannot be centred on {target / 1e9:.4f} GHz (centre code {centre:.0f})")
-    code = int(round(centre)) + CODE_OFFSET
+    print(f"preset_offset_lsb = {PRESET - centre:.1f}")
+    if slope >= 0 or abs(PRESET - centre) > MOST_OFFSET:
+        raise SystemExit(f"the preset {PRESET} is not within {MOST_OFFSET} LSB of band {BAND}'s centre on {target / 1e9:.4f} GHz")
 
-    # injection lock, then read the slot from the flop's clock
-    lock_end = FIRST_HOLD_NS
-    wave, _ = simulate(corner, behavioural, folder, "slot", stop=lock_end, code=code, inj_on_ns=INJ_ON_NS,
-                       holds_at_ns=[], track_on_ns=1e3)
-    div_edges = crossings(wave["time"], wave["div_i"], 0.6)
-    clock_edges = crossings(wave["time"], wave["replica_clk"], 0.6)
-    clock_edges = clock_edges[clock_edges > (lock_end - 25) * 1e-9]
-    if clock_edges.size == 0:
-        raise SystemExit("the replica gave no clock edge in the slot run")
-    lead = float(np.mean(phase_error(div_edges, clock_edges, period)))
+    lead = slot_lead(slot_wave, period)
     holds = int(round(lead * target)) % 16
+    residual = (lead - holds / target + period / 2) % period - period / 2
     print(f"slot_lead_ps = {lead * 1e12:.1f}")
     print(f"holds = {holds}")
+    print(f"residual_lead_ps = {residual * 1e12:.1f}")
 
     # whole run: holds move the divider into the right slot, then tracking
     holds_at = [FIRST_HOLD_NS + HOLD_SPACING_NS * k for k in range(holds)]
     track_on = FIRST_HOLD_NS + HOLD_SPACING_NS * holds + 10
     stop = track_on + TRACK_NS + 64 * period * 1e9
     wave, log = simulate(corner, behavioural, folder, "loop", stop=stop, holds_at_ns=holds_at, track_on_ns=track_on,
-                         code=code, inj_on_ns=INJ_ON_NS)
+                         code=PRESET, inj_on_ns=INJ_ON_NS)
 
     # figures over the last 64 reference cycles
     ref_edges = crossings(wave["time"], wave["ref_in"], 0.6)
@@ -173,18 +182,31 @@ def main():
     div_edges = crossings(wave["time"], wave["div_i"], 0.6)
     clock_edges = crossings(wave["time"], wave["replica_clk"], 0.6)
     window = ref_edges[-65], ref_edges[-1]
-    error = phase_error(div_edges, clock_edges[clock_edges > track_on * 1e-9], period)
-    settled = np.abs(error - error[-64:].mean()) < 5e-12
-    last_out = np.nonzero(~settled)[0]
-    settle_index = last_out[-1] + 1 if last_out.size else 0
+    before = clock_edges[(clock_edges > (track_on - 30) * 1e-9) & (clock_edges < track_on * 1e-9)]
+    if before.size:
+        print(f"lead_after_holds_ps = {phase_error(div_edges, before[-1:], period)[0] * 1e12:.1f}")
+    clock_edges = clock_edges[clock_edges > track_on * 1e-9]
+    lead = phase_error(div_edges, clock_edges, period)
+    inside = clock_edges >= window[0]
+    if inside.sum() < 2:
+        raise SystemExit("fewer than two flop clock edges in the last 64 reference cycles")
+    final = lead[inside].mean()
+    outside = np.nonzero(np.abs(lead - final) > SETTLED_PS * 1e-12)[0]
+    if outside.size == 0:
+        settled_at = clock_edges[0]
+    elif outside[-1] + 1 < clock_edges.size:
+        settled_at = clock_edges[outside[-1] + 1]
+    else:
+        settled_at = float("inf")
     print(f"freq_error_ppm = {frequency_error_ppm(out_edges, ref_edges, 16):.3f}")
-    print(f"phase_error_ps = {error[-64:].mean() * 1e12:.2f}")
-    print(f"phase_spread_ps = {np.ptp(error[-64:]) * 1e12:.2f}")
-    print(f"settled_cycles_before_end = {error.size - settle_index}")
+    print(f"phase_error_ps = {final * 1e12:.2f}")
+    print(f"phase_spread_ps = {np.ptp(lead[inside]) * 1e12:.2f}")
+    print(f"settle_ns = {(settled_at - track_on * 1e-9) * 1e9:.1f}")
+    print(f"settled_before_window = {int(settled_at <= window[0])}")
     power = (average_power_mw(wave["time"], corner.vdd, -wave["i_vdd"], *window)
              + average_power_mw(wave["time"], corner.vdd_logic, -wave["i_vddl"], *window))
     print(f"power_mw = {power:.3f}")
-    print(f"code_start = {code}")
+    print(f"code_start = {PRESET}")
     print(f"code_end = {code_read(wave, window[1])}")
     print(f"soa_violations = {len(ngrun.soa_violations(log))}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

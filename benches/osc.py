@@ -1,6 +1,5 @@
 """Oscillator tuning bench: every band at both DAC ends, start-up and the DAC gain near mid-code."""
 
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,7 +11,7 @@ import ngrun  # noqa: E402
 
 ROOT = ngrun.ROOT
 CELLS = ["bias", "colpitts", "capbank", "varactor_dac"]
-LOAD_CELLS = ["tank_buffer", "injector"]
+LOAD_CELLS = ["tank_buffer", "output_buffer", "injector"]
 RUN_NS = 9.0
 SETTLE_NS = 4.0
 STARTUP_NS = 50.0
@@ -22,36 +21,24 @@ MIN_SWING = 0.05
 STEP_PS = 4.0
 
 
-def loads_available():
-    if "SIGNOFF_NETLIST" in os.environ:
-        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower()
-        return all(f".subckt {name} " in text for name in LOAD_CELLS)
-    return all((ROOT / "build/netlist" / f"{name}.spice").exists() for name in LOAD_CELLS)
+def load_block():
+    """The tank's real loads: tank_buffer with the output buffer on it, and the idle injector.
 
-
-def load_block(real):
-    if real:
-        # tank_buffer outputs carry the cml_div23 input and the output_buffer input (estimated until both are in the deck)
-        return "\n".join([
-            "Xbuffer tank_p tank_n buffer_p buffer_n ib_cml vdd_loads 0 tank_buffer",
-            "Cdivider_p buffer_p 0 15f",
-            "Cdivider_n buffer_n 0 15f",
-            "Coutput_p buffer_p 0 10f",
-            "Coutput_n buffer_n 0 10f",
-            "Xinjector ref_clk 0 tank_p tank_n pulse_centre ib_inj vdd_loads vdd_logic_loads 0 injector",
-            "Cpulse_centre pulse_centre 0 5f",
-            "Vref ref_clk 0 0",
-        ])
-    # estimated loads until tank_buffer and injector netlists exist
+    cml_div23's input stands as 15 fF a side, because with its latches in the deck the operating point
+    does not converge; the tank sees it only through tank_buffer."""
     return "\n".join([
-        "Cbuffer_p tank_p 0 25f",
-        "Cbuffer_n tank_n 0 25f",
-        "Cinjector_p tank_p 0 20f",
-        "Cinjector_n tank_n 0 20f",
+        "Xbuffer tank_n tank_p buffer_p buffer_n ib_cml vdd_loads 0 tank_buffer",
+        "Cdivider_p buffer_p 0 15f",
+        "Cdivider_n buffer_n 0 15f",
+        "Xoutput buffer_p buffer_n clk_out ib_cml vdd_loads vdd_logic_loads 0 output_buffer",
+        "Cclk_out clk_out 0 50f",
+        "Xinjector ref_clk 0 tank_p tank_n pulse_centre ib_inj vdd_loads vdd_logic_loads 0 injector",
+        "Cpulse_centre pulse_centre 0 5f",
+        "Vref ref_clk 0 0",
     ])
 
 
-def deck(corner, band, code, real_loads, startup=False):
+def deck(corner, band, code, startup=False):
     bits_band = [(band >> k) & 1 for k in (2, 1, 0)]
     bits_code = [(code >> k) & 1 for k in range(9, -1, -1)]
     band_nets = " ".join(f"band{k}" for k in (2, 1, 0))
@@ -70,7 +57,7 @@ def deck(corner, band, code, real_loads, startup=False):
         kick = "Ikick tank_p tank_n PWL(0 0 50p 0 70p 2.5m 90p 0)"
     analysis = f".tran {STEP_PS}p {stop}n"
     return f"""* oscillator band {band} code {code}
-{ngrun.header(corner)}{ngrun.SOA_LINES}{ngrun.cells(CELLS + (LOAD_CELLS if real_loads else []))}.include "{ROOT}/spice/coil_pi.sp"
+{ngrun.header(corner)}{ngrun.SOA_LINES}{ngrun.cells(CELLS + LOAD_CELLS)}.include "{ROOT}/spice/coil_pi.sp"
 .include "{ROOT}/spice/oscillator.sp"
 .option method=trap
 
@@ -85,7 +72,7 @@ Xbias vdd 0 en ib_osc ib_cml ib_inj vbase bias
 Xosc tank_p tank_n {band_nets} {code_nets} ib_osc vbase vdd vdd_logic 0 oscillator
 {kick}
 
-{load_block(real_loads)}
+{load_block()}
 
 {analysis}
 .control
@@ -122,11 +109,11 @@ def envelope(time, differential, edges):
     return np.array(peaks)
 
 
-def simulate(corner, band, code, real_loads, startup=False):
+def simulate(corner, band, code, startup=False):
     name = f"{'startup_' if startup else ''}b{band}_c{code}"
     folder = ngrun.work_dir("osc") / name
     folder.mkdir(parents=True, exist_ok=True)
-    log = ngrun.run(deck(corner, band, code, real_loads, startup), folder, name)
+    log = ngrun.run(deck(corner, band, code, startup), folder, name)
     data = ngrun.read_columns(folder / "tank.txt", ["tank_p", "tank_n", "idd", "idd_logic"])
     time = data["time"]
     differential = data["tank_p"] - data["tank_n"]
@@ -177,24 +164,28 @@ def overlap_figures(table):
 
 def main():
     corner = ngrun.corner_from_env()
-    real_loads = loads_available()
-    print(f"# corner {corner.name}, loads {'tank_buffer and injector netlists' if real_loads else 'estimated capacitors'}")
+    print(f"# corner {corner.name}")
     jobs = [(band, code) for band in range(8) for code in (0, 1023)]
     results = {}
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
-            for result in pool.map(lambda job: simulate(corner, *job, real_loads), jobs):
+            for result in pool.map(lambda job: simulate(corner, *job), jobs):
                 results[result["band"], result["code"]] = result
             table = {key: value["f"] for key, value in results.items()}
             centres = {band: (table[band, 0] + table[band, 1023]) / 2 for band in range(8)}
             mid_band = min(centres, key=lambda band: abs(centres[band] - 5.0e9))
             extra = [(mid_band, 512, False), (mid_band, 480, False), (mid_band, 544, False), (mid_band, 512, True)]
-            for result, job in zip(pool.map(lambda job: simulate(corner, job[0], job[1], real_loads, job[2]), extra), extra):
+            for result, job in zip(pool.map(lambda job: simulate(corner, *job), extra), extra):
                 results[job] = result
     except (ngrun.SimulationError, OSError, ValueError) as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1
 
+    with open(ngrun.work_dir("osc") / "bands.csv", "w") as table_file:
+        table_file.write("band,code,ghz\n")
+        for key, result in sorted(results.items()):
+            if len(key) == 2 or not key[2]:
+                table_file.write(f"{key[0]},{key[1]},{result['f'] / 1e9:.5f}\n")
     for band in range(8):
         print(f"# band {band}: {table[band, 0] / 1e9:.4f} GHz at code 0, {table[band, 1023] / 1e9:.4f} GHz at code 1023, "
               f"swing {results[band, 0]['amplitude']:.3f} V a side")

@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ngrun  # noqa: E402
 from measure import harmonic  # noqa: E402
 from measure.edges import crossings  # noqa: E402
-from measure.terminals import HBT_MODELS, MOS_MODELS, cell_devices, peak_across, peak_hbt  # noqa: E402
+from measure import terminals  # noqa: E402
+from measure.terminals import peak_across, peak_hbt  # noqa: E402
 
 CELLS = ["bias", "output_buffer"]
 CYCLES = 40
@@ -29,16 +30,11 @@ LIMIT = 1.6
 
 
 def cell_nodes():
-    """The cell's MOS and HBT devices and the bench vectors of their nodes."""
     path = os.environ.get("SIGNOFF_NETLIST") or ngrun.ROOT / "build/netlist/output_buffer.spice"
-    text = Path(path).read_text()
-    ports, devices = cell_devices(text, "output_buffer", MOS_MODELS)
-    _, hbt = cell_devices(text, "output_buffer", HBT_MODELS)
-    if list(PORT_NETS) != ports:
-        raise SystemExit(f"output_buffer ports {ports} differ from the bench's {list(PORT_NETS)}")
-    nodes = sorted({node for group in (devices, hbt) for terminals in group.values() for node in terminals} - {"gnd"})
-    vectors = {node: f"v({PORT_NETS[node]})" if node in PORT_NETS else f"v(xdut.{node})" for node in nodes}
-    return devices, hbt, vectors
+    try:
+        return terminals.cell_nodes(Path(path).read_text(), "output_buffer", PORT_NETS, "xdut")
+    except ValueError as error:
+        raise SystemExit(str(error))
 
 
 def deck(corner, name, frequency, vectors):

@@ -80,8 +80,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - R1
      - blocker
      - No block supplies the quarter period between the pulse centre (on the tank's peak at zero angle) and the zero crossing that clocks the divider. Made up with gate delay, it moves 12 ps over corners.
-     - tank_buffer senses the tank's capacitor current, so the divider clocks at the tank's peak and no gate delay has to equal T0/4. The replica carries copies of the injector's gate and tail switch.
-     - ``make divider`` prints the delay from the tank peak to div_i, and ``make replica`` the replica's error, at tt, slow and fast.
+     - tank_buffer senses the tank's capacitor current, so the divider clocks at the tank's peak and no gate delay has to equal T0/4. The replica carries copies of the injector's gate and tail switch, and takes the injector's delay line after its first stage.
+     - ``make divider`` prints the delay from the tank extreme to div_i, and ``make replica`` the replica's error, at tt, slow and fast. The loop bench prints the flop clock's residual lead on the locked edge at tt. The replica misses its 2 ps at slow and fast, which is listed on ``signoff/pending``.
    * - R2
      - major
      - A +fL/2 offset during slot alignment makes the right slot read early, so the search stops one slot late.

@@ -68,3 +68,16 @@ def peak_across(devices, voltages):
     if worst is None:
         raise ValueError("no MOS device to check")
     return worst, peak
+
+
+def cell_nodes(netlist, cell, port_nets, instance):
+    """A cell's MOS and HBT devices, and the bench vector of each of their nodes.
+
+    port_nets maps the cell's ports, in order, to the bench's nets; inner nodes are read through instance."""
+    ports, mos = cell_devices(netlist, cell, MOS_MODELS)
+    _, hbt = cell_devices(netlist, cell, HBT_MODELS)
+    if list(port_nets) != ports:
+        raise ValueError(f"{cell} ports {ports} differ from the bench's {list(port_nets)}")
+    nodes = sorted({node for group in (mos, hbt) for terminals in group.values() for node in terminals} - {"gnd"})
+    vectors = {node: f"v({port_nets[node]})" if node in port_nets else f"v({instance}.{node})" for node in nodes}
+    return mos, hbt, vectors

@@ -2,8 +2,8 @@
 // early/late decisions into the varactor DAC code, first as a fast integrator of one
 // LSB per decision and then, once the code only dithers about its target, as a slow
 // +-K accumulator that steps the code by one LSB on each overflow. An early decision
-// raises the code, which lowers the oscillator frequency. While enable is low the code
-// follows the preset and the filter returns to the fast gear.
+// raises the code, which lowers the oscillator frequency. While enable is low, or in
+// reset, the code is the preset and the filter returns to the fast gear.
 
 `timescale 1ns / 1ps
 
@@ -47,10 +47,11 @@ module track_filter #(
 
     // code step, saturating at both ends
     logic       step;
+    logic [9:0] code_register;
     logic [9:0] code_moved;
 
-    assign code_moved = (decision && code != 10'd1023) ? code + 10'd1 :
-                        (!decision && code != 10'd0)   ? code - 10'd1 : code;
+    assign code_moved = (decision && code_register != 10'd1023) ? code_register + 10'd1 :
+                        (!decision && code_register != 10'd0)   ? code_register - 10'd1 : code_register;
 
     // gear change window
     logic [COUNT_BITS-1:0] decisions;
@@ -116,9 +117,13 @@ module track_filter #(
         else                               accumulator <= accumulator_next;
 
     // code register
+    // The preset passes straight to the output while tracking is off, so the DAC holds
+    // the preset from power-up and not the register's reset value.
     always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n)     code <= 10'd512;
-        else if (!enable) code <= preset;
-        else if (step)    code <= code_moved;
+        if (!reset_n)     code_register <= 10'd512;
+        else if (!enable) code_register <= preset;
+        else if (step)    code_register <= code_moved;
+
+    assign code = (enable && reset_n) ? code_register : preset;
 
 endmodule

@@ -1,4 +1,4 @@
-"""Writes the oscillator's leaf schematics: bias, colpitts, capbank and varactor_dac."""
+"""Writes the oscillator's leaf schematics: bias, colpitts and capbank."""
 
 import sys
 from pathlib import Path
@@ -176,65 +176,7 @@ VARACTOR_WIDTH = 8
 VARACTOR_FINGERS = 8
 
 
-def transmission_gate(sheet, name, a, b, on, off, note):
-    sheet.device("sg13_lv_nmos", f"{name}N", {"D": a, "G": on, "S": b, "B": "gnd"}, note, w="0.5u", l="0.13u")
-    sheet.device("sg13_lv_pmos", f"{name}P", {"D": a, "G": off, "S": b, "B": "vdd_logic"}, note, w="0.5u", l="0.13u")
-
-
-def varactor_dac():
-    sheet = Sheet(columns=12)
-    sheet.text(GENERATED)
-    for kind, label in [("ipin", "code[9:0]"), ("opin", "ctrl[15:0]"), ("iopin", "vdd_logic"), ("iopin", "gnd")]:
-        sheet.pin(kind, label)
-
-    # code inverters
-    for bit in range(10):
-        sheet.device("sg13_lv_pmos", f"MCP{bit}", {"D": f"code_b{bit}", "G": f"code[{bit}]", "S": "vdd_logic", "B": "vdd_logic"}, "complement", w="0.5u", l="0.13u")
-        sheet.device("sg13_lv_nmos", f"MCN{bit}", {"D": f"code_b{bit}", "G": f"code[{bit}]", "S": "gnd", "B": "gnd"}, "complement", w="0.3u", l="0.13u")
-
-    # filtered string supply
-    sheet.device("rppd", "RTOP", ["vdd_logic", "top"], "supply filter", w="2u", l=f"{rppd_length(500, 2e-6)}u")
-    sheet.device("cap_cmim", "CTOP1", ["top", "gnd"], "supply filter", w="40u", l="40u")
-    sheet.device("cap_cmim", "CTOP2", ["top", "gnd"], "supply filter", w="40u", l="40u")
-
-    # 64-segment string, tap k at k/64 of top
-    for k in range(64):
-        upper = "top" if k == 63 else f"tap{k + 1}"
-        lower = "gnd" if k == 0 else f"tap{k}"
-        sheet.device("rppd", f"RS{k}", [upper, lower], "string segment", w="1u", l=f"{rppd_length(190, 1e-6)}u")
-
-    # 64:1 tree on code[5:0]
-    level_nodes = [("gnd" if k == 0 else f"tap{k}") for k in range(64)]
-    for bit in range(6):
-        next_nodes = []
-        for k in range(0, len(level_nodes), 2):
-            node = "fine" if len(level_nodes) == 2 else f"t{bit}_{k // 2}"
-            transmission_gate(sheet, f"MT{bit}_{k}", level_nodes[k], node, f"code_b{bit}", f"code[{bit}]", "tap select")
-            transmission_gate(sheet, f"MT{bit}_{k + 1}", level_nodes[k + 1], node, f"code[{bit}]", f"code_b{bit}", "tap select")
-            next_nodes.append(node)
-        level_nodes = next_nodes
-
-    # segment chains: a level passes inward when its MSB equals the segment's bit, else ties to top or gnd
-    for segment in range(16):
-        inner = "fine"
-        for level in range(4):
-            bit = 6 + level
-            segment_bit = (segment >> level) & 1
-            node = f"drive{segment}" if level == 3 else f"s{segment}_{level}"
-            if segment_bit:
-                transmission_gate(sheet, f"MS{segment}_{level}", inner, node, f"code[{bit}]", f"code_b{bit}", "pass when equal")
-                sheet.device("sg13_lv_nmos", f"MZ{segment}_{level}", {"D": node, "G": f"code_b{bit}", "S": "gnd", "B": "gnd"}, "below the active segment", w="0.5u", l="0.13u")
-            else:
-                transmission_gate(sheet, f"MS{segment}_{level}", inner, node, f"code_b{bit}", f"code[{bit}]", "pass when equal")
-                sheet.device("sg13_lv_pmos", f"MH{segment}_{level}", {"D": node, "G": f"code_b{bit}", "S": "top", "B": "vdd_logic"}, "above the active segment", w="0.5u", l="0.13u")
-            inner = node
-        sheet.device("rppd", f"RF{segment}", [inner, f"ctrl[{segment}]"], "output filter", w="0.5u", l=f"{rppd_length(50e3, 0.5e-6)}u")
-        sheet.device("cap_cmim", f"CF{segment}", [f"ctrl[{segment}]", "gnd"], "output filter, 20 ns", w="16u", l="16u")
-    sheet.write(XSCHEM / "varactor_dac.sch")
-
-
 if __name__ == "__main__":
     bias()
     colpitts()
     capbank()
-    varactor_dac()

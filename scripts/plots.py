@@ -52,7 +52,7 @@ def tuning_curves(table, out):
     axis.set_xlabel("DAC code")
     axis.set_ylabel("free-running frequency (GHz)")
     axis.legend(fontsize=7, ncol=2)
-    axis.set_title("Oscillator bands at tt (schematic, bench osc)", fontsize=10)
+    axis.set_title("Oscillator bands at tt, measured at the marked codes (schematic, bench osc)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

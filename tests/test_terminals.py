@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.terminals import HBT_MODELS, cell_devices, mos_devices, peak_across, peak_hbt
+from measure.terminals import HBT_MODELS, cell_devices, cell_nodes, mos_devices, peak_across, peak_hbt
 
 NETLIST = """* two cells
 .subckt other a b
@@ -72,3 +72,14 @@ def test_peak_hbt_ignores_the_substrate_and_rejects_gaps():
         peak_hbt({"Q": ("c", "b", "x", "s")}, voltages)
     with pytest.raises(ValueError):
         peak_hbt({}, voltages)
+
+
+def test_cell_nodes_maps_ports_and_inner_nodes():
+    mos, hbt, vectors = cell_nodes(NETLIST, "buffer", {"in": "a", "out": "y", "vdd": "vdd_buf", "gnd": "0"}, "xdut")
+    assert set(mos) == {"XMP", "XMN"} and hbt == {}
+    assert vectors == {"in": "v(a)", "out": "v(y)", "vdd": "v(vdd_buf)"}
+
+
+def test_cell_nodes_refuses_ports_in_another_order():
+    with pytest.raises(ValueError):
+        cell_nodes(NETLIST, "buffer", {"out": "y", "in": "a", "vdd": "vdd_buf", "gnd": "0"}, "xdut")

@@ -56,13 +56,13 @@ C {lab_pin.sym} 1760 -670 0 0 {name=l31 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1760 -700 0 0 {name=l32 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -440 0 0 {name=MPC1 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 -410 0 0 {name=l49 sig_type=std_logic lab=pulse_centre}
-C {lab_pin.sym} 1060 -440 0 0 {name=l50 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 1060 -440 0 0 {name=l50 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1100 -470 0 0 {name=l51 sig_type=std_logic lab=vdd_logic}
 C {lab_pin.sym} 1100 -440 0 0 {name=l52 sig_type=std_logic lab=vdd_logic}
-T {midpoint tap, rises with ref_clk} 1020 -400 0 0 0.2 0.2 {}
+T {tap from d1, rises with ref_clk; the replica copies NOR to switch after it} 1020 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -440 0 0 {name=MNC1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -470 0 0 {name=l53 sig_type=std_logic lab=pulse_centre}
-C {lab_pin.sym} 1280 -440 0 0 {name=l54 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 1280 -440 0 0 {name=l54 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1320 -410 0 0 {name=l55 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1320 -440 0 0 {name=l56 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -440 0 0 {name=MPAP l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -229,7 +229,7 @@ module track_filter_tb;
         // reset in the slow gear
         rst_n = 1'b0;
         #1;
-        check(!outputs_unknown() && !slow_gear && code == 10'd512, "asynchronous reset to mid-code");
+        check(!outputs_unknown() && !slow_gear && code == preset, "asynchronous reset returns the code to the preset");
         run(2);
         rst_n = 1'b1;
         run(4);

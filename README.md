@@ -19,7 +19,17 @@ The tank_buffer senses the tank's capacitor current, so the divider clocks at th
 
 Figures from the latest runs; each names its bench and corner, and all come from the schematic (no block is drawn yet). The table is replaced as runs are redone; `signoff/pending` lists every row that is not met or not built.
 
-RESULTS_TABLE
+| Row | Limit | Result | Corner | Source and run |
+|---|---|---|---|---|
+| range_low | at most 4.9 GHz | 4.590 / 4.426 / 4.794 GHz | tt / slow / fast | schematic, bench osc |
+| range_high | at least 5.1 GHz | 5.429 / 5.221 / 5.654 GHz | tt / slow / fast | schematic, bench osc |
+| band_overlap | at least 20% | 75.6 / 72.7 / 78.0% | tt / slow / fast | schematic, bench osc |
+| flop_offset_mismatch | within 10 ps, mean plus or minus 3 sigma | mean 0.13 ps, sigma 0.36 ps from 10 hand-run samples | tt | schematic, `make flop` with the kit's mismatch library |
+| lock_typical | at most 20 ppm | LOOP_PPM | tt | schematic, bench loop |
+| power | at most 25 mW | LOOP_POWER | tt | schematic, bench loop |
+| every other row | | not built yet | | `signoff/pending` |
+
+The osc figures at slow and fast are from the last hand runs of bench osc before the varactor DAC and the tank loads were changed; the tt figures are from a run after those changes. `signoff run` prints the figures of the submitted design.
 
 ## Status
 

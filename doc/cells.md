@@ -9,7 +9,7 @@ Supplies are vdd (1.5 V, oscillator and CML) and vdd_logic (1.2 V, CMOS), each w
 | Net | Level |
 |---|---|
 | tank_p, tank_n | DC at vdd through the coil's centre tap, swing about 0.5 V peak on each side |
-| CML nets (`*_p`, `*_n` between tank_buffer, cml_div23, cml_div2, cml_to_cmos and replica) | high level vdd, about 0.35 V single-ended swing |
+| CML nets (`*_p`, `*_n` between tank_buffer, cml_div23, cml_div2, cml_to_cmos and replica) | high level vdd, about 0.45 V single-ended swing |
 | ib_osc, ib_cml, ib_inj | bias voltages at the base of a unit npn13G2 (Nx=1) carrying 100 uA over a 2 kOhm rppd emitter resistor. A consumer tail of N x 100 uA uses npn13G2 with its base on the line and 2 kOhm / N of rppd in its emitter |
 | vbase | Colpitts base bias, one VBE plus the tail headroom, tracking VBE |
 | ctrl[15:0] | varactor controls, 0 to vdd_logic, filtered |
@@ -30,6 +30,7 @@ Increasing band or code lowers the oscillator frequency. The sampling flop's q i
 | ref_buffer | ref_in ref_clk vdd_logic gnd |
 | injector | ref_clk inj_en tank_p tank_n pulse_centre ib_inj vdd vdd_logic gnd |
 | tank_buffer | tank_p tank_n out_p out_n ib_cml vdd gnd |
+| injector | pulse_centre is an inverter on the first stage of the width-setting delay line, ahead of the pulse's middle, because the replica adds its own copies of the NOR, gate driver and tail switch after it |
 | cml_div23 | in_p in_n hold out_p out_n ib_cml vdd vdd_logic gnd |
 | cml_div2 | in_p in_n out_p out_n ib_cml vdd gnd |
 | cml_to_cmos | in_p in_n out ib_cml vdd vdd_logic gnd |
@@ -39,3 +40,14 @@ Increasing band or code lowers the oscillator frequency. The sampling flop's q i
 | output_buffer | in_p in_n clk_out ib_cml vdd vdd_logic gnd |
 
 Buses are written bit by bit in the netlist, most significant bit first (band[2] band[1] band[0]). In xschem a bus pin is labelled `band[2:0]`, which the netlister expands in that order.
+
+## Notes on the first cut
+
+| Cell | Note |
+|---|---|
+| tank_buffer | a 20 fF cap_cmim from each tank node into a common-base npn13G2, so the buffer crosses zero at the tank's peaks; the divider level feeds it tank_n on its first input, because the injector sinks its pulse from tank_p and zero angle is the trough of tank_p |
+| cml_div23 | one rising edge of hold swallows exactly one input cycle, through a toggle, a synchronizer and a latch that gates one clock-high phase |
+| tspc_div4 | clocked-inverter (C2MOS) flops in a synchronous Johnson counter; the first TSPC version glitched |
+| replica | copies of the injector's gate and switch, then half-scale copies of the divider stages; out rises every 8 reference cycles |
+| varactor_dac | the 4 MSBs drive 15 segments to the string ends in groups of 8, 4, 2 and 1, which gives the same capacitance as a thermometer code with far fewer devices; the 6 LSBs set the sixteenth segment from a binary-switched 63-unit rppd string whose total stays constant, so the tap is monotonic in the code |
+| bias, colpitts, capbank | written by `scripts/oscillator_schematics.py`; varactor_dac by `scripts/dac_schematic.py` |
