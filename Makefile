@@ -10,7 +10,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 .PHONY: all netlist rtl test signoff clean plots $(BENCHES)
 all: netlist rtl
 
-# leaf netlists
+# leaf netlists, one xschem at a time: parallel ones can pick the same temporary folder
+.NOTPARALLEL: netlist
 netlist: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -34,6 +35,7 @@ plots:
 	$(PYTHON) scripts/plots.py
 
 test:
+	$(PYTHON) -m pip install -q -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

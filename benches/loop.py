@@ -198,7 +198,9 @@ def main():
         settled_at = clock_edges[outside[-1] + 1]
     else:
         settled_at = float("inf")
-    print(f"freq_error_ppm = {frequency_error_ppm(out_edges, ref_edges, 16):.3f}")
+    error_ppm = frequency_error_ppm(out_edges, ref_edges, 16)
+    print(f"freq_error_ppm = {abs(error_ppm):.3f}")
+    print(f"freq_error_signed_ppm = {error_ppm:.3f}")
     print(f"phase_error_ps = {final * 1e12:.2f}")
     print(f"phase_spread_ps = {np.ptp(lead[inside]) * 1e12:.2f}")
     print(f"settle_ns = {(settled_at - track_on * 1e-9) * 1e9:.1f}")

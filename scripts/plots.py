@@ -15,7 +15,7 @@ from benches import loop, ngrun  # noqa: E402
 from measure.edges import crossings, phase_error  # noqa: E402
 
 
-def lock_transient(folder, out):
+def lock_transient(folder, out, title="Whole transistor loop at tt (schematic, bench loop)"):
     corner = ngrun.CORNERS["tt"]
     period = 1 / corner.fref
     wave = ngrun.read_columns(folder / "loop.txt", loop.SIGNALS)
@@ -36,7 +36,7 @@ def lock_transient(folder, out):
     axes[2].step(clock_edges * 1e9, codes, where="post")
     axes[2].set_ylabel("DAC code")
     axes[2].set_xlabel("time (ns)")
-    figure.suptitle("Whole transistor loop at tt (schematic, bench loop)", fontsize=10)
+    figure.suptitle(title, fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

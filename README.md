@@ -13,7 +13,7 @@ The ilcm is a x16 clock multiplier for IHP SG13G2. A 306.25 to 318.75 MHz refere
                        └─► tspc_div4 ─► clk_logic ─► track_filter ─► varactor_dac ────────┘
 ```
 
-The tank_buffer senses the tank's capacitor current, so the divider clocks at the tank's voltage peak, where the injected pulse sits at zero angle. The replica then needs no quarter-period delay that gate delays would have to match.
+The tank_buffer senses the tank's capacitor current, so the divider clocks at the tank's voltage extreme, where the injected pulse sits at zero angle (the trough of tank_p, from which the injector sinks its pulse). The replica then needs no quarter-period delay that gate delays would have to match.
 
 ## Results
 
@@ -21,19 +21,19 @@ Figures from the latest runs; each names its bench and corner, and all come from
 
 | Row | Limit | Result | Corner | Source and run |
 |---|---|---|---|---|
-| range_low | at most 4.9 GHz | 4.590 / 4.426 / 4.794 GHz | tt / slow / fast | schematic, bench osc |
-| range_high | at least 5.1 GHz | 5.429 / 5.221 / 5.654 GHz | tt / slow / fast | schematic, bench osc |
-| band_overlap | at least 20% | 75.6 / 72.7 / 78.0% | tt / slow / fast | schematic, bench osc |
-| flop_offset_mismatch | within 10 ps, mean plus or minus 3 sigma | mean 0.13 ps, sigma 0.36 ps from 10 hand-run samples | tt | schematic, `make flop` with the kit's mismatch library |
-| lock_typical | at most 20 ppm | LOOP_PPM | tt | schematic, bench loop |
-| power | at most 25 mW | LOOP_POWER | tt | schematic, bench loop |
+| range_low | at most 4.9 GHz | 4.590 / 4.424 / 4.794 GHz | tt / slow / fast | schematic, bench osc in `signoff run` |
+| range_high | at least 5.1 GHz | 5.429 / 5.221 / 5.654 GHz | tt / slow / fast | schematic, bench osc in `signoff run` |
+| band_overlap | at least 20% | 75.6 / 73.0 / 78.0% | tt / slow / fast | schematic, bench osc in `signoff run` |
+| flop_offset_mismatch | within 10 ps, mean plus or minus 3 sigma | -1.21 to 1.31 ps (mean 0.05, sigma 0.42, in steps of the 0.25 ps sweep) | tt, 10 samples | schematic, bench flop in `signoff run` |
+| lock_typical | at most 20 ppm | 1356 (not locked) | tt | schematic, bench loop in `signoff run` |
+| power | at most 25 mW | 26.9 mW (not in lock) | tt | schematic, bench loop in `signoff run` |
 | every other row | | not built yet | | `signoff/pending` |
 
-The osc figures at slow and fast are from the last hand runs of bench osc before the varactor DAC and the tank loads were changed; the tt figures are from a run after those changes. `signoff run` prints the figures of the submitted design.
+The datasheet (`doc/datasheet.md`) has the ports, every figure with its run, the power by block and the known shortfalls. `doc/cells.md` gives each leaf cell's ports and levels, `doc/design_review.rst` the faults found in the plan with their fixes and runs, and `doc/failures/` one short note for each design failure met on the way. The plots `doc/tuning_curves.png` and `doc/lock_transient.png` are made by `scripts/plots.py`, from a run of `make osc` and from the loop run of `signoff run` above.
 
 ## Status
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is at `SIGNOFF OPEN`: the whole transistor loop locks at typical, and most rows of the specification wait for parts that are not built yet (the sequencer and the rest of the logic, the model, the drawn capbank, the flow and the faults). `signoff/pending` lists each of them with its reason.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is at `SIGNOFF OPEN`. The whole transistor loop runs at typical but does not lock yet: the oscillator settles 8.5 MHz below 16 fref at the preset code and the injection does not pull it in (`doc/failures/86-loop-did-not-lock.md`). Most other rows of the specification wait for parts that are not built yet (the sequencer and the rest of the logic, the model, the drawn capbank, the flow and the faults). `signoff/pending` lists each of them with its reason.
 
 ## Using it
 
@@ -41,8 +41,8 @@ The project needs the machine's EDA tools on PATH: `signoff` (the sign-off comma
 
 | Command | What it does |
 |---|---|
-| `bash .ci/run` | installs the packages, builds everything from source, runs the tests, then `signoff run` on each configuration in `signoff/` (the main job) |
-| `make test` | the tests (pytest: measurement code, runner and the tracking filter's Icarus testbench) |
+| `bash .ci/run` | the main job: installs the packages, builds everything from source, runs the tests, then `signoff run` on each configuration in `signoff/` |
+| `make test` | installs the Python packages and runs the tests (pytest: measurement code, runner and the tracking filter's Icarus testbench) |
 | `make all` | netlists the xschem leaf cells into `build/netlist/` and compiles the logic for d_cosim |
 | `make osc`, `make loop` | one bench at one corner while designing (`ILCM_CORNER=slow make osc`) |
 | `make divider`, `make hold`, `make replica`, `make injector`, `make output_buffer`, `make flop`, `make logic_cosim` | the block benches of the design review's findings |
