@@ -1,6 +1,5 @@
 """Injector and reference buffer: injected sixteenth-harmonic current, pulse shape and supply current."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -29,9 +28,8 @@ LIMIT = 1.6
 
 
 def cell_nodes():
-    path = os.environ.get("SIGNOFF_NETLIST") or ngrun.ROOT / "build/netlist/injector.spice"
     try:
-        return terminals.cell_nodes(Path(path).read_text(), "injector", PORT_NETS, "xinj")
+        return terminals.cell_nodes(ngrun.cell_netlist("injector"), "injector", PORT_NETS, "xinj")
     except ValueError as error:
         raise SystemExit(str(error))
 

@@ -78,6 +78,11 @@ def cells(names):
     return "".join(f'.include "{ROOT}/build/netlist/{name}.spice"\n' for name in names)
 
 
+def cell_netlist(name):
+    """Text holding a leaf cell's subcircuit: signoff's netlist where it gives one, else build/netlist."""
+    return Path(os.environ.get("SIGNOFF_NETLIST") or ROOT / f"build/netlist/{name}.spice").read_text()
+
+
 def work_dir(bench):
     if "SIGNOFF_DIR" in os.environ:
         return Path(os.environ["SIGNOFF_DIR"])

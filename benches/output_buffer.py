@@ -1,6 +1,5 @@
 """Output buffer: CML at 16 fref to a CMOS clock into 50 fF."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -30,9 +29,8 @@ LIMIT = 1.6
 
 
 def cell_nodes():
-    path = os.environ.get("SIGNOFF_NETLIST") or ngrun.ROOT / "build/netlist/output_buffer.spice"
     try:
-        return terminals.cell_nodes(Path(path).read_text(), "output_buffer", PORT_NETS, "xdut")
+        return terminals.cell_nodes(ngrun.cell_netlist("output_buffer"), "output_buffer", PORT_NETS, "xdut")
     except ValueError as error:
         raise SystemExit(str(error))
 
