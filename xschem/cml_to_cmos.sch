@@ -1,146 +1,174 @@
-v {xschem version=3.4.4 file_version=1.2
-}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=in_p}
-C {ipin.sym} -200 40 0 0 {name=p2 lab=in_n}
-C {opin.sym} -200 80 0 0 {name=p3 lab=out}
-C {ipin.sym} -200 120 0 0 {name=p4 lab=ib_cml}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=vdd_logic}
-C {iopin.sym} -200 240 0 0 {name=p7 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MPB0 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 30 0 0 {name=l0d sig_type=std_logic lab=vm}
-C {lab_pin.sym} 180 0 0 0 {name=l0g sig_type=std_logic lab=vm}
-C {lab_pin.sym} 220 -30 0 0 {name=l0s sig_type=std_logic lab=vdd_logic}
-C {lab_pin.sym} 220 0 0 0 {name=l0b sig_type=std_logic lab=vdd_logic}
-T {threshold reference} 140 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 0 0 0 {name=MNB0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 -30 0 0 {name=l1d sig_type=std_logic lab=vm}
-C {lab_pin.sym} 440 0 0 0 {name=l1g sig_type=std_logic lab=vm}
-C {lab_pin.sym} 480 30 0 0 {name=l1s sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 480 0 0 0 {name=l1b sig_type=std_logic lab=gnd}
-T {matches MPB0} 400 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=CM model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 0 {name=l2c0 sig_type=std_logic lab=vm}
-C {lab_pin.sym} 720 30 0 0 {name=l2c1 sig_type=std_logic lab=gnd}
-T {holds the reference} 660 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 980 0 0 0 {name=CIp model=cap_cmim w=6.32e-6 l=6.32e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 0 {name=l3c0 sig_type=std_logic lab=in_p}
-C {lab_pin.sym} 980 30 0 0 {name=l3c1 sig_type=std_logic lab=x0p}
-T {AC coupling} 920 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1240 0 0 0 {name=RIp w=0.5e-6 l=38.65e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1240 -30 0 0 {name=l4p sig_type=std_logic lab=vm}
-C {lab_pin.sym} 1240 30 0 0 {name=l4m sig_type=std_logic lab=x0p}
-T {bias at the threshold} 1180 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MP1p l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 30 0 0 {name=l5d sig_type=std_logic lab=x1p}
-C {lab_pin.sym} 1480 0 0 0 {name=l5g sig_type=std_logic lab=x0p}
-C {lab_pin.sym} 1520 -30 0 0 {name=l5s sig_type=std_logic lab=vdd_logic}
-C {lab_pin.sym} 1520 0 0 0 {name=l5b sig_type=std_logic lab=vdd_logic}
-T {first gain stage} 1440 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 0 0 0 {name=MN1p l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 -30 0 0 {name=l6d sig_type=std_logic lab=x1p}
-C {lab_pin.sym} 1740 0 0 0 {name=l6g sig_type=std_logic lab=x0p}
-C {lab_pin.sym} 1780 30 0 0 {name=l6s sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1780 0 0 0 {name=l6b sig_type=std_logic lab=gnd}
-T {matches MP1p} 1700 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 0 0 0 {name=MP2p l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2040 30 0 0 {name=l7d sig_type=std_logic lab=x2p}
-C {lab_pin.sym} 2000 0 0 0 {name=l7g sig_type=std_logic lab=x1p}
-C {lab_pin.sym} 2040 -30 0 0 {name=l7s sig_type=std_logic lab=vdd_logic}
-C {lab_pin.sym} 2040 0 0 0 {name=l7b sig_type=std_logic lab=vdd_logic}
-T {matches MN1p} 1960 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=MN2p l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 230 0 0 {name=l8d sig_type=std_logic lab=x2p}
-C {lab_pin.sym} 180 260 0 0 {name=l8g sig_type=std_logic lab=x1p}
-C {lab_pin.sym} 220 290 0 0 {name=l8s sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 220 260 0 0 {name=l8b sig_type=std_logic lab=gnd}
-T {matches MP2p} 140 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 460 260 0 0 {name=CIn model=cap_cmim w=6.32e-6 l=6.32e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 460 230 0 0 {name=l9c0 sig_type=std_logic lab=in_n}
-C {lab_pin.sym} 460 290 0 0 {name=l9c1 sig_type=std_logic lab=x0n}
-T {matches CIp} 400 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 260 0 0 {name=RIn w=0.5e-6 l=38.65e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 230 0 0 {name=l10p sig_type=std_logic lab=vm}
-C {lab_pin.sym} 720 290 0 0 {name=l10m sig_type=std_logic lab=x0n}
-T {matches RIp} 660 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 260 0 0 {name=MP1n l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 290 0 0 {name=l11d sig_type=std_logic lab=x1n}
-C {lab_pin.sym} 960 260 0 0 {name=l11g sig_type=std_logic lab=x0n}
-C {lab_pin.sym} 1000 230 0 0 {name=l11s sig_type=std_logic lab=vdd_logic}
-C {lab_pin.sym} 1000 260 0 0 {name=l11b sig_type=std_logic lab=vdd_logic}
-T {matches MP1p} 920 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 260 0 0 {name=MN1n l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 230 0 0 {name=l12d sig_type=std_logic lab=x1n}
-C {lab_pin.sym} 1220 260 0 0 {name=l12g sig_type=std_logic lab=x0n}
-C {lab_pin.sym} 1260 290 0 0 {name=l12s sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1260 260 0 0 {name=l12b sig_type=std_logic lab=gnd}
-T {matches MN1p} 1180 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 260 0 0 {name=MP2n l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 290 0 0 {name=l13d sig_type=std_logic lab=x2n}
-C {lab_pin.sym} 1480 260 0 0 {name=l13g sig_type=std_logic lab=x1n}
-C {lab_pin.sym} 1520 230 0 0 {name=l13s sig_type=std_logic lab=vdd_logic}
-C {lab_pin.sym} 1520 260 0 0 {name=l13b sig_type=std_logic lab=vdd_logic}
-T {matches MP2p} 1440 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 260 0 0 {name=MN2n l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 230 0 0 {name=l14d sig_type=std_logic lab=x2n}
-C {lab_pin.sym} 1740 260 0 0 {name=l14g sig_type=std_logic lab=x1n}
-C {lab_pin.sym} 1780 290 0 0 {name=l14s sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1780 260 0 0 {name=l14b sig_type=std_logic lab=gnd}
-T {matches MN2p} 1700 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 260 0 0 {name=MPKp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2040 290 0 0 {name=l15d sig_type=std_logic lab=x2n}
-C {lab_pin.sym} 2000 260 0 0 {name=l15g sig_type=std_logic lab=x2p}
-C {lab_pin.sym} 2040 230 0 0 {name=l15s sig_type=std_logic lab=vdd_logic}
-C {lab_pin.sym} 2040 260 0 0 {name=l15b sig_type=std_logic lab=vdd_logic}
-T {weak cross coupling} 1960 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 520 0 0 {name=MNKp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 490 0 0 {name=l16d sig_type=std_logic lab=x2n}
-C {lab_pin.sym} 180 520 0 0 {name=l16g sig_type=std_logic lab=x2p}
-C {lab_pin.sym} 220 550 0 0 {name=l16s sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 220 520 0 0 {name=l16b sig_type=std_logic lab=gnd}
-T {matches MPKp} 140 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 520 0 0 {name=MPKn l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 550 0 0 {name=l17d sig_type=std_logic lab=x2p}
-C {lab_pin.sym} 440 520 0 0 {name=l17g sig_type=std_logic lab=x2n}
-C {lab_pin.sym} 480 490 0 0 {name=l17s sig_type=std_logic lab=vdd_logic}
-C {lab_pin.sym} 480 520 0 0 {name=l17b sig_type=std_logic lab=vdd_logic}
-T {matches MPKp} 400 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=MNKn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 490 0 0 {name=l18d sig_type=std_logic lab=x2p}
-C {lab_pin.sym} 700 520 0 0 {name=l18g sig_type=std_logic lab=x2n}
-C {lab_pin.sym} 740 550 0 0 {name=l18s sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 740 520 0 0 {name=l18b sig_type=std_logic lab=gnd}
-T {matches MNKp} 660 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 520 0 0 {name=MP3 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 550 0 0 {name=l19d sig_type=std_logic lab=x3}
-C {lab_pin.sym} 960 520 0 0 {name=l19g sig_type=std_logic lab=x2p}
-C {lab_pin.sym} 1000 490 0 0 {name=l19s sig_type=std_logic lab=vdd_logic}
-C {lab_pin.sym} 1000 520 0 0 {name=l19b sig_type=std_logic lab=vdd_logic}
-T {matches MNKn} 920 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 520 0 0 {name=MN3 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 490 0 0 {name=l20d sig_type=std_logic lab=x3}
-C {lab_pin.sym} 1220 520 0 0 {name=l20g sig_type=std_logic lab=x2p}
-C {lab_pin.sym} 1260 550 0 0 {name=l20s sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1260 520 0 0 {name=l20b sig_type=std_logic lab=gnd}
-T {matches MP3} 1180 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 520 0 0 {name=MP4 l=0.13u w=8.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 550 0 0 {name=l21d sig_type=std_logic lab=out}
-C {lab_pin.sym} 1480 520 0 0 {name=l21g sig_type=std_logic lab=x3}
-C {lab_pin.sym} 1520 490 0 0 {name=l21s sig_type=std_logic lab=vdd_logic}
-C {lab_pin.sym} 1520 520 0 0 {name=l21b sig_type=std_logic lab=vdd_logic}
-T {drives the flop clocks} 1440 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 520 0 0 {name=MN4 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 490 0 0 {name=l22d sig_type=std_logic lab=out}
-C {lab_pin.sym} 1740 520 0 0 {name=l22g sig_type=std_logic lab=x3}
-C {lab_pin.sym} 1780 550 0 0 {name=l22s sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1780 520 0 0 {name=l22b sig_type=std_logic lab=gnd}
-T {matches MP4} 1700 565 0 0 0.2 0.2 {}
-C {capa.sym} 2020 520 0 0 {name=Cwc m=1 value=4.0f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2020 490 0 0 {name=l23p sig_type=std_logic lab=out}
-C {lab_pin.sym} 2020 550 0 0 {name=l23m sig_type=std_logic lab=gnd}
-T {route to tspc_div4} 1960 565 0 0 0.2 0.2 {}
+T {ib_cml and vdd are not used in this cell} -200 -470 0 0 0.2 0.2 {}
+T {self-biased inverter, vm sits at the gain stages' threshold} -300 -130 0 0 0.2 0.2 {}
+T {holds vm} 40 20 0 0 0.2 0.2 {}
+T {AC coupling from the CML swing} -60 -250 0 0 0.2 0.2 {}
+T {biases the input at vm} 110 -110 0 0 0.2 0.2 {}
+T {first and second gain stages} 220 -30 0 0 0.2 0.2 {}
+T {weak cross coupling,
+keeps x2p and x2n complementary} 600 -140 0 0 0.2 0.2 {}
+T {buffer, then drives the flop clocks} 920 -30 0 0 0.2 0.2 {}
+T {route to tspc_div4} 1220 -130 0 0 0.2 0.2 {}
+N 220 -340 380 -340 {lab=vdd_logic}
+N 380 -340 920 -340 {lab=vdd_logic}
+N 920 -340 1080 -340 {lab=vdd_logic}
+N 1080 -340 1280 -340 {lab=vdd_logic}
+N 220 -340 220 -290 {lab=vdd_logic}
+N 220 -290 220 -260 {lab=vdd_logic}
+N 380 -340 380 -290 {lab=vdd_logic}
+N 380 -290 380 -260 {lab=vdd_logic}
+N 920 -340 920 -290 {lab=vdd_logic}
+N 920 -290 920 -260 {lab=vdd_logic}
+N 1080 -340 1080 -290 {lab=vdd_logic}
+N 1080 -290 1080 -260 {lab=vdd_logic}
+N -120 -200 -30 -200 {lab=in_p}
+N 30 -200 100 -200 {lab=x0p}
+N 100 -200 180 -200 {lab=x0p}
+N 100 -200 100 -180 {lab=x0p}
+N 180 -260 180 -200 {lab=x0p}
+N 180 -200 180 -140 {lab=x0p}
+N 220 -230 220 -200 {lab=x1p}
+N 220 -200 220 -170 {lab=x1p}
+N 220 -200 340 -200 {lab=x1p}
+N 340 -260 340 -200 {lab=x1p}
+N 340 -200 340 -140 {lab=x1p}
+N 380 -230 380 -200 {lab=x2p}
+N 380 -200 380 -170 {lab=x2p}
+N 380 -200 680 -200 {lab=x2p}
+N 680 -200 880 -200 {lab=x2p}
+N 680 -200 680 0 {lab=x2p}
+N 880 -260 880 -200 {lab=x2p}
+N 880 -200 880 -140 {lab=x2p}
+N 920 -230 920 -200 {lab=x3}
+N 920 -200 920 -170 {lab=x3}
+N 920 -200 1040 -200 {lab=x3}
+N 1040 -260 1040 -200 {lab=x3}
+N 1040 -200 1040 -140 {lab=x3}
+N 1080 -230 1080 -200 {lab=out}
+N 1080 -200 1080 -170 {lab=out}
+N 1080 -200 1200 -200 {lab=out}
+N 1200 -200 1280 -200 {lab=out}
+N 220 -140 220 -110 {lab=gnd}
+N 220 -110 220 -60 {lab=gnd}
+N 380 -140 380 -110 {lab=gnd}
+N 380 -110 380 -60 {lab=gnd}
+N 220 -60 380 -60 {lab=gnd}
+N 920 -140 920 -110 {lab=gnd}
+N 920 -110 920 -60 {lab=gnd}
+N 1080 -140 1080 -110 {lab=gnd}
+N 1080 -110 1080 -60 {lab=gnd}
+N 1200 -140 1200 -60 {lab=gnd}
+N 920 -60 1080 -60 {lab=gnd}
+N 1080 -60 1200 -60 {lab=gnd}
+N -80 -90 -80 -60 {lab=vdd_logic}
+N -120 -60 -120 0 {lab=vm}
+N -120 0 -120 60 {lab=vm}
+N -80 -30 -80 0 {lab=vm}
+N -80 0 -80 30 {lab=vm}
+N -120 0 -80 0 {lab=vm}
+N -80 0 20 0 {lab=vm}
+N 20 0 100 0 {lab=vm}
+N 100 -120 100 0 {lab=vm}
+N 100 0 100 120 {lab=vm}
+N -80 60 -80 90 {lab=gnd}
+N 580 -100 580 -70 {lab=vdd_logic}
+N 580 -70 580 -40 {lab=vdd_logic}
+N 780 -100 780 -70 {lab=vdd_logic}
+N 780 -70 780 -40 {lab=vdd_logic}
+N 540 -40 540 40 {lab=x2n}
+N 540 40 540 140 {lab=x2n}
+N 540 140 540 200 {lab=x2n}
+N 580 -10 580 0 {lab=x2p}
+N 580 0 580 10 {lab=x2p}
+N 580 0 680 0 {lab=x2p}
+N 680 0 740 0 {lab=x2p}
+N 740 -40 740 0 {lab=x2p}
+N 740 0 740 40 {lab=x2p}
+N 780 -10 780 0 {lab=x2n}
+N 780 0 780 10 {lab=x2n}
+N 780 0 860 0 {lab=x2n}
+N 860 0 860 140 {lab=x2n}
+N 540 140 860 140 {lab=x2n}
+N 580 40 580 70 {lab=gnd}
+N 580 70 580 100 {lab=gnd}
+N 780 40 780 70 {lab=gnd}
+N 780 70 780 100 {lab=gnd}
+N 220 60 380 60 {lab=vdd_logic}
+N 220 60 220 110 {lab=vdd_logic}
+N 220 110 220 140 {lab=vdd_logic}
+N 380 60 380 110 {lab=vdd_logic}
+N 380 110 380 140 {lab=vdd_logic}
+N -120 200 -30 200 {lab=in_n}
+N 30 200 100 200 {lab=x0n}
+N 100 200 180 200 {lab=x0n}
+N 100 180 100 200 {lab=x0n}
+N 180 140 180 200 {lab=x0n}
+N 180 200 180 260 {lab=x0n}
+N 220 170 220 200 {lab=x1n}
+N 220 200 220 230 {lab=x1n}
+N 220 200 340 200 {lab=x1n}
+N 340 140 340 200 {lab=x1n}
+N 340 200 340 260 {lab=x1n}
+N 380 170 380 200 {lab=x2n}
+N 380 200 380 230 {lab=x2n}
+N 380 200 540 200 {lab=x2n}
+N 220 260 220 290 {lab=gnd}
+N 220 290 220 340 {lab=gnd}
+N 380 260 380 290 {lab=gnd}
+N 380 290 380 340 {lab=gnd}
+N 220 340 380 340 {lab=gnd}
+N 380 340 1280 340 {lab=gnd}
+C {ipin.sym} -120 -200 0 0 {name=p1 lab=in_p}
+C {ipin.sym} -120 200 0 0 {name=p2 lab=in_n}
+C {opin.sym} 1280 -200 0 0 {name=p3 lab=out}
+C {ipin.sym} -160 -500 0 0 {name=p4 lab=ib_cml}
+C {iopin.sym} -160 -540 0 0 {name=p5 lab=vdd}
+C {iopin.sym} 1280 -340 0 0 {name=p6 lab=vdd_logic}
+C {iopin.sym} 1280 340 0 0 {name=p7 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -60 0 0 {name=MPB0 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 -90 0 0 {name=l1 sig_type=std_logic lab=vdd_logic}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 60 0 0 {name=MNB0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 90 0 0 {name=l2 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 20 30 0 0 {name=CM model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 60 0 0 {name=l3 sig_type=std_logic lab=gnd}
+C {lab_wire.sym} 60 0 0 0 {name=l4 sig_type=std_logic lab=vm}
+C {sg13g2_pr/cap_cmim.sym} 0 -200 3 0 {name=CIp model=cap_cmim w=6.32e-6 l=6.32e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 100 -150 2 0 {name=RIp w=0.5e-6 l=38.65e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_wire.sym} 70 -200 0 0 {name=l5 sig_type=std_logic lab=x0p}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -260 0 0 {name=MP1p l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -140 0 0 {name=MN1p l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 300 -200 0 0 {name=l6 sig_type=std_logic lab=x1p}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -260 0 0 {name=MP2p l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -140 0 0 {name=MN2p l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 500 -200 0 0 {name=l7 sig_type=std_logic lab=x2p}
+C {lab_pin.sym} 220 -60 0 0 {name=l8 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 0 200 3 0 {name=CIn model=cap_cmim w=6.32e-6 l=6.32e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 100 150 0 0 {name=RIn w=0.5e-6 l=38.65e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_wire.sym} 70 200 0 0 {name=l9 sig_type=std_logic lab=x0n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 140 0 0 {name=MP1n l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=MN1n l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 300 200 0 0 {name=l10 sig_type=std_logic lab=x1n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 140 0 0 {name=MP2n l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 260 0 0 {name=MN2n l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 500 200 0 0 {name=l11 sig_type=std_logic lab=x2n}
+C {lab_pin.sym} 220 60 0 0 {name=l12 sig_type=std_logic lab=vdd_logic}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -40 0 0 {name=MPKn l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -100 0 0 {name=l13 sig_type=std_logic lab=vdd_logic}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 40 0 0 {name=MNKn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 100 0 0 {name=l14 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -40 0 0 {name=MPKp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -100 0 0 {name=l15 sig_type=std_logic lab=vdd_logic}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 40 0 0 {name=MNKp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 100 0 0 {name=l16 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -260 0 0 {name=MP3 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -140 0 0 {name=MN3 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 1000 -200 0 0 {name=l17 sig_type=std_logic lab=x3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -260 0 0 {name=MP4 l=0.13u w=8.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -140 0 0 {name=MN4 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {capa.sym} 1200 -170 0 0 {name=Cwc m=1 value=4.0f}
+C {lab_pin.sym} 920 -60 0 0 {name=l18 sig_type=std_logic lab=gnd}
