@@ -137,46 +137,9 @@ if length(time) < 100
   echo "flop: transient did not run"
   quit 1
 end
-linearize v(q) v(d) v(clk) v(vdd_logic)
-let half = mean(v(vdd_logic)) / 2
-wrdata flop_waves.txt v(q) v(d) v(clk)
 
-* q one nanosecond after each clock edge, skew in ps positive when d leads
-let count = 73
-let period = 3.2000e-09
-let first = 1.0000e-09
-let step = time[1] - time[0]
-let decision = vector(count)
-compose skew values (-8.875) (-8.625) (-8.375) (-8.125) (-7.875) (-7.625) (-7.375) (-7.125) (-6.875) (-6.625) (-6.375) (-6.125) (-5.875) (-5.625) (-5.375) (-5.125) (-4.875) (-4.625) (-4.375) (-4.125) (-3.875) (-3.625) (-3.375) (-3.125) (-2.875) (-2.625) (-2.375) (-2.125) (-1.875) (-1.625) (-1.375) (-1.125) (-0.875) (-0.625) (-0.375) (-0.125) (0.125) (0.375) (0.625) (0.875) (1.125) (1.375) (1.625) (1.875) (2.125) (2.375) (2.625) (2.875) (3.125) (3.375) (3.625) (3.875) (4.125) (4.375) (4.625) (4.875) (5.125) (5.375) (5.625) (5.875) (6.125) (6.375) (6.625) (6.875) (7.125) (7.375) (7.625) (7.875) (8.125) (8.375) (8.625) (8.875) (9.125)
-let k = 0
-while k < count
-  let index = floor((first + k * period + 1n) / step + 0.5)
-  let decision[k] = v(q)[index] gt half
-  let k = k + 1
-end
-
-* flip point: middle of the span between the first and last change
-let low = -1
-let high = -1
-let k = 1
-while k < count
-  if decision[k] <> decision[k - 1]
-    if low < 0
-      let low = k - 1
-    end
-    let high = k
-  end
-  let k = k + 1
-end
-if low < 0
-  echo "flop: q never changes over the sweep"
-else
-  if decision[0] = 1
-    echo "flop: q falls as d leads more, wrong polarity"
-  else
-    let offset = (skew[low] + skew[high]) / 2
-    echo "offset_ps = $&offset"
-  end
-end
+* decisions and the flip point are taken from these waves by benches/flop_local.py
+linearize v(q) v(d) v(clk) v(d_src) v(clk_src) v(vdd_logic)
+wrdata flop_waves.txt v(q) v(d) v(clk) v(d_src) v(clk_src) v(vdd_logic)
 .endc
 .end

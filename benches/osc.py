@@ -7,7 +7,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ngrun  # noqa: E402
+from measure.edges import band_overlap, crossings, cycle_peaks, mean_frequency  # noqa: E402
 
 ROOT = ngrun.ROOT
 CELLS = ["bias", "colpitts", "capbank", "varactor_dac"]
@@ -83,32 +85,6 @@ wrdata tank.txt v(tank_p) v(tank_n) i(vdd) i(vdd_logic)
 """
 
 
-def crossings(time, signal):
-    """Rising zero crossings, linearly interpolated."""
-    below = signal[:-1] < 0
-    above = signal[1:] >= 0
-    index = np.nonzero(below & above)[0]
-    fraction = -signal[index] / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def frequency(time, differential, start):
-    edges = crossings(time, differential)
-    edges = edges[edges > start]
-    if len(edges) < 10:
-        raise ngrun.SimulationError(f"only {len(edges)} cycles after {start * 1e9:.1f} ns")
-    return (len(edges) - 1) / (edges[-1] - edges[0]), edges
-
-
-def envelope(time, differential, edges):
-    """Peak of each cycle between rising crossings."""
-    peaks = []
-    for first, second in zip(edges[:-1], edges[1:]):
-        inside = (time >= first) & (time < second)
-        peaks.append(np.max(np.abs(differential[inside])))
-    return np.array(peaks)
-
-
 def simulate(corner, band, code, startup=False):
     name = f"{'startup_' if startup else ''}b{band}_c{code}"
     folder = ngrun.work_dir("osc") / name
@@ -118,17 +94,17 @@ def simulate(corner, band, code, startup=False):
     time = data["time"]
     differential = data["tank_p"] - data["tank_n"]
     start = (STARTUP_NS - 6.0 if startup else SETTLE_NS) * 1e-9
-    f, edges = frequency(time, differential, start)
+    f, edges = mean_frequency(crossings(time, differential, 0.0, "rise"), start)
 
     # a kicked tank rings at its own frequency too, so a band only counts once its swing holds
-    peaks = envelope(time, differential, edges)
+    peaks = cycle_peaks(time, differential, edges)
     if len(peaks) < 11 or peaks[-1] < (1 - DECAY_LIMIT) * peaks[-11] or peaks[-1] < 2 * MIN_SWING:
         raise ngrun.SimulationError(f"band {band} code {code}: swing decays ({peaks[-11] / 2:.3f} to {peaks[-1] / 2:.3f} V a side)")
     window = (time >= edges[0]) & (time <= edges[-1])
     weights = np.gradient(time)[window]
     result = {
         "band": band, "code": code, "f": f,
-        "amplitude": float(np.mean(envelope(time, differential, edges))) / 2,
+        "amplitude": float(np.mean(peaks)) / 2,
         "dc_p": float(np.average(data["tank_p"][window], weights=weights)),
         "dc_n": float(np.average(data["tank_n"][window], weights=weights)),
         "idd": -float(np.average(data["idd"][window], weights=weights)),
@@ -136,8 +112,8 @@ def simulate(corner, band, code, startup=False):
         "soa": ngrun.soa_violations(log),
     }
     if startup:
-        all_edges = crossings(time, differential)
-        peaks = envelope(time, differential, all_edges)
+        all_edges = crossings(time, differential, 0.0, "rise")
+        peaks = cycle_peaks(time, differential, all_edges)
         final = np.mean(peaks[-10:])
         if final < 2 * MIN_SWING:
             raise ngrun.SimulationError(f"no oscillation by {STARTUP_NS} ns ({final / 2:.3f} V a side)")
@@ -148,18 +124,6 @@ def simulate(corner, band, code, startup=False):
             raise ngrun.SimulationError("start-up never reached 90% amplitude")
         result["startup"] = all_edges[reached[0] + 1] - 0.3e-9
     return result
-
-
-def overlap_figures(table):
-    """Least overlap of adjacent bands (% of the narrower span) and least span over band step."""
-    overlaps, ratios = [], []
-    for band in range(7):
-        high_top, high_bottom = table[band, 0], table[band, 1023]
-        low_top, low_bottom = table[band + 1, 0], table[band + 1, 1023]
-        narrower = min(high_top - high_bottom, low_top - low_bottom)
-        overlaps.append(100 * (low_top - high_bottom) / narrower)
-        ratios.append(narrower / (high_top - low_top))
-    return min(overlaps), min(ratios)
 
 
 def main():
@@ -189,7 +153,7 @@ def main():
     for band in range(8):
         print(f"# band {band}: {table[band, 0] / 1e9:.4f} GHz at code 0, {table[band, 1023] / 1e9:.4f} GHz at code 1023, "
               f"swing {results[band, 0]['amplitude']:.3f} V a side")
-    overlap, ratio = overlap_figures(table)
+    overlap, ratio = band_overlap([table[band, 0] for band in range(8)], [table[band, 1023] for band in range(8)])
     runs = [value for value in results.values()]
     collector = max(max(abs(run["dc_p"] - corner.vdd), abs(run["dc_n"] - corner.vdd)) for run in runs)
     soa = sorted({violation for run in runs for violation in run["soa"]})

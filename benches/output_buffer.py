@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ngrun  # noqa: E402
 from measure import harmonic  # noqa: E402
-from measure.edges import crossings  # noqa: E402
+from measure.edges import crossings, duty_cycle, level_extremes, transition_time  # noqa: E402
 from measure import terminals  # noqa: E402
 from measure.terminals import peak_across, peak_hbt  # noqa: E402
 
@@ -95,32 +95,12 @@ def main():
     rises, falls = rises[rises > start], falls[falls > start]
     if rises.size < MEASURED - 2 or falls.size < MEASURED - 2:
         raise SystemExit(f"clk_out toggles {rises.size} times in the last {MEASURED} cycles")
-    highs, lows = [], []
-    for rise in rises[:-1]:
-        fall = falls[falls > rise][0]
-        following = rises[rises > fall]
-        if following.size == 0:
-            break
-        inside = (time >= rise) & (time <= fall)
-        highs.append(waves["out"][inside].max())
-        inside = (time >= fall) & (time <= following[0])
-        lows.append(waves["out"][inside].min())
-    swing = min(highs) - max(lows)
-
-    # duty from whole periods between rising edges
-    high_times = [falls[falls > rise][0] - rise for rise in rises[:-1]]
-    periods = np.diff(rises)
-    duty = 100 * np.mean(np.array(high_times) / periods)
+    high, low = level_extremes(time, waves["out"], rises, falls)
+    duty = duty_cycle(rises, falls)
 
     # 10-90 % edges
-    def edge_time(first, second, direction):
-        a = crossings(time, waves["out"], first * corner.vdd_logic, direction)
-        b = crossings(time, waves["out"], second * corner.vdd_logic, direction)
-        spans = [b[b > t][0] - t for t in a[a > start] if np.any(b > t)]
-        return np.mean(spans) if spans else float("nan")
-
-    rise_time = edge_time(0.1, 0.9, "rise")
-    fall_time = edge_time(0.9, 0.1, "fall")
+    rise_time = transition_time(time, waves["out"], 0.1 * corner.vdd_logic, 0.9 * corner.vdd_logic, "rise", start)
+    fall_time = transition_time(time, waves["out"], 0.9 * corner.vdd_logic, 0.1 * corner.vdd_logic, "fall", start)
 
     # input capacitance at the fundamental, from the pin current and voltage
     omega = 2 * np.pi * frequency
@@ -134,9 +114,9 @@ def main():
     logic_ma = -harmonic.mean(time, waves["ivdd_logic"], frequency, MEASURED) * 1e3
 
     print(f"frequency_ghz = {frequency / 1e9:.4f}")
-    print(f"swing_v = {swing:.4f}")
-    print(f"high_v = {min(highs):.4f}")
-    print(f"low_v = {max(lows):.4f}")
+    print(f"swing_v = {high - low:.4f}")
+    print(f"high_v = {high:.4f}")
+    print(f"low_v = {low:.4f}")
     print(f"duty_pct = {duty:.2f}")
     print(f"rise_ps = {rise_time * 1e12:.2f}")
     print(f"fall_ps = {fall_time * 1e12:.2f}")

@@ -74,11 +74,12 @@ def width(time, values, level, start, stop):
     return down[0] - up[0]
 
 
-def flip_point(skews, decisions):
+def flip_point(skews, decisions, rising=None):
     """Skew where a 0/1 decision changes, midway between the last and first differing samples.
 
-    Decisions may rise or fall with skew. Where noise toggles the decision near the threshold,
-    the point is the middle of the region between the first change and the last one.
+    Decisions may rise or fall with skew; rising=True or False refuses a sweep that starts from the
+    wrong side. Where noise toggles the decision near the threshold, the point is the middle of the
+    region between the first change and the last one.
     """
     skews = np.asarray(skews, dtype=float)
     decisions = np.asarray(decisions, dtype=float)
@@ -93,5 +94,7 @@ def flip_point(skews, decisions):
     changes = np.nonzero(np.diff(decisions))[0]
     if changes.size == 0:
         raise ValueError("decision never changes over the sweep")
+    if rising is not None and decisions[0] == float(rising):
+        raise ValueError(f"decision {'falls' if rising else 'rises'} as skew grows")
     first, last = changes[0], changes[-1] + 1
     return 0.5 * (skews[first] + skews[last])

@@ -11,7 +11,12 @@ def average_power_mw(time, volts, amps, start, stop):
     ngspice reports a source's branch current flowing into its positive terminal, so a supply
     that delivers power shows a negative i(v); pass -i(v) as amps."""
     time, amps = _checked(time, amps)
-    volts = np.broadcast_to(np.asarray(volts, dtype=float), time.shape)
+    try:
+        volts = np.broadcast_to(np.asarray(volts, dtype=float), time.shape)
+    except ValueError:
+        raise MeasureError(f"{np.shape(volts)} supply voltages for {time.size} time points") from None
+    if not np.all(np.isfinite(volts)):
+        raise MeasureError("supply voltage holds a NaN or an infinity")
     if not start < stop or start < time[0] or stop > time[-1]:
         raise MeasureError(f"window {start}..{stop} lies outside {time[0]}..{time[-1]}")
     inside = (time >= start) & (time <= stop)

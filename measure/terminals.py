@@ -2,26 +2,15 @@
 
 import numpy as np
 
+from measure.netlist import cell_instances
+
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 HBT_MODELS = ("npn13G2",)
 
 
 def cell_devices(netlist, cell, models):
-    """Ports of the subcircuit and its four-terminal instances of the given models as {name: nodes}."""
-    ports, devices, inside = None, {}, False
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
-            ports, inside = words[2:], True
-        elif inside and words[0].lower() == ".ends":
-            break
-        elif inside and words[0][0] in "Xx" and len(words) > 5 and words[5] in models:
-            devices[words[0]] = tuple(words[1:5])
-    if ports is None:
-        raise ValueError(f"no subcircuit {cell} in the netlist")
-    return ports, devices
+    """Ports of the subcircuit and its instances of the given models as {name: nodes}."""
+    return cell_instances(netlist, cell, models)
 
 
 def mos_devices(netlist, cell):

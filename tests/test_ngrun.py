@@ -40,3 +40,15 @@ def test_read_columns_refuses_a_wrong_column_count(tmp_path):
 def test_run_fails_on_a_broken_deck(tmp_path):
     with pytest.raises(ngrun.SimulationError):
         ngrun.run("* broken\nr1 a 0\n.end\n", tmp_path, "broken")
+
+
+def test_cell_netlist_prefers_signoff_netlist(tmp_path, monkeypatch):
+    path = tmp_path / "all.spice"
+    path.write_text(".subckt only a\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    assert ngrun.cell_netlist("anything") == ".subckt only a\n.ends\n"
+    assert ngrun.cells(["a", "b"]) == f'.include "{path}"\n'
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    assert ngrun.cells(["a", "b"]).count(".include") == 2
+    with pytest.raises(OSError):
+        ngrun.cell_netlist("absent")

@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from measure.terminals import HBT_MODELS, cell_devices, cell_nodes, mos_devices, peak_across, peak_hbt
+
+ROOT = Path(__file__).resolve().parent.parent
 
 NETLIST = """* two cells
 .subckt other a b
@@ -83,3 +87,30 @@ def test_cell_nodes_maps_ports_and_inner_nodes():
 def test_cell_nodes_refuses_ports_in_another_order():
     with pytest.raises(ValueError):
         cell_nodes(NETLIST, "buffer", {"out": "y", "in": "a", "vdd": "vdd_buf", "gnd": "0"}, "xdut")
+
+
+@pytest.mark.parametrize("vbe, vce", [(1.7, 1.0), (1.0, 1.7)])
+def test_peak_hbt_counts_vbe_and_vce(vbe, vce):
+    voltages = {"c": np.array([vce, 0.5]), "b": np.array([0.8, -vbe + 0.5]), "e": np.array([0.0, 0.5]), "s": 0.0}
+    assert peak_hbt({"Q": ("c", "b", "e", "s")}, voltages) == ("Q", pytest.approx(max(vbe, vce)))
+
+
+def test_peak_hbt_and_peak_across_refuse_a_nan_beside_a_good_device():
+    voltages = {"good": np.array([0.0, 0.5]), "bad": np.array([0.0, np.nan]), "gnd": 0.0}
+    with pytest.raises(ValueError, match="NaN"):
+        peak_across({"XM1": ("good", "gnd", "gnd", "gnd"), "XM2": ("bad", "gnd", "gnd", "gnd")}, voltages)
+    with pytest.raises(ValueError, match="NaN"):
+        peak_across({"XM2": ("bad", "gnd", "gnd", "gnd"), "XM1": ("good", "gnd", "gnd", "gnd")}, voltages)
+    with pytest.raises(ValueError, match="NaN"):
+        peak_hbt({"Q1": ("good", "gnd", "gnd", "gnd"), "Q2": ("bad", "gnd", "gnd", "gnd")}, voltages)
+
+
+def test_cell_devices_read_a_continued_port_list():
+    text = (ROOT / "tests/cases/two_levels.spice").read_text()
+    ports, devices = cell_devices(text, "chain", HBT_MODELS)
+    assert ports == ["in_p", "in_n", "out_p", "out_n", "ib", "vdd", "gnd"]
+    assert devices == {"XQT1": ("tail1", "ib", "gnd", "gnd"), "XQT2": ("tail2", "ib", "gnd", "gnd")}
+    _, devices = cell_devices(text, "pair", HBT_MODELS)
+    assert set(devices) == {"XQ1", "XQ2"}
+    with pytest.raises(ValueError):
+        mos_devices(text, "pair")
