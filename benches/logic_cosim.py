@@ -11,6 +11,7 @@ from benches import ngrun  # noqa: E402
 
 VVP = ngrun.ROOT / "build/rtl/logic.vvp"
 PRESET = 500
+LATENCY = 5
 CYCLES = 48
 ENABLE_AT = 6
 
@@ -96,27 +97,39 @@ wrdata {record} v(clk_logic) {" ".join(f"v(code{k})" for k in reversed(range(10)
 
 
 def expected_codes():
-    """The filter's fast gear, edge by edge: reset release, two retiming flops, then the code."""
+    """The filter's code after each edge, read before the next one.
+
+    Reset release, two retiming flops, then one step every LATENCY edges. The output
+    is the preset itself while the inputs read at that time disable tracking.
+    """
     reset, enable, early = stimulus()
     reset_sync = [0, 0]
     sync = [0, 0]
-    code = 512
+    pace = 0
+    register = 512
     after = []
     for k in range(CYCLES):
         if not reset[k]:
             reset_sync = [0, 0]
             sync = [0, 0]
-            code = 512
+            pace = 0
+            register = 512
         elif not reset_sync[1]:
             reset_sync = [1, reset_sync[0]]
         else:
             reset_sync = [1, 1]
             if not enable[k]:
-                code = PRESET
+                register = PRESET
+                pace = 0
+            elif pace == LATENCY - 1:
+                register = min(register + 1, 1023) if sync[1] else max(register - 1, 0)
+                pace = 0
             else:
-                code = min(code + 1, 1023) if sync[1] else max(code - 1, 0)
+                pace += 1
             sync = [early[k], sync[0]]
-        after.append(code)
+        read = min(k + 1, CYCLES - 1)
+        tracking = reset[read] and enable[read] and reset_sync[1]
+        after.append(register if tracking else PRESET)
     return after
 
 

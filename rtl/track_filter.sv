@@ -1,16 +1,17 @@
-// Tracking filter of the frequency-tracking loop. It turns the sampling flop's
-// early/late decisions into the varactor DAC code, first as a fast integrator of one
-// LSB per decision and then, once the code only dithers about its target, as a slow
-// +-K accumulator that steps the code by one LSB on each overflow. An early decision
-// raises the code, which lowers the oscillator frequency. While enable is low, or in
-// reset, the code is the preset and the filter returns to the fast gear.
+// Tracking filter of the frequency-tracking loop, from the sampling flop's early/late
+// decisions to the varactor DAC code. A fast gear steps the code one LSB once every
+// LATENCY decisions, so that each step acts on a decision that has seen the step before
+// it, and once a window of decisions shows the code dithering about its target a slow
+// +-K accumulator steps it once per overflow. An early decision raises the code, which
+// lowers the oscillator frequency. While enable is low, or in reset, the code is the
+// preset and the filter is in the fast gear.
 
 `timescale 1ns / 1ps
 
 module track_filter #(
-    parameter int LATENCY = 3,
+    parameter int LATENCY = 5,
     parameter int WINDOW = 64,
-    parameter int MIN_CHANGES = 12
+    parameter int MAX_EXCURSION = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -22,8 +23,13 @@ module track_filter #(
     output logic       slow_gear
 );
 
-    localparam int MAX_EXCURSION = 2 * (LATENCY + 1);
+    // A fast gear that steps every LATENCY decisions in a loop that answers in time
+    // dithers in runs of LATENCY equal decisions, WINDOW / LATENCY sign changes a window.
+    // Half of that, rounded up, is asked for, which a beat in runs of 2 LATENCY + 1
+    // decisions does not reach at the default sizes.
+    localparam int MIN_CHANGES = (WINDOW + 2 * LATENCY - 1) / (2 * LATENCY);
     localparam int COUNT_BITS = $clog2(WINDOW);
+    localparam int PACE_BITS = LATENCY > 1 ? $clog2(LATENCY) : 1;
 
     // reset synchronizer
     logic [1:0] reset_sync;
@@ -45,13 +51,26 @@ module track_filter #(
 
     assign decision = early_sync[1];
 
+    // fast gear pace
+    logic [PACE_BITS-1:0] pace;
+    logic                 pace_end;
+
+    assign pace_end = pace == PACE_BITS'(LATENCY - 1);
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)                              pace <= '0;
+        else if (!enable || slow_gear || pace_end) pace <= '0;
+        else                                       pace <= pace + 1'b1;
+
     // code step, saturating at both ends
     logic       step;
     logic [9:0] code_register;
     logic [9:0] code_moved;
+    logic [9:0] code_next;
 
     assign code_moved = (decision && code_register != 10'd1023) ? code_register + 10'd1 :
                         (!decision && code_register != 10'd0)   ? code_register - 10'd1 : code_register;
+    assign code_next  = step ? code_moved : code_register;
 
     // gear change window
     logic [COUNT_BITS-1:0] decisions;
@@ -61,8 +80,8 @@ module track_filter #(
     logic [9:0]            lowest_next, highest_next;
     logic                  window_end, too_wide, settled;
 
-    assign lowest_next  = (code_moved < lowest)  ? code_moved : lowest;
-    assign highest_next = (code_moved > highest) ? code_moved : highest;
+    assign lowest_next  = (code_next < lowest)  ? code_next : lowest;
+    assign highest_next = (code_next > highest) ? code_next : highest;
     assign too_wide     = (highest_next - lowest_next) > 10'(MAX_EXCURSION);
     assign window_end   = decisions == COUNT_BITS'(WINDOW - 1);
     assign settled      = window_end && !too_wide
@@ -81,7 +100,7 @@ module track_filter #(
         end else if (!enable) begin
             decisions <= '0;
             changes   <= '0;
-            previous  <= 1'b0;
+            previous  <= decision;
             lowest    <= preset;
             highest   <= preset;
             slow_gear <= 1'b0;
@@ -90,8 +109,8 @@ module track_filter #(
             if (too_wide || window_end) begin
                 decisions <= '0;
                 changes   <= '0;
-                lowest    <= code_moved;
-                highest   <= code_moved;
+                lowest    <= code_next;
+                highest   <= code_next;
                 slow_gear <= settled;
             end else begin
                 decisions <= decisions + 1'b1;
@@ -108,7 +127,7 @@ module track_filter #(
     assign accumulator_next = decision ? accumulator + 11'sd1 : accumulator - 11'sd1;
     assign overflow = (accumulator_next >= $signed({1'b0, slow_k}))
                       || (accumulator_next <= -$signed({1'b0, slow_k}));
-    assign step = slow_gear ? overflow : 1'b1;
+    assign step = slow_gear ? overflow : pace_end;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n)                      accumulator <= '0;
@@ -122,7 +141,7 @@ module track_filter #(
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n)     code_register <= 10'd512;
         else if (!enable) code_register <= preset;
-        else if (step)    code_register <= code_moved;
+        else              code_register <= code_next;
 
     assign code = (enable && reset_n) ? code_register : preset;
 

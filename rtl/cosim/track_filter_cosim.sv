@@ -10,6 +10,7 @@ module track_filter_cosim (
 );
 
     localparam logic [9:0] SLOW_K = 10'd192;
+    localparam int LATENCY = 5;
 
     logic       clk, rst_n, early, enable, slow_gear;
     logic [9:0] preset, code;
@@ -17,7 +18,7 @@ module track_filter_cosim (
     assign {clk, rst_n, early, enable, preset} = pins_in;
     assign pins_out = {code, slow_gear};
 
-    track_filter filter (
+    track_filter #(.LATENCY(LATENCY)) filter (
         .clk(clk),
         .rst_n(rst_n),
         .early(early),
