@@ -51,6 +51,16 @@ module track_filter #(
 
     assign decision = early_sync[1];
 
+    // Tracking starts one cycle after enable, so that the code register first loads the
+    // preset even when enable is already high as reset is released.
+    logic active, enabled;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) enabled <= 1'b0;
+        else          enabled <= enable;
+
+    assign active = enable && enabled;
+
     // fast gear pace
     logic [PACE_BITS-1:0] pace;
     logic                 pace_end;
@@ -59,7 +69,7 @@ module track_filter #(
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n)                              pace <= '0;
-        else if (!enable || slow_gear || pace_end) pace <= '0;
+        else if (!active || slow_gear || pace_end) pace <= '0;
         else                                       pace <= pace + 1'b1;
 
     // code step, saturating at both ends
@@ -97,7 +107,7 @@ module track_filter #(
             lowest    <= 10'd512;
             highest   <= 10'd512;
             slow_gear <= 1'b0;
-        end else if (!enable) begin
+        end else if (!active) begin
             decisions <= '0;
             changes   <= '0;
             previous  <= decision;
@@ -131,7 +141,7 @@ module track_filter #(
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n)                      accumulator <= '0;
-        else if (!enable || !slow_gear)    accumulator <= '0;
+        else if (!active || !slow_gear)    accumulator <= '0;
         else if (overflow)                 accumulator <= '0;
         else                               accumulator <= accumulator_next;
 
@@ -140,7 +150,7 @@ module track_filter #(
     // the preset from power-up and not the register's reset value.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n)     code_register <= 10'd512;
-        else if (!enable) code_register <= preset;
+        else if (!active) code_register <= preset;
         else              code_register <= code_next;
 
     assign code = (enable && reset_n) ? code_register : preset;

@@ -253,6 +253,13 @@ module track_filter_tb;
             rst_n = 1'b1;
             run(4);
             check(code == preset && !slow_gear, "preset held after reset");
+            enable = 1'b1;
+            rst_n = 1'b0;
+            #1;
+            run(2);
+            rst_n = 1'b1;
+            run(4);
+            check(code == preset, "preset loaded when enable is high through reset");
         end else if (name == "approach") begin
             approach(start);
         end else if (name == "far") begin
@@ -282,7 +289,8 @@ module track_filter_tb;
         end else if (name == "runs") begin
             restart(10'd500);
             force_pattern(1'b1, 100 * FILTER_LATENCY, 100 * FILTER_LATENCY, geared);
-            check(code == 10'd600, "fast gear steps once in L decisions of a run");
+            // the first enabled cycle loads the preset, so one step less than the run's length over L
+            check(code == 10'd599, "fast gear steps once in L decisions of a run");
             force_pattern(1'b1, 440 * FILTER_LATENCY, 440 * FILTER_LATENCY, geared);
             check(!geared, "no gear change in a continuous early run");
             check(code == 10'd1023, "code saturates at 1023");

@@ -1,0 +1,5 @@
+# Tracking code jumped to 512 at reset release
+
+In the loop deck with tracking enable tied high, the DAC code jumped from the preset 480 to 512 one cycle after reset release, and the loop spent its run walking back. The code register's reset value is 512, and the register loaded the preset only while enable was low, so with enable already high at release it never held the preset.
+
+Fix: the filter now tracks from the second cycle of enable after reset (`active`), so the register loads the preset first in every case. The track_filter testbench checks the preset with enable high through reset; the old RTL fails that check.
