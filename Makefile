@@ -3,7 +3,7 @@ export PDK_ROOT := /opt/pdk
 export PDK := ihp-sg13g2
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-BENCHES := osc loop divider hold replica injector output_buffer logic_cosim
+BENCHES := osc loop divider hold replica injector output_buffer logic_cosim dac
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
