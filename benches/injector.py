@@ -1,4 +1,4 @@
-"""Injector and reference buffer: injected sixteenth-harmonic current, pulse shape and supply current."""
+"""Injector on a driven tank: sixteenth-harmonic current, pulse timing, HBT margins and supply current."""
 
 import sys
 from pathlib import Path
@@ -8,78 +8,113 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ngrun  # noqa: E402
-from measure import harmonic  # noqa: E402
+from measure import harmonic, terminals  # noqa: E402
 from measure.edges import crossings  # noqa: E402
-from measure import terminals  # noqa: E402
+from measure.injection import harmonic_centre  # noqa: E402
 from measure.terminals import peak_across, peak_hbt  # noqa: E402
 
-CELLS = ["bias", "ref_buffer", "injector", "tspc_div4"]
-CYCLES = 3
-SWING = 0.5
-STEP = 1e-12
+CELLS = ["bias", "ref_buffer", "injector", "tspc_div4", "replica"]
 COIL = ngrun.ROOT / "spice/coil_pi.sp"
-SOURCE_OHMS = 5.0
-VECTORS = ["i(vsense_p)", "i(vsense_n)", "v(pulse_centre)", "i(vinj)", "i(vinj_logic)", "v(tank_p)", "v(xinj.gate)"]
-NAMES = ["ip", "in", "centre", "ivdd", "ivdd_logic", "vp", "gate"]
-# bench nets on the injector's ports
-PORT_NETS = {"ref_clk": "ref_clk", "inj_en": "inj_en", "tank_p": "inj_p", "tank_n": "inj_n", "pulse_centre": "pulse_centre",
-             "ib_inj": "ib_inj", "vdd": "vdd_inj", "vdd_logic": "vdd_logic_inj", "gnd": "0"}
+CYCLES = 4
+STEP = 1e-12
 LIMIT = 1.6
 
+# Oscillator constants: tank Rp and Q from .ac of the loaded tank at 4.94 GHz, and the swing a side
+# of the locked oscillator at tt. Slow and fast scale it by the osc deck's 50 ns start-up runs at
+# band 3 code 512 (0.310, 0.237 and 0.359 V at tt, slow and fast). Iosc = V0 / Rp.
+RP_DIFF = 273.0
+Q_TANK = 8.8
+SWING = {"tt": 0.27, "slow": 0.207, "fast": 0.313}
 
-def cell_nodes():
-    try:
-        return terminals.cell_nodes(ngrun.cell_netlist("injector"), "injector", PORT_NETS, "xinj")
-    except ValueError as error:
-        raise SystemExit(str(error))
+# Coil halves 0.5 nH each, 150 fF of pad and ESD a side, about 10 fF of injector and wire
+COIL_DIFF_H = 1.0e-9
+COIL_SERIES_OHMS = 2 * 1.571
+FIXED_SIDE_F = 160e-15
+
+# Delay from the reference source's 50% point to the injection centre, from this bench at each
+# corner; the tank_p trough is put there, and trough_offset_ps shows how well it still sits.
+CENTRE_DELAY = {"tt": 0.353e-9, "slow": 0.485e-9, "fast": 0.267e-9}
+
+REF_EDGE = 0.2e-9 + 75e-12
+VECTORS = ["i(vsense_p)", "i(vsense_n)", "v(pulse_centre)", "v(tank_p)", "v(tank_n)",
+           "i(vinj)", "i(vinj_logic)", "i(vref_logic)"]
+NAMES = ["ip", "in", "centre", "vp", "vn", "ivdd", "ivdd_logic", "ivref"]
+PORT_NETS = {"ref_clk": "ref_clk", "inj_en": "inj_en", "tank_p": "inj_p", "tank_n": "inj_n",
+             "pulse_centre": "pulse_centre", "ib_inj": "ib_inj", "vdd": "vdd_inj",
+             "vdd_logic": "vdd_logic_inj", "gnd": "0"}
 
 
-def deck(corner, name, enable, reference, phase, extra=()):
+def corner_key(corner):
+    if corner.name in SWING:
+        return corner.name
+    return {"tt": "tt", "ss": "slow", "ff": "fast"}[corner.process]
+
+
+def tank(corner):
+    """Bench tank: coil, a capacitor a side that tunes it to 16 fref, and a loss that sets Rp."""
+    f16 = 16 * corner.fref
+    omega = 2 * np.pi * f16
+    side = 2 / (omega ** 2 * COIL_DIFF_H) - FIXED_SIDE_F
+    coil_rp = (omega * COIL_DIFF_H) ** 2 / COIL_SERIES_OHMS
+    loss = 1 / (1 / RP_DIFF - 1 / coil_rp)
+    amplitude = 2 * SWING[corner_key(corner)] / RP_DIFF
+    trough = REF_EDGE + CENTRE_DELAY[corner_key(corner)]
+    # the source pushes current into tank_p, so tank_p is lowest where the sine is at -1
+    phase = (270.0 - 360.0 * f16 * trough) % 360.0
+    return side, loss, amplitude, phase
+
+
+def deck(corner, name, enable, reference=True, nodes=()):
     period = 1 / corner.fref
-    ref = (f"vref ref_src 0 pulse(0 {corner.vdd_logic} 0.2n 150p 150p {period / 2 - 150e-12} {period})"
-           if reference else "vref ref_src 0 0")
+    f16 = 16 * corner.fref
+    side, loss, amplitude, phase = tank(corner)
+    vectors = VECTORS + list(nodes)
     return "\n".join([
-        "* injector characterisation",
+        "* injector on a driven tank",
         ngrun.header(corner) + ngrun.SOA_LINES + ngrun.cells(CELLS),
+        f".include {COIL}",
         f"vdd vdd 0 {corner.vdd}",
         f"vinj vdd_inj 0 {corner.vdd}",
         f"vlogic vdd_logic 0 {corner.vdd_logic}",
         f"vinj_logic vdd_logic_inj 0 {corner.vdd_logic}",
+        f"vref_logic vdd_logic_ref 0 {corner.vdd_logic}",
         f"ven inj_en 0 {corner.vdd_logic if enable else 0}",
         "xbias vdd 0 vdd_logic ib_osc ib_cml ib_inj vbase bias",
+        "",
         "* reference through 50 Ohm with 150 ps edges, the slowest allowed",
-        ref,
+        f"vref ref_src 0 pulse(0 {corner.vdd_logic} 0.2n 150p 150p {period / 2 - 150e-12} {period})"
+        if reference else "vref ref_src 0 0",
         "rref ref_src ref_in 50",
-        "xref ref_in ref_clk vdd_logic 0 ref_buffer",
-        "* tspc_div4 clock load on ref_clk, held in reset",
+        "xref ref_in ref_clk vdd_logic_ref 0 ref_buffer",
         "xdiv ref_clk vdd_logic div_i div_q vdd_logic 0 tspc_div4",
+        "",
         "xinj ref_clk inj_en inj_p inj_n pulse_centre ib_inj vdd_inj vdd_logic_inj 0 injector",
-        "* replica input, about 10 fF until the replica cell exists",
-        "cload pulse_centre 0 10f",
-        f".include {COIL}",
-        "xcoil tank_p tank_n vdd 0 coil_pi",
-        f"* tank held at 16 fref, {SWING} V peak a side, through {SOURCE_OHMS} Ohm each",
-        f"vtank_p tank_p_src 0 sin({corner.vdd} {SWING} {16 * corner.fref} 0 0 {phase})",
-        f"vtank_n tank_n_src 0 sin({corner.vdd} {-SWING} {16 * corner.fref} 0 0 {phase})",
-        f"rtank_p tank_p_src tank_p {SOURCE_OHMS}",
-        f"rtank_n tank_n_src tank_n {SOURCE_OHMS}",
+        "xrep pulse_centre rep_out ib_cml vdd vdd_logic 0 replica",
         "vsense_p tank_p inj_p 0",
         "vsense_n tank_n inj_n 0",
+        "",
+        "* tank tuned to 16 fref, driven to the oscillator's swing with its trough on the pulse",
+        "xcoil tank_p tank_n vdd 0 coil_pi",
+        f"ctank_p tank_p 0 {side:.4e}",
+        f"ctank_n tank_n 0 {side:.4e}",
+        f"rtank tank_p tank_n {loss:.2f}",
+        f"itank tank_n tank_p sin(0 {amplitude:.5e} {f16} 0 0 {phase:.2f})",
+        "",
         f".tran {STEP} {CYCLES * period} 0 2p",
         ".control",
         "run",
-        f"linearize {' '.join(VECTORS + list(extra))}",
-        f"wrdata {name}.txt {' '.join(VECTORS + list(extra))}",
+        f"linearize {' '.join(vectors)}",
+        f"wrdata {name}.txt {' '.join(vectors)}",
         ".endc",
         ".end",
     ])
 
 
-def simulate(corner, folder, name, enable, reference, phase, nodes=None):
+def simulate(corner, folder, name, enable, reference=True, nodes=None):
     nodes = nodes or {}
-    log = ngrun.run(deck(corner, name, enable, reference, phase, nodes.values()), folder, name)
+    log = ngrun.run(deck(corner, name, enable, reference, nodes.values()), folder, name)
     data = ngrun.read_columns(Path(folder) / f"{name}.txt", NAMES + list(nodes))
-    # ngspice also reports the operating-point iterations, so only the transient counts
+    # the operating point's Newton steps report too, so only the transient counts
     marker = "Initial Transient Solution"
     if marker not in log:
         raise ngrun.SimulationError(f"{name}: no transient in the log")
@@ -93,80 +128,85 @@ def main():
     folder = ngrun.work_dir("injector")
     period = 1 / corner.fref
     f16 = 16 * corner.fref
+    try:
+        mos, hbt, nodes = terminals.cell_nodes(ngrun.cell_netlist("injector"), "injector", PORT_NETS, "xinj")
+    except ValueError as error:
+        raise SystemExit(str(error))
+
     violations = set()
-
-    # first pass finds the pulse, second puts the tank_p trough on it
-    first, soa = simulate(corner, folder, "align", True, True, 0.0)
+    on, soa = simulate(corner, folder, "on", True, nodes=nodes)
     violations.update(soa)
-    time = first["time"]
-    quiet, soa = simulate(corner, folder, "quiet_on", True, False, 0.0)
+    off, soa = simulate(corner, folder, "off", False)
     violations.update(soa)
-    start = time[-1] - period
-    guess = harmonic.centroid(time, first["ip"] - quiet["ip"], start, time[-1])
-    phase = (90.0 - 360.0 * f16 * guess) % 360.0
+    quiet, soa = simulate(corner, folder, "quiet", False, reference=False)
+    violations.update(soa)
+    time = on["time"]
+    stop = time[-1]
+    start = stop - period
+    late = time >= stop - 2 * period
 
-    runs = {}
-    mos, hbt, nodes = cell_nodes()
-    for name, enable, reference in (("on", True, True), ("quiet_on", True, False),
-                                    ("off", False, True), ("quiet_off", False, False)):
-        runs[name], soa = simulate(corner, folder, name, enable, reference, phase, nodes if name == "on" else None)
-        violations.update(soa)
-    time = runs["on"]["time"]
+    # injected current: enabled minus disabled, so the tank's own current through the pair drops out
+    sink_p = on["ip"] - np.interp(time, off["time"], off["ip"])
+    sink_n = on["in"] - np.interp(time, off["time"], off["in"])
+    differential = (sink_p - sink_n) / 2
+    i16 = abs(harmonic.harmonic(time, differential, corner.fref, 16, periods=2))
 
-    # ngrun counts no MOS device, so both device types are checked on the recorded nodes of the pulsed run
-    voltages = {node: runs["on"][node] for node in nodes}
+    # with injection off only the reference edges may reach the tank
+    leak = ((off["ip"] - off["in"]) - np.interp(off["time"], quiet["time"], quiet["ip"] - quiet["in"])) / 2
+    i16_off = abs(harmonic.harmonic(off["time"], leak, corner.fref, 16, periods=2))
+
+    rises = [t for t in crossings(time, on["centre"], corner.vdd_logic / 2, "rise") if start <= t < stop]
+    if not rises:
+        raise SystemExit("no pulse_centre edge in the last reference cycle")
+    edge = rises[0]
+    centroid_p = harmonic.centroid(time, sink_p, start, stop)
+    centroid_n = harmonic.centroid(time, sink_n, start, stop)
+    centre = harmonic_centre(time, differential, corner.fref, 16, centroid_p, periods=2)
+    trough = harmonic_centre(time, -on["vp"], corner.fref, 16, centre, periods=2)
+    window = (time >= start) & (time <= stop)
+    peak = sink_p[window].max()
+    width = harmonic.width(time, sink_p, peak / 2, start, stop)
+    swing = abs(harmonic.harmonic(time, on["vp"] - on["vn"], corner.fref, 16, periods=2)) / 2
+
+    iosc = 2 * SWING[corner_key(corner)] / RP_DIFF
+    fl = f16 / (2 * Q_TANK) * i16 / iosc
+
+    # pair margins over the last two cycles; every device is checked from its recorded terminals
+    voltages = {node: on[node] for node in nodes}
     voltages["gnd"] = np.zeros_like(time)
+    pair = {name: hbt[name] for name in ("XQP", "XQN")}
+    vbc = max((voltages[b][late] - voltages[c][late]).max() for c, b, *_ in pair.values())
+    vce = max((voltages[c][late] - voltages[e][late]).max() for c, b, e, _ in pair.values())
     mos_peak = peak_across(mos, voltages)[1]
     hbt_peak = peak_hbt(hbt, voltages)[1]
     violations.update((name, "terminal voltage") for name in mos if peak_across({name: mos[name]}, voltages)[1] > LIMIT)
     violations.update((name, "vce or vbe") for name in hbt if peak_hbt({name: hbt[name]}, voltages)[1] > LIMIT)
 
-    def injected(run, quiet):
-        return (runs[run]["ip"] - runs[quiet]["ip"] - runs[run]["in"] + runs[quiet]["in"]) / 2
+    vdd_ma = (-harmonic.mean(time, on["ivdd"], corner.fref, 2) + harmonic.mean(time, on["ip"] + on["in"], corner.fref, 2)) * 1e3
+    logic_ma = -harmonic.mean(time, on["ivdd_logic"], corner.fref, 2) * 1e3
+    ref_ma = -harmonic.mean(time, on["ivref"], corner.fref, 2) * 1e3
+    power = corner.vdd * vdd_ma + corner.vdd_logic * (logic_ma + ref_ma)
 
-    on = injected("on", "quiet_on")
-    off = injected("off", "quiet_off")
-    h16_on = harmonic.harmonic(time, on, corner.fref, 16, periods=2)
-    h16_off = harmonic.harmonic(time, off, corner.fref, 16, periods=2)
-
-    pulse = runs["on"]["ip"] - runs["quiet_on"]["ip"]
-    # centre edge of the second-last cycle, so the whole pulse lies inside the record
-    rises = [t for t in crossings(time, runs["on"]["centre"], corner.vdd_logic / 2, "rise")
-             if time[-1] - 2 * period < t <= time[-1] - period]
-    if not rises:
-        raise SystemExit("no pulse_centre edge in the second-last reference cycle")
-    centre = rises[0]
-    low, high = centre - period / 2, min(centre + period / 2, time[-1])
-    mask = (time >= low) & (time <= high)
-    peak = pulse[mask].max()
-    centroid = harmonic.centroid(time, pulse, low, high)
-    width = harmonic.width(time, pulse, peak / 2, low, high)
-
-    # pin capacitance from the quiet run, as seen at 16 fref
-    omega = 2 * np.pi * f16
-    vp = harmonic.harmonic(time, runs["quiet_on"]["vp"], corner.fref, 16, periods=2)
-    cap_p = (harmonic.harmonic(time, runs["quiet_on"]["ip"], corner.fref, 16, periods=2) / vp).imag / omega
-    cap_n = (harmonic.harmonic(time, runs["quiet_on"]["in"], corner.fref, 16, periods=2) / -vp).imag / omega
-
-    on_run = runs["on"]
-    vdd_ma = -harmonic.mean(time, on_run["ivdd"], corner.fref, 2) * 1e3
-    tank_ma = harmonic.mean(time, on_run["ip"] + on_run["in"], corner.fref, 2) * 1e3
-    logic_ma = -harmonic.mean(time, on_run["ivdd_logic"], corner.fref, 2) * 1e3
-
-    print(f"inj_h16_ma = {abs(h16_on) * 1e3:.4f}")
-    print(f"inj_off_h16_ma = {abs(h16_off) * 1e3:.4f}")
+    print(f"i16_ma = {i16 * 1e3:.4f}")
+    print(f"fl_mhz_estimate = {fl / 1e6:.2f}")
+    print(f"i16_off_ma = {i16_off * 1e3:.5f}")
     print(f"pulse_width_ps = {width * 1e12:.2f}")
-    print(f"centroid_delay_ps = {(centroid - centre) * 1e12:.2f}")
     print(f"peak_ma = {peak * 1e3:.3f}")
-    print(f"average_ma = {harmonic.mean(time, pulse, corner.fref, 2) * 1e3:.4f}")
-    print(f"average_vdd_ma = {vdd_ma + tank_ma:.4f}")
+    print(f"centre_to_current_ps = {(centre - edge) * 1e12:.2f}")
+    print(f"centroid_p_ps = {(centroid_p - edge) * 1e12:.2f}")
+    print(f"centroid_n_ps = {(centroid_n - edge) * 1e12:.2f}")
+    print(f"trough_offset_ps = {(centre - trough) * 1e12:.2f}")
+    print(f"swing_v = {swing:.4f}")
+    print(f"pair_vbc_peak_v = {vbc:.4f}")
+    print(f"pair_vce_peak_v = {vce:.4f}")
+    print(f"average_vdd_ma = {vdd_ma:.4f}")
     print(f"average_vdd_logic_ma = {logic_ma:.4f}")
-    print(f"tank_p_cap_ff = {cap_p * 1e15:.2f}")
-    print(f"tank_n_cap_ff = {cap_n * 1e15:.2f}")
-    print(f"tank_phase_deg = {phase:.1f}")
+    print(f"ref_buffer_ma = {ref_ma:.4f}")
+    print(f"power_mw = {power:.3f}")
     print(f"mos_peak_v = {mos_peak:.4f}")
     print(f"hbt_peak_v = {hbt_peak:.4f}")
     print(f"soa_violations = {len(violations)}")
+    print(f"# constants: Q {Q_TANK}, Iosc {iosc * 1e3:.3f} mA (swing {SWING[corner_key(corner)]} V a side over Rp {RP_DIFF} Ohm)")
     for device, quantity in sorted(violations):
         print(f"# soa {device} {quantity}", file=sys.stderr)
 
