@@ -1,4 +1,4 @@
-"""Divider chain from the tank to div_i: toggling, delay from the tank peak, HBT headroom and supply current."""
+"""Divider chain from the tank to div_i: toggling, delay from the tank_p trough, HBT headroom and supply current."""
 
 import os
 import re
@@ -8,13 +8,19 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ngrun  # noqa: E402
+from measure.edges import MeasureError, crossings  # noqa: E402
+from measure.timing import chain_delay as linked_delay, troughs  # noqa: E402
 
 CELLS = ["tank_buffer", "cml_div23", "cml_div2", "cml_to_cmos", "tspc_div4"]
 # the bias cell starts up in about 20 ns; the tank starts after it, as the oscillator would
 START = 25e-9
 RUNS = {"slow": 5.1e9, "slow_cold": 5.1e9, "fast": 4.9e9, "fast_hot_low": 4.9e9, "tt": 5.0e9}
-CHAIN = ["tank", "buf_p", "xdiv.xd23.ck_p", "xdiv.d23_p", "xdiv.d2_p", "xdiv.clk4", "div_i"]
+# oscillator swing, a side
+TANK_AMPLITUDE = 0.27
+# cml_div23 couples its clock through capacitors, so its ck nodes lead buf by a picosecond and are no stage
+CHAIN = ["tank", "buf_p", "xdiv.d23_p", "xdiv.d2_p", "xdiv.clk4", "div_i"]
 TOP = {"xdiv": "divider"}
 
 
@@ -88,8 +94,8 @@ def supplies(corner):
     ]) + "\n"
 
 
-def tank_source(fin, amplitude=0.5):
-    # 50 Ohm per side from the oscillator's tank, 0.5 V peak a side around vdd, starting once the bias has settled
+def tank_source(fin, amplitude=TANK_AMPLITUDE):
+    # 50 Ohm a side from the oscillator's tank, around vdd, starting once the bias has settled
     return "\n".join([
         "vtc src_c 0 pwl(0 0 2n {vdd})",
         f"vtp src_p src_c sin(0 {amplitude} {fin} {START:.4g} 0 0)",
@@ -99,7 +105,7 @@ def tank_source(fin, amplitude=0.5):
     ]) + "\n"
 
 
-def divider_deck(corner, fin, tstop, hold_pwl="0 0", vectors=(), extra=""):
+def divider_deck(corner, fin, tstop, hold_pwl="0 0", vectors=(), extra="", amplitude=TANK_AMPLITUDE):
     cells_include = ngrun.cells(CELLS)
     bias_include, bias_inst = bias_lines()
     step = 1.0 / fin / 50
@@ -112,7 +118,7 @@ def divider_deck(corner, fin, tstop, hold_pwl="0 0", vectors=(), extra=""):
         f'.include "{ngrun.ROOT}/spice/divider.sp"',
         supplies(corner),
         bias_inst,
-        tank_source(fin),
+        tank_source(fin, amplitude),
         f"vhold hold 0 pwl({hold_pwl})",
         "vrst rst 0 pwl(0 {vdd_logic} 1n {vdd_logic} 1.1n 0)",
         "xdiv tank_p tank_n hold rst buf_p buf_n div_i div_q ib_cml vdd_div vdd_logic_div 0 divider",
@@ -134,46 +140,22 @@ def divider_deck(corner, fin, tstop, hold_pwl="0 0", vectors=(), extra=""):
     return "\n".join(lines) + "\n"
 
 
-def crossings(t, v, level, rising=True):
-    above = v > level
-    idx = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
-
-
-def peaks(t, v):
-    """Positive peaks by a parabola through each local maximum above half the amplitude."""
-    idx = np.nonzero((v[1:-1] > v[:-2]) & (v[1:-1] >= v[2:]) & (v[1:-1] > 0.5 * v.max()))[0] + 1
-    out = []
-    for i in idx:
-        y0, y1, y2 = v[i - 1], v[i], v[i + 1]
-        h = 0.5 * (t[i + 1] - t[i - 1])
-        denom = y0 - 2 * y1 + y2
-        out.append(t[i] + (0.5 * (y0 - y2) / denom * h if denom != 0 else 0.0))
-    return np.array(out)
-
-
-def events(wave, name, corner):
-    """Rising crossings of one chain node."""
+def events(wave, name, corner, fin):
+    """Edges of one chain node that clock the next stage; the tank's are the troughs of tank_p."""
     t = wave["time"]
     if name == "tank":
-        return peaks(t, wave["tank_p"] - wave["tank_n"])
+        return troughs(t, wave["tank_p"] - wave["tank_n"], fin, START + 5e-9, t[-1])
     if name in ("xdiv.clk4", "div_i"):
         return crossings(t, wave[name], corner.vdd_logic / 2)
     base = name[:-2]
     return crossings(t, wave[f"{base}_p"] - wave[f"{base}_n"], 0.0)
 
 
-def chain_delay(wave, corner, t_last):
-    """Stage by stage: each event is tied to the latest event of the stage before it, then the delays add."""
-    stages = [events(wave, name, corner) for name in CHAIN]
+def chain_delay(wave, corner, fin, t_last):
+    """Delay from a tank_p trough to the last div_i rise before t_last, with the stage parts."""
+    stages = [events(wave, name, corner, fin) for name in CHAIN]
     edge = stages[-1][stages[-1] <= t_last][-1]
-    total, parts = 0.0, []
-    for before in reversed(stages[:-1]):
-        cause = before[before < edge][-1]
-        parts.append(edge - cause)
-        total += edge - cause
-        edge = cause
-    return total, list(reversed(parts))
+    return linked_delay(stages, edge)
 
 
 def vector_names():
@@ -225,26 +207,30 @@ def main():
     div_ok = int(len(periods) >= 15 and np.all(np.abs(periods - 16 / fin) < 20e-12))
     print(f"corner = {corner.name}")
     print(f"fin_ghz = {fin / 1e9:.3f}")
+    print(f"tank_amplitude_v = {TANK_AMPLITUDE:.3f}")
     print(f"div_ok = {div_ok}")
     if len(periods):
         print(f"div_period_error_ps = {np.max(np.abs(periods - 16 / fin)) * 1e12:.3f}")
     try:
-        delay, parts = chain_delay(wave, corner, tstop - 0.1e-9)
+        delay, parts = chain_delay(wave, corner, fin, tstop - 0.1e-9)
         for name, part in zip(CHAIN[1:], parts):
             print(f"delay_{name.split('.')[-1]}_ps = {part * 1e12:.2f}")
-        # delay_ps adds the stage delays, so it counts whole input cycles; the slot figure drops them
         print(f"delay_ps = {delay * 1e12:.2f}")
-        print(f"delay_mod_slot_ps = {(delay % (1 / fin)) * 1e12:.2f}")
-    except IndexError:
+    except (IndexError, MeasureError):
         print("delay_ps = nan")
         div_ok = 0
 
     vce_min, vce_max, vbc_max = hbt_report(wave, devices, t_start)
+    keep = t >= t_start
     for name, _, _, _ in devices:
         label = name.removeprefix("xdiv.").replace(".", "_")
         print(f"{label}_vce_min = {vce_min[name]:.3f}")
         print(f"{label}_vce_max = {vce_max[name]:.3f}")
         print(f"{label}_vbc_max = {vbc_max[name]:.3f}")
+    # the sense devices must conduct through the whole cycle, or the delay follows the swing
+    for side in ("p", "n"):
+        vbe = wave["xdiv.xbuf.vb"][keep] - wave[f"xdiv.xbuf.e_{side}"][keep]
+        print(f"sense_{side}_vbe_min = {np.min(vbe):.3f}")
     print(f"hbt_vce_min = {min(vce_min.values()):.3f}")
     print(f"hbt_vce_max = {max(vce_max.values()):.3f}")
     print(f"hbt_vbc_max = {max(vbc_max.values()):.3f}")
@@ -252,7 +238,6 @@ def main():
     for device, quantity in soa:
         print(f"# soa {device} {quantity}")
     print(f"soa_violations = {len(soa)}")
-    keep = t >= t_start
     # tank_p load at fin from the current through the 50 Ohm source resistor
     phasor = np.exp(-2j * np.pi * fin * t[keep])
     volts = np.trapezoid((wave["tank_p"][keep] - corner.vdd) * phasor, t[keep])

@@ -6,21 +6,41 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import divider  # noqa: E402
 import ngrun  # noqa: E402
+from measure.edges import MeasureError, crossings  # noqa: E402
+from measure.timing import chain_delay  # noqa: E402
 
 CELLS = divider.CELLS + ["replica", "ref_buffer", "injector"]
 TANK_OHMS = 5.0
 N = 8
-NAMES = ["tank_p", "tank_n", "pulse_centre", "replica_clk", "div_i", "i(vsense_p)", "i(vsense_n)",
-         "buf_p", "buf_n", "xdiv.xd23.ck_p", "xdiv.xd23.ck_n", "xdiv.d23_p", "xdiv.d23_n",
-         "xdiv.d2_p", "xdiv.d2_n", "xdiv.clk4", "i(vrep)"]
+# reference source edge to the injected current's centroid, a design estimate that only places
+# the tank_p trough near the pulse; the bench prints how far off it was
+PULSE_DELAY = 200e-12
+# replica nodes in signal order: CMOS nets at half vdd_logic, analog nets at their midpoint, pairs at zero
+REPLICA_STAGES = [("pulse_centre", "cmos"), ("xrep.r0", "analog"), ("xrep.r1", "pair"), ("xrep.r2", "pair"),
+                  ("xrep.r3", "pair"), ("xrep.r4", "pair"), ("xrep.r5", "cmos"), ("replica_clk", "cmos")]
+# the converter copy's input coupling settles with a time constant near 20 ns
+SETTLE = 90e-9
+DIVIDER_NAMES = ["tank_p", "tank_n", "div_i", "buf_p", "buf_n", "xdiv.xd23.ck_p", "xdiv.xd23.ck_n",
+                 "xdiv.d23_p", "xdiv.d23_n", "xdiv.d2_p", "xdiv.d2_n", "xdiv.clk4"]
 
 
-def deck(corner, tstop):
+def vector_names():
+    names = DIVIDER_NAMES + ["i(vsense_p)", "i(vsense_n)", "i(vrep)"]
+    for node, kind in REPLICA_STAGES:
+        names += [f"{node}_p", f"{node}_n"] if kind == "pair" else [node]
+    return list(dict.fromkeys(names))
+
+
+def deck(corner, tstop, names):
     fin = 16 * corner.fref
     period = 1 / corner.fref
     step = 1.0 / fin / 50
+    # tank_p trough PULSE_DELAY after each reference edge starts
+    phase = (270.0 - 360.0 * fin * PULSE_DELAY) % 360.0
+    amplitude = divider.TANK_AMPLITUDE
     bias_include, bias_inst = divider.bias_lines()
     return "\n".join([
         "* replica against injector and divider",
@@ -43,10 +63,10 @@ def deck(corner, tstop):
         "xinj ref_clk vdd_logic inj_p inj_n pulse_centre ib_inj vdd vdd_logic 0 injector",
         "vsense_p tank_p inj_p 0",
         "vsense_n tank_n inj_n 0",
-        f"* tank at 16 fref, 0.5 V peak a side, held through {TANK_OHMS} Ohm a side",
+        f"* tank at 16 fref with the oscillator's swing, held through {TANK_OHMS} Ohm a side",
         "vtc src_c 0 pwl(0 0 2n {vdd})",
-        f"vtp src_p src_c sin(0 0.5 {fin} {divider.START:.4g} 0 0)",
-        f"vtn src_n src_c sin(0 0.5 {fin} {divider.START:.4g} 0 180)",
+        f"vtp src_p src_c sin(0 {amplitude} {fin} {divider.START:.4g} 0 {phase:.3f})",
+        f"vtn src_n src_c sin(0 {amplitude} {fin} {divider.START:.4g} 0 {phase + 180:.3f})",
         f"rtp src_p tank_p {TANK_OHMS}",
         f"rtn src_n tank_n {TANK_OHMS}",
         "xdiv tank_p tank_n 0 0 buf_p buf_n div_i div_q ib_cml vdd vdd_logic 0 divider",
@@ -62,57 +82,105 @@ def deck(corner, tstop):
         f".tran {step:.4g} {tstop:.4g} 0 {step:.4g} uic",
         ".control",
         "run",
-        f"wrdata wave.txt {' '.join(NAMES)}",
+        f"wrdata wave.txt {' '.join(names)}",
         ".endc",
         ".end",
     ]) + "\n"
+
+
+def stage_events(wave, node, kind, corner, since):
+    """Both edges of one replica node, since the given time."""
+    t = wave["time"]
+    if kind == "pair":
+        value, level = wave[f"{node}_p"] - wave[f"{node}_n"], 0.0
+    elif kind == "cmos":
+        value, level = wave[node], corner.vdd_logic / 2
+    else:
+        value = wave[node]
+        level = 0.5 * (value[t >= since].max() + value[t >= since].min())
+    edges = np.sort(np.concatenate([crossings(t, value, level, "rise"), crossings(t, value, level, "fall")]))
+    return edges[edges >= since]
+
+
+def injector_delay(wave, cause, fin, period):
+    """pulse_centre edge to the centroid of the nearest injected current pulse (negative when the pulse comes first).
+
+    The tank's own current through the injector repeats every output cycle, so the same current
+    eight cycles later is taken off, which leaves the pulse."""
+    t = wave["time"]
+    current = (wave["i(vsense_p)"] - wave["i(vsense_n)"]) / 2
+    window = (t > cause - 0.15 * period) & (t < cause + 0.3 * period)
+    later = np.interp(t[window] + 8 / fin, t, current)
+    pulse = current[window] - later
+    residual = np.std(current[(t > cause - 0.45 * period) & (t < cause - 0.2 * period)]
+                      - np.interp(t[(t > cause - 0.45 * period) & (t < cause - 0.2 * period)] + 8 / fin, t, current))
+    if pulse.max() < 0.5e-3 or pulse.max() < 10 * residual:
+        raise MeasureError(f"no injected pulse: peak {pulse.max() * 1e3:.3f} mA over a residual of {residual * 1e3:.3f} mA")
+    pulse = np.where(pulse > 0.1 * pulse.max(), pulse, 0.0)
+    weight = np.trapezoid(pulse, t[window])
+    return np.trapezoid(pulse * t[window], t[window]) / weight - cause
 
 
 def main():
     corner = ngrun.corner_from_env()
     fin = 16 * corner.fref
     period = 1 / corner.fref
-    slot = 1 / fin
-    tstop = divider.START + 10e-9 + 2 * N * period
+    tstop = divider.START + SETTLE + 2 * N * period
+    since = divider.START + SETTLE
+    names = vector_names()
     folder = ngrun.work_dir("replica")
-    log = ngrun.run(deck(corner, tstop), folder, "replica")
-    wave = ngrun.read_columns(folder / "wave.txt", NAMES)
+    log = ngrun.run(deck(corner, tstop, names), folder, "replica")
+    wave = ngrun.read_columns(folder / "wave.txt", names)
     t = wave["time"]
     half = corner.vdd_logic / 2
 
     # replica: last out edge, tied to the pulse_centre edge before it
-    outs = divider.crossings(t, wave["replica_clk"], half)
-    centres = divider.crossings(t, wave["pulse_centre"], half)
+    outs = crossings(t, wave["replica_clk"], half)
+    centres = crossings(t, wave["pulse_centre"], half)
     out = outs[-1]
     cause = centres[centres < out][-1]
     replica = out - cause
-    spacing = np.round(np.diff(outs[outs > divider.START + 10e-9]) / period)
+    spacing = np.round(np.diff(outs[outs > since]) / period)
+    stages = [stage_events(wave, node, kind, corner, since) for node, kind in REPLICA_STAGES]
+    stages[0] = centres[centres >= since]
+    stages[-1] = outs[outs >= since]
+    _, replica_parts = chain_delay(stages, out)
 
-    # injector: centroid of the current pulse that follows that pulse_centre edge
-    current = (wave["i(vsense_p)"] - wave["i(vsense_n)"]) / 2
-    window = (t > cause - 0.4 * period) & (t < cause + 0.6 * period)
-    pulse = current[window] - np.median(current[window])
-    pulse = np.where(pulse > 0.1 * pulse.max(), pulse, 0.0)
-    weight = np.trapezoid(pulse, t[window])
-    injector = np.trapezoid(pulse * t[window], t[window]) / weight - cause
+    # divider: tank_p trough to div_i, stage by stage
+    div_delay, div_parts = divider.chain_delay(wave, corner, fin, tstop - 0.1e-9)
 
-    # divider: tank peak to div_i, stage by stage
-    div_delay, parts = divider.chain_delay(wave, corner, tstop - 0.1e-9)
-
-    error = replica - (injector + div_delay)
-    wrapped = (error + slot / 2) % slot - slot / 2
-    soa = divider.soa_count(log)
     print(f"corner = {corner.name}")
+    print(f"tank_amplitude_v = {divider.TANK_AMPLITUDE:.3f}")
     print(f"replica_edges_per_reference = 1/{int(spacing[-1]) if len(spacing) else 0}")
+    for (node, _), part in zip(REPLICA_STAGES[1:], replica_parts):
+        print(f"replica_{node.split('.')[-1]}_ps = {part * 1e12:.2f}")
+    for name, part in zip(divider.CHAIN[1:], div_parts):
+        print(f"divider_{name.split('.')[-1]}_ps = {part * 1e12:.2f}")
+    copy = replica - replica_parts[0]
     print(f"replica_delay_ps = {replica * 1e12:.2f}")
-    print(f"injector_delay_ps = {injector * 1e12:.2f}")
     print(f"divider_delay_ps = {div_delay * 1e12:.2f}")
-    print(f"replica_error_ps = {error * 1e12:.2f}")
-    print(f"replica_error_mod_slot_ps = {wrapped * 1e12:.2f}")
+    # from the copy's first analog edge on, against the divider path alone
+    print(f"divider_copy_ps = {copy * 1e12:.2f}")
+    print(f"divider_copy_error_ps = {(copy - div_delay) * 1e12:.2f}")
+    ok = bool(len(spacing) and spacing[-1] == N)
+    try:
+        injector = injector_delay(wave, cause, fin, period)
+        troughs = divider.events(wave, "tank", corner, fin)
+        nearest = troughs[np.argmin(np.abs(troughs - (cause + injector)))]
+        error = replica - (injector + div_delay)
+        print(f"injector_delay_ps = {injector * 1e12:.2f}")
+        print(f"pulse_to_trough_ps = {(cause + injector - nearest) * 1e12:.2f}")
+        print(f"replica_error_ps = {error * 1e12:.2f}")
+        ok = ok and abs(error) <= 2e-12
+    except MeasureError as failure:
+        print(f"# {failure}")
+        print("injector_delay_ps = nan")
+        print("replica_error_ps = nan")
+        ok = False
+    soa = divider.soa_count(log)
     print(f"replica_vdd_ma = {np.mean(wave['i(vrep)'][t > tstop - N * period]) * 1e3:.3f}")
     print(f"soa_violations = {len(soa)}")
-    ok = len(spacing) and spacing[-1] == N and abs(wrapped) <= 2e-12 and not soa
-    return 0 if ok else 1
+    return 0 if ok and not soa else 1
 
 
 if __name__ == "__main__":

@@ -1,0 +1,71 @@
+"""Tank troughs and stage-by-stage delays along the divider path."""
+
+import numpy as np
+
+from measure.edges import MeasureError
+
+
+def _checked(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
+        raise MeasureError(f"waveform needs two equal 1-D arrays, got {time.shape} and {value.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds a NaN or an infinity")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must increase strictly")
+    return time, value
+
+
+def fundamental(time, value, frequency, start, stop):
+    """Complex peak amplitude at frequency over the last whole cycles between start and stop."""
+    time, value = _checked(time, value)
+    if not frequency > 0:
+        raise MeasureError(f"frequency must be positive, got {frequency}")
+    cycles = int(np.floor((stop - start) * frequency + 1e-9))
+    if cycles < 1 or start < time[0] or stop > time[-1]:
+        raise MeasureError("window holds no whole cycle of the record")
+    start = stop - cycles / frequency
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.interp(t, time, value)
+    v = v - np.trapezoid(v, t) / (stop - start)
+    amplitude = 2.0 * np.trapezoid(v * np.exp(-2j * np.pi * frequency * t), t) / (stop - start)
+
+    # a record with no tone at this frequency has no trough to give
+    if abs(amplitude) < 0.3 * 0.5 * (v.max() - v.min()):
+        raise MeasureError(f"no tone at {frequency:.4g} Hz: {abs(amplitude):.3g} against a swing of {np.ptp(v):.3g}")
+    return amplitude
+
+
+def troughs(time, value, frequency, start, stop):
+    """Times of the fundamental's troughs between start and stop.
+
+    The fundamental sets the injection angle, so a pulse's dip or a harmonic does not move these
+    times, as it would move the sampled minimum."""
+    amplitude = fundamental(time, value, frequency, start, stop)
+    period = 1.0 / frequency
+    first = (np.pi - np.angle(amplitude)) / (2 * np.pi * frequency)
+    first += np.ceil((start - first) / period) * period
+    return np.arange(first, stop, period)
+
+
+def chain_delay(stages, edge):
+    """Delay from the origin stage to `edge` of the last stage, linked stage by stage.
+
+    stages holds each stage's causing edges in time order, the origin first. Every edge is tied to
+    the latest edge of the stage before it, so each stage must be faster than its input's spacing."""
+    if len(stages) < 2:
+        raise MeasureError("a chain needs an origin and one stage")
+    parts = []
+    for before in reversed(stages[:-1]):
+        before = np.asarray(before, dtype=float)
+        if before.ndim != 1 or not np.all(np.isfinite(before)) or np.any(np.diff(before) <= 0):
+            raise MeasureError("stage edges must be finite and in time order")
+        earlier = before[before < edge]
+        if earlier.size == 0:
+            raise MeasureError(f"no edge before {edge:.6g} s in a stage")
+        parts.append(edge - earlier[-1])
+        edge = earlier[-1]
+    parts.reverse()
+    return float(np.sum(parts)), parts
