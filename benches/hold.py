@@ -11,9 +11,15 @@ import divider  # noqa: E402
 import ngrun  # noqa: E402
 
 POSITIONS = 8
-T_HOLD = divider.START + 20e-9
-HOLD_WIDTH = 13e-9
-AFTER = 8e-9
+# At slow_cold the bias and cml_div23's clock bias still drift the chain by a few ps a cycle 25 ns after
+# the tank starts, so the hold comes late.
+T_HOLD = divider.START + 45e-9
+HOLD_WIDTH = 20e-9
+AFTER = 12e-9
+# The swallow comes 4 to 5 ns after the hold edge, once the hold path's tails are up, and the AC-coupled
+# stages after cml_div23 take two or three div_i cycles to settle after the phase step, so both windows start late.
+SETTLE = 10e-9
+QUIET = 6e-9
 
 
 def phase(edges, period):
@@ -39,9 +45,9 @@ def main():
         log = ngrun.run(divider.divider_deck(corner, fin, tstop, hold_pwl=pwl, vectors=names), folder, "hold")
         wave = ngrun.read_columns(folder / "wave.txt", names)
         rises = divider.crossings(wave["time"], wave["div_i"], corner.vdd_logic / 2)
-        before = rises[(rises > divider.START + 9e-9) & (rises < t_edge)]
-        middle = rises[(rises > t_edge + 4e-9) & (rises < t_fall)]
-        after = rises[rises > t_fall + 3e-9]
+        before = rises[(rises > t_edge - 11e-9) & (rises < t_edge)]
+        middle = rises[(rises > t_edge + SETTLE) & (rises < t_fall)]
+        after = rises[rises > t_fall + QUIET]
         if len(before) < 2 or len(middle) < 2 or len(after) < 1:
             return k, float("nan"), float("nan"), len(divider.soa_count(log))
         shift = phase(middle, period) - phase(before, period)

@@ -5,158 +5,222 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=in_p}
-C {ipin.sym} -200 40 0 0 {name=p2 lab=in_n}
-C {opin.sym} -200 80 0 0 {name=p3 lab=out_p}
-C {opin.sym} -200 120 0 0 {name=p4 lab=out_n}
-C {ipin.sym} -200 160 0 0 {name=p5 lab=ib_cml}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -200 240 0 0 {name=p7 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CKp model=cap_cmim w=8.94e-6 l=8.94e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 -30 0 0 {name=l0c0 sig_type=std_logic lab=in_p}
-C {lab_pin.sym} 200 30 0 0 {name=l0c1 sig_type=std_logic lab=ck_p}
-T {clock coupling} 140 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 460 0 0 0 {name=RKp w=0.5e-6 l=19.19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 460 -30 0 0 {name=l1p sig_type=std_logic lab=vck}
-C {lab_pin.sym} 460 30 0 0 {name=l1m sig_type=std_logic lab=ck_p}
-T {clock bias} 400 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=CKn model=cap_cmim w=8.94e-6 l=8.94e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 0 {name=l2c0 sig_type=std_logic lab=in_n}
-C {lab_pin.sym} 720 30 0 0 {name=l2c1 sig_type=std_logic lab=ck_n}
-T {matches CKp} 660 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 980 0 0 0 {name=RKn w=0.5e-6 l=19.19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 980 -30 0 0 {name=l3p sig_type=std_logic lab=vck}
-C {lab_pin.sym} 980 30 0 0 {name=l3m sig_type=std_logic lab=ck_n}
-T {matches RKp} 920 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1240 0 0 0 {name=RB1 w=1.0e-6 l=13.27e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1240 -30 0 0 {name=l4p sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1240 30 0 0 {name=l4m sig_type=std_logic lab=vck}
-T {clock bias 0.35 V under vdd} 1180 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RB2 w=1.0e-6 l=44.23e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 -30 0 0 {name=l5p sig_type=std_logic lab=vck}
-C {lab_pin.sym} 1500 30 0 0 {name=l5m sig_type=std_logic lab=gnd}
-T {matches RB1} 1440 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1760 0 0 0 {name=CB model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1760 -30 0 0 {name=l6c0 sig_type=std_logic lab=vck}
-C {lab_pin.sym} 1760 30 0 0 {name=l6c1 sig_type=std_logic lab=gnd}
-T {holds the clock bias} 1700 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2020 0 0 0 {name=RLMp w=1.0e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2020 -30 0 0 {name=l7p sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2020 30 0 0 {name=l7m sig_type=std_logic lab=m_p}
-T {master load, 0.40 V swing} 1960 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 260 0 0 {name=RLMn w=1.0e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 230 0 0 {name=l8p sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 200 290 0 0 {name=l8m sig_type=std_logic lab=m_n}
-T {matches RLMp} 140 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 460 260 0 0 {name=QDMp model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 480 230 0 0 {name=l9c sig_type=std_logic lab=m_n}
-C {lab_pin.sym} 440 260 0 0 {name=l9b sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 480 290 0 0 {name=l9e sig_type=std_logic lab=sdM}
-C {lab_pin.sym} 480 260 0 0 {name=l9s sig_type=std_logic lab=gnd}
-T {data pair} 400 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 720 260 0 0 {name=QDMn model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 740 230 0 0 {name=l10c sig_type=std_logic lab=m_p}
-C {lab_pin.sym} 700 260 0 0 {name=l10b sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 740 290 0 0 {name=l10e sig_type=std_logic lab=sdM}
-C {lab_pin.sym} 740 260 0 0 {name=l10s sig_type=std_logic lab=gnd}
-T {matches QDMp} 660 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 980 260 0 0 {name=QKMp model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 1000 230 0 0 {name=l11c sig_type=std_logic lab=m_n}
-C {lab_pin.sym} 960 260 0 0 {name=l11b sig_type=std_logic lab=m_p}
-C {lab_pin.sym} 1000 290 0 0 {name=l11e sig_type=std_logic lab=skM}
-C {lab_pin.sym} 1000 260 0 0 {name=l11s sig_type=std_logic lab=gnd}
-T {latch pair} 920 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1240 260 0 0 {name=QKMn model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 1260 230 0 0 {name=l12c sig_type=std_logic lab=m_p}
-C {lab_pin.sym} 1220 260 0 0 {name=l12b sig_type=std_logic lab=m_n}
-C {lab_pin.sym} 1260 290 0 0 {name=l12e sig_type=std_logic lab=skM}
-C {lab_pin.sym} 1260 260 0 0 {name=l12s sig_type=std_logic lab=gnd}
-T {matches QKMp} 1180 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 260 0 0 {name=MCMt l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 230 0 0 {name=l13d sig_type=std_logic lab=sdM}
-C {lab_pin.sym} 1480 260 0 0 {name=l13g sig_type=std_logic lab=ck_n}
-C {lab_pin.sym} 1520 290 0 0 {name=l13s sig_type=std_logic lab=tM}
-C {lab_pin.sym} 1520 260 0 0 {name=l13b sig_type=std_logic lab=gnd}
-T {clock pair} 1440 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 260 0 0 {name=MCMh l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 230 0 0 {name=l14d sig_type=std_logic lab=skM}
-C {lab_pin.sym} 1740 260 0 0 {name=l14g sig_type=std_logic lab=ck_p}
-C {lab_pin.sym} 1780 290 0 0 {name=l14s sig_type=std_logic lab=tM}
-C {lab_pin.sym} 1780 260 0 0 {name=l14b sig_type=std_logic lab=gnd}
-T {matches MCMt} 1700 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2020 260 0 0 {name=QTM model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 2040 230 0 0 {name=l15c sig_type=std_logic lab=tM}
-C {lab_pin.sym} 2000 260 0 0 {name=l15b sig_type=std_logic lab=ib_cml}
-C {lab_pin.sym} 2040 290 0 0 {name=l15e sig_type=std_logic lab=tm_e}
-C {lab_pin.sym} 2040 260 0 0 {name=l15s sig_type=std_logic lab=gnd}
-T {4 x 100 uA tail, base on ib_cml} 1960 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 520 0 0 {name=RTM w=1.0e-6 l=1.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 490 0 0 {name=l16p sig_type=std_logic lab=tm_e}
-C {lab_pin.sym} 200 550 0 0 {name=l16m sig_type=std_logic lab=gnd}
-T {2 kOhm / 4} 140 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 460 520 0 0 {name=RLSp w=1.0e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 460 490 0 0 {name=l17p sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 460 550 0 0 {name=l17m sig_type=std_logic lab=out_p}
-T {slave load, 0.40 V swing} 400 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 520 0 0 {name=RLSn w=1.0e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 490 0 0 {name=l18p sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 720 550 0 0 {name=l18m sig_type=std_logic lab=out_n}
-T {matches RLSp} 660 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 980 520 0 0 {name=QDSp model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 1000 490 0 0 {name=l19c sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 960 520 0 0 {name=l19b sig_type=std_logic lab=m_p}
-C {lab_pin.sym} 1000 550 0 0 {name=l19e sig_type=std_logic lab=sdS}
-C {lab_pin.sym} 1000 520 0 0 {name=l19s sig_type=std_logic lab=gnd}
-T {data pair} 920 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1240 520 0 0 {name=QDSn model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 1260 490 0 0 {name=l20c sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 1220 520 0 0 {name=l20b sig_type=std_logic lab=m_n}
-C {lab_pin.sym} 1260 550 0 0 {name=l20e sig_type=std_logic lab=sdS}
-C {lab_pin.sym} 1260 520 0 0 {name=l20s sig_type=std_logic lab=gnd}
-T {matches QDSp} 1180 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1500 520 0 0 {name=QKSp model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 1520 490 0 0 {name=l21c sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 1480 520 0 0 {name=l21b sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 1520 550 0 0 {name=l21e sig_type=std_logic lab=skS}
-C {lab_pin.sym} 1520 520 0 0 {name=l21s sig_type=std_logic lab=gnd}
-T {latch pair} 1440 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1760 520 0 0 {name=QKSn model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 1780 490 0 0 {name=l22c sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 1740 520 0 0 {name=l22b sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 1780 550 0 0 {name=l22e sig_type=std_logic lab=skS}
-C {lab_pin.sym} 1780 520 0 0 {name=l22s sig_type=std_logic lab=gnd}
-T {matches QKSp} 1700 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 520 0 0 {name=MCSt l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 490 0 0 {name=l23d sig_type=std_logic lab=sdS}
-C {lab_pin.sym} 2000 520 0 0 {name=l23g sig_type=std_logic lab=ck_p}
-C {lab_pin.sym} 2040 550 0 0 {name=l23s sig_type=std_logic lab=tS}
-C {lab_pin.sym} 2040 520 0 0 {name=l23b sig_type=std_logic lab=gnd}
-T {clock pair} 1960 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 780 0 0 {name=MCSh l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 750 0 0 {name=l24d sig_type=std_logic lab=skS}
-C {lab_pin.sym} 180 780 0 0 {name=l24g sig_type=std_logic lab=ck_n}
-C {lab_pin.sym} 220 810 0 0 {name=l24s sig_type=std_logic lab=tS}
-C {lab_pin.sym} 220 780 0 0 {name=l24b sig_type=std_logic lab=gnd}
-T {matches MCSt} 140 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 460 780 0 0 {name=QTS model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 480 750 0 0 {name=l25c sig_type=std_logic lab=tS}
-C {lab_pin.sym} 440 780 0 0 {name=l25b sig_type=std_logic lab=ib_cml}
-C {lab_pin.sym} 480 810 0 0 {name=l25e sig_type=std_logic lab=ts_e}
-C {lab_pin.sym} 480 780 0 0 {name=l25s sig_type=std_logic lab=gnd}
-T {4 x 100 uA tail, base on ib_cml} 400 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 780 0 0 {name=RTS w=1.0e-6 l=1.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 750 0 0 {name=l26p sig_type=std_logic lab=ts_e}
-C {lab_pin.sym} 720 810 0 0 {name=l26m sig_type=std_logic lab=gnd}
-T {2 kOhm / 4} 660 825 0 0 0.2 0.2 {}
-C {capa.sym} 980 780 0 0 {name=Cw9 m=1 value=1.0f footprint=1206 device="wire load"}
-C {lab_pin.sym} 980 750 0 0 {name=l27p sig_type=std_logic lab=m_p}
-C {lab_pin.sym} 980 810 0 0 {name=l27m sig_type=std_logic lab=gnd}
-T {unequal routing to the slave, also breaks the symmetric start in simulation} 920 825 0 0 0.2 0.2 {}
-C {capa.sym} 1240 780 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1240 750 0 0 {name=l28p sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 1240 810 0 0 {name=l28m sig_type=std_logic lab=gnd}
-T {route to cml_to_cmos} 1180 825 0 0 0.2 0.2 {}
-C {capa.sym} 1500 780 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1500 750 0 0 {name=l29p sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 1500 810 0 0 {name=l29m sig_type=std_logic lab=gnd}
-T {route to cml_to_cmos} 1440 825 0 0 0.2 0.2 {}
+T {second divide-by-2: HBT latches over NMOS clock pairs and NMOS tails, clock AC-coupled} -100 -520 0 0 0.4 0.4 {}
+C {ipin.sym} 440 -150 0 0 {name=p1 lab=in_p}
+C {ipin.sym} 600 -150 0 0 {name=p2 lab=in_n}
+C {opin.sym} 1700 -290 0 0 {name=p3 lab=out_p}
+C {opin.sym} 1700 -250 0 0 {name=p4 lab=out_n}
+C {ipin.sym} -100 -200 0 0 {name=p5 lab=ib_cml}
+C {iopin.sym} -100 -400 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -100 240 0 0 {name=p7 lab=gnd}
+N -100 -400 1600 -400 {lab=vdd}
+N -100 -200 0 -200 {lab=ib_cml}
+
+T {tail bias} 0 -470 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -330 0 1 {name=MPB1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 40 -330 0 0 {name=l1 sig_type=std_logic lab=vdd}
+N 40 -360 40 -400 {lab=vdd}
+N 80 -330 140 -330 {lab=pb}
+C {lab_wire.sym} 100 -330 0 0 {name=w1 sig_type=std_logic lab=pb}
+N 40 -300 40 -280 {lab=pb}
+N 40 -280 110 -280 {lab=pb}
+N 110 -280 110 -330 {lab=pb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -330 0 0 {name=MPB2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -330 0 1 {name=l2 sig_type=std_logic lab=vdd}
+N 180 -360 180 -400 {lab=vdd}
+T {1:1 pmos mirror, long L for matching} 60 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 20 -200 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 40 -200 0 1 {name=l3 sig_type=std_logic lab=gnd}
+N 40 -280 40 -230 {lab=pb}
+N 40 -170 40 -140 {lab=qb_e}
+C {lab_wire.sym} 40 -155 0 0 {name=w12 sig_type=std_logic lab=qb_e}
+C {sg13g2_pr/rppd.sym} 40 -110 0 0 {name=RB w=1.0e-6 l=14.94e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 -80 0 0 {name=l4 sig_type=std_logic lab=gnd}
+T {4 kOhm: half a unit of ib_cml, 50 uA} -80 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -200 0 0 {name=MNB l=0.3u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 -200 0 1 {name=l5 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 180 -170 0 0 {name=l6 sig_type=std_logic lab=gnd}
+N 180 -300 180 -230 {lab=vbn}
+N 140 -200 140 -260 {lab=vbn}
+N 140 -260 180 -260 {lab=vbn}
+N 180 -260 240 -260 {lab=vbn}
+N 240 -260 240 -230 {lab=vbn}
+C {sg13g2_pr/cap_cmim.sym} 240 -200 0 0 {name=CBN model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 240 -170 0 0 {name=l7 sig_type=std_logic lab=gnd}
+T {tail unit, 50 uA at Vov near 0.1 V
+so the tails keep 0.2 V at slow_cold} 100 -120 0 0 0.2 0.2 {}
+N 140 -200 140 150 {lab=vbn}
+N 140 150 1420 150 {lab=vbn}
+C {lab_wire.sym} 600 150 0 0 {name=w2 sig_type=std_logic lab=vbn}
+
+T {clock bias, about vdd - 0.47 V} 260 -470 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 300 -330 0 0 {name=RCK w=0.5e-6 l=13e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 300 -400 300 -360 {lab=vdd}
+N 300 -300 300 -230 {lab=vck}
+N 240 -260 260 -260 {lab=vbn}
+N 260 -260 260 -200 {lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -200 0 0 {name=MNCK l=0.3u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 300 -200 0 1 {name=l8 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 300 -170 0 0 {name=l9 sig_type=std_logic lab=gnd}
+N 300 -280 360 -280 {lab=vck}
+C {sg13g2_pr/cap_cmim.sym} 360 -250 0 0 {name=CB model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 360 -220 0 0 {name=l10 sig_type=std_logic lab=gnd}
+T {the clock sits under the data
+levels, so the off clock device
+turns off when hot} 320 -200 0 0 0.2 0.2 {}
+N 360 -280 700 -280 {lab=vck}
+C {lab_wire.sym} 420 -280 0 0 {name=w3 sig_type=std_logic lab=vck}
+
+T {clock coupling} 460 -470 0 0 0.3 0.3 {}
+N 440 -150 480 -150 {lab=in_p}
+N 480 -150 480 -120 {lab=in_p}
+C {sg13g2_pr/cap_cmim.sym} 480 -90 0 0 {name=CKp model=cap_cmim w=8.94e-6 l=8.94e-6 m=1 spiceprefix=X}
+N 480 -60 540 -60 {lab=ck_p}
+N 540 -280 540 -120 {lab=vck}
+C {sg13g2_pr/rppd.sym} 540 -90 0 0 {name=RKp w=0.5e-6 l=19.19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 540 -60 0 1 {name=l11 sig_type=std_logic lab=ck_p}
+N 600 -150 640 -150 {lab=in_n}
+N 640 -150 640 -120 {lab=in_n}
+C {sg13g2_pr/cap_cmim.sym} 640 -90 0 0 {name=CKn model=cap_cmim w=8.94e-6 l=8.94e-6 m=1 spiceprefix=X}
+N 640 -60 700 -60 {lab=ck_n}
+N 700 -280 700 -120 {lab=vck}
+C {sg13g2_pr/rppd.sym} 700 -90 0 0 {name=RKn w=0.5e-6 l=19.19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -60 0 1 {name=l12 sig_type=std_logic lab=ck_n}
+T {120 fF against about 30 fF of gate:
+most of the swing reaches the pairs;
+10 kOhm gives 1.2 ns, long against 400 ps} 440 20 0 0 0.2 0.2 {}
+
+T {master latch} 880 -470 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 840 -320 0 0 {name=RLMn w=1.0e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 -320 0 0 {name=RLMp w=1.0e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 840 -400 840 -350 {lab=vdd}
+N 1080 -400 1080 -350 {lab=vdd}
+T {1 kOhm x 0.4 mA: 0.4 V swing} 880 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 820 -200 0 0 {name=QDMp model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 920 -200 0 1 {name=QDMn model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1000 -200 0 0 {name=QKMp model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1100 -200 0 1 {name=QKMn model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 840 -200 0 1 {name=l13 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 900 -200 0 0 {name=l14 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1020 -200 0 1 {name=l15 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1080 -200 0 0 {name=l16 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 800 -200 0 0 {name=l17 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 940 -200 0 1 {name=l18 sig_type=std_logic lab=out_p}
+N 840 -290 840 -250 {lab=m_n}
+N 840 -250 840 -230 {lab=m_n}
+N 840 -250 1020 -250 {lab=m_n}
+C {lab_wire.sym} 950 -250 0 0 {name=w4 sig_type=std_logic lab=m_n}
+N 1020 -250 1020 -230 {lab=m_n}
+N 1020 -250 1120 -250 {lab=m_n}
+N 1120 -250 1120 -200 {lab=m_n}
+N 1080 -290 1080 -270 {lab=m_p}
+N 1080 -270 1080 -230 {lab=m_p}
+N 900 -270 980 -270 {lab=m_p}
+N 980 -270 1080 -270 {lab=m_p}
+N 900 -270 900 -230 {lab=m_p}
+N 980 -270 980 -200 {lab=m_p}
+T {data pair} 800 -160 0 0 0.2 0.2 {}
+T {cross pair, Nx=2 for 0.2 mA a side} 990 -160 0 0 0.2 0.2 {}
+N 840 -170 840 -140 {lab=sdM}
+N 900 -170 900 -140 {lab=sdM}
+N 840 -140 870 -140 {lab=sdM}
+C {lab_wire.sym} 850 -140 0 0 {name=w8 sig_type=std_logic lab=sdM}
+N 870 -140 900 -140 {lab=sdM}
+N 870 -140 870 -120 {lab=sdM}
+N 1020 -170 1020 -140 {lab=skM}
+N 1080 -170 1080 -140 {lab=skM}
+N 1020 -140 1050 -140 {lab=skM}
+C {lab_wire.sym} 1030 -140 0 0 {name=w9 sig_type=std_logic lab=skM}
+N 1050 -140 1080 -140 {lab=skM}
+N 1050 -140 1050 -120 {lab=skM}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -90 0 0 {name=MCMt l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1070 -90 0 1 {name=MCMh l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 830 -90 0 0 {name=l19 sig_type=std_logic lab=ck_n}
+C {lab_pin.sym} 1090 -90 0 1 {name=l20 sig_type=std_logic lab=ck_p}
+C {lab_pin.sym} 870 -90 0 1 {name=l21 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1050 -90 0 0 {name=l22 sig_type=std_logic lab=gnd}
+T {clock pair, wide: it steers
+with a 0.3 V coupled clock} 900 -100 0 0 0.2 0.2 {}
+N 870 -60 870 -40 {lab=tM}
+N 1050 -60 1050 -40 {lab=tM}
+N 870 -40 960 -40 {lab=tM}
+C {lab_wire.sym} 910 -40 0 0 {name=w6 sig_type=std_logic lab=tM}
+N 960 -40 1050 -40 {lab=tM}
+N 960 -40 960 -20 {lab=tM}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 10 0 0 {name=MTM l=0.3u w=5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 10 0 1 {name=l23 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 960 40 0 0 {name=l24 sig_type=std_logic lab=gnd}
+N 920 10 920 150 {lab=vbn}
+T {NMOS tail, 8 units: 0.4 mA} 980 60 0 0 0.2 0.2 {}
+N 1080 -270 1200 -270 {lab=m_p}
+C {lab_wire.sym} 1130 -270 0 0 {name=w5 sig_type=std_logic lab=m_p}
+N 1200 -270 1200 -200 {lab=m_p}
+N 1200 -200 1300 -200 {lab=m_p}
+C {capa.sym} 1160 -240 0 0 {name=Cw9 m=1 value=1.0f}
+C {lab_pin.sym} 1160 -210 0 0 {name=l25 sig_type=std_logic lab=gnd}
+N 1120 -250 1120 -300 {lab=m_n}
+N 1120 -300 1440 -300 {lab=m_n}
+N 1440 -300 1440 -200 {lab=m_n}
+
+T {slave latch} 1380 -470 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1340 -320 0 0 {name=RLSn w=1.0e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1580 -320 0 0 {name=RLSp w=1.0e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 1340 -400 1340 -350 {lab=vdd}
+N 1580 -400 1580 -350 {lab=vdd}
+C {sg13g2_pr/npn13G2.sym} 1320 -200 0 0 {name=QDSp model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1420 -200 0 1 {name=QDSn model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1500 -200 0 0 {name=QKSp model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1600 -200 0 1 {name=QKSn model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 1340 -200 0 1 {name=l26 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1400 -200 0 0 {name=l27 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1520 -200 0 1 {name=l28 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1580 -200 0 0 {name=l29 sig_type=std_logic lab=gnd}
+N 1340 -290 1340 -250 {lab=out_n}
+N 1340 -250 1340 -230 {lab=out_n}
+N 1340 -250 1520 -250 {lab=out_n}
+N 1520 -250 1520 -230 {lab=out_n}
+N 1520 -250 1620 -250 {lab=out_n}
+N 1620 -250 1620 -200 {lab=out_n}
+N 1580 -290 1580 -270 {lab=out_p}
+N 1580 -270 1580 -230 {lab=out_p}
+N 1400 -270 1480 -270 {lab=out_p}
+N 1480 -270 1580 -270 {lab=out_p}
+N 1400 -270 1400 -230 {lab=out_p}
+N 1480 -270 1480 -200 {lab=out_p}
+N 1340 -170 1340 -140 {lab=sdS}
+N 1400 -170 1400 -140 {lab=sdS}
+N 1340 -140 1370 -140 {lab=sdS}
+C {lab_wire.sym} 1350 -140 0 0 {name=w10 sig_type=std_logic lab=sdS}
+N 1370 -140 1400 -140 {lab=sdS}
+N 1370 -140 1370 -120 {lab=sdS}
+N 1520 -170 1520 -140 {lab=skS}
+N 1580 -170 1580 -140 {lab=skS}
+N 1520 -140 1550 -140 {lab=skS}
+C {lab_wire.sym} 1530 -140 0 0 {name=w11 sig_type=std_logic lab=skS}
+N 1550 -140 1580 -140 {lab=skS}
+N 1550 -140 1550 -120 {lab=skS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 -90 0 0 {name=MCSt l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1570 -90 0 1 {name=MCSh l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1330 -90 0 0 {name=l30 sig_type=std_logic lab=ck_p}
+C {lab_pin.sym} 1590 -90 0 1 {name=l31 sig_type=std_logic lab=ck_n}
+C {lab_pin.sym} 1370 -90 0 1 {name=l32 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1550 -90 0 0 {name=l33 sig_type=std_logic lab=gnd}
+N 1370 -60 1370 -40 {lab=tS}
+N 1550 -60 1550 -40 {lab=tS}
+N 1370 -40 1460 -40 {lab=tS}
+C {lab_wire.sym} 1410 -40 0 0 {name=w7 sig_type=std_logic lab=tS}
+N 1460 -40 1550 -40 {lab=tS}
+N 1460 -40 1460 -20 {lab=tS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 10 0 0 {name=MTS l=0.3u w=5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 10 0 1 {name=l34 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1460 40 0 0 {name=l35 sig_type=std_logic lab=gnd}
+N 1420 10 1420 150 {lab=vbn}
+T {same as the master} 1480 60 0 0 0.2 0.2 {}
+N 1580 -290 1700 -290 {lab=out_p}
+N 1620 -250 1700 -250 {lab=out_n}
+C {capa.sym} 1660 -260 0 0 {name=Cw1 m=1 value=5f}
+C {lab_pin.sym} 1660 -230 0 0 {name=l36 sig_type=std_logic lab=gnd}
+C {capa.sym} 1680 -220 0 0 {name=Cw2 m=1 value=5f}
+C {lab_pin.sym} 1680 -190 0 0 {name=l37 sig_type=std_logic lab=gnd}
+T {wire loads: the run to cml_div2's
+successor and back to the master} 1560 -150 0 0 0.2 0.2 {}
