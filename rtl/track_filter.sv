@@ -52,7 +52,8 @@ module track_filter #(
     assign decision = early_sync[1];
 
     // Tracking starts one cycle after enable, so that the code register first loads the
-    // preset even when enable is already high as reset is released.
+    // preset even when enable is already high as reset is released. The output follows the
+    // register only from then on, so the register's reset value never reaches the DAC.
     logic active, enabled;
 
     always_ff @(posedge clk or negedge reset_n)
@@ -153,6 +154,6 @@ module track_filter #(
         else if (!active) code_register <= preset;
         else              code_register <= code_next;
 
-    assign code = (enable && reset_n) ? code_register : preset;
+    assign code = active ? code_register : preset;
 
 endmodule

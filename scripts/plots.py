@@ -12,6 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches import loop, ngrun  # noqa: E402
+from measure.bus import code_at  # noqa: E402
 from measure.edges import crossings, phase_error  # noqa: E402
 
 
@@ -22,7 +23,8 @@ def lock_transient(folder, out, title="Whole transistor loop at tt (schematic, b
     div_edges = crossings(wave["time"], wave["div_i"], 0.6)
     clock_edges = crossings(wave["time"], wave["replica_clk"], 0.6)
     error = phase_error(div_edges, clock_edges, period)
-    codes = [loop.code_read(wave, at) for at in clock_edges]
+    bits = [wave[f"code{k}"] for k in reversed(range(10))]
+    codes = [code_at(wave["time"], bits, at, 0.6) for at in clock_edges]
     out_edges = crossings(wave["time"], wave["clk_out"], 0.6)
     window = 16
     freq = window / (out_edges[window:] - out_edges[:-window])

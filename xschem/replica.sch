@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} 0 -1160 0 0 {name=p1 lab=in}
+C {ipin.sym} 0 -1150 0 0 {name=p1 lab=in}
 C {opin.sym} 1940 800 0 0 {name=p2 lab=out}
 C {ipin.sym} 1080 -800 0 0 {name=p3 lab=ib_cml}
 C {iopin.sym} 2100 -1400 0 0 {name=p4 lab=vdd}
@@ -13,9 +13,8 @@ C {iopin.sym} 0 -1400 0 1 {name=p5 lab=vdd_logic}
 C {iopin.sym} 2100 -600 0 0 {name=p6 lab=gnd}
 C {lab_pin.sym} 2800 -360 0 1 {name=l280 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2800 360 0 1 {name=l281 sig_type=std_logic lab=gnd}
-T {copy of the first-cut injector's NOR, gate driver and tail switch at a twelfth: r0 steps where that injector's current was centred} 0 -1520 0 0 0.25 0.25 {}
-T {NOR with its second input low} 20 -1330 0 0 0.2 0.2 {}
-T {gate driver} 380 -1330 0 0 0.2 0.2 {}
+T {gate driver and tail switch at a twelfth: r0 steps on the rising edge of pulse_centre} 0 -1520 0 0 0.25 0.25 {}
+T {gate driver} 560 -1330 0 0 0.2 0.2 {}
 T {switch and steering device, 1 mA into RR0} 680 -680 0 0 0.2 0.2 {}
 T {CR0 slows the 0.2 V step to the 4 mV/ps that the tank trough gives at the buffer's limiting pair} 760 -1500 0 0 0.2 0.2 {}
 T {vref0 sits at the middle of the r0 step} 900 -660 0 0 0.2 0.2 {}
@@ -40,46 +39,19 @@ N 780 -600 960 -600 {lab=gnd}
 N 960 -600 1180 -600 {lab=gnd}
 N 1180 -600 1830 -600 {lab=gnd}
 N 1830 -600 2100 -600 {lab=gnd}
-N 120 -1400 120 -1290 {lab=vdd_logic}
-N 120 -1290 120 -1260 {lab=vdd_logic}
-N 120 -1230 120 -1190 {lab=nor_m}
-N 120 -1130 120 -1100 {lab=pulse}
-N 120 -1100 120 -1070 {lab=pulse}
-N 120 -1100 240 -1100 {lab=pulse}
-N 240 -1100 240 -1070 {lab=pulse}
-N 240 -1100 300 -1100 {lab=pulse}
-N 300 -1100 300 -1150 {lab=pulse}
-N 300 -1150 360 -1150 {lab=pulse}
-N 120 -1040 120 -1010 {lab=gnd}
-N 120 -1010 120 -600 {lab=gnd}
-N 240 -1040 240 -1010 {lab=gnd}
-N 240 -1010 240 -600 {lab=gnd}
-N 0 -1160 60 -1160 {lab=in}
-N 60 -1160 80 -1160 {lab=in}
-N 60 -1160 60 -1040 {lab=in}
-N 60 -1040 80 -1040 {lab=in}
-N 420 -1400 420 -1290 {lab=vdd_logic}
-N 420 -1290 420 -1260 {lab=vdd_logic}
-N 420 -1230 420 -1150 {lab=pulse_n}
-N 420 -1150 420 -1070 {lab=pulse_n}
-N 420 -1040 420 -1010 {lab=gnd}
-N 420 -1010 420 -600 {lab=gnd}
-N 380 -1260 360 -1260 {lab=pulse}
-N 360 -1260 360 -1150 {lab=pulse}
-N 360 -1150 360 -1040 {lab=pulse}
-N 360 -1040 380 -1040 {lab=pulse}
 N 620 -1400 620 -1290 {lab=vdd_logic}
 N 620 -1290 620 -1260 {lab=vdd_logic}
 N 620 -1230 620 -1150 {lab=sw}
 N 620 -1150 620 -1070 {lab=sw}
 N 620 -1040 620 -1010 {lab=gnd}
 N 620 -1010 620 -600 {lab=gnd}
-N 580 -1260 560 -1260 {lab=pulse_n}
-N 560 -1260 560 -1150 {lab=pulse_n}
-N 560 -1150 560 -1040 {lab=pulse_n}
-N 560 -1040 580 -1040 {lab=pulse_n}
-N 420 -1150 560 -1150 {lab=pulse_n}
-N 620 -1150 700 -1150 {lab=sw}
+N 580 -1260 560 -1260 {lab=in}
+N 560 -1260 560 -1150 {lab=in}
+N 560 -1150 560 -1040 {lab=in}
+N 560 -1040 580 -1040 {lab=in}
+N 620 -1150 660 -1150 {lab=sw}
+N 660 -1150 700 -1150 {lab=sw}
+N 660 -1150 660 -1120 {lab=sw}
 N 700 -1150 700 -860 {lab=sw}
 N 700 -860 740 -860 {lab=sw}
 N 780 -860 810 -860 {lab=gnd}
@@ -109,17 +81,12 @@ N 960 -1220 960 -1000 {lab=vref0}
 N 960 -1000 960 -790 {lab=vref0}
 N 960 -730 960 -600 {lab=gnd}
 N 960 -1000 1080 -1000 {lab=vref0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -1260 0 0 {name=MPNa l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 -1260 0 0 {name=l100 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -1160 0 0 {name=MPNb l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -1160 0 1 {name=l101 sig_type=std_logic lab=vdd_logic}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -1040 0 0 {name=MNNa l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 -1040 0 0 {name=MNNb l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 200 -1040 0 0 {name=l102 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -1260 0 0 {name=MPPN l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -1040 0 0 {name=MNPN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -1260 0 0 {name=MPPG l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -1040 0 0 {name=MNPG l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 0 -1150 560 -1150 {lab=in}
+C {sg13g2_pr/cap_cmim.sym} 660 -1090 0 0 {name=CTRIM model=cap_cmim w=7.07e-6 l=7.07e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 660 -1060 0 0 {name=l107 sig_type=std_logic lab=gnd}
+T {CTRIM, 75 fF: trim of the replica at tt, set by hand runs of the loop deck, until the centring step sets a trim} 300 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 760 -960 0 0 {name=QSW model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 810 -960 0 1 {name=l103 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 -860 0 0 {name=MSW l=0.13u w=5.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -221,6 +221,7 @@ module track_filter_tb;
         string name;
         int    start;
         bit    geared;
+        bit    held;
         int    start_code;
 
         if (!$value$plusargs("case=%s", name)) name = "";
@@ -258,8 +259,13 @@ module track_filter_tb;
             #1;
             run(2);
             rst_n = 1'b1;
-            run(4);
-            check(code == preset, "preset loaded when enable is high through reset");
+            held = 1'b1;
+            for (int k = 0; k < 4; k++) begin
+                #1;
+                if (code != preset) held = 1'b0;
+                run(1);
+            end
+            check(held, "code stays at the preset when reset is released with enable high");
         end else if (name == "approach") begin
             approach(start);
         end else if (name == "far") begin

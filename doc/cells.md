@@ -30,7 +30,6 @@ Increasing band or code lowers the oscillator frequency. The sampling flop's q i
 | ref_buffer | ref_in ref_clk vdd_logic gnd |
 | injector | ref_clk inj_en tank_p tank_n pulse_centre ib_inj vdd vdd_logic gnd |
 | tank_buffer | tank_p tank_n out_p out_n ib_cml vdd gnd |
-| injector | pulse_centre is an inverter on the first stage of the width-setting delay line, ahead of the pulse's middle, because the replica adds its own copies of the NOR, gate driver and tail switch after it |
 | cml_div23 | in_p in_n hold out_p out_n ib_cml vdd vdd_logic gnd |
 | cml_div2 | in_p in_n out_p out_n ib_cml vdd gnd |
 | cml_to_cmos | in_p in_n out ib_cml vdd vdd_logic gnd |
@@ -41,13 +40,18 @@ Increasing band or code lowers the oscillator frequency. The sampling flop's q i
 
 Buses are written bit by bit in the netlist, most significant bit first (band[2] band[1] band[0]). In xschem a bus pin is labelled `band[2:0]`, which the netlister expands in that order.
 
-## Notes on the first cut
+## Notes on the cells
+
+Every schematic is drawn by hand, with wires, in signal-flow order.
 
 | Cell | Note |
 |---|---|
-| tank_buffer | a 20 fF cap_cmim from each tank node into a common-base npn13G2, so the buffer crosses zero at the tank's peaks; the divider level feeds it tank_n on its first input, because the injector sinks its pulse from tank_p and zero angle is the trough of tank_p |
-| cml_div23 | one rising edge of hold swallows exactly one input cycle, through a toggle, a synchronizer and a latch that gates one clock-high phase |
-| tspc_div4 | clocked-inverter (C2MOS) flops in a synchronous Johnson counter; the first TSPC version glitched |
-| replica | copies of the injector's gate and switch, then half-scale copies of the divider stages; out rises every 8 reference cycles |
-| varactor_dac | the 4 MSBs drive 15 segments to the string ends in groups of 8, 4, 2 and 1, which gives the same capacitance as a thermometer code with far fewer devices; the 6 LSBs set the sixteenth segment from a binary-switched 63-unit rppd string whose total stays constant, so the tap is monotonic in the code |
-| bias, colpitts, capbank | written by `scripts/oscillator_schematics.py`; varactor_dac by `scripts/dac_schematic.py` |
+| colpitts | the vdd port is not connected inside the cell, because the collectors take vdd through the coil's centre tap |
+| injector | differential: one pulse into each side, half an output period apart, from degenerated NMOS sinks mirrored from ib_inj under an npn13G2 pair whose base sits at 0.9 vdd; the width and spacing cells are foot-starved from the same mirror; pulse_centre is a buffered tap on the spacing cell's output, and its rising edge comes after the injected current's centre (64 ps at tt, see the injector bench) |
+| tank_buffer | a 20 fF cap_cmim from each tank node into a common-base npn13G2 biased at 0.4 mA, twice the capacitor's peak current at the largest swing, so the buffer crosses zero at the tank's extremes; the divider level feeds it tank_n on its first input, because zero angle is the trough of tank_p |
+| cml_div23 | the latches' clocks are AC-coupled from in_p and in_n; one rising edge of hold swallows exactly one input cycle about 4 ns later, through a synchronizer, an xor and a retiming latch that force the master for one transparent phase; hold must stay high, and then low, for at least 8 ns; the hold path draws nothing while hold is low; latch tails are NMOS, mirrored from ib_cml |
+| cml_div2 | AC-coupled clock, NMOS tails mirrored from ib_cml |
+| cml_to_cmos | the ib_cml and vdd ports are not connected inside the cell |
+| tspc_div4 | clocked-inverter (C2MOS) flops in a synchronous Johnson counter, so div_i and div_q are valid only while clk runs; rst clears the counter over clock edges |
+| replica | a shaped first stage (the edge into the tank_buffer copy has the tank's slope), then half-scale copies of the divider stages; out rises every 8 reference cycles; its injector section still copies the first-cut injector's NOR and gate driver |
+| varactor_dac | the 4 MSBs switch 15 segments in groups of 8, 4, 2 and 1 through local drivers; the 6 LSBs set segment 15 from a 64-unit string of 2 kOhm units with half units at both ends, so the tap sits at (code + 1/2)/64 and is monotonic |
