@@ -3,18 +3,7 @@
 import numpy as np
 
 from measure.edges import MeasureError
-
-
-def _waveform(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasureError(f"waveform needs two equal 1-D arrays, got {time.shape} and {value.shape}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("waveform holds a NaN or an infinity")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time runs backwards")
-    return time, value
+from measure.edges import _checked as _waveform
 
 
 def settling_time(time, value, start, stop, tolerance, tail=5e-9):

@@ -3,15 +3,13 @@
 import numpy as np
 
 from measure.edges import MeasureError
+from measure.edges import _checked as _waveform
 
 
 def _checked(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
-        raise MeasureError(f"waveform needs two equal 1-D arrays, got {time.shape} and {value.shape}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("waveform holds a NaN or an infinity")
+    time, value = _waveform(time, value)
+    if time.size < 3:
+        raise MeasureError(f"waveform needs at least three points, got {time.size}")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time must increase strictly")
     return time, value
