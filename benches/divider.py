@@ -205,7 +205,7 @@ def main():
     periods = np.diff(window)
     # a missed or extra input cycle moves a period by 200 ps; the bias still settles by a few ps
     div_ok = int(len(periods) >= 15 and np.all(np.abs(periods - 16 / fin) < 20e-12))
-    print(f"corner = {corner.name}")
+    print(f"# corner {corner.name}")
     print(f"fin_ghz = {fin / 1e9:.3f}")
     print(f"tank_amplitude_v = {TANK_AMPLITUDE:.3f}")
     print(f"div_ok = {div_ok}")
