@@ -151,7 +151,7 @@ The first whole transistor loop did not lock at tt. It was read as a designer re
      - serious
      - The loop bench measured the lead in a side run and chose the number of holds itself, and the loop cost 89 CPU minutes.
      - The loop deck drives only supplies, the reference, reset and constants: band, a code written in the deck, and a fixed count of holds. The tracking filter does the rest. No side runs.
-     - Bench ``loop`` in ``signoff run``: 30.2 CPU minutes at tt.
+     - Bench ``loop`` in ``signoff run``: 28.2 CPU minutes at tt.
    * - L8
      - serious
      - 26.9 mW at tt against 25: the hold path drew 2.2 mA at all times, the replica 2.3 mA, the Colpitts 2.5 mA a side.

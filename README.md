@@ -17,7 +17,7 @@ The tank_buffer senses the tank's capacitor current, so the divider clocks at th
 
 ## Results
 
-Figures of the rows that are built, from one clean-clone run of `.ci/run` (2026-12-21, commit 2cc6613), which ran `signoff run signoff/ilcm.toml` whole. All come from the schematic (no block is drawn yet). `signoff/pending` lists every row that is not met or not built, with its best figure.
+Figures of the rows that are built, from one clean-clone run of `.ci/run` (2026-12-21, commit b4ce201), which ran `signoff run signoff/ilcm.toml` whole. All come from the schematic (no block is drawn yet). `signoff/pending` lists every row that is not met or not built, with its best figure.
 
 | Row | Limit | tt | slow | fast | Verdict |
 |---|---|---|---|---|---|
@@ -31,7 +31,7 @@ Figures of the rows that are built, from one clean-clone run of `.ci/run` (2026-
 | injection_lock_range (block) | 15 to 22 MHz | 19.2 MHz | 16.2 MHz | 13.6 MHz | missed at fast, on `signoff/pending` |
 | dac_settling (block) | at most 25.6 ns | 16.5 ns | 18.7 ns | 14.0 ns | met |
 | oscillator_swing (block) | 0.2 to 0.4 V a side | 0.273 V | 0.283 V | 0.273 V | met |
-| replica_error (block) | within 2 ps | +198.4 ps | +273.5 ps | +138.9 ps | missed, on `signoff/pending` (see below) |
+| replica_error (block) | within 2 ps | +198.4 ps | +273.5 ps | +138.9 ps | missed, on `signoff/pending` |
 | every other row of the specification | | | | | not built yet, on `signoff/pending` |
 
 Rows marked block are the project's own, in `signoff/ilcm.toml`, for the block figures that the loop rests on.
@@ -40,7 +40,7 @@ The last line of that run was `SIGNOFF OPEN ilcm (not signed off)`. The datashee
 
 ## Status
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is at `SIGNOFF OPEN`: the whole transistor loop locks at typical from preset codes (15.9 ppm over the last 64 reference cycles, with the divided edge 21.7 ps ahead of the flop clock and tracking still stepping), and every row that is built runs at tt, slow and fast where the specification asks. Three rows are missed and listed: power (25.71 mW), the replica's error, and the lock-range estimate at fast. In that run the replica bench exited non-zero on its miss, so signoff recorded no value for replica_error; the figures above are from the same runs' logs, and the bench now exits non-zero only when it measures nothing. Most other rows wait for parts that are not built yet (the sequencer and the rest of the logic, the model, the drawn capbank, the flow and the faults). `signoff/pending` lists each of them with its reason.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is at `SIGNOFF OPEN`: the whole transistor loop locks at typical from preset codes (15.9 ppm over the last 64 reference cycles, with the divided edge 21.7 ps ahead of the flop clock and tracking still stepping), and every row that is built runs at tt, slow and fast where the specification asks. Three rows are missed and listed: power (25.71 mW), the replica's error, and the lock-range estimate at fast. Most other rows wait for parts that are not built yet (the sequencer and the rest of the logic, the model, the drawn capbank, the flow and the faults). `signoff/pending` lists each of them with its reason.
 
 ## Using it
 

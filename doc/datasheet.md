@@ -24,7 +24,7 @@ The present top level is the analog core (`spice/core.sp`) and the tracking filt
 
 ## Results
 
-The rows of the specification that are built, from one clean-clone run of `.ci/run` (2026-12-21, commit 2cc6613), which ran `signoff run signoff/ilcm.toml` whole. Every other row is on `signoff/pending` with its reason.
+The rows of the specification that are built, from one clean-clone run of `.ci/run` (2026-12-21, commit b4ce201), which ran `signoff run signoff/ilcm.toml` whole. Every other row is on `signoff/pending` with its reason.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The block rows are the project's own, in `signoff/ilcm.toml`, for the figures th
 | injection_lock_range | 15 to 22 MHz | 19.2 MHz | 16.2 MHz | 13.6 MHz (missed) | bench injector |
 | dac_settling | at most 25.6 ns | 16.5 ns | 18.7 ns | 14.0 ns | bench dac |
 | oscillator_swing | 0.2 to 0.4 V a side | 0.273 V | 0.283 V | 0.273 V | bench osc |
-| replica_error | within 2 ps | +198.4 ps | +273.5 ps | +138.9 ps (missed) | bench replica; the bench exited non-zero on its miss in that run, so signoff recorded no value, and these figures are from the same runs' logs |
+| replica_error | within 2 ps | +198.4 ps | +273.5 ps | +138.9 ps (missed) | bench replica |
 
 Other figures of the same runs:
 
@@ -80,7 +80,7 @@ Random jitter, the spur, the static offset and every model row are not built yet
 
 ## Runs
 
-CPU time is that of one corner of a bench. The loop's is summed from its own `cpu_minutes`; the others are wall times of their run folders in the clean-clone run, one ngspice thread a process, so they are estimates. The whole clean-clone `.ci/run` took 33 minutes on 8 cores, against an aim of 30.
+CPU time is that of one corner of a bench. The loop's is summed from its own `cpu_minutes`; the others are wall times of their run folders in the clean-clone run, one ngspice thread a process, so they are estimates. The whole clean-clone `.ci/run` took 35 minutes on 8 cores (30 of them in `signoff run`), against an aim of 30.
 
 | Run | What it does | Corner | CPU minutes |
 |---|---|---|---|
@@ -89,7 +89,7 @@ CPU time is that of one corner of a bench. The loop's is summed from its own `cp
 | bench dac | code steps into the capbank's loads and a static sweep | each corner | about 2.5 |
 | bench replica | replica and divider path on a driven tank, 90 ns to settle | each corner | about 5.6 |
 | bench flop | one transient a mismatch sample | tt, 10 samples | about 0.6 a sample |
-| bench loop | whole transistor loop, 390 ns: start-up, 7 holds, tracking, 64 reference cycles | tt | 30.2 (from the bench's cpu_minutes) |
+| bench loop | whole transistor loop, 390 ns: start-up, 7 holds, tracking, 64 reference cycles | tt | 28.2 (from the bench's cpu_minutes) |
 | whole `signoff run` | all of the above | | about 97 |
 
 ## Power at typical
