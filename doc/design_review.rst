@@ -126,7 +126,7 @@ The first whole transistor loop did not lock at tt. It was read as a designer re
      - blocker
      - With the pulse restored the first cut gave fL near 34 MHz, over the 30.6 MHz that lock_range allows, because I16 was sized without the oscillator's measured Iosc.
      - I16 sized against Iosc = V0/Rp (0.27 V a side over 273 Ohm): 0.133 mA at tt.
-     - ``injector`` bench, row injection_lock_range (15 to 22 MHz): 19.2 / 16.2 / 13.6 MHz at tt / slow / fast, so fast misses and is listed. Hand runs of the loop deck at codes 440 to 560 (tracking off) show the divided edge moving 0.49 ps per LSB near the centre, which matches fL of about 19 MHz at tt. A run past the lock edge that shows the beat was not made.
+     - ``injector`` bench, row injection_lock_range (15 to 22 MHz): 19.2 / 16.2 / 13.6 MHz at tt / slow / fast, so fast misses and is listed. Hand runs of the loop deck at codes 440 to 560 (tracking off, replica before its trim capacitor) show the divided edge moving 0.49 ps per LSB near the centre, which matches fL of about 19 MHz at tt. A run past the lock edge that shows the beat was not made.
    * - L3
      - serious
      - A sinking injector locks with its collector at the tank_p trough, where the first cut's HBT saturated, and its current came from a switch in triode that doubled fL over corners.

@@ -74,7 +74,7 @@ Figures of the make targets, run by hand on the committed netlists:
 | divider at slow_cold | divides at 5.1 GHz, lowest HBT VCE 0.40 V, highest VBC 0.44 V | slow_cold | `ILCM_CORNER=slow_cold make divider` |
 | one hold moves div_i by | 200.83 to 200.97 ps over 8 edge positions | tt | `make hold` |
 | output swing into 50 fF | 1.34 V | tt | `make output_buffer` |
-| lock range from the stationary phase | divided edge moves 0.49 ps per LSB near code 488, about 19 MHz of fL | tt | hand runs of the loop deck at codes 440, 480, 520 and 560 with tracking held in reset |
+| lock range from the stationary phase | divided edge moves 0.49 ps per LSB near code 488, about 19 MHz of fL | tt | hand runs of the loop deck at codes 440, 480, 520 and 560 with tracking held in reset, on the committed netlists except the replica, which had no trim capacitor yet (the trim moves the flop clock, not the divided edge) |
 
 Random jitter, the spur, the static offset and every model row are not built yet.
 
