@@ -21,6 +21,8 @@ LEVELS = ["coil_pi.sp", "oscillator.sp", "divider.sp", "core.sp", "logic.sp"]
 # register presets: band 3 and a code 4 LSB under its centre at tt
 BAND = 3
 PRESET = 484
+# replica trim, mid-range until the replica has its trim
+TRIM = 8
 
 # Divider slot: a fixed count of holds after start-up puts div_i within one slot of the
 # replica's clock. The count was found by hand runs of this deck at tt. A hold must stay
@@ -67,6 +69,7 @@ def step_pwl(at_ns, low, high):
 
 def deck(corner, behavioural, record):
     band_nets, band_ties = ties("band", BAND, 3)
+    trim_nets, trim_ties = ties("trim", TRIM, 4)
     code_nets = " ".join(f"code{k}" for k in reversed(range(10)))
     preset_nets = " ".join(f"preset{k}" for k in reversed(range(10)))
     # the preset stands for a register value: static levels into the logic's bridges
@@ -88,6 +91,7 @@ rref ref_src ref_in 50
 
 * presets and constant controls
 {band_ties}
+{trim_ties}
 {preset_levels}
 xtie_en en vdd_logic gnd sg13g2_tiehi
 xtie_inj_en inj_en vdd_logic gnd sg13g2_tiehi
@@ -96,8 +100,8 @@ xtie_track track vdd_logic gnd sg13g2_tiehi
 {driven("hold", hold_pwl)}
 {driven("rst_n", step_pwl(TRACK_NS, 0, 1.2))}
 
-xcore ref_in en rst {band_nets} {code_nets}
-+ inj_en hold clk_out clk_logic div_i early tank_p tank_n vdd vdd_logic gnd core
+xcore ref_in en rst {band_nets} {code_nets} {trim_nets}
++ inj_en hold clk_out clk_logic div_i div_q early tank_p tank_n vdd vdd_logic gnd core
 xlogic clk_logic early rst_n track {preset_nets} {code_nets} vdd_logic gnd logic
 cload clk_out gnd 50f
 .control

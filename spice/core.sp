@@ -1,6 +1,6 @@
 * ilcm analog core
 .subckt core ref_in en rst band2 band1 band0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-+ inj_en hold clk_out clk_logic div_i early tank_p tank_n vdd vdd_logic gnd
++ trim3 trim2 trim1 trim0 inj_en hold clk_out clk_logic div_i div_q early tank_p tank_n vdd vdd_logic gnd
 
 * bias and oscillator
 xbias vdd gnd en ib_osc ib_cml ib_inj vbase bias
