@@ -1,0 +1,164 @@
+# Model
+
+The model in `model/` is a sampled z-domain model of the whole ilcm, one step per reference cycle. It carries the injection-locked oscillator's phase, the divider with its holds and counters, the sampling flop and the logic, so that cold start, the thermal ramps and the tracking loop can be run for milliseconds of chip time in seconds of CPU. Every figure a corner needs is one `Parameters` object, which the model bench fills from its own ngspice runs at that corner. The model itself runs no simulator.
+
+## Oscillator and divider
+
+We track theta, the oscillator's phase against the sixteenth harmonic of the reference in output radians (positive when the oscillator leads). Each reference cycle it moves by
+
+    theta[k+1] = theta[k] + 2 pi df / fref - beta sin theta[k],    beta = 2 pi fL / fref
+
+where df is the free-running frequency minus 16 fref and fL = (f0 / 2Q)(I16 / Iosc) with Iosc = V0 / Rp. Inside the lock range the phase settles at the stationary angle, sin phi = df / fL. Outside it the phase slips at the beat sqrt(df^2 - fL^2). With injection off, beta is zero and the phase walks freely. At fL = 19.1 MHz (tt) the lock settles with a time constant of 8.3 ns, about 2.6 reference cycles.
+
+The free-running frequency comes from the band table, measured at the corner's temperature and interpolated linearly in code, plus a linear or quadratic drift in temperature. A code reaches the frequency after ceil(dac_settle_s fref) reference cycles (9 at tt), a pure delay that stands for the DAC's settling.
+
+The divider's position against the reference is theta / 2 pi, minus one output cycle for each rising edge of `hold`, plus the starting slot. The counters see floor((16 k + position) / 4) 1.25 GHz cycles after k reference cycles, so a count over 256 reference cycles is 1024 on target and moves in steps of one 1.25 GHz cycle (4.9 MHz at the output).
+
+## Flop
+
+The divided edge leads the flop's clock by position / f0 plus the replica error at the current trim code, wrapped to half a reference period. The flop reads early (1) when that lead is larger than its offset. An early decision raises the code, which lowers the frequency, so the loop settles where the divided edge meets the replica's clock. One hold moves the edge 1 / f0 later (200 ps at 5 GHz). The flop clocks once every 8 reference cycles, and the loop keeps only those decisions.
+
+## Logic
+
+`model/logic.py` is the RTL of `ilcm_logic` written again in Python, register for register: the sequencer, band_search with its restoring divider for the secant step, freq_counter with its two-cycle sampling delay, track_filter and lock_detect. The register block is replaced by a `Registers` object and the straps by `Straps`, and the reference monitor is left out because the model's reference never stops.
+
+The test `tests/test_model_replay.py` keeps the two in step. It runs the model closed loop, writes the plant's div_i, div_q and early edges to a file, replays them into the RTL in Icarus, and compares band, code, trim, inj_en, hold, locked, cal_fail and the sequencer state at every clk_logic edge. Its cases are cold starts at 312.5, 306.25 and 317.0 MHz (the last takes secant steps), a reference outside every band and a warm start. Any difference in any of these outputs at any edge of these cases fails it.
+
+## Phase noise and jitter
+
+The locked output's phase noise follows the injection below fL and the oscillator above it:
+
+    L_ILO(f) = (16^2 L_REF(f) wL^2 cos^2 phi + w^2 L_VCO(f)) / (wL^2 cos^2 phi + w^2)
+
+with wL = 2 pi fL and w = 2 pi f. L_VCO comes from the ISF (Hajimiri and Lee, "A general theory of phase noise in electrical oscillators", section on the ISF): Gamma_rms^2 (i^2 / df) / (2 q_max^2 dw^2), raised by the 1/f^3 corner. L_REF is the injector's and ref_buffer's timing-jitter density at fref, 0.5 (2 pi fref)^2 S_t. The output buffer adds its own flat floor. The integrated jitter is sigma_t = sqrt(2 integral 10^(L/10) df) / (2 pi f0) from 10 kHz to 100 MHz, and each source is integrated on its own as well, so the terms add as variances. The reference source itself is never included.
+
+## Rows
+
+Each row function takes a `Parameters` object alone. The logic's registers are the RTL's reset values except LATENCY, which we set to the decision latency that the parameters give (`registers_for`): one cycle for the code register, the DAC's settling in clk_logic cycles, one time constant of the lock, two for the flop clocking every second cycle and two retiming flops. That is 9 at tt and slow, the reset value, and 8 at fast.
+
+| Row | How it is computed |
+|---|---|
+| lock_range_mhz | fL from I16, V0, Rp and Q |
+| tracking_bw_khz | from the slow gear's slope: it moves one LSB every SLOW_K clk_logic cycles at most, so a one-LSB disturbance is followed up to f_logic / (2 pi SLOW_K); not measured from a simulated response |
+| cold_start_us | reset release to `locked`, worst over 306.25 to 318.75 MHz in 0.5 MHz steps and all 16 starting slots (416 runs, each stopped at 60 us); infinite if any run fails |
+| ramp_rise_unlocked_cycles, ramp_fall_unlocked_cycles | cold start at one end of -40 to 125 C, then a 1 ms ramp to the other (312,500 reference cycles); cycles in which the plant slips, `locked` is low or the band differs from the one chosen at start |
+| jitter_ps | integrated jitter at the centre of the lock range (phi = 0) |
+
+`phase_step_response` gives the output's delay against time after the reference is delayed by a step, with tracking frozen, for the agreement bench.
+
+### Figures with the schematic's sets
+
+These come from `python3 -m model tt` (and `slow`, `fast`), model, with the parameter sets typed in from the schematic's bench results. At slow and fast the ramps end early because the cold start at the ramp's first temperature fails, and the whole ramp is counted.
+
+| Row | tt | slow | fast | CPU s at tt, slow, fast |
+|---|---|---|---|---|
+| lock_range_mhz | 19.10 | 16.24 | 13.60 | under 0.01 each |
+| tracking_bw_khz | 64.8 | 66.1 | 63.5 | under 0.01 each |
+| cold_start_us | 20.85 | infinite | infinite | 4.9, 7.3, 8.3 |
+| ramp_rise_unlocked_cycles | 0 | 312500 | 312500 | 0.8, 0.02, 0.02 |
+| ramp_fall_unlocked_cycles | 0 | 312500 | 312500 | 0.8, 0.02, 0.02 |
+| jitter_ps | 0.51 | 0.49 | 0.47 | under 0.01 each |
+
+Note that the jitter figures are not estimates of the circuit. No noise run exists yet, so the noise fields of these sets are the plan's jitter budget turned back into densities (oscillator 0.1 ps, reference path 0.4 ps, output buffer 0.3 ps at 19 MHz of lock range). The model bench replaces them with its own .noise and ISF runs.
+
+At tt every one of the 416 cold starts locks, the median in 16.8 us and the worst in 20.85 us (310.75 MHz): 3.6 us of band search, 3.5 us of fine acquisition with four counts, 2.0 us in the two alignments, 10.9 us of centring (nearly all of it finding the lock edges) and 0.9 us of tracking. Centring leaves the code between 0.03 and 4.1 MHz below centre. The 32 runs beyond the spur's 3.06 MHz are at 312.25 and 312.75 MHz, where band 3's table changes its DAC gain at code 512. With centring off the worst cold start is 10.7 us.
+
+At slow and fast no cold start locks. The replica's error from bench replica, modulo one output period, is +73.5 ps at slow and -61.1 ps at fast, beyond the 50 ps that the stationary angle can cover, so the flop has no zero in the lock range. The failure notes on tracking at LATENCY 5, on centring in a slipped slot, on the fine window and on the replica error beyond the lock angle give each case.
+
+### Parameter sets
+
+| Set | Band table | I16, swing | Replica error at trim 8 | Divider delay | DAC settling |
+|---|---|---|---|---|---|
+| `typical()` | bench osc at tt | 0.133 mA, 0.27 V a side | +198.4 ps | 387.3 ps | 27.0 ns |
+| `slow()` | bench osc at slow | 0.085 mA, 0.207 V a side | +273.5 ps | 504.8 ps | 32.1 ns |
+| `fast()` | bench osc at fast | 0.112 mA, 0.313 V a side | +138.9 ps | 297.1 ps | 22.7 ns |
+
+All three take Rp 273 Ohm and Q 8.8 from the injector bench's tank constants, the flop's offset as the mean of bench flop's 10 mismatch samples (0.25 ps), and 1.5 ps a trim step from the plan, because the replica has no trim yet. No drift run exists, so each set uses the plan's estimate of 60 MHz over -40 to 125 C, falling with temperature.
+
+## API
+
+The package needs NumPy and SciPy only. Units are SI throughout (Hz, s, A, V, Ohm, C, degrees Celsius).
+
+### Parameters (`model/parameters.py`)
+
+`Parameters` is a dataclass. Every field must be given and finite, or construction raises `ValueError`.
+
+| Field | Meaning |
+|---|---|
+| corner | name of the corner (`tt`, `slow`, `fast`) |
+| fref_hz | reference frequency; the output target is 16 fref_hz |
+| temperature_c | temperature at which the band table was measured |
+| bands | 8 lists (band 0 to 7) of `[code, f_hz]` pairs, codes rising in 0..1023, at least two a band; linear interpolation in code, clamped at the ends |
+| drift_hz_per_k, drift_hz_per_k2 | f(T) = f(table) + d1 (T - Tc) + d2 (T - Tc)^2, Tc = temperature_c |
+| i16_a | injected current at the sixteenth harmonic, differential |
+| v0_v | oscillator fundamental amplitude, differential (twice the amplitude a side) |
+| rp_ohm, q | tank's differential parallel resistance and quality factor |
+| divider_delay_s | tank extreme to div_i edge (only shifts the edge times that `Plant.step` reports) |
+| replica_error_s | 16 values, trim code 0 to 15: replica delay minus divider path; positive moves the flop's clock later, so the divided edge reads earlier |
+| flop_offset_s | lead of the divided edge over the flop clock at which the decision flips |
+| dac_settle_s | code change to frequency within one LSB; the plant applies each code after ceil(dac_settle_s fref) reference cycles |
+| isf_rms | Gamma_rms of the oscillator's impulse sensitivity function |
+| tank_noise_a2_hz | differential noise current density into the tank, single-sided (A^2/Hz) |
+| charge_max_c | q_max, the tank capacitance times the differential amplitude |
+| flicker_corner_hz | 1/f^3 corner of the oscillator's phase noise (0 for none) |
+| reference_jitter_s2_hz | timing-jitter density of the injector and ref_buffer (s^2/Hz, single-sided, white) |
+| reference_flicker_corner_hz | its 1/f corner (0 for none) |
+| buffer_jitter_s2_hz | output buffer's timing-jitter density (s^2/Hz, white) |
+
+Derived: `fout_hz` (16 fref), `iosc_a` (v0_v / rp_ohm), `lock_range_hz` = (fout/2Q)(i16/iosc), `frequency(band, code, temperature_c=None)`, `drift_hz(temperature_c)`, `frequency_table()`.
+
+`Parameters.typical()`, `Parameters.slow()` and `Parameters.fast()` give the schematic's figures at tt, slow and fast (`Parameters.corner_set(name)` picks one). `to_json()` and `Parameters.from_json(text)` round-trip exactly; a missing, unknown or garbled field raises `ValueError`. `replace(**changes)` returns a copy with fields changed.
+
+`Parameters.from_figures(figures, flop_offset_s=0.0, buffer_jitter_s2_hz=None)` builds a set from the dict that `characterise()` returns. It merges the DAC curve into its band, fits the drift through the three temperatures (linear where only two differ), interpolates the replica error over the trims measured (one value for every trim where there are none), weights the ISF by the noise current over the 16 bias points, takes the 1/f^3 corner from the oscillator's noise at 10 kHz and 1 MHz, and spreads an rms jitter white over half the rate of its edges (fref / 2 for the reference path, 8 fref for the output buffer). An incomplete or garbled dict raises `ValueError`.
+
+### Plant (`model/plant.py`)
+
+```python
+plant = Plant(params, temperature=None, slot=0, phase=0.0)
+edges, early = plant.step(band, code, inj_en, hold, trim)   # one reference cycle
+early = plant.advance(band, code, inj_en, hold, trim)        # the same, without edge times
+```
+
+Each call is one reference cycle. `hold` is the level of the hold line during that cycle; its rising edge retards the divider by one output period. `early` is the flop's decision at this cycle's reference edge (1: div_i already high at the replica clock's edge); the real flop clocks once every 8 reference cycles, so the caller keeps every eighth value. `edges` lists the divider's quarter transitions in the cycle as `(time_s, index)`, the time from this cycle's reference edge with the divider delay included, index 0 div_i rising, 1 div_q rising, 2 div_i falling, 3 div_q falling. There are usually four, fewer or more while the oscillator slips or after a hold.
+
+| Attribute | Meaning |
+|---|---|
+| theta | oscillator phase against 16 times the reference, output radians, positive leading |
+| offset_hz | free-running offset from 16 fref in the last cycle (band, applied code, temperature) |
+| locked | injection on and abs(offset_hz) below the lock range |
+| count | 1.25 GHz cycles counted by the divider since the start (integer), as the counters see them |
+| position | divider against the reference in output cycles (theta / 2 pi - holds + slot) |
+| temperature | may be set between steps (thermal ramps) |
+| lead(trim) | divided edge ahead of the flop clock, seconds, wrapped to half a reference period |
+| shift_reference(delay_s) | delays the reference from now on (a phase step) |
+
+`slot` (0 to 15, or any float) places the divider against the reference at the start, in output cycles. Also `stationary_angle(offset_hz, fl_hz)` (None outside the lock range) and `beat_hz(offset_hz, fl_hz)`.
+
+### Logic (`model/logic.py`)
+
+```python
+logic = Logic(registers=Registers(), straps=Straps())
+logic.clock(early, count)       # one clk_logic cycle (4 reference cycles)
+```
+
+`early` is the flop's output at this clk_logic edge, before the logic's two retiming flops; `count` is `plant.count`. The outputs after the edge are attributes: `band`, `dac_code`, `trim`, `inj_en`, `hold`, `locked`, `lock_lost`, `cal_fail`, `slow_gear`, `holds` and `state` (the name of the sequencer state, as in the register map). `Registers` holds the register values, by default the RTL's reset values (start_wait 1, settle_wait 4, fine_gain 16, lock_wait 4, align_offset 32, decision_wait 4, centre on, centre_limit 1024, latency 9, slow_k 192, track_limit 1024). `Straps` holds the stored calibration (cal_valid, cal_band, cal_code, cal_trim), and cal_valid gives a warm start.
+
+### Runs and rows (`model/loop.py`, `model/noise.py`)
+
+| Function | Returns |
+|---|---|
+| `run(params, cycles, fref_hz=None, slot=0, phase=0.0, registers=None, straps=None, temperature=None, stop_when_locked=False, trace=False)` | a `Run` with the final `plant` and `logic`, `locked_at` (first reference cycle with `locked`), `unlocked_cycles` after it, and with `trace` a dict of per-clk_logic series (state, band, code, offset, lead, plant locked); `temperature` may be a function of the reference cycle; registers default to the RTL's |
+| `cold_start(params, fref_hz=None, slot=0, registers=None)` | `(time_us, state)`: reset release to `locked`, or `None` and the final state (for example `CAL_FAIL`) |
+| `decision_latency(params)`, `registers_for(params)` | the decision latency in clk_logic cycles, and the reset values with LATENCY set to it, which the rows use unless given other registers |
+| `lock_range_mhz(params)` | fL in MHz |
+| `tracking_bw_khz(params, registers=None)` | slow gear's slope over 2 pi times a one-LSB disturbance, kHz |
+| `cold_start_us(params, registers=None, references=None, slots=range(16))` | worst time to lock over the reference range and the starting slots; infinity when any run fails |
+| `ramp_rise_unlocked_cycles(params)`, `ramp_fall_unlocked_cycles(params)` | reference cycles out of lock or out of the start band during a 1 ms ramp from -40 to 125 C and back |
+| `jitter_ps(params)` | integrated jitter 10 kHz to 100 MHz, reference source excluded |
+| `jitter_terms_ps(params)` | the same by source: `oscillator`, `reference_path`, `output_buffer`, `total` |
+| `phase_step_response(params, step_s, cycles=64, offset_hz=0.0)` | `(time_s, delay_s)`: output edges' delay against time after the reference is delayed by step_s at time 0, tracking frozen |
+| `rows(params, registers=None)` | `(figures, seconds)`: every row above in a dict, and the CPU seconds of each |
+
+`model/noise.py` has the phase-noise terms as arrays over offset frequency: `vco_noise`, `reference_noise`, `buffer_noise`, `ilo_noise`, `terms` and `integrated_jitter(offset_hz, noise_dbc_hz, fout_hz)`.
+
+`python3 -m model tt` (or `slow`, `fast`) prints every row and noise term of the model's own set as `name = value` lines, with the CPU seconds of each row.
