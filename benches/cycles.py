@@ -1,0 +1,119 @@
+"""Ten reference cycles on transistors alone, started in lock, at a code on each side of the lock centre."""
+
+import argparse
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import locked, ngrun  # noqa: E402
+from measure.edges import crossings, phase_error  # noqa: E402
+from measure.injection import trough_offsets, wrong_decisions  # noqa: E402
+
+CYCLES = 10
+RATIO = 16
+
+# Codes 15 LSB (about 4.5 MHz) either side of the lock centre, the locked bench's preset codes.
+SIDES = {key: (preset.code - 15, preset.code + 15) for key, preset in locked.PRESETS.items()}
+
+# the oscillator starts on the injected pulses from the operating point and is in lock by then
+SETTLE_NS = 16.0
+
+
+def deck(corner, preset, code, stop_ns, record, saved):
+    code_nets, code_ties = locked.ties("code", code, 10)
+    return (f"* ilcm chain at {corner.name}, code {code}, no logic\n"
+            + locked.chain(corner, preset, code_ties, code_nets)
+            + locked.control(stop_ns, saved, record))
+
+
+def run(corner, folder, preset, code, name, settle_ns=SETTLE_NS):
+    """One run at a fixed code: output count, injection angles and flop decisions over the last cycles."""
+    period = 1 / corner.fref
+    sinks = locked.sink_vectors(locked.injector_sinks())
+    names = ["clk_out", "ref_in", "tank_p", "div_i", "replica_clk", "early"]
+    saved = ["v(clk_out)", "v(ref_in)", "v(tank_p)", "v(div_i)", "v(xcore.replica_clk)", "v(early)"]
+    for side in ("tank_p", "tank_n"):
+        for k, vector in enumerate(sinks[side]):
+            names.append(f"sink_{side}_{k}")
+            saved.append(vector)
+    stop_ns = settle_ns + (CYCLES + 0.6) * period * 1e9
+    log = ngrun.run(deck(corner, preset, code, stop_ns, f"{name}.txt", saved), folder, name)
+    wave = ngrun.read_columns(Path(folder) / f"{name}.txt", names)
+    return dict(analyse(corner, wave, names, name), soa=ngrun.soa_violations(locked.transient_log(log)))
+
+
+def analyse(corner, wave, names, name):
+    period = 1 / corner.fref
+    time = wave["time"]
+    half = corner.vdd_logic / 2
+
+    # the last ten whole reference cycles
+    ref_edges = crossings(time, wave["ref_in"], half)
+    if ref_edges.size < CYCLES + 1:
+        raise SystemExit(f"{name}: {ref_edges.size} reference edges, {CYCLES + 1} needed")
+    edges = ref_edges[-CYCLES - 1:]
+    out_edges = crossings(time, wave["clk_out"], half)
+    count = int(np.count_nonzero((out_edges >= edges[0]) & (out_edges < edges[-1])))
+
+    sink_p = sum(wave[key] for key in names if key.startswith("sink_tank_p"))
+    sink_n = sum(wave[key] for key in names if key.startswith("sink_tank_n"))
+    offsets = trough_offsets(time, sink_p, sink_n, wave["tank_p"], corner.fref, edges[1:], RATIO)
+
+    # each flop decision read half a reference period after its clock, against the angle of its cycle
+    clocks = crossings(time, wave["replica_clk"], half)
+    clocks = clocks[(clocks >= edges[0]) & (clocks < edges[-1])]
+    decisions = []
+    for clock in clocks:
+        level = float(np.interp(clock + period / 2, time, wave["early"]))
+        if abs(level - half) < 0.4 * half:
+            raise SystemExit(f"{name}: early sits at {level:.2f} V after the clock at {clock * 1e9:.2f} ns")
+        cycle = int(np.searchsorted(edges, clock, side="right")) - 1
+        decisions.append((int(level > half), float(offsets[min(cycle, CYCLES - 1)])))
+    div_edges = crossings(time, wave["div_i"], half)
+    lead = phase_error(div_edges, clocks, period) if clocks.size else np.array([])
+    return {"count": count, "offsets": offsets, "decisions": decisions, "lead": lead}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--code", type=int, help="one run at this code, for finding the presets by hand")
+    parser.add_argument("--settle", type=float, default=SETTLE_NS, help="ns before the ten cycles")
+    args = parser.parse_args()
+    corner = ngrun.corner_from_env()
+    key = locked.corner_key(corner)
+    preset = locked.PRESETS[key]
+    folder = ngrun.work_dir("cycles")
+
+    codes = {"probe": args.code} if args.code is not None else dict(zip(("low", "high"), SIDES[key]))
+    worst_count, sign_errors, decisions, violations = 0, 0, 0, set()
+    for side, code in codes.items():
+        result = run(corner, folder, preset, code, f"code{code}", locked.settled_ns(preset, args.settle))
+        error = result["count"] - CYCLES * RATIO
+        if abs(error) > abs(worst_count):
+            worst_count = error
+        if result["decisions"]:
+            early, angles = zip(*result["decisions"])
+            sign_errors += wrong_decisions(early, angles)
+            decisions += len(early)
+        violations.update(result["soa"])
+        offsets = result["offsets"] * 1e12
+        print(f"# code {code}: {result['count']} output cycles, injection angle {offsets.mean():+.2f} ps "
+              f"(first {offsets[0]:+.2f}, last {offsets[-1]:+.2f}), decisions "
+              f"{[early for early, _ in result['decisions']]}, flop clock lead {np.round(result['lead'] * 1e12, 1).tolist()} ps")
+        print(f"angle_{side}_ps = {offsets.mean():.2f}")
+        print(f"count_{side} = {result['count']}")
+
+    print(f"count_error = {abs(worst_count)}")
+    print(f"count_error_signed = {worst_count}")
+    print(f"sign_errors = {sign_errors}")
+    print(f"decisions = {decisions}")
+    print(f"soa_violations = {len(violations)}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.1f}")
+
+
+if __name__ == "__main__":
+    main()
