@@ -3,11 +3,12 @@ export PDK_ROOT := /opt/pdk
 export PDK := ihp-sg13g2
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-BENCHES := osc loop divider hold replica injector output_buffer logic_cosim dac
+BENCHES := osc loop divider hold replica injector output_buffer logic_cosim dac locked cycles model reset logic bringup
+RTL := $(addprefix rtl/,track_filter.sv freq_counter.sv band_search.sv lock_detect.sv ref_monitor.sv registers.sv sequencer.sv ilcm_logic.sv)
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test signoff clean plots $(BENCHES)
+.PHONY: all netlist rtl test signoff clean plots agree settle model_rows $(BENCHES)
 all: netlist rtl
 
 # leaf netlists, one xschem at a time: parallel ones can pick the same temporary folder
@@ -18,11 +19,14 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@
 
-# logic for d_cosim
-rtl: build/rtl/logic.vvp
-build/rtl/logic.vvp: rtl/track_filter.sv rtl/cosim/track_filter_cosim.sv
+# logic for d_cosim, and the register header generated from the register map
+rtl: build/rtl/logic.vvp c/ilcm_registers.h
+build/rtl/logic.vvp: $(RTL) rtl/cosim/ilcm_logic_cosim.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -s track_filter_cosim -o $@ $^
+	iverilog -g2012 -s ilcm_logic_cosim -o $@ $^
+
+c/ilcm_registers.h: doc/registers.md scripts/registers.py
+	$(PYTHON) scripts/registers.py
 
 # one bench at one corner while designing: ILCM_CORNER=slow make osc
 $(BENCHES): all
@@ -30,6 +34,16 @@ $(BENCHES): all
 
 flop: all
 	$(PYTHON) benches/flop_local.py
+
+# agreement and settling runs of the model bench
+agree settle: all
+	$(PYTHON) benches/model.py --$@
+
+# model rows from its own typed-in parameter sets, no ngspice
+model_rows:
+	$(PYTHON) -m model tt
+	$(PYTHON) -m model slow
+	$(PYTHON) -m model fast
 
 plots:
 	$(PYTHON) scripts/plots.py

@@ -1,6 +1,6 @@
 // Tracking filter of the frequency-tracking loop, from the sampling flop's early/late
 // decisions to the varactor DAC code. A fast gear steps the code one LSB once every
-// LATENCY decisions, so that each step acts on a decision that has seen the step before
+// `latency` decisions, so that each step acts on a decision that has seen the step before
 // it, and once a window of decisions shows the code dithering about its target a slow
 // +-K accumulator steps it once per overflow. An early decision raises the code, which
 // lowers the oscillator frequency. While enable is low, or in reset, the code is the
@@ -9,7 +9,6 @@
 `timescale 1ns / 1ps
 
 module track_filter #(
-    parameter int LATENCY = 5,
     parameter int WINDOW = 64,
     parameter int MAX_EXCURSION = 4
 ) (
@@ -18,18 +17,28 @@ module track_filter #(
     input  logic       early,
     input  logic       enable,
     input  logic [9:0] preset,
+    input  logic [3:0] latency,
     input  logic [9:0] slow_k,
     output logic [9:0] code,
     output logic       slow_gear
 );
 
-    // A fast gear that steps every LATENCY decisions in a loop that answers in time
-    // dithers in runs of LATENCY equal decisions, WINDOW / LATENCY sign changes a window.
-    // Half of that, rounded up, is asked for, which a beat in runs of 2 LATENCY + 1
-    // decisions does not reach at the default sizes.
-    localparam int MIN_CHANGES = (WINDOW + 2 * LATENCY - 1) / (2 * LATENCY);
+    // A fast gear that steps every L decisions in a loop that answers in time dithers
+    // in runs of L equal decisions, WINDOW / L sign changes a window. Half of that,
+    // rounded up, is asked for, which a beat in runs of 2 L + 1 decisions does not
+    // reach at the default sizes. A latency of 0 acts as 1.
     localparam int COUNT_BITS = $clog2(WINDOW);
-    localparam int PACE_BITS = LATENCY > 1 ? $clog2(LATENCY) : 1;
+
+    logic [3:0]          step_interval;
+    logic [COUNT_BITS:0] min_changes;
+
+    assign step_interval = latency == 4'd0 ? 4'd1 : latency;
+
+    always_comb begin
+        min_changes = (COUNT_BITS + 1)'(WINDOW / 2);
+        for (int l = 1; l < 16; l++)
+            if (step_interval == 4'(l)) min_changes = (COUNT_BITS + 1)'((WINDOW + 2 * l - 1) / (2 * l));
+    end
 
     // reset synchronizer
     logic [1:0] reset_sync;
@@ -63,10 +72,10 @@ module track_filter #(
     assign active = enable && enabled;
 
     // fast gear pace
-    logic [PACE_BITS-1:0] pace;
-    logic                 pace_end;
+    logic [3:0] pace;
+    logic       pace_end;
 
-    assign pace_end = pace == PACE_BITS'(LATENCY - 1);
+    assign pace_end = pace == step_interval - 4'd1;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n)                              pace <= '0;
@@ -96,7 +105,7 @@ module track_filter #(
     assign too_wide     = (highest_next - lowest_next) > 10'(MAX_EXCURSION);
     assign window_end   = decisions == COUNT_BITS'(WINDOW - 1);
     assign settled      = window_end && !too_wide
-                          && (changes + (decision != previous)) >= (COUNT_BITS + 1)'(MIN_CHANGES);
+                          && (changes + (decision != previous)) >= min_changes;
 
     // A window restarts as soon as its excursion is too wide, so that the count
     // starts again near the target rather than waiting for the window to run out.

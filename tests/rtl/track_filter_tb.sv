@@ -33,12 +33,13 @@ module track_filter_tb;
 
     always #(CLOCK_PERIOD / 2) clk = ~clk;
 
-    track_filter #(.LATENCY(FILTER_LATENCY)) dut (
+    track_filter dut (
         .clk(clk),
         .rst_n(rst_n),
         .early(early),
         .enable(enable),
         .preset(preset),
+        .latency(4'(FILTER_LATENCY)),
         .slow_k(slow_k),
         .code(code),
         .slow_gear(slow_gear)

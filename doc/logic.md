@@ -1,0 +1,80 @@
+# ilcm logic
+
+The logic (`rtl/ilcm_logic.sv`) brings the oscillator into lock and keeps it there. It runs on clk_logic (the reference divided by 4, 12.8 ns at 312.5 MHz). Only two small parts run on div_i, the divided output: the edge counters of the frequency counter and the reference monitor, because div_i keeps running when the reference stops. The register map and the sequencer's state encoding are in doc/registers.md, and the header c/ilcm_registers.h is generated from it by `python3 scripts/registers.py`.
+
+| Module | Job |
+|---|---|
+| sequencer | start-up states, waits and time-outs, slot alignment by holds, centring, status outputs |
+| band_search | binary band search and fine acquisition by count, with injection off |
+| freq_counter | 1.25 GHz cycles over 256 or 4096 reference cycles |
+| track_filter | fast and slow gear from the flop's decisions to the DAC code |
+| lock_detect | frequency monitor in LOCKED |
+| ref_monitor | reference monitor in the div_i domain |
+| registers | register bus, reset values from the straps |
+
+## Ports
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| clk_logic | in | 1 | reference / 4 |
+| rst_n | in | 1 | asynchronous assert, released through two flops |
+| div_i, div_q | in | 1 each | Johnson divide-by-4 pair at the reference rate, div_i leading |
+| early | in | 1 | flop decision, asynchronous, retimed by two flops |
+| cal_valid, cal_band, cal_code, cal_trim | in | 1, 3, 10, 4 | straps: stored calibration, reset values of WARM, BAND, CODE, TRIM |
+| reg_addr, reg_wdata, reg_write, reg_read | in | 4, 16, 1, 1 | register bus |
+| reg_rdata | out | 16 | register read data |
+| band | out | 3 | capacitor bank |
+| dac_code | out | 10 | varactor DAC |
+| trim | out | 4 | replica trim |
+| inj_en | out | 1 | injector enable |
+| hold | out | 1 | one clk_logic cycle high per swallowed output cycle |
+| locked, lock_lost, cal_fail | out | 1 each | status |
+
+## Warm start
+
+A part with a stored calibration has cal_valid tied high, so WARM comes out of reset set. The sequencer spends one cycle in RESET and START_WAIT cycles in START with band, code and trim from the registers. It then enables injection and, in the same cycle, raises the code by ALIGN_OFFSET (32 LSB, about 9.6 MHz lower). The oscillator locks straight at the offset's stationary angle, which puts the divided edge about 16 ps late in the right slot.
+
+ALIGN reads the retimed decision LOCK_WAIT + DECISION_WAIT cycles after injection is enabled. An early read means the divided edge is still ahead, so a hold is issued and the next read comes DECISION_WAIT cycles after the hold falls. The first late read that follows an early one ends alignment. A late read with no early read before it also issues a hold, because a late slot is up to half a reference period behind and only a full turn of holds brings it back. More than 16 holds give CAL_FAIL. The offset comes off as ALIGN ends and TRACK starts.
+
+For example, in the whole-loop run at tt the deck's reset and reference timing leave the divided edge one slot ahead. Injection comes on 61 ns into the run, the first read at 164 ns is early, one hold moves the edge by 200 ps, the next read is late and tracking starts at the stored code at 228 ns.
+
+In TRACK the tracking filter starts from the aligned code. Its fast gear steps one LSB every LATENCY cycles, and after a 64-decision window with enough sign changes and at most 4 LSB of excursion it drops into the slow gear (a ±SLOW_K accumulator). The slow gear makes the sequencer go to LOCKED, which asserts `locked` and arms both monitors. TRACK_LIMIT cycles in TRACK without the slow gear give CAL_FAIL.
+
+## Cold start
+
+With WARM clear the sequencer searches the band with injection off and the code at 512. Each count waits SETTLE_WAIT cycles after a band or code change and then counts 1.25 GHz cycles over 64 clk_logic cycles (256 reference cycles), so the target is 1024 and one count is about 4.9 MHz at the output. A count above 1024 means the band is too fast and the search goes to a higher band number. Three counts of a binary search over bands 0 to 7 (starting at band 3) leave two neighbouring bands, one of which is still uncounted, and a fourth count takes it. The band whose count came nearest 1024 is kept.
+
+Fine acquisition then moves the code by secant steps, the first one FINE_GAIN LSB per count of error (16 by default) and later ones from the slope of the last two counts, until a count lies within 1 of 1024. Four counts that never get there, or a code clamped at 0 or 1023 whose count is still out, give CAL_FAIL. The band and code found are written into BAND and CODE, and the sequence goes on through INJECT and ALIGN as in a warm start.
+
+With CTRL.CENTRE set, a cold start centres the code and trims the replica after the first alignment. Tracking is frozen. The code steps up 8 LSB at a time, each step followed by LOCK_WAIT + DECISION_WAIT cycles and a 32-cycle look at the decisions. Above the centre the decisions read late in lock, so the first look of all-late decisions arms the search and the next look with an early decision marks the upper lock edge, where the oscillator slips and the decisions alternate at the beat. The lower edge is found the same way going down from the aligned code. The code is set to the midpoint, the slot is aligned again (the slips have moved it), and the trim then steps one at a time towards the flip of the decision at that code. The trim and the code are written into TRIM and CODE, and TRACK follows. CENTRE_LIMIT cycles in CENTRE give CAL_FAIL.
+
+## Monitors
+
+In LOCKED the frequency counter runs back-to-back windows of 4096 reference cycles (target 16384). An error of more than 2 counts ends lock.
+
+The reference monitor watches a flop that clk_logic toggles every cycle. Its div_i side resynchronizes the toggle and counts div_i cycles between toggles. In lock a toggle arrives every 4 div_i cycles. After 11 quiet cycles beyond the synchronizer the flag rises, 15 div_i cycles after the last clk_logic edge in the monitor testbench. The flag clears `locked`, sets `lock_lost` and drops `inj_en` directly, since the sequencer has no clock while the reference is gone.
+
+Either monitor makes the sequencer leave LOCKED for FINE in the current band, which first takes a count at code 512 and then proceeds as a cold start's fine acquisition. `lock_lost` stays set until LOCKED is reached again. CAL_FAIL drops injection and holds band and code until reset or a write of CTRL.START. Illegal state encodings go to RESET.
+
+## Frequency counter
+
+The whole count is the number of div_i edges, kept in Gray code in the div_i domain and sampled by clk_logic together with div_i and div_q through two flops. The pair gives the fraction: after a rising edge of div_i it reads 10, 11, 01, 00 for 0 to 3 quarters. The rising-edge count changes while div_q is low, so a sample with div_q low takes the whole count from a second counter on div_i's falling edge instead (plus one while div_i is high). Each counter is therefore read half a div_i cycle away from its own edge, and a sample never pairs a new fraction with an old whole count.
+
+## Known limits
+
+The midpoint of the two lock-edge codes is not the frequency centre, because the DAC's gain differs on the two sides (failure note "Centring steps the trim in a slot that the edge search has slipped"). With 8 LSB steps the edges are also only known to 8 LSB.
+
+DECISION_WAIT of 4 after a hold assumes the flop clock falls just after a clk_logic edge, as in the core, where both come from the same reference edge. A flop clock just before a clk_logic edge needs 5.
+
+At LATENCY 9 the gear rule asks for 4 sign changes in 64 decisions, which a slow beat can also show. The frequency monitor is then the guard.
+
+## Verification
+
+| Check | Command | What it shows |
+|---|---|---|
+| RTL tests | `python3 -m pytest -q tests/test_rtl.py tests/test_registers.py` | track_filter cases, frequency counts at known periods and at fraction boundaries, reference stop, register reset values and read-back, header up to date, synthesis without latches |
+| reset bench | `python3 benches/reset.py` | every sequencer state reached in Icarus with the behavioural plant of tests/rtl/plant.sv, reset asserted in each, outputs counted for x and z |
+| d_cosim bench | `python3 benches/logic_cosim.py` | the co-simulated logic behind the kit's buffers against the same RTL alone in Icarus, cycle by cycle |
+| loop bench | `python3 benches/loop.py` | the whole transistor loop at tt from the straps, warm start |
+
+The behavioural plant steps Adler's equation every 100 ps with a lock range of 19 MHz and 0.3 MHz per LSB, places the replica clock just after a clk_logic edge and swallows an output cycle 0.5 ns after a hold rises. It is a test fixture and carries none of the characterised figures.
