@@ -57,3 +57,14 @@ signoff: all
 
 clean:
 	rm -rf build
+
+CROSSINGS := divider hold dac output_buffer flop osc injector replica
+.PHONY: crossings $(CROSSINGS:%=crossings_%)
+
+# every block's shortest bench at the four crossing corners, one ngspice run at a time
+crossings: all
+	$(PYTHON) scripts/crossings.py
+
+# one bench at the crossings: make crossings_hold
+$(CROSSINGS:%=crossings_%): all
+	$(PYTHON) scripts/crossings.py --bench $(@:crossings_%=%)
