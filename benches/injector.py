@@ -8,9 +8,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ngrun  # noqa: E402
+import osc  # noqa: E402
 from measure import harmonic, terminals  # noqa: E402
 from measure.edges import crossings  # noqa: E402
-from measure.injection import harmonic_centre  # noqa: E402
+from measure.injection import adler_lock_range, harmonic_centre  # noqa: E402
 from measure.terminals import peak_across, peak_hbt  # noqa: E402
 
 CELLS = ["bias", "ref_buffer", "injector", "tspc_div4", "replica"]
@@ -33,7 +34,7 @@ FIXED_SIDE_F = 160e-15
 
 # Delay from the reference source's 50% point to the injection centre, from this bench at each
 # corner; the tank_p trough is put there, and trough_offset_ps shows how well it still sits.
-CENTRE_DELAY = {"tt": 0.353e-9, "slow": 0.485e-9, "fast": 0.267e-9}
+CENTRE_DELAY = {"tt": 0.358e-9, "slow": 0.492e-9, "fast": 0.270e-9}
 
 REF_EDGE = 0.2e-9 + 75e-12
 VECTORS = ["i(vsense_p)", "i(vsense_n)", "v(pulse_centre)", "v(tank_p)", "v(tank_n)",
@@ -89,7 +90,7 @@ def deck(corner, name, enable, reference=True, nodes=()):
         "xdiv ref_clk vdd_logic div_i div_q vdd_logic 0 tspc_div4",
         "",
         "xinj ref_clk inj_en inj_p inj_n pulse_centre ib_inj vdd_inj vdd_logic_inj 0 injector",
-        "xrep pulse_centre rep_out ib_cml vdd vdd_logic 0 replica",
+        "xrep pulse_centre rep_out vdd_logic 0 0 0 ib_cml vdd vdd_logic 0 replica",
         "vsense_p tank_p inj_p 0",
         "vsense_n tank_n inj_n 0",
         "",
@@ -119,6 +120,75 @@ def simulate(corner, folder, name, enable, reference=True, nodes=None):
     if marker not in log:
         raise ngrun.SimulationError(f"{name}: no transient in the log")
     return data, ngrun.soa_violations(log.split(marker, 1)[1])
+
+
+# Lock range on transistors: the whole oscillator at the tt lock centre (band 3, code 484, as in the
+# locked bench's presets) with the injection 35 MHz below it, which is past the lock edge, so the
+# phase beats. Adler's equation gives fL from the beat.
+BEAT_BAND = 3
+BEAT_CODE = 484
+BEAT_OFFSET = 35e6
+BEAT_CENTRE = 5.0e9
+BEAT_SETTLE = 15e-9
+BEAT_STOP = 135e-9
+
+
+def beat_deck(corner, fref):
+    period = 1 / fref
+    band_nets = " ".join(f"band{k}" for k in (2, 1, 0))
+    code_nets = " ".join(f"code{k}" for k in range(9, -1, -1))
+    return "\n".join([
+        "* oscillator pulled past its lock edge",
+        ngrun.header(corner) + ngrun.SOA_LINES + ngrun.cells(osc.CELLS + ["tank_buffer", "output_buffer", "injector", "ref_buffer", "replica"]),
+        f'.include "{ngrun.ROOT}/spice/coil_pi.sp"',
+        f'.include "{ngrun.ROOT}/spice/oscillator.sp"',
+        ".option method=trap",
+        "vdd vdd 0 {vdd}",
+        "vdd_logic vdd_logic 0 {vdd_logic}",
+        "ven en 0 {vdd_logic}",
+        osc.control_lines(BEAT_BAND, BEAT_CODE),
+        "xbias vdd 0 en ib_osc ib_cml ib_inj vbase bias",
+        f"xosc tank_p tank_n {band_nets} {code_nets} ib_osc vbase vdd vdd_logic 0 oscillator",
+        osc.kick_source((osc.FULL_KICK,)),
+        "* tank loads as in the oscillator bench",
+        "xbuffer tank_n tank_p buffer_p buffer_n ib_cml vdd 0 tank_buffer",
+        "cdivider_p buffer_p 0 15f",
+        "cdivider_n buffer_n 0 15f",
+        "xoutput buffer_p buffer_n clk_out ib_cml vdd vdd_logic 0 output_buffer",
+        "cclk_out clk_out 0 50f",
+        "* reference through 50 Ohm with 150 ps edges into the injector, enabled",
+        f"vref ref_src 0 pulse(0 {{vdd_logic}} 0.2n 150p 150p {period / 2 - 150e-12:.6g} {period:.6g})",
+        "rref ref_src ref_in 50",
+        "xref ref_in ref_clk vdd_logic 0 ref_buffer",
+        "xinj ref_clk vdd_logic tank_p tank_n pulse_centre ib_inj vdd vdd_logic 0 injector",
+        "xrep pulse_centre rep_out vdd_logic 0 0 0 ib_cml vdd vdd_logic 0 replica",
+        f".tran {osc.STEP_PS}p {BEAT_STOP * 1e9:.6g}n 0 {osc.STEP_PS}p",
+        ".control",
+        "run",
+        "wrdata beat.txt v(tank_p) v(tank_n)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def lock_range():
+    corner = ngrun.corner_from_env()
+    if corner.name != "tt":
+        raise SystemExit("the lock-range run is set up at tt only")
+    folder = ngrun.work_dir("lock_range")
+    fref = (BEAT_CENTRE - BEAT_OFFSET) / 16
+    log = ngrun.run(beat_deck(corner, fref), folder, "beat")
+    data = ngrun.read_columns(folder / "beat.txt", ["tank_p", "tank_n"])
+    rises = crossings(data["time"], data["tank_p"] - data["tank_n"], 0.0, "rise")
+    try:
+        fl, detuning = adler_lock_range(rises, fref, 16, settle=BEAT_SETTLE)
+    except ValueError as error:
+        raise SystemExit(f"no beat to measure: {error}")
+    print(f"fl_mhz = {fl / 1e6:.2f}")
+    print(f"detuning_mhz = {detuning / 1e6:.2f}")
+    print(f"injection_ghz = {16 * fref / 1e9:.4f}")
+    print(f"soa_violations = {len(ngrun.soa_violations(log))}")
+    return 0
 
 
 def main():
@@ -212,4 +282,6 @@ def main():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] == ["lock_range"]:
+        sys.exit(lock_range())
     main()

@@ -48,11 +48,12 @@ class Preset:
 # code 580 gave -1.8 ps and code 578 gave -2.7 ps, all at about 0.9 ps a code. The slot follows from
 # the flop clock's lead on div_i in this bench's runs (-1557, +1200 and -1000 ps at tt, slow and
 # fast with the reset released at 2.8, 2.784 and 2.0 ns): a reset released one divider input cycle
-# later (4 output cycles) moves div_i 4 slots later, and each hold one slot later.
+# later (4 output cycles) moves div_i 4 slots later, and each hold one slot later. The trims are the
+# codes nearest zero error in python3 benches/replica.py at each corner (replica with bb_flop's load).
 PRESETS = {
-    "tt": Preset(band=3, code=479, trim=8, reset_ns=4.4),
-    "slow": Preset(band=0, code=386, trim=8, reset_ns=3.568, holds=2),
-    "fast": Preset(band=7, code=575, trim=8, reset_ns=4.449),
+    "tt": Preset(band=3, code=479, trim=0, reset_ns=4.4),
+    "slow": Preset(band=0, code=386, trim=11, reset_ns=3.568, holds=2),
+    "fast": Preset(band=7, code=575, trim=4, reset_ns=4.449),
 }
 
 # Bias nodes from the operating point of python3 benches/cycles.py --code 560 at fast. Without them

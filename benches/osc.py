@@ -1,5 +1,6 @@
-"""Oscillator tuning bench: every band at both DAC ends, start-up and the DAC gain near mid-code."""
+"""Oscillator tuning bench: every band at both DAC ends, each started from a small kick."""
 
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,18 +10,27 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ngrun  # noqa: E402
-from measure.edges import band_overlap, crossings, cycle_peaks, mean_frequency  # noqa: E402
+from measure.edges import MeasureError, band_overlap, crossings, cycle_peaks, mean_frequency  # noqa: E402
+from measure.oscillation import check_start, fundamental_swing  # noqa: E402
 
 ROOT = ngrun.ROOT
 CELLS = ["bias", "colpitts", "capbank", "varactor_dac"]
 LOAD_CELLS = ["tank_buffer", "output_buffer", "injector"]
-RUN_NS = 9.0
-SETTLE_NS = 4.0
-STARTUP_NS = 50.0
-KICK_END_NS = 30.0
-DECAY_LIMIT = 0.03
-MIN_SWING = 0.05
 STEP_PS = 4.0
+SWING_BAND = 3
+SWING_CODE = 512
+
+# A 100 fC kick starts the tank at about a fifth of its swing, so the run shows the core growing it
+# from small signal; by 3.5 ns the amplitude, and with it the varactors' frequency, is within 1 MHz.
+START_KICK = (0.05e-9, 5e-3, 40e-12)
+RUN_NS = 6.5
+SETTLE_NS = 3.5
+LEAST_GROWTH = 2.0
+# A 400 fC kick starts the tank near its swing, for runs that want only the frequency: 5 ns
+# runs read from 2.5 ns agree with the 9 ns runs within 0.3 MHz.
+FULL_KICK = (0.05e-9, 20e-3, 40e-12)
+DECAY_LIMIT = 0.03
+VECTORS = ["v(tank_p)", "v(tank_n)", "i(vdd)", "i(vdd_logic)"]
 
 
 def load_block():
@@ -40,26 +50,29 @@ def load_block():
     ])
 
 
-def deck(corner, band, code, startup=False):
-    bits_band = [(band >> k) & 1 for k in (2, 1, 0)]
-    bits_code = [(code >> k) & 1 for k in range(9, -1, -1)]
+def kick_source(kicks):
+    """Triangular differential current kicks, each (start, peak, width), as one PWL source."""
+    points = ["0 0"]
+    for start, peak, width in sorted(kicks):
+        points.append(f"{start * 1e9:.6f}n 0 {(start + width / 2) * 1e9:.6f}n {peak:.6g} {(start + width) * 1e9:.6f}n 0")
+    return f"Ikick tank_p tank_n PWL({' '.join(points)})"
+
+
+def control_lines(band, code):
+    sources = [f"Vband{k} band{k} 0 {{{(band >> k) & 1}*vdd_logic}}" for k in (2, 1, 0)]
+    sources += [f"Vcode{k} code{k} 0 {{{(code >> k) & 1}*vdd_logic}}" for k in range(9, -1, -1)]
+    return "\n".join(sources)
+
+
+def deck(corner, band, code, stop, kicks=(START_KICK,), step=STEP_PS * 1e-12, vectors=VECTORS, head=None,
+         title=None):
+    """Oscillator with its loads, bias on from the operating point, kicked into oscillation.
+
+    head replaces the corner's model and parameter lines (the drift runs give their own temperature)."""
     band_nets = " ".join(f"band{k}" for k in (2, 1, 0))
     code_nets = " ".join(f"code{k}" for k in range(9, -1, -1))
-    sources = [f"Vband{k} band{k} 0 {{{bit}*vdd_logic}}" for k, bit in zip((2, 1, 0), bits_band)]
-    sources += [f"Vcode{k} code{k} 0 {{{bit}*vdd_logic}}" for k, bit in zip(range(9, -1, -1), bits_code)]
-    stop = STARTUP_NS if startup else RUN_NS
-    if startup:
-        # bias and oscillator start together from en; 50 fC kicks every 2 ns stand in for noise until the
-        # bias is up, because a single kick has died away long before the core has its current
-        enable = "Ven en_source 0 PWL(0 0 0.2n 0 0.3n {vdd_logic})\nRen en_source en 1k"
-        points = " ".join(f"{start:.1f}n 0 {start + 0.02:.2f}n 2.5m {start + 0.04:.2f}n 0" for start in np.arange(0.3, KICK_END_NS, 2.0))
-        kick = f"Ikick tank_p tank_n PWL(0 0 {points})"
-    else:
-        enable = "Ven en 0 {vdd_logic}"
-        kick = "Ikick tank_p tank_n PWL(0 0 50p 0 70p 2.5m 90p 0)"
-    analysis = f".tran {STEP_PS}p {stop}n"
-    return f"""* oscillator band {band} code {code}
-{ngrun.header(corner)}{ngrun.SOA_LINES}{ngrun.cells(CELLS + LOAD_CELLS)}.include "{ROOT}/spice/coil_pi.sp"
+    return f"""* {title or f'oscillator band {band} code {code}'}
+{head or ngrun.header(corner)}{ngrun.SOA_LINES}{ngrun.cells(CELLS + LOAD_CELLS)}.include "{ROOT}/spice/coil_pi.sp"
 .include "{ROOT}/spice/oscillator.sp"
 .option method=trap
 
@@ -67,115 +80,92 @@ Vdd vdd 0 {{vdd}}
 Vdd_logic vdd_logic 0 {{vdd_logic}}
 Vdd_loads vdd_loads 0 {{vdd}}
 Vdd_logic_loads vdd_logic_loads 0 {{vdd_logic}}
-{enable}
-{chr(10).join(sources)}
+Ven en 0 {{vdd_logic}}
+{control_lines(band, code)}
 
 Xbias vdd 0 en ib_osc ib_cml ib_inj vbase bias
 Xosc tank_p tank_n {band_nets} {code_nets} ib_osc vbase vdd vdd_logic 0 oscillator
-{kick}
+{kick_source(kicks)}
 
 {load_block()}
 
-{analysis}
+.tran {step * 1e12:.4g}p {stop * 1e9:.6g}n 0 {step * 1e12:.4g}p
 .control
 run
-wrdata tank.txt v(tank_p) v(tank_n) i(vdd) i(vdd_logic)
+wrdata tank.txt {" ".join(vectors)}
 .endc
 .end
 """
 
 
-def simulate(corner, band, code, startup=False):
-    name = f"{'startup_' if startup else ''}b{band}_c{code}"
-    folder = ngrun.work_dir("osc") / name
+def free_running(corner, folder, band, code, stop=RUN_NS * 1e-9, settle=SETTLE_NS * 1e-9, head=None, name=None,
+                 kick=START_KICK, least_growth=LEAST_GROWTH):
+    """One kicked run: frequency, swing and supply currents once settled; fails a band that does not start."""
+    name = name or f"b{band}_c{code}"
+    folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
-    log = ngrun.run(deck(corner, band, code, startup), folder, name)
+    log = ngrun.run(deck(corner, band, code, stop, kicks=(kick,), head=head), folder, name)
     data = ngrun.read_columns(folder / "tank.txt", ["tank_p", "tank_n", "idd", "idd_logic"])
     time = data["time"]
     differential = data["tank_p"] - data["tank_n"]
-    start = (STARTUP_NS - 6.0 if startup else SETTLE_NS) * 1e-9
-    f, edges = mean_frequency(crossings(time, differential, 0.0, "rise"), start)
-
-    # a kicked tank rings at its own frequency too, so a band only counts once its swing holds
-    peaks = cycle_peaks(time, differential, edges)
-    if len(peaks) < 11 or peaks[-1] < (1 - DECAY_LIMIT) * peaks[-11] or peaks[-1] < 2 * MIN_SWING:
-        raise ngrun.SimulationError(f"band {band} code {code}: swing decays ({peaks[-11] / 2:.3f} to {peaks[-1] / 2:.3f} V a side)")
-    window = (time >= edges[0]) & (time <= edges[-1])
+    edges = crossings(time, differential, 0.0, "rise")
+    try:
+        check_start(cycle_peaks(time, differential, edges), least_growth, DECAY_LIMIT)
+        f, used = mean_frequency(edges, settle)
+    except MeasureError as error:
+        raise ngrun.SimulationError(f"band {band} code {code}: {error}") from error
+    window = (time >= used[0]) & (time <= used[-1])
     weights = np.gradient(time)[window]
-    result = {
+    return {
         "band": band, "code": code, "f": f,
-        "amplitude": float(np.mean(peaks)) / 2,
+        "swing": fundamental_swing(time, differential, used[0], used[-1]) / 2,
         "dc_p": float(np.average(data["tank_p"][window], weights=weights)),
         "dc_n": float(np.average(data["tank_n"][window], weights=weights)),
         "idd": -float(np.average(data["idd"][window], weights=weights)),
         "idd_logic": -float(np.average(data["idd_logic"][window], weights=weights)),
         "soa": ngrun.soa_violations(log),
     }
-    if startup:
-        all_edges = crossings(time, differential, 0.0, "rise")
-        peaks = cycle_peaks(time, differential, all_edges)
-        final = np.mean(peaks[-10:])
-        if final < 2 * MIN_SWING:
-            raise ngrun.SimulationError(f"no oscillation by {STARTUP_NS} ns ({final / 2:.3f} V a side)")
-        if abs(peaks[-1] - peaks[-10]) > 0.05 * final:
-            raise ngrun.SimulationError(f"amplitude still moving at {STARTUP_NS} ns, no start-up time")
-        reached = np.nonzero(peaks >= 0.9 * final)[0]
-        if len(reached) == 0:
-            raise ngrun.SimulationError("start-up never reached 90% amplitude")
-        result["startup"] = all_edges[reached[0] + 1] - 0.3e-9
-    return result
 
 
 def main():
     corner = ngrun.corner_from_env()
+    folder = ngrun.work_dir("osc")
     print(f"# corner {corner.name}")
-    jobs = [(band, code) for band in range(8) for code in (0, 1023)]
-    results = {}
+    jobs = [(band, code) for band in range(8) for code in (0, 1023)] + [(SWING_BAND, SWING_CODE)]
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
-            for result in pool.map(lambda job: simulate(corner, *job), jobs):
-                results[result["band"], result["code"]] = result
-            table = {key: value["f"] for key, value in results.items()}
-            centres = {band: (table[band, 0] + table[band, 1023]) / 2 for band in range(8)}
-            mid_band = min(centres, key=lambda band: abs(centres[band] - 5.0e9))
-            extra = [(mid_band, 512, False), (mid_band, 480, False), (mid_band, 544, False), (mid_band, 512, True)]
-            for result, job in zip(pool.map(lambda job: simulate(corner, *job), extra), extra):
-                results[job] = result
-    except (ngrun.SimulationError, OSError, ValueError) as error:
+            runs = list(pool.map(lambda job: free_running(corner, folder, *job), jobs))
+    except (ngrun.SimulationError, MeasureError, OSError, ValueError) as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1
+    results = {(run["band"], run["code"]): run for run in runs}
+    table = {key: run["f"] for key, run in results.items()}
 
-    with open(ngrun.work_dir("osc") / "bands.csv", "w") as table_file:
+    with open(folder / "bands.csv", "w") as table_file:
         table_file.write("band,code,ghz\n")
-        for key, result in sorted(results.items()):
-            if len(key) == 2 or not key[2]:
-                table_file.write(f"{key[0]},{key[1]},{result['f'] / 1e9:.5f}\n")
+        for (band, code), f in sorted(table.items()):
+            table_file.write(f"{band},{code},{f / 1e9:.5f}\n")
     for band in range(8):
         print(f"# band {band}: {table[band, 0] / 1e9:.4f} GHz at code 0, {table[band, 1023] / 1e9:.4f} GHz at code 1023, "
-              f"swing {results[band, 0]['amplitude']:.3f} V a side")
+              f"swing {results[band, 0]['swing']:.3f} V a side at code 0")
     overlap, ratio = band_overlap([table[band, 0] for band in range(8)], [table[band, 1023] for band in range(8)])
-    runs = [value for value in results.values()]
     collector = max(max(abs(run["dc_p"] - corner.vdd), abs(run["dc_n"] - corner.vdd)) for run in runs)
     soa = sorted({violation for run in runs for violation in run["soa"]})
-    middle = results[mid_band, 512, False]
-    gain = (results[mid_band, 480, False]["f"] - results[mid_band, 544, False]["f"]) / 64
+    middle = results[SWING_BAND, SWING_CODE]
     print(f"low_ghz = {min(table.values()) / 1e9:.4f}")
     print(f"high_ghz = {max(table.values()) / 1e9:.4f}")
     print(f"overlap_pct = {overlap:.2f}")
     print(f"span_step_ratio_min = {ratio:.3f}")
     print(f"collector_dc_mv = {collector * 1e3:.2f}")
-    print(f"startup_ns = {results[mid_band, 512, True]['startup'] * 1e9:.3f}")
     print(f"soa_violations = {len(soa)}")
-    print(f"f_mid_band{mid_band}_ghz = {middle['f'] / 1e9:.4f}")
-    print(f"dac_gain_mhz_per_lsb = {gain / 1e6:.4f}")
-    lower = (results[mid_band, 480, False]["f"] - middle["f"]) / 32
-    upper = (middle["f"] - results[mid_band, 544, False]["f"]) / 32
-    print(f"# dac gain {lower / 1e6:.4f} MHz/LSB over codes 480-512, {upper / 1e6:.4f} over 512-544")
-    print(f"swing_v = {middle['amplitude']:.4f}")
+    print(f"f_band{SWING_BAND}_code{SWING_CODE}_ghz = {middle['f'] / 1e9:.4f}")
+    print(f"swing_v = {middle['swing']:.4f}")
     print(f"osc_current_ma = {middle['idd'] * 1e3:.3f}")
     print(f"osc_power_mw = {(middle['idd'] * corner.vdd + middle['idd_logic'] * corner.vdd_logic) * 1e3:.3f}")
     for device, quantity in soa:
         print(f"# soa {device} {quantity}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Replica delay against the injector delay plus the divider delay, from one run of the whole reference path."""
+"""Replica delay against the injector delay plus the divider delay, and the replica at every trim code."""
 
 import sys
 from pathlib import Path
@@ -10,19 +10,25 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import divider  # noqa: E402
 import ngrun  # noqa: E402
 from measure.edges import MeasureError, crossings  # noqa: E402
-from measure.timing import chain_delay  # noqa: E402
+from measure.injection import harmonic_centre  # noqa: E402
+from measure.timing import chain_delay, trim_choice, window_delays  # noqa: E402
 
-CELLS = divider.CELLS + ["replica", "ref_buffer", "injector"]
+CELLS = divider.CELLS + ["replica", "ref_buffer", "injector", "bb_flop"]
 TANK_OHMS = 5.0
 N = 8
 # reference source edge to the injected current's centroid, a design estimate that only places
 # the tank_p trough near the pulse; the bench prints how far off it was
 PULSE_DELAY = 200e-12
 # replica nodes in signal order: CMOS nets at half vdd_logic, analog nets at their midpoint, pairs at zero
-REPLICA_STAGES = [("pulse_centre", "cmos"), ("xrep.r0", "analog"), ("xrep.r1", "pair"), ("xrep.r2", "pair"),
-                  ("xrep.r3", "pair"), ("xrep.r4", "pair"), ("xrep.r5", "cmos"), ("replica_clk", "cmos")]
+REPLICA_STAGES = [("pulse_centre", "cmos"), ("xrep.r0", "analog"), ("xrep.r1", "pair"), ("xrep.r3", "pair"),
+                  ("xrep.r4", "pair"), ("xrep.r5", "cmos"), ("replica_clk", "cmos")]
 # the converter copy's input coupling settles with a time constant near 20 ns
 SETTLE = 90e-9
+# trim codes in the code run: each is held for one replica output cycle (8 reference cycles), and it
+# changes a quarter period before a reference edge, so no pulse_centre rise is in flight
+CODES = 16
+NOMINAL = 8
+TRIM_OHMS = 1000.0
 DIVIDER_NAMES = ["tank_p", "tank_n", "div_i", "buf_p", "buf_n", "xdiv.xd23.ck_p", "xdiv.xd23.ck_n",
                  "xdiv.d23_p", "xdiv.d23_n", "xdiv.d2_p", "xdiv.d2_n", "xdiv.clk4"]
 
@@ -70,19 +76,76 @@ def deck(corner, tstop, names):
         f"rtp src_p tank_p {TANK_OHMS}",
         f"rtn src_n tank_n {TANK_OHMS}",
         "xdiv tank_p tank_n 0 0 buf_p buf_n div_i div_q ib_cml vdd vdd_logic 0 divider",
-        "* output_buffer input pair, about 20 fF a side, and the sampling flop and logic on div_i",
+        "* output_buffer input pair, about 20 fF a side, and the logic's retiming input on div_i",
         "cob_p buf_p 0 20f",
         "cob_n buf_n 0 20f",
         "cdi div_i 0 6f",
         "cdq div_q 0 6f",
-        "xrep pulse_centre replica_clk ib_cml vdd_rep vdd_logic 0 replica",
-        "* sampling flop clock input",
-        "crep replica_clk 0 3f",
+        "* trim at the nominal code 8",
+        "xrep pulse_centre replica_clk vdd_logic 0 0 0 ib_cml vdd_rep vdd_logic 0 replica",
+        "* the sampling flop, as in the core, and the logic's input on div_i",
+        "xflop div_i replica_clk early vdd_logic 0 bb_flop",
         ".option method=trap",
         f".tran {step:.4g} {tstop:.4g} 0 {step:.4g} uic",
         ".control",
         "run",
         f"wrdata wave.txt {' '.join(names)}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def code_windows(corner):
+    period = 1 / corner.fref
+    first = divider.START + SETTLE + 0.75 * period
+    return first + 8 * period * np.arange(CODES), 8 * period
+
+
+def trim_sources(corner):
+    """One PWL a trim bit, 100 ps edges through TRIM_OHMS, stepping code 0 to 15 window by window."""
+    starts, _ = code_windows(corner)
+    lines = []
+    for bit in range(4):
+        level = lambda code: corner.vdd_logic * ((code >> bit) & 1)
+        points = [(0.0, level(NOMINAL))]
+        for code, start in enumerate(starts):
+            before = points[-1][1]
+            points += [(start - 50e-12, before), (start + 50e-12, level(code))]
+        text = " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
+        lines += [f"vtrim{bit} trim_src{bit} 0 pwl({text})", f"rtrim{bit} trim_src{bit} trim{bit} {TRIM_OHMS:g}"]
+    return "\n".join(lines)
+
+
+def code_deck(corner, tstop):
+    """Reference, injector and replica alone: pulse_centre does not depend on the tank, so the tank
+    is held at vdd and the run needs no 5 GHz steps."""
+    period = 1 / corner.fref
+    bias_include, bias_inst = divider.bias_lines()
+    return "\n".join([
+        "* replica at every trim code",
+        ngrun.header(corner),
+        ngrun.SOA_LINES,
+        ngrun.cells(["ref_buffer", "injector", "tspc_div4", "replica", "bb_flop"]),
+        bias_include,
+        "vdd vdd 0 pwl(0 0 2n {vdd})",
+        "vddl vdd_logic 0 pwl(0 0 2n {vdd_logic})",
+        "vrep vdd vdd_rep 0",
+        bias_inst,
+        f"vref ref_src 0 pulse(0 {{vdd_logic}} {divider.START:.4g} 120p 120p {period / 2 - 120e-12:.6g} {period:.6g})",
+        "rref ref_src ref_in 50",
+        "xref ref_in ref_clk vdd_logic 0 ref_buffer",
+        "xlogicdiv ref_clk 0 clk_logic clk_logic_q vdd_logic 0 tspc_div4",
+        "xinj ref_clk vdd_logic vdd vdd pulse_centre ib_inj vdd vdd_logic 0 injector",
+        "* trim bus from vdd_logic CMOS levels",
+        trim_sources(corner),
+        "xrep pulse_centre replica_clk trim3 trim2 trim1 trim0 ib_cml vdd_rep vdd_logic 0 replica",
+        "* the sampling flop's clock input is the replica's load",
+        "xflop 0 replica_clk early vdd_logic 0 bb_flop",
+        ".option method=trap",
+        f".tran 1p {tstop:.4g} 0 5p uic",
+        ".control",
+        "run",
+        "wrdata codes.txt pulse_centre replica_clk i(vrep)",
         ".endc",
         ".end",
     ]) + "\n"
@@ -103,22 +166,30 @@ def stage_events(wave, node, kind, corner, since):
 
 
 def injector_delay(wave, cause, fin, period):
-    """pulse_centre edge to the centroid of the nearest injected current pulse (negative when the pulse comes first).
+    """pulse_centre edge to the injected current's centre (negative when the current comes first).
 
     The tank's own current through the injector repeats every output cycle, so the same current
-    eight cycles later is taken off, which leaves the pulse."""
+    eight cycles later is taken off, which leaves the pulses of both sides in the window. The centre
+    is where the sixteenth harmonic of the differential current peaks, as in the injector bench."""
     t = wave["time"]
     current = (wave["i(vsense_p)"] - wave["i(vsense_n)"]) / 2
     window = (t > cause - 0.15 * period) & (t < cause + 0.3 * period)
     later = np.interp(t[window] + 8 / fin, t, current)
     pulse = current[window] - later
-    residual = np.std(current[(t > cause - 0.45 * period) & (t < cause - 0.2 * period)]
-                      - np.interp(t[(t > cause - 0.45 * period) & (t < cause - 0.2 * period)] + 8 / fin, t, current))
+    # neither this stretch nor the one eight output cycles later holds a pulse
+    quiet = (t > cause + 0.3 * period) & (t < cause + 0.45 * period)
+    residual = np.std(current[quiet] - np.interp(t[quiet] + 8 / fin, t, current))
     if pulse.max() < 0.5e-3 or pulse.max() < 10 * residual:
         raise MeasureError(f"no injected pulse: peak {pulse.max() * 1e3:.3f} mA over a residual of {residual * 1e3:.3f} mA")
-    pulse = np.where(pulse > 0.1 * pulse.max(), pulse, 0.0)
-    weight = np.trapezoid(pulse, t[window])
-    return np.trapezoid(pulse * t[window], t[window]) / weight - cause
+
+    # one reference period that is zero outside the window
+    start = cause - 0.15 * period
+    grid = np.linspace(start, start + period, 20001)
+    inside = (grid > t[window][0]) & (grid < t[window][-1])
+    values = np.where(inside, np.interp(grid, t[window], pulse), 0.0)
+    positive = np.where(values > 0.1 * values.max(), values, 0.0)
+    near = np.trapezoid(positive * grid, grid) / np.trapezoid(positive, grid)
+    return harmonic_centre(grid, values, 1 / period, 16, near) - cause
 
 
 def main():
@@ -162,7 +233,6 @@ def main():
     # from the copy's first analog edge on, against the divider path alone
     print(f"divider_copy_ps = {copy * 1e12:.2f}")
     print(f"divider_copy_error_ps = {(copy - div_delay) * 1e12:.2f}")
-    ok = bool(len(spacing) and spacing[-1] == N)
     try:
         injector = injector_delay(wave, cause, fin, period)
         troughs = divider.events(wave, "tank", corner, fin)
@@ -170,21 +240,46 @@ def main():
         error = replica - (injector + div_delay)
         print(f"injector_delay_ps = {injector * 1e12:.2f}")
         print(f"pulse_to_trough_ps = {(cause + injector - nearest) * 1e12:.2f}")
-        print(f"replica_error_ps = {error * 1e12:.2f}")
-        ok = ok and abs(error) <= 2e-12
         measured = True
     except MeasureError as failure:
         print(f"# {failure}")
         print("injector_delay_ps = nan")
-        print("replica_error_ps = nan")
-        ok = False
         measured = False
-    soa = divider.soa_count(log)
+    soa = set(divider.soa_count(log))
     print(f"replica_vdd_ma = {np.mean(wave['i(vrep)'][t > tstop - N * period]) * 1e3:.3f}")
+    if not measured:
+        print(f"soa_violations = {len(soa)}")
+        return 1
+
+    # every trim code, one replica output cycle each
+    starts, length = code_windows(corner)
+    code_log = ngrun.run(code_deck(corner, starts[-1] + length), folder, "codes")
+    codes = ngrun.read_columns(folder / "codes.txt", ["pulse_centre", "replica_clk", "i(vrep)"])
+    soa.update(divider.soa_count(code_log))
+    try:
+        delays = window_delays(crossings(codes["time"], codes["pulse_centre"], half, "rise"),
+                               crossings(codes["time"], codes["replica_clk"], half, "rise"), starts, length)
+        # the code run gives each code's delay against code 8; the full run, whose ib_cml line carries
+        # the divider's tails too, gives code 8 itself
+        errors = error + delays - delays[NOMINAL]
+        code, best, step = trim_choice(errors)
+    except MeasureError as failure:
+        print(f"# trim codes: {failure}")
+        print(f"soa_violations = {len(soa)}")
+        return 1
+    for number, value in enumerate(errors):
+        print(f"replica_error_code{number}_ps = {value * 1e12:.2f}")
+    # the code run holds the tank at vdd and leaves the divider out; at code 8 it should agree with the full run
+    print(f"code_run_difference_ps = {(delays[NOMINAL] - replica) * 1e12:.2f}")
+    print(f"replica_error_untrimmed_ps = {error * 1e12:.2f}")
+    print(f"trim_step_ps = {step * 1e12:.2f}")
+    print(f"trim_range_ps = {(errors[-1] - errors[0]) * 1e12:.2f}")
+    print(f"trim_monotonic = {int(bool(np.all(np.diff(delays) > 0)))}")
+    print(f"trim_code = {code}")
+    print(f"replica_error_ps = {best * 1e12:.2f}")
+    print(f"replica_vdd_trimmed_ma = {np.mean(codes['i(vrep)'][codes['time'] >= starts[0]]) * 1e3:.3f}")
     print(f"soa_violations = {len(soa)}")
-    # the rows judge the figures; only a run that gave no replica error fails here
-    print(f"replica_within_budget = {int(ok)}")
-    return 0 if measured else 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -19,3 +19,87 @@ def harmonic_centre(time, values, base_frequency, order, near, periods=1):
     cycle = 1 / (order * base_frequency)
     peak = -np.angle(phasor) / (2 * np.pi * order * base_frequency)
     return near + np.mod(peak - near + cycle / 2, cycle) - cycle / 2
+
+
+def trough_offsets(time, sink_p, sink_n, tank_p, fref, stops, order=16):
+    """Injected current's centre against the tank_p trough, one figure per reference period.
+
+    Each period ends at one of `stops`. The centre is that of the differential current
+    (sink_p - sink_n) / 2 at the order-th harmonic, the trough that of -tank_p; the figure is
+    positive where the current comes after the trough, wrapped to half an output period."""
+    time = np.asarray(time, dtype=float)
+    current = (np.asarray(sink_p, dtype=float) - np.asarray(sink_n, dtype=float)) / 2
+    tank_p = np.asarray(tank_p, dtype=float)
+    if time.size == 0 or current.shape != time.shape or tank_p.shape != time.shape:
+        raise ValueError("time, currents and tank_p must be equal 1-D arrays")
+    cycle = 1 / (order * fref)
+    offsets = []
+    for stop in np.atleast_1d(np.asarray(stops, dtype=float)):
+        upto = time <= stop
+        centre = harmonic_centre(time[upto], current[upto], fref, order, stop, periods=1)
+        trough = harmonic_centre(time[upto], -tank_p[upto], fref, order, centre, periods=1)
+        offsets.append(np.mod(centre - trough + cycle / 2, cycle) - cycle / 2)
+    if not offsets:
+        raise ValueError("no period to measure")
+    return np.array(offsets)
+
+
+def adler_lock_range(rises, fref, order=16, settle=0.0):
+    """Lock range and detuning from the tank's rising crossings in a run past the lock edge.
+
+    The phase against order * fref is read once a reference period (the mean over that period's
+    output cycles, so the pulse's own ripple drops out). Past the edge Adler's equation gives a beat
+    whose phase rate swings between |detuning| - fL and |detuning| + fL, and whose rate over whole
+    beats is their geometric mean. The slowest rate is read where the beat dwells, and the fastest
+    follows from the beat rate, because the fast stretch of a beat is too short to sample. Both
+    figures come back in Hz, the detuning signed as the tank's frequency minus the injection's."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or rises.size < 4 * order or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
+        raise ValueError("need finite rising crossings in time order over several reference periods")
+    rises = rises[rises >= settle]
+    if rises.size < 4 * order:
+        raise ValueError("too few crossings after settling")
+    period = 1 / fref
+    cycle = period / order
+    index = np.floor((rises - rises[0]) / period).astype(int)
+    count = np.bincount(index)
+    whole = np.flatnonzero(count >= order - 1)
+    if whole.size < 8:
+        raise ValueError("fewer than eight whole reference periods after settling")
+
+    # tank phase in output cycles against the injection, per reference period; the tank's
+    # crossings come earlier when it runs fast, so its lead is minus the phase
+    angle = np.exp(2j * np.pi * np.mod(rises / cycle, 1.0))
+    phase = np.unwrap(np.angle(np.bincount(index, weights=angle.real) + 1j * np.bincount(index, weights=angle.imag)))
+    lead = -phase[whole] / (2 * np.pi)
+    middle = (np.bincount(index, weights=rises) / np.maximum(count, 1))[whole]
+    slip = np.sign(lead[-1] - lead[0])
+    beats = int(np.floor(abs(lead[-1] - lead[0])))
+    if beats < 1:
+        raise ValueError(f"the phase moved by {abs(lead[-1] - lead[0]):.2f} output cycles only: locked, not beating")
+
+    # whole beats from the first sample
+    marks = slip * (lead - lead[0])
+    if np.any(np.diff(marks) <= 0):
+        raise ValueError("the phase turned back: not a steady beat")
+    ends = np.interp(np.arange(beats + 1), marks, middle)
+    beat = beats / (ends[-1] - ends[0])
+    inside = (middle >= ends[0]) & (middle <= ends[-1])
+    rate = np.diff(marks[inside]) / np.diff(middle[inside])
+    slowest = rate.min()
+    fastest = beat ** 2 / slowest
+    return float((fastest - slowest) / 2), float(slip * (fastest + slowest) / 2)
+
+
+def wrong_decisions(early, angles):
+    """Flop decisions whose sign disagrees with the injection angle of their cycle.
+
+    An early decision (1) is right where the injected current comes after the tank_p trough
+    (positive angle, the divided edge ahead), a late one (0) where it comes before."""
+    early = np.asarray(early, dtype=float)
+    angles = np.asarray(angles, dtype=float)
+    if early.ndim != 1 or early.shape != angles.shape:
+        raise ValueError("one angle is needed for each decision")
+    if not np.all(np.isin(early, (0.0, 1.0))) or not np.all(np.isfinite(angles)):
+        raise ValueError("decisions must be 0 or 1 and angles finite")
+    return int(np.count_nonzero(early != (angles > 0)))

@@ -128,3 +128,29 @@ def flatten(table, cell, instance, models, binding=None):
     ports = table[cell.lower()].ports
     walk(instance.lower(), cell, [net.lower() for net in (binding if binding is not None else ports)])
     return found
+
+
+def with_ports(text, cell, name, extra):
+    """One subcircuit's text under a new name, with inner nodes brought out as extra ports.
+
+    A bench uses it to hold inner nodes of a cell, which ngspice cannot reach from outside."""
+    table = subcircuits(text)
+    if cell.lower() not in table:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    nodes = {node.lower() for item in table[cell.lower()].instances for node in item.nodes}
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b[^\n]*", text)
+    lines = body.group(0).splitlines()
+    header = [lines[0]]
+    while len(header) < len(lines) and lines[len(header)].lstrip().startswith("+"):
+        header.append(lines[len(header)])
+    ports = [port.lower() for port in table[cell.lower()].ports]
+    for node in extra:
+        if node.lower() in ports:
+            raise ValueError(f"{node} is already a port of {cell}")
+        if node.lower() not in nodes:
+            raise ValueError(f"{cell} has no node {node}")
+    words = " ".join(line.lstrip("+ ") if k else line for k, line in enumerate(header)).split()
+    if any("=" in word or word.lower() == "params:" for word in words):
+        raise ValueError(f"{cell} takes parameters, which this copy does not carry")
+    renamed = f".subckt {name} {' '.join(words[2:] + list(extra))}"
+    return "\n".join([renamed] + lines[len(header):])

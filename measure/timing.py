@@ -67,3 +67,39 @@ def chain_delay(stages, edge):
         edge = earlier[-1]
     parts.reverse()
     return float(np.sum(parts)), parts
+
+
+def window_delays(causes, effects, starts, length):
+    """Delay of the first effect edge whose cause falls in each window [start, start + length).
+
+    Each effect is tied to the latest cause before it, as in chain_delay. A window with no such
+    effect is an error, because a code step that gave no edge cannot be judged."""
+    causes = np.asarray(causes, dtype=float)
+    effects = np.asarray(effects, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    for name, edges in (("cause", causes), ("effect", effects), ("window", starts)):
+        if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise MeasureError(f"{name} edges must be finite, present and in time order")
+    if not length > 0:
+        raise MeasureError(f"window length must be positive, got {length}")
+    tied = []
+    for effect in effects:
+        earlier = causes[causes < effect]
+        if earlier.size:
+            tied.append((earlier[-1], effect))
+    delays = []
+    for start in starts:
+        inside = [effect - cause for cause, effect in tied if start <= cause < start + length]
+        if not inside:
+            raise MeasureError(f"no effect caused in the window from {start:.6g} s")
+        delays.append(inside[0])
+    return np.array(delays)
+
+
+def trim_choice(errors):
+    """Code whose error is nearest zero, that error, and the largest step between neighbouring codes."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise MeasureError("trim errors must be finite, one a code, at least two codes")
+    code = int(np.argmin(np.abs(errors)))
+    return code, float(errors[code]), float(np.max(np.abs(np.diff(errors))))

@@ -14,7 +14,7 @@ xlogicdiv ref_clk rst clk_logic clk_logic_q vdd_logic gnd tspc_div4
 
 * divider, replica and sampling flop
 xdiv tank_p tank_n hold rst buf_p buf_n div_i div_q ib_cml vdd vdd_logic gnd divider
-xrep pulse_centre replica_clk ib_cml vdd vdd_logic gnd replica
+xrep pulse_centre replica_clk trim3 trim2 trim1 trim0 ib_cml vdd vdd_logic gnd replica
 xflop div_i replica_clk early vdd_logic gnd bb_flop
 
 * output

@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.terminals import HBT_MODELS, cell_devices, cell_nodes, mos_devices, peak_across, peak_hbt
+from measure.terminals import (HBT_MODELS, cell_devices, cell_nodes, mos_devices, mos_overstress, peak_across, peak_hbt,
+                                top_instances)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -114,3 +115,44 @@ def test_cell_devices_read_a_continued_port_list():
     assert set(devices) == {"XQ1", "XQ2"}
     with pytest.raises(ValueError):
         mos_devices(text, "pair")
+
+
+def test_mos_overstress_holds_thin_oxide_to_1v6_on_every_pair():
+    voltages = {"d": np.array([0.2, 1.7]), "g": 1.2, "s": 0.0, "b": 0.0}
+    found = mos_overstress([("XM", "sg13_lv_nmos", ("d", "g", "s", "b"))], voltages)
+    assert sorted(pair for _, pair, _, _ in found) == ["db", "ds"]
+    assert all(peak == pytest.approx(1.7) and limit == 1.6 for _, _, peak, limit in found)
+
+
+def test_mos_overstress_gives_thick_oxide_3v_but_its_junctions_1v6():
+    device = [("XH", "sg13_hv_nmos", ("d", "g", "s", "b"))]
+    assert mos_overstress(device, {"d": 2.5, "g": 2.5, "s": 1.0, "b": 1.0}) == []
+    found = mos_overstress(device, {"d": 2.7, "g": 0.0, "s": 0.0, "b": 0.0})
+    assert [(pair, limit) for _, pair, _, limit in found] == [("db", 1.6)]
+
+
+@pytest.mark.parametrize("first, second", [(1.65, 1.55), (1.55, 1.65)])
+def test_mos_overstress_counts_each_device_on_its_own_either_order(first, second):
+    voltages = {"a": np.array([0.0, first]), "b": np.array([second, 0.0]), "gnd": 0.0}
+    devices = [("XM1", "sg13_lv_pmos", ("a", "gnd", "gnd", "gnd")), ("XM2", "sg13_lv_pmos", ("b", "gnd", "gnd", "gnd"))]
+    names = {name for name, *_ in mos_overstress(devices, voltages)}
+    assert names == ({"XM1"} if first > second else {"XM2"})
+
+
+def test_mos_overstress_refuses_unknown_models_and_missing_or_garbled_nodes():
+    with pytest.raises(ValueError):
+        mos_overstress([("XM", "nokit_nmos", ("a", "a", "a", "a"))], {"a": 0.0})
+    with pytest.raises(KeyError):
+        mos_overstress([("XM", "sg13_lv_nmos", ("a", "x", "a", "a"))], {"a": 0.0})
+    with pytest.raises(ValueError):
+        mos_overstress([("XM", "sg13_lv_nmos", ("a", "a", "a", "a"))], {"a": np.array([0.0, np.nan])})
+
+
+def test_top_instances_reads_the_deck_and_skips_subcircuit_bodies():
+    deck = ("* bench\n.subckt inner a b\nXM1 a b a a sg13_lv_nmos w=1u l=0.13u\n.ends inner\n"
+            "vdd vdd 0 1.5\nxdut in out\n+ vdd gnd buffer\nr1 out gnd 1k\nxtie t vdd gnd sg13g2_tiehi\n")
+    found = top_instances(deck)
+    assert [(item.name, item.nodes, item.model) for item in found] == [
+        ("xdut", ("in", "out", "vdd", "gnd"), "buffer"), ("xtie", ("t", "vdd", "gnd"), "sg13g2_tiehi")]
+    with pytest.raises(ValueError):
+        top_instances("* nothing placed\nr1 a 0 1k\n")

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.edges import MeasureError
-from measure.timing import chain_delay, fundamental, troughs
+from measure.timing import chain_delay, fundamental, trim_choice, troughs, window_delays
 
 FIN = 5.0e9
 PHASE = 0.3
@@ -120,3 +120,47 @@ def test_chain_delay_refuses_missing_edges():
         chain_delay([[np.nan, 0.5e-9], [1e-9]], 1e-9)
     with pytest.raises(MeasureError):
         chain_delay([[], [1e-9]], 1e-9)
+
+
+def test_window_delays_tie_each_edge_to_its_window():
+    period = 3.2e-9
+    causes = 10e-9 + period * np.arange(32) + 0.15e-9
+    # one effect every 8 causes, with a delay that grows by 2 ps a window
+    effects = causes[3::8] + 450e-12 + 2e-12 * np.arange(4)
+    starts = 10e-9 + 0.75 * period + 8 * period * np.arange(4) - 8 * period + 3 * period
+    delays = window_delays(causes, effects, starts, 8 * period)
+    assert delays == pytest.approx(450e-12 + 2e-12 * np.arange(4), abs=1e-16)
+
+
+def test_window_delays_refuse_an_empty_window_and_bad_input():
+    causes = np.array([1e-9, 2e-9, 3e-9])
+    effects = np.array([1.4e-9])
+    with pytest.raises(MeasureError):
+        window_delays(causes, effects, [0.5e-9, 1.5e-9], 1e-9)
+    with pytest.raises(MeasureError):
+        window_delays(causes, [], [0.5e-9], 1e-9)
+    with pytest.raises(MeasureError):
+        window_delays(causes[::-1], effects, [0.5e-9], 1e-9)
+    with pytest.raises(MeasureError):
+        window_delays(causes, [np.nan], [0.5e-9], 1e-9)
+    with pytest.raises(MeasureError):
+        window_delays(causes, effects, [0.5e-9], 0.0)
+
+
+def test_trim_choice_nearest_zero_and_largest_step_in_either_order():
+    errors = np.array([-9.0, -6.5, -4.0, -1.5, 1.2, 3.0])
+    code, error, step = trim_choice(errors)
+    assert (code, error, step) == (4, 1.2, pytest.approx(2.7))
+    code, error, step = trim_choice(-errors[::-1])
+    assert (code, error, step) == (1, -1.2, pytest.approx(2.7))
+    # a step of the other sign is still a step
+    assert trim_choice([0.5, -3.5, -1.0])[2] == pytest.approx(4.0)
+
+
+def test_trim_choice_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        trim_choice([1.0])
+    with pytest.raises(MeasureError):
+        trim_choice([1.0, np.nan])
+    with pytest.raises(MeasureError):
+        trim_choice([[1.0, 2.0]])

@@ -54,7 +54,6 @@ T {a drives two cells, a NAND and a dummy tap: sharp edge into the starved stack
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -1300 0 0 {name=MSSP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -1160 0 0 {name=MSSN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -1040 0 0 {name=MSSF l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 580 -1160 0 0 {name=CS model=cap_cmim w=1.4e-6 l=1.4e-6 m=1 spiceprefix=X}
 N 380 -1230 480 -1230 {lab=a}
 N 480 -1300 480 -1230 {lab=a}
 N 480 -1230 480 -1160 {lab=a}
@@ -64,17 +63,13 @@ N 520 -1130 520 -1070 {lab=fs}
 N 520 -1330 520 -1360 {lab=vdd_logic}
 N 520 -1010 520 -980 {lab=gnd}
 N 520 -1230 580 -1230 {lab=rs}
-N 580 -1230 580 -1190 {lab=rs}
-N 580 -1130 580 -1100 {lab=gnd}
 C {lab_pin.sym} 520 -1360 0 0 {name=l9 lab=vdd_logic}
 C {lab_pin.sym} 520 -1300 0 0 {name=l10 lab=vdd_logic}
 C {lab_pin.sym} 520 -1160 0 0 {name=l11 lab=gnd}
 C {lab_pin.sym} 520 -1040 0 0 {name=l12 lab=gnd}
 C {lab_pin.sym} 480 -1040 0 0 {name=l13 lab=vg}
 C {lab_pin.sym} 520 -980 0 0 {name=l14 lab=gnd}
-C {lab_pin.sym} 580 -1100 0 0 {name=l15 lab=gnd}
 T {foot on vg: the fall of rs is set by the mirrored current} 430 -960 0 0 0.2 0.2 {}
-T {CS trims the spacing} 600 -1160 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 -1300 0 0 {name=MRSP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 -1160 0 0 {name=MRSN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -112,7 +107,13 @@ T {no cap: width set by the 2u foot and the node's own load} 740 -960 0 0 0.2 0.
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -1300 0 0 {name=MRW2P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 -1160 0 0 {name=MRW2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 820 -1230 940 -1230 {lab=rw2}
+N 820 -1230 880 -1230 {lab=rw2}
+N 880 -1230 940 -1230 {lab=rw2}
+N 880 -1230 880 -1190 {lab=rw2}
+C {sg13g2_pr/cap_cmim.sym} 880 -1160 0 0 {name=CW2 model=cap_cmim w=1.4e-6 l=1.4e-6 m=1 spiceprefix=X}
+N 880 -1130 880 -1100 {lab=gnd}
+C {lab_pin.sym} 880 -1100 0 0 {name=l15 lab=gnd}
+T {CW2 as CW1} 900 -1120 0 0 0.2 0.2 {}
 N 940 -1300 940 -1230 {lab=rw2}
 N 940 -1230 940 -1160 {lab=rw2}
 N 980 -1270 980 -1230 {lab=b2}
@@ -201,18 +202,18 @@ T {dummy: a2 sees the same spacing-cell load as a} 1660 -1080 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -850 0 0 {name=MDTP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -710 0 0 {name=MDTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 180 -850 180 -780 {lab=a}
-N 180 -780 180 -710 {lab=a}
-N 220 -820 220 -780 {lab=spare_a}
-N 220 -780 220 -740 {lab=spare_a}
+N 180 -850 180 -780 {lab=a2}
+N 180 -780 180 -710 {lab=a2}
+N 220 -820 220 -780 {lab=spare_tap}
+N 220 -780 220 -740 {lab=spare_tap}
 N 220 -880 220 -910 {lab=vdd_logic}
 N 220 -680 220 -650 {lab=gnd}
-C {lab_pin.sym} 180 -780 0 0 {name=l54 lab=a}
+C {lab_pin.sym} 180 -780 0 0 {name=l54 lab=a2}
 C {lab_pin.sym} 220 -910 0 0 {name=l55 lab=vdd_logic}
 C {lab_pin.sym} 220 -850 0 0 {name=l56 lab=vdd_logic}
 C {lab_pin.sym} 220 -710 0 0 {name=l57 lab=gnd}
 C {lab_pin.sym} 220 -650 0 0 {name=l58 lab=gnd}
-T {dummy of the centre tap, so a and a2 match} 120 -630 0 0 0.2 0.2 {}
+T {dummy of the centre tap, so a2 and a match} 120 -630 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -850 0 0 {name=MW1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -710 0 0 {name=MW1N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -234,7 +235,13 @@ C {lab_pin.sym} 520 -530 0 0 {name=l65 lab=gnd}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 -850 0 0 {name=MRW1P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 -710 0 0 {name=MRW1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 520 -780 640 -780 {lab=rw1}
+N 520 -780 580 -780 {lab=rw1}
+N 580 -780 640 -780 {lab=rw1}
+N 580 -780 580 -740 {lab=rw1}
+C {sg13g2_pr/cap_cmim.sym} 580 -710 0 0 {name=CW1 model=cap_cmim w=1.4e-6 l=1.4e-6 m=1 spiceprefix=X}
+N 580 -680 580 -650 {lab=gnd}
+C {lab_pin.sym} 580 -650 0 0 {name=l190 lab=gnd}
+T {CW1 gives the width a part set by the foot current, so it narrows less at fast} 540 -640 0 0 0.2 0.2 {}
 N 640 -850 640 -780 {lab=rw1}
 N 640 -780 640 -710 {lab=rw1}
 N 680 -820 680 -780 {lab=b}
@@ -307,18 +314,18 @@ T {24u: 80 switch gates and their 5 fF route} 1180 -630 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -850 0 0 {name=MCTP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -710 0 0 {name=MCTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1400 -850 1400 -780 {lab=a2}
-N 1400 -780 1400 -710 {lab=a2}
+N 1400 -850 1400 -780 {lab=a}
+N 1400 -780 1400 -710 {lab=a}
 N 1440 -820 1440 -780 {lab=centre_n}
 N 1440 -780 1440 -740 {lab=centre_n}
 N 1440 -880 1440 -910 {lab=vdd_logic}
 N 1440 -680 1440 -650 {lab=gnd}
-C {lab_pin.sym} 1400 -780 0 0 {name=l88 lab=a2}
+C {lab_pin.sym} 1400 -780 0 0 {name=l88 lab=a}
 C {lab_pin.sym} 1440 -910 0 0 {name=l89 lab=vdd_logic}
 C {lab_pin.sym} 1440 -850 0 0 {name=l90 lab=vdd_logic}
 C {lab_pin.sym} 1440 -710 0 0 {name=l91 lab=gnd}
 C {lab_pin.sym} 1440 -650 0 0 {name=l92 lab=gnd}
-T {small centre tap on a2, its own buffer behind it} 1360 -630 0 0 0.2 0.2 {}
+T {small centre tap on a, ahead of both windows, so the replica copies the delay to the current} 1360 -630 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -850 0 0 {name=MBCP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -710 0 0 {name=MBCN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

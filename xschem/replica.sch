@@ -7,6 +7,10 @@ S {}
 E {}
 C {ipin.sym} 0 -1150 0 0 {name=p1 lab=in}
 C {opin.sym} 1940 800 0 0 {name=p2 lab=out}
+C {ipin.sym} 80 -810 0 0 {name=p7 lab=trim3}
+C {ipin.sym} 200 -810 0 0 {name=p8 lab=trim2}
+C {ipin.sym} 320 -810 0 0 {name=p9 lab=trim1}
+C {ipin.sym} 440 -810 0 0 {name=p10 lab=trim0}
 C {ipin.sym} 1080 -800 0 0 {name=p3 lab=ib_cml}
 C {iopin.sym} 2100 -1400 0 0 {name=p4 lab=vdd}
 C {iopin.sym} 0 -1400 0 1 {name=p5 lab=vdd_logic}
@@ -15,11 +19,10 @@ C {lab_pin.sym} 2800 -360 0 1 {name=l280 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2800 360 0 1 {name=l281 sig_type=std_logic lab=gnd}
 T {gate driver and tail switch at a twelfth: r0 steps on the rising edge of pulse_centre} 0 -1520 0 0 0.25 0.25 {}
 T {gate driver} 560 -1330 0 0 0.2 0.2 {}
-T {switch and steering device, 1 mA into RR0} 680 -680 0 0 0.2 0.2 {}
-T {CR0 slows the 0.2 V step to the 4 mV/ps that the tank trough gives at the buffer's limiting pair} 760 -1500 0 0 0.2 0.2 {}
+T {switch and steering device, 0.29 mA into RR0 (667 Ohm): a 0.19 V step} 680 -680 0 0 0.2 0.2 {}
+T {CR0 with the pair's own input load sets the r0 edge; kept small, because the replica has no time to spare ahead of its trim} 760 -1500 0 0 0.2 0.2 {}
 T {vref0 sits at the middle of the r0 step} 900 -660 0 0 0.2 0.2 {}
-T {tank_buffer copy: limiting pair at half scale (0.6 mA tail, 800 Ohm), CL1 half the buffer's load} 1080 -1470 0 0 0.2 0.2 {}
-T {clock gate copy: half of cml_div23's gate, always passing} 1600 -1440 0 0 0.2 0.2 {}
+T {tank_buffer copy: limiting pair (0.5 mA tail, 1 kOhm, 0.5 V swing); it drives the div23 copy's clock pairs directly, and with less swing they no longer switch cleanly cold at fast} 1080 -1470 0 0 0.2 0.2 {}
 N 0 -1400 120 -1400 {lab=vdd_logic}
 N 120 -1400 420 -1400 {lab=vdd_logic}
 N 420 -1400 620 -1400 {lab=vdd_logic}
@@ -84,21 +87,63 @@ N 960 -1000 1080 -1000 {lab=vref0}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -1260 0 0 {name=MPPG l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -1040 0 0 {name=MNPG l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 0 -1150 560 -1150 {lab=in}
-C {sg13g2_pr/cap_cmim.sym} 660 -1090 0 0 {name=CTRIM model=cap_cmim w=7.07e-6 l=7.07e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 660 -1060 0 0 {name=l107 sig_type=std_logic lab=gnd}
-T {CTRIM, 75 fF: trim of the replica at tt, set by hand runs of the loop deck, until the centring step sets a trim} 300 -1000 0 0 0.2 0.2 {}
+C {lab_pin.sym} 660 -1120 0 1 {name=l107 sig_type=std_logic lab=sw}
+T {trim: binary caps on sw, switched to gnd by trim3..trim0; the centring step sets the code, 8 nominal} 80 -1010 0 0 0.2 0.2 {}
+T {about 2 fF a step (CT0 at the kit's smallest cmim) and a 0.45u switch a step: 1.3 ps a step at tt, under 3 ps at slow} 80 -985 0 0 0.2 0.2 {}
+N 120 -960 160 -960 {lab=sw}
+N 160 -960 280 -960 {lab=sw}
+N 280 -960 400 -960 {lab=sw}
+N 400 -960 520 -960 {lab=sw}
+C {lab_pin.sym} 120 -960 0 0 {name=l400 sig_type=std_logic lab=sw}
+N 120 -960 120 -930 {lab=sw}
+C {sg13g2_pr/cap_cmim.sym} 120 -900 0 0 {name=CTF model=cap_cmim w=1.95e-6 l=1.95e-6 m=1 spiceprefix=X}
+N 120 -870 120 -850 {lab=gnd}
+C {lab_pin.sym} 120 -850 0 0 {name=l420 sig_type=std_logic lab=gnd}
+T {CTF, 6 fF fixed: moves the whole trim later, most at slow, so every corner finds its zero inside codes 0 to 15} 80 -1060 0 0 0.2 0.2 {}
+N 160 -960 160 -930 {lab=sw}
+C {sg13g2_pr/cap_cmim.sym} 160 -900 0 0 {name=CT3 model=cap_cmim w=3.03e-6 l=3.03e-6 m=1 spiceprefix=X}
+N 160 -870 160 -840 {lab=tk3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 -810 0 0 {name=MT3 l=0.13u w=3.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 120 -810 80 -810 {lab=trim3}
+N 160 -780 160 -750 {lab=gnd}
+C {lab_pin.sym} 160 -750 0 0 {name=l401 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 160 -810 0 1 {name=l402 sig_type=std_logic lab=gnd}
+N 280 -960 280 -930 {lab=sw}
+C {sg13g2_pr/cap_cmim.sym} 280 -900 0 0 {name=CT2 model=cap_cmim w=2.15e-6 l=2.15e-6 m=1 spiceprefix=X}
+N 280 -870 280 -840 {lab=tk2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -810 0 0 {name=MT2 l=0.13u w=1.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 240 -810 200 -810 {lab=trim2}
+N 280 -780 280 -750 {lab=gnd}
+C {lab_pin.sym} 280 -750 0 0 {name=l403 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 280 -810 0 1 {name=l404 sig_type=std_logic lab=gnd}
+N 400 -960 400 -930 {lab=sw}
+C {sg13g2_pr/cap_cmim.sym} 400 -900 0 0 {name=CT1 model=cap_cmim w=1.52e-6 l=1.52e-6 m=1 spiceprefix=X}
+N 400 -870 400 -840 {lab=tk1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -810 0 0 {name=MT1 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 360 -810 320 -810 {lab=trim1}
+N 400 -780 400 -750 {lab=gnd}
+C {lab_pin.sym} 400 -750 0 0 {name=l405 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 400 -810 0 1 {name=l406 sig_type=std_logic lab=gnd}
+N 520 -960 520 -930 {lab=sw}
+C {sg13g2_pr/cap_cmim.sym} 520 -900 0 0 {name=CT0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+N 520 -870 520 -840 {lab=tk0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -810 0 0 {name=MT0 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 480 -810 440 -810 {lab=trim0}
+N 520 -780 520 -750 {lab=gnd}
+C {lab_pin.sym} 520 -750 0 0 {name=l407 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 520 -810 0 1 {name=l408 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 760 -960 0 0 {name=QSW model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 810 -960 0 1 {name=l103 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 -860 0 0 {name=MSW l=0.13u w=5.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -860 0 0 {name=MSW l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 810 -860 0 1 {name=l104 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 780 -760 0 0 {name=RSW w=1.25e-6 l=0.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 -760 0 0 {name=RSW w=1.25e-6 l=3.0e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 700 -1250 0 0 {name=RSWB w=0.5e-6 l=46.44e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 740 -1250 0 0 {name=CSWB model=cap_cmim w=8.94e-6 l=8.94e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 780 -1250 0 0 {name=RR0 w=1.0e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 860 -1250 0 0 {name=CR0 model=cap_cmim w=9.0e-6 l=9.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 780 -1250 0 0 {name=RR0 w=1.0e-6 l=2.31e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 860 -1250 0 0 {name=CR0 model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
 C {lab_wire.sym} 820 -1100 0 0 {name=l105 sig_type=std_logic lab=r0}
-C {sg13g2_pr/rppd.sym} 960 -1250 0 0 {name=RV1 w=1.0e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 960 -760 0 0 {name=RV2 w=1.0e-6 l=53.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 960 -1250 0 0 {name=RV1 w=0.5e-6 l=7.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 960 -760 0 0 {name=RV2 w=0.5e-6 l=107.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 1020 -1000 0 0 {name=l106 sig_type=std_logic lab=vref0}
 N 1120 -1400 1120 -1280 {lab=vdd}
 N 1240 -1400 1240 -1280 {lab=vdd}
@@ -115,79 +160,18 @@ N 1180 -940 1240 -940 {lab=ats}
 N 1180 -940 1180 -870 {lab=ats}
 N 1180 -810 1180 -770 {lab=ats_e}
 N 1180 -710 1180 -600 {lab=gnd}
-C {sg13g2_pr/rppd.sym} 1120 -1250 0 0 {name=RALp w=1.0e-6 l=2.82e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1240 -1250 0 0 {name=RALn w=1.0e-6 l=2.82e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1120 -1250 0 0 {name=RALp w=1.0e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 -1250 0 0 {name=RALn w=1.0e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 1100 -1000 0 0 {name=QAIp model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} 1260 -1000 0 1 {name=QAIn model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 1120 -1000 0 1 {name=l110 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1240 -1000 0 0 {name=l111 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1160 -840 0 0 {name=QATS model=npn13G2 spiceprefix=X Nx=6}
+C {sg13g2_pr/npn13G2.sym} 1160 -840 0 0 {name=QATS model=npn13G2 spiceprefix=X Nx=5}
 C {lab_pin.sym} 1140 -840 0 0 {name=l112 sig_type=std_logic lab=ib_cml}
 C {lab_pin.sym} 1180 -840 0 1 {name=l113 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 1180 -740 0 0 {name=RATS w=1.0e-6 l=1.02e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1400 -1120 0 0 {name=CL1p model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -1090 0 0 {name=l114 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 1180 -740 0 0 {name=RATS w=1.0e-6 l=1.27e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -1150 0 1 {name=l115 sig_type=std_logic lab=r1_p}
-C {sg13g2_pr/cap_cmim.sym} 1460 -1150 0 0 {name=CL1n model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1460 -1120 0 0 {name=l116 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1460 -1180 0 1 {name=l117 sig_type=std_logic lab=r1_n}
-N 1700 -1400 1700 -1330 {lab=vdd}
-N 1700 -1270 1700 -1240 {lab=bgtop}
-N 1640 -1240 1700 -1240 {lab=bgtop}
-N 1700 -1240 1760 -1240 {lab=bgtop}
-N 1760 -1240 1900 -1240 {lab=bgtop}
-N 1640 -1240 1640 -1210 {lab=bgtop}
-N 1760 -1240 1760 -1210 {lab=bgtop}
-N 1640 -1150 1640 -1100 {lab=r2_n}
-N 1640 -1100 1640 -1030 {lab=r2_n}
-N 1640 -1100 1600 -1100 {lab=r2_n}
-N 1760 -1150 1760 -1080 {lab=r2_p}
-N 1760 -1080 1760 -1030 {lab=r2_p}
-N 1760 -1080 1960 -1080 {lab=r2_p}
-N 1960 -1080 1960 -1030 {lab=r2_p}
-N 1960 -1080 2040 -1080 {lab=r2_p}
-N 1900 -1240 1900 -1000 {lab=bgtop}
-N 1900 -1000 1920 -1000 {lab=bgtop}
-N 1640 -970 1640 -940 {lab=bga}
-N 1760 -970 1760 -940 {lab=bga}
-N 1640 -940 1700 -940 {lab=bga}
-N 1700 -940 1760 -940 {lab=bga}
-N 1700 -940 1700 -910 {lab=bga}
-N 1960 -970 1960 -910 {lab=bgb}
-N 1700 -850 1700 -820 {lab=bgt}
-N 1960 -850 1960 -820 {lab=bgt}
-N 1700 -820 1830 -820 {lab=bgt}
-N 1830 -820 1960 -820 {lab=bgt}
-N 1830 -820 1830 -790 {lab=bgt}
-N 1830 -730 1830 -700 {lab=btg_e}
-N 1830 -640 1830 -600 {lab=gnd}
-C {sg13g2_pr/rppd.sym} 1700 -1300 0 0 {name=RBLGc w=1.0e-6 l=1.18e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1640 -1180 0 0 {name=RBLGn w=1.0e-6 l=4.14e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1760 -1180 0 0 {name=RBLGp w=1.0e-6 l=4.14e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} 1620 -1000 0 0 {name=QBGp model=npn13G2 spiceprefix=X Nx=2}
-C {sg13g2_pr/npn13G2.sym} 1780 -1000 0 1 {name=QBGn model=npn13G2 spiceprefix=X Nx=2}
-C {sg13g2_pr/npn13G2.sym} 1940 -1000 0 0 {name=QBGh model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 1600 -1000 0 0 {name=l120 sig_type=std_logic lab=r1_p}
-C {lab_pin.sym} 1800 -1000 0 1 {name=l121 sig_type=std_logic lab=r1_n}
-C {lab_pin.sym} 1640 -1000 0 1 {name=l122 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1760 -1000 0 0 {name=l123 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1960 -1000 0 1 {name=l124 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -880 0 0 {name=MBGa l=0.13u w=8.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 -880 0 0 {name=l125 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 -880 0 1 {name=l126 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -880 0 0 {name=MBGb l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 -880 0 0 {name=l127 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1960 -880 0 1 {name=l128 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1810 -760 0 0 {name=QBTG model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 1790 -760 0 0 {name=l129 sig_type=std_logic lab=ib_cml}
-C {lab_pin.sym} 1830 -760 0 1 {name=l130 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 1830 -670 0 0 {name=RBTG w=1.0e-6 l=1.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {capa.sym} 1600 -1070 0 0 {name=CwB2 m=1 value=2.0f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1600 -1040 0 0 {name=l131 sig_type=std_logic lab=gnd}
-C {capa.sym} 2040 -1050 0 0 {name=CwB1 m=1 value=2.0f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2040 -1020 0 0 {name=l132 sig_type=std_logic lab=gnd}
-C {lab_wire.sym} 1640 -1100 0 0 {name=l133 sig_type=std_logic lab=r2_n}
-C {lab_wire.sym} 1960 -1080 0 0 {name=l134 sig_type=std_logic lab=r2_p}
 T {div23 copy: half of a cml_div23 latch (Nx 2 pairs, 8u clock pairs)} 0 -440 0 0 0.25 0.25 {}
 T {div2 copy: half of cml_div2 (Nx 1 pairs, 6u clock pairs), clock DC-coupled from r3} 1400 -440 0 0 0.25 0.25 {}
 T {a copy toggles once a reference cycle and settles fully, so it runs faster than half scale to match the real latch at speed} 0 -410 0 0 0.2 0.2 {}
@@ -237,17 +221,17 @@ N 330 100 480 100 {lab=tCM}
 N 330 100 330 130 {lab=tCM}
 N 330 190 330 220 {lab=tcm_e}
 N 330 280 330 360 {lab=gnd}
-C {sg13g2_pr/rppd.sym} 120 -260 0 0 {name=RLCMn w=1.0e-6 l=3.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 560 -290 0 0 {name=RLCMp w=1.0e-6 l=3.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 120 -260 0 0 {name=RLCMn w=1.0e-6 l=3.71e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 560 -290 0 0 {name=RLCMp w=1.0e-6 l=3.71e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 100 -100 0 0 {name=QDCMp model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} 260 -100 0 1 {name=QDCMn model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} 420 -100 0 0 {name=QKCMp model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} 580 -100 0 1 {name=QKCMn model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 40 0 0 {name=MCCMt l=0.13u w=8.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 40 0 0 {name=MCCMh l=0.13u w=8.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.5 mA tail, 925 Ohm loads: full 0.46 V swing, which the r3 copy needs to switch the div2 copy's clock pair cold} 160 300 0 0 0.2 0.2 {}
+T {0.45 mA tail (RTC for 4.5 units under Nx=5), 1.03 kOhm loads: full 0.46 V swing, which the r3 copy needs to switch the div2 copy's clock pair cold} 160 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 310 160 0 0 {name=QTCM model=npn13G2 spiceprefix=X Nx=5}
-C {sg13g2_pr/rppd.sym} 330 250 0 0 {name=RTCM w=1.0e-6 l=1.27e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 330 250 0 0 {name=RTCM w=1.0e-6 l=1.45e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {capa.sym} 640 -190 0 0 {name=CwC9 m=1 value=0.5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 640 -160 0 0 {name=l200 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 80 -100 0 0 {name=l201 sig_type=std_logic lab=r3_n}
@@ -256,8 +240,8 @@ C {lab_pin.sym} 120 -100 0 1 {name=l203 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 240 -100 0 0 {name=l204 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 440 -100 0 1 {name=l205 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 560 -100 0 0 {name=l206 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 140 40 0 0 {name=l207 sig_type=std_logic lab=r2_n}
-C {lab_pin.sym} 440 40 0 0 {name=l208 sig_type=std_logic lab=r2_p}
+C {lab_pin.sym} 140 40 0 0 {name=l207 sig_type=std_logic lab=r1_n}
+C {lab_pin.sym} 440 40 0 0 {name=l208 sig_type=std_logic lab=r1_p}
 C {lab_pin.sym} 180 40 0 1 {name=l209 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 480 40 0 1 {name=l210 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 290 160 0 0 {name=l211 sig_type=std_logic lab=ib_cml}
@@ -299,8 +283,8 @@ N 1030 100 1180 100 {lab=tCS}
 N 1030 100 1030 130 {lab=tCS}
 N 1030 190 1030 220 {lab=tcs_e}
 N 1030 280 1030 360 {lab=gnd}
-C {sg13g2_pr/rppd.sym} 820 -260 0 0 {name=RLCSn w=1.0e-6 l=3.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1260 -290 0 0 {name=RLCSp w=1.0e-6 l=3.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 -260 0 0 {name=RLCSn w=1.0e-6 l=3.71e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 -290 0 0 {name=RLCSp w=1.0e-6 l=3.71e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 800 -100 0 0 {name=QDCSp model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} 960 -100 0 1 {name=QDCSn model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} 1120 -100 0 0 {name=QKCSp model=npn13G2 spiceprefix=X Nx=2}
@@ -308,7 +292,7 @@ C {sg13g2_pr/npn13G2.sym} 1280 -100 0 1 {name=QKCSn model=npn13G2 spiceprefix=X 
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 40 0 0 {name=MCCSt l=0.13u w=8.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 40 0 0 {name=MCCSh l=0.13u w=8.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 1010 160 0 0 {name=QTCS model=npn13G2 spiceprefix=X Nx=5}
-C {sg13g2_pr/rppd.sym} 1030 250 0 0 {name=RTCS w=1.0e-6 l=1.27e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1030 250 0 0 {name=RTCS w=1.0e-6 l=1.45e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {capa.sym} 1340 -190 0 0 {name=Cw3 m=1 value=2.5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1340 -160 0 0 {name=l220 sig_type=std_logic lab=gnd}
 C {capa.sym} 760 -150 0 0 {name=Cw4 m=1 value=2.5f footprint=1206 device="wire load"}
@@ -319,8 +303,8 @@ C {lab_pin.sym} 820 -100 0 1 {name=l224 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 940 -100 0 0 {name=l225 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1140 -100 0 1 {name=l226 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1260 -100 0 0 {name=l227 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 840 40 0 0 {name=l228 sig_type=std_logic lab=r2_p}
-C {lab_pin.sym} 1140 40 0 0 {name=l229 sig_type=std_logic lab=r2_n}
+C {lab_pin.sym} 840 40 0 0 {name=l228 sig_type=std_logic lab=r1_p}
+C {lab_pin.sym} 1140 40 0 0 {name=l229 sig_type=std_logic lab=r1_n}
 C {lab_pin.sym} 880 40 0 1 {name=l230 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1180 40 0 1 {name=l231 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 990 160 0 0 {name=l232 sig_type=std_logic lab=ib_cml}
@@ -452,7 +436,7 @@ C {lab_pin.sym} 2430 160 0 1 {name=l273 sig_type=std_logic lab=gnd}
 C {lab_wire.sym} 2220 -180 0 0 {name=l274 sig_type=std_logic lab=r4_n}
 C {lab_wire.sym} 2660 -220 0 0 {name=l275 sig_type=std_logic lab=r4_p}
 T {converter copy: half of cml_to_cmos; CFI is 16 times the real coupling cap, because its input toggles 16 times less often and must see the same droop} 0 520 0 0 0.25 0.25 {}
-T {TSPC copy: one half-size clocked-inverter flop toggling on r5, loaded by a second flop as div_i is} 1380 520 0 0 0.25 0.25 {}
+T {TSPC copy: a half-size clocked-inverter flop toggling on r5, loaded by a second flop as div_i is; its output stage is full size (MP73, MP74, MN73, MN74), because out drives the sampling flop's clock, 16u of gates} 1380 520 0 0 0.25 0.25 {}
 N 40 640 120 640 {lab=vdd_logic}
 N 120 640 460 640 {lab=vdd_logic}
 N 460 640 600 640 {lab=vdd_logic}
@@ -702,10 +686,10 @@ N 1760 800 1760 920 {lab=m7}
 N 1760 920 1780 920 {lab=m7}
 N 1820 800 1860 800 {lab=out}
 N 1860 800 1940 800 {lab=out}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 680 0 0 {name=MP73 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 760 0 0 {name=MP74 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 840 0 0 {name=MN74 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 920 0 0 {name=MN73 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 680 0 0 {name=MP73 l=0.13u w=4.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 760 0 0 {name=MP74 l=0.13u w=4.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 840 0 0 {name=MN74 l=0.13u w=2.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 920 0 0 {name=MN73 l=0.13u w=2.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 760 0 0 {name=l335 sig_type=std_logic lab=r5b}
 C {lab_pin.sym} 1780 840 0 0 {name=l336 sig_type=std_logic lab=r5}
 C {lab_pin.sym} 1820 760 0 1 {name=l337 sig_type=std_logic lab=vdd_logic}
