@@ -8,7 +8,7 @@ RTL := $(addprefix rtl/,track_filter.sv freq_counter.sv band_search.sv lock_dete
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test signoff clean plots agree settle model_rows $(BENCHES)
+.PHONY: all netlist rtl test signoff clean plots agree settle model_rows lock_range $(BENCHES)
 all: netlist rtl
 
 # leaf netlists, one xschem at a time: parallel ones can pick the same temporary folder
@@ -68,3 +68,7 @@ crossings: all
 # one bench at the crossings: make crossings_hold
 $(CROSSINGS:%=crossings_%): all
 	$(PYTHON) scripts/crossings.py --bench $(@:crossings_%=%)
+
+# fL on transistors at tt: the whole oscillator injected 35 MHz off centre, fL from the beat
+lock_range: all
+	ILCM_CORNER=tt $(PYTHON) benches/injector.py lock_range

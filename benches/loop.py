@@ -36,7 +36,7 @@ ALIGN_OFFSET = 32
 # first edges.
 RESET_NS = 20.0
 LOGIC_RESET_NS = 20.0
-REFERENCE_DELAY_NS = 3.0
+REFERENCE_DELAY_NS = 3.2
 
 # Tracking starts about 230 ns in and the phase settles from the alignment offset's removal some
 # 60 ns later, so the last 64 reference cycles (205 ns) begin after it.

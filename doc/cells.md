@@ -34,7 +34,7 @@ Increasing band or code lowers the oscillator frequency. The sampling flop's q i
 | cml_div2 | in_p in_n out_p out_n ib_cml vdd gnd |
 | cml_to_cmos | in_p in_n out ib_cml vdd vdd_logic gnd |
 | tspc_div4 | clk rst div_i div_q vdd_logic gnd |
-| replica | in out ib_cml vdd vdd_logic gnd |
+| replica | in out trim3 trim2 trim1 trim0 ib_cml vdd vdd_logic gnd |
 | bb_flop | d clk q vdd_logic gnd |
 | output_buffer | in_p in_n clk_out ib_cml vdd vdd_logic gnd |
 
@@ -47,11 +47,11 @@ Every schematic is drawn by hand, with wires, in signal-flow order.
 | Cell | Note |
 |---|---|
 | colpitts | the vdd port is not connected inside the cell, because the collectors take vdd through the coil's centre tap |
-| injector | differential: one pulse into each side, half an output period apart, from degenerated NMOS sinks mirrored from ib_inj under an npn13G2 pair whose base sits at 0.9 vdd; the width and spacing cells are foot-starved from the same mirror; pulse_centre is a buffered tap on the spacing cell's output, and its rising edge comes after the injected current's centre (64 ps at tt, see the injector bench) |
+| injector | differential: one pulse into each side, half an output period apart, from degenerated NMOS sinks mirrored from ib_inj under an npn13G2 pair whose base sits at 0.9 vdd; the width and spacing cells are foot-starved from the same mirror; the width cells' starved nodes carry cap_cmim loads so that the pulse keeps its width at fast; pulse_centre is a small tap on the input stage `a`, ahead of both width windows, so its edge leads the injected current's centre (60 ps at tt in `make injector`) |
 | tank_buffer | a 20 fF cap_cmim from each tank node into a common-base npn13G2 biased at 0.4 mA, twice the capacitor's peak current at the largest swing, so the buffer crosses zero at the tank's extremes; the divider level feeds it tank_n on its first input, because zero angle is the trough of tank_p |
 | cml_div23 | the latches' clocks are AC-coupled from in_p and in_n; one rising edge of hold swallows exactly one input cycle about 4 ns later, through a synchronizer, an xor and a retiming latch that force the master for one transparent phase; hold must stay high, and then low, for at least 8 ns; the hold path draws nothing while hold is low; latch tails are NMOS, mirrored from ib_cml |
 | cml_div2 | AC-coupled clock, NMOS tails mirrored from ib_cml |
 | cml_to_cmos | the ib_cml and vdd ports are not connected inside the cell |
 | tspc_div4 | clocked-inverter (C2MOS) flops in a synchronous Johnson counter, so div_i and div_q are valid only while clk runs; rst clears the counter over clock edges |
-| replica | a shaped first stage (the edge into the tank_buffer copy has the tank's slope), then half-scale copies of the divider stages; out rises every 8 reference cycles; its injector section still copies the first-cut injector's NOR and gate driver |
+| replica | a shaped first stage (the edge into the tank_buffer copy has the tank's slope), then copies of the divider stages at the real cells' current densities, and a full-size output stage into bb_flop's clock; out rises every 8 reference cycles; a 4-bit trim of binary cap_cmim on the gate-driver node, each switched to gnd by an NMOS, adds delay (code 0 shortest, 1.1 to 3.5 ps a step), set by the logic's centring step |
 | varactor_dac | the 4 MSBs switch 15 segments in groups of 8, 4, 2 and 1 through local drivers; the 6 LSBs set segment 15 from a 64-unit string of 2 kOhm units with half units at both ends, so the tap sits at (code + 1/2)/64 and is monotonic |
