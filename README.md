@@ -10,37 +10,53 @@ The ilcm is a x16 clock multiplier for IHP SG13G2. A 306.25 to 318.75 MHz refere
                        │                    ▼              coil_pi (centre tap to vdd)    ▲ hold                                   div_i │
                        │              bb_flop (D = div_i) ◄──────────┼────────────────────┼─────────────────────────────────────────────┘
                        │                    │ early                  │ ctrl[15:0]         │
-                       └─► tspc_div4 ─► clk_logic ─► track_filter ─► varactor_dac ────────┘
+                       └─► tspc_div4 ─► clk_logic ─► ilcm_logic ─► varactor_dac ──────────┘
 ```
 
 The tank_buffer senses the tank's capacitor current, so the divider clocks at the tank's voltage extreme, where the injected pulse sits at zero angle (the trough of tank_p, from which the first pulse of each pair is sunk). The replica then needs no quarter-period delay that gate delays would have to match.
 
 ## Results
 
-Figures of the rows that are built, from one clean-clone run of `.ci/run` (2026-12-21, commit b4ce201), which ran `signoff run signoff/ilcm.toml` whole. All come from the schematic (no block is drawn yet). `signoff/pending` lists every row that is not met or not built, with its best figure.
+Figures of every row, from the clean-clone runs of `.ci/run` of commits b3242bc and 364f702 (2026-12-21), which ran `signoff run signoff/ilcm.toml` whole and gave the same figures in every bench that finished in both. The loop bench of the first was stopped by hand once a run of the same deck had shown that it never reached tracking (Status). The source of each row is schematic (ngspice on the xschem netlists; no block is drawn yet), model (the z-domain model with parameters measured by the same bench at that corner) or RTL (Icarus). `signoff/pending` lists every row that is missed or not built, with its best figure and attempts.
 
-| Row | Limit | tt | slow | fast | Verdict |
-|---|---|---|---|---|---|
-| range_low | at most 4.9 GHz | 4.592 GHz | 4.426 GHz | 4.796 GHz | met |
-| range_high | at least 5.1 GHz | 5.432 GHz | 5.224 GHz | 5.657 GHz | met |
-| band_overlap | at least 20% | 75.6% | 73.0% | 78.0% | met |
-| flop_offset_mismatch | within 10 ps, mean plus or minus 3 sigma | -0.46 to 0.96 ps over 10 samples | | | met |
-| lock_typical | at most 20 ppm | 15.9 ppm | | | met |
-| power | at most 25 mW | 25.71 mW | | | missed, on `signoff/pending` |
-| injection_current (block) | at least 0.07 mA | 0.133 mA | 0.085 mA | 0.112 mA | met |
-| injection_lock_range (block) | 15 to 22 MHz | 19.2 MHz | 16.2 MHz | 13.6 MHz | missed at fast, on `signoff/pending` |
-| dac_settling (block) | at most 25.6 ns | 16.5 ns | 18.7 ns | 14.0 ns | met |
-| oscillator_swing (block) | 0.2 to 0.4 V a side | 0.273 V | 0.283 V | 0.273 V | met |
-| replica_error (block) | within 2 ps | +198.4 ps | +273.5 ps | +138.9 ps | missed, on `signoff/pending` |
-| every other row of the specification | | | | | not built yet, on `signoff/pending` |
+| Row | Limit | tt | slow | fast | Source | Verdict |
+|---|---|---|---|---|---|---|
+| range_low | at most 4.9 GHz | 4.592 GHz | 4.425 GHz | 4.796 GHz | schematic | met |
+| range_high | at least 5.1 GHz | 5.432 GHz | 5.224 GHz | 5.657 GHz | schematic | met |
+| band_overlap | at least 20% | 75.5% | 73.0% | 78.0% | schematic | met |
+| static_offset | at most 10 ps | 1.09 ps | 8.57 ps | 2.77 ps | schematic | met |
+| flop_offset_mismatch | within 10 ps, mean plus or minus 3 sigma | -0.46 to 0.96 ps over 10 samples | | | schematic | met |
+| jitter | at most 1.5 ps, slow | | 0.049 ps | | model estimate, schematic bank, oscillator and reference buffer only | met |
+| spur | at most -40 dBc | -31.7 dBc | -33.3 dBc | -32.6 dBc | schematic | missed, listed |
+| soa | 0 | 0 | 0 | 5 | schematic | missed at fast, listed |
+| lock_range | 15 to 30.6 MHz | 21.26 MHz | 11.31 MHz | 18.46 MHz | model | missed at slow, listed |
+| tracking_bandwidth | at most 100 kHz | 64.8 kHz | 66.1 kHz | 63.5 kHz | model | met |
+| cold_start | at most 20 us | no lock in some runs | no lock | 19.35 us | model | missed, listed |
+| ramp_rise | 0 cycles | 0 | 312500 | 0 | model | missed at slow, listed |
+| ramp_fall | 0 cycles | 0 | 0 | 0 | model | met |
+| power | at most 25 mW | 24.24 mW in the last complete run (see Status) | | | schematic | not confirmed on the final deck |
+| lock_typical | at most 20 ppm | 25.94 ppm in the last complete run (see Status) | | | schematic, RTL in d_cosim | not confirmed on the final deck |
+| lock_corners | at most 20 ppm | 122.5 ppm (`make settle`) | | | behavioural oscillator and dividers | missed, not in CI, listed |
+| lock_count | 0 | 0 | 0 | 0 | schematic | met |
+| lock_sign | 0 | 0 | 3 | 1 | schematic | missed at slow and fast, listed |
+| agreement | at most 20% | 11.2% | 4.1% | 14.6% | schematic against model | met |
+| logic_bench | 0 failed checks | 0 (49 cases, 62 listed misses) | | | RTL against the model | met |
+| logic_reset | 0 unknown outputs | 0 | | | RTL | met |
+| bringup | 0 failed checks | 0 (7 cases) | | | C and RTL against the model | met |
+| setup_slack, hold_slack, route_violations | | | | | | not built, listed |
+| injection_current (block) | at least 0.07 mA | 0.148 mA | 0.086 mA | 0.128 mA | schematic | met |
+| injection_lock_range (block) | 15 to 22 MHz | 21.26 MHz | 11.31 MHz | 18.46 MHz | schematic | missed at slow, listed |
+| dac_settling (block) | at most 25.6 ns | 16.5 ns | 18.7 ns | 14.0 ns | schematic | met |
+| oscillator_swing (block) | 0.2 to 0.4 V a side | 0.271 V | 0.307 V | 0.260 V | schematic | met |
+| replica_error (block) | within 2 ps | +0.69 ps | -0.27 ps | +0.38 ps | schematic, at the trim nearest zero | met |
 
-Rows marked block are the project's own, in `signoff/ilcm.toml`, for the block figures that the loop rests on.
+Rows marked block are the project's own, in `signoff/ilcm.toml`, for the block figures that the loop and the model rest on. The logic's fault (slot alignment stopping on the wrong decision polarity) is caught by logic_bench. In the first run every failed row other than the stopped loop bench stood on `signoff/pending`, so the run ended `SIGNOFF FAIL` on the loop alone. The benches other than loop took about 225 CPU minutes (model about 33 a corner, cycles 10 to 14, agree 9.5 to 13, locked 8 to 11.5, osc about 4), and the loop adds about 55: over the 200 CPU minutes that CI may use and its 30-minute aim on 8 cores, which is listed.
 
-The last line of that run was `SIGNOFF OPEN ilcm (not signed off)`. The datasheet (`doc/datasheet.md`) has the ports, every figure with its bench, the CPU time of each bench, the power by block and the known shortfalls. `doc/cells.md` gives each leaf cell's ports and levels, `doc/design_review.rst` the faults found in the plan and in the first loop with their fixes and runs, and `doc/failures/` one short note for each design failure met on the way. The plots `doc/tuning_curves.png` and `doc/lock_transient.png` are made by `scripts/plots.py`, from a run of `make osc` at tt and from the loop run above.
+The datasheet (`doc/datasheet.md`) has the ports, every figure with its bench, the CPU time of each bench, the power by block, the crossings and the known shortfalls. `doc/logic.md` and `doc/registers.md` describe the logic and its registers, `doc/model.md` the model, `doc/cells.md` each leaf cell's ports and levels, `doc/crossings.md` the crossing runs, `doc/design_review.rst` the faults found in the plan and in the first loop with their fixes and runs, and `doc/failures/` one short note for each design failure met on the way. The plots `doc/tuning_curves.png` and `doc/lock_transient.png` are made by `scripts/plots.py`.
 
 ## Status
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is at `SIGNOFF OPEN`: the whole transistor loop locks at typical from preset codes (15.9 ppm over the last 64 reference cycles, with the divided edge 21.7 ps ahead of the flop clock and tracking still stepping), and every row that is built runs at tt, slow and fast where the specification asks. Three rows are missed and listed: power (25.71 mW), the replica's error, and the lock-range estimate at fast. Most other rows wait for parts that are not built yet (the sequencer and the rest of the logic, the model, the drawn capbank, the flow and the faults). `signoff/pending` lists each of them with its reason.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off. The last complete run of the whole transistor loop on ilcm_logic (bench loop by hand at tt, build/runs/logic/tt, with the replica before its trim and the first reference edge at 3.0 ns) gave 25.94 ppm and 24.24 mW. With the trimmed replica that deck started in the right slot and never reached tracking (failure note on the loop deck started in the right slot), so the first reference edge moved to 3.2 ns. The clean-clone run of commit 364f702 had not finished that loop run when these documents were last written, so lock_typical and power are not confirmed on the final deck. The logic calibrates the oscillator from cold against the model at tt, and the RTL, the model's copy of the sequencer and the C bring-up agree. The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is 11.3 MHz in the band the oscillator runs in, the flop's decision is of the wrong sign at slow and fast in the ten-cycle runs, and the replica's trim does not cover the crossings. The capbank layout, the logic's flow and the circuit faults are not built yet. CI takes more than the 200 CPU minutes it may use, and the settling run is kept out of it for its cost. `signoff/pending` lists each item with its reason.
 
 ## Using it
 
@@ -49,10 +65,14 @@ On a fresh machine `bash .ci/run` does all the set-up and runs the main job, and
 | Command | What it does |
 |---|---|
 | `bash .ci/run` | the main job: installs the packages, builds everything from source, runs the tests, then `signoff run` on each configuration in `signoff/` |
-| `make test` | installs the Python packages and runs the tests (pytest: measurement code, runner and the tracking filter's Icarus testbench) |
-| `make all` | netlists the xschem leaf cells into `build/netlist/` and compiles the logic for d_cosim |
-| `make osc`, `make loop` | one bench at one corner while designing (`ILCM_CORNER=slow make osc`) |
-| `make divider`, `make hold`, `make replica`, `make injector`, `make dac`, `make output_buffer`, `make flop`, `make logic_cosim` | the block benches of the design review's findings |
+| `make test` | installs the Python packages and runs the tests (pytest: measurement code, model, runner, register map, and the RTL's Icarus testbenches) |
+| `make all` | netlists the xschem leaf cells into `build/netlist/`, compiles ilcm_logic for d_cosim and regenerates `c/ilcm_registers.h` from `doc/registers.md` |
+| `make osc`, `make loop`, `make model`, `make locked`, `make cycles` | one bench at one corner while designing (`ILCM_CORNER=slow make osc`) |
+| `make agree`, `make settle` | the model bench's phase-step comparison and settling run at one corner |
+| `make logic`, `make bringup`, `make reset` | the cocotb bench around the model, the C bring-up through ctypes, and the Icarus reset test |
+| `make divider`, `make hold`, `make replica`, `make injector`, `make dac`, `make output_buffer`, `make flop`, `make logic_cosim`, `make lock_range` | block benches |
+| `make model_rows` | the model's rows from its own typed-in parameter sets, without ngspice |
+| `make crossings`, `make crossings_hold` and the like | each block's shortest bench at slow_cold, fast_hot_low, passives_slow and passives_fast, results in `doc/crossings.md` |
 | `make plots` | redraws the PNG plots in `doc/` from the last `make loop` and `make osc` runs |
 
 ## Layout of the repository
@@ -61,9 +81,12 @@ On a fresh machine `bash .ci/run` does all the set-up and runs the main job, and
 |---|---|
 | `xschem/` | leaf cells, one schematic each; `doc/cells.md` gives their ports and levels |
 | `spice/` | hand-written levels (coil_pi, oscillator, divider, core, logic) and the behavioural blocks |
-| `rtl/` | SystemVerilog logic |
-| `benches/` | ngspice benches and their scripts |
+| `rtl/` | SystemVerilog logic (`ilcm_logic` and its modules, and the d_cosim wrapper); `doc/logic.md` and `doc/registers.md` describe it |
+| `model/` | the sampled z-domain model (NumPy and SciPy); `doc/model.md` describes it |
+| `c/` | the C bring-up code and the register header generated from `doc/registers.md` |
+| `benches/` | ngspice benches and their scripts, the cocotb benches (`benches/logic/`) and the reset testbench |
+| `scripts/` | plots, the register header generator and the crossing runs |
 | `measure/` | measurement code used by the benches |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, failure notes, plots |
-| `tests/` | tests, with their own inputs in `tests/cases/`; no test uses an outside file yet |
+| `tests/` | tests, with their own inputs in `tests/cases/` and the planted faults in `tests/faults/`; no test uses an outside file |

@@ -1,96 +1,139 @@
 # ilcm datasheet
 
-The ilcm multiplies a 306.25 to 318.75 MHz reference by 16 into a 4.9 to 5.1 GHz clock. Each reference edge makes a pair of narrow current pulses, one sunk from each side of a differential npn13G2 Colpitts tank and half an output period apart, and the tank locks to their sixteenth harmonic. The tank's free-running frequency is set by a 3-bit cap_cmim bank and 16 MOS varactor segments. A bang-bang sampling flop compares the divided output with the reference delayed through a replica of the divider path, and the tracking filter steps the varactor DAC towards the centre of the lock range.
+The ilcm multiplies a 306.25 to 318.75 MHz reference by 16 into a 4.9 to 5.1 GHz clock. Each reference edge makes a pair of narrow current pulses, one sunk from each side of a differential npn13G2 Colpitts tank and half an output period apart, and the tank locks to their sixteenth harmonic. The tank's free-running frequency is set by a 3-bit cap_cmim bank and 16 MOS varactor segments. A bang-bang sampling flop compares the divided output with the reference delayed through a trimmed replica of the divider path, and the logic steps the varactor DAC towards the centre of the lock range.
 
-Every figure below is from the schematic (no block is drawn yet), names the bench that made it, and gives the corner. None comes from the model, which is not built yet.
+The logic (`ilcm_logic`) calibrates the oscillator from cold: band search and fine acquisition by count with injection off, injection, slot alignment by holds, centring with the replica trim, then tracking in a fast and a slow gear. With a stored calibration on its straps it starts warm and skips the search. `doc/logic.md` describes it and `doc/registers.md` gives its register map.
+
+Every figure below says where it comes from. Schematic means ngspice on the xschem netlists (no block is drawn yet); model means the z-domain model with parameters that the same bench measured at that corner; RTL means the logic in Icarus.
 
 ## Top level
 
-The present top level is the analog core (`spice/core.sp`) and the tracking filter in d_cosim (`spice/logic.sp`). Until the sequencer and the register block exist, the loop bench ties the band, the preset code, the injection enable and the tracking enable to constant levels, releases reset at fixed times, and applies a fixed count of holds.
+The analog core is `spice/core.sp` and the logic `rtl/ilcm_logic.sv`, which the whole-chain benches put in d_cosim behind kit buffers (`spice/logic.sp`).
 
 | Port | Direction | Level | Description |
 |---|---|---|---|
 | ref_in | in | 1.2 V CMOS | reference, 306.25 to 318.75 MHz |
 | clk_out | out | 1.2 V CMOS | 4.9 to 5.1 GHz into 50 fF |
-| clk_logic | out | 1.2 V CMOS | reference / 4, clock of the logic |
-| band2..band0 | in | 1.2 V CMOS | capacitor bank |
-| code9..code0 | in | 1.2 V CMOS | varactor DAC, from the tracking filter through sg13g2_buf_1 |
-| inj_en | in | 1.2 V CMOS | injection on |
-| hold | in | 1.2 V CMOS | each rising edge retards the divider by one output cycle; at least 8 ns high and 8 ns low |
-| rst | in | 1.2 V CMOS | resets the /4 counters |
+| clk_logic | out | 1.2 V CMOS | reference / 4, clock of the logic and the register bus |
+| rst_n | in | clk_logic | asynchronous assert, released through two flops |
+| reg_addr[3:0], reg_wdata[15:0], reg_write, reg_read | in | clk_logic | register bus |
+| reg_rdata[15:0] | out | clk_logic | register read data |
+| locked, lock_lost, cal_fail | out | clk_logic | status |
+| cal_valid, cal_band[2:0], cal_code[9:0], cal_trim[3:0] | in | static | straps of a stored calibration, the reset values of WARM, BAND, CODE and TRIM |
+| rst | in | 1.2 V CMOS | resets the analog divide-by-4 counters |
 | en | in | 1.2 V CMOS | bias on |
 | tank_p, tank_n | pads | | the external coil |
 | vdd, vdd_logic, gnd | supply | | 1.5 V and 1.2 V, each within 5% |
 
 ## Results
 
-The rows of the specification that are built, from one clean-clone run of `.ci/run` (2026-12-21, commit b4ce201), which ran `signoff run signoff/ilcm.toml` whole. Every other row is on `signoff/pending` with its reason.
+The rows of the specification from the clean-clone runs of `.ci/run` of commits b3242bc and 364f702 (2026-12-21), which ran `signoff run signoff/ilcm.toml` whole and gave the same figures in every bench that finished in both. The last complete run of the whole transistor loop on ilcm_logic (bench loop by hand at tt, build/runs/logic/tt, with the replica before its trim and the first reference edge at 3.0 ns) gave 25.94 ppm and 24.24 mW. With the trimmed replica that deck started in the right slot and never reached tracking (failure note on the loop deck started in the right slot), so the first reference edge moved to 3.2 ns. The clean-clone run of commit 364f702 had not finished that loop run when these documents were last written, so lock_typical and power are not confirmed on the final deck. Rows that are missed or not built are on `signoff/pending` with their reasons and attempts.
 
-| Row | Limit | tt | slow | fast | Run |
+| Row | Limit | tt | slow | fast | Source, run |
 |---|---|---|---|---|---|
-| range_low | at most 4.9 GHz | 4.592 GHz | 4.426 GHz | 4.796 GHz | bench osc |
-| range_high | at least 5.1 GHz | 5.432 GHz | 5.224 GHz | 5.657 GHz | bench osc |
-| band_overlap | at least 20% | 75.6% | 73.0% | 78.0% | bench osc |
-| flop_offset_mismatch | within 10 ps, mean plus or minus 3 sigma | -0.46 to 0.96 ps (10 samples, sigma 0.24 ps) | | | bench flop |
-| lock_typical | at most 20 ppm | 15.9 ppm | | | bench loop |
-| power | at most 25 mW | 25.71 mW (missed) | | | bench loop |
+| range_low | at most 4.9 GHz | 4.592 GHz | 4.425 GHz | 4.796 GHz | schematic, bench osc |
+| range_high | at least 5.1 GHz | 5.432 GHz | 5.224 GHz | 5.657 GHz | schematic, bench osc |
+| band_overlap | at least 20% | 75.5% | 73.0% | 78.0% | schematic, bench osc |
+| static_offset | at most 10 ps | 1.09 ps | 8.57 ps | 2.77 ps | schematic, bench locked |
+| flop_offset_mismatch | within 10 ps, mean plus or minus 3 sigma | -0.46 to 0.96 ps (mean 0.25 ps) | | | schematic, bench flop, 10 samples |
+| jitter | at most 1.5 ps, slow | | 0.049 ps (estimate) | | model, bench model (schematic bank) |
+| spur | at most -40 dBc | -31.7 dBc (missed) | -33.3 dBc (missed) | -32.6 dBc (missed) | schematic, bench locked |
+| soa | 0 | 0 | 0 | 5 (missed) | schematic, bench locked |
+| lock_range | 15 to 30.6 MHz | 21.26 MHz | 11.31 MHz (missed) | 18.46 MHz | model, bench model |
+| tracking_bandwidth | at most 100 kHz | 64.8 kHz | 66.1 kHz | 63.5 kHz | model, bench model |
+| cold_start | at most 20 us | no lock in some runs (missed) | no lock (missed) | 19.35 us | model, bench model |
+| ramp_rise | 0 cycles | 0 | 312500 (missed) | 0 | model, bench model |
+| ramp_fall | 0 cycles | 0 | 0 | 0 | model, bench model |
+| power | at most 25 mW | 24.24 mW, last complete run, not the final deck | | | schematic, bench loop by hand |
+| lock_typical | at most 20 ppm | 25.94 ppm, last complete run, not the final deck | | | schematic with the RTL in d_cosim, bench loop by hand |
+| lock_corners | at most 20 ppm | 122.5 ppm (missed) | 1.49 ppm, still aligning | not run to the end | behavioural oscillator and dividers, the rest schematic, `make settle` (not in CI) |
+| lock_count | 0 | 0 | 0 | 0 | schematic, bench cycles |
+| lock_sign | 0 | 0 | 3 (missed) | 1 (missed) | schematic, bench cycles |
+| agreement | at most 20% | 11.2% | 4.1% | 14.6% | schematic against model, bench agree |
+| logic_bench | 0 failed checks | 0 (49 cases, 62 listed misses) | | | RTL against the model, bench logic |
+| logic_reset | 0 unknown outputs | 0 (10 of 10 states) | | | RTL, bench reset |
+| bringup | 0 failed checks | 0 (7 cases) | | | C and RTL against the model, bench bringup |
+| setup_slack, hold_slack, route_violations | | not built | | | |
 
-The block rows are the project's own, in `signoff/ilcm.toml`, for the figures the loop rests on.
+The stretch rows (jitter at most 1.0 ps, spur at most -45 dBc) are printed by the same runs. The jitter figure counts the oscillator (ISF from 20 charge kicks and .noise at 16 bias points of the cycle) and the reference buffer's own noise; the injector's pulse stages and the output buffer are not estimated yet, so it is a lower bound and not the whole estimate.
 
-| Row | Limit | tt | slow | fast | Run |
+The block rows are the project's own, in `signoff/ilcm.toml`, for the figures that the loop and the model rest on. Bench model runs the injector, replica and DAC benches inside its own run at each corner.
+
+| Row | Limit | tt | slow | fast | Source, run |
 |---|---|---|---|---|---|
-| injection_current | at least 0.07 mA | 0.133 mA | 0.085 mA | 0.112 mA | bench injector |
-| injection_lock_range | 15 to 22 MHz | 19.2 MHz | 16.2 MHz | 13.6 MHz (missed) | bench injector |
-| dac_settling | at most 25.6 ns | 16.5 ns | 18.7 ns | 14.0 ns | bench dac |
-| oscillator_swing | 0.2 to 0.4 V a side | 0.273 V | 0.283 V | 0.273 V | bench osc |
-| replica_error | within 2 ps | +198.4 ps | +273.5 ps | +138.9 ps (missed) | bench replica |
+| injection_current | at least 0.07 mA | 0.148 mA | 0.086 mA | 0.128 mA | schematic, bench model |
+| injection_lock_range | 15 to 22 MHz | 21.26 MHz | 11.31 MHz (missed) | 18.46 MHz | schematic, bench model |
+| dac_settling | at most 25.6 ns | 16.5 ns | 18.7 ns | 14.0 ns | schematic, bench model |
+| oscillator_swing | 0.2 to 0.4 V a side | 0.271 V | 0.307 V | 0.260 V | schematic, bench model |
+| replica_error | within 2 ps | +0.69 ps (trim 0) | -0.27 ps (trim 11) | +0.38 ps (trim 4) | schematic, bench model |
+| logic_cases, bringup_cases, logic_reset_states | at least 49, 7, 10 | 49, 7, 10 | | | RTL, benches logic, bringup, reset |
 
 Other figures of the same runs:
 
-| Figure | tt | slow | fast | Run |
+| Figure | tt | slow | fast | Source, run |
 |---|---|---|---|---|
-| span of the varactors over the band step, least | 3.35 | 3.06 | 3.69 | bench osc |
-| collector DC below vdd | 6.7 mV | 6.9 mV | 6.8 mV | bench osc |
-| start-up from en, band nearest 5.0 GHz | 25.8 ns | 30.9 ns | 21.0 ns | bench osc |
-| DAC gain near mid-code | 0.292 MHz/LSB | 0.293 MHz/LSB | 0.278 MHz/LSB | bench osc |
-| oscillator current, colpitts and bias | 6.13 mA | 6.55 mA | 6.10 mA | bench osc |
-| injected current's peak, pulse width | 4.98 mA, 81.7 ps | 4.37 mA, 127.0 ps | 5.50 mA, 56.1 ps | bench injector |
-| pulse_centre after the injected current's centre | 70.7 ps | 90.3 ps | 53.5 ps | bench injector |
-| injection pair's peak VBC, VCE | 0.23 V, 1.32 V | 0.13 V, 1.18 V | 0.25 V, 1.39 V | bench injector |
-| varactor gates settled within one LSB | 27.0 ns | 32.1 ns | 22.7 ns | bench dac |
-| DAC LSB, mean and largest | 18.7, 30.9 mV | 17.8, 31.6 mV | 19.7, 30.6 mV | bench dac |
-| replica delay, divider path, copy error | 509.0, 387.6, +17.3 ps | 663.0, 505.2, +9.0 ps | 386.2, 297.5, +11.1 ps | bench replica |
-| replica supply current (vdd) | 3.26 mA | 3.30 mA | 3.43 mA | bench replica |
-| loop: divided edge ahead of the flop clock, spread over the window | 21.7 ps, 2.4 ps | | | bench loop |
-| loop: DAC code at start and end | 484, 487 | | | bench loop |
-| ngspice SOA warnings (HBTs and resistors) | loop 0, osc 0, injector 0, dac 0, replica 1 (injector pair during power-up) | osc 0, injector 0, dac 0, replica 1 | osc 0, injector 0, dac 0, replica 1 | each bench |
+| replica error at trim 8 | +11.49 ps | -4.98 ps | +3.51 ps | schematic, bench model |
+| divider delay, tank_p trough to div_i | 412.6 ps | 536.9 ps | 315.5 ps | schematic, bench model |
+| tank Rp (differential), Q, from .ac | 268.7 Ohm, 8.61 | 283.5 Ohm, 8.91 | 263.5 Ohm, 8.62 | schematic, bench model |
+| drift at the band nearest 16 fref | -0.112 MHz/K | -0.143 MHz/K | -0.101 MHz/K | schematic, bench model |
+| oscillator phase noise at 1 MHz, free running | -114.9 dBc/Hz | -114.4 dBc/Hz | -116.0 dBc/Hz | schematic, bench model (ISF and .noise) |
+| reference buffer timing noise a rising edge | 76 fs | 121 fs | 55 fs | schematic, bench model (.noise along the edge) |
+| varactor gates settled within one LSB | 27.0 ns | 32.1 ns | 22.7 ns | schematic, bench model |
+| injected current's centre against the tank_p trough | -1.09 ps | -8.57 ps | -2.77 ps | schematic, bench locked |
+| spur in the tank's spectrum | -23.1 dBc | -29.4 dBc | -23.6 dBc | schematic, bench locked |
+| flop clock against the divided edge, in lock at the preset code | +9.3 ps | +5.1 ps | +0.2 ps | schematic, bench locked |
+| injection angle at the low and high cycles code | +11.2, -19.8 ps | -3.5, -8.1 ps | -0.3, -1.6 ps | schematic, bench cycles |
+| span of the varactors over the band step, least | 3.35 | 3.06 | 3.69 | schematic, bench osc |
+| oscillator current, colpitts and bias | 6.12 mA | 6.55 mA | 6.10 mA | schematic, bench osc |
+| loop, last complete run: inj_en, tracking start, holds, code, phase error | 61.2 ns, 227.6 ns, 1, 484 to 483, -161.7 ps (one slot late) | | | schematic, bench loop by hand (replica before its trim) |
 
 Figures of the make targets, run by hand on the committed netlists:
 
 | Figure | Value | Corner | Run |
 |---|---|---|---|
-| divider delay, tank_p trough to div_i | 387.3 / 504.8 / 297.1 ps | tt / slow / fast | `make divider` |
+| fL from a transistor beat, oscillator 36 MHz off centre | 18.72 MHz | tt | `make lock_range` |
+| lock-range estimate with Iosc at band 3 | 21.20 / 16.35 / 15.56 MHz | tt / slow / fast | `make injector` |
+| replica trim step, largest | 2.44 / 3.46 / 1.06 ps | tt / slow / fast | `make replica` |
+| replica supply current (vdd) | 2.25 / 2.37 / 2.29 mA | tt / slow / fast | `make replica` |
 | divider chain supply current | 5.10 / 5.04 / 5.38 mA | tt / slow / fast | `make divider` |
-| divider at slow_cold | divides at 5.1 GHz, lowest HBT VCE 0.40 V, highest VBC 0.44 V | slow_cold | `ILCM_CORNER=slow_cold make divider` |
 | one hold moves div_i by | 200.83 to 200.97 ps over 8 edge positions | tt | `make hold` |
 | output swing into 50 fF | 1.34 V | tt | `make output_buffer` |
-| lock range from the stationary phase | divided edge moves 0.49 ps per LSB near code 488, about 19 MHz of fL | tt | hand runs of the loop deck at codes 440, 480, 520 and 560 with tracking held in reset, on the committed netlists except the replica, which had no trim capacitor yet (the trim moves the flop clock, not the divided edge) |
+| logic in d_cosim against the same RTL in Icarus | 0 cycle mismatches | tt | `make logic_cosim` |
+| settling run (behavioural oscillator and dividers) | 122.5 ppm, missed | tt | `make settle` |
 
-Random jitter, the spur, the static offset and every model row are not built yet.
+## Crossings
+
+Each block's shortest bench at the four crossings of the specification's ranges, from `make crossings` on 2026-12-21 (schematic). `doc/crossings.md` gives the corners, every figure and the state of the tree for each run. The injector and replica runs predate their last changes of the day.
+
+| Block | Bench | slow_cold | fast_hot_low | passives_slow | passives_fast |
+|---|---|---|---|---|---|
+| bias, colpitts, capbank, tank_buffer: range, overlap, swing a side | osc | 4.423 to 5.257 GHz, 73.3%, 0.208 V | 4.787 to 5.612 GHz, 77.6%, 0.357 V | 4.418 to 5.275 GHz, 74.4%, 0.234 V | 4.789 to 5.608 GHz, 76.9%, 0.318 V |
+| divider chain: divides, delay | divider | at 5.1 GHz, 570 ps | at 4.9 GHz, 323 ps | at 5.0 GHz, 318 ps | at 5.0 GHz, 506 ps |
+| divider chain: one hold | hold | one cycle, 4.9 to 7.0 ps off while high (missed) | 204.10 to 204.16 ps | no swallow at 4 of 8 positions (failed) | 199.85 to 200.53 ps |
+| varactor_dac: settling, largest step over mean | dac | 24.6 ns, 2.6 | 13.4 ns, 1.7 | 17.0 ns, 1.5 | 18.2 ns, 2.1 |
+| output_buffer: swing, duty | output_buffer | 0.505 to 1.225 V, 88% (failed) | 1.245 V, 47.5% | 1.382 V, 47.3% | 1.280 V, 53.5% |
+| bb_flop: offset | flop | -0.25 ps | 0.50 ps | 1.25 ps | 0.00 ps |
+| ref_buffer, injector: I16, lock range estimate | injector | no operating point (failed) | 0.171 mA, 20.7 MHz, pulse 50 ps off the trough | 0.128 mA, 15.8 MHz | no operating point (failed) |
+| replica: error at the best trim code | replica | -33.4 ps (missed) | +12.1 ps (missed) | +15.0 ps (missed) | -28.3 ps (missed) |
+
+The whole set took 147.6 CPU minutes on one core.
 
 ## Runs
 
-CPU time is that of one corner of a bench. The loop's is summed from its own `cpu_minutes`; the others are wall times of their run folders in the clean-clone run, one ngspice thread a process, so they are estimates. The whole clean-clone `.ci/run` took 35 minutes on 8 cores (30 of them in `signoff run`), against an aim of 30.
+CPU time is that of one corner of a bench, from the bench's own `cpu_minutes` (the children's user and system time) in the first clean-clone run, where the benches ran side by side on 8 cores; the second run, on a busier machine, took up to 30% more. The first clean-clone run's `signoff run` took 43 minutes of wall time up to the point where its loop bench was stopped; a whole run with the loop takes over an hour on 8 cores, against an aim of 30, and its CPU time is over the 200 minutes that CI may use (listed).
 
-| Run | What it does | Corner | CPU minutes |
-|---|---|---|---|
-| bench osc | 16 band and code ends plus 4 runs at band centre, two ngspice processes at a time | each corner | about 10 (4.7 to 5.4 minutes of wall time) |
-| bench injector | three runs on a driven tank (injection on, off, no reference) | each corner | about 2 |
-| bench dac | code steps into the capbank's loads and a static sweep | each corner | about 2.5 |
-| bench replica | replica and divider path on a driven tank, 90 ns to settle | each corner | about 5.6 |
-| bench flop | one transient a mismatch sample | tt, 10 samples | about 0.6 a sample |
-| bench loop | whole transistor loop, 390 ns: start-up, 7 holds, tracking, 64 reference cycles | tt | 28.2 (from the bench's cpu_minutes) |
-| whole `signoff run` | all of the above | | about 97 |
+| Bench | What it does | tt | slow | fast |
+|---|---|---|---|---|
+| osc | 17 runs of 6.5 ns from a kick: every band at both DAC ends, and band 3 at mid-code | 4.4 | 4.3 | 5.0 |
+| flop | one transient a mismatch sample, 10 samples | about 0.6 a sample | | |
+| model | bands, drift, tank, injector, replica at every trim code, DAC, ISF, .noise, then the model | 28.9 | 29.2 | 31.9 |
+| agree | characterisation for the step, then the whole deck with a reference step up and back | 10.4 | 9.5 | 13.0 |
+| locked | whole chain in lock with the tracking filter, 16 reference cycles of window | 8.0 | 8.8 | 11.5 |
+| cycles | two runs of ten reference cycles either side of centre | 10.0 | 11.2 | 10.7 |
+| loop | whole chain with ilcm_logic's warm start, 520 ns | about 55 (47.1 for 465 ns in the last complete run) | | |
+| reset, logic, bringup | Icarus, cocotb against the model | 0.1, 1.1, under 0.1 | | |
+| fault logic_align_polarity | bench logic on the planted copy | 0.5 | | |
+| whole `signoff run` | | about 225 without the loop, about 280 with it | | |
 
 ## Power at typical
 
@@ -100,20 +143,20 @@ The loop figure is the whole transistor loop in lock, both supplies, from bench 
 |---|---|---|
 | colpitts, bias and the bank's level shifters | 9.2 | bench osc, tt |
 | tank_buffer and the divider chain | 8.0 | `make divider`, tt |
-| replica | 4.9 | `make replica`, tt (vdd only) |
+| replica | 3.4 | `make replica`, tt (vdd only) |
 | output_buffer into 50 fF | 2.6 | `make output_buffer`, tt |
-| injector and ref_buffer | 1.06 | bench injector, tt |
-| whole loop in lock | 25.71 | bench loop, tt |
+| injector and ref_buffer | 1.1 | `make injector`, tt |
+| whole loop in lock | 24.24 | bench loop by hand, tt, last complete run (replica before its trim) |
 | plan | 21.8 | against 25 |
 
 ## Known shortfalls
 
-Each of these is on `signoff/pending`.
+Each of these is on `signoff/pending`, with its attempts.
 
-- Power is 25.71 mW against 25. The replica draws 3.3 mA where the plan has 2.3, and the Colpitts runs 2.5 mA a side against 2.
-- The replica misses its 2 ps at every corner: +198 / +274 / +139 ps at tt / slow / fast. The injector's pulse_centre comes after the injected current, by 71 / 90 / 53 ps, and no copy of the divider path can be shorter than the path. The loop at tt works with one more hold and a trim capacitor set by hand runs at tt, which leaves slow and fast off centre by tens of ps modulo one output cycle.
-- The lock-range estimate is 13.6 MHz at fast, under the 15 MHz of the design window, and the injector's sinks run partly in triode.
-- The varactor gates behind the capbank's bias resistors settle in 27 / 32 / 23 ns against 25.6 ns, although the DAC's ctrl lines settle in time.
-- The bank switches' on-resistance limits the lossiest band's start-up gain to about 1.24 at slow against 2. Every band starts in bench osc at tt, slow and fast.
-- `make hold` at slow_cold swallows exactly one cycle per hold but sits 5 to 7 ps off while hold is high.
-- MOS devices are not in ngspice's SOA count. The cell benches check peak MOS terminal voltages from their waveforms instead (injector, DAC, output buffer, divider).
+- The reference spur is about -32 dBc at every corner against -40, with the injected pulse within a few ps of the trough. The spur budget of the plan counts only the frequency offset, and the pulse itself makes most of it.
+- At slow the lock range in the band nearest 16 fref is 11.3 MHz, under 15, so the model's cold start and rising ramp fail there. At tt the replica's error is positive at every trim code, so some cold starts find no trim.
+- The flop's decision is of the wrong sign at slow and fast in bench cycles, where the injection angle moves only about 0.15 ps a code.
+- Five MOS devices pass a model card's drain-to-body limit at fast by up to 32 mV.
+- The settling run with behavioural oscillator and dividers misses at tt and is kept out of CI for its cost, and CI as a whole takes more than its 200 CPU minutes.
+- The replica's trim does not reach zero at the crossings, and four block benches fail at one crossing each (the output buffer at slow_cold, the hold at passives_slow, the injector bench at both ss crossings).
+- The bank switches' on-resistance limits the lossiest band's start-up gain to about 1.24 at slow against 2; every band starts in bench osc at tt, slow and fast.
