@@ -56,7 +56,7 @@ The datasheet (`doc/datasheet.md`) has the ports, every figure with its bench, t
 
 ## Status
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off. The last complete run of the whole transistor loop on ilcm_logic (bench loop by hand at tt, build/runs/logic/tt, with the replica before its trim and the first reference edge at 3.0 ns) gave 25.94 ppm and 24.24 mW. With the trimmed replica that deck started in the right slot and never reached tracking (failure note on the loop deck started in the right slot), so the first reference edge moved to 3.2 ns. The clean-clone run of commit 364f702 had not finished that loop run when these documents were last written, so lock_typical and power are not confirmed on the final deck. The logic calibrates the oscillator from cold against the model at tt, and the RTL, the model's copy of the sequencer and the C bring-up agree. The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is 11.3 MHz in the band the oscillator runs in, the flop's decision is of the wrong sign at slow and fast in the ten-cycle runs, and the replica's trim does not cover the crossings. The capbank layout, the logic's flow and the circuit faults are not built yet. CI takes more than the 200 CPU minutes it may use, and the settling run is kept out of it for its cost. `signoff/pending` lists each item with its reason.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off. The last complete run of the whole transistor loop on ilcm_logic (bench loop by hand at tt, build/runs/logic/tt, with the replica before its trim and the first reference edge at 3.0 ns) gave 25.94 ppm and 24.24 mW. With the trimmed replica that deck started in the right slot and never reached tracking (failure note on the loop deck started in the right slot), so the first reference edge moved to 3.2 ns. The clean-clone run of commit 364f702 had not finished that loop run when these documents were last written, so lock_typical and power are not confirmed on the final deck. A 250 ns run of the final deck by hand (build/runs/lead_loop/d3.2probe) issued one hold at 163.8 ns and started tracking at 227.8 ns, with the divided edge 18 ps behind the flop clock while the alignment offset was still on, as the alignment intends. The logic calibrates the oscillator from cold against the model at tt, and the RTL, the model's copy of the sequencer and the C bring-up agree. The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is 11.3 MHz in the band the oscillator runs in, the flop's decision is of the wrong sign at slow and fast in the ten-cycle runs, and the replica's trim does not cover the crossings. The capbank layout, the logic's flow and the circuit faults are not built yet. CI takes more than the 200 CPU minutes it may use, and the settling run is kept out of it for its cost. `signoff/pending` lists each item with its reason.
 
 ## Using it
 

@@ -27,7 +27,7 @@ The analog core is `spice/core.sp` and the logic `rtl/ilcm_logic.sv`, which the 
 
 ## Results
 
-The rows of the specification from the clean-clone runs of `.ci/run` of commits b3242bc and 364f702 (2026-12-21), which ran `signoff run signoff/ilcm.toml` whole and gave the same figures in every bench that finished in both. The last complete run of the whole transistor loop on ilcm_logic (bench loop by hand at tt, build/runs/logic/tt, with the replica before its trim and the first reference edge at 3.0 ns) gave 25.94 ppm and 24.24 mW. With the trimmed replica that deck started in the right slot and never reached tracking (failure note on the loop deck started in the right slot), so the first reference edge moved to 3.2 ns. The clean-clone run of commit 364f702 had not finished that loop run when these documents were last written, so lock_typical and power are not confirmed on the final deck. Rows that are missed or not built are on `signoff/pending` with their reasons and attempts.
+The rows of the specification from the clean-clone runs of `.ci/run` of commits b3242bc and 364f702 (2026-12-21), which ran `signoff run signoff/ilcm.toml` whole and gave the same figures in every bench that finished in both. The last complete run of the whole transistor loop on ilcm_logic (bench loop by hand at tt, build/runs/logic/tt, with the replica before its trim and the first reference edge at 3.0 ns) gave 25.94 ppm and 24.24 mW. With the trimmed replica that deck started in the right slot and never reached tracking (failure note on the loop deck started in the right slot), so the first reference edge moved to 3.2 ns. The clean-clone run of commit 364f702 had not finished that loop run when these documents were last written, so lock_typical and power are not confirmed on the final deck. A 250 ns run of the final deck by hand (build/runs/lead_loop/d3.2probe) issued one hold at 163.8 ns and started tracking at 227.8 ns, with the divided edge 18 ps behind the flop clock while the alignment offset was still on, as the alignment intends. Rows that are missed or not built are on `signoff/pending` with their reasons and attempts.
 
 | Row | Limit | tt | slow | fast | Source, run |
 |---|---|---|---|---|---|
