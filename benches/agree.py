@@ -50,21 +50,6 @@ def preset(corner):
     return PRESETS[preset_key(corner)]
 
 
-def ties(name, value, width):
-    """Static levels through the kit's tie cells, most significant bit first."""
-    nets = [f"{name}{k}" for k in reversed(range(width))]
-    lines = [f"xtie_{net} {net} vdd_logic gnd {'sg13g2_tiehi' if (value >> k) & 1 else 'sg13g2_tielo'}"
-             for net, k in zip(nets, reversed(range(width)))]
-    return " ".join(nets), "\n".join(lines)
-
-
-def driven(net, pwl):
-    """A bench control reaching the IP through a kit buffer, as the logic's outputs do."""
-    return (f"vsrc_{net} src_{net} 0 pwl({pwl})\n"
-            f"rsrc_{net} src_{net} drv_{net} 1k\n"
-            f"xbuf_{net} {net} drv_{net} vdd_logic gnd sg13g2_buf_1\n")
-
-
 def reference_edges(corner, cycles):
     """Start of each undelayed rising edge, the first a quarter period in."""
     period = 1 / corner.fref
@@ -113,9 +98,9 @@ def slow_nodes(corner, band, code):
 
 
 def deck(corner, band, code, record):
-    band_nets, band_ties = ties("band", band, 3)
-    code_nets, code_ties = ties("code", code, 10)
-    trim_nets, trim_ties = ties("trim", TRIM, 4)
+    band_nets, band_ties = ngrun.ties("band", band, 3)
+    code_nets, code_ties = ngrun.ties("code", code, 10)
+    trim_nets, trim_ties = ngrun.ties("trim", TRIM, 4)
     spice = ngrun.ROOT / "spice"
     stop = reference_edges(corner, DOWN + SPAN + 1)[-1]
     levels = "".join(f'.include "{spice}/{name}"\n' for name in LEVELS)
@@ -138,7 +123,7 @@ vddl vdd_logic 0 pwl(0 0 2n {{vdd_logic}})
 xtie_en en vdd_logic gnd sg13g2_tiehi
 xtie_inj_en inj_en vdd_logic gnd sg13g2_tiehi
 xtie_hold hold vdd_logic gnd sg13g2_tielo
-{driven("rst", f"0 1.2 {RESET_NS}n 1.2 {RESET_NS + 0.05}n 0")}
+{ngrun.driven("rst", f"0 1.2 {RESET_NS}n 1.2 {RESET_NS + 0.05}n 0")}
 xcore ref_in en rst {band_nets} {code_nets} {trim_nets}
 + inj_en hold clk_out clk_logic div_i div_q early tank_p tank_n vdd vdd_logic gnd core
 

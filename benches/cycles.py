@@ -23,7 +23,7 @@ SETTLE_NS = 16.0
 
 
 def deck(corner, preset, code, stop_ns, record, saved):
-    code_nets, code_ties = locked.ties("code", code, 10)
+    code_nets, code_ties = ngrun.ties("code", code, 10)
     return (f"* ilcm chain at {corner.name}, code {code}, no logic\n"
             + locked.chain(corner, preset, code_ties, code_nets)
             + locked.control(stop_ns, saved, record))

@@ -88,21 +88,6 @@ def models(logic):
     return ngrun.cells(CELLS) + "".join(f'.include "{spice}/{name}"\n' for name in names) + f'.include "{ngrun.STDCELLS}"\n'
 
 
-def ties(name, value, width):
-    """Static levels through the kit's tie cells, most significant bit first."""
-    nets = [f"{name}{k}" for k in reversed(range(width))]
-    lines = [f"xtie_{net} {net} vdd_logic gnd {'sg13g2_tiehi' if (value >> k) & 1 else 'sg13g2_tielo'}"
-             for net, k in zip(nets, reversed(range(width)))]
-    return " ".join(nets), "\n".join(lines)
-
-
-def driven(net, pwl):
-    """A bench control reaching the IP through a kit buffer."""
-    return (f"vsrc_{net} src_{net} 0 pwl({pwl})\n"
-            f"rsrc_{net} src_{net} drv_{net} 1k\n"
-            f"xbuf_{net} {net} drv_{net} vdd_logic gnd sg13g2_buf_1\n")
-
-
 def reference(corner, delay):
     """Reference through 50 Ohm with 150 ps linear edges.
 
@@ -142,13 +127,13 @@ def hold_lines(count):
     for k in range(count):
         at = HOLD_AT_NS + 16 * k
         points += f" {at}n 0 {at + 0.05}n 1.2 {at + 8}n 1.2 {at + 8.05}n 0"
-    return driven("hold", points).rstrip()
+    return ngrun.driven("hold", points).rstrip()
 
 
 def chain(corner, preset, code_lines, code_nets, logic_lines=""):
     """The analog core with its supplies, reference, ties and load; the codes come from the caller."""
-    band_nets, band_ties = ties("band", preset.band, 3)
-    trim_nets, trim_ties = ties("trim", preset.trim, 4)
+    band_nets, band_ties = ngrun.ties("band", preset.band, 3)
+    trim_nets, trim_ties = ngrun.ties("trim", preset.trim, 4)
     guide = NODESETS.get(corner_key(corner), {})
     nodesets = ".nodeset " + " ".join(f"v(xcore.{node})={value}" for node, value in guide.items()) + "\n" if guide else ""
     return f"""{ngrun.header(corner)}{ngrun.SOA_LINES}{OPTIONS}
@@ -166,7 +151,7 @@ vddl vdd_logic 0 {{vdd_logic}}
 xtie_en en vdd_logic gnd sg13g2_tiehi
 xtie_inj_en inj_en vdd_logic gnd sg13g2_tiehi
 {hold_lines(preset.holds)}
-{driven("rst", f"0 1.2 {preset.reset_ns}n 1.2 {preset.reset_ns + 0.05}n 0")}
+{ngrun.driven("rst", f"0 1.2 {preset.reset_ns}n 1.2 {preset.reset_ns + 0.05}n 0")}
 xcore ref_in en rst {band_nets} {code_nets} {trim_nets}
 + inj_en hold clk_out clk_logic div_i div_q early tank_p tank_n vdd vdd_logic gnd core
 cload clk_out gnd 50f
@@ -263,13 +248,13 @@ def node_vector(node):
 
 def deck(corner, preset, stop_ns, start_ns, saved):
     code_nets = " ".join(CODES)
-    preset_nets, preset_ties = ties("preset", preset.code, 10)
+    preset_nets, preset_ties = ngrun.ties("preset", preset.code, 10)
     # The code bits are held at the preset through the operating point, because the co-simulated
     # logic drives them low until its first time step and the DAC's gates would start at code 0.
     hold_preset = ".ic " + " ".join(f"v(code{k})={{vdd_logic*{(preset.code >> k) & 1}}}" for k in reversed(range(10)))
     tracking = (TRACKING_SP + f"{preset_ties}\n{hold_preset}\n"
                 + "xtie_track track vdd_logic gnd sg13g2_tiehi\n"
-                + driven("rst_n", f"0 0 {TRACK_NS}n 0 {TRACK_NS + 0.05}n 1.2")
+                + ngrun.driven("rst_n", f"0 0 {TRACK_NS}n 0 {TRACK_NS + 0.05}n 1.2")
                 + f"xtracking clk_logic early rst_n track {preset_nets} {code_nets} vdd_logic gnd tracking\n")
     return (f"* ilcm chain in lock with tracking at {corner.name}\n"
             + chain(corner, preset, "", code_nets, tracking)

@@ -73,11 +73,6 @@ def source(net, pwl):
     return f"v{net} src_{net} 0 pwl({pwl})\nr{net} src_{net} {net} 50\n"
 
 
-def ties(name, value, width):
-    return "\n".join(f"xtie_{name}{k} {name}{k} vdd_logic gnd {'sg13g2_tiehi' if (value >> k) & 1 else 'sg13g2_tielo'}"
-                     for k in reversed(range(width)))
-
-
 def deck(corner, period, record):
     high = corner.vdd_logic
     reset, early = stimulus()
@@ -102,9 +97,9 @@ rclk src_clk clk_logic 50
 {divided}{source("early", level_pwl(early, period, high))}{source("rst_n", level_pwl(reset, period, high))}
 * straps: warm start
 xtie_cal_valid cal_valid vdd_logic gnd sg13g2_tiehi
-{ties("cal_band", BAND, 3)}
-{ties("cal_code", CODE, 10)}
-{ties("cal_trim", TRIM, 4)}
+{ngrun.ties("cal_band", BAND, 3)[1]}
+{ngrun.ties("cal_code", CODE, 10)[1]}
+{ngrun.ties("cal_trim", TRIM, 4)[1]}
 
 xlogic clk_logic rst_n div_i div_q early cal_valid {straps}
 + {" ".join(OUTPUTS)} vdd_logic gnd logic

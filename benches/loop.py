@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import logic_cosim, ngrun  # noqa: E402
 from measure.bus import code_at  # noqa: E402
-from measure.edges import MeasureError, crossings, frequency_error_ppm, phase_error  # noqa: E402
+from measure.edges import MeasureError, crossings, frequency_error_ppm, phase_error, settled_at  # noqa: E402
 from measure.power import average_power_mw  # noqa: E402
 
 CELLS = ["bias", "colpitts", "capbank", "varactor_dac", "ref_buffer", "injector", "tank_buffer", "cml_div23",
@@ -30,16 +30,16 @@ ALIGN_OFFSET = 32
 # divided edge in steps of four output cycles, and the reference's phase against the
 # free-running oscillator picks the output cycle that injection locks to. Together they
 # leave the divided edge one slot ahead of the replica clock, so alignment ends after a
-# single hold. Hand runs of this deck to 120 ns at tt on the present netlists put the
-# edge 185 ps behind the replica clock with the first reference edge at 2.8 ns, hence
-# 3.0 ns. The logic's reset goes with the dividers', so the logic starts on clk_logic's
-# first edges.
+# single hold. With the trimmed replica a first reference edge at 3.0 ns started the
+# divider in the right slot, which alignment cannot end on (failure note on the loop deck
+# started in the right slot); 3.2 ns, one output period later, starts it one slot ahead.
+# The logic's reset goes with the dividers', so the logic starts on clk_logic's first edges.
 RESET_NS = 20.0
 LOGIC_RESET_NS = 20.0
 REFERENCE_DELAY_NS = 3.2
 
 # Tracking starts about 230 ns in and the phase settles from the alignment offset's removal some
-# 60 ns later, so the last 64 reference cycles (205 ns) begin after it.
+# 80 ns later (settle_ns 80.3 at tt), so the last 64 reference cycles (205 ns) begin after it.
 STOP_NS = 520.0
 STEP = 4e-12
 SETTLED_PS = 3.0
@@ -55,42 +55,23 @@ def models(behavioural):
     return text + f'.include "{ngrun.STDCELLS}"\n'
 
 
-def ties(name, value, width):
-    """Static logic levels through the kit's tie cells, most significant bit first."""
-    nets = [f"{name}{k}" for k in reversed(range(width))]
-    lines = [f"xtie_{net} {net} vdd_logic gnd {'sg13g2_tiehi' if (value >> k) & 1 else 'sg13g2_tielo'}"
-             for net, k in zip(nets, reversed(range(width)))]
-    return " ".join(nets), "\n".join(lines)
-
-
-def driven(net, pwl):
-    """A bench control reaching the IP through a kit buffer, as the logic's outputs do."""
-    return (f"vsrc_{net} src_{net} 0 pwl({pwl})\n"
-            f"rsrc_{net} src_{net} drv_{net} 1k\n"
-            f"xbuf_{net} {net} drv_{net} vdd_logic gnd sg13g2_buf_1\n")
-
-
 def step_pwl(at_ns, low, high):
     return f"0 {low} {at_ns}n {low} {at_ns + 0.05}n {high}"
 
 
-def bus(name, width):
-    return [f"{name}{k}" for k in reversed(range(width))]
-
-
 RECORDED = (["clk_out", "ref_in", "div_i", "xcore.replica_clk", "early", "hold", "inj_en", "locked",
-             "lock_lost", "cal_fail"] + bus("code", 10) + bus("trim", 4))
+             "lock_lost", "cal_fail"] + ngrun.bus("code", 10) + ngrun.bus("trim", 4))
 SIGNALS = ["clk_out", "ref_in", "div_i", "replica_clk", "early", "hold", "inj_en", "locked", "lock_lost",
-           "cal_fail", "i_vdd", "i_vddl"] + bus("code", 10) + bus("trim", 4)
+           "cal_fail", "i_vdd", "i_vddl"] + ngrun.bus("code", 10) + ngrun.bus("trim", 4)
 
 
 def deck(corner, behavioural, record, stop_ns=STOP_NS):
-    strap_band, band_ties = ties("cal_band", BAND, 3)
-    strap_code, code_ties = ties("cal_code", CODE, 10)
-    strap_trim, trim_ties = ties("cal_trim", TRIM, 4)
-    band_nets = " ".join(bus("band", 3))
-    code_nets = " ".join(bus("code", 10))
-    trim_nets = " ".join(bus("trim", 4))
+    strap_band, band_ties = ngrun.ties("cal_band", BAND, 3)
+    strap_code, code_ties = ngrun.ties("cal_code", CODE, 10)
+    strap_trim, trim_ties = ngrun.ties("cal_trim", TRIM, 4)
+    band_nets = " ".join(ngrun.bus("band", 3))
+    code_nets = " ".join(ngrun.bus("code", 10))
+    trim_nets = " ".join(ngrun.bus("trim", 4))
     period = 1 / corner.fref
     return f"""* ilcm loop at {corner.name}
 {ngrun.header(corner)}{ngrun.SOA_LINES}{models(behavioural)}
@@ -110,8 +91,8 @@ xtie_cal_valid cal_valid vdd_logic gnd sg13g2_tiehi
 xtie_en en vdd_logic gnd sg13g2_tiehi
 
 * resets
-{driven("rst", step_pwl(RESET_NS, 1.2, 0))}
-{driven("rst_n", step_pwl(LOGIC_RESET_NS, 0, 1.2))}
+{ngrun.driven("rst", step_pwl(RESET_NS, 1.2, 0))}
+{ngrun.driven("rst_n", step_pwl(LOGIC_RESET_NS, 0, 1.2))}
 
 xcore ref_in en rst {band_nets} {code_nets} {trim_nets}
 + inj_en hold clk_out clk_logic div_i div_q early tank_p tank_n vdd vdd_logic gnd core
@@ -121,6 +102,8 @@ xlogic clk_logic rst_n div_i div_q early cal_valid {strap_band}
 + {code_nets} {trim_nets}
 + inj_en hold locked lock_lost cal_fail vdd_logic gnd logic
 cload clk_out gnd 50f
+* KLU: the same figures as the default solver at tt in about 10% less CPU time
+.options klu
 .control
 tran {STEP} {stop_ns}n 0 {STEP} uic
 wrdata {record} {" ".join(f"v({name})" for name in RECORDED[:10])} i(vdd) i(vddl) {" ".join(f"v({name})" for name in RECORDED[10:])}
@@ -142,7 +125,7 @@ def track_start(wave, threshold):
     enabled = crossings(wave["time"], wave["inj_en"], threshold)
     if enabled.size == 0:
         raise MeasureError("injection was never enabled")
-    codes = levels(wave, bus("code", 10), threshold)
+    codes = levels(wave, ngrun.bus("code", 10), threshold)
     after = np.nonzero((wave["time"] > enabled[0] + 1e-9) & (codes < CODE + ALIGN_OFFSET // 2))[0]
     if after.size == 0:
         raise MeasureError("the code never left the alignment offset: tracking did not start")
@@ -187,13 +170,7 @@ def main():
     if inside.sum() < 2:
         raise MeasureError("fewer than two flop clock edges in the last 64 reference cycles")
     final = lead[inside].mean()
-    outside = np.nonzero(np.abs(lead - final) > SETTLED_PS * 1e-12)[0]
-    if outside.size == 0:
-        settled_at = clock_edges[0]
-    elif outside[-1] + 1 < clock_edges.size:
-        settled_at = clock_edges[outside[-1] + 1]
-    else:
-        settled_at = float("inf")
+    settled = settled_at(clock_edges, lead, final, SETTLED_PS * 1e-12)
 
     power = (average_power_mw(wave["time"], corner.vdd, -wave["i_vdd"], *window)
              + average_power_mw(wave["time"], corner.vdd_logic, -wave["i_vddl"], *window))
@@ -203,15 +180,15 @@ def main():
     print(f"freq_error_signed_ppm = {error_ppm:.3f}")
     print(f"phase_error_ps = {final * 1e12:.2f}")
     print(f"phase_spread_ps = {np.ptp(lead[inside]) * 1e12:.2f}")
-    print(f"settle_ns = {(settled_at - tracking_at) * 1e9:.1f}")
-    print(f"settled_before_window = {int(settled_at <= window[0])}")
+    print(f"settle_ns = {(settled - tracking_at) * 1e9:.1f}")
+    print(f"settled_before_window = {int(settled <= window[0])}")
     print(f"power_mw = {power:.3f}")
     print(f"inj_en_ns = {enabled_at * 1e9:.1f}")
     print(f"track_start_ns = {tracking_at * 1e9:.1f}")
     print(f"holds = {holds}")
     print(f"code_start = {CODE}")
-    print(f"code_end = {code_at(wave['time'], [wave[name] for name in bus('code', 10)], window[1], half)}")
-    print(f"trim_end = {code_at(wave['time'], [wave[name] for name in bus('trim', 4)], window[1], half)}")
+    print(f"code_end = {code_at(wave['time'], [wave[name] for name in ngrun.bus('code', 10)], window[1], half)}")
+    print(f"trim_end = {code_at(wave['time'], [wave[name] for name in ngrun.bus('trim', 4)], window[1], half)}")
     print(f"locked_end = {int(np.interp(end, wave['time'], wave['locked']) > half)}")
     print(f"lock_lost_end = {int(np.interp(end, wave['time'], wave['lock_lost']) > half)}")
     print(f"cal_fail_end = {int(np.interp(end, wave['time'], wave['cal_fail']) > half)}")

@@ -91,6 +91,26 @@ def work_dir(bench):
     return folder
 
 
+def bus(name, width):
+    """Net names of a bus, most significant bit first."""
+    return [f"{name}{k}" for k in reversed(range(width))]
+
+
+def ties(name, value, width):
+    """Static logic levels through the kit's tie cells: the bus's nets and the tie instances."""
+    nets = bus(name, width)
+    lines = [f"xtie_{net} {net} vdd_logic gnd {'sg13g2_tiehi' if (value >> k) & 1 else 'sg13g2_tielo'}"
+             for net, k in zip(nets, reversed(range(width)))]
+    return " ".join(nets), "\n".join(lines)
+
+
+def driven(net, pwl):
+    """A bench control reaching the IP through a kit buffer, as the logic's outputs do."""
+    return (f"vsrc_{net} src_{net} 0 pwl({pwl})\n"
+            f"rsrc_{net} src_{net} drv_{net} 1k\n"
+            f"xbuf_{net} {net} drv_{net} vdd_logic gnd sg13g2_buf_1\n")
+
+
 # SOA checks are off in the kit's libraries and .spiceinit
 SOA_LINES = ".param SWSOA=1\n.option warn=1 maxwarns=100000\n"
 

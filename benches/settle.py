@@ -14,8 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ngrun  # noqa: E402
 from logic_cosim import stage  # noqa: E402
-from agree import dac_levels, driven, preset_key, reference_source, ties  # noqa: E402
-from measure.edges import MeasureError, crossings, frequency_error_ppm, mean_frequency, phase_error  # noqa: E402
+from agree import dac_levels, preset_key, reference_source  # noqa: E402
+from measure.edges import MeasureError, crossings, frequency_error_ppm, mean_frequency, phase_error, settled_at  # noqa: E402
 from measure.oscillation import fundamental_swing  # noqa: E402
 
 CELLS = ["bias", "varactor_dac", "ref_buffer", "injector", "tspc_div4", "replica", "bb_flop"]
@@ -122,8 +122,8 @@ def fitted_lines(figures):
 
 def check_deck(corner, figures, code, injector_farad, record):
     """The behavioural tank alone, free-running at one code, with the injector as its capacitance."""
-    band_nets, band_ties = ties("band", figures["band"], 3)
-    code_nets, code_ties = ties("code", code, 10)
+    band_nets, band_ties = ngrun.ties("band", figures["band"], 3)
+    code_nets, code_ties = ngrun.ties("code", code, 10)
     return f"""* behavioural tank at band {figures['band']} code {code}
 {ngrun.header(corner)}.options xmu=0.4 rshunt=1e12
 {fitted_lines(figures)}{behavioural_blocks(BEHAVIOURAL + ["varactor_dac"])}
@@ -221,9 +221,9 @@ def slow_nodes(corner, code, oscillator="xcore.xosc"):
 
 
 def deck(corner, figures, chosen, record):
-    strap_band, band_ties = ties("cal_band", chosen["band"], 3)
-    strap_code, code_ties = ties("cal_code", chosen["code"], 10)
-    strap_trim, trim_ties = ties("cal_trim", TRIM, 4)
+    strap_band, band_ties = ngrun.ties("cal_band", chosen["band"], 3)
+    strap_code, code_ties = ngrun.ties("cal_code", chosen["code"], 10)
+    strap_trim, trim_ties = ngrun.ties("cal_trim", TRIM, 4)
     band_nets = " ".join(f"band{k}" for k in reversed(range(3)))
     code_nets = " ".join(f"code{k}" for k in reversed(range(10)))
     trim_nets = " ".join(f"trim{k}" for k in reversed(range(4)))
@@ -255,8 +255,8 @@ xtie_cal_valid cal_valid vdd_logic gnd sg13g2_tiehi
 xtie_en en vdd_logic gnd sg13g2_tiehi
 
 * resets
-{driven("rst", f"0 1.2 {reset}n 1.2 {reset + 0.05}n 0")}
-{driven("rst_n", f"0 0 {reset}n 0 {reset + 0.05}n 1.2")}
+{ngrun.driven("rst", f"0 1.2 {reset}n 1.2 {reset + 0.05}n 0")}
+{ngrun.driven("rst_n", f"0 0 {reset}n 0 {reset + 0.05}n 1.2")}
 
 xcore ref_in en rst {band_nets} {code_nets} {trim_nets}
 + inj_en hold clk_out clk_logic div_i div_q early tank_p tank_n vdd vdd_logic gnd core
@@ -312,13 +312,7 @@ def measure(corner, wave, code):
     if inside.sum() < 2:
         raise MeasureError("fewer than two flop clock edges in the window")
     final = lead[inside].mean()
-    outside = np.nonzero(np.abs(lead - final) > SETTLED_PS * 1e-12)[0]
-    if outside.size == 0:
-        settled = clock_edges[0]
-    elif outside[-1] + 1 < clock_edges.size:
-        settled = clock_edges[outside[-1] + 1]
-    else:
-        settled = np.inf
+    settled = settled_at(clock_edges, lead, final, SETTLED_PS * 1e-12)
     return {"freq_error_ppm": abs(error), "freq_error_signed_ppm": error, "phase_error_ps": final * 1e12,
             "phase_spread_ps": np.ptp(lead[inside]) * 1e12, "settle_ns": (settled - enabled[0]) * 1e9,
             "settled_before_window": int(settled <= start), "inj_en_ns": enabled[0] * 1e9,

@@ -61,6 +61,26 @@ def phase_error(div_edges, ref_edges, period):
     return (lead + period / 2) % period - period / 2
 
 
+def settled_at(times, values, final, tolerance):
+    """First time from which every value stays within tolerance of final; inf if the last one is outside."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or times.size == 0:
+        raise MeasureError(f"settling needs two equal non-empty 1-D arrays, got {times.shape} and {values.shape}")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values)) and np.isfinite(final)):
+        raise MeasureError("settling input holds a NaN or an infinity")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("times do not increase")
+    if not tolerance > 0:
+        raise MeasureError(f"tolerance must be positive, not {tolerance}")
+    outside = np.nonzero(np.abs(values - final) > tolerance)[0]
+    if outside.size == 0:
+        return times[0]
+    if outside[-1] + 1 < times.size:
+        return times[outside[-1] + 1]
+    return np.inf
+
+
 def mean_frequency(edges, start=-np.inf, least=10):
     """Mean frequency over the whole cycles between the first and last edge after start.
 

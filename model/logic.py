@@ -6,7 +6,8 @@ TARGET = 1024
 MONITOR_TARGET = 16384
 WINDOW = 64
 MONITOR_WINDOW = 1024
-MAX_HOLDS = 16
+# a whole turn of the 16 slots and one more, as the RTL
+MAX_HOLDS = 17
 
 
 @dataclasses.dataclass

@@ -67,7 +67,9 @@ module sequencer (
     localparam logic [15:0] SEARCH_LIMIT = 16'd4095;
     localparam logic [9:0] MID_CODE = 10'd512;
     localparam logic [9:0] CENTRE_STEP = 10'd8;
-    localparam logic [4:0] MAX_HOLDS = 5'd16;
+    // A whole turn of the 16 slots and one more: a first read just past the edge
+    // needs all 16 holds to come round, and the lock may still move it by one.
+    localparam logic [4:0] MAX_HOLDS = 5'd17;
 
     localparam logic [1:0] CENTRE_UP = 2'd0;
     localparam logic [1:0] CENTRE_DOWN = 2'd1;

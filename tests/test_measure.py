@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.edges import (MeasureError, band_overlap, crossings, cycle_peaks, duty_cycle, frequency_error_ppm,
-                           level_extremes, mean_frequency, phase_error, transition_time)
+                           level_extremes, mean_frequency, phase_error, settled_at, transition_time)
 from measure.power import average_power_mw
 
 
@@ -220,3 +220,30 @@ def test_average_power_sign_and_garbled_supply():
         average_power_mw(time, np.where(time > 4e-9, np.nan, 1.5), np.ones(11), 0, 10e-9)
     with pytest.raises(MeasureError):
         average_power_mw(time, np.ones(5), np.ones(11), 0, 10e-9)
+
+
+def test_settled_at_known_answer():
+    times = np.arange(10) * 1e-9
+    values = np.array([9, -7, 5, 0.5, -3.5, 0.2, -0.1, 0.3, 0.0, 0.1]) * 1e-12
+    assert settled_at(times, values, 0.0, 1e-12) == pytest.approx(5e-9)
+    assert settled_at(times, np.zeros(10), 0.0, 1e-12) == 0.0
+    assert settled_at(times, np.r_[np.zeros(9), 5e-12], 0.0, 1e-12) == np.inf
+
+
+def test_settled_at_either_side_of_final():
+    times = np.arange(6) * 1e-9
+    ringing = np.array([4, -4, 3, -3, 0.5, -0.5]) * 1e-12
+    assert settled_at(times, ringing, 0.0, 1e-12) == settled_at(times, -ringing, 0.0, 1e-12) == pytest.approx(4e-9)
+
+
+@pytest.mark.parametrize("times, values, final, tolerance", [
+    ([], [], 0.0, 1.0),
+    ([0.0, 1.0], [0.0], 0.0, 1.0),
+    ([0.0, 1.0], [0.0, np.nan], 0.0, 1.0),
+    ([1.0, 0.0], [0.0, 0.0], 0.0, 1.0),
+    ([0.0, 1.0], [0.0, 0.0], np.inf, 1.0),
+    ([0.0, 1.0], [0.0, 0.0], 0.0, 0.0),
+])
+def test_settled_at_refuses_garbled_input(times, values, final, tolerance):
+    with pytest.raises(MeasureError):
+        settled_at(times, values, final, tolerance)

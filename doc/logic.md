@@ -34,7 +34,7 @@ The logic (`rtl/ilcm_logic.sv`) brings the oscillator into lock and keeps it the
 
 A part with a stored calibration has cal_valid tied high, so WARM comes out of reset set. The sequencer spends one cycle in RESET and START_WAIT cycles in START with band, code and trim from the registers. It then enables injection and, in the same cycle, raises the code by ALIGN_OFFSET (32 LSB, about 9.6 MHz lower). The oscillator locks straight at the offset's stationary angle, which puts the divided edge about 16 ps late in the right slot.
 
-ALIGN reads the retimed decision LOCK_WAIT + DECISION_WAIT cycles after injection is enabled. An early read means the divided edge is still ahead, so a hold is issued and the next read comes DECISION_WAIT cycles after the hold falls. The first late read that follows an early one ends alignment. A late read with no early read before it also issues a hold, because a late slot is up to half a reference period behind and only a full turn of holds brings it back. More than 16 holds give CAL_FAIL. The offset comes off as ALIGN ends and TRACK starts.
+ALIGN reads the retimed decision LOCK_WAIT + DECISION_WAIT cycles after injection is enabled. An early read means the divided edge is still ahead, so a hold is issued and the next read comes DECISION_WAIT cycles after the hold falls. The first late read that follows an early one ends alignment. A late read with no early read before it also issues a hold, because a late slot is up to half a reference period behind and only a full turn of holds brings it back. A read after the 17th hold that does not end alignment gives CAL_FAIL: a first read just past the edge needs all 16 holds to come round (failure note on the alignment one hold short). The offset comes off as ALIGN ends and TRACK starts.
 
 For example, in the whole-loop run at tt the deck's reset and reference timing leave the divided edge one slot ahead. Injection comes on 61 ns into the run, the first read at 164 ns is early, one hold moves the edge by 200 ps, the next read is late and tracking starts at the stored code at 228 ns.
 
