@@ -17,7 +17,7 @@ The tank_buffer senses the tank's capacitor current, so the divider clocks at th
 
 ## Results
 
-Figures of every row, from the clean-clone runs of `.ci/run` of commits b3242bc and 364f702 (2026-12-21), which ran `signoff run signoff/ilcm.toml` whole and gave the same figures in every bench that finished in both. The loop bench of the first was stopped by hand once a run of the same deck had shown that it never reached tracking (Status). The source of each row is schematic (ngspice on the xschem netlists; no block is drawn yet), model (the z-domain model with parameters measured by the same bench at that corner) or RTL (Icarus). `signoff/pending` lists every row that is missed or not built, with its best figure and attempts.
+Figures of every row, from the clean-clone run of `.ci/run` of commit 53dc2f2 (2026-12-21), which ran `signoff run signoff/ilcm.toml` whole on 8 cores. The source of each row is schematic (ngspice on the xschem netlists; no block is drawn yet), model (the z-domain model with parameters measured by the same bench at that corner) or RTL (Icarus). `signoff/pending` lists every row that is missed or not built, with its best figure and attempts.
 
 | Row | Limit | tt | slow | fast | Source | Verdict |
 |---|---|---|---|---|---|---|
@@ -31,11 +31,11 @@ Figures of every row, from the clean-clone runs of `.ci/run` of commits b3242bc 
 | soa | 0 | 0 | 0 | 5 | schematic | missed at fast, listed |
 | lock_range | 15 to 30.6 MHz | 21.26 MHz | 11.31 MHz | 18.46 MHz | model | missed at slow, listed |
 | tracking_bandwidth | at most 100 kHz | 64.8 kHz | 66.1 kHz | 63.5 kHz | model | met |
-| cold_start | at most 20 us | no lock in some runs | no lock | 19.35 us | model | missed, listed |
+| cold_start | at most 20 us | 20.13 us | no lock in 16 of 416 starts | 19.40 us | model | missed at tt and slow, listed |
 | ramp_rise | 0 cycles | 0 | 312500 | 0 | model | missed at slow, listed |
 | ramp_fall | 0 cycles | 0 | 0 | 0 | model | met |
-| power | at most 25 mW | 24.24 mW in the last complete run (see Status) | | | schematic | not confirmed on the final deck |
-| lock_typical | at most 20 ppm | 25.94 ppm in the last complete run (see Status) | | | schematic, RTL in d_cosim | not confirmed on the final deck |
+| power | at most 25 mW | 24.23 mW | | | schematic | met |
+| lock_typical | at most 20 ppm | 12.10 ppm | | | schematic, RTL in d_cosim | met |
 | lock_corners | at most 20 ppm | 122.5 ppm (`make settle`) | | | behavioural oscillator and dividers | missed, not in CI, listed |
 | lock_count | 0 | 0 | 0 | 0 | schematic | met |
 | lock_sign | 0 | 0 | 3 | 1 | schematic | missed at slow and fast, listed |
@@ -48,15 +48,15 @@ Figures of every row, from the clean-clone runs of `.ci/run` of commits b3242bc 
 | injection_lock_range (block) | 15 to 22 MHz | 21.26 MHz | 11.31 MHz | 18.46 MHz | schematic | missed at slow, listed |
 | dac_settling (block) | at most 25.6 ns | 16.5 ns | 18.7 ns | 14.0 ns | schematic | met |
 | oscillator_swing (block) | 0.2 to 0.4 V a side | 0.271 V | 0.307 V | 0.260 V | schematic | met |
-| replica_error (block) | within 2 ps | +0.69 ps | -0.27 ps | +0.38 ps | schematic, at the trim nearest zero | met |
+| replica_error (block) | within 2 ps | +0.78 ps | -0.49 ps | -0.26 ps | schematic, at the trim nearest zero | met |
 
-Rows marked block are the project's own, in `signoff/ilcm.toml`, for the block figures that the loop and the model rest on. The logic's fault (slot alignment stopping on the wrong decision polarity) is caught by logic_bench. In the first run every failed row other than the stopped loop bench stood on `signoff/pending`, so the run ended `SIGNOFF FAIL` on the loop alone. The benches other than loop took about 225 CPU minutes (model about 33 a corner, cycles 10 to 14, agree 9.5 to 13, locked 8 to 11.5, osc about 4), and the loop adds about 55: over the 200 CPU minutes that CI may use and its 30-minute aim on 8 cores, which is listed.
+Rows marked block are the project's own, in `signoff/ilcm.toml`, for the block figures that the loop and the model rest on. The logic's fault (slot alignment stopping on the wrong decision polarity) is caught by logic_bench. Every failed row stood on `signoff/pending`. The whole `.ci/run` took 364 CPU minutes of user time, nearly all of it in the benches, with up to 11 ngspice runs side by side on 8 cores, which costs each run up to half as much again as runs by hand beside fewer others; by hand the same benches would take about 255 (the tt runs counted for every corner; the datasheet gives each). Both are over the 200 CPU minutes that CI may use, and the wall time (88 minutes for the whole of `.ci/run`, the last 17 beside three settling runs by hand) is over its 30-minute aim; both are listed.
 
 The datasheet (`doc/datasheet.md`) has the ports, every figure with its bench, the CPU time of each bench, the power by block, the crossings and the known shortfalls. `doc/logic.md` and `doc/registers.md` describe the logic and its registers, `doc/model.md` the model, `doc/cells.md` each leaf cell's ports and levels, `doc/crossings.md` the crossing runs, `doc/design_review.rst` the faults found in the plan and in the first loop with their fixes and runs, and `doc/failures/` one short note for each design failure met on the way. The plots `doc/tuning_curves.png` and `doc/lock_transient.png` are made by `scripts/plots.py`.
 
 ## Status
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off. The last complete run of the whole transistor loop on ilcm_logic (bench loop by hand at tt, build/runs/logic/tt, with the replica before its trim and the first reference edge at 3.0 ns) gave 25.94 ppm and 24.24 mW. With the trimmed replica that deck started in the right slot and never reached tracking (failure note on the loop deck started in the right slot), so the first reference edge moved to 3.2 ns. The clean-clone run of commit 364f702 had not finished that loop run when these documents were last written, so lock_typical and power are not confirmed on the final deck. A 250 ns run of the final deck by hand (build/runs/lead_loop/d3.2probe) issued one hold at 163.8 ns and started tracking at 227.8 ns, with the divided edge 18 ps behind the flop clock while the alignment offset was still on, as the alignment intends. The logic calibrates the oscillator from cold against the model at tt, and the RTL, the model's copy of the sequencer and the C bring-up agree. The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is 11.3 MHz in the band the oscillator runs in, the flop's decision is of the wrong sign at slow and fast in the ten-cycle runs, and the replica's trim does not cover the crossings. The capbank layout, the logic's flow and the circuit faults are not built yet. CI takes more than the 200 CPU minutes it may use, and the settling run is kept out of it for its cost. `signoff/pending` lists each item with its reason.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off. The whole transistor loop on ilcm_logic locks at tt from the straps of a stored calibration: the logic enables injection at 61.4 ns, issues one hold, starts tracking at 227.8 ns, and over the last 64 reference cycles the output is 12.10 ppm off 16 fref at 24.23 mW (bench loop in the clean-clone run). The logic's locked flag is still low at the run's end, 520 ns, because it follows the slow gear. The logic calibrates the oscillator from cold against the model at tt, and the RTL, the model's copy of the sequencer and the C bring-up agree. The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is 11.3 MHz in the band the oscillator runs in, so the alignment offset takes some cold starts at slow out of lock, the worst cold start at tt takes 20.13 us against 20, the flop's decision is of the wrong sign at slow and fast in the ten-cycle runs, and the replica's trim does not cover the crossings. The loop bench takes about 55 CPU minutes against the 30 of its repair (failure note on CI over its CPU time). The capbank layout, the logic's flow and the circuit faults are not built yet. `signoff/pending` lists each item with its reason.
 
 ## Using it
 

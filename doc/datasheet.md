@@ -27,7 +27,7 @@ The analog core is `spice/core.sp` and the logic `rtl/ilcm_logic.sv`, which the 
 
 ## Results
 
-The rows of the specification from the clean-clone runs of `.ci/run` of commits b3242bc and 364f702 (2026-12-21), which ran `signoff run signoff/ilcm.toml` whole and gave the same figures in every bench that finished in both. The last complete run of the whole transistor loop on ilcm_logic (bench loop by hand at tt, build/runs/logic/tt, with the replica before its trim and the first reference edge at 3.0 ns) gave 25.94 ppm and 24.24 mW. With the trimmed replica that deck started in the right slot and never reached tracking (failure note on the loop deck started in the right slot), so the first reference edge moved to 3.2 ns. The clean-clone run of commit 364f702 had not finished that loop run when these documents were last written, so lock_typical and power are not confirmed on the final deck. A 250 ns run of the final deck by hand (build/runs/lead_loop/d3.2probe) issued one hold at 163.8 ns and started tracking at 227.8 ns, with the divided edge 18 ps behind the flop clock while the alignment offset was still on, as the alignment intends. Rows that are missed or not built are on `signoff/pending` with their reasons and attempts.
+The rows of the specification from the clean-clone run of `.ci/run` of commit 53dc2f2 (2026-12-21), which ran `signoff run signoff/ilcm.toml` whole. Rows that are missed or not built are on `signoff/pending` with their reasons and attempts.
 
 | Row | Limit | tt | slow | fast | Source, run |
 |---|---|---|---|---|---|
@@ -41,11 +41,11 @@ The rows of the specification from the clean-clone runs of `.ci/run` of commits 
 | soa | 0 | 0 | 0 | 5 (missed) | schematic, bench locked |
 | lock_range | 15 to 30.6 MHz | 21.26 MHz | 11.31 MHz (missed) | 18.46 MHz | model, bench model |
 | tracking_bandwidth | at most 100 kHz | 64.8 kHz | 66.1 kHz | 63.5 kHz | model, bench model |
-| cold_start | at most 20 us | no lock in some runs (missed) | no lock (missed) | 19.35 us | model, bench model |
+| cold_start | at most 20 us | 20.13 us (missed) | no lock in 16 of 416 starts (missed) | 19.40 us | model, bench model |
 | ramp_rise | 0 cycles | 0 | 312500 (missed) | 0 | model, bench model |
 | ramp_fall | 0 cycles | 0 | 0 | 0 | model, bench model |
-| power | at most 25 mW | 24.24 mW, last complete run, not the final deck | | | schematic, bench loop by hand |
-| lock_typical | at most 20 ppm | 25.94 ppm, last complete run, not the final deck | | | schematic with the RTL in d_cosim, bench loop by hand |
+| power | at most 25 mW | 24.23 mW | | | schematic, bench loop |
+| lock_typical | at most 20 ppm | 12.10 ppm | | | schematic with the RTL in d_cosim, bench loop |
 | lock_corners | at most 20 ppm | 122.5 ppm (missed) | 1.49 ppm, still aligning | not run to the end | behavioural oscillator and dividers, the rest schematic, `make settle` (not in CI) |
 | lock_count | 0 | 0 | 0 | 0 | schematic, bench cycles |
 | lock_sign | 0 | 0 | 3 (missed) | 1 (missed) | schematic, bench cycles |
@@ -65,7 +65,7 @@ The block rows are the project's own, in `signoff/ilcm.toml`, for the figures th
 | injection_lock_range | 15 to 22 MHz | 21.26 MHz | 11.31 MHz (missed) | 18.46 MHz | schematic, bench model |
 | dac_settling | at most 25.6 ns | 16.5 ns | 18.7 ns | 14.0 ns | schematic, bench model |
 | oscillator_swing | 0.2 to 0.4 V a side | 0.271 V | 0.307 V | 0.260 V | schematic, bench model |
-| replica_error | within 2 ps | +0.69 ps (trim 0) | -0.27 ps (trim 11) | +0.38 ps (trim 4) | schematic, bench model |
+| replica_error | within 2 ps | +0.78 ps (trim 0) | -0.49 ps (trim 11) | -0.26 ps (trim 3) | schematic, bench model |
 | logic_cases, bringup_cases, logic_reset_states | at least 49, 7, 10 | 49, 7, 10 | | | RTL, benches logic, bringup, reset |
 
 Other figures of the same runs:
@@ -85,7 +85,7 @@ Other figures of the same runs:
 | injection angle at the low and high cycles code | +11.2, -19.8 ps | -3.5, -8.1 ps | -0.3, -1.6 ps | schematic, bench cycles |
 | span of the varactors over the band step, least | 3.35 | 3.06 | 3.69 | schematic, bench osc |
 | oscillator current, colpitts and bias | 6.12 mA | 6.55 mA | 6.10 mA | schematic, bench osc |
-| loop, last complete run: inj_en, tracking start, holds, code, phase error | 61.2 ns, 227.6 ns, 1, 484 to 483, -161.7 ps (one slot late) | | | schematic, bench loop by hand (replica before its trim) |
+| loop: inj_en, tracking start, holds, code, flop clock against the divided edge, settling after tracking starts | 61.4 ns, 227.8 ns, 1, 484 to 482, -3.51 ps, 80.3 ns | | | schematic, bench loop |
 
 Figures of the make targets, run by hand on the committed netlists:
 
@@ -120,20 +120,19 @@ The whole set took 147.6 CPU minutes on one core.
 
 ## Runs
 
-CPU time is that of one corner of a bench, from the bench's own `cpu_minutes` (the children's user and system time) in the first clean-clone run, where the benches ran side by side on 8 cores; the second run, on a busier machine, took up to 30% more. The first clean-clone run's `signoff run` took 43 minutes of wall time up to the point where its loop bench was stopped; a whole run with the loop takes over an hour on 8 cores, against an aim of 30, and its CPU time is over the 200 minutes that CI may use (listed).
+CPU time is that of one corner of a bench, from the bench's own `cpu_minutes` (the children's user and system time). The CI column is the clean-clone run of commit 53dc2f2, where signoff ran up to 11 ngspice runs side by side on 8 cores; the last column is a run by hand at tt beside up to four other runs on the same machine. Many runs side by side cost each run up to half as much CPU time again. The whole `.ci/run` took 88 minutes of wall time (the last 17 beside three settling runs by hand) and 364 CPU minutes of user time, against an aim of 30 minutes, and the benches' CPU time is over the 200 minutes that CI may use (listed; failure note on CI over its CPU time).
 
-| Bench | What it does | tt | slow | fast |
-|---|---|---|---|---|
-| osc | 17 runs of 6.5 ns from a kick: every band at both DAC ends, and band 3 at mid-code | 4.4 | 4.3 | 5.0 |
-| flop | one transient a mismatch sample, 10 samples | about 0.6 a sample | | |
-| model | bands, drift, tank, injector, replica at every trim code, DAC, ISF, .noise, then the model | 28.9 | 29.2 | 31.9 |
-| agree | characterisation for the step, then the whole deck with a reference step up and back | 10.4 | 9.5 | 13.0 |
-| locked | whole chain in lock with the tracking filter, 16 reference cycles of window | 8.0 | 8.8 | 11.5 |
-| cycles | two runs of ten reference cycles either side of centre | 10.0 | 11.2 | 10.7 |
-| loop | whole chain with ilcm_logic's warm start, 520 ns | about 55 (47.1 for 465 ns in the last complete run) | | |
-| reset, logic, bringup | Icarus, cocotb against the model | 0.1, 1.1, under 0.1 | | |
-| fault logic_align_polarity | bench logic on the planted copy | 0.5 | | |
-| whole `signoff run` | | about 225 without the loop, about 280 with it | | |
+| Bench | What it does | CI tt | CI slow | CI fast | by hand, tt |
+|---|---|---|---|---|---|
+| osc | 17 runs of 6.5 ns from a kick: every band at both DAC ends, and band 3 at mid-code | 6.5 | 6.7 | 7.8 | 4.4 (earlier run) |
+| flop | one transient a mismatch sample, 10 samples | 8.4 in all, wall time of its ten runs (a deck bench prints no CPU time) | | | |
+| model | bands, drift, tank, injector, replica at every trim code, DAC, ISF, .noise, then the model | 43.4 | 43.8 | 45.8 | 28.8 |
+| agree | characterisation for the step, then the whole deck with a reference step up and back | 14.3 | 13.8 | 15.2 | 12.4 |
+| locked | whole chain in lock with the tracking filter, 16 reference cycles of window | 11.6 | 12.9 | 16.5 | 8.1 (KLU) |
+| cycles | two runs of ten reference cycles either side of centre | 14.2 | 17.4 | 16.0 | 9.4 (KLU) |
+| loop | whole chain with ilcm_logic's warm start, 520 ns | 69.1 | | | 59.1 (KLU), 65.6 (default solver), both beside four other runs |
+| reset, logic, bringup | Icarus, cocotb against the model | 0.1, 1.7, under 0.1 | | | |
+| whole `.ci/run` | | 364, user time | | | about 255, the tt runs counted for every corner |
 
 ## Power at typical
 
@@ -146,7 +145,7 @@ The loop figure is the whole transistor loop in lock, both supplies, from bench 
 | replica | 3.4 | `make replica`, tt (vdd only) |
 | output_buffer into 50 fF | 2.6 | `make output_buffer`, tt |
 | injector and ref_buffer | 1.1 | `make injector`, tt |
-| whole loop in lock | 24.24 | bench loop by hand, tt, last complete run (replica before its trim) |
+| whole loop in lock | 24.23 | bench loop, tt |
 | plan | 21.8 | against 25 |
 
 ## Known shortfalls
@@ -154,9 +153,9 @@ The loop figure is the whole transistor loop in lock, both supplies, from bench 
 Each of these is on `signoff/pending`, with its attempts.
 
 - The reference spur is about -32 dBc at every corner against -40, with the injected pulse within a few ps of the trough. The spur budget of the plan counts only the frequency offset, and the pulse itself makes most of it.
-- At slow the lock range in the band nearest 16 fref is 11.3 MHz, under 15, so the model's cold start and rising ramp fail there. At tt the replica's error is positive at every trim code, so some cold starts find no trim.
+- At slow the lock range in the band nearest 16 fref is 11.3 MHz, under 15, so the model's cold start and rising ramp fail there: in 16 of 416 cold starts the 32-LSB alignment offset takes the oscillator out of lock and alignment stops a slot late. At tt every cold start locks, the worst in 20.13 us against 20, most of it in the centring step's 8-LSB edge search.
 - The flop's decision is of the wrong sign at slow and fast in bench cycles, where the injection angle moves only about 0.15 ps a code.
 - Five MOS devices pass a model card's drain-to-body limit at fast by up to 32 mV.
-- The settling run with behavioural oscillator and dividers misses at tt and is kept out of CI for its cost, and CI as a whole takes more than its 200 CPU minutes.
+- The settling run with behavioural oscillator and dividers misses at tt and is kept out of CI for its cost. CI as a whole takes more than its 200 CPU minutes, and bench loop about 55 against 30: its length is set by the warm start's waits, the 64-cycle window and 4 ps steps.
 - The replica's trim does not reach zero at the crossings, and four block benches fail at one crossing each (the output buffer at slow_cold, the hold at passives_slow, the injector bench at both ss crossings).
 - The bank switches' on-resistance limits the lossiest band's start-up gain to about 1.24 at slow against 2; every band starts in bench osc at tt, slow and fast.
