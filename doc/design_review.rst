@@ -151,12 +151,12 @@ The first whole transistor loop did not lock at tt. It was read as a designer re
      - serious
      - The loop bench measured the lead in a side run and chose the number of holds itself, and the loop cost 89 CPU minutes.
      - The loop deck drives only supplies, the reference, the resets and the straps of a stored calibration (band, code and trim on tie cells). ilcm_logic in d_cosim does the warm start: injection, slot alignment by holds and tracking. No side runs.
-     - Bench ``loop`` in ``signoff run``. It takes more than the 30 CPU minutes planned (listed), because the warm start reaches tracking about 230 ns in.
+     - Bench ``loop`` in ``signoff run``: 12.10 ppm at tt in the clean-clone run of commit 53dc2f2. It takes 59 to 69 CPU minutes against the 30 planned (listed), because the warm start reaches tracking 228 ns in and the 64-cycle window follows the offset's settling (failure note on CI over its CPU time).
    * - L8
      - serious
      - 26.9 mW at tt against 25: the hold path drew 2.2 mA at all times, the replica 2.3 mA, the Colpitts 2.5 mA a side.
      - The hold path of cml_div23 draws nothing between holds, and the clock gate is gone (the divider chain from 7.05 to 5.10 mA at tt in ``make divider``).
-     - Bench ``loop``, row power. The replica now draws 2.25 mA at tt (``make replica``). A power table by block from one run is not built.
+     - Bench ``loop``, row power: 24.23 mW at tt in the clean-clone run of commit 53dc2f2. The replica now draws 2.25 mA at tt (``make replica``). A power table by block from one run is not built.
    * - L9
      - moderate
      - tank_buffer's sense stage was biased at the sense capacitor's peak current, so it cut off at large swing.

@@ -36,7 +36,7 @@ Figures of every row, from the clean-clone run of `.ci/run` of commit 53dc2f2 (2
 | ramp_fall | 0 cycles | 0 | 0 | 0 | model | met |
 | power | at most 25 mW | 24.23 mW | | | schematic | met |
 | lock_typical | at most 20 ppm | 12.10 ppm | | | schematic, RTL in d_cosim | met |
-| lock_corners | at most 20 ppm | 122.5 ppm (`make settle`) | | | behavioural oscillator and dividers | missed, not in CI, listed |
+| lock_corners | at most 20 ppm | 121.7 ppm | 1.49 ppm, still aligning | 147.8 ppm | behavioural oscillator and dividers, `make settle` by hand | missed, not in CI, listed |
 | lock_count | 0 | 0 | 0 | 0 | schematic | met |
 | lock_sign | 0 | 0 | 3 | 1 | schematic | missed at slow and fast, listed |
 | agreement | at most 20% | 11.2% | 4.1% | 14.6% | schematic against model | met |

@@ -46,7 +46,7 @@ The rows of the specification from the clean-clone run of `.ci/run` of commit 53
 | ramp_fall | 0 cycles | 0 | 0 | 0 | model, bench model |
 | power | at most 25 mW | 24.23 mW | | | schematic, bench loop |
 | lock_typical | at most 20 ppm | 12.10 ppm | | | schematic with the RTL in d_cosim, bench loop |
-| lock_corners | at most 20 ppm | 122.5 ppm (missed) | 1.49 ppm, still aligning | not run to the end | behavioural oscillator and dividers, the rest schematic, `make settle` (not in CI) |
+| lock_corners | at most 20 ppm | 121.7 ppm (missed) | 1.49 ppm, still aligning after 4 holds (missed) | 147.8 ppm (missed) | behavioural oscillator and dividers, the rest schematic, `make settle` by hand on commit 53dc2f2, 58 to 62 CPU minutes a corner (not in CI) |
 | lock_count | 0 | 0 | 0 | 0 | schematic, bench cycles |
 | lock_sign | 0 | 0 | 3 (missed) | 1 (missed) | schematic, bench cycles |
 | agreement | at most 20% | 11.2% | 4.1% | 14.6% | schematic against model, bench agree |
@@ -99,7 +99,7 @@ Figures of the make targets, run by hand on the committed netlists:
 | one hold moves div_i by | 200.83 to 200.97 ps over 8 edge positions | tt | `make hold` |
 | output swing into 50 fF | 1.34 V | tt | `make output_buffer` |
 | logic in d_cosim against the same RTL in Icarus | 0 cycle mismatches | tt | `make logic_cosim` |
-| settling run (behavioural oscillator and dividers) | 122.5 ppm, missed | tt | `make settle` |
+| settling run (behavioural oscillator and dividers) | 121.7 / 1.49 (still aligning) / 147.8 ppm, missed | tt / slow / fast | `make settle` |
 
 ## Crossings
 
