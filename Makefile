@@ -8,7 +8,7 @@ RTL := $(addprefix rtl/,track_filter.sv freq_counter.sv band_search.sv lock_dete
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test signoff clean plots agree settle model_rows lock_range $(BENCHES)
+.PHONY: all netlist rtl test signoff clean plots agree settle model_rows lock_range calibration logic_corners $(BENCHES)
 all: netlist rtl
 
 # leaf netlists, one xschem at a time: parallel ones can pick the same temporary folder
@@ -38,6 +38,14 @@ flop: all
 # agreement and settling runs of the model bench
 agree settle: all
 	$(PYTHON) benches/model.py --$@
+
+# stored calibration from the last settling runs (make settle at tt, slow and fast), and the
+# logic bench's corner sets from the last model runs (make model at each corner)
+calibration:
+	$(PYTHON) scripts/calibration.py build/runs/settle
+
+logic_corners:
+	$(PYTHON) scripts/logic_corners.py build/runs/model
 
 # model rows from its own typed-in parameter sets, no ngspice
 model_rows:

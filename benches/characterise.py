@@ -23,6 +23,11 @@ from measure.oscillation import edge_jitter, fundamental_swing, kick_phase_shift
 PARTS = ("bands", "drift", "tank", "injector", "divider", "replica", "dac", "isf", "noise")
 BAND_CODES = (0, 512, 1023)
 HOME_CODE = 512
+# Every band is run at code 512, where the band search counts. Both ends of the DAC are run only in
+# the bands that a cold start can settle in: those within one band spacing of 16 times the reference
+# range at code 512, which also covers the drift over the thermal ramps. The top band's code 0 and
+# the bottom band's code 1023 bound the whole range.
+REFERENCE_RANGE_HZ = (306.25e6, 318.75e6)
 CURVE_CODES = (0, 256, 512, 768, 1023)
 DRIFT_TEMPS = (-40.0, 125.0)
 COIL_DIFF_H = 1.0e-9
@@ -124,6 +129,15 @@ def frequency_run(corner, folder, band, code, head=None, name=None):
 
 def home_band(f_at_home, target):
     return int(min(range(len(f_at_home)), key=lambda band: abs(f_at_home[band] - target)))
+
+
+def end_runs(f_at_home):
+    """(band, code) runs at the DAC's ends: both ends of every band a cold start can settle in."""
+    spacing = max(abs(high - low) for high, low in zip(f_at_home, f_at_home[1:]))
+    low, high = (16 * value for value in REFERENCE_RANGE_HZ)
+    bands = [band for band, f in enumerate(f_at_home) if low - spacing <= f <= high + spacing]
+    ends = {(band, code) for band in bands for code in (BAND_CODES[0], BAND_CODES[-1])}
+    return sorted(ends | {(0, BAND_CODES[0]), (len(f_at_home) - 1, BAND_CODES[-1])})
 
 
 # tank impedance with the core off
@@ -466,7 +480,7 @@ class CharacterisationError(RuntimeError):
 FAILURES = (ngrun.SimulationError, MeasureError, OSError, ValueError, KeyError, IndexError)
 
 
-def characterise(corner, folder, parts=PARTS, points=(), home=None, workers=2):
+def characterise(corner, folder, parts=PARTS, points=(), home=None, workers=1):
     """Run the asked parts at this corner and return their figures as plain JSON-able values.
 
     home is the (band, code) at which tank, drift, isf and noise are measured. Without it, the band
@@ -496,7 +510,7 @@ def characterise(corner, folder, parts=PARTS, points=(), home=None, workers=2):
 
     bands_folder = folder / "bands"
     try:
-        # the long block benches go first, so the short oscillator runs fill the other worker
+        # the long block benches go first, so with two workers the short oscillator runs fill the other
         benches = {}
         for part in ("replica", "injector", "dac"):
             if part in parts or (part == "replica" and "divider" in parts):
@@ -504,7 +518,7 @@ def characterise(corner, folder, parts=PARTS, points=(), home=None, workers=2):
                 benches[part] = runner.submit(part, bench_figures, corner, script, folder / part, names)
 
         needs_home = any(part in parts for part in ("drift", "tank", "isf", "noise"))
-        codes = BAND_CODES if "bands" in parts else (HOME_CODE,) if needs_home and home is None else ()
+        codes = (HOME_CODE,) if "bands" in parts or (needs_home and home is None) else ()
         runs = {(band, code): runner.submit("bands", frequency_run, corner, bands_folder, band, code)
                 for band in range(8) for code in codes}
         for point in points:
@@ -512,9 +526,12 @@ def characterise(corner, folder, parts=PARTS, points=(), home=None, workers=2):
                 runs[point] = runner.submit("points", frequency_run, corner, folder / "points", *point)
         if "noise" in parts:
             later_reference = runner.submit("noise", run_reference_noise, corner, folder)
+        at_home = take("bands", lambda: [runs[band, HOME_CODE].result()["f"] for band in range(8)]) if codes else None
         if home is None and codes:
-            at_home = take("bands", lambda: [runs[band, HOME_CODE].result()["f"] for band in range(8)])
             home = (home_band(at_home, target), HOME_CODE) if at_home else None
+        if "bands" in parts and at_home:
+            for key in end_runs(at_home):
+                runs[key] = runner.submit("bands", frequency_run, corner, bands_folder, *key)
 
         later = {}
         if home is not None:
@@ -555,7 +572,8 @@ def characterise(corner, folder, parts=PARTS, points=(), home=None, workers=2):
             curve = [table[home[0], code]["f"] for code in CURVE_CODES]
             figures["bands"] = {
                 "codes": list(BAND_CODES),
-                "f_hz": [[table[band, code]["f"] for code in BAND_CODES] for band in range(8)],
+                "f_hz": [[table[band, code]["f"] if (band, code) in table else None for code in BAND_CODES]
+                         for band in range(8)],
                 "swing_v": [table[band, HOME_CODE]["swing"] for band in range(8)],
                 "curve_band": home[0], "curve_codes": list(CURVE_CODES), "curve_f_hz": curve,
                 "gain_hz_per_lsb": (curve[1] - curve[3]) / (CURVE_CODES[3] - CURVE_CODES[1]),

@@ -1,4 +1,4 @@
-"""Ten reference cycles on transistors alone, started in lock, at a code on each side of the lock centre."""
+"""Ten reference cycles on transistors alone, started in lock, at a code on each side of the stored centre."""
 
 import argparse
 import resource
@@ -10,27 +10,24 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import locked, ngrun  # noqa: E402
 from measure.edges import crossings, phase_error  # noqa: E402
-from measure.injection import trough_offsets, wrong_decisions  # noqa: E402
+from measure.injection import angle_drift, trough_offsets, wrong_decisions  # noqa: E402
 
 CYCLES = 10
 RATIO = 16
 
-# Codes 15 LSB (about 4.5 MHz) either side of the lock centre, the locked bench's preset codes.
-SIDES = {key: (preset.code - 15, preset.code + 15) for key, preset in locked.PRESETS.items()}
-
-# the oscillator starts on the injected pulses from the operating point and is in lock by then
-SETTLE_NS = 16.0
+# codes 15 LSB (about 4.5 MHz) either side of the stored code
+SIDE_LSB = 15
 
 
-def deck(corner, preset, code, stop_ns, record, saved):
+def deck(corner, straps, start, code, stop_ns, start_ns, record, saved):
     code_nets, code_ties = ngrun.ties("code", code, 10)
     return (f"* ilcm chain at {corner.name}, code {code}, no logic\n"
-            + locked.chain(corner, preset, code_ties, code_nets)
-            + locked.control(stop_ns, saved, record))
+            + locked.chain(corner, straps, code_ties, code_nets, start=start)
+            + locked.control(stop_ns, saved, record, start_ns))
 
 
-def run(corner, folder, preset, code, name, settle_ns=SETTLE_NS):
-    """One run at a fixed code: output count, injection angles and flop decisions over the last cycles."""
+def run(corner, folder, straps, start, code, name):
+    """One run at a fixed code: output count, injection angles and flop decisions over the ten cycles."""
     period = 1 / corner.fref
     sinks = locked.sink_vectors(locked.injector_sinks())
     names = ["clk_out", "ref_in", "tank_p", "div_i", "replica_clk", "early"]
@@ -39,8 +36,10 @@ def run(corner, folder, preset, code, name, settle_ns=SETTLE_NS):
         for k, vector in enumerate(sinks[side]):
             names.append(f"sink_{side}_{k}")
             saved.append(vector)
-    stop_ns = settle_ns + (CYCLES + 0.6) * period * 1e9
-    log = ngrun.run(deck(corner, preset, code, stop_ns, f"{name}.txt", saved), folder, name)
+    window = locked.timeline(corner, straps["holds"], start)[-1]
+    stop_ns = (window + (CYCLES + 0.6) * period) * 1e9
+    start_ns = (window - 0.5 * period) * 1e9
+    log = ngrun.run(deck(corner, straps, start, code, stop_ns, start_ns, f"{name}.txt", saved), folder, name)
     wave = ngrun.read_columns(Path(folder) / f"{name}.txt", names)
     return dict(analyse(corner, wave, names, name), soa=ngrun.soa_violations(locked.transient_log(log)))
 
@@ -65,6 +64,8 @@ def analyse(corner, wave, names, name):
     # each flop decision read half a reference period after its clock, against the angle of its cycle
     clocks = crossings(time, wave["replica_clk"], half)
     clocks = clocks[(clocks >= edges[0]) & (clocks < edges[-1])]
+    if clocks.size == 0:
+        raise SystemExit(f"{name}: no flop clock edge in the ten cycles")
     decisions = []
     for clock in clocks:
         level = float(np.interp(clock + period / 2, time, wave["early"]))
@@ -72,44 +73,52 @@ def analyse(corner, wave, names, name):
             raise SystemExit(f"{name}: early sits at {level:.2f} V after the clock at {clock * 1e9:.2f} ns")
         cycle = int(np.searchsorted(edges, clock, side="right")) - 1
         decisions.append((int(level > half), float(offsets[min(cycle, CYCLES - 1)])))
-    div_edges = crossings(time, wave["div_i"], half)
-    lead = phase_error(div_edges, clocks, period) if clocks.size else np.array([])
-    return {"count": count, "offsets": offsets, "decisions": decisions, "lead": lead}
+    lead = phase_error(crossings(time, wave["div_i"], half), clocks, period)
+    return {"count": count, "offsets": offsets, "decisions": decisions, "lead": lead, "drift": angle_drift(offsets)}
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--code", type=int, help="one run at this code, for finding the presets by hand")
-    parser.add_argument("--settle", type=float, default=SETTLE_NS, help="ns before the ten cycles")
+    parser.add_argument("--code", type=int, help="one run at this code instead of the two sides")
     args = parser.parse_args()
     corner = ngrun.corner_from_env()
-    key = locked.corner_key(corner)
-    preset = locked.PRESETS[key]
+    straps = locked.setting(corner)
     folder = ngrun.work_dir("cycles")
 
-    codes = {"probe": args.code} if args.code is not None else dict(zip(("low", "high"), SIDES[key]))
+    centre = straps["code"]
+    start = locked.start_of(corner, straps, folder)
+    codes = {"probe": args.code} if args.code is not None else {"low": centre - SIDE_LSB, "high": centre + SIDE_LSB}
     worst_count, sign_errors, decisions, violations = 0, 0, 0, set()
+    angles, drifts = {}, []
     for side, code in codes.items():
-        result = run(corner, folder, preset, code, f"code{code}", locked.settled_ns(preset, args.settle))
+        result = run(corner, folder, straps, start, code, f"code{code}")
         error = result["count"] - CYCLES * RATIO
         if abs(error) > abs(worst_count):
             worst_count = error
-        if result["decisions"]:
-            early, angles = zip(*result["decisions"])
-            sign_errors += wrong_decisions(early, angles)
-            decisions += len(early)
+        early, cycle_angles = zip(*result["decisions"])
+        sign_errors += wrong_decisions(early, cycle_angles)
+        decisions += len(early)
         violations.update(result["soa"])
         offsets = result["offsets"] * 1e12
-        print(f"# code {code}: {result['count']} output cycles, injection angle {offsets.mean():+.2f} ps "
-              f"(first {offsets[0]:+.2f}, last {offsets[-1]:+.2f}), decisions "
-              f"{[early for early, _ in result['decisions']]}, flop clock lead {np.round(result['lead'] * 1e12, 1).tolist()} ps")
+        angles[side] = offsets.mean()
+        drifts.append(result["drift"] * 1e12)
+        print(f"# code {code}: {result['count']} output cycles, angle by cycle "
+              f"{' '.join(f'{value:+.2f}' for value in offsets)} ps, decisions {list(early)}, "
+              f"flop clock lead {np.round(result['lead'] * 1e12, 1).tolist()} ps")
         print(f"angle_{side}_ps = {offsets.mean():.2f}")
+        print(f"angle_drift_{side}_ps = {result['drift'] * 1e12:.2f}")
+        print(f"lead_{side}_ps = {result['lead'].mean() * 1e12:.2f}")
         print(f"count_{side} = {result['count']}")
 
+    print(f"# band {straps['band']}, trim {straps['trim']}, holds {straps['holds']}, centre code {centre} "
+          "(stored calibration)")
     print(f"count_error = {abs(worst_count)}")
     print(f"count_error_signed = {worst_count}")
     print(f"sign_errors = {sign_errors}")
     print(f"decisions = {decisions}")
+    print(f"angle_drift_ps = {max(abs(value) for value in drifts):.2f}")
+    if "low" in angles:
+        print(f"angle_per_code_ps = {(angles['high'] - angles['low']) / (2 * SIDE_LSB):.3f}")
     print(f"soa_violations = {len(violations)}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.1f}")

@@ -1,20 +1,19 @@
-"""Whole transistor chain in lock with tracking on: static offset, reference spur and safe operating area."""
+"""Whole transistor chain in lock at the stored calibration: static offset, spurs and safe operating area."""
 
+import math
 import resource
-import subprocess
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import logic_cosim, ngrun  # noqa: E402
+from benches import calibration, ngrun  # noqa: E402
 from measure import netlist  # noqa: E402
-from measure.netlist import cell_instances  # noqa: E402
-from measure.bus import code_at  # noqa: E402
 from measure.edges import crossings, frequency_error_ppm, phase_error  # noqa: E402
-from measure.injection import trough_offsets  # noqa: E402
+from measure.harmonic import centroid  # noqa: E402
+from measure.injection import flop_zero_angle, harmonic_centre, trough_offsets  # noqa: E402
+from measure.netlist import cell_instances  # noqa: E402
 from measure.raw import read_raw  # noqa: E402
 from measure.spur import reference_spurs  # noqa: E402
 from measure.terminals import HBT_MODELS, KIT_MOS_LIMITS, mos_overstress, top_instances  # noqa: E402
@@ -25,39 +24,14 @@ LEVELS = ["coil_pi.sp", "oscillator.sp", "divider.sp", "core.sp"]
 CODES = [f"code{k}" for k in reversed(range(10))]
 
 STEP = 4e-12
-EDGE = 150e-12
+EDGE_S = 150e-12
 
 # The operating point goes straight to gmin stepping: the first plain Newton solve of the whole
 # chain meets a singular matrix in the replica's latches.
 OPTIONS = ".option noopiter"
 
-
-@dataclass(frozen=True)
-class Preset:
-    band: int
-    code: int
-    trim: int
-    reset_ns: float
-    holds: int = 0
-
-
-# Register presets, and the divider slot as the dividers' reset release and a count of holds from
-# the bench. The codes come from hand runs of the chain with tracking held off (python3
-# benches/cycles.py --code N) and of this bench: at tt codes 460, 484 and 476 gave injection angles
-# of +10.6, -11.4 and +3.3 ps, at slow code 400 gave -3.9 ps and code 392 gave -6.3 ps, at fast
-# code 580 gave -1.8 ps and code 578 gave -2.7 ps, all at about 0.9 ps a code. The slot follows from
-# the flop clock's lead on div_i in this bench's runs (-1557, +1200 and -1000 ps at tt, slow and
-# fast with the reset released at 2.8, 2.784 and 2.0 ns): a reset released one divider input cycle
-# later (4 output cycles) moves div_i 4 slots later, and each hold one slot later. The trims are the
-# codes nearest zero error in python3 benches/replica.py at each corner (replica with bb_flop's load).
-PRESETS = {
-    "tt": Preset(band=3, code=479, trim=0, reset_ns=4.4),
-    "slow": Preset(band=0, code=386, trim=11, reset_ns=3.568, holds=2),
-    "fast": Preset(band=7, code=575, trim=4, reset_ns=4.449),
-}
-
-# Bias nodes from the operating point of python3 benches/cycles.py --code 560 at fast. Without them
-# gmin and source stepping both failed at fast code 590.
+# Bias nodes from an operating point of the chain at fast. Without them gmin and source stepping
+# both failed at fast code 590.
 NODESETS = {
     "fast": {"xbias.en_b": 0.0, "xbias.en_high": 1.575, "xbias.quiet": 1.5493, "xbias.gate_ptat": 1.1049,
              "xbias.kick": 1.5096, "xbias.gate_ctat": 1.1092, "xbias.kick_en": 0.0023746, "xbias.kick_high": 0.0,
@@ -68,35 +42,156 @@ NODESETS = {
              "xbias.emitter_inj": 0.18754},
 }
 
-# Tracking is released at once. Its first step can come only after about eight clk_logic cycles
-# (retiming, enable and the fast gear's latency), so the code holds its preset for most of the run.
-TRACK_NS = 2.0
-HOLD_AT_NS = 4.0
-SETTLE_NS = 20.0
+# Start. The operating point is solved with reset asserted, the tank at rest and every CML latch
+# of the prescaler held in one state. The tank is kicked KICK_AT_S in, before the latches can
+# drift on their balanced clock, so the prescaler counts tank cycles from the kick alike at every
+# corner. The reference starts where the first injected pulse's centre comes KICK_PERIODS output
+# periods after the kick's tank_p trough, from the pulse's delay that a short run of the same deck
+# without the kick finds. div_i is meant to follow the tank_p trough one output period before the
+# trough at the pulse (slot -1), each hold moving it one output period later, so the stored holds
+# count from there.
+KICK_AT_S = 40e-12
+KICK_PERIODS = 8
+
+# Reset is held until RELEASE_PERIODS output periods after the kick, between the first and second
+# clk4 edges at tt and fast. At slow the converter loses the first edge while the tank swing builds
+# up, so a release at once left div_i a clk4 cycle late there only. In short runs the edges came
+# 4.7 and 8.4, 5.5 and 8.9, and 9.9 output periods after the kick at fast, tt and slow, so every
+# corner counts from the same tank cycle, with more than an output period either side of the
+# release after the reset buffer's delay. KICK_PERIODS carries the extra clk4 cycle to match.
+RELEASE_PERIODS = 6.5
+RELEASE_EDGE_S = 50e-12
+
+# kick charge for about the swing a side on the coil's two halves
+KICK_WIDTH_S = 60e-12
+KICK_SWING_V = 0.3
+COIL_DIFF_H = 1e-9
+
+# master and slave outputs of cml_div23 and cml_div2, each pair (high, low)
+LATCHES = [("xcore.xdiv.xd23.m_p", "xcore.xdiv.xd23.m_n"), ("xcore.xdiv.d23_p", "xcore.xdiv.d23_n"),
+           ("xcore.xdiv.xd2.m_p", "xcore.xdiv.xd2.m_n"), ("xcore.xdiv.d2_p", "xcore.xdiv.d2_n")]
+LATCH_SWING_V = 0.3
+
+# The swallow comes about 4 ns after a hold rises and the hold path stays on about 2 ns after it
+# falls (bench hold), so 8 ns high and 8 ns low leave each hold one clean cycle.
+HOLD_AFTER_S = 2e-9
+HOLD_HIGH_S = 8e-9
+HOLD_LOW_S = 8e-9
+HOLD_CLEAR_S = 3e-9
+SETTLE_S = 8e-9
 WINDOW = 16
+
+# One DAC step's angle at the steepest code, the bound the lead row holds; the limit cycle of the
+# bang-bang loop spans about one step, so half of it adds to the offset at the flop's zero.
+HALF_LIMIT_CYCLE_S = 0.5e-12
+
+
+def setting(corner):
+    """Band, code, trim and holds of the stored calibration."""
+    try:
+        return calibration.stored(corner)
+    except calibration.CalibrationError as error:
+        raise SystemExit(f"no stored calibration: {error}")
+
+
+def reference_source(corner, steps=(), start=None):
+    """A B source with raised-cosine edges of EDGE_S and no breakpoints, through 50 Ohm.
+
+    The first edge starts at start (a quarter period by default). steps lists (edge, delay): from
+    a quarter period before that edge, every edge is delayed by delay."""
+    period = 1 / corner.fref
+    start = period / 4 if start is None else start
+    delay = "".join(f"+(time>{start + (edge - 0.25) * period:.6e} ? {shift:.6e} : 0)" for edge, shift in steps)
+    shifted = f"(time-{start:.6e}-(0{delay}))"
+    phase = f"({shifted}-{period:.6e}*floor({shifted}/{period:.6e}))"
+    ramp = f"max(0, min(1, min({phase}/{EDGE_S:.6e}, ({period / 2 + EDGE_S:.6e}-{phase})/{EDGE_S:.6e})))"
+    return (f"bref ref_src 0 v='{corner.vdd_logic}*(0.5-0.5*cos({np.pi:.8f}*{ramp}))'\n"
+            "rref ref_src ref_in 50")
+
+
+def reference_start(corner, delay):
+    """Start of the first reference edge, from the first injected pulse's delay after it."""
+    return KICK_AT_S + KICK_PERIODS / (16 * corner.fref) - delay
+
+
+def timeline(corner, holds, start):
+    """Each hold's rise and the first reference edge of the window, in seconds."""
+    period = 1 / corner.fref
+    rises = [KICK_AT_S + HOLD_AFTER_S + k * (HOLD_HIGH_S + HOLD_LOW_S) for k in range(holds)]
+    ready = KICK_AT_S + SETTLE_S
+    if rises:
+        ready = max(ready, rises[-1] + HOLD_HIGH_S + HOLD_CLEAR_S)
+    return rises, start + math.ceil((ready - start) / period) * period
+
+
+def start_lines(corner, holds, start):
+    """Reset, kick, holds and the latch states of the defined start; neither kick nor hold without start."""
+    lines = [ngrun.driven("rst", "0 1.2 0.001n 0").rstrip()]
+    rises = []
+    if start is not None:
+        release = (KICK_AT_S + RELEASE_PERIODS / (16 * corner.fref)) * 1e9
+        edge = RELEASE_EDGE_S * 1e9
+        lines = [ngrun.driven("rst", f"0 1.2 {release - edge / 2:.4f}n 1.2 {release + edge / 2:.4f}n 0").rstrip()]
+
+        # raised-cosine kick out of tank_p into tank_n, with no breakpoint
+        omega = 2 * np.pi * 16 * corner.fref
+        charge = 2 * KICK_SWING_V / (omega ** 2 * COIL_DIFF_H)
+        peak = 2 * charge / KICK_WIDTH_S
+        lines.append(f"bkick tank_p tank_n i='abs(time-{KICK_AT_S:.6e}) < {KICK_WIDTH_S / 2:.6e} ? "
+                     f"{peak / 2:.6e}*(1+cos({2 * np.pi / KICK_WIDTH_S:.6e}*(time-{KICK_AT_S:.6e}))) : 0'")
+        rises = timeline(corner, holds, start)[0]
+
+    if rises:
+        points = "0 0"
+        for rise in rises:
+            at = rise * 1e9
+            points += f" {at:.4f}n 0 {at + 0.05:.4f}n 1.2 {at + HOLD_HIGH_S * 1e9:.4f}n 1.2 {at + HOLD_HIGH_S * 1e9 + 0.05:.4f}n 0"
+        lines.append(ngrun.driven("hold", points).rstrip())
+    else:
+        lines.append("xtie_hold hold vdd_logic gnd sg13g2_tielo")
+
+    lines.append(".ic " + " ".join(f"v({high})={corner.vdd} v({low})={corner.vdd - LATCH_SWING_V:.3f}"
+                                   for high, low in LATCHES))
+    return "\n".join(lines)
+
+
+def pulse_delay(corner, straps, folder):
+    """First injected pulse pair's centre after the start of the first reference edge.
+
+    From the deck without kick or holds, the reference starting a quarter period in, up to just
+    after the pulse. The centre is that of the differential current's sixteenth harmonic, as
+    trough_offsets takes it."""
+    period = 1 / corner.fref
+    first = period / 4
+    stop = first + 0.9 * period
+    sinks = sink_vectors(injector_sinks())
+    saved = sinks["tank_p"] + sinks["tank_n"]
+    code_nets, code_ties = ngrun.ties("code", straps["code"], 10)
+    text = (f"* ilcm chain at {corner.name}, first injected pulse\n"
+            + chain(corner, straps, code_ties, code_nets)
+            + control(stop * 1e9, saved, "pulse.txt"))
+    transient_log(ngrun.run(text, folder, "pulse"))
+    names = [f"sink{k}" for k in range(len(saved))]
+    wave = ngrun.read_columns(Path(folder) / "pulse.txt", names)
+    count = len(sinks["tank_p"])
+    sink_p = sum(wave[name] for name in names[:count])
+    sink_n = sum(wave[name] for name in names[count:])
+    near = centroid(wave["time"], sink_p, first, stop)
+    return float(harmonic_centre(wave["time"], (sink_p - sink_n) / 2, corner.fref, 16, near, periods=1)) - first
+
+
+def start_of(corner, straps, folder):
+    """Reference start of the defined start at this corner and calibration."""
+    return reference_start(corner, pulse_delay(corner, straps, folder))
 
 
 def corner_key(corner):
-    if corner.name in PRESETS:
-        return corner.name
-    return {"tt": "tt", "ss": "slow", "ff": "fast"}[corner.process]
+    return calibration.corner_key(corner)
 
 
-def models(logic):
+def models():
     spice = ngrun.ROOT / "spice"
-    names = LEVELS + (["logic.sp"] if logic else [])
-    return ngrun.cells(CELLS) + "".join(f'.include "{spice}/{name}"\n' for name in names) + f'.include "{ngrun.STDCELLS}"\n'
-
-
-def reference(corner, delay):
-    """Reference through 50 Ohm with 150 ps linear edges.
-
-    A B source is used instead of pulse because the pulse's breakpoints force steps so short
-    that the bias cell's HBT stops the run with a time step too small."""
-    period = 1 / corner.fref
-    phase = f"((time-{delay:.6e})-{period:.6e}*floor((time-{delay:.6e})/{period:.6e}))"
-    level = f"min(1,max(0,min({phase}/{EDGE:.3e},({period / 2:.6e}+{EDGE:.3e}-{phase})/{EDGE:.3e})))"
-    return f"bref ref_src 0 v={{vdd_logic*{level}}}\nrref ref_src ref_in 50\n"
+    return ngrun.cells(CELLS) + "".join(f'.include "{spice}/{name}"\n' for name in LEVELS) + f'.include "{ngrun.STDCELLS}"\n'
 
 
 def injector_sinks():
@@ -112,51 +207,42 @@ def sink_vectors(sinks):
     return {side: [f"@q.xcore.xinj.{name.lower()}.qnpn13g2[ic]" for name in names] for side, names in sinks.items()}
 
 
-def settled_ns(preset, base):
-    """Start of the measured cycles: base, or later where the last hold has yet to swallow its cycle."""
-    if preset.holds == 0:
-        return base
-    return max(base, HOLD_AT_NS + 16 * (preset.holds - 1) + 10)
-
-
-def hold_lines(count):
-    """Holds from the bench, each 8 ns high and 8 ns low, the first once the divider runs."""
-    if count == 0:
-        return "xtie_hold hold vdd_logic gnd sg13g2_tielo"
-    points = "0 0"
-    for k in range(count):
-        at = HOLD_AT_NS + 16 * k
-        points += f" {at}n 0 {at + 0.05}n 1.2 {at + 8}n 1.2 {at + 8.05}n 0"
-    return ngrun.driven("hold", points).rstrip()
-
-
-def chain(corner, preset, code_lines, code_nets, logic_lines=""):
-    """The analog core with its supplies, reference, ties and load; the codes come from the caller."""
-    band_nets, band_ties = ngrun.ties("band", preset.band, 3)
-    trim_nets, trim_ties = ngrun.ties("trim", preset.trim, 4)
+def chain(corner, straps, code_lines, code_nets, reference=None, start=None):
+    """The analog core with its supplies, reference, start, ties and loads; the codes come from the caller."""
+    band_nets, band_ties = ngrun.ties("band", straps["band"], 3)
+    trim_nets, trim_ties = ngrun.ties("trim", straps["trim"], 4)
     guide = NODESETS.get(corner_key(corner), {})
     nodesets = ".nodeset " + " ".join(f"v(xcore.{node})={value}" for node, value in guide.items()) + "\n" if guide else ""
     return f"""{ngrun.header(corner)}{ngrun.SOA_LINES}{OPTIONS}
 {nodesets}
-{models(bool(logic_lines))}
+{models()}
 * DC supplies: the run starts from the operating point, so the bias and DAC nodes start settled
 vdd vdd 0 {{vdd}}
 vddl vdd_logic 0 {{vdd_logic}}
 
-{reference(corner, 0.25 / corner.fref)}
-* constants
+{reference or reference_source(corner, (), start)}
+
+* straps
 {band_ties}
 {trim_ties}
 {code_lines}
 xtie_en en vdd_logic gnd sg13g2_tiehi
 xtie_inj_en inj_en vdd_logic gnd sg13g2_tiehi
-{hold_lines(preset.holds)}
-{ngrun.driven("rst", f"0 1.2 {preset.reset_ns}n 1.2 {preset.reset_ns + 0.05}n 0")}
+
+* start
+{start_lines(corner, straps["holds"], start)}
+
 xcore ref_in en rst {band_nets} {code_nets} {trim_nets}
 + inj_en hold clk_out clk_logic div_i div_q early tank_p tank_n vdd vdd_logic gnd core
+
+* loads: the logic's input buffers and the output pad
+xload_clk_logic load_clk_logic clk_logic vdd_logic gnd sg13g2_buf_1
+xload_early load_early early vdd_logic gnd sg13g2_buf_1
+xload_div_i load_div_i div_i vdd_logic gnd sg13g2_buf_1
+xload_div_q load_div_q div_q vdd_logic gnd sg13g2_buf_1
 cload clk_out gnd 50f
 bclock clock_ns 0 v={{time*1e9}}
-{logic_lines}"""
+"""
 
 
 def control(stop_ns, saved, record, start_ns=0.0, writer="wrdata"):
@@ -177,62 +263,23 @@ quit
 
 
 def transient_log(log):
-    """The part of the log after the operating point, where SOA reports come from accepted points."""
+    """The part of the log after the operating point, where SOA reports come from accepted points.
+
+    ngspice only warns about an initial condition on a node that is not there, which would leave
+    the start undefined, so that fails here."""
+    if "IC on non-existent node" in log:
+        raise ngrun.SimulationError("an initial condition names a node that is not in the deck")
     marker = "Initial Transient Solution"
     if marker not in log:
         raise ngrun.SimulationError("no transient in the log")
     return log.split(marker, 1)[1]
 
 
-# Tracking filter alone in d_cosim, the register defaults as constants. The sequencer's warm start
-# (START, INJECT, ALIGN) takes over 250 ns before tracking begins, which the loop bench covers at tt.
-TRACKING_SV = """`timescale 1ns / 1ps
-module tracking_cosim (input logic [13:0] pins_in, output logic [10:0] pins_out);
-    logic clk, rst_n, early, enable, slow_gear;
-    logic [9:0] preset, code;
-    assign {clk, rst_n, early, enable, preset} = pins_in;
-    assign pins_out = {code, slow_gear};
-    track_filter filter (.clk(clk), .rst_n(rst_n), .early(early), .enable(enable), .preset(preset),
-                         .latency(4'd5), .slow_k(10'd192), .code(code), .slow_gear(slow_gear));
-endmodule
-"""
-
-TRACKING_SP = """.subckt tracking clk_logic early rst_n en preset9 preset8 preset7 preset6 preset5 preset4 preset3 preset2
-+ preset1 preset0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vdd_logic gnd
-xin_clk_logic in_clk_logic clk_logic vdd_logic gnd sg13g2_buf_1
-xin_early in_early early vdd_logic gnd sg13g2_buf_1
-xin_rst_n in_rst_n rst_n vdd_logic gnd sg13g2_buf_1
-xin_en in_en en vdd_logic gnd sg13g2_buf_1
-.model tracking_adc adc_bridge(in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=1p fall_delay=1p)
-aadc [in_clk_logic in_rst_n in_early in_en preset9 preset8 preset7 preset6 preset5 preset4 preset3 preset2 preset1 preset0]
-+ [d_clk_logic d_rst_n d_early d_en d_preset9 d_preset8 d_preset7 d_preset6 d_preset5 d_preset4 d_preset3 d_preset2 d_preset1 d_preset0] tracking_adc
-.model tracking_rtl d_cosim(simulation="ivlng" sim_args=["tracking.vvp"] delay=150p)
-artl [d_clk_logic d_rst_n d_early d_en d_preset9 d_preset8 d_preset7 d_preset6 d_preset5 d_preset4 d_preset3 d_preset2 d_preset1 d_preset0]
-+ [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_slow_gear] tracking_rtl
-.model tracking_dac dac_bridge(out_low=0 out_high={vdd_logic} out_undef={vdd_logic/2} t_rise=50p t_fall=50p)
-adac [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_slow_gear]
-+ [out_code9 out_code8 out_code7 out_code6 out_code5 out_code4 out_code3 out_code2 out_code1 out_code0 out_slow_gear] tracking_dac
-""" + "".join(f"xout_code{k} code{k} out_code{k} vdd_logic gnd sg13g2_buf_1\n" for k in reversed(range(10))) + """xout_slow_gear slow_gear out_slow_gear vdd_logic gnd sg13g2_buf_1
-.ends tracking
-"""
-
-
-def stage_tracking(folder):
-    """Compile the tracking filter and its wrapper into the run folder."""
-    logic_cosim.cosim_library()
-    source = Path(folder) / "tracking_cosim.sv"
-    source.write_text(TRACKING_SV)
-    done = subprocess.run(["iverilog", "-g2012", "-s", "tracking_cosim", "-o", str(Path(folder) / "tracking.vvp"),
-                           str(ngrun.ROOT / "rtl/track_filter.sv"), str(source)], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise SystemExit(f"iverilog failed on the tracking filter: {done.stderr.strip()}")
-
-
 def mos_devices(deck_text):
     """Every MOS device under the deck's instances, with hierarchical names and nodes."""
     spice = ngrun.ROOT / "spice"
     texts = list(dict.fromkeys(ngrun.cell_netlist(name) for name in CELLS))
-    texts += [(spice / name).read_text() for name in LEVELS] + [TRACKING_SP, Path(ngrun.STDCELLS).read_text()]
+    texts += [(spice / name).read_text() for name in LEVELS] + [Path(ngrun.STDCELLS).read_text()]
     table = netlist.subcircuits(*texts)
     devices = []
     for instance in top_instances(deck_text):
@@ -246,44 +293,37 @@ def node_vector(node):
     return None if node in ("0", "gnd") else f"v({node})"
 
 
-def deck(corner, preset, stop_ns, start_ns, saved):
-    code_nets = " ".join(CODES)
-    preset_nets, preset_ties = ngrun.ties("preset", preset.code, 10)
-    # The code bits are held at the preset through the operating point, because the co-simulated
-    # logic drives them low until its first time step and the DAC's gates would start at code 0.
-    hold_preset = ".ic " + " ".join(f"v(code{k})={{vdd_logic*{(preset.code >> k) & 1}}}" for k in reversed(range(10)))
-    tracking = (TRACKING_SP + f"{preset_ties}\n{hold_preset}\n"
-                + "xtie_track track vdd_logic gnd sg13g2_tiehi\n"
-                + ngrun.driven("rst_n", f"0 0 {TRACK_NS}n 0 {TRACK_NS + 0.05}n 1.2")
-                + f"xtracking clk_logic early rst_n track {preset_nets} {code_nets} vdd_logic gnd tracking\n")
-    return (f"* ilcm chain in lock with tracking at {corner.name}\n"
-            + chain(corner, preset, "", code_nets, tracking)
+def deck(corner, straps, start, stop_ns, start_ns, saved):
+    code_nets, code_ties = ngrun.ties("code", straps["code"], 10)
+    return (f"* ilcm chain in lock at {corner.name}, stored calibration\n"
+            + chain(corner, straps, code_ties, code_nets, start=start)
             + control(stop_ns, saved, "locked.raw", start_ns, "write"))
 
 
 def main():
     corner = ngrun.corner_from_env()
-    preset = PRESETS[corner_key(corner)]
+    straps = setting(corner)
     folder = ngrun.work_dir("locked")
-    stage_tracking(folder)
     period = 1 / corner.fref
-    settle_ns = settled_ns(preset, SETTLE_NS)
-    stop_ns = settle_ns + (WINDOW + 0.6) * period * 1e9
-    start_ns = settle_ns - 0.5 * period * 1e9
+    start = start_of(corner, straps, folder)
+    window = timeline(corner, straps["holds"], start)[-1]
+    stop_ns = (window + (WINDOW + 0.6) * period) * 1e9
+    start_ns = (window - 0.5 * period) * 1e9
 
     # every vector: the figures' nets, the injector's sinks and each MOS terminal
     sinks = sink_vectors(injector_sinks())
     signals = ["v(clk_out)", "v(ref_in)", "v(tank_p)", "v(tank_n)", "v(div_i)", "v(xcore.replica_clk)", "v(early)"]
-    signals += [f"v({net})" for net in CODES] + sinks["tank_p"] + sinks["tank_n"]
-    draft = deck(corner, preset, stop_ns, start_ns, signals)
+    signals += sinks["tank_p"] + sinks["tank_n"]
+    draft = deck(corner, straps, start, stop_ns, start_ns, signals)
     devices = mos_devices(draft)
     nodes = sorted({node for device in devices for node in device.nodes})
     saved = list(dict.fromkeys(signals + [vector for vector in map(node_vector, nodes) if vector]))
-    log = ngrun.run(deck(corner, preset, stop_ns, start_ns, saved), folder, "locked")
-    report(corner, preset, log, read_raw(Path(folder) / "locked.raw"), saved, sinks, devices, nodes)
+    log = ngrun.run(deck(corner, straps, start, stop_ns, start_ns, saved), folder, "locked")
+    print(f"# reference starts at {start * 1e9:.4f} ns, kick at {KICK_AT_S * 1e9:.3f} ns")
+    report(corner, straps, log, read_raw(Path(folder) / "locked.raw"), saved, sinks, devices, nodes)
 
 
-def report(corner, preset, log, raw, saved, sinks, devices, nodes):
+def report(corner, straps, log, raw, saved, sinks, devices, nodes):
     period = 1 / corner.fref
 
     # the raw file names a device quantity as a current
@@ -305,17 +345,10 @@ def report(corner, preset, log, raw, saved, sinks, devices, nodes):
     error_ppm = frequency_error_ppm(out_edges, ref_edges, 16, WINDOW)
     inside = (time >= edges[0]) & (time <= edges[-1])
 
-    # static offset: injected current against the tank_p trough, each reference cycle
+    # injection angle: injected current against the tank_p trough, each reference cycle
     sink_p = sum(wave[vector.lower()] for vector in sinks["tank_p"])
     sink_n = sum(wave[vector.lower()] for vector in sinks["tank_n"])
-    offsets = trough_offsets(time, sink_p, sink_n, wave["v(tank_p)"], corner.fref, edges[1:], 16)
-    static = float(np.mean(offsets))
-
-    # spurs over the window's whole reference cycles
-    lower, upper = reference_spurs(time[time <= edges[-1]], wave["v(clk_out)"][time <= edges[-1]], corner.fref, 16, WINDOW)
-    quarter = max(reference_spurs(time[time <= edges[-1]], wave["v(clk_out)"][time <= edges[-1]], corner.fref / 4, 64, WINDOW // 4))
-    tank = wave["v(tank_p)"] - wave["v(tank_n)"]
-    tank_lower, tank_upper = reference_spurs(time[time <= edges[-1]], tank[time <= edges[-1]], corner.fref, 16, WINDOW)
+    angles = trough_offsets(time, sink_p, sink_n, wave["v(tank_p)"], corner.fref, edges[1:], 16)
 
     # flop clock against the divided edge
     clocks = crossings(time, wave["v(xcore.replica_clk)"], half)
@@ -323,6 +356,19 @@ def report(corner, preset, log, raw, saved, sinks, devices, nodes):
     if clocks.size == 0:
         raise SystemExit("no flop clock edge in the window")
     lead = phase_error(crossings(time, wave["v(div_i)"], half), clocks, period)
+    # holds short of the flop's zero, and the slot the start left div_i in, the flop's zero being 0
+    slots = int(round(lead.mean() * 16 * corner.fref))
+
+    # static offset at the flop's zero
+    zero = flop_zero_angle(angles, lead)
+    static = abs(zero) + HALF_LIMIT_CYCLE_S
+
+    # spurs over the window's whole reference cycles, fref and fref/4 from the carrier
+    before = time <= edges[-1]
+    lower, upper = reference_spurs(time[before], wave["v(clk_out)"][before], corner.fref, 16, WINDOW)
+    quarter_lower, quarter_upper = reference_spurs(time[before], wave["v(clk_out)"][before], corner.fref / 4, 64, WINDOW // 4)
+    tank = wave["v(tank_p)"] - wave["v(tank_n)"]
+    tank_lower, tank_upper = reference_spurs(time[before], tank[before], corner.fref, 16, WINDOW)
 
     # safe operating area: ngspice's own reports, and every MOS from its terminals over the window
     reported = ngrun.soa_violations(transient_log(log))
@@ -335,24 +381,36 @@ def report(corner, preset, log, raw, saved, sinks, devices, nodes):
     for name, quantity in reported[:20]:
         print(f"# ngspice SOA {name} {quantity}")
 
-    bits = [wave[f"v({net})"] for net in CODES]
+    print(f"# band {straps['band']}, code {straps['code']}, trim {straps['trim']}, holds {straps['holds']} "
+          f"(stored calibration); window from {edges[0] * 1e9:.2f} ns")
+    print(f"# angle by cycle, ps: {' '.join(f'{value * 1e12:+.2f}' for value in angles)}")
+    print(f"# lead by flop clock, ps: {' '.join(f'{value * 1e12:+.1f}' for value in lead)}")
+    nearest = lead.mean() - slots / (16 * corner.fref)
+    print(f"# in the slot nearest the flop's zero: lead {nearest * 1e12:+.2f} ps, "
+          f"static offset {(abs(angles.mean() - nearest) + HALF_LIMIT_CYCLE_S) * 1e12:.2f} ps")
     print(f"# {len(devices)} MOS devices checked over {WINDOW} reference cycles, {len(saved)} vectors saved")
-    print(f"static_offset_ps = {abs(static) * 1e12:.2f}")
-    print(f"static_offset_signed_ps = {static * 1e12:.2f}")
-    print(f"static_offset_spread_ps = {np.ptp(offsets) * 1e12:.2f}")
+    print(f"static_offset_ps = {static * 1e12:.2f}")
+    print(f"static_offset_signed_ps = {zero * 1e12:.2f}")
+    print(f"half_limit_cycle_ps = {HALF_LIMIT_CYCLE_S * 1e12:.2f}")
+    print(f"angle_ps = {angles.mean() * 1e12:.2f}")
+    print(f"angle_spread_ps = {np.ptp(angles) * 1e12:.2f}")
+    print(f"lead_ps = {lead.mean() * 1e12:.2f}")
+    print(f"lead_spread_ps = {np.ptp(lead) * 1e12:.2f}")
+    print(f"slot_error = {slots}")
+    print(f"start_slot = {-(straps['holds'] + slots)}")
     print(f"ref_spur_dbc = {max(lower, upper):.2f}")
     print(f"ref_spur_lower_dbc = {lower:.2f}")
     print(f"ref_spur_upper_dbc = {upper:.2f}")
     print(f"ref_spur_tank_dbc = {max(tank_lower, tank_upper):.2f}")
-    print(f"quarter_spur_dbc = {quarter:.2f}")
+    print(f"ref_quarter_spur_dbc = {max(quarter_lower, quarter_upper):.2f}")
+    print(f"ref_quarter_spur_lower_dbc = {quarter_lower:.2f}")
+    print(f"ref_quarter_spur_upper_dbc = {quarter_upper:.2f}")
     print(f"soa_violations = {len(reported) + len(stressed)}")
     print(f"soa_reported = {len(reported)}")
     print(f"soa_mos = {len(stressed)}")
-    print(f"phase_error_ps = {lead.mean() * 1e12:.2f}")
     print(f"freq_error_ppm = {abs(error_ppm):.3f}")
     print(f"freq_error_signed_ppm = {error_ppm:.3f}")
-    print(f"code_start = {preset.code}")
-    print(f"code_end = {code_at(time, bits, edges[-1], half)}")
+    print(f"code = {straps['code']}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.1f}")
 

@@ -1,21 +1,30 @@
 """Model bench: the blocks characterised at the corner, then the model's rows from those figures."""
 
 import argparse
+import datetime
 import importlib
 import json
 import math
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ngrun  # noqa: E402
-from characterise import CharacterisationError, characterise  # noqa: E402
+from characterise import PARTS, CharacterisationError, characterise  # noqa: E402
 from model import loop  # noqa: E402
 from model.parameters import TRIMS, Parameters  # noqa: E402
 
 ENTRY_POINTS = {"agree": "agree", "settle": "settle"}
+# the jitter row is judged at slow only, so ISF and .noise run there alone
+NOISE_CORNERS = ("slow",)
+NOISE_PARTS = ("isf", "noise")
+
+
+def corner_parts(corner):
+    return PARTS if corner.name in NOISE_CORNERS else tuple(part for part in PARTS if part not in NOISE_PARTS)
 
 
 def parameters(corner, figures):
@@ -23,7 +32,7 @@ def parameters(corner, figures):
     bands = figures["bands"]
     table = []
     for band in range(8):
-        points = dict(zip(bands["codes"], bands["f_hz"][band]))
+        points = {code: f for code, f in zip(bands["codes"], bands["f_hz"][band]) if f is not None}
         if band == bands["curve_band"]:
             points.update(zip(bands["curve_codes"], bands["curve_f_hz"]))
         table.append([[int(code), float(points[code])] for code in sorted(points)])
@@ -32,6 +41,17 @@ def parameters(corner, figures):
     replica = figures["replica"]
     errors = replica["error_by_trim_ps"] if len(replica["trims"]) == TRIMS else [replica["error_ps"]] * TRIMS
     tank = figures["tank"]
+    if "isf" in figures and "noise" in figures:
+        noise = {"isf_rms": figures["isf"]["gamma_rms"],
+                 "tank_noise_a2_hz": figures["noise"]["tank_noise_a2_hz"],
+                 "charge_max_c": figures["isf"]["qmax_c"],
+                 "flicker_corner_hz": figures["noise"]["flicker_corner_hz"],
+                 "reference_jitter_s2_hz": 2 * (figures["noise"]["ref_jitter_fs"] * 1e-15) ** 2 / corner.fref}
+    else:
+        # no noise run at this corner: zero noise, and the tank's charge swing from its .ac
+        capacitance = tank["q"] / (2 * math.pi * tank["f0_hz"] * tank["rp_ohm"])
+        noise = {"isf_rms": 0.0, "tank_noise_a2_hz": 0.0, "charge_max_c": capacitance * 2 * tank["v0_v"],
+                 "flicker_corner_hz": 0.0, "reference_jitter_s2_hz": 0.0}
     return Parameters(
         corner=corner.name,
         fref_hz=corner.fref,
@@ -47,13 +67,9 @@ def parameters(corner, figures):
         replica_error_s=[error * 1e-12 for error in errors],
         flop_offset_s=0.0,
         dac_settle_s=figures["dac"]["gate_settle_ns"] * 1e-9,
-        isf_rms=figures["isf"]["gamma_rms"],
-        tank_noise_a2_hz=figures["noise"]["tank_noise_a2_hz"],
-        charge_max_c=figures["isf"]["qmax_c"],
-        flicker_corner_hz=figures["noise"]["flicker_corner_hz"],
-        reference_jitter_s2_hz=2 * (figures["noise"]["ref_jitter_fs"] * 1e-15) ** 2 / corner.fref,
         reference_flicker_corner_hz=0.0,
         buffer_jitter_s2_hz=0.0,
+        **noise,
     )
 
 
@@ -69,6 +85,18 @@ def entry_point(name, corner):
         return 2
     status = module.main(corner, ngrun.work_dir(name), characterise)
     return int(status or 0)
+
+
+def run_record(corner):
+    """Bench, corner, commit and time of this run, for generators that read its parameters."""
+    def git(*arguments):
+        done = subprocess.run(["git", *arguments], cwd=ngrun.ROOT, capture_output=True, text=True)
+        return done.stdout.strip() if done.returncode == 0 else None
+
+    status = git("status", "--porcelain", "--untracked-files=no")
+    return {"bench": "model", "corner": corner.name, "commit": git("rev-parse", "HEAD"),
+            "modified": None if status is None else bool(status),
+            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
 
 
 def block_figures(figures):
@@ -120,10 +148,12 @@ def main():
         return entry_point("agree" if arguments.agree else "settle", corner)
 
     folder = ngrun.work_dir("model")
+    for stale in ("parameters.json", "run.json"):
+        (folder / stale).unlink(missing_ok=True)
     print(f"# corner {corner.name}")
     failures = {}
     try:
-        figures = characterise(corner, folder)
+        figures = characterise(corner, folder, parts=corner_parts(corner), workers=1)
     except CharacterisationError as error:
         figures, failures = error.figures, error.failures
     (folder / "characterised.json").write_text(json.dumps(figures, indent=1))
@@ -136,18 +166,23 @@ def main():
     else:
         params = parameters(corner, figures)
         (folder / "parameters.json").write_text(params.to_json())
-        rows, seconds = loop.rows(params)
-        terms = loop.jitter_terms_ps(params)
+        (folder / "run.json").write_text(json.dumps(run_record(corner), indent=1) + "\n")
+        rows, seconds = loop.rows(params, jitter="noise" in figures)
         print("# model rows from the schematic's characterisation at this corner")
         for name in ("lock_range_mhz", "tracking_bw_khz", "cold_start_us", "ramp_rise_unlocked_cycles",
                      "ramp_fall_unlocked_cycles"):
             print(f"{name} = {rows[name]:.4g}")
-        print("# jitter_ps is an estimate from .noise and the ISF (oscillator: 20 kicks and 16 bias points of the "
-              "cycle; ref_buffer: its rising edge), schematic bank, reference source excluded; the injector's "
-              "pulse stages and the output buffer are not in it")
-        print(f"jitter_ps = {rows['jitter_ps']:.4g}")
-        for name in ("oscillator", "reference_path"):
-            print(f"jitter_{name}_ps = {terms[name]:.4g}")
+        if "noise" in figures:
+            print("# jitter_ps is an estimate from .noise and the ISF (oscillator: 20 kicks and 16 bias points of "
+                  "the cycle; ref_buffer: its rising edge), schematic bank, reference source excluded; the "
+                  "injector's pulse stages and the output buffer are not in it")
+            print(f"jitter_ps = {rows['jitter_ps']:.4g}")
+            terms = loop.jitter_terms_ps(params)
+            for name in ("oscillator", "reference_path"):
+                print(f"jitter_{name}_ps = {terms[name]:.4g}")
+        else:
+            print(f"# no ISF or .noise run at {corner.name}: the jitter row is judged at "
+                  f"{' and '.join(NOISE_CORNERS)} only")
         if len(figures["replica"]["trims"]) != TRIMS:
             print("# the replica bench gave no error for every trim code, so each trim code of the model carries the"
                   " one error measured")

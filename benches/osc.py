@@ -2,7 +2,6 @@
 
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,12 +17,12 @@ CELLS = ["bias", "colpitts", "capbank", "varactor_dac"]
 LOAD_CELLS = ["tank_buffer", "output_buffer", "injector"]
 STEP_PS = 4.0
 SWING_BAND = 3
-SWING_CODE = 512
 
 # A 100 fC kick starts the tank at about a fifth of its swing, so the run shows the core growing it
 # from small signal; by 3.5 ns the amplitude, and with it the varactors' frequency, is within 1 MHz.
+# Read up to 6.0 ns, every band end at tt is within 0.2 MHz of its reading up to 6.5 ns.
 START_KICK = (0.05e-9, 5e-3, 40e-12)
-RUN_NS = 6.5
+RUN_NS = 6.0
 SETTLE_NS = 3.5
 LEAST_GROWTH = 2.0
 # A 400 fC kick starts the tank near its swing, for runs that want only the frequency: 5 ns
@@ -98,6 +97,15 @@ wrdata tank.txt {" ".join(vectors)}
 """
 
 
+def kicked_peaks(time, differential, edges, kick):
+    """Cycle peaks from the first rising crossing after the kick has ended.
+
+    The flat tank crosses zero a few times before the kick, and a first cycle with no swing there
+    would let any run pass the growth check."""
+    start, _, width = kick
+    return cycle_peaks(time, differential, edges[edges > start + width])
+
+
 def free_running(corner, folder, band, code, stop=RUN_NS * 1e-9, settle=SETTLE_NS * 1e-9, head=None, name=None,
                  kick=START_KICK, least_growth=LEAST_GROWTH):
     """One kicked run: frequency, swing and supply currents once settled; fails a band that does not start."""
@@ -110,7 +118,7 @@ def free_running(corner, folder, band, code, stop=RUN_NS * 1e-9, settle=SETTLE_N
     differential = data["tank_p"] - data["tank_n"]
     edges = crossings(time, differential, 0.0, "rise")
     try:
-        check_start(cycle_peaks(time, differential, edges), least_growth, DECAY_LIMIT)
+        check_start(kicked_peaks(time, differential, edges, kick), least_growth, DECAY_LIMIT)
         f, used = mean_frequency(edges, settle)
     except MeasureError as error:
         raise ngrun.SimulationError(f"band {band} code {code}: {error}") from error
@@ -131,10 +139,8 @@ def main():
     corner = ngrun.corner_from_env()
     folder = ngrun.work_dir("osc")
     print(f"# corner {corner.name}")
-    jobs = [(band, code) for band in range(8) for code in (0, 1023)] + [(SWING_BAND, SWING_CODE)]
     try:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            runs = list(pool.map(lambda job: free_running(corner, folder, *job), jobs))
+        runs = [free_running(corner, folder, band, code) for band in range(8) for code in (0, 1023)]
     except (ngrun.SimulationError, MeasureError, OSError, ValueError) as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1
@@ -151,14 +157,14 @@ def main():
     overlap, ratio = band_overlap([table[band, 0] for band in range(8)], [table[band, 1023] for band in range(8)])
     collector = max(max(abs(run["dc_p"] - corner.vdd), abs(run["dc_n"] - corner.vdd)) for run in runs)
     soa = sorted({violation for run in runs for violation in run["soa"]})
-    middle = results[SWING_BAND, SWING_CODE]
+    middle = results[SWING_BAND, 0]
     print(f"low_ghz = {min(table.values()) / 1e9:.4f}")
     print(f"high_ghz = {max(table.values()) / 1e9:.4f}")
     print(f"overlap_pct = {overlap:.2f}")
     print(f"span_step_ratio_min = {ratio:.3f}")
     print(f"collector_dc_mv = {collector * 1e3:.2f}")
     print(f"soa_violations = {len(soa)}")
-    print(f"f_band{SWING_BAND}_code{SWING_CODE}_ghz = {middle['f'] / 1e9:.4f}")
+    print(f"# band {SWING_BAND} at code 0: swing, current and power")
     print(f"swing_v = {middle['swing']:.4f}")
     print(f"osc_current_ma = {middle['idd'] * 1e3:.3f}")
     print(f"osc_power_mw = {(middle['idd'] * corner.vdd + middle['idd_logic'] * corner.vdd_logic) * 1e3:.3f}")

@@ -11,33 +11,57 @@ import divider  # noqa: E402
 import ngrun  # noqa: E402
 from measure.edges import MeasureError, crossings  # noqa: E402
 from measure.injection import harmonic_centre  # noqa: E402
-from measure.timing import chain_delay, trim_choice, window_delays  # noqa: E402
+from measure.timing import chain_delay, trim_choice, troughs, window_delays  # noqa: E402
 
 CELLS = divider.CELLS + ["replica", "ref_buffer", "injector", "bb_flop"]
 TANK_OHMS = 5.0
-N = 8
 # reference source edge to the injected current's centroid, a design estimate that only places
 # the tank_p trough near the pulse; the bench prints how far off it was
 PULSE_DELAY = 200e-12
 # replica nodes in signal order: CMOS nets at half vdd_logic, analog nets at their midpoint, pairs at zero
 REPLICA_STAGES = [("pulse_centre", "cmos"), ("xrep.r0", "analog"), ("xrep.r1", "pair"), ("xrep.r3", "pair"),
                   ("xrep.r4", "pair"), ("xrep.r5", "cmos"), ("replica_clk", "cmos")]
-# the converter copy's input coupling settles with a time constant near 20 ns
-SETTLE = 90e-9
-# trim codes in the code run: each is held for one replica output cycle (8 reference cycles), and it
-# changes a quarter period before a reference edge, so no pulse_centre rise is in flight
+CODE_STAGE = ("xrep.r3", "pair")
+# Both runs start from the operating point with the reference and the tank running from t = 0, so the
+# replica's latches toggle from the start and the converter copy's coupling (time constant near 20 ns)
+# begins within a fraction of a mV of its mean. The replica is read at the last replica_clk rise after
+# two periods (one every eight), and the divider and injector after five, where they are within
+# 0.15 ps of their final values.
+REPLICA_SETTLE_PERIODS = 2
+FULL_SETTLE_PERIODS = 5
+FULL_PERIODS = 10
+# trim codes in the code run: each is held for two reference periods and read at the r3 edge of the
+# second, and it changes a quarter period before a reference edge, so no pulse_centre rise is in flight.
+# r3 lies ahead of the converter copy's coupling, so the codes read the same at any time in the run.
+# Two periods of code 8 come first.
 CODES = 16
 NOMINAL = 8
+CODE_PERIODS = 2
+LEAD_PERIODS = 2
 TRIM_OHMS = 1000.0
+# the divider's latches only: the replica's are left to balance, so the converter copy's coupling
+# starts near its mean
+LATCHES = [("xdiv.xd23.m_p", "xdiv.xd23.m_n"), ("xdiv.d23_p", "xdiv.d23_n"), ("xdiv.xd2.m_p", "xdiv.xd2.m_n"),
+           ("xdiv.d2_p", "xdiv.d2_n")]
+LATCH_SWING_V = 0.3
 DIVIDER_NAMES = ["tank_p", "tank_n", "div_i", "buf_p", "buf_n", "xdiv.xd23.ck_p", "xdiv.xd23.ck_n",
                  "xdiv.d23_p", "xdiv.d23_n", "xdiv.d2_p", "xdiv.d2_n", "xdiv.clk4"]
 
 
-def vector_names():
-    names = DIVIDER_NAMES + ["i(vsense_p)", "i(vsense_n)", "i(vrep)"]
-    for node, kind in REPLICA_STAGES:
+def stage_names(stages):
+    names = []
+    for node, kind in stages:
         names += [f"{node}_p", f"{node}_n"] if kind == "pair" else [node]
+    return names
+
+
+def vector_names():
+    names = DIVIDER_NAMES + ["i(vsense_p)", "i(vsense_n)", "i(vrep)"] + stage_names(REPLICA_STAGES)
     return list(dict.fromkeys(names))
+
+
+def code_vector_names():
+    return list(dict.fromkeys(["pulse_centre", "i(vrep)"] + stage_names([CODE_STAGE])))
 
 
 def deck(corner, tstop, names):
@@ -55,13 +79,12 @@ def deck(corner, tstop, names):
         ngrun.cells(CELLS),
         bias_include,
         f'.include "{ngrun.ROOT}/spice/divider.sp"',
-        "* supplies ramp up in 2 ns and the run starts with uic",
-        "vdd vdd 0 pwl(0 0 2n {vdd})",
-        "vddl vdd_logic 0 pwl(0 0 2n {vdd_logic})",
+        "vdd vdd 0 {vdd}",
+        "vddl vdd_logic 0 {vdd_logic}",
         "vrep vdd vdd_rep 0",
         bias_inst,
         "* reference through 50 Ohm with 120 ps edges",
-        f"vref ref_src 0 pulse(0 {{vdd_logic}} {divider.START:.4g} 120p 120p {period / 2 - 120e-12:.6g} {period:.6g})",
+        f"vref ref_src 0 pulse(0 {{vdd_logic}} 0 120p 120p {period / 2 - 120e-12:.6g} {period:.6g})",
         "rref ref_src ref_in 50",
         "xref ref_in ref_clk vdd_logic 0 ref_buffer",
         "* clk_logic divider on ref_clk, as in the core",
@@ -70,9 +93,9 @@ def deck(corner, tstop, names):
         "vsense_p tank_p inj_p 0",
         "vsense_n tank_n inj_n 0",
         f"* tank at 16 fref with the oscillator's swing, held through {TANK_OHMS} Ohm a side",
-        "vtc src_c 0 pwl(0 0 2n {vdd})",
-        f"vtp src_p src_c sin(0 {amplitude} {fin} {divider.START:.4g} 0 {phase:.3f})",
-        f"vtn src_n src_c sin(0 {amplitude} {fin} {divider.START:.4g} 0 {phase + 180:.3f})",
+        "vtc src_c 0 {vdd}",
+        f"vtp src_p src_c sin(0 {amplitude} {fin} 0 0 {phase:.3f})",
+        f"vtn src_n src_c sin(0 {amplitude} {fin} 0 0 {phase + 180:.3f})",
         f"rtp src_p tank_p {TANK_OHMS}",
         f"rtn src_n tank_n {TANK_OHMS}",
         "xdiv tank_p tank_n 0 0 buf_p buf_n div_i div_q ib_cml vdd vdd_logic 0 divider",
@@ -85,8 +108,13 @@ def deck(corner, tstop, names):
         "xrep pulse_centre replica_clk vdd_logic 0 0 0 ib_cml vdd_rep vdd_logic 0 replica",
         "* the sampling flop, as in the core, and the logic's input on div_i",
         "xflop div_i replica_clk early vdd_logic 0 bb_flop",
+        "* the operating point goes straight to gmin stepping with the divider's latches and the replica's",
+        "* output stage held in one state, because the plain Newton solve meets a singular matrix in them",
+        ".option noopiter",
+        ".ic " + " ".join(f"v({high})={corner.vdd:g} v({low})={corner.vdd - LATCH_SWING_V:.4g}" for high, low in LATCHES)
+        + f" v(replica_clk)=0 v(xrep.d7)={corner.vdd_logic:g}",
         ".option method=trap",
-        f".tran {step:.4g} {tstop:.4g} 0 {step:.4g} uic",
+        f".tran {step:.4g} {tstop:.4g} 0 {step:.4g}",
         ".control",
         "run",
         f"wrdata wave.txt {' '.join(names)}",
@@ -96,9 +124,10 @@ def deck(corner, tstop, names):
 
 
 def code_windows(corner):
+    """Times at which each code is set, and how long it is held."""
     period = 1 / corner.fref
-    first = divider.START + SETTLE + 0.75 * period
-    return first + 8 * period * np.arange(CODES), 8 * period
+    first = (LEAD_PERIODS + 0.75) * period
+    return first + CODE_PERIODS * period * np.arange(CODES), CODE_PERIODS * period
 
 
 def trim_sources(corner):
@@ -116,7 +145,7 @@ def trim_sources(corner):
     return "\n".join(lines)
 
 
-def code_deck(corner, tstop):
+def code_deck(corner, tstop, names):
     """Reference, injector and replica alone: pulse_centre does not depend on the tank, so the tank
     is held at vdd and the run needs no 5 GHz steps."""
     period = 1 / corner.fref
@@ -127,11 +156,11 @@ def code_deck(corner, tstop):
         ngrun.SOA_LINES,
         ngrun.cells(["ref_buffer", "injector", "tspc_div4", "replica", "bb_flop"]),
         bias_include,
-        "vdd vdd 0 pwl(0 0 2n {vdd})",
-        "vddl vdd_logic 0 pwl(0 0 2n {vdd_logic})",
+        "vdd vdd 0 {vdd}",
+        "vddl vdd_logic 0 {vdd_logic}",
         "vrep vdd vdd_rep 0",
         bias_inst,
-        f"vref ref_src 0 pulse(0 {{vdd_logic}} {divider.START:.4g} 120p 120p {period / 2 - 120e-12:.6g} {period:.6g})",
+        f"vref ref_src 0 pulse(0 {{vdd_logic}} 0 120p 120p {period / 2 - 120e-12:.6g} {period:.6g})",
         "rref ref_src ref_in 50",
         "xref ref_in ref_clk vdd_logic 0 ref_buffer",
         "xlogicdiv ref_clk 0 clk_logic clk_logic_q vdd_logic 0 tspc_div4",
@@ -141,15 +170,26 @@ def code_deck(corner, tstop):
         "xrep pulse_centre replica_clk trim3 trim2 trim1 trim0 ib_cml vdd_rep vdd_logic 0 replica",
         "* the sampling flop's clock input is the replica's load",
         "xflop 0 replica_clk early vdd_logic 0 bb_flop",
+        "* the replica's output stage held in one state through the operating point, which does not",
+        "* converge at slow without it",
+        f".ic v(replica_clk)=0 v(xrep.d7)={corner.vdd_logic:g}",
         ".option method=trap",
         "* 10 ps steps move every code's delay against code 8 by 0.1 ps from 5 ps steps, at half the CPU time",
-        f".tran 1p {tstop:.4g} 0 10p uic",
+        f".tran 1p {tstop:.4g} 0 10p",
         ".control",
         "run",
-        "wrdata codes.txt pulse_centre replica_clk i(vrep)",
+        f"wrdata codes.txt {' '.join(names)}",
         ".endc",
         ".end",
     ]) + "\n"
+
+
+def transient_soa(log):
+    """SOA reports of the transient only; the operating point's Newton steps report too."""
+    marker = "Initial Transient Solution"
+    if marker not in log:
+        raise ngrun.SimulationError("no transient in the log")
+    return set(ngrun.soa_violations(log.split(marker, 1)[1]))
 
 
 def stage_events(wave, node, kind, corner, since):
@@ -164,6 +204,16 @@ def stage_events(wave, node, kind, corner, since):
         level = 0.5 * (value[t >= since].max() + value[t >= since].min())
     edges = np.sort(np.concatenate([crossings(t, value, level, "rise"), crossings(t, value, level, "fall")]))
     return edges[edges >= since]
+
+
+def divider_events(wave, name, corner, fin, since):
+    """The divider's stage edges as bench divider takes them, the tank's troughs from the given time."""
+    t = wave["time"]
+    if name == "tank":
+        return troughs(t, wave["tank_p"] - wave["tank_n"], fin, since, t[-1])
+    if name in ("xdiv.clk4", "div_i"):
+        return crossings(t, wave[name], corner.vdd_logic / 2)
+    return crossings(t, wave[f"{name[:-2]}_p"] - wave[f"{name[:-2]}_n"], 0.0)
 
 
 def injector_delay(wave, cause, fin, period):
@@ -197,33 +247,50 @@ def main():
     corner = ngrun.corner_from_env()
     fin = 16 * corner.fref
     period = 1 / corner.fref
-    tstop = divider.START + SETTLE + 2 * N * period
-    since = divider.START + SETTLE
-    names = vector_names()
+    half = corner.vdd_logic / 2
     folder = ngrun.work_dir("replica")
+
+    # every trim code, two reference periods each
+    starts, length = code_windows(corner)
+    names = code_vector_names()
+    code_log = ngrun.run(code_deck(corner, starts[-1] + length, names), folder, "codes")
+    codes = ngrun.read_columns(folder / "codes.txt", names)
+    soa = transient_soa(code_log)
+    centres = crossings(codes["time"], codes["pulse_centre"], half, "rise")
+    try:
+        node, kind = CODE_STAGE
+        delays = window_delays(centres, stage_events(codes, node, kind, corner, 0.0), starts + period, period)
+    except MeasureError as failure:
+        print(f"# code run: {failure}")
+        print(f"soa_violations = {len(soa)}")
+        return 1
+
+    # tank at 16 fref, divider, injector and replica at code 8
+    tstop = FULL_PERIODS * period
+    since = FULL_SETTLE_PERIODS * period
+    names = vector_names()
     log = ngrun.run(deck(corner, tstop, names), folder, "replica")
     wave = ngrun.read_columns(folder / "wave.txt", names)
     t = wave["time"]
-    half = corner.vdd_logic / 2
-
-    # replica: last out edge, tied to the pulse_centre edge before it
-    outs = crossings(t, wave["replica_clk"], half)
-    centres = crossings(t, wave["pulse_centre"], half)
-    out = outs[-1]
-    cause = centres[centres < out][-1]
-    replica = out - cause
-    spacing = np.round(np.diff(outs[outs > since]) / period)
-    stages = [stage_events(wave, node, kind, corner, since) for node, kind in REPLICA_STAGES]
-    stages[0] = centres[centres >= since]
-    stages[-1] = outs[outs >= since]
-    _, replica_parts = chain_delay(stages, out)
-
-    # divider: tank_p trough to div_i, stage by stage
-    div_delay, div_parts = divider.chain_delay(wave, corner, fin, tstop - 0.1e-9)
+    soa |= transient_soa(log)
+    try:
+        outs = crossings(t, wave["replica_clk"], half, "rise")
+        outs = outs[outs >= REPLICA_SETTLE_PERIODS * period]
+        if outs.size == 0:
+            raise MeasureError("no replica_clk rise after the replica settled")
+        centres = crossings(t, wave["pulse_centre"], half, "rise")
+        stages = [stage_events(wave, node, kind, corner, period) for node, kind in REPLICA_STAGES]
+        stages[0], stages[-1] = centres, outs
+        replica, replica_parts = chain_delay(stages, outs[-1])
+        div_delay, div_parts = chain_delay([divider_events(wave, name, corner, fin, since) for name in divider.CHAIN],
+                                           crossings(t, wave["div_i"], half, "rise")[-1])
+    except MeasureError as failure:
+        print(f"# full run: {failure}")
+        print(f"soa_violations = {len(soa)}")
+        return 1
 
     print(f"# corner {corner.name}")
     print(f"tank_amplitude_v = {divider.TANK_AMPLITUDE:.3f}")
-    print(f"replica_reference_cycles_per_edge = {int(spacing[-1]) if len(spacing) else 0}")
     for (node, _), part in zip(REPLICA_STAGES[1:], replica_parts):
         print(f"replica_{node.split('.')[-1]}_ps = {part * 1e12:.2f}")
     for name, part in zip(divider.CHAIN[1:], div_parts):
@@ -234,44 +301,28 @@ def main():
     # from the copy's first analog edge on, against the divider path alone
     print(f"divider_copy_ps = {copy * 1e12:.2f}")
     print(f"divider_copy_error_ps = {(copy - div_delay) * 1e12:.2f}")
+    # the last pulse_centre edge whose current, and the same eight output cycles later, end in the run
     try:
+        cause = last_centre(centres, since, tstop - 0.45 * period - 8 / fin)
         injector = injector_delay(wave, cause, fin, period)
-        troughs = divider.events(wave, "tank", corner, fin)
-        nearest = troughs[np.argmin(np.abs(troughs - (cause + injector)))]
+        trough = divider_events(wave, "tank", corner, fin, since)
+        nearest = trough[np.argmin(np.abs(trough - (cause + injector)))]
         error = replica - (injector + div_delay)
         print(f"injector_delay_ps = {injector * 1e12:.2f}")
         print(f"pulse_to_trough_ps = {(cause + injector - nearest) * 1e12:.2f}")
-        measured = True
     except MeasureError as failure:
         print(f"# {failure}")
         print("injector_delay_ps = nan")
-        measured = False
-    soa = set(divider.soa_count(log))
-    print(f"replica_vdd_ma = {np.mean(wave['i(vrep)'][t > tstop - N * period]) * 1e3:.3f}")
-    if not measured:
         print(f"soa_violations = {len(soa)}")
         return 1
+    print(f"replica_vdd_ma = {np.mean(wave['i(vrep)'][t >= since]) * 1e3:.3f}")
 
-    # every trim code, one replica output cycle each
-    starts, length = code_windows(corner)
-    code_log = ngrun.run(code_deck(corner, starts[-1] + length), folder, "codes")
-    codes = ngrun.read_columns(folder / "codes.txt", ["pulse_centre", "replica_clk", "i(vrep)"])
-    soa.update(divider.soa_count(code_log))
-    try:
-        delays = window_delays(crossings(codes["time"], codes["pulse_centre"], half, "rise"),
-                               crossings(codes["time"], codes["replica_clk"], half, "rise"), starts, length)
-        # the code run gives each code's delay against code 8; the full run, whose ib_cml line carries
-        # the divider's tails too, gives code 8 itself
-        errors = error + delays - delays[NOMINAL]
-        code, best, step = trim_choice(errors)
-    except MeasureError as failure:
-        print(f"# trim codes: {failure}")
-        print(f"soa_violations = {len(soa)}")
-        return 1
+    # the code run gives each code's delay against code 8, read at r3 ahead of the converter copy's
+    # coupling; the full run, with the flop's d input on div_i as in lock, gives code 8 itself
+    errors = error + delays - delays[NOMINAL]
+    code, best, step = trim_choice(errors)
     for number, value in enumerate(errors):
         print(f"replica_error_code{number}_ps = {value * 1e12:.2f}")
-    # the code run holds the tank at vdd and leaves the divider out; at code 8 it should agree with the full run
-    print(f"code_run_difference_ps = {(delays[NOMINAL] - replica) * 1e12:.2f}")
     print(f"replica_error_untrimmed_ps = {error * 1e12:.2f}")
     print(f"trim_step_ps = {step * 1e12:.2f}")
     print(f"trim_range_ps = {(errors[-1] - errors[0]) * 1e12:.2f}")
@@ -281,6 +332,14 @@ def main():
     print(f"replica_vdd_trimmed_ma = {np.mean(codes['i(vrep)'][codes['time'] >= starts[0]]) * 1e3:.3f}")
     print(f"soa_violations = {len(soa)}")
     return 0
+
+
+def last_centre(centres, earliest, latest):
+    """The last pulse_centre edge between the given times."""
+    usable = centres[(centres <= latest) & (centres >= earliest)]
+    if usable.size == 0:
+        raise MeasureError("no pulse_centre edge early enough for the injector's window")
+    return usable[-1]
 
 
 if __name__ == "__main__":

@@ -1,277 +1,503 @@
-"""Settling run: behavioural oscillator and dividers fitted at the corner, the rest transistors, logic in d_cosim."""
+"""Settling run: phase-domain oscillator and dividers fitted at the corner, the rest transistors, logic in d_cosim."""
 
+import json
 import os
-import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.integrate import quad
+from scipy.optimize import curve_fit
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import divider  # noqa: E402
 import ngrun  # noqa: E402
+import osc  # noqa: E402
+from agree import dac_levels, reference_source  # noqa: E402
+from characterise import measure_tank  # noqa: E402
 from logic_cosim import stage  # noqa: E402
-from agree import dac_levels, preset_key, reference_source  # noqa: E402
-from measure.edges import MeasureError, crossings, frequency_error_ppm, mean_frequency, phase_error, settled_at  # noqa: E402
-from measure.oscillation import fundamental_swing  # noqa: E402
+from measure.edges import MeasureError, crossings, frequency_error_ppm, phase_error, settled_at  # noqa: E402
+from measure.harmonic import harmonic  # noqa: E402
+from measure.injection import harmonic_centre  # noqa: E402
 
 CELLS = ["bias", "varactor_dac", "ref_buffer", "injector", "tspc_div4", "replica", "bb_flop"]
-# the output buffer loads only the divider's tank_buffer, so it goes with the dividers
-BEHAVIOURAL = ["beh_gate", "oscillator", "divider", "output_buffer"]
-LIBRARY = ngrun.ROOT / "spice/behavioural.sp"
+LIBRARY = ngrun.ROOT / "spice/phase_oscillator.sp"
 
-# Straps and start: the band, a code a few LSB off the centre, the resets' release and the
-# reference's first edge, which together put div_i one slot early, so alignment needs one hold.
-# The tt figures come from hand runs of this deck; slow and fast take the agree bench's
-# centre codes less a few LSB, and tt's timing.
-PRESETS = {
-    "tt": {"band": 3, "code": 484, "reset_ns": 19.2, "reference_ns": 2.8},
-    "slow": {"band": 0, "code": 380, "reset_ns": 19.2, "reference_ns": 2.8},
-    "fast": {"band": 7, "code": 614, "reset_ns": 19.2, "reference_ns": 2.8},
-}
-TRIM = 8
-CURVE = (0, 256, 512, 768, 1023)
+# oscillator runs: the tank starts below its swing and relaxes at constant tail current
+RUN = 4e-9
+SKIP = 0.3e-9
+NEAR = 0.12
+SEARCH_STEP = 128
+F_TOLERANCE = 1e6
+# local curve: the code that the alignment offset puts on
+LOCAL = (32,)
 
-# the logic's alignment offset (register ALIGN_OFFSET at its reset value)
+# divider run: bias start-up, then a few divided cycles of a sine tank at 16 fref
+DIVIDER_SETTLE = 8e-9
+TANK_OHMS = 5.0
+
+# Lock run. Injection comes on at INJECT with the window open round every pulse. The window shuts
+# at SHUT, once the replica's input coupling has settled, and the trim then steps through every
+# third code, one replica output cycle (8 reference cycles) each, with the tank held still. The
+# codes between are interpolated, because the delay rises monotonically and nearly evenly with
+# the code and each measured code costs 8 reference cycles.
+INJECT = 20e-9
+MEASURE_FROM = 60e-9
+SHUT = 90e-9
+TRIM_CODES = (0, 3, 6, 9, 12, 15)
+CYCLES_PER_TRIM = 8
+GUESS_DELAY = 0.3e-9
+GUESS_HALF = 0.45e-9
+
+# window round the measured pulse centre in the settling run: from 150 ps before to 250 ps after
+WINDOW_CENTRE = 50e-12
+WINDOW_HALF = 200e-12
+WINDOW_SOFT = 20e-12
+
+# Start of the settling run. The tank's phase stands still until injection is enabled, 0.2 of a
+# cycle ahead of the pulse, with the dividers in slot -1, the slot before the one whose div_i
+# follows the trough at the pulse: alignment then reads early first, and a single hold ends it
+# when the replica matches the divider.
+START_ERROR = 0.2
+START_SLOT = -1
+SLOT_TEXT = ("holds counts the holds that the logic issued from the start of bench settle. At the start, "
+             "the instant the logic enables injection, the tank is 0.2 of an output cycle ahead of the "
+             "injected pulse centre, and div_i rises the divider delay after the tank_p trough one output "
+             "period before the trough nearest that centre (slot -1). Each hold moves div_i one output "
+             "period later. A whole-chain bench reproduces the slot by starting its divider so that div_i "
+             "follows that trough and issuing the same number of holds.")
+RESET_NS = 20.0
 ALIGN_OFFSET = 32
-CYCLES = 118
 WINDOW = 64
-# The behavioural tank takes 25 steps a cycle. Its frequency and swing are calibrated by a
-# free-running run at the same step, so trap's phase error at this step is fitted out.
-TIME_STEP = 8e-12
+# The run stops WINDOW reference cycles and a margin after the slow gear (locked) or at the limit.
+# With the logic's register defaults no corner reached the slow gear by 2000 ns (29 to 41 CPU
+# minutes), so the limit is held to 1000 ns, which keeps a corner inside the bench's time-out.
+LIMIT_NS = 1000.0
+CHUNK = 200e-9
+MARGIN_CYCLES = 3
+GEAR_AFTER = 100e-9
+# Steps of 100 ps and more fail to converge at slow (an HBT's self-heating goes to NaN), and the bias
+# cell's and the replica's start-up fail at 200 ps at tt, so the step is held to MAX_STEP, and a
+# source of breakpoints holds it to PACE_STEP until PACE_UNTIL. ngspice drops trtol to 1 for a deck
+# with XSPICE devices; the decks set 2 (xtrtol), because 7 let the step grow through an edge at slow.
+MAX_STEP = "50p"
+PACE_STEP = 20e-12
+PACE_UNTIL = 40e-9
 SETTLED_PS = 3.0
-LIMITER_V = 0.1
-SENSE_F = 20e-15
-CHECK_S = 12e-9
+SHARP = 40.0
 
-RECORDED = (["clk_out", "ref_in", "div_i", "xcore.replica_clk", "early", "hold", "inj_en", "locked", "lock_lost",
-             "cal_fail"] + [f"code{k}" for k in reversed(range(10))])
-SIGNALS = ["replica_clk" if name == "xcore.replica_clk" else name for name in RECORDED]
+RECORDED = (["ref_in", "div_i", "replica_clk", "early", "hold", "inj_en", "locked", "lock_lost", "cal_fail", "psi",
+             "amp", "xosc.code"] + ngrun.bus("band", 3) + ngrun.bus("code", 10) + ngrun.bus("trim", 4))
+SIGNALS = [name.replace("xosc.", "") for name in RECORDED]
 
 
-def preset(corner):
-    return PRESETS[preset_key(corner)]
+# oscillator fit
+
+def relaxation(time, differential, skip=SKIP, near=NEAR):
+    """Settled frequency and swing of a tank relaxing towards its swing, with the slope of frequency
+    against amplitude and the amplitude's time constant.
+
+    Each cycle between rising zero crossings gives a frequency and an amplitude (half its peak to
+    peak). The amplitude is fitted as a settled value plus a decaying exponential, and the frequency
+    as a line in the amplitude over the cycles within `near` of the settled amplitude."""
+    time = np.asarray(time, dtype=float)
+    differential = np.asarray(differential, dtype=float)
+    edges = crossings(time, differential, 0.0, "rise")
+    edges = edges[edges >= time[0] + skip]
+    if edges.size < 8:
+        raise MeasureError(f"{edges.size} cycles after {skip * 1e9:.2f} ns, 8 needed")
+    centres, f, amplitude = [], [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time >= start) & (time <= stop)
+        centres.append(0.5 * (start + stop))
+        f.append(1 / (stop - start))
+        amplitude.append(0.5 * np.ptp(differential[inside]))
+    centres, f, amplitude = np.array(centres), np.array(f), np.array(amplitude)
+
+    t = centres - centres[0]
+    guess = (amplitude[-1], amplitude[0] - amplitude[-1], max(t[-1] / 5, 1e-12))
+    try:
+        (settled, step, tau), _ = curve_fit(lambda x, a, b, c: a + b * np.exp(-x / c), t, amplitude, p0=guess,
+                                           maxfev=4000)
+    except RuntimeError as error:
+        raise MeasureError(f"amplitude fit failed: {error}") from error
+    if not (settled > 0 and 0 < tau < t[-1]):
+        raise MeasureError(f"amplitude fit out of range: settled {settled:.4g} V, tau {tau:.3g} s")
+    used = np.abs(amplitude / settled - 1) <= near
+    if used.sum() < 4 or np.ptp(amplitude[used]) < 1e-3 * settled:
+        raise MeasureError("too few cycles near the settled amplitude for the slope")
+    slope, f_settled = np.polyfit(amplitude[used] - settled, f[used], 1)
+    return {"f_hz": float(f_settled), "amplitude_v": float(settled), "slope_hz_per_v": float(slope),
+            "tau_s": float(tau), "cycles": int(used.sum())}
 
 
-def behavioural_blocks(names, text=None):
-    """The library's .model lines and the named subcircuits, without its figures (.param, .func)."""
-    text = LIBRARY.read_text() if text is None else text
-    kept, keep, depth = [], False, 0
-    for line in text.splitlines():
-        word = line.split()[0].lower() if line.split() else ""
-        if word == ".subckt":
-            depth += 1
-            if depth == 1:
-                keep = line.split()[1].lower() in names
-        if (depth == 0 and word == ".model") or (depth > 0 and keep):
-            kept.append(line)
-        if word == ".ends":
-            depth -= 1
-    found = {line.split()[1].lower() for line in kept if line.lower().startswith(".subckt")}
-    missing = set(names) - found
-    if missing:
-        raise SystemExit(f"{LIBRARY} has no subcircuit {' '.join(sorted(missing))}")
-    return "\n".join(kept) + "\n"
+def oscillator_run(corner, folder, band, code):
+    """One transistor oscillator run with its real loads, fitted as it relaxes."""
+    name = f"b{band}_c{code}"
+    run_folder = Path(folder) / "oscillator" / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    ngrun.run(osc.deck(corner, band, code, RUN, kicks=(osc.FULL_KICK,)), run_folder, name)
+    data = ngrun.read_columns(run_folder / "tank.txt", ["tank_p", "tank_n", "idd", "idd_logic"])
+    found = relaxation(data["time"], data["tank_p"] - data["tank_n"])
+    late = data["time"] >= RUN / 2
+    found.update({"band": band, "code": code,
+                  "dc_v": float(np.mean(0.5 * (data["tank_p"][late] + data["tank_n"][late])))})
+    return found
 
 
-def limiter_gain(ratio):
-    """Fundamental amplitude of tanh(ratio sin x): the limiter's output per unit of its current."""
-    value, _ = quad(lambda x: np.tanh(ratio * np.sin(x)) * np.sin(x), 0, np.pi)
-    return 2 / np.pi * value
+def band_search(corner, runs):
+    """Binary search over the bands at code 512, then the nearer of the two bands round 16 fref."""
+    target = 16 * corner.fref
+    low, high = 0, 7
+    while high - low > 1:
+        middle = (low + high) // 2
+        run = runs(middle, 512)
+        # a higher band number has more capacitance and a lower frequency
+        if run["f_hz"] > target:
+            low = middle
+        else:
+            high = middle
+    return min((low, high), key=lambda band: abs(runs(band, 512)["f_hz"] - target))
 
 
-def fit(band, characterised, injector_farad):
-    """Behavioural tank and divider figures from the corner's own measurements.
+def code_search(corner, band, runs):
+    """Code nearest 16 fref at the band: a bracket from code 512, then secant steps inside it.
 
-    The inductance comes from Rp and Q, the capacitance a side from the measured frequencies,
-    less what the divider's sense capacitors and the transistor injector put on the tank."""
-    tank = characterised["tank"]
-    rp = tank["rp_ohm"]
-    inductance = rp / (2 * np.pi * tank["f0_hz"] * tank["q"]) / 2
-    amplitude = 2 * tank["v0_v"]
-    ratio = amplitude / LIMITER_V
-    limit = amplitude / (rp * limiter_gain(ratio))
+    The frequency falls with the code but its slope changes many times over within a segment (the
+    string tap's varactor), so each step stays inside the bracket and halves it when the secant
+    would land next to an end."""
+    target = 16 * corner.fref
+    above, below = None, None
+    code, step = 512, SEARCH_STEP
+    for _ in range(4):
+        run = runs(band, code)
+        if run["f_hz"] > target:
+            above = run
+            if below is not None:
+                break
+            code = min(code + step, 1023)
+        else:
+            below = run
+            if above is not None:
+                break
+            code = max(code - step, 0)
+        step *= 2
+    if above is None or below is None:
+        raise MeasureError(f"band {band}: 16 fref is outside the codes run")
+    while below["code"] - above["code"] > 4 and min(above["f_hz"] - target, target - below["f_hz"]) > F_TOLERANCE:
+        span = below["code"] - above["code"]
+        code = above["code"] + round(span * (above["f_hz"] - target) / (above["f_hz"] - below["f_hz"]))
+        if code - above["code"] < 2 or below["code"] - code < 2:
+            code = above["code"] + span // 2
+        run = runs(band, code)
+        if run["f_hz"] > target:
+            above = run
+        else:
+            below = run
+    nearest = min((above, below), key=lambda run: abs(run["f_hz"] - target))
+    gain = (below["f_hz"] - above["f_hz"]) / (below["code"] - above["code"])
+    return nearest["code"], gain
 
-    points = sorted((p["code"], p["f_hz"]) for p in characterised["points"] if p["band"] == band)
-    if len(points) < 2:
-        raise MeasureError(f"fewer than two measured codes in band {band}")
-    side_pf = [(code, 1e12 / ((2 * np.pi * f) ** 2 * inductance)) for code, f in points]
-    load = SENSE_F + injector_farad
-    base = side_pf[0][1]
-    pairs = ", ".join(f"{code}, {c - base:.6f}" for code, c in side_pf)
-    return {
-        "beh_l": inductance, "beh_rp": rp / 2, "beh_ilim": limit, "beh_vlim": LIMITER_V,
-        "beh_cload": load, "beh_cfix": 0.8 * base * 1e-12,
-        "beh_div_delay": characterised["divider"]["delay_ps"] * 1e-12,
-        "cside": f"{base:.6f} + pwl(code, {pairs})", "scale": 1.0,
-        "band": band, "points": points, "swing_v": tank["v0_v"],
+
+def frequency_curve(runs_done, band):
+    """Code and settled frequency of every run at the band, sorted by code."""
+    return sorted((run["code"], run["f_hz"]) for (b, _), run in runs_done.items() if b == band)
+
+
+# divider delay
+
+def divider_delay(corner, folder, pulse_offset):
+    """Tank_p trough to div_i of the transistor divider chain in lock.
+
+    The tank is a sine at 16 fref held through TANK_OHMS a side, as in the replica bench, with the
+    transistor injector's pulses on its troughs and div_i loaded as in the core. The flop's input
+    alone adds some 28 ps at tt to the delay into the divider bench's 6 fF."""
+    fin = 16 * corner.fref
+    period = 1 / corner.fref
+    run_folder = Path(folder) / "divider"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    tstop = divider.START + DIVIDER_SETTLE + 2 * period
+    names = divider.vector_names()
+
+    # tank_p troughs fall at START + (0.75 + k) / fin; each pulse centre is put on one
+    start = (divider.START + 0.75 / fin - pulse_offset) % period
+    cells = "" if "SIGNOFF_NETLIST" in os.environ else ngrun.cells(["ref_buffer", "injector", "bb_flop"])
+    extra = (f'* the injector on the tank, its pulses on the troughs\n{cells}.include "{ngrun.STDCELLS}"\n'
+             f"{reference_source(corner, (), start)}\n"
+             "xref ref_in ref_clk vdd_logic 0 ref_buffer\n"
+             "xinj ref_clk vdd_logic tank_p tank_n pulse_centre ib_inj vdd vdd_logic 0 injector\n"
+             "* div_i's loads in the core: the sampling flop's input and the logic's input buffer\n"
+             "xflop div_i 0 early vdd_logic 0 bb_flop\n"
+             "xlogic_div_i logic_div_i div_i vdd_logic 0 sg13g2_buf_1\n")
+    deck = divider.divider_deck(corner, fin, tstop, vectors=names, extra=extra)
+    for side in ("rtp src_p tank_p", "rtn src_n tank_n"):
+        if f"{side} 50\n" not in deck:
+            raise ngrun.SimulationError(f"the divider deck has no line {side} 50")
+        deck = deck.replace(f"{side} 50\n", f"{side} {TANK_OHMS:g}\n")
+    ngrun.run(deck, run_folder, "divider")
+    wave = ngrun.read_columns(run_folder / "wave.txt", names)
+    delay, _ = divider.chain_delay(wave, corner, fin, tstop - 0.1e-9)
+    return delay
+
+
+# phase-domain deck
+
+def pwl_function(curve):
+    pairs = ", ".join(f"{code}, {f:.6e}" for code, f in curve)
+    return f".func ph_f(code) {{pwl(code, {pairs})}}"
+
+
+def phase_parameters(corner, fit, t0, delay, slot, centre, half, gate):
+    """The library's parameters and functions. Times of the window are in reference periods."""
+    period = 1 / corner.fref
+    values = {
+        "ph_fref": corner.fref, "ph_t0": t0, "ph_vdc": fit["dc_v"], "ph_cside": fit["cside_f"],
+        "ph_a0": fit["amplitude_v"], "ph_tau": fit["tau_s"], "ph_slope": fit["slope_hz_per_v"],
+        "ph_cinj": fit["cinj_f"], "ph_delay": delay, "ph_slot": slot, "ph_vlogic": corner.vdd_logic,
+        "ph_centre": centre / period, "ph_half": half / period, "ph_soft": WINDOW_SOFT / period, "ph_sharp": SHARP,
     }
-
-
-def fitted_lines(figures):
-    names = ["beh_l", "beh_rp", "beh_ilim", "beh_vlim", "beh_cload", "beh_cfix", "beh_div_delay"]
-    lines = [f".param {name}={figures[name]:.6e}" for name in names]
-    lines.append(".param beh_div_fixed=29.4p")
-    # the settling run keeps its band, so the tank knows the measured band only
-    lines.append(f".func beh_cside(band, code) {{{figures['scale']:.6f}*({figures['cside']})}}")
+    lines = [f".param {name}={value:.9e}" for name, value in values.items()]
+    lines += [
+        pwl_function(fit["curve"]),
+        ".func ph_ramp(t) {min(1, t/2n)}",
+        ".func ph_u(t) {(t-ph_t0)*ph_fref - floor((t-ph_t0)*ph_fref + 0.5)}",
+        ".func ph_a(t) {tanh((ph_u(t)-ph_centre+ph_half)/ph_soft)}",
+        ".func ph_b(t) {tanh((ph_u(t)-ph_centre-ph_half)/ph_soft)}",
+        ".func ph_dwin(t) {ph_gate(t)*0.25*ph_fref/ph_soft*((1-ph_a(t)*ph_a(t))*(1-ph_b(t)) - (1+ph_a(t))*(1-ph_b(t)*ph_b(t)))}",
+        ".func ph_theta(t, p) {6.283185307179586*(16*ph_fref*(t-ph_t0) + p) + 3.141592653589793}",
+        f".func ph_gate(t) {{{gate}}}",
+        f'.include "{LIBRARY}"',
+    ]
     return "\n".join(lines) + "\n"
 
 
-def check_deck(corner, figures, code, injector_farad, record):
-    """The behavioural tank alone, free-running at one code, with the injector as its capacitance."""
-    band_nets, band_ties = ngrun.ties("band", figures["band"], 3)
-    code_nets, code_ties = ngrun.ties("code", code, 10)
-    return f"""* behavioural tank at band {figures['band']} code {code}
-{ngrun.header(corner)}.options xmu=0.4 rshunt=1e12
-{fitted_lines(figures)}{behavioural_blocks(BEHAVIOURAL + ["varactor_dac"])}
-.include "{ngrun.STDCELLS}"
-vdd vdd 0 {{vdd}}
-vddl vdd_logic 0 {{vdd_logic}}
-{band_ties}
-{code_ties}
-xosc tank_p tank_n {band_nets} {code_nets} ib_osc vbase vdd vdd_logic gnd oscillator
-xdiv tank_p tank_n gnd gnd buf_p buf_n div_i div_q ib_cml vdd vdd_logic gnd divider
-cinj_p tank_p vdd {injector_farad:.4e}
-cinj_n tank_n vdd {injector_farad:.4e}
-ikick tank_p tank_n pwl(0 0 0.05n 0 0.07n 20m 0.09n 0)
-{slow_nodes(corner, code, "xosc")}
-.control
-tran {TIME_STEP} {CHECK_S} 0 {TIME_STEP}
-wrdata {record} v(tank_p) v(tank_n)
-.endc
-.end
-"""
+def pace():
+    """A dummy source whose corners are breakpoints every PACE_STEP through the start-up."""
+    count = int(round(PACE_UNTIL / PACE_STEP))
+    points = " ".join(f"{k * PACE_STEP:.4e} {k % 2}" for k in range(count + 1))
+    return f"vpace pace 0 pwl({points})\nrpace pace 0 1k\n"
 
 
-def calibrate(corner, folder, figures, code, injector_farad):
-    """Scale the tank's capacitance and limiter so that a free-running run meets the measured
-    frequency and swing at the middle code.
-
-    The behavioural tank takes exactly the largest time step, so trap's phase error, and the
-    damping of xmu, are larger than in the transistor runs the figures come from."""
-    codes, frequencies = zip(*figures["points"])
-    target = float(np.interp(code, codes, frequencies))
-    found = {}
-    for attempt in range(2):
-        name = f"tank_check{attempt}"
-        ngrun.run(check_deck(corner, figures, code, injector_farad, f"{name}.txt"), folder, name)
-        wave = ngrun.read_columns(Path(folder) / f"{name}.txt", ["tank_p", "tank_n"])
-        differential = wave["tank_p"] - wave["tank_n"]
-        edges = crossings(wave["time"], differential, 0.0)
-        frequency, used = mean_frequency(edges, CHECK_S / 2)
-        swing = fundamental_swing(wave["time"], differential, used[0], used[-1]) / 2
-        found[attempt] = (frequency, swing)
-        if attempt == 0:
-            figures["scale"] *= (frequency / target) ** 2
-            figures["beh_ilim"] *= figures["swing_v"] / swing
-    figures["check"] = {"target_hz": target, "first": found[0], "fitted": found[1]}
-    return figures
+def oscillator_instance(ctrl, run):
+    return (f"xosc tank_p tank_n {ctrl}\n+ inj_p inj_n {run} psi amp fdev vdd_logic gnd phase_oscillator\n"
+            "xdiv psi fdev hold rst div_i div_q vdd_logic gnd phase_divider\n")
 
 
-def divider_delay(corner, folder):
-    """Tank_p trough to div_i from the divider bench, run at this corner in its own folder."""
-    folder = Path(folder) / "divider"
-    folder.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    env.setdefault("ILCM_CORNER", corner.name)
-    done = subprocess.run([sys.executable, str(ngrun.ROOT / "benches/divider.py")], cwd=ngrun.ROOT, env=env,
-                          capture_output=True, text=True)
-    (folder / "bench.out").write_text(done.stdout + done.stderr)
-    hit = re.search(r"(?m)^delay_ps = (\S+)$", done.stdout)
-    if done.returncode != 0 or not hit:
-        raise ngrun.SimulationError(f"divider bench exit {done.returncode}, no delay_ps")
-    return float(hit.group(1)) * 1e-12
+def gate_levels(corner, code, prefix="xosc"):
+    """Varactor gates at the DAC's settled levels, with the kit capacitors' inner nodes."""
+    lines = []
+    for line, level in enumerate(dac_levels(code, corner.vdd_logic)):
+        nodes = [f"{prefix}.gate{line}", f"{prefix}.xg{line}.xcp.1", f"{prefix}.xg{line}.xcn.1"]
+        lines.append(".ic " + " ".join(f"v({node})={level:.5f}" for node in nodes))
+    return "\n".join(lines)
 
 
-def injector_load(corner, folder):
-    """Capacitance the transistor injector puts on tank_p, from .ac at 16 fref with the pulse off."""
-    f0 = 16 * corner.fref
-    deck = f"""* injector load on the tank
-{ngrun.header(corner)}{ngrun.cells(["bias", "ref_buffer", "injector"])}
-vdd vdd 0 {{vdd}}
-vddl vdd_logic 0 {{vdd_logic}}
-xbias vdd gnd vdd_logic ib_osc ib_cml ib_inj vbase bias
-vref ref_in 0 0
-xref ref_in ref_clk vdd_logic gnd ref_buffer
-vinj inj_en 0 {{vdd_logic}}
-xinj ref_clk inj_en tank_p tank_n pulse_centre ib_inj vdd vdd_logic gnd injector
-cload pulse_centre gnd 5f
-vtp tank_p 0 dc {{vdd}} ac 1
-vtn tank_n 0 dc {{vdd}}
-.control
-ac lin 1 {f0:.6e} {f0:.6e}
-print imag(i(vtp)) real(i(vtp))
-.endc
-.end
-"""
-    log = ngrun.run(deck, folder, "injector_load")
-    hit = re.search(r"imag\(i\(vtp\)\)\s*=\s*(\S+)", log)
-    if not hit:
-        raise MeasureError("no injector admittance in the .ac log")
-    return abs(float(hit.group(1))) / (2 * np.pi * f0)
-
-
-def slow_nodes(corner, code, oscillator="xcore.xosc"):
-    """Varactor gates at the DAC's settled levels."""
-    levels = dac_levels(code, corner.vdd_logic)
-    return "\n".join(f".ic v({oscillator}.gate{line})={level:.4f}" for line, level in enumerate(levels))
-
-
-def deck(corner, figures, chosen, record):
-    strap_band, band_ties = ngrun.ties("cal_band", chosen["band"], 3)
-    strap_code, code_ties = ngrun.ties("cal_code", chosen["code"], 10)
-    strap_trim, trim_ties = ngrun.ties("cal_trim", TRIM, 4)
-    band_nets = " ".join(f"band{k}" for k in reversed(range(3)))
-    code_nets = " ".join(f"code{k}" for k in reversed(range(10)))
-    trim_nets = " ".join(f"trim{k}" for k in reversed(range(4)))
-    spice = ngrun.ROOT / "spice"
+def trim_sources(corner, start):
+    """Each trim bit through a kit buffer, stepping through TRIM_CODES every CYCLES_PER_TRIM reference cycles."""
     period = 1 / corner.fref
-    start = chosen["reference_ns"] * 1e-9
-    stop = start + CYCLES * period
-    reset = chosen["reset_ns"]
-    return f"""* ilcm settling run at {corner.name}, behavioural oscillator and dividers
-{ngrun.header(corner)}{ngrun.SOA_LINES}{ngrun.cells(CELLS)}
-* behavioural oscillator and dividers, fitted at this corner
-.options xmu=0.4 rshunt=1e12 klu
-{fitted_lines(figures)}{behavioural_blocks(BEHAVIOURAL)}
-.include "{spice}/core.sp"
-.include "{spice}/logic.sp"
-.include "{ngrun.STDCELLS}"
+    lines = []
+    for bit in range(4):
+        points = [(0.0, 0.0)]
+        for number, code in enumerate(TRIM_CODES):
+            at = start + number * CYCLES_PER_TRIM * period
+            level = corner.vdd_logic * ((code >> bit) & 1)
+            if level != points[-1][1]:
+                points += [(at, points[-1][1]), (at + 50e-12, level)]
+        lines.append(ngrun.driven(f"trim{bit}", " ".join(f"{t:.6e} {v:.4g}" for t, v in points)))
+    return "".join(lines)
 
+
+def lock_deck(corner, fit, reference_start, stop):
+    """Reference, injector, replica and flop on the fitted tank at a fixed code.
+
+    The divider's delay is not known yet, so div_i here only loads the flop, with no delay."""
+    period = 1 / corner.fref
+    t0 = reference_start + GUESS_DELAY
+    gate = f"0.5-0.5*tanh((t-{SHUT:.4e})/50p)"
+    ctrl = " ".join(ngrun.bus("ctrl", 16))
+    levels = dac_levels(fit["code"], corner.vdd_logic)
+    ctrl_sources = "\n".join(f"vctrl{line} ctrl{line} 0 {level:.5f}" for line, level in enumerate(levels))
+    sweep = SHUT + 0.75 * period
+    return f"""* lock run at {corner.name}: fitted tank, transistor injector and replica
+{ngrun.header(corner)}{ngrun.SOA_LINES}{ngrun.cells(["bias", "ref_buffer", "injector", "tspc_div4", "replica", "bb_flop"])}.include "{ngrun.STDCELLS}"
+{phase_parameters(corner, fit, t0, 0.0, 0, WINDOW_CENTRE, GUESS_HALF, gate)}
 * supplies ramp in 2 ns and the run starts with uic
 vdd vdd 0 pwl(0 0 2n {{vdd}})
 vddl vdd_logic 0 pwl(0 0 2n {{vdd_logic}})
+xbias vdd gnd vdd_logic ib_osc ib_cml ib_inj vbase bias
+{reference_source(corner, (), reference_start)}
+xref ref_in ref_clk vdd_logic gnd ref_buffer
+xlogicdiv ref_clk gnd clk_logic clk_logic_q vdd_logic gnd tspc_div4
+{ngrun.driven("inj_en", f"0 0 {INJECT * 1e9:.3f}n 0 {INJECT * 1e9 + 0.05:.3f}n {corner.vdd_logic}")}
+xinj ref_clk inj_en inj_p inj_n pulse_centre ib_inj vdd vdd_logic gnd injector
 
-{reference_source(corner, (), start)}
+* static code at the start, its varactor lines at their settled levels
+{ctrl_sources}
+{oscillator_instance(ctrl, "vdd_logic")}xtie_hold hold vdd_logic gnd sg13g2_tielo
+xtie_rst rst vdd_logic gnd sg13g2_tielo
+{gate_levels(corner, fit["code"])}
+.ic v(psi)=0 v(amp)={fit["amplitude_v"]:.5f}
 
-* straps: a stored calibration, warm start
-xtie_cal_valid cal_valid vdd_logic gnd sg13g2_tiehi
+{trim_sources(corner, sweep)}
+xrep pulse_centre replica_clk trim3 trim2 trim1 trim0 ib_cml vdd vdd_logic gnd replica
+xflop div_i replica_clk early vdd_logic gnd bb_flop
+{pace()}.options klu xtrtol=2 method=gear
+.control
+tran 2p {stop:.6e} 0 {MAX_STEP} uic
+wrdata lock.txt v(ref_in) v(pulse_centre) v(replica_clk) v(div_i) v(psi) v(fdev) v(xosc.drive) v(xosc.win)
+.endc
+.end
+"""
+
+
+LOCK_SIGNALS = ["ref_in", "pulse_centre", "replica_clk", "div_i", "psi", "fdev", "drive", "win"]
+
+
+def lock_figures(corner, wave, reference_start):
+    """Pulse centre, injected current and window from the locked stretch, the replica at every trim."""
+    period = 1 / corner.fref
+    half = corner.vdd_logic / 2
+    t = wave["time"]
+    out = {}
+
+    # no injection: the phase follows the fitted frequency alone
+    quiet = (t > 5e-9) & (t < INJECT - 1e-9)
+    drift = np.polyfit(t[quiet], wave["psi"][quiet], 1)[0]
+    out["window_load_ppm"] = float((drift - np.mean(wave["fdev"][quiet])) / (16 * corner.fref) * 1e6)
+
+    # locked: the instant both pulses act on the tank, against the pulse_centre edge before it
+    centres = crossings(t, wave["pulse_centre"], half)
+    stop = centres[(centres > MEASURE_FROM + 2 * period) & (centres < SHUT - period)][-1]
+    start = stop - 8 * period
+    span = (t >= start - 0.3 * period) & (t <= stop + 0.7 * period)
+    current = 0.5 * wave["drive"]
+    near = centres[centres <= stop][-1] + 0.1e-9
+    centre = harmonic_centre(t[span], current[span], corner.fref, 16, near, periods=8)
+    cause = centres[centres <= centre][-1]
+    out["injector_delay_s"] = float(centre - cause)
+    out["pulse_offset_s"] = float((centre - reference_start) % period)
+    out["i16_ma"] = float(abs(harmonic(t[span], current[span], corner.fref, 16, periods=8)) * 1e3)
+    last = (t >= stop - period) & (t <= stop)
+    out["charge_pc"] = float(np.trapezoid(np.abs(current[last]), t[last]) * 1e12)
+    out["lock_psi"] = float(np.mean(wave["psi"][(t > stop - 8 * period) & (t < stop)]))
+    # share of the pulse charge that the settling run's narrower window leaves out
+    offset = (t[last] - centre + period / 2) % period - period / 2 - WINDOW_CENTRE
+    outside = np.abs(current[last]) * (np.abs(offset) > WINDOW_HALF)
+    out["outside_fraction"] = float(np.trapezoid(outside, t[last]) / max(np.trapezoid(np.abs(current[last]), t[last]), 1e-30))
+
+    # replica at each measured trim: replica_clk rise after the pulse_centre rise that caused it
+    rises = crossings(t, wave["replica_clk"], half)
+    sweep = SHUT + 0.75 * period
+    delays = []
+    for number, code in enumerate(TRIM_CODES):
+        begin = sweep + number * CYCLES_PER_TRIM * period
+        inside = rises[(rises > begin + 0.5e-9) & (rises < begin + CYCLES_PER_TRIM * period)]
+        if inside.size == 0:
+            raise MeasureError(f"no replica edge at trim {code}")
+        delays.append(float(inside[0] - centres[centres < inside[0]][-1]))
+    if np.any(np.diff(delays) <= 0):
+        raise MeasureError("the replica delay does not rise with the trim code")
+    out["replica_delay_s"] = np.interp(np.arange(16), TRIM_CODES, delays).tolist()
+    out["replica_measured_s"] = delays
+    return out
+
+
+def trim_choice(delays, target, output_period):
+    """Trim whose replica delay is nearest the target, modulo one output period, and its error."""
+    errors = [(delay - target + output_period / 2) % output_period - output_period / 2 for delay in delays]
+    best = int(np.argmin(np.abs(errors)))
+    return best, errors[best], errors
+
+
+def straps(name, value, width, high):
+    """Strap levels that rise with the supply, as a tie cell's output does. They go straight into the
+    logic's bridges, so a source costs no device evaluations. A strap already high at the first
+    time point of a uic run can be lost: d_cosim then took cal_code 610 at fast as 98."""
+    nets = ngrun.bus(name, width)
+    lines = [f"v{net} {net} 0 " + (f"pwl(0 0 2n {high})" if (value >> bit) & 1 else "0")
+             for net, bit in zip(nets, reversed(range(width)))]
+    return " ".join(nets), "\n".join(lines)
+
+
+def settle_deck(corner, fit, delay, chosen, reference_start, record, limit_ns=LIMIT_NS):
+    high = corner.vdd_logic
+    strap_band, band_ties = straps("cal_band", chosen["band"], 3, high)
+    strap_code, code_ties = straps("cal_code", chosen["code"], 10, high)
+    strap_trim, trim_ties = straps("cal_trim", chosen["trim"], 4, high)
+    band_nets = " ".join(ngrun.bus("band", 3))
+    code_nets = " ".join(ngrun.bus("code", 10))
+    trim_nets = " ".join(ngrun.bus("trim", 4))
+    ctrl = " ".join(ngrun.bus("ctrl", 16))
+    period = 1 / corner.fref
+    t0 = reference_start + chosen["pulse_offset_s"]
+    tail = (WINDOW + MARGIN_CYCLES) * period
+    vectors = " ".join(f"v({name})" for name in RECORDED)
+    half = corner.vdd_logic / 2
+    return f"""* ilcm settling run at {corner.name}: phase-domain oscillator and dividers, the rest transistors
+{ngrun.header(corner)}{ngrun.SOA_LINES}{ngrun.cells(CELLS)}.include "{ngrun.STDCELLS}"
+{phase_parameters(corner, fit, t0, delay, START_SLOT, WINDOW_CENTRE, WINDOW_HALF, "1")}
+* supplies ramp in 2 ns and the run starts with uic
+vdd vdd 0 pwl(0 0 2n {{vdd}})
+vddl vdd_logic 0 pwl(0 0 2n {{vdd_logic}})
+{reference_source(corner, (), reference_start)}
+
+* straps: warm start from this run's own fit
+vcal_valid cal_valid 0 pwl(0 0 2n {high})
 {band_ties}
 {code_ties}
 {trim_ties}
 xtie_en en vdd_logic gnd sg13g2_tiehi
 
 * resets
-{ngrun.driven("rst", f"0 1.2 {reset}n 1.2 {reset + 0.05}n 0")}
-{ngrun.driven("rst_n", f"0 0 {reset}n 0 {reset + 0.05}n 1.2")}
+{ngrun.driven("rst", f"0 1.2 {RESET_NS}n 1.2 {RESET_NS + 0.05}n 0")}
+{ngrun.driven("rst_n", f"0 0 {RESET_NS}n 0 {RESET_NS + 0.05}n 1.2")}
 
-xcore ref_in en rst {band_nets} {code_nets} {trim_nets}
-+ inj_en hold clk_out clk_logic div_i div_q early tank_p tank_n vdd vdd_logic gnd core
+* the core's blocks round the phase-domain oscillator and dividers
+xbias vdd gnd en ib_osc ib_cml ib_inj vbase bias
+xref ref_in ref_clk vdd_logic gnd ref_buffer
+xinj ref_clk inj_en inj_p inj_n pulse_centre ib_inj vdd vdd_logic gnd injector
+xlogicdiv ref_clk rst clk_logic clk_logic_q vdd_logic gnd tspc_div4
+xdac {code_nets} {ctrl} vdd_logic gnd varactor_dac
+{oscillator_instance(ctrl, "inj_en")}xrep pulse_centre replica_clk {trim_nets} ib_cml vdd vdd_logic gnd replica
+xflop div_i replica_clk early vdd_logic gnd bb_flop
 xlogic clk_logic rst_n div_i div_q early cal_valid {strap_band}
 + {strap_code}
 + {strap_trim} {band_nets}
 + {code_nets} {trim_nets}
-+ inj_en hold locked lock_lost cal_fail vdd_logic gnd logic
-cload clk_out gnd 50f
-
-{slow_nodes(corner, chosen["code"])}
-
++ inj_en hold locked lock_lost cal_fail vdd_logic gnd settle_logic
+{gate_levels(corner, chosen["code"])}
+.ic v(psi)={START_ERROR} v(amp)={fit["amplitude_v"]:.5f}
+* locked from the slow gear stops the run; the logic's outputs are undefined for its first cycles
+bgear gear 0 v='v(locked)*u(time-{GEAR_AFTER:.4e})'
+{pace()}.options klu xtrtol=2 method=gear
+* every CHUNK the record so far goes to the file, until the slow gear or the limit
 .control
-tran {TIME_STEP} {stop:.6e} 0 {TIME_STEP} uic
-wrdata {record} {" ".join(f"v({name})" for name in RECORDED)}
+save {vectors} v(gear)
+stop when v(gear) > {half}
+stop when time > {CHUNK:.4e}
+tran 2p {limit_ns}n 0 {MAX_STEP} uic
+let geared = 0
+while time[length(time) - 1] < {limit_ns * 1e-9 * 0.999:.6e}
+  wrdata {record} {vectors}
+  let last = length(time) - 1
+  if v(gear)[last] > {half}
+    let geared = 1
+    break
+  end
+  delete all
+  stop when v(gear) > {half}
+  let next = time[last] + {CHUNK:.4e}
+  stop when time > $&next
+  resume
+end
+if geared > 0
+  let until = time[length(time) - 1] + {tail:.6e}
+  delete all
+  stop when time > $&until
+  resume
+end
+wrdata {record} {vectors}
 .endc
 .end
 """
@@ -284,81 +510,182 @@ def bus_value(wave, names, threshold, index=-1):
     return value
 
 
+def levels(wave, names, threshold):
+    value = np.zeros(wave["time"].size, dtype=int)
+    for name in names:
+        value = 2 * value + (wave[name] > threshold)
+    return value
+
+
 def measure(corner, wave, code):
+    """Frequency error over the last WINDOW reference cycles of div_i, and the sequence as the logic ran it."""
     period = 1 / corner.fref
     half = corner.vdd_logic / 2
-    codes = [f"code{k}" for k in reversed(range(10))]
-    ref_edges = crossings(wave["time"], wave["ref_in"], half)
-    out_edges = crossings(wave["time"], wave["clk_out"], half)
-    div_edges = crossings(wave["time"], wave["div_i"], half)
-    clock_edges = crossings(wave["time"], wave["replica_clk"], half)
-    error = frequency_error_ppm(out_edges, ref_edges, 16, WINDOW)
-    start = ref_edges[-WINDOW - 1]
+    t = wave["time"]
+    ref_edges = crossings(t, wave["ref_in"], half)
+    div_edges = crossings(t, wave["div_i"], half)
+    clock_edges = crossings(t, wave["replica_clk"], half)
+    holds = crossings(t, wave["hold"], half)
+    locked = crossings(t, wave["locked"], half)
+    error = frequency_error_ppm(div_edges, ref_edges, 1, WINDOW)
+    start, stop = ref_edges[-WINDOW - 1], ref_edges[-1]
+    inside = (t >= start) & (t <= stop)
+    drift = np.polyfit(t[inside], wave["psi"][inside], 1)[0] / (16 * corner.fref) * 1e6
 
-    # tracking starts when the code leaves the alignment offset after injection is enabled
-    enabled = crossings(wave["time"], wave["inj_en"], half)
+    enabled = crossings(t, wave["inj_en"], half)
     if enabled.size == 0:
         raise MeasureError("injection was never enabled")
-    value = np.zeros(wave["time"].size, dtype=int)
-    for name in codes:
-        value = 2 * value + (wave[name] > half)
-    after = np.nonzero((wave["time"] > enabled[0] + 1e-9) & (value < code + ALIGN_OFFSET // 2))[0]
-    tracking = wave["time"][after[0]] if after.size else np.inf
+    codes = levels(wave, ngrun.bus("code", 10), half)
+    after = np.nonzero((t > enabled[0] + 1e-9) & (codes < code + ALIGN_OFFSET // 2))[0]
+    tracking = t[after[0]] if after.size else np.inf
 
-    # the divided edge against the flop's clock settles after the last hold
     clock_edges = clock_edges[clock_edges > enabled[0]]
     lead = phase_error(div_edges, clock_edges, period)
-    inside = clock_edges >= start
-    if inside.sum() < 2:
+    within = clock_edges >= start
+    if within.sum() < 2:
         raise MeasureError("fewer than two flop clock edges in the window")
-    final = lead[inside].mean()
+    final = lead[within].mean()
     settled = settled_at(clock_edges, lead, final, SETTLED_PS * 1e-12)
-    return {"freq_error_ppm": abs(error), "freq_error_signed_ppm": error, "phase_error_ps": final * 1e12,
-            "phase_spread_ps": np.ptp(lead[inside]) * 1e12, "settle_ns": (settled - enabled[0]) * 1e9,
-            "settled_before_window": int(settled <= start), "inj_en_ns": enabled[0] * 1e9,
-            "tracking_before_window": int(tracking <= start),
-            "holds": crossings(wave["time"], wave["hold"], half).size,
-            "locked": int(wave["locked"][-1] > half), "cal_fail": int(wave["cal_fail"][-1] > half),
-            "code_end": bus_value(wave, codes, half)}
+    return {
+        "freq_error_ppm": abs(error), "freq_error_signed_ppm": error, "phase_drift_ppm": drift,
+        "slow_gear": int(locked.size > 0 and locked[0] < start),
+        "gear_ns": locked[0] * 1e9 if locked.size else float("nan"),
+        "inj_en_ns": enabled[0] * 1e9, "track_start_ns": tracking * 1e9,
+        "holds": int(holds.size), "holds_in_window": int(np.sum(holds >= start)),
+        "phase_error_ps": final * 1e12, "phase_spread_ps": np.ptp(lead[within]) * 1e12,
+        "settle_ns": (settled - enabled[0]) * 1e9,
+        "code_end": bus_value(wave, ngrun.bus("code", 10), half),
+        "trim_end": bus_value(wave, ngrun.bus("trim", 4), half),
+        "band_end": bus_value(wave, ngrun.bus("band", 3), half),
+        "cal_fail": int(wave["cal_fail"][-1] > half), "lock_lost": int(wave["lock_lost"][-1] > half),
+        "end_ns": t[-1] * 1e9,
+    }
 
 
-def simulate(corner, folder, figures, chosen, name="settle"):
-    stage(folder)
-    log = ngrun.run(deck(corner, figures, chosen, f"{name}.txt"), folder, name)
-    return log, ngrun.read_columns(Path(folder) / f"{name}.txt", SIGNALS)
+def fit_oscillator(corner, folder):
+    """Band and start code from this run's oscillator runs, and the phase-domain tank's figures."""
+    done = {}
+
+    def runs(band, code):
+        if (band, code) not in done:
+            done[band, code] = oscillator_run(corner, folder, band, code)
+        return done[band, code]
+
+    band = band_search(corner, runs)
+    code, gain = code_search(corner, band, runs)
+    for offset in LOCAL:
+        if not any(b == band and abs(c - code - offset) <= 3 for b, c in done):
+            runs(band, min(max(code + offset, 0), 1023))
+    start = runs(band, code)
+
+    tank = measure_tank(corner, Path(folder), band, code)
+    inductance = tank["rp_ohm"] / (2 * np.pi * tank["f0_hz"] * tank["q"])
+    # differential capacitance from the running frequency, each side twice it
+    cside = 2 / ((2 * np.pi * start["f_hz"]) ** 2 * inductance)
+    return {
+        "band": band, "code": code, "gain_hz_per_lsb": gain, "curve": frequency_curve(done, band),
+        "amplitude_v": start["amplitude_v"], "slope_hz_per_v": start["slope_hz_per_v"], "tau_s": start["tau_s"],
+        "dc_v": start["dc_v"], "f_start_hz": start["f_hz"], "inductance_h": inductance, "cside_f": cside,
+        "runs": len(done),
+    }
 
 
-def main(corner, folder, characterise):
+def injector_load(corner, folder):
+    """Capacitance the idle transistor injector puts on tank_p, from .ac at 16 fref."""
+    f0 = 16 * corner.fref
+    deck = f"""* injector load on the tank
+{ngrun.header(corner)}{ngrun.cells(["bias", "ref_buffer", "injector"])}
+vdd vdd 0 {{vdd}}
+vddl vdd_logic 0 {{vdd_logic}}
+xbias vdd gnd vdd_logic ib_osc ib_cml ib_inj vbase bias
+vref ref_in 0 0
+xref ref_in ref_clk vdd_logic gnd ref_buffer
+vinj inj_en 0 {{vdd_logic}}
+xinj ref_clk inj_en tank_p tank_n pulse_centre ib_inj vdd vdd_logic gnd injector
+vtp tank_p 0 dc {{vdd}} ac 1
+vtn tank_n 0 dc {{vdd}}
+.control
+ac lin 1 {f0:.6e} {f0:.6e}
+print imag(i(vtp))
+.endc
+.end
+"""
+    run_folder = Path(folder) / "injector_load"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    log = ngrun.run(deck, run_folder, "injector_load")
+    for line in log.splitlines():
+        if line.strip().startswith("imag(i(vtp))"):
+            return abs(float(line.split("=")[1])) / (2 * np.pi * f0)
+    raise MeasureError("no injector admittance in the .ac log")
+
+
+def main(corner, folder, characterise=None):
     folder = Path(folder)
-    chosen = preset(corner)
-    band = chosen["band"]
-    characterised = characterise(corner, folder, parts=("tank",), points=tuple((band, code) for code in CURVE), workers=1)
-    # the divider bench alone gives the delay; the characterisation's divider part runs the replica bench too
-    characterised["divider"] = {"delay_ps": divider_delay(corner, folder) * 1e12}
-    injector_farad = injector_load(corner, folder)
-    figures = fit(band, characterised, injector_farad)
-    figures = calibrate(corner, folder, figures, chosen["code"], injector_farad)
+    period = 1 / corner.fref
+    reference_start = period / 4
+    try:
+        fit = fit_oscillator(corner, folder)
+        fit["cinj_f"] = injector_load(corner, folder)
 
-    log, wave = simulate(corner, folder, figures, chosen)
-    result = measure(corner, wave, chosen["code"])
+        lock_folder = folder / "lock"
+        lock_folder.mkdir(exist_ok=True)
+        stop = SHUT + 0.75 * period + len(TRIM_CODES) * CYCLES_PER_TRIM * period
+        ngrun.run(lock_deck(corner, fit, reference_start, stop), lock_folder, "lock")
+        lock = lock_figures(corner, ngrun.read_columns(lock_folder / "lock.txt", LOCK_SIGNALS), reference_start)
+        delay = divider_delay(corner, folder, lock["pulse_offset_s"])
+        trim, trim_error, errors = trim_choice(lock["replica_delay_s"], lock["injector_delay_s"] + delay, period / 16)
+        chosen = {"band": fit["band"], "code": fit["code"], "trim": trim, "pulse_offset_s": lock["pulse_offset_s"]}
 
-    print(f"# behavioural oscillator and dividers fitted at {corner.name}, band {band}, code {chosen['code']}; the rest schematic")
+        stage(folder)
+        log = ngrun.run(settle_deck(corner, fit, delay, chosen, reference_start, "settle.txt"), folder, "settle")
+        wave = ngrun.read_columns(folder / "settle.txt", SIGNALS)
+        result = measure(corner, wave, fit["code"])
+    except (MeasureError, ngrun.SimulationError) as failure:
+        print(f"# {failure}")
+        print_cpu()
+        return 1
+
+    print(f"# phase-domain oscillator and dividers fitted at {corner.name}, band {fit['band']}; the rest schematic,"
+          " ilcm_logic in d_cosim")
+    # the row's figure stands only once the slow gear has its window
+    if not result["slow_gear"]:
+        print(f"# the slow gear was not reached by {result['end_ns']:.0f} ns, so freq_error_ppm is not given;"
+              f" the last 64 reference cycles were {result['freq_error_signed_ppm']:+.3f} ppm off")
+        result["unsettled_error_ppm"] = result.pop("freq_error_ppm")
     for key, value in result.items():
         print(f"{key} = {value:.3f}" if isinstance(value, float) else f"{key} = {value}")
-    print(f"code_start = {chosen['code']}")
-    check = figures["check"]
-    print(f"tank_check_error_ppm = {(check['fitted'][0] / check['target_hz'] - 1) * 1e6:.1f}")
-    print(f"tank_check_swing_v = {check['fitted'][1]:.4f}")
-    print(f"tank_scale = {figures['scale']:.5f}")
-    print(f"tank_l_nh = {figures['beh_l'] * 2e9:.4f}")
-    print(f"limiter_ma = {figures['beh_ilim'] * 1e3:.4f}")
-    print(f"tank_load_ff = {figures['beh_cload'] * 1e15:.2f}")
-    print(f"divider_delay_ps = {figures['beh_div_delay'] * 1e12:.2f}")
+    print(f"code_start = {fit['code']}")
+    print(f"trim = {trim}")
+    print(f"trim_error_ps = {trim_error * 1e12:.2f}")
+    print(f"band = {fit['band']}")
+    print(f"oscillator_runs = {fit['runs']}")
+    print(f"f_start_error_ppm = {(fit['f_start_hz'] / (16 * corner.fref) - 1) * 1e6:.1f}")
+    print(f"gain_khz_per_lsb = {fit['gain_hz_per_lsb'] / 1e3:.1f}")
+    print(f"swing_v = {fit['amplitude_v'] / 2:.4f}")
+    print(f"amplitude_slope_mhz_per_v = {fit['slope_hz_per_v'] / 1e6:.1f}")
+    print(f"amplitude_tau_ns = {fit['tau_s'] * 1e9:.3f}")
+    print(f"tank_l_nh = {fit['inductance_h'] * 1e9:.4f}")
+    print(f"tank_cside_pf = {fit['cside_f'] * 1e12:.4f}")
+    print(f"injector_load_ff = {fit['cinj_f'] * 1e15:.2f}")
+    print(f"divider_delay_ps = {delay * 1e12:.2f}")
+    print(f"injector_delay_ps = {lock['injector_delay_s'] * 1e12:.2f}")
+    print(f"i16_ma = {lock['i16_ma']:.4f}")
+    print(f"charge_per_pulse_fc = {lock['charge_pc'] * 1e3:.1f}")
+    print(f"window_load_ppm = {lock['window_load_ppm']:.2f}")
+    print(f"charge_outside_window = {lock['outside_fraction']:.4f}")
     print(f"soa_violations = {len(ngrun.soa_violations(log))}")
+    summary = {"corner": corner.name, "band": fit["band"], "code": result["code_end"], "trim": trim,
+               "holds": result["holds"], "code_start": fit["code"], "freq_error_ppm": round(abs(result["freq_error_signed_ppm"]), 3),
+               "slow_gear": result["slow_gear"], "gear_ns": round(result["gear_ns"], 1), "slot": SLOT_TEXT}
+    (folder / "settle.json").write_text(json.dumps(summary, indent=1) + "\n")
+    print_cpu()
+    return 1 if result["cal_fail"] or result["band_end"] != fit["band"] else 0
+
+
+def print_cpu():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":
-    from characterise import characterise
-    main(ngrun.corner_from_env(), ngrun.work_dir("settle"), characterise)
+    sys.exit(main(ngrun.corner_from_env(), ngrun.work_dir("settle")))

@@ -102,6 +102,31 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - A CMOS edge into a copy of tank_buffer cuts the copy off, and its delay follows the CMOS edge over corners.
      - The copy's first stage sees an edge shaped like the tank's, or a 3-bit trim set by a centring step.
      - Bench ``model`` in ``signoff run``, row replica_error, at the trim code nearest zero at tt, slow and fast. ``make replica`` prints the error at every trim code. The centring step in the sequencer sets the trim at a cold start.
+   * - 19
+     - blocker
+     - A fine string spanning only the steep part of C(V), with the coarse segments at the rails, leaves about 14 LSB (3.8 MHz) on one code at every segment boundary, and the loop dithers across that jump.
+     - Every code moves the frequency by about the same step: taps spaced by C(V) along a rail-to-rail string, or a separate fine varactor over its whole C(V) with coarse steps that overlap by 30%.
+     - Not made yet: the varactor DAC is redesigned with the tuning element, before the capbank is drawn. Listed on ``signoff/pending`` (dac_linearity).
+   * - 20
+     - blocker
+     - The spur budget added its terms as powers, but they are tones at fref locked to the pulse and add as amplitudes at their worst phase (-35.9 dBc all in phase).
+     - Terms add as amplitudes: slope, residual offset and output chain budgeted so, and bench ``locked`` fits the spur against fL and slope.
+     - Not made yet: the slope, the pulse and the output chain are mended with the tuning element and the injector. Bench ``locked`` prints the spur at the stored calibration at every corner (-31.71 / -32.99 / -33.13 dBc at tt / slow / fast by hand on 2026-12-21). Listed (spur).
+   * - 21
+     - blocker
+     - Injection lifts the amplitude, so with a slope S the lock range's midpoint sits at θc = atan(2Q·S/f0), which neither the model nor the settling run carried, and a static offset read at a hand preset says nothing of the spur at the loop's equilibrium.
+     - Whole-chain benches start from a stored calibration that ``scripts/calibration.py`` writes from a named run of bench ``settle``, and bench ``locked`` prints the flop clock's lead on div_i (project row lead, at most 1.0 ps), so a stale calibration fails. The amplitude state of the model and centring's θc correction are not made yet.
+     - Bench ``locked`` at every corner (lead +2.55 / -4.78 / +7.01 ps at tt / slow / fast in the slot nearest the flop's zero, by hand on 2026-12-21, missed and listed). Bench ``settle`` at every corner (no slow gear by 2000 ns at any corner in runs by hand on 2026-12-21, so no freq_error_ppm; lock_corners listed). Amplitude state and θc listed (model_amplitude_state).
+   * - 22
+     - major
+     - A slot slip after locked keeps the output at exactly 16·fref, so no count sees it, and the slow gear walks the offset to the lock edge with locked high.
+     - lock_detect clears locked after a run of same-sign decisions longer than the slow gear makes in lock, and the sequencer aligns the slot again.
+     - Not made yet. Listed (slot_slip).
+   * - 23
+     - major
+     - The CI budget added up to 217 CPU minutes, but the loop needs about 390 ns from reset through one hold and the 64-cycle window (about 44 minutes, not 32), and a settling run with transistor injector, replica, flop and DAC could not be assumed at 6 minutes.
+     - Loop at 40 minutes. Settle measured at one corner before its share was fixed. The whole of CI near 225 CPU minutes, recorded in the datasheet's CPU table from a clean-clone run.
+     - The datasheet's CPU table from the clean-clone run of ``.ci/run`` (the clean-clone run of 2026-12-21). Bench ``loop`` takes 46.7 CPU minutes at tt by hand (listed). Bench ``settle`` takes 29 to 41 CPU minutes a corner by hand at 2000 ns (listed), 1000 ns in CI.
 
 Review of the first loop
 ------------------------
@@ -192,3 +217,98 @@ The first whole transistor loop did not lock at tt. It was read as a designer re
      - Documents quoted block figures from older netlists, ``make plots`` lacked matplotlib, the README named missing folders, and the CI aim was not recorded.
      - Figures are from runs of the committed netlists and name the run; matplotlib is in requirements.txt; the run table gives each bench's CPU time.
      - README and datasheet.
+
+Review of the calibrated loop
+-----------------------------
+
+The calibrated loop locked at tt and ran every row at three corners, but the spur, the lock range at slow, the flop's decisions at slow and fast and some cold starts missed. A second reading of it (netlists, benches, logic, model and pending list, with runs of the locked, injector, osc and agree decks and of the model's cold starts) traced these to the tuning element, the tank's frequency against amplitude, the injector's timing and the calibration, and found the benches too costly for CI. Rows R8 to R11 and R14 are mended here. The others are the next repairs, made before the capbank is drawn, and each stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Repair
+     - Test or run
+   * - R1
+     - blocker
+     - The varactor DAC barely tunes near every 64-code boundary: 0.05 MHz a code over codes 371 to 401 at slow band 0 against 0.30 to 0.36 elsewhere, 0.02 over 560 to 590 at fast band 7. The slow and fast presets sat there.
+     - Not made yet: taps spaced by C(V) along a rail-to-rail string, or a separate fine varactor (finding 19).
+     - Listed (dac_linearity).
+   * - R2
+     - blocker
+     - The tank's frequency falls with amplitude (-67 MHz per unit over the decay from +30%), set by the Colpitts divider shunted by the emitters' large-signal conductance. That sets most of the -31.7 dBc spur at tt.
+     - Not made yet: feedback fraction, tail and divider capacitance together at every corner, with start-up gain kept.
+     - Listed (spur, amplitude_slope).
+   * - R3
+     - major
+     - Pulse width and p-to-n spacing follow gate delay (90 / 140 / 62 ps and 111 / 145 / 88 ps at tt / slow / fast), so fL is 11.3 MHz at slow.
+     - Not made yet: both edges from the reference edge, width and spacing from starved cells biased by a DLL.
+     - Listed (injection_lock_range, lock_range, pulse_dll).
+   * - R4
+     - major
+     - tspc_div4 hangs on the injector's ref_clk, so ref_clk's delay repeats with period 4 (-38.9 dBc at fref/4).
+     - Not made yet: ref_buffer gets a second output for the logic's divider. Bench ``locked`` now prints the fref/4 spurs.
+     - Bench ``locked`` at every corner (-36.1 / -42.2 / -39.1 dBc by hand). Listed (ref_div).
+   * - R5
+     - minor
+     - The CML bias line dips 5.2 mV a reference period, and the single-ended chain after output_buffer turns amplitude into duty and phase.
+     - Not made yet: own bias leg and decoupling, a differential limiter.
+     - Listed (output_chain).
+   * - R6
+     - major
+     - Supplies are ideal in the whole-chain benches.
+     - Not made yet: a package model and drawn decoupling.
+     - Listed (package_model).
+   * - R7
+     - major
+     - Five MOS devices exceed the model card's 1.6 V at fast: the bank switches' level-shifter node carries RF, and the replica's LV device sees vdd.
+     - Not made yet: series rppd at each switch gate, the replica's device moved to HV or cascoded.
+     - Bench ``locked``, row soa (5 at fast by hand). Listed (soa).
+   * - R8
+     - major
+     - static_offset and spur were read at codes picked by hand runs. The flop clock led div_i by +9.3 / +5.1 / +0.2 ps at tt / slow / fast in the same runs, so the tracking's own equilibrium sat elsewhere.
+     - Bench ``locked`` starts from the stored calibration, runs the chain alone at the stored code, and gives static_offset as the injection angle at the flop's zero (the angle less the flop clock's lead on div_i, plus half the limit cycle). It prints the lead for its own row (at most 1.0 ps), so a stale calibration fails.
+     - Bench ``locked`` at every corner (5.50 / 5.54 / 11.77 ps in the slot nearest the flop's zero by hand on 2026-12-21, missed at fast and listed with the lead row).
+   * - R9
+     - major
+     - lock_count bounds the frequency only to fref/10 over ten cycles.
+     - Bench ``cycles`` prints the injection angle's drift over its ten cycles, held at 2 ps by its own row. The cause of the slow drift in bench ``locked`` is not found yet.
+     - Bench ``cycles`` at every corner (6.64 / 2.10 / 1.57 ps by hand on 2026-12-21, missed at tt and slow, listed). Listed (angle_drift).
+   * - R10
+     - blocker
+     - CI took 364 CPU minutes (88 minutes on 8 cores) before the layout, the flow, the settling runs and three faults.
+     - Whole-chain benches start from an operating point with the tank kicked, the replica's runs start from an operating point, ISF and .noise run at slow alone, bench ``locked`` drops the tracking filter, every bench runs its ngspice runs one after another, and every bench's ``minutes`` is at most twice its share.
+     - The datasheet's CPU table from the clean-clone run (the clean-clone run of 2026-12-21).
+   * - R11
+     - blocker
+     - lock_corners did not run in CI, and the hand runs with a 5 GHz behavioural tank cost about 60 CPU minutes a corner and never settled.
+     - Bench ``settle``: a phase-domain oscillator and dividers fitted in the bench's own runs at the corner, the injector, reference buffer, replica, flop and DAC as transistors, the logic in d_cosim, each corner's own trim.
+     - Bench ``settle`` at tt, slow and fast (no slow gear by 2000 ns at any corner in runs by hand on 2026-12-21, so no freq_error_ppm; lock_corners listed).
+   * - R12
+     - blocker
+     - Centring's down-edge look runs in whatever slot the up-edge's slip left, so some starts end in cal_fail (8 of 16 slots at fast, 309.75 MHz).
+     - Not made yet: align again after each edge's relock, end a look at the first beat decision.
+     - Listed (cold_start, centring_slot).
+   * - R13
+     - blocker
+     - The alignment offset is a fixed 32 LSB, about 11.6 MHz at slow against fL 11.3 MHz, and TRACK cannot leave a wrong slot.
+     - Not made yet: the offset in the band's own codes, TRACK back to alignment after a run of half the edge span.
+     - Listed (cold_start, align_offset).
+   * - R14
+     - major
+     - The logic bench's slow and fast parameter sets were typed in from before the replica's trim, so every slow and fast cold start was a listed miss.
+     - The tt, slow and fast sets come from ``tests/cases/logic_corners.json``, which ``scripts/logic_corners.py`` writes from a named run of bench ``model`` at each corner. Slow and fast cold starts are checked cases.
+     - Bench ``logic`` (49 cases, 0 failures and 1 listed miss (the gear change at L + 1), every slow and fast cold start checked, by hand on 2026-12-21).
+   * - R15
+     - major
+     - Centring's edge search takes most of the cold-start budget (worst 20.85 us over the grid at tt).
+     - Not made yet: edge searches from 0.75 fL_min, 16-LSB steps, then bisection by 8 and 4.
+     - Listed (cold_start).
+   * - R16
+     - minor
+     - Nothing switches the hold path's tails off after alignment.
+     - Not made yet: the sequencer drives the hold path's enable.
+     - Listed (hold_path_off).

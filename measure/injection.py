@@ -103,3 +103,32 @@ def wrong_decisions(early, angles):
     if not np.all(np.isin(early, (0.0, 1.0))) or not np.all(np.isfinite(angles)):
         raise ValueError("decisions must be 0 or 1 and angles finite")
     return int(np.count_nonzero(early != (angles > 0)))
+
+
+def angle_drift(angles, group=4):
+    """Drift of a per-cycle angle over its whole record, with a pattern repeating every `group` cycles removed.
+
+    The angle repeats a pattern at the clk_logic rate, so the first and last whole groups are
+    averaged and their difference is scaled from the span between them to the record's span."""
+    angles = np.asarray(angles, dtype=float)
+    if angles.ndim != 1 or not np.all(np.isfinite(angles)):
+        raise ValueError("angles must be a finite 1-D array")
+    if group < 1 or angles.size <= group:
+        raise ValueError(f"{angles.size} angles, more than {group} needed")
+    first = angles[:group].mean()
+    last = angles[-group:].mean()
+    return float((last - first) * (angles.size - 1) / (angles.size - group))
+
+
+def flop_zero_angle(angle, lead):
+    """Injection angle where the flop's clock meets div_i.
+
+    Both are in seconds. The angle is positive where the injected current comes after the tank_p
+    trough; the lead is the flop clock's time less that of the nearest div_i edge, as phase_error
+    gives it. Moving the tank later moves div_i and the trough by the same time, so the angle at
+    the flop's zero is the angle less the lead."""
+    angle = np.asarray(angle, dtype=float)
+    lead = np.asarray(lead, dtype=float)
+    if angle.size == 0 or lead.size == 0 or not (np.all(np.isfinite(angle)) and np.all(np.isfinite(lead))):
+        raise ValueError("angle and lead must be finite and not empty")
+    return float(angle.mean() - lead.mean())

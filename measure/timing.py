@@ -103,3 +103,47 @@ def trim_choice(errors):
         raise MeasureError("trim errors must be finite, one a code, at least two codes")
     code = int(np.argmin(np.abs(errors)))
     return code, float(errors[code]), float(np.max(np.abs(np.diff(errors))))
+
+
+def _edge_times(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges must be finite and in time order")
+    return edges
+
+
+def swallowed_cycles(edges, period, ratio, start, stop):
+    """Input cycles swallowed between start and stop by a divider of the given ratio.
+
+    Each output period that ends in the window is rounded to whole input cycles. A period more than a
+    quarter cycle off a whole number is a runt or a stretched edge, and an error rather than a count."""
+    edges = _edge_times(edges)
+    if edges.size == 0 or edges[0] > start:
+        raise MeasureError(f"no output edge before {start:.6g} s")
+    ends = np.nonzero((edges > start) & (edges <= stop))[0]
+    if ends.size == 0 or edges[ends[-1]] < stop - (ratio + 1) * period:
+        raise MeasureError(f"the output stops before {stop:.6g} s")
+    cycles = (edges[ends] - edges[ends - 1]) / period
+    whole = np.round(cycles)
+    if np.any(np.abs(cycles - whole) > 0.25) or np.any(whole < 1):
+        raise MeasureError(f"an output period of {cycles[np.argmax(np.abs(cycles - whole))]:.2f} input cycles")
+    return int(np.sum(whole - ratio))
+
+
+def hold_shift(edges, period, ratio, before, after, cycles):
+    """How far the output edges moved from one window to a later one, given the input cycles swallowed.
+
+    A window's phase is its edges' mean position modulo the output period; the swallowed cycles
+    settle which whole output periods lie between the two."""
+    edges = _edge_times(edges)
+    output = ratio * period
+
+    def phase(window):
+        inside = edges[(edges >= window[0]) & (edges < window[1])]
+        if inside.size < 3:
+            raise MeasureError(f"{inside.size} output edges in {window[0]:.6g} to {window[1]:.6g} s")
+        wrapped = (inside - inside[0] + 0.5 * output) % output - 0.5 * output
+        return inside[0] + np.mean(wrapped)
+
+    moved = phase(after) - phase(before) - cycles * period
+    return cycles * period + (moved + 0.5 * output) % output - 0.5 * output

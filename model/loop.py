@@ -204,8 +204,9 @@ def phase_step_response(params, step_s, cycles=64, offset_hz=0.0):
     return times, delays
 
 
-def rows(params, registers=None):
-    """Every model row with its CPU seconds."""
+def rows(params, registers=None, jitter=True):
+    """Every model row with its CPU seconds; jitter=False leaves out the jitter row, for a set
+    without noise figures."""
     functions = {
         "lock_range_mhz": lambda: lock_range_mhz(params),
         "tracking_bw_khz": lambda: tracking_bw_khz(params, registers),
@@ -214,6 +215,8 @@ def rows(params, registers=None):
         "ramp_fall_unlocked_cycles": lambda: ramp_fall_unlocked_cycles(params, registers),
         "jitter_ps": lambda: jitter_ps(params),
     }
+    if not jitter:
+        del functions["jitter_ps"]
     figures = {}
     seconds = {}
     for name, function in functions.items():

@@ -33,9 +33,9 @@ BENCHES = {
     "divider": Bench("divider.py", "divider chain", DIVIDER_CELLS,
                      ["fin_ghz", "div_ok", "div_period_error_ps", "delay_ps", "hbt_vce_min", "hbt_vce_max",
                       "hbt_vbc_max", "sense_p_vbe_min", "i_vdd_ma", "soa_violations"], ["spice/divider.sp"]),
-    "hold": Bench("hold.py", "divider chain (hold)", DIVIDER_CELLS,
-                  [f"position{k}_{name}" for k in range(8) for name in ("shift_ps", "fall_shift_ps")] + ["hold_ok"],
-                  ["benches/divider.py", "spice/divider.sp"]),
+    "hold": Bench("hold.py", "cml_div23 (hold)", ["bias", "tank_buffer", "cml_div23"],
+                  [f"position{k}_{name}" for k in range(8) for name in ("shift_ps", "fall_shift_ps")]
+                  + ["swallowed", "worst_error_ps", "hold_ok"], ["benches/divider.py"]),
     "dac": Bench("dac.py", "varactor_dac", ["varactor_dac", "capbank"],
                  ["dac_settle_ns", "dac_gate_settle_ns", "dac_lsb_mv_mean", "dac_lsb_mv_max", "dac_reversals",
                   "string_current_ua", "dac_mos_peak_v", "soa_violations"]),
@@ -46,7 +46,7 @@ BENCHES = {
     "osc": Bench("osc.py", "bias, colpitts, capbank, tank_buffer",
                  ["bias", "colpitts", "capbank", "varactor_dac", "tank_buffer", "output_buffer", "injector"],
                  ["low_ghz", "high_ghz", "overlap_pct", "span_step_ratio_min", "collector_dc_mv", "startup_ns",
-                  "swing_v", "f_band3_code512_ghz", "dac_gain_mhz_per_lsb", "osc_current_ma", "soa_violations"],
+                  "swing_v", "dac_gain_mhz_per_lsb", "osc_current_ma", "soa_violations"],
                  ["spice/oscillator.sp", "spice/coil_pi.sp"]),
     "injector": Bench("injector.py", "ref_buffer, injector", ["bias", "ref_buffer", "injector", "tspc_div4", "replica"],
                       ["i16_ma", "fl_mhz_estimate", "pulse_width_ps", "peak_ma", "centre_to_current_ps",
@@ -59,17 +59,6 @@ BENCHES = {
                      ["benches/divider.py", "spice/divider.sp"]),
 }
 
-# osc and hold run two ngspice processes at a time; here they get one, so that the set's CPU time is
-# that of one core and no run shares the machine with another of the set
-ONE_WORKER = """
-import concurrent.futures, runpy, sys
-class OneWorker(concurrent.futures.ThreadPoolExecutor):
-    def __init__(self, max_workers=None, *args, **kwargs):
-        super().__init__(1, *args, **kwargs)
-concurrent.futures.ThreadPoolExecutor = OneWorker
-sys.argv = sys.argv[1:]
-runpy.run_path(sys.argv[0], run_name="__main__")
-"""
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
@@ -107,7 +96,7 @@ def run(name, corner):
         "netlists": netlist_dates(),
         "bench_sha1": hashlib.sha1((ROOT / "benches" / bench.script).read_bytes()).hexdigest()[:10],
     }
-    command = [sys.executable, "-c", ONE_WORKER, str(ROOT / "benches" / bench.script)]
+    command = [sys.executable, str(ROOT / "benches" / bench.script)]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
     done = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -44,3 +45,23 @@ def test_offset_refuses_a_garbled_run():
         flop_local.offset_ps(wave)
     with pytest.raises(ngrun.SimulationError):
         ngrun.read_columns(CASE, flop_local.COLUMNS[:-1])
+
+
+def pulse_edges(deck, name, stop):
+    """Rising-edge midpoints of a pulse source in the flop deck, up to stop."""
+    hit = re.search(rf"(?im)^{name}\s+\S+\s+0\s+pulse\(0 \{{vdd_logic\}} (\S+)p (\S+)p \S+p \S+p (\S+)p\)", deck)
+    delay, rise, period = (float(value) * 1e-12 for value in hit.groups())
+    edges = delay + rise / 2 + period * np.arange(int(stop / period) + 1)
+    return edges[edges < stop]
+
+
+def test_deck_walks_d_across_clk_in_quarter_picoseconds():
+    deck = (Path(flop_local.__file__).parent / "flop.sp").read_text()
+    stop = float(re.search(r"(?m)^\.tran \S+ (\S+)n", deck).group(1)) * 1e-9
+    clock = pulse_edges(deck, "vclk", stop)
+    data = pulse_edges(deck, "vd", stop)
+    assert clock.size == data.size
+    assert clock[-1] + flop_local.SETTLE < stop
+    skews = (clock - data) * 1e12
+    assert np.diff(skews) == pytest.approx(0.25, abs=1e-6)
+    assert skews[0] < -8 and skews[-1] > 8

@@ -20,7 +20,7 @@ C {lab_pin.sym} 2800 360 0 1 {name=l281 sig_type=std_logic lab=gnd}
 T {gate driver and tail switch at a twelfth: r0 steps on the rising edge of pulse_centre} 0 -1520 0 0 0.25 0.25 {}
 T {gate driver} 560 -1330 0 0 0.2 0.2 {}
 T {switch and steering device, 0.29 mA into RR0 (667 Ohm): a 0.19 V step} 680 -680 0 0 0.2 0.2 {}
-T {CR0 with the pair's own input load sets the r0 edge; kept small, because the replica has no time to spare ahead of its trim} 760 -1500 0 0 0.2 0.2 {}
+T {CR0 (3.6 fF) with the pair's own input load sets the r0 edge; it is kept small because its delay grows less at slow than a trim step, so cutting it narrows the spread of best codes over corners} 760 -1500 0 0 0.2 0.2 {}
 T {vref0 sits at the middle of the r0 step} 900 -660 0 0 0.2 0.2 {}
 T {tank_buffer copy: limiting pair (0.5 mA tail, 1 kOhm, 0.5 V swing); it drives the div23 copy's clock pairs directly, and with less swing they no longer switch cleanly cold at fast} 1080 -1470 0 0 0.2 0.2 {}
 N 0 -1400 120 -1400 {lab=vdd_logic}
@@ -96,10 +96,10 @@ N 280 -960 400 -960 {lab=sw}
 N 400 -960 520 -960 {lab=sw}
 C {lab_pin.sym} 120 -960 0 0 {name=l400 sig_type=std_logic lab=sw}
 N 120 -960 120 -930 {lab=sw}
-C {sg13g2_pr/cap_cmim.sym} 120 -900 0 0 {name=CTF model=cap_cmim w=1.95e-6 l=1.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 -900 0 0 {name=CTF model=cap_cmim w=2.3e-6 l=2.3e-6 m=1 spiceprefix=X}
 N 120 -870 120 -850 {lab=gnd}
 C {lab_pin.sym} 120 -850 0 0 {name=l420 sig_type=std_logic lab=gnd}
-T {CTF, 6 fF fixed: moves the whole trim later, most at slow, so every corner finds its zero inside codes 0 to 15} 80 -1060 0 0 0.2 0.2 {}
+T {CTF, 8.3 fF fixed: moves every corner later by about the same number of codes, and places the range} 80 -1060 0 0 0.2 0.2 {}
 N 160 -960 160 -930 {lab=sw}
 C {sg13g2_pr/cap_cmim.sym} 160 -900 0 0 {name=CT3 model=cap_cmim w=3.03e-6 l=3.03e-6 m=1 spiceprefix=X}
 N 160 -870 160 -840 {lab=tk3}
@@ -140,7 +140,7 @@ C {sg13g2_pr/rppd.sym} 780 -760 0 0 {name=RSW w=1.25e-6 l=3.0e-6 model=rppd body
 C {sg13g2_pr/rppd.sym} 700 -1250 0 0 {name=RSWB w=0.5e-6 l=46.44e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 740 -1250 0 0 {name=CSWB model=cap_cmim w=8.94e-6 l=8.94e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 780 -1250 0 0 {name=RR0 w=1.0e-6 l=2.31e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 860 -1250 0 0 {name=CR0 model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 860 -1250 0 0 {name=CR0 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
 C {lab_wire.sym} 820 -1100 0 0 {name=l105 sig_type=std_logic lab=r0}
 C {sg13g2_pr/rppd.sym} 960 -1250 0 0 {name=RV1 w=0.5e-6 l=7.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 960 -760 0 0 {name=RV2 w=0.5e-6 l=107.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}

@@ -12,8 +12,7 @@ from cocotb.triggers import ValueChange
 sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parents[2])]
 import bringup_c  # noqa: E402
 from link import CYCLES_PER_TICK  # noqa: E402
-from logic_cases import COLD_START_US, OUTSIDE_HZ, Case, start, state  # noqa: E402
-from model.parameters import Parameters  # noqa: E402
+from logic_cases import COLD_START_US, OUTSIDE_HZ, SETS, Case, start, state  # noqa: E402
 
 POLL_CYCLES = 64
 POLL_LIMIT = 64
@@ -96,7 +95,7 @@ def settings(latency=None, poll_cycles=POLL_CYCLES, poll_limit=POLL_LIMIT):
 @cocotb.test()
 async def cold_start_locks(dut):
     case = Case("cold start at 312.5 MHz")
-    plant, link = await start(dut, Parameters.typical())
+    plant, link = await start(dut, SETS["tt"])
     bringup = Bringup(dut, link)
     found = bringup_c.Calibration()
     result = await bringup.call("ilcm_cold_start", settings(), found)
@@ -122,7 +121,7 @@ async def warm_start_locks(dut):
         case.done()
         return
     calibration = bringup_c.Calibration(stored["band"], stored["code"], stored["trim"])
-    plant, link = await start(dut, Parameters.typical())
+    plant, link = await start(dut, SETS["tt"])
     searched = []
     restarted = []
 
@@ -157,7 +156,7 @@ async def errors(dut, fault):
                 "timeout": ("ILCM_TIMEOUT", "not locked after 2 polls of 16 cycles"),
                 "cal_fail": ("ILCM_CAL_FAIL", "cal_fail after")}[fault]
     case = Case(f"error {fault}")
-    params = Parameters.typical()
+    params = SETS["tt"]
     fref = None
     if fault == "cal_fail":
         fref = (min(params.frequency(band, 1023) for band in range(8)) - OUTSIDE_HZ) / 16

@@ -12,8 +12,11 @@ import cocotb
 
 sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parents[2])]
 from link import CYCLES_PER_TICK, Link, reset  # noqa: E402
-from model.parameters import Parameters  # noqa: E402
+from model.parameters import load_corner_sets  # noqa: E402
 from model.plant import Plant  # noqa: E402
+
+# tt, slow and fast sets from runs of bench model, written by scripts/logic_corners.py
+SETS = load_corner_sets(Path(__file__).resolve().parents[2] / "tests/cases/logic_corners.json")
 
 COLD_START_US = 20.0
 SLOW_START_US = 60.0
@@ -36,29 +39,10 @@ STATES = ["RESET", "START", "BAND_SEARCH", "FINE", "INJECT", "ALIGN", "CENTRE", 
 
 # Checks that fail for a known reason and stay in as listed misses: a pattern that the
 # whole case name matches, the check, and the reason. The first match gives the reason.
-REPLICA = ("the model's slow and fast sets carry bench replica's error (+273.5 / +138.9 ps), which puts the "
-           "flop's zero 73 / 61 ps past an output period, beyond trim 15 (+10.5 ps) and the lock angle, so "
-           "tracking slews the code until TRACK_LIMIT gives cal_fail; the replica_error row is open")
-CENTRING = ("centring puts the code at the midpoint of the lock edges, found in 8-LSB steps, and trims the flop "
-            "to that code, which leaves -3.2 MHz at tt and 312.5 MHz against 3.12 MHz (trim 13; trim 9 is "
-            "about 0 MHz)")
-RELOCK = ("after lock_lost the sequencer realigns with the cold trim and no centring; a fine residual near "
-          "+1 count leaves the right slot reading about +0.4 ps early, so ALIGN stops one slot late "
-          "(lead -199 ps) and TRACK times out to cal_fail")
-TT_312 = r"cold_start tt 312\.5 MHz|reference_loss .*|reset_in_state .*|slot_alignment .*|warm_start|" \
-         r"gear_change .*|offset_step .*"
+GEAR_LATE = ("with bench model's tt set and one logic cycle more loop latency than the register's L, the fast gear "
+             "needs 2.48 us to change gear against the case's 2 us (the gear rule at L + 1)")
 LISTED = [
-    (r"cold_start (slow|fast) .*", "locked within 20 us", REPLICA),
-    (r"cold_start (slow|fast) .*", "no cal_fail", REPLICA),
-    (r"cold_start slow .*|cold_start fast (312\.5|318\.75) MHz", "every alignment ends on the right slot, reading late",
-     REPLICA),
-    (r"offset_step to 25 MHz", "every alignment ends on the right slot, reading late after relock", RELOCK),
-    (r"offset_step to 25 MHz", "locked again within 20 us", RELOCK),
-    (r"offset_step to 25 MHz", "lock held after relock", RELOCK),
-    (r"offset_step to 25 MHz", "plant locked after relock", RELOCK),
-    (r"offset_step to 25 MHz", "centred within the spur budget after relock", RELOCK),
-    *((TT_312, "centred within the spur budget" + after, CENTRING)
-      for after in ("", " after relock", " after release", " after warm start")),
+    (r"gear_change latency \+1", "gear change within 2 us of tracking", GEAR_LATE),
 ]
 
 
@@ -249,15 +233,15 @@ async def cold_start_checks(case, dut, params, fref=None, slot=0, temperature=No
 
 # cases
 
-CORNERS = {"tt": Parameters.typical, "slow": Parameters.slow, "fast": Parameters.fast}
+CORNERS = list(SETS)
 REFERENCES = (306.25e6, 312.5e6, 318.75e6)
 
 
 @cocotb.test()
-@cocotb.parametrize(corner=list(CORNERS), fref=list(REFERENCES))
+@cocotb.parametrize(corner=CORNERS, fref=list(REFERENCES))
 async def cold_start(dut, corner, fref):
     case = Case(f"cold_start {corner} {fref / 1e6:g} MHz")
-    await cold_start_checks(case, dut, CORNERS[corner](), fref)
+    await cold_start_checks(case, dut, SETS[corner], fref)
     case.done()
 
 
@@ -265,7 +249,7 @@ async def cold_start(dut, corner, fref):
 @cocotb.parametrize(fref=[309.1e6, 316.3e6])
 async def off_grid(dut, fref):
     case = Case(f"off_grid {fref / 1e6:g} MHz")
-    await cold_start_checks(case, dut, Parameters.typical(), fref)
+    await cold_start_checks(case, dut, SETS["tt"], fref)
     case.done()
 
 
@@ -273,7 +257,7 @@ async def off_grid(dut, fref):
 @cocotb.parametrize(side=["below", "above"])
 async def outside_every_band(dut, side):
     case = Case(f"outside_every_band {side}")
-    params = Parameters.typical()
+    params = SETS["tt"]
     table = [params.frequency(band, code) for band in range(8) for code in (0, 1023)]
     target = min(table) - OUTSIDE_HZ if side == "below" else max(table) + OUTSIDE_HZ
     plant, link = await start(dut, params, target / 16)
@@ -298,7 +282,7 @@ async def outside_every_band(dut, side):
 @cocotb.parametrize(gap_cycles=[4, 3125])
 async def reference_loss(dut, gap_cycles):
     case = Case(f"reference_loss {gap_cycles} cycles")
-    plant, link, locked_us = await cold_start_checks(case, dut, Parameters.typical())
+    plant, link, locked_us = await cold_start_checks(case, dut, SETS["tt"])
     if locked_us is None:
         case.done()
         return
@@ -340,7 +324,7 @@ async def reference_loss(dut, gap_cycles):
 @cocotb.parametrize(offset_mhz=["fL+1", 25, 40])
 async def offset_step(dut, offset_mhz):
     case = Case(f"offset_step to {offset_mhz} MHz")
-    plant, link, locked_us = await cold_start_checks(case, dut, Parameters.typical())
+    plant, link, locked_us = await cold_start_checks(case, dut, SETS["tt"])
     if locked_us is None:
         case.done()
         return
@@ -372,7 +356,7 @@ async def offset_step(dut, offset_mhz):
 @cocotb.parametrize(target=STATES)
 async def reset_in_state(dut, target):
     case = Case(f"reset_in_state {target}")
-    params = Parameters.typical()
+    params = SETS["tt"]
     if target == "CAL_FAIL":
         # a reference below every band, which the plant swaps for a good one during reset
         lowest = min(params.frequency(band, 1023) for band in range(8))
@@ -405,7 +389,7 @@ async def reset_in_state(dut, target):
 @cocotb.parametrize(slot=list(range(16)))
 async def slot_alignment(dut, slot):
     case = Case(f"slot_alignment from slot {slot}")
-    await cold_start_checks(case, dut, Parameters.typical(), slot=slot)
+    await cold_start_checks(case, dut, SETS["tt"], slot=slot)
     case.check("holds within 16", dut.dut.sequencer.holds.value.to_unsigned() <= 16,
                f"{dut.dut.sequencer.holds.value.to_unsigned()} holds in the last alignment")
     case.done()
@@ -414,12 +398,12 @@ async def slot_alignment(dut, slot):
 @cocotb.test()
 async def warm_start(dut):
     case = Case("warm_start")
-    plant, link, locked_us = await cold_start_checks(case, dut, Parameters.typical())
+    plant, link, locked_us = await cold_start_checks(case, dut, SETS["tt"])
     if locked_us is None:
         case.done()
         return
     band, code, trim = link.drive.band, link.drive.code, link.drive.trim
-    plant, link = await start(dut, Parameters.typical(), stored=(band, code, trim))
+    plant, link = await start(dut, SETS["tt"], stored=(band, code, trim))
     watch = Watch(link)
     watch.band = band
     locked_us = await until_locked(link, SLOW_START_US)
@@ -437,7 +421,7 @@ async def warm_start(dut):
 async def thermal_ramp(dut, direction):
     case = Case(f"thermal_ramp {direction}")
     first, last = RAMP_ENDS_C if direction == "rise" else RAMP_ENDS_C[::-1]
-    plant, link, locked_us = await cold_start_checks(case, dut, Parameters.typical(), temperature=first)
+    plant, link, locked_us = await cold_start_checks(case, dut, SETS["tt"], temperature=first)
     if locked_us is None:
         case.done()
         return
@@ -465,7 +449,7 @@ async def thermal_ramp(dut, direction):
 @cocotb.parametrize(extra=[0, 1])
 async def gear_change(dut, extra):
     case = Case(f"gear_change latency +{extra}")
-    plant, link = await start(dut, Parameters.typical(), extra_latency=extra)
+    plant, link = await start(dut, SETS["tt"], extra_latency=extra)
     entered = {}
 
     def watch(run):

@@ -68,9 +68,11 @@ On a fresh machine `bash .ci/run` does all the set-up and runs the main job, and
 | `make test` | installs the Python packages and runs the tests (pytest: measurement code, model, runner, register map, and the RTL's Icarus testbenches) |
 | `make all` | netlists the xschem leaf cells into `build/netlist/`, compiles ilcm_logic for d_cosim and regenerates `c/ilcm_registers.h` from `doc/registers.md` |
 | `make osc`, `make loop`, `make model`, `make locked`, `make cycles` | one bench at one corner while designing (`ILCM_CORNER=slow make osc`) |
-| `make agree`, `make settle` | the model bench's phase-step comparison and settling run at one corner |
+| `make agree`, `make settle` | the phase-step comparison and the settling run at one corner |
+| `make calibration` | writes `benches/calibration.json`, the stored calibration of the whole-chain benches, from the last settling runs at tt, slow and fast (`build/runs/settle`) |
+| `make logic_corners` | writes `tests/cases/logic_corners.json`, the logic bench's tt, slow and fast parameter sets, from the last model runs (`build/runs/model`) |
 | `make logic`, `make bringup`, `make reset` | the cocotb bench around the model, the C bring-up through ctypes, and the Icarus reset test |
-| `make divider`, `make hold`, `make replica`, `make injector`, `make dac`, `make output_buffer`, `make flop`, `make logic_cosim`, `make lock_range` | block benches |
+| `make divider`, `make hold` (cml_div23 alone, also in CI), `make replica`, `make injector`, `make dac`, `make output_buffer`, `make flop`, `make logic_cosim`, `make lock_range` | block benches |
 | `make model_rows` | the model's rows from its own typed-in parameter sets, without ngspice |
 | `make crossings`, `make crossings_hold` and the like | each block's shortest bench at slow_cold, fast_hot_low, passives_slow and passives_fast, results in `doc/crossings.md` |
 | `make plots` | redraws the PNG plots in `doc/` from the last `make loop` and `make osc` runs |

@@ -36,7 +36,9 @@ A part with a stored calibration has cal_valid tied high, so WARM comes out of r
 
 ALIGN reads the retimed decision LOCK_WAIT + DECISION_WAIT cycles after injection is enabled. An early read means the divided edge is still ahead, so a hold is issued and the next read comes DECISION_WAIT cycles after the hold falls. The first late read that follows an early one ends alignment. A late read with no early read before it also issues a hold, because a late slot is up to half a reference period behind and only a full turn of holds brings it back. A read after the 17th hold that does not end alignment gives CAL_FAIL: a first read just past the edge needs all 16 holds to come round (failure note on the alignment one hold short). The offset comes off as ALIGN ends and TRACK starts.
 
-For example, in the whole-loop run at tt the deck's reset and reference timing leave the divided edge one slot ahead. Injection comes on 61 ns into the run, the first read at 164 ns is early, one hold moves the edge by 200 ps, the next read is late and tracking starts at the stored code at 228 ns.
+For example, the whole-loop run at tt starts from an operating point with the tank kicked, and the reference's phase against the kick leaves the divided edge one slot ahead. Injection comes on 46 ns into the run, the first read at 148 ns is early, one hold moves the edge by 195 ps, the next read is late and tracking starts at the stored code at 212 ns.
+
+A warm start skips none of these waits. The flop is clocked once every 8 reference cycles (two clk_logic cycles) and its decision passes two retiming flops, so a read shows the phase of two to four cycles earlier. The first read must also wait for the 32-LSB step to pass the varactor gates (about 27 ns) and for the lock, and a read after a hold for the swallowed cycle to reach the flop.
 
 In TRACK the tracking filter starts from the aligned code. Its fast gear steps one LSB every LATENCY cycles, and after a 64-decision window with enough sign changes and at most 4 LSB of excursion it drops into the slow gear (a ±SLOW_K accumulator). The slow gear makes the sequencer go to LOCKED, which asserts `locked` and arms both monitors. TRACK_LIMIT cycles in TRACK without the slow gear give CAL_FAIL.
 
@@ -75,6 +77,6 @@ At LATENCY 9 the gear rule asks for 4 sign changes in 64 decisions, which a slow
 | RTL tests | `python3 -m pytest -q tests/test_rtl.py tests/test_registers.py` | track_filter cases, frequency counts at known periods and at fraction boundaries, reference stop, register reset values and read-back, header up to date, synthesis without latches |
 | reset bench | `python3 benches/reset.py` | every sequencer state reached in Icarus with the behavioural plant of tests/rtl/plant.sv, reset asserted in each, outputs counted for x and z |
 | d_cosim bench | `python3 benches/logic_cosim.py` | the co-simulated logic behind the kit's buffers against the same RTL alone in Icarus, cycle by cycle |
-| loop bench | `python3 benches/loop.py` | the whole transistor loop at tt from the straps, warm start |
+| loop bench | `python3 benches/loop.py` | the whole transistor loop at tt, warm start from the stored calibration and an operating point with the tank kicked |
 
 The behavioural plant steps Adler's equation every 100 ps with a lock range of 19 MHz and 0.3 MHz per LSB, places the replica clock just after a clk_logic edge and swallows an output cycle 0.5 ns after a hold rises. It is a test fixture and carries none of the characterised figures.

@@ -59,7 +59,7 @@ These come from `python3 -m model tt` (and `slow`, `fast`), model, with the para
 | ramp_fall_unlocked_cycles | 0 | 312500 | 312500 | 0.8, 0.02, 0.02 |
 | jitter_ps | 0.51 | 0.49 | 0.47 | under 0.01 each |
 
-Note that the jitter figures are not estimates of the circuit. No noise run exists yet, so the noise fields of these sets are the plan's jitter budget turned back into densities (oscillator 0.1 ps, reference path 0.4 ps, output buffer 0.3 ps at 19 MHz of lock range). The model bench replaces them with its own .noise and ISF runs.
+Note that the jitter figures are not estimates of the circuit. No noise run exists yet, so the noise fields of these sets are the plan's jitter budget turned back into densities (oscillator 0.1 ps, reference path 0.4 ps, output buffer 0.3 ps at 19 MHz of lock range). The model bench measures them at slow with its own .noise and ISF runs.
 
 At tt every one of the 416 cold starts locks, the median in 16.8 us and the worst in 20.85 us (310.75 MHz): 3.6 us of band search, 3.5 us of fine acquisition with four counts, 2.0 us in the two alignments, 10.9 us of centring (nearly all of it finding the lock edges) and 0.9 us of tracking. Centring leaves the code between 0.03 and 4.1 MHz below centre. The 32 runs beyond the spur's 3.06 MHz are at 312.25 and 312.75 MHz, where band 3's table changes its DAC gain at code 512. With centring off the worst cold start is 10.7 us.
 
@@ -75,6 +75,45 @@ At slow and fast no cold start locks. The replica's error from bench replica, mo
 
 All three take Rp 273 Ohm and Q 8.8 from the injector bench's tank constants, the flop's offset as the mean of bench flop's 10 mismatch samples (0.25 ps), and 1.5 ps a trim step from the plan, because the replica has no trim yet. No drift run exists, so each set uses the plan's estimate of 60 MHz over -40 to 125 C, falling with temperature.
 
+## Model bench
+
+Bench model (`benches/model.py`) measures every parameter at its corner with ngspice on the schematic netlists, runs the model on them and prints the model's rows with the block figures they rest on. Its runs go one after another. `benches/characterise.py` holds the runs, and the agree and settle benches call it for the parts they need.
+
+| Part | Runs | What for |
+|---|---|---|
+| bands | every band at code 512 (5 ns from a kick near the swing), then codes 0 and 1023 of each band within one band spacing of 16 times 306.25 to 318.75 MHz, the top band's code 0 and the bottom band's code 1023 | band search counts at code 512, fine acquisition and centring in the bands a cold start can settle in, the range ends for the case outside every band |
+| bands, DAC curve | codes 256 and 768 of the band nearest 16 fref | the DAC's curve where the loop tracks |
+| drift | the same band and code at -40 and 125 C (one run at slow and fast, where the corner sits at one end) | the thermal ramps |
+| tank | .ac of the tank with the core off | Rp and Q, with the swing of the code-512 run the fL estimate |
+| injector | bench injector | I16 |
+| replica | bench replica: a code run and a full run, both from the operating point | divider delay, replica error at every trim code |
+| dac | bench dac | DAC and varactor-gate settling |
+| isf, noise | 20 ISF kicks in one transient, .noise at 16 bias points, ref_buffer .noise along its edge; slow only | jitter_ps, which is judged at slow only |
+
+At tt and fast no noise run is made, so the parameter set carries zero noise, with the tank's charge swing from its .ac, and the bench prints no jitter row.
+
+The runs by hand on 2026-12-21, one corner at a time beside other benches on the same machine, took these wall seconds a part (nearly all of it ngspice's CPU time) and the bench's printed CPU minutes:
+
+| Corner | replica | injector | dac | bands | drift | tank | isf | noise | cpu_minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 189 | 95 | 122 | 214 | 18 | 2 | | | 10.86 |
+| slow | 166 | 106 | 118 | 183 | 14 | 4 | 131 | 63 | 13.23 |
+| fast | 178 | 78 | 96 | 209 | 12 | 2 | | | 9.77 |
+
+The bands took 22, 17 and 19 oscillator runs of 5 ns at tt, slow and fast: eight at code 512, both ends of five, three and four bands, the range ends, and two more codes for the DAC's curve. Before these cuts (two workers, ISF and .noise at every corner, the replica's runs from 115 ns of uic start, every band at three codes) the bench took 28.8 CPU minutes at tt by hand.
+
+The replica's code run holds each trim code for two reference periods and reads it at r3, ahead of the converter copy's input coupling, in the second period. That coupling has a time constant near 20 ns, so a code read at replica_clk depends on how long the run has been going, and the first period after a code change reads up to 0.8 ps off (failure note on trim codes read while the coupling settled). The full run, with the tank at 16 fref, the divider, the injector and the flop's d input on div_i, is read from five reference periods on and lasts ten. It gives the error at code 8, and the code run the step from code 8 to each other code.
+
+The bench writes `parameters.json` and `run.json` (bench, corner, commit, whether the tree was modified, date) into its run folder.
+
+### Logic bench's sets
+
+The logic and bring-up benches read their tt, slow and fast sets from `tests/cases/logic_corners.json`, which `scripts/logic_corners.py` writes from the `parameters.json` and `run.json` of one run of bench model at each corner:
+
+    python3 scripts/logic_corners.py build/runs/model --name "runs by hand on 9dc7f72"
+
+The argument is a folder holding the three runs at any depth (`build/runs/model` by hand, or a signoff run folder). The file's `source` line names the generator and the run, and `runs` gives each corner's bench, commit, date and folder. A corner without a finished run, or with two, stops the generator.
+
 ## API
 
 The package needs NumPy and SciPy only. Units are SI throughout (Hz, s, A, V, Ohm, C, degrees Celsius).
@@ -88,7 +127,7 @@ The package needs NumPy and SciPy only. Units are SI throughout (Hz, s, A, V, Oh
 | corner | name of the corner (`tt`, `slow`, `fast`) |
 | fref_hz | reference frequency; the output target is 16 fref_hz |
 | temperature_c | temperature at which the band table was measured |
-| bands | 8 lists (band 0 to 7) of `[code, f_hz]` pairs, codes rising in 0..1023, at least two a band; linear interpolation in code, clamped at the ends |
+| bands | 8 lists (band 0 to 7) of `[code, f_hz]` pairs, codes rising in 0..1023, at least one a band; linear interpolation in code, clamped at the ends |
 | drift_hz_per_k, drift_hz_per_k2 | f(T) = f(table) + d1 (T - Tc) + d2 (T - Tc)^2, Tc = temperature_c |
 | i16_a | injected current at the sixteenth harmonic, differential |
 | v0_v | oscillator fundamental amplitude, differential (twice the amplitude a side) |
@@ -108,6 +147,8 @@ The package needs NumPy and SciPy only. Units are SI throughout (Hz, s, A, V, Oh
 Derived: `fout_hz` (16 fref), `iosc_a` (v0_v / rp_ohm), `lock_range_hz` = (fout/2Q)(i16/iosc), `frequency(band, code, temperature_c=None)`, `drift_hz(temperature_c)`, `frequency_table()`.
 
 `Parameters.typical()`, `Parameters.slow()` and `Parameters.fast()` give the schematic's figures at tt, slow and fast (`Parameters.corner_set(name)` picks one). `to_json()` and `Parameters.from_json(text)` round-trip exactly; a missing, unknown or garbled field raises `ValueError`. `replace(**changes)` returns a copy with fields changed.
+
+`load_corner_sets(path)` reads the tt, slow and fast sets of a case file written by `scripts/logic_corners.py` and raises `ValueError` for a file that the generator did not write, a missing set, or a set of another corner.
 
 `Parameters.from_figures(figures, flop_offset_s=0.0, buffer_jitter_s2_hz=None)` builds a set from the dict that `characterise()` returns. It merges the DAC curve into its band, fits the drift through the three temperatures (linear where only two differ), interpolates the replica error over the trims measured (one value for every trim where there are none), weights the ISF by the noise current over the 16 bias points, takes the 1/f^3 corner from the oscillator's noise at 10 kHz and 1 MHz, and spreads an rms jitter white over half the rate of its edges (fref / 2 for the reference path, 8 fref for the output buffer). An incomplete or garbled dict raises `ValueError`.
 
@@ -157,7 +198,7 @@ logic.clock(early, count)       # one clk_logic cycle (4 reference cycles)
 | `jitter_ps(params)` | integrated jitter 10 kHz to 100 MHz, reference source excluded |
 | `jitter_terms_ps(params)` | the same by source: `oscillator`, `reference_path`, `output_buffer`, `total` |
 | `phase_step_response(params, step_s, cycles=64, offset_hz=0.0)` | `(time_s, delay_s)`: output edges' delay against time after the reference is delayed by step_s at time 0, tracking frozen |
-| `rows(params, registers=None)` | `(figures, seconds)`: every row above in a dict, and the CPU seconds of each |
+| `rows(params, registers=None, jitter=True)` | `(figures, seconds)`: every row above in a dict, and the CPU seconds of each; `jitter=False` leaves out jitter_ps for a set without noise figures |
 
 `model/noise.py` has the phase-noise terms as arrays over offset frequency: `vco_noise`, `reference_noise`, `buffer_noise`, `ilo_noise`, `terms` and `integrated_jitter(offset_hz, noise_dbc_hz, fout_hz)`.
 
