@@ -1,13 +1,13 @@
 """Write benches/calibration.json from a named run of bench settle at tt, slow and fast."""
 
-import argparse
-import json
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+from run_records import generate, one_a_corner  # noqa: E402
+
 OUTPUT = ROOT / "benches/calibration.json"
-CORNERS = ("tt", "slow", "fast")
 FIELDS = ("band", "code", "trim", "holds")
 
 
@@ -16,21 +16,8 @@ class CalibrationError(RuntimeError):
 
 
 def summaries(run):
-    """Each corner's settle.json under the run folder, found at any depth; one a corner."""
-    found = {}
-    for path in sorted(Path(run).rglob("settle.json")):
-        try:
-            summary = json.loads(path.read_text())
-        except ValueError as error:
-            raise CalibrationError(f"{path}: {error}") from error
-        corner = summary.get("corner")
-        if corner in found:
-            raise CalibrationError(f"two settling runs for {corner}: {found[corner][0]} and {path}")
-        found[corner] = (path, summary)
-    missing = [corner for corner in CORNERS if corner not in found]
-    if missing:
-        raise CalibrationError(f"{run} has no settling run at {', '.join(missing)}")
-    return {corner: found[corner] for corner in CORNERS}
+    """Each corner's settle.json under the run folder; one a corner."""
+    return one_a_corner(run, "settle.json", lambda summary: summary.get("corner"), CalibrationError)
 
 
 def table(run, runs, name):
@@ -57,21 +44,8 @@ def table(run, runs, name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", nargs="?", default=str(ROOT / "build/runs/settle"),
-                        help="folder of the settling runs (build/runs/settle by hand, or a signoff run folder)")
-    parser.add_argument("--name", help="how the run is named in the file (the folder by default)")
-    parser.add_argument("--output", default=str(OUTPUT))
-    arguments = parser.parse_args(argv)
-    run = Path(arguments.run).resolve()
-    try:
-        text = json.dumps(table(run, summaries(run), arguments.name or str(run)), indent=1) + "\n"
-    except CalibrationError as error:
-        print(f"calibration.py: {error}", file=sys.stderr)
-        return 1
-    Path(arguments.output).write_text(text)
-    print(f"wrote {arguments.output}")
-    return 0
+    return generate(argv, __doc__, ROOT / "build/runs/settle", OUTPUT,
+                    lambda run, name: table(run, summaries(run), name), CalibrationError)
 
 
 if __name__ == "__main__":

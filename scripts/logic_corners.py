@@ -1,6 +1,5 @@
 """Write tests/cases/logic_corners.json, the logic bench's tt, slow and fast sets, from named runs of bench model."""
 
-import argparse
 import json
 import sys
 from pathlib import Path
@@ -9,8 +8,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model.parameters import Parameters  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "scripts"))
+from run_records import generate, one_a_corner  # noqa: E402
+
 OUTPUT = ROOT / "tests/cases/logic_corners.json"
-CORNERS = ("tt", "slow", "fast")
 RECORD = ("bench", "corner", "commit", "modified", "date")
 
 
@@ -19,25 +20,9 @@ class CornerError(RuntimeError):
 
 
 def model_runs(run):
-    """Each corner's run of bench model under the run folder, found at any depth; one a corner."""
-    found = {}
-    for path in sorted(Path(run).rglob("run.json")):
-        try:
-            record = json.loads(path.read_text())
-        except ValueError as error:
-            raise CornerError(f"{path}: {error}") from error
-        if not isinstance(record, dict) or record.get("bench") != "model":
-            continue
-        corner = record.get("corner")
-        if corner not in CORNERS:
-            continue
-        if corner in found:
-            raise CornerError(f"two runs of bench model at {corner}: {found[corner][0].parent} and {path.parent}")
-        found[corner] = (path, record)
-    missing = [corner for corner in CORNERS if corner not in found]
-    if missing:
-        raise CornerError(f"{run} has no run of bench model at {', '.join(missing)}")
-    return {corner: found[corner] for corner in CORNERS}
+    """Each corner's run of bench model under the run folder; one a corner."""
+    return one_a_corner(run, "run.json", lambda record: record.get("corner") if record.get("bench") == "model" else None,
+                        CornerError)
 
 
 def table(run, runs, name):
@@ -67,21 +52,8 @@ def table(run, runs, name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", nargs="?", default=str(ROOT / "build/runs/model"),
-                        help="folder of the model runs (build/runs/model by hand, or a signoff run folder)")
-    parser.add_argument("--name", help="how the run is named in the file (the folder by default)")
-    parser.add_argument("--output", default=str(OUTPUT))
-    arguments = parser.parse_args(argv)
-    run = Path(arguments.run).resolve()
-    try:
-        text = json.dumps(table(run, model_runs(run), arguments.name or str(run)), indent=1) + "\n"
-    except CornerError as error:
-        print(f"logic_corners.py: {error}", file=sys.stderr)
-        return 1
-    Path(arguments.output).write_text(text)
-    print(f"wrote {arguments.output}")
-    return 0
+    return generate(argv, __doc__, ROOT / "build/runs/model", OUTPUT,
+                    lambda run, name: table(run, model_runs(run), name), CornerError)
 
 
 if __name__ == "__main__":
