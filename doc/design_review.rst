@@ -111,12 +111,12 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - blocker
      - The spur budget added its terms as powers, but they are tones at fref locked to the pulse and add as amplitudes at their worst phase (-35.9 dBc all in phase).
      - Terms add as amplitudes: slope, residual offset and output chain budgeted so, and bench ``locked`` fits the spur against fL and slope.
-     - Not made yet: the slope, the pulse and the output chain are mended with the tuning element and the injector. Bench ``locked`` prints the spur at the stored calibration at every corner (-31.71 / -32.99 / -33.13 dBc at tt / slow / fast by hand on 2026-12-21). Listed (spur).
+     - Not made yet: the slope, the pulse and the output chain are mended with the tuning element and the injector. Bench ``locked`` prints the spur at the stored calibration at every corner (-31.8 / -33.1 / -33.2 dBc at tt / slow / fast in the clean-clone run of commit 7ce32bd). Listed (spur).
    * - 21
      - blocker
      - Injection lifts the amplitude, so with a slope S the lock range's midpoint sits at θc = atan(2Q·S/f0), which neither the model nor the settling run carried, and a static offset read at a hand preset says nothing of the spur at the loop's equilibrium.
      - Whole-chain benches start from a stored calibration that ``scripts/calibration.py`` writes from a named run of bench ``settle``, and bench ``locked`` prints the flop clock's lead on div_i (project row lead, at most 1.0 ps), so a stale calibration fails. The amplitude state of the model and centring's θc correction are not made yet.
-     - Bench ``locked`` at every corner (lead +2.55 / -4.78 / +7.01 ps at tt / slow / fast in the slot nearest the flop's zero, by hand on 2026-12-21, missed and listed). Bench ``settle`` at every corner (no slow gear by 2000 ns at any corner in runs by hand on 2026-12-21, so no freq_error_ppm; lock_corners listed). Amplitude state and θc listed (model_amplitude_state).
+     - Bench ``locked`` at every corner (lead +1.72 / -201.9 / +2.88 ps at tt / slow / fast in the clean-clone run of commit 7ce32bd, missed and listed; at slow the provisional calibration's holds are one short). Bench ``settle`` at every corner (no slow gear by 1000 ns at any corner in the clean-clone run of commit 7ce32bd, nor by 2000 ns by hand, so no freq_error_ppm; lock_corners listed). Amplitude state and θc listed (model_amplitude_state).
    * - 22
      - major
      - A slot slip after locked keeps the output at exactly 16·fref, so no count sees it, and the slow gear walks the offset to the lock edge with locked high.
@@ -126,7 +126,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - major
      - The CI budget added up to 217 CPU minutes, but the loop needs about 390 ns from reset through one hold and the 64-cycle window (about 44 minutes, not 32), and a settling run with transistor injector, replica, flop and DAC could not be assumed at 6 minutes.
      - Loop at 40 minutes. Settle measured at one corner before its share was fixed. The whole of CI near 225 CPU minutes, recorded in the datasheet's CPU table from a clean-clone run.
-     - The datasheet's CPU table from the clean-clone run of ``.ci/run`` (the clean-clone run of 2026-12-21). Bench ``loop`` takes 46.7 CPU minutes at tt by hand (listed). Bench ``settle`` takes 29 to 41 CPU minutes a corner by hand at 2000 ns (listed), 1000 ns in CI.
+     - The datasheet's CPU table from the clean-clone run of ``.ci/run`` of commit 7ce32bd. Bench ``loop`` takes 27.8 CPU minutes at tt in that run (46.7 by hand beside five other runs). Bench ``settle`` takes 14.3 to 14.9 CPU minutes a corner at 1000 ns in CI (29 to 41 by hand at 2000 ns, beside other runs).
 
 Review of the first loop
 ------------------------
@@ -251,7 +251,7 @@ The calibrated loop locked at tt and ran every row at three corners, but the spu
      - major
      - tspc_div4 hangs on the injector's ref_clk, so ref_clk's delay repeats with period 4 (-38.9 dBc at fref/4).
      - Not made yet: ref_buffer gets a second output for the logic's divider. Bench ``locked`` now prints the fref/4 spurs.
-     - Bench ``locked`` at every corner (-36.1 / -42.2 / -39.1 dBc by hand). Listed (ref_div).
+     - Bench ``locked`` at every corner (-38.7 / -45.6 / -41.1 dBc in the clean-clone run of commit 7ce32bd). Listed (ref_div).
    * - R5
      - minor
      - The CML bias line dips 5.2 mV a reference period, and the single-ended chain after output_buffer turns amplitude into duty and phase.
@@ -266,27 +266,27 @@ The calibrated loop locked at tt and ran every row at three corners, but the spu
      - major
      - Five MOS devices exceed the model card's 1.6 V at fast: the bank switches' level-shifter node carries RF, and the replica's LV device sees vdd.
      - Not made yet: series rppd at each switch gate, the replica's device moved to HV or cascoded.
-     - Bench ``locked``, row soa (5 at fast by hand). Listed (soa).
+     - Bench ``locked``, row soa (1 / 0 / 7 at tt / slow / fast in the clean-clone run of commit 7ce32bd). Listed (soa).
    * - R8
      - major
      - static_offset and spur were read at codes picked by hand runs. The flop clock led div_i by +9.3 / +5.1 / +0.2 ps at tt / slow / fast in the same runs, so the tracking's own equilibrium sat elsewhere.
      - Bench ``locked`` starts from the stored calibration, runs the chain alone at the stored code, and gives static_offset as the injection angle at the flop's zero (the angle less the flop clock's lead on div_i, plus half the limit cycle). It prints the lead for its own row (at most 1.0 ps), so a stale calibration fails.
-     - Bench ``locked`` at every corner (5.50 / 5.54 / 11.77 ps in the slot nearest the flop's zero by hand on 2026-12-21, missed at fast and listed with the lead row).
+     - Bench ``locked`` at every corner (static_offset 4.84 / 192.7 / 7.71 ps in the clean-clone run of commit 7ce32bd; at slow the provisional calibration leaves div_i one slot off, listed with the lead row).
    * - R9
      - major
      - lock_count bounds the frequency only to fref/10 over ten cycles.
      - Bench ``cycles`` prints the injection angle's drift over its ten cycles, held at 2 ps by its own row. The cause of the slow drift in bench ``locked`` is not found yet.
-     - Bench ``cycles`` at every corner (6.64 / 2.10 / 1.57 ps by hand on 2026-12-21, missed at tt and slow, listed). Listed (angle_drift).
+     - Bench ``cycles`` at every corner (4.56 / 2.58 / 1.36 ps in the clean-clone run of commit 7ce32bd, missed at tt and slow, listed). Listed (angle_drift).
    * - R10
      - blocker
      - CI took 364 CPU minutes (88 minutes on 8 cores) before the layout, the flow, the settling runs and three faults.
      - Whole-chain benches start from an operating point with the tank kicked, the replica's runs start from an operating point, ISF and .noise run at slow alone, bench ``locked`` drops the tracking filter, every bench runs its ngspice runs one after another, and every bench's ``minutes`` is at most twice its share.
-     - The datasheet's CPU table from the clean-clone run (the clean-clone run of 2026-12-21).
+     - The datasheet's CPU table from the clean-clone run of ``.ci/run`` of commit 7ce32bd.
    * - R11
      - blocker
      - lock_corners did not run in CI, and the hand runs with a 5 GHz behavioural tank cost about 60 CPU minutes a corner and never settled.
      - Bench ``settle``: a phase-domain oscillator and dividers fitted in the bench's own runs at the corner, the injector, reference buffer, replica, flop and DAC as transistors, the logic in d_cosim, each corner's own trim.
-     - Bench ``settle`` at tt, slow and fast (no slow gear by 2000 ns at any corner in runs by hand on 2026-12-21, so no freq_error_ppm; lock_corners listed).
+     - Bench ``settle`` at tt, slow and fast (14.3 to 14.9 CPU minutes a corner, no slow gear by 1000 ns in the clean-clone run of commit 7ce32bd, so no freq_error_ppm; lock_corners listed).
    * - R12
      - blocker
      - Centring's down-edge look runs in whatever slot the up-edge's slip left, so some starts end in cal_fail (8 of 16 slots at fast, 309.75 MHz).
@@ -301,7 +301,7 @@ The calibrated loop locked at tt and ran every row at three corners, but the spu
      - major
      - The logic bench's slow and fast parameter sets were typed in from before the replica's trim, so every slow and fast cold start was a listed miss.
      - The tt, slow and fast sets come from ``tests/cases/logic_corners.json``, which ``scripts/logic_corners.py`` writes from a named run of bench ``model`` at each corner. Slow and fast cold starts are checked cases.
-     - Bench ``logic`` (49 cases, 0 failures and 1 listed miss (the gear change at L + 1), every slow and fast cold start checked, by hand on 2026-12-21).
+     - Bench ``logic`` (49 cases, 0 failures and 1 listed miss, the gear change at L + 1, with every slow and fast cold start checked, in the clean-clone run of commit 7ce32bd).
    * - R15
      - major
      - Centring's edge search takes most of the cold-start budget (worst 20.85 us over the grid at tt).

@@ -17,30 +17,30 @@ The tank_buffer senses the tank's capacitor current, so the divider clocks at th
 
 ## Results
 
-Figures of every row, from the clean-clone run of `.ci/run` of commit 53dc2f2 (2026-12-21), which ran `signoff run signoff/ilcm.toml` whole on 8 cores. The source of each row is schematic (ngspice on the xschem netlists; no block is drawn yet), model (the z-domain model with parameters measured by the same bench at that corner) or RTL (Icarus). `signoff/pending` lists every row that is missed or not built, with its best figure and attempts.
+Figures of every row, from the clean-clone run of `.ci/run` of commit 7ce32bd (2026-12-21), which ran `signoff run signoff/ilcm.toml` whole on 8 cores. The source of each row is schematic (ngspice on the xschem netlists; no block is drawn yet), model (the z-domain model with parameters measured by the same bench at that corner), behavioural (bench settle's phase-domain oscillator and dividers, fitted in its own run, with the rest schematic) or RTL (Icarus). `signoff/pending` lists every row that is missed or not built, with its best figure and attempts.
 
 | Row | Limit | tt | slow | fast | Source | Verdict |
 |---|---|---|---|---|---|---|
-| range_low | at most 4.9 GHz | 4.592 GHz | 4.425 GHz | 4.796 GHz | schematic | met |
-| range_high | at least 5.1 GHz | 5.432 GHz | 5.224 GHz | 5.657 GHz | schematic | met |
+| range_low | at most 4.9 GHz | 4.592 GHz | 4.426 GHz | 4.796 GHz | schematic | met |
+| range_high | at least 5.1 GHz | 5.432 GHz | 5.225 GHz | 5.657 GHz | schematic | met |
 | band_overlap | at least 20% | 75.5% | 73.0% | 78.0% | schematic | met |
-| static_offset | at most 10 ps | 1.09 ps | 8.57 ps | 2.77 ps | schematic | met |
-| flop_offset_mismatch | within 10 ps, mean plus or minus 3 sigma | -0.46 to 0.96 ps over 10 samples | | | schematic | met |
+| static_offset | at most 10 ps | 4.84 ps | 192.7 ps | 7.71 ps | schematic, at the flop's zero | missed at slow (one slot off at the provisional calibration), listed |
+| flop_offset_mismatch | within 10 ps, mean plus or minus 3 sigma | -0.46 to 0.96 ps (mean 0.25 ps) over 10 samples | | | schematic | met |
 | jitter | at most 1.5 ps, slow | | 0.049 ps | | model estimate, schematic bank, oscillator and reference buffer only | met |
-| spur | at most -40 dBc | -31.7 dBc | -33.3 dBc | -32.6 dBc | schematic | missed, listed |
-| soa | 0 | 0 | 0 | 5 | schematic | missed at fast, listed |
+| spur | at most -40 dBc | -31.8 dBc | -33.1 dBc | -33.2 dBc | schematic | missed, listed |
+| soa | 0 | 1 | 0 | 7 | schematic | missed at tt and fast, listed |
 | lock_range | 15 to 30.6 MHz | 21.26 MHz | 11.31 MHz | 18.46 MHz | model | missed at slow, listed |
 | tracking_bandwidth | at most 100 kHz | 64.8 kHz | 66.1 kHz | 63.5 kHz | model | met |
-| cold_start | at most 20 us | 20.13 us | no lock in 16 of 416 starts | 19.40 us | model | missed at tt and slow, listed |
+| cold_start | at most 20 us | 20.03 us | no lock in some starts | 19.3 us | model | missed at tt and slow, listed |
 | ramp_rise | 0 cycles | 0 | 312500 | 0 | model | missed at slow, listed |
 | ramp_fall | 0 cycles | 0 | 0 | 0 | model | met |
-| power | at most 25 mW | 24.23 mW | | | schematic | met |
-| lock_typical | at most 20 ppm | 12.10 ppm | | | schematic, RTL in d_cosim | met |
-| lock_corners | at most 20 ppm | 121.7 ppm | 1.49 ppm, still aligning | 147.8 ppm | behavioural oscillator and dividers, `make settle` by hand | missed, not in CI, listed |
+| power | at most 25 mW | 24.24 mW | | | schematic | met |
+| lock_typical | at most 20 ppm | 18.30 ppm | | | schematic, RTL in d_cosim | met |
+| lock_corners | at most 20 ppm | no slow gear by 1000 ns | no slow gear by 1000 ns | no slow gear by 1000 ns | behavioural | no figure, listed |
 | lock_count | 0 | 0 | 0 | 0 | schematic | met |
-| lock_sign | 0 | 0 | 3 | 1 | schematic | missed at slow and fast, listed |
-| agreement | at most 20% | 11.2% | 4.1% | 14.6% | schematic against model | met |
-| logic_bench | 0 failed checks | 0 (49 cases, 62 listed misses) | | | RTL against the model | met |
+| lock_sign | 0 | 0 | 0 | 2 | schematic | missed at fast, listed |
+| agreement | at most 20% | 11.97% | 3.97% | 2.96% | schematic against model | met |
+| logic_bench | 0 failed checks | 0 (49 cases, 1 listed miss) | | | RTL against the model | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL | met |
 | bringup | 0 failed checks | 0 (7 cases) | | | C and RTL against the model | met |
 | setup_slack, hold_slack, route_violations | | | | | | not built, listed |
@@ -48,15 +48,26 @@ Figures of every row, from the clean-clone run of `.ci/run` of commit 53dc2f2 (2
 | injection_lock_range (block) | 15 to 22 MHz | 21.26 MHz | 11.31 MHz | 18.46 MHz | schematic | missed at slow, listed |
 | dac_settling (block) | at most 25.6 ns | 16.5 ns | 18.7 ns | 14.0 ns | schematic | met |
 | oscillator_swing (block) | 0.2 to 0.4 V a side | 0.271 V | 0.307 V | 0.260 V | schematic | met |
-| replica_error (block) | within 2 ps | +0.78 ps | -0.49 ps | -0.26 ps | schematic, at the trim nearest zero | met |
+| replica_error (block) | within 2 ps | +0.18 ps (trim 2) | -0.49 ps (trim 13) | -0.31 ps (trim 9) | schematic, at the trim nearest zero | met |
+| hold_swallow, hold_error (block) | 8 positions, within 2 ps | 8, 1.26 ps | 8, 1.35 ps | 8, 1.31 ps | schematic, cml_div23 alone | met |
+| flop_lead (block) | within 1.0 ps | +1.72 ps | -201.9 ps | +2.88 ps | schematic, at the provisional calibration | missed, listed |
+| angle_drift (block) | at most 2 ps | 4.56 ps | 2.58 ps | 1.36 ps | schematic | missed at tt and slow, listed |
 
-Rows marked block are the project's own, in `signoff/ilcm.toml`, for the block figures that the loop and the model rest on. The logic's fault (slot alignment stopping on the wrong decision polarity) is caught by logic_bench. Every failed row stood on `signoff/pending`. The whole `.ci/run` took 364 CPU minutes of user time, nearly all of it in the benches, with up to 11 ngspice runs side by side on 8 cores, which costs each run up to half as much again as runs by hand beside fewer others; by hand the same benches would take about 255 (the tt runs counted for every corner; the datasheet gives each). Both are over the 200 CPU minutes that CI may use, and the wall time (88 minutes for the whole of `.ci/run`, the last 17 beside three settling runs by hand) is over its 30-minute aim; both are listed.
+Rows marked block are the project's own, in `signoff/ilcm.toml`, for the block figures that the loop and the model rest on. The logic's fault (slot alignment stopping on the wrong decision polarity) is caught by logic_bench. Every failed row stood on `signoff/pending`. The CPU time of each bench and of the whole `.ci/run` is in the datasheet's CPU table.
 
-The datasheet (`doc/datasheet.md`) has the ports, every figure with its bench, the CPU time of each bench, the power by block, the crossings and the known shortfalls. `doc/logic.md` and `doc/registers.md` describe the logic and its registers, `doc/model.md` the model, `doc/cells.md` each leaf cell's ports and levels, `doc/crossings.md` the crossing runs, `doc/design_review.rst` the faults found in the plan and in the first loop with their fixes and runs, and `doc/failures/` one short note for each design failure met on the way. The plots `doc/tuning_curves.png` and `doc/lock_transient.png` are made by `scripts/plots.py`.
+The datasheet (`doc/datasheet.md`) has the ports, every figure with its bench, the CPU time of each bench, the power by block, the crossings and the known shortfalls. `doc/logic.md` and `doc/registers.md` describe the logic and its registers, `doc/model.md` the model, `doc/cells.md` each leaf cell's ports and levels, `doc/crossings.md` the crossing runs, `doc/design_review.rst` the faults found in the plan, in the first loop and in the calibrated loop with their fixes and runs, and `doc/failures/` one short note for each design failure met on the way. The plots `doc/tuning_curves.png` and `doc/lock_transient.png` are made by `scripts/plots.py`.
+
+### How the whole-chain figures are measured
+
+The whole-chain benches (locked, cycles, agree) and bench loop start from an operating point, not from empty capacitors. The tank is kicked to about its swing by a short current pulse, and the DAC lines and the logic's outputs are held at the stored calibration's levels through the operating point. In locked, cycles and agree the prescaler's latches start in a known state, the dividers' reset is released 6.5 output periods after the kick (between two edges of the converter's clock at every corner), and the reference starts so that the first injected pulse comes eight output periods after the kick's trough. That start leaves div_i one output period before the trough nearest the injected pulse (slot -1) at tt, slow and fast, and the bench then issues the stored number of holds.
+
+Band, code, trim and holds come from the stored calibration `benches/calibration.json`. `scripts/calibration.py` writes it from a named run of bench settle at each corner, and only from runs that reached the slow gear. No settling run has reached it yet, so the file is a provisional one, typed in from earlier hand runs, bench replica and bench settle's hand runs, and it is listed on `signoff/pending`.
+
+static_offset is the injection angle at the flop's zero. Bench locked runs the chain at the stored code and measures two things in the same window: the injection angle (the injected current's centroid against the tank_p trough, each reference cycle) and the flop clock's lead on div_i. The tracking loop settles where the lead is zero, so the angle there is the measured angle less the lead. Half the DAC's limit cycle is added, taken as 0.5 ps, which is half of one DAC step's angle at the steepest code (the bound of the lead row). The lead is printed as its own figure and held at 1.0 ps by the row flop_lead, so a stale calibration fails instead of moving the offset unseen. At slow the provisional calibration's two holds leave div_i one slot before the flop's zero, which is why static_offset reads 192.7 ps there.
 
 ## Status
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off. The whole transistor loop on ilcm_logic locks at tt from the straps of a stored calibration: the logic enables injection at 61.4 ns, issues one hold, starts tracking at 227.8 ns, and over the last 64 reference cycles the output is 12.10 ppm off 16 fref at 24.23 mW (bench loop in the clean-clone run). The logic's locked flag is still low at the run's end, 520 ns, because it follows the slow gear. The logic calibrates the oscillator from cold against the model at tt, and the RTL, the model's copy of the sequencer and the C bring-up agree. The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is 11.3 MHz in the band the oscillator runs in, so the alignment offset takes some cold starts at slow out of lock, the worst cold start at tt takes 20.13 us against 20, the flop's decision is of the wrong sign at slow and fast in the ten-cycle runs, and the replica's trim does not cover the crossings. The loop bench takes about 55 CPU minutes against the 30 of its repair (failure note on CI over its CPU time). The capbank layout, the logic's flow and the circuit faults are not built yet. `signoff/pending` lists each item with its reason.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off. The whole transistor loop on ilcm_logic locks at tt from an operating point with the straps of the stored calibration: the logic enables injection at 45.9 ns, issues one hold, starts tracking at 212.3 ns, and over the last 64 reference cycles the output is 18.30 ppm off 16 fref at 24.24 mW (bench loop in the clean-clone run). The phase had not quite settled to 3 ps when that window began (settle_ns 105.8), and the logic's locked flag is still low at 520 ns, because it follows the slow gear. The logic calibrates the oscillator from cold against the model at tt, slow and fast with each corner's parameter set from bench model, and the RTL, the model's copy of the sequencer and the C bring-up agree. The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is 11.3 MHz in the band the oscillator runs in, the worst cold start at tt takes 20.03 us against 20 and some at slow do not lock, the injection angle still drifts in the ten-cycle runs, and the flop's decision is of the wrong sign at fast. Bench settle runs at every corner in CI but reaches no slow gear within its 1000 ns, so lock_corners has no figure and the stored calibration is still typed in. The capbank layout, the logic's flow and the circuit faults are not built yet, and the repairs of the tuning element, the tank, the injector's timing and the calibration are the next work. `signoff/pending` lists each item with its reason.
 
 ## Using it
 

@@ -27,35 +27,37 @@ The analog core is `spice/core.sp` and the logic `rtl/ilcm_logic.sv`, which the 
 
 ## Results
 
-The rows of the specification from the clean-clone run of `.ci/run` of commit 53dc2f2 (2026-12-21), which ran `signoff run signoff/ilcm.toml` whole. Rows that are missed or not built are on `signoff/pending` with their reasons and attempts.
+The rows of the specification from the clean-clone run of `.ci/run` of commit 7ce32bd (2026-12-21), which ran `signoff run signoff/ilcm.toml` whole. Rows that are missed or not built are on `signoff/pending` with their reasons and attempts. Behavioural means bench settle's phase-domain oscillator and dividers, fitted in its own run at the corner, with the rest schematic.
 
 | Row | Limit | tt | slow | fast | Source, run |
 |---|---|---|---|---|---|
-| range_low | at most 4.9 GHz | 4.592 GHz | 4.425 GHz | 4.796 GHz | schematic, bench osc |
-| range_high | at least 5.1 GHz | 5.432 GHz | 5.224 GHz | 5.657 GHz | schematic, bench osc |
+| range_low | at most 4.9 GHz | 4.592 GHz | 4.426 GHz | 4.796 GHz | schematic, bench osc |
+| range_high | at least 5.1 GHz | 5.432 GHz | 5.225 GHz | 5.657 GHz | schematic, bench osc |
 | band_overlap | at least 20% | 75.5% | 73.0% | 78.0% | schematic, bench osc |
-| static_offset | at most 10 ps | 1.09 ps | 8.57 ps | 2.77 ps | schematic, bench locked |
+| static_offset | at most 10 ps | 4.84 ps | 192.7 ps (missed, one slot off) | 7.71 ps | schematic, bench locked, injection angle at the flop's zero |
 | flop_offset_mismatch | within 10 ps, mean plus or minus 3 sigma | -0.46 to 0.96 ps (mean 0.25 ps) | | | schematic, bench flop, 10 samples |
 | jitter | at most 1.5 ps, slow | | 0.049 ps (estimate) | | model, bench model (schematic bank) |
-| spur | at most -40 dBc | -31.7 dBc (missed) | -33.3 dBc (missed) | -32.6 dBc (missed) | schematic, bench locked |
-| soa | 0 | 0 | 0 | 5 (missed) | schematic, bench locked |
+| spur | at most -40 dBc | -31.8 dBc (missed) | -33.1 dBc (missed) | -33.2 dBc (missed) | schematic, bench locked |
+| soa | 0 | 1 (missed) | 0 | 7 (missed) | schematic, bench locked |
 | lock_range | 15 to 30.6 MHz | 21.26 MHz | 11.31 MHz (missed) | 18.46 MHz | model, bench model |
 | tracking_bandwidth | at most 100 kHz | 64.8 kHz | 66.1 kHz | 63.5 kHz | model, bench model |
-| cold_start | at most 20 us | 20.13 us (missed) | no lock in 16 of 416 starts (missed) | 19.40 us | model, bench model |
+| cold_start | at most 20 us | 20.03 us (missed) | no lock in some starts (missed) | 19.3 us | model, bench model |
 | ramp_rise | 0 cycles | 0 | 312500 (missed) | 0 | model, bench model |
 | ramp_fall | 0 cycles | 0 | 0 | 0 | model, bench model |
-| power | at most 25 mW | 24.23 mW | | | schematic, bench loop |
-| lock_typical | at most 20 ppm | 12.10 ppm | | | schematic with the RTL in d_cosim, bench loop |
-| lock_corners | at most 20 ppm | 121.7 ppm (missed) | 1.49 ppm, still aligning after 4 holds (missed) | 147.8 ppm (missed) | behavioural oscillator and dividers, the rest schematic, `make settle` by hand on commit 53dc2f2, 58 to 62 CPU minutes a corner (not in CI) |
+| power | at most 25 mW | 24.24 mW | | | schematic, bench loop |
+| lock_typical | at most 20 ppm | 18.30 ppm | | | schematic with the RTL in d_cosim, bench loop |
+| lock_corners | at most 20 ppm | no slow gear by 1000 ns (no figure) | no slow gear by 1000 ns (no figure) | no slow gear by 1000 ns (no figure) | behavioural, bench settle |
 | lock_count | 0 | 0 | 0 | 0 | schematic, bench cycles |
-| lock_sign | 0 | 0 | 3 (missed) | 1 (missed) | schematic, bench cycles |
-| agreement | at most 20% | 11.2% | 4.1% | 14.6% | schematic against model, bench agree |
-| logic_bench | 0 failed checks | 0 (49 cases, 62 listed misses) | | | RTL against the model, bench logic |
+| lock_sign | 0 | 0 | 0 | 2 (missed) | schematic, bench cycles |
+| agreement | at most 20% | 11.97% | 3.97% | 2.96% | schematic against model, bench agree |
+| logic_bench | 0 failed checks | 0 (49 cases, 1 listed miss) | | | RTL against the model, bench logic |
 | logic_reset | 0 unknown outputs | 0 (10 of 10 states) | | | RTL, bench reset |
 | bringup | 0 failed checks | 0 (7 cases) | | | C and RTL against the model, bench bringup |
 | setup_slack, hold_slack, route_violations | | not built | | | |
 
-The stretch rows (jitter at most 1.0 ps, spur at most -45 dBc) are printed by the same runs. The jitter figure counts the oscillator (ISF from 20 charge kicks and .noise at 16 bias points of the cycle) and the reference buffer's own noise; the injector's pulse stages and the output buffer are not estimated yet, so it is a lower bound and not the whole estimate.
+The stretch rows (jitter at most 1.0 ps, spur at most -45 dBc) are printed by the same runs. The jitter figure counts the oscillator (ISF from 20 charge kicks and .noise at 16 bias points of the cycle) and the reference buffer's own noise; the injector's pulse stages and the output buffer are not estimated yet, so it is a lower bound and not the whole estimate. ISF and .noise run at slow alone, where the jitter row is.
+
+static_offset is the injection angle at the flop's zero: bench locked measures the injected current's centroid against the tank_p trough and the flop clock's lead on div_i in the same window, takes the angle less the lead (where the tracking loop settles), and adds half the DAC's limit cycle, 0.5 ps (half of one DAC step's angle at the steepest code). The lead is held at 1.0 ps by its own row, so a stale calibration fails. The whole-chain benches start from an operating point with the tank kicked, at the stored calibration `benches/calibration.json`; the README says how the start and the slot are defined. That file is still provisional and typed in, because `scripts/calibration.py` writes it only from settling runs that reached the slow gear, and none has yet.
 
 The block rows are the project's own, in `signoff/ilcm.toml`, for the figures that the loop and the model rest on. Bench model runs the injector, replica and DAC benches inside its own run at each corner.
 
@@ -65,41 +67,41 @@ The block rows are the project's own, in `signoff/ilcm.toml`, for the figures th
 | injection_lock_range | 15 to 22 MHz | 21.26 MHz | 11.31 MHz (missed) | 18.46 MHz | schematic, bench model |
 | dac_settling | at most 25.6 ns | 16.5 ns | 18.7 ns | 14.0 ns | schematic, bench model |
 | oscillator_swing | 0.2 to 0.4 V a side | 0.271 V | 0.307 V | 0.260 V | schematic, bench model |
-| replica_error | within 2 ps | +0.78 ps (trim 0) | -0.49 ps (trim 11) | -0.26 ps (trim 3) | schematic, bench model |
+| replica_error | within 2 ps | +0.18 ps (trim 2) | -0.49 ps (trim 13) | -0.31 ps (trim 9) | schematic, bench model |
+| hold_swallow, hold_error | 8 positions, within 2 ps | 8, 1.26 ps | 8, 1.35 ps | 8, 1.31 ps | schematic, bench hold (cml_div23 behind tank_buffer) |
+| flop_lead | within 1.0 ps | +1.72 ps (missed) | -201.9 ps (missed) | +2.88 ps (missed) | schematic, bench locked, provisional calibration |
+| angle_drift | at most 2 ps | 4.56 ps (missed) | 2.58 ps (missed) | 1.36 ps | schematic, bench cycles |
 | logic_cases, bringup_cases, logic_reset_states | at least 49, 7, 10 | 49, 7, 10 | | | RTL, benches logic, bringup, reset |
 
 Other figures of the same runs:
 
 | Figure | tt | slow | fast | Source, run |
 |---|---|---|---|---|
-| replica error at trim 8 | +11.49 ps | -4.98 ps | +3.51 ps | schematic, bench model |
-| divider delay, tank_p trough to div_i | 412.6 ps | 536.9 ps | 315.5 ps | schematic, bench model |
+| replica error at trim 8 | +6.82 ps | -8.55 ps | -1.16 ps | schematic, bench model |
+| divider delay, tank_p trough to div_i | 412.9 ps | 537.7 ps | 315.0 ps | schematic, bench model |
 | tank Rp (differential), Q, from .ac | 268.7 Ohm, 8.61 | 283.5 Ohm, 8.91 | 263.5 Ohm, 8.62 | schematic, bench model |
 | drift at the band nearest 16 fref | -0.112 MHz/K | -0.143 MHz/K | -0.101 MHz/K | schematic, bench model |
-| oscillator phase noise at 1 MHz, free running | -114.9 dBc/Hz | -114.4 dBc/Hz | -116.0 dBc/Hz | schematic, bench model (ISF and .noise) |
-| reference buffer timing noise a rising edge | 76 fs | 121 fs | 55 fs | schematic, bench model (.noise along the edge) |
-| varactor gates settled within one LSB | 27.0 ns | 32.1 ns | 22.7 ns | schematic, bench model |
-| injected current's centre against the tank_p trough | -1.09 ps | -8.57 ps | -2.77 ps | schematic, bench locked |
-| spur in the tank's spectrum | -23.1 dBc | -29.4 dBc | -23.6 dBc | schematic, bench locked |
-| flop clock against the divided edge, in lock at the preset code | +9.3 ps | +5.1 ps | +0.2 ps | schematic, bench locked |
-| injection angle at the low and high cycles code | +11.2, -19.8 ps | -3.5, -8.1 ps | -0.3, -1.6 ps | schematic, bench cycles |
+| oscillator phase noise at 1 MHz, free running | | -114.4 dBc/Hz | | schematic, bench model (ISF and .noise, slow only) |
+| reference buffer timing noise a rising edge | | 121 fs | | schematic, bench model (.noise along the edge, slow only) |
+| fref/4 spurs at clk_out | -38.7 dBc | -45.6 dBc | -41.1 dBc | schematic, bench locked |
+| flop clock's lead on div_i, start slot, holds | +1.72 ps, -1, 1 | -201.9 ps, -1, 2 | +2.88 ps, -1, 1 | schematic, bench locked |
 | span of the varactors over the band step, least | 3.35 | 3.06 | 3.69 | schematic, bench osc |
-| oscillator current, colpitts and bias | 6.12 mA | 6.55 mA | 6.10 mA | schematic, bench osc |
-| loop: inj_en, tracking start, holds, code, flop clock against the divided edge, settling after tracking starts | 61.4 ns, 227.8 ns, 1, 484 to 482, -3.51 ps, 80.3 ns | | | schematic, bench loop |
+| settling run: injection on, tracking start, holds, code start and at 1000 ns, trim found, last 64 cycles off 16 fref | 62.1 ns, 228.5 ns, 1, 487 to 483, 0, +6.94 ppm | 61.0 ns, 224.1 ns, 1, 374 to 380, 12, -2.94 ppm | 60.0 ns, 229.8 ns, 1, 610 to 604, 4, +5.57 ppm | behavioural, bench settle |
+| settling run: amplitude-to-frequency slope, start frequency off 16 fref | -263 MHz/V, -187 ppm | -150 MHz/V, -184 ppm | -355 MHz/V, -168 ppm | schematic oscillator runs inside bench settle |
+| loop: inj_en, tracking start, holds, code, flop clock against the divided edge, settling after tracking starts | 45.9 ns, 212.3 ns, 1, 479 to 477, +0.98 ps, 105.8 ns (the window began before the phase had settled to 3 ps) | | | schematic, bench loop |
 
 Figures of the make targets, run by hand on the committed netlists:
 
 | Figure | Value | Corner | Run |
 |---|---|---|---|
-| fL from a transistor beat, oscillator 36 MHz off centre | 18.72 MHz | tt | `make lock_range` |
+| fL from a transistor beat, oscillator 36 MHz off centre | 18.72 MHz | tt | `make lock_range` (before the replica's fixed capacitors changed; the replica does not take part) |
 | lock-range estimate with Iosc at band 3 | 21.20 / 16.35 / 15.56 MHz | tt / slow / fast | `make injector` |
-| replica trim step, largest | 2.44 / 3.46 / 1.06 ps | tt / slow / fast | `make replica` |
-| replica supply current (vdd) | 2.25 / 2.37 / 2.29 mA | tt / slow / fast | `make replica` |
+| replica trim step, largest | 1.25 / 1.74 / 0.92 ps | tt / slow / fast | `make replica`, 2026-12-21 |
+| replica supply current (vdd) | 2.25 / 2.37 / 2.29 mA | tt / slow / fast | `make replica`, 2026-12-21 |
 | divider chain supply current | 5.10 / 5.04 / 5.38 mA | tt / slow / fast | `make divider` |
-| one hold moves div_i by | 200.83 to 200.97 ps over 8 edge positions | tt | `make hold` |
+| one hold moves cml_div23's output by | 201.21 to 201.26 ps while hold is high, back by 1.21 to 1.23 ps when it falls | tt | bench hold |
 | output swing into 50 fF | 1.34 V | tt | `make output_buffer` |
 | logic in d_cosim against the same RTL in Icarus | 0 cycle mismatches | tt | `make logic_cosim` |
-| settling run (behavioural oscillator and dividers) | 121.7 / 1.49 (still aligning) / 147.8 ppm, missed | tt / slow / fast | `make settle` |
 
 ## Crossings
 
@@ -120,19 +122,23 @@ The whole set took 147.6 CPU minutes on one core.
 
 ## Runs
 
-CPU time is that of one corner of a bench, from the bench's own `cpu_minutes` (the children's user and system time). The CI column is the clean-clone run of commit 53dc2f2, where signoff ran up to 11 ngspice runs side by side on 8 cores; the last column is a run by hand at tt beside up to four other runs on the same machine. Many runs side by side cost each run up to half as much CPU time again. The whole `.ci/run` took 88 minutes of wall time (the last 17 beside three settling runs by hand) and 364 CPU minutes of user time, against an aim of 30 minutes, and the benches' CPU time is over the 200 minutes that CI may use (listed; failure note on CI over its CPU time).
+CPU time is that of one corner of a bench, from the bench's own `cpu_minutes` (the children's user and system time), in the clean-clone run of `.ci/run` of commit 7ce32bd on 8 cores, where signoff ran the benches side by side, one a core, and every bench ran its own ngspice runs one after another. The share is the plan's for that bench, and each bench's `minutes` in `signoff/ilcm.toml` is at most twice it. The whole `.ci/run` took 30.6 minutes of wall time and 157.2 CPU minutes of user time.
 
-| Bench | What it does | CI tt | CI slow | CI fast | by hand, tt |
+| Bench | What it does | tt | slow | fast | Share a corner |
 |---|---|---|---|---|---|
-| osc | 17 runs of 6.5 ns from a kick: every band at both DAC ends, and band 3 at mid-code | 6.5 | 6.7 | 7.8 | 4.4 (earlier run) |
-| flop | one transient a mismatch sample, 10 samples | 8.4 in all, wall time of its ten runs (a deck bench prints no CPU time) | | | |
-| model | bands, drift, tank, injector, replica at every trim code, DAC, ISF, .noise, then the model | 43.4 | 43.8 | 45.8 | 28.8 |
-| agree | characterisation for the step, then the whole deck with a reference step up and back | 14.3 | 13.8 | 15.2 | 12.4 |
-| locked | whole chain in lock with the tracking filter, 16 reference cycles of window | 11.6 | 12.9 | 16.5 | 8.1 (KLU) |
-| cycles | two runs of ten reference cycles either side of centre | 14.2 | 17.4 | 16.0 | 9.4 (KLU) |
-| loop | whole chain with ilcm_logic's warm start, 520 ns | 69.1 | | | 59.1 (KLU), 65.6 (default solver), both beside four other runs |
-| reset, logic, bringup | Icarus, cocotb against the model | 0.1, 1.7, under 0.1 | | | |
-| whole `.ci/run` | | 364, user time | | | about 255, the tt runs counted for every corner |
+| osc | 16 runs of 6 ns from a kick: every band at its DAC ends | 1.92 | 2.05 | 2.16 | 5 |
+| hold | cml_div23 behind tank_buffer, 8 holds an eighth of an input cycle apart in one run | 0.59 | 0.54 | 0.66 | 1 |
+| flop | one transient a mismatch sample, 10 samples | 2.4 in all (wall time; a deck bench prints no CPU time) | | | 5 in all |
+| model | bands, drift, tank, injector, replica from an operating point, DAC; ISF and .noise at slow; then the model | 7.03 | 8.30 | 7.33 | 8, 10 at slow |
+| agree | tank and injector for the model, then the whole chain from an operating point with a reference step at cycle 7 | 5.21 | 5.50 | 6.04 | 7 |
+| locked | whole chain from an operating point at the stored calibration, 16 reference cycles of window | 4.4 | 4.9 | 5.4 | 7 |
+| cycles | two runs of ten reference cycles either side of the stored code | 5.7 | 7.0 | 7.3 | 9 |
+| settle | oscillator, tank, injector, replica and divider runs for the fit, then the settling run to 1000 ns | 14.77 | 14.26 | 14.89 | 6 aimed, 15 at most |
+| loop | whole chain with ilcm_logic's warm start from an operating point, 520 ns | 27.8 | | | 40 |
+| reset, logic, bringup | Icarus, cocotb against the model | 0.04, 0.81, under 0.1 | | | 5 in all |
+| whole `.ci/run` | | 157.2, user time | | | near 225 with the flow, the layout and the faults |
+
+The benches' own figures add up to about 161 CPU minutes, and the user time includes them, the build and the tests. The longest single run is bench loop (27.8 minutes). Bench settle takes 44 CPU minutes over its three corners against the 18 of its aim. The cuts against the plan's shares pay for that: loop 12 under its 40, osc 9 under its 15, cycles 7, locked 6, agree 4 and model 2 under theirs. Bench settle stops at 1000 ns, though, because the gear change needs more than 1.25 us from its start (29 to 41 CPU minutes a corner by hand to 2000 ns, beside other runs), so a settling run that reaches the gear change would cost about twice as much (listed).
 
 ## Power at typical
 
@@ -145,17 +151,18 @@ The loop figure is the whole transistor loop in lock, both supplies, from bench 
 | replica | 3.4 | `make replica`, tt (vdd only) |
 | output_buffer into 50 fF | 2.6 | `make output_buffer`, tt |
 | injector and ref_buffer | 1.1 | `make injector`, tt |
-| whole loop in lock | 24.23 | bench loop, tt |
+| whole loop in lock | 24.24 | bench loop, tt, clean-clone run of commit 7ce32bd |
 | plan | 21.8 | against 25 |
 
 ## Known shortfalls
 
 Each of these is on `signoff/pending`, with its attempts.
 
-- The reference spur is about -32 dBc at every corner against -40, with the injected pulse within a few ps of the trough. The spur budget of the plan counts only the frequency offset, and the pulse itself makes most of it.
-- At slow the lock range in the band nearest 16 fref is 11.3 MHz, under 15, so the model's cold start and rising ramp fail there: in 16 of 416 cold starts the 32-LSB alignment offset takes the oscillator out of lock and alignment stops a slot late. At tt every cold start locks, the worst in 20.13 us against 20, most of it in the centring step's 8-LSB edge search.
-- The flop's decision is of the wrong sign at slow and fast in bench cycles, where the injection angle moves only about 0.15 ps a code.
-- Five MOS devices pass a model card's drain-to-body limit at fast by up to 32 mV.
-- The settling run with behavioural oscillator and dividers misses at tt and is kept out of CI for its cost. CI as a whole takes more than its 200 CPU minutes, and bench loop about 55 against 30: its length is set by the warm start's waits, the 64-cycle window and 4 ps steps.
-- The replica's trim does not reach zero at the crossings, and four block benches fail at one crossing each (the output buffer at slow_cold, the hold at passives_slow, the injector bench at both ss crossings).
+- The reference spur is about -32 dBc at every corner against -40. The tank's frequency against amplitude, the pulse's tails and the output chain set it, and none is mended yet.
+- At slow the lock range in the band nearest 16 fref is 11.3 MHz, under 15, because the injector's pulse width and spacing follow gate delay. The model's cold start and rising ramp fail there, and the worst cold start at tt takes 20.03 us against 20, most of it in the centring step's edge search.
+- Bench settle reaches no slow gear within its 1000 ns at any corner, so lock_corners has no figure, and the stored calibration is still typed in. At slow its two holds leave div_i one slot before the flop's zero in bench locked, which puts static_offset and the lead row out there.
+- The injection angle still drifts by 2.6 to 4.6 ps over ten reference cycles at tt and slow, and the flop's decision is of the wrong sign twice at fast, where the angle moves only about 0.03 ps a code.
+- Seven MOS devices pass a model card's limit at fast by up to 33 mV, and one in cml_div23 at tt.
+- Bench settle is within its 15-minute bound a corner only because it stops at 1000 ns, before any gear change.
+- The replica's trim does not reach zero at the crossings, and four block benches failed at one crossing each in the last crossing runs (the output buffer at slow_cold, the divider chain's hold at passives_slow, the injector bench at both ss crossings).
 - The bank switches' on-resistance limits the lossiest band's start-up gain to about 1.24 at slow against 2; every band starts in bench osc at tt, slow and fast.
