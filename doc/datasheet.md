@@ -138,7 +138,7 @@ CPU time is that of one corner of a bench, from the bench's own `cpu_minutes` (t
 | reset, logic, bringup | Icarus, cocotb against the model | 0.04, 0.81, under 0.1 | | | 5 in all |
 | whole `.ci/run` | | 157.2, user time | | | near 225 with the flow, the layout and the faults |
 
-The benches' own figures add up to about 161 CPU minutes, and the user time includes them, the build and the tests. The longest single run is bench loop (27.8 minutes). Bench settle takes 44 CPU minutes over its three corners against the 18 of its aim. The cuts against the plan's shares pay for that: loop 12 under its 40, osc 9 under its 15, cycles 7, locked 6, agree 4 and model 2 under theirs. Bench settle stops at 1000 ns, though, because the gear change needs more than 1.25 us from its start (29 to 41 CPU minutes a corner by hand to 2000 ns, beside other runs), so a settling run that reaches the gear change would cost about twice as much (listed).
+The benches' own figures add up to about 157 CPU minutes, nearly all of the run's user time (the build and the tests take about a minute, and `time` gave 0.9 minutes of system time on top). The longest single run is bench loop (27.8 minutes). Bench settle takes 44 CPU minutes over its three corners against the 18 of its aim. The cuts against the plan's shares pay for that: loop 12 under its 40, osc 9 under its 15, cycles 7, locked 6, agree 4 and model 2 under theirs. Bench settle stops at 1000 ns, though, because the gear change needs more than 1.25 us from its start (29 to 41 CPU minutes a corner by hand to 2000 ns, beside other runs), so a settling run that reaches the gear change would cost about twice as much (listed).
 
 ## Power at typical
 
