@@ -21,7 +21,7 @@ from measure.edges import MeasureError, crossings, frequency_error_ppm, phase_er
 from measure.harmonic import harmonic  # noqa: E402
 from measure.injection import harmonic_centre  # noqa: E402
 
-CELLS = ["bias", "varactor_dac", "ref_buffer", "injector", "tspc_div4", "replica", "bb_flop"]
+CELLS = ["varactor_dac", "ref_buffer", "injector", "tspc_div4", "replica", "bb_flop"]
 LIBRARY = ngrun.ROOT / "spice/phase_oscillator.sp"
 
 # oscillator runs: the tank starts below its swing and relaxes at constant tail current
@@ -71,14 +71,14 @@ RESET_NS = 20.0
 ALIGN_OFFSET = 32
 WINDOW = 64
 # The run stops WINDOW reference cycles and a margin after the slow gear (locked) or at the limit.
-# With the logic's register defaults no corner reached the slow gear by 2000 ns (29 to 41 CPU
-# minutes), so the limit is held to 1000 ns, which keeps a corner inside the bench's time-out.
+# With the logic's register defaults no corner reached the slow gear by 2000 ns, so the limit is
+# held to 1000 ns, about 10 CPU minutes a corner with the bias lines held and no output buffers.
 LIMIT_NS = 1000.0
 CHUNK = 200e-9
 MARGIN_CYCLES = 3
 GEAR_AFTER = 100e-9
-# Steps of 100 ps and more fail to converge at slow (an HBT's self-heating goes to NaN), and the bias
-# cell's and the replica's start-up fail at 200 ps at tt, so the step is held to MAX_STEP, and a
+# Steps of 100 ps and more fail to converge at slow (an HBT's self-heating goes to NaN), and the
+# replica's start-up failed at 200 ps at tt, so the step is held to MAX_STEP, and a
 # source of breakpoints holds it to PACE_STEP until PACE_UNTIL. ngspice drops trtol to 1 for a deck
 # with XSPICE devices; the decks set 2 (xtrtol), because 7 let the step grow through an edge at slow.
 MAX_STEP = "50p"
@@ -308,7 +308,48 @@ def trim_sources(corner, start):
     return "".join(lines)
 
 
-def lock_deck(corner, fit, reference_start, stop):
+def bias_lines(corner, folder):
+    """Voltages of the bias cell's ib_cml and ib_inj lines at the operating point, under the injector
+    and replica that they feed. The lock and settling runs hold the lines there and leave the bias
+    cell out, which saves 41 PSP and 7 HBT evaluations an iteration; its start-up is not part of
+    either run."""
+    deck = f"""* bias lines under their loads at {corner.name}
+{ngrun.header(corner)}{ngrun.cells(["bias", "ref_buffer", "injector", "replica"])}
+vdd vdd 0 {{vdd}}
+vddl vdd_logic 0 {{vdd_logic}}
+xbias vdd gnd vdd_logic ib_osc ib_cml ib_inj vbase bias
+vref ref_in 0 0
+xref ref_in ref_clk vdd_logic gnd ref_buffer
+vinj inj_en 0 {{vdd_logic}}
+xinj ref_clk inj_en tank_p tank_n pulse_centre ib_inj vdd vdd_logic gnd injector
+vtp tank_p 0 {{vdd}}
+vtn tank_n 0 {{vdd}}
+xrep pulse_centre replica_clk 0 0 0 0 ib_cml vdd vdd_logic gnd replica
+.control
+op
+print v(ib_cml) v(ib_inj)
+.endc
+.end
+"""
+    run_folder = Path(folder) / "bias"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    log = ngrun.run(deck, run_folder, "bias")
+    found = {}
+    for line in log.splitlines():
+        for name in ("ib_cml", "ib_inj"):
+            if line.strip().startswith(f"v({name})"):
+                found[name] = float(line.split("=")[1])
+    if set(found) != {"ib_cml", "ib_inj"}:
+        raise MeasureError("no bias line voltages in the operating point log")
+    return found
+
+
+def bias_sources(lines):
+    """The bias lines rise with the supplies."""
+    return "".join(f"v{name} {name} 0 pwl(0 0 2n {value:.6f})\n" for name, value in sorted(lines.items()))
+
+
+def lock_deck(corner, fit, bias, reference_start, stop):
     """Reference, injector, replica and flop on the fitted tank at a fixed code.
 
     The divider's delay is not known yet, so div_i here only loads the flop, with no delay."""
@@ -320,13 +361,12 @@ def lock_deck(corner, fit, reference_start, stop):
     ctrl_sources = "\n".join(f"vctrl{line} ctrl{line} 0 {level:.5f}" for line, level in enumerate(levels))
     sweep = SHUT + 0.75 * period
     return f"""* lock run at {corner.name}: fitted tank, transistor injector and replica
-{ngrun.header(corner)}{ngrun.SOA_LINES}{ngrun.cells(["bias", "ref_buffer", "injector", "tspc_div4", "replica", "bb_flop"])}.include "{ngrun.STDCELLS}"
+{ngrun.header(corner)}{ngrun.SOA_LINES}{ngrun.cells(["ref_buffer", "injector", "tspc_div4", "replica", "bb_flop"])}.include "{ngrun.STDCELLS}"
 {phase_parameters(corner, fit, t0, 0.0, 0, WINDOW_CENTRE, GUESS_HALF, gate)}
 * supplies ramp in 2 ns and the run starts with uic
 vdd vdd 0 pwl(0 0 2n {{vdd}})
 vddl vdd_logic 0 pwl(0 0 2n {{vdd_logic}})
-xbias vdd gnd vdd_logic ib_osc ib_cml ib_inj vbase bias
-{reference_source(corner, (), reference_start)}
+{bias_sources(bias)}{reference_source(corner, (), reference_start)}
 xref ref_in ref_clk vdd_logic gnd ref_buffer
 xlogicdiv ref_clk gnd clk_logic clk_logic_q vdd_logic gnd tspc_div4
 {ngrun.driven("inj_en", f"0 0 {INJECT * 1e9:.3f}n 0 {INJECT * 1e9 + 0.05:.3f}n {corner.vdd_logic}")}
@@ -420,7 +460,7 @@ def straps(name, value, width, high):
     return " ".join(nets), "\n".join(lines)
 
 
-def settle_deck(corner, fit, delay, chosen, reference_start, record, limit_ns=LIMIT_NS):
+def settle_deck(corner, fit, bias, delay, chosen, reference_start, record, limit_ns=LIMIT_NS):
     high = corner.vdd_logic
     strap_band, band_ties = straps("cal_band", chosen["band"], 3, high)
     strap_code, code_ties = straps("cal_code", chosen["code"], 10, high)
@@ -447,15 +487,14 @@ vcal_valid cal_valid 0 pwl(0 0 2n {high})
 {band_ties}
 {code_ties}
 {trim_ties}
-xtie_en en vdd_logic gnd sg13g2_tiehi
 
 * resets
 {ngrun.driven("rst", f"0 1.2 {RESET_NS}n 1.2 {RESET_NS + 0.05}n 0")}
 {ngrun.driven("rst_n", f"0 0 {RESET_NS}n 0 {RESET_NS + 0.05}n 1.2")}
 
-* the core's blocks round the phase-domain oscillator and dividers
-xbias vdd gnd en ib_osc ib_cml ib_inj vbase bias
-xref ref_in ref_clk vdd_logic gnd ref_buffer
+* the core's blocks round the phase-domain oscillator and dividers, the bias lines at their
+* operating point
+{bias_sources(bias)}xref ref_in ref_clk vdd_logic gnd ref_buffer
 xinj ref_clk inj_en inj_p inj_n pulse_centre ib_inj vdd vdd_logic gnd injector
 xlogicdiv ref_clk rst clk_logic clk_logic_q vdd_logic gnd tspc_div4
 xdac {code_nets} {ctrl} vdd_logic gnd varactor_dac
@@ -626,18 +665,19 @@ def main(corner, folder, characterise=None):
     try:
         fit = fit_oscillator(corner, folder)
         fit["cinj_f"] = injector_load(corner, folder)
+        bias = bias_lines(corner, folder)
 
         lock_folder = folder / "lock"
         lock_folder.mkdir(exist_ok=True)
         stop = SHUT + 0.75 * period + len(TRIM_CODES) * CYCLES_PER_TRIM * period
-        ngrun.run(lock_deck(corner, fit, reference_start, stop), lock_folder, "lock")
+        ngrun.run(lock_deck(corner, fit, bias, reference_start, stop), lock_folder, "lock")
         lock = lock_figures(corner, ngrun.read_columns(lock_folder / "lock.txt", LOCK_SIGNALS), reference_start)
         delay = divider_delay(corner, folder, lock["pulse_offset_s"])
         trim, trim_error, errors = trim_choice(lock["replica_delay_s"], lock["injector_delay_s"] + delay, period / 16)
         chosen = {"band": fit["band"], "code": fit["code"], "trim": trim, "pulse_offset_s": lock["pulse_offset_s"]}
 
         stage(folder)
-        log = ngrun.run(settle_deck(corner, fit, delay, chosen, reference_start, "settle.txt"), folder, "settle")
+        log = ngrun.run(settle_deck(corner, fit, bias, delay, chosen, reference_start, "settle.txt"), folder, "settle")
         wave = ngrun.read_columns(folder / "settle.txt", SIGNALS)
         result = measure(corner, wave, fit["code"])
     except (MeasureError, ngrun.SimulationError) as failure:
@@ -676,7 +716,10 @@ def main(corner, folder, characterise=None):
     print(f"soa_violations = {len(ngrun.soa_violations(log))}")
     summary = {"corner": corner.name, "band": fit["band"], "code": result["code_end"], "trim": trim,
                "holds": result["holds"], "code_start": fit["code"], "freq_error_ppm": round(abs(result["freq_error_signed_ppm"]), 3),
-               "slow_gear": result["slow_gear"], "gear_ns": round(result["gear_ns"], 1), "slot": SLOT_TEXT}
+               "slow_gear": result["slow_gear"], "gear_ns": round(result["gear_ns"], 1),
+               "track_start_ns": round(result["track_start_ns"], 1), "end_ns": round(result["end_ns"], 1),
+               "lead_ps": round(result["phase_error_ps"], 2), "cal_fail": result["cal_fail"],
+               "lock_lost": result["lock_lost"], "band_end": result["band_end"], "slot": SLOT_TEXT}
     (folder / "settle.json").write_text(json.dumps(summary, indent=1) + "\n")
     print_cpu()
     return 1 if result["cal_fail"] or result["band_end"] != fit["band"] else 0

@@ -68,14 +68,15 @@ bcap cap gnd v='ph_cinj*v(amp)*(ph_dwin(time)*cos(ph_theta(time, v(psi)))
 + - 100.5309649*ph_fref*v(win)*sin(ph_theta(time, v(psi))))'
 bdrive drive gnd v='v(sink_p) - v(sink_n) - v(cap)'
 
-* Phase and amplitude states, 1 pF each. The phase stands still until run goes high, so that the
-* start is defined at that instant whatever the varactor lines did before.
+* Phase and amplitude states, 1 uF each: on 1 pF the charge tolerance (chgtol, 1e-14 C) would
+* let the time step leave 0.01 of a cycle of error in the phase. The phase stands still until run
+* goes high, so that the start is defined at that instant whatever the varactor lines did before.
 bon on gnd v='0.5+0.5*tanh((v(run)-ph_vlogic/2)/0.05)'
-bpsi gnd psi i='1e-12*(v(on)*v(fdev) + v(drive)*sin(ph_theta(time, v(psi)))/(6.283185307*v(amp)*ph_cside))'
-cpsi psi gnd 1p
+bpsi gnd psi i='1e-6*(v(on)*v(fdev) + v(drive)*sin(ph_theta(time, v(psi)))/(6.283185307*v(amp)*ph_cside))'
+cpsi psi gnd 1u
 rpsi psi gnd 1e15
-bamp gnd amp i='1e-12*((ph_a0-v(amp))/ph_tau - v(drive)*cos(ph_theta(time, v(psi)))/ph_cside)'
-camp amp gnd 1p
+bamp gnd amp i='1e-6*((ph_a0-v(amp))/ph_tau - v(drive)*cos(ph_theta(time, v(psi)))/ph_cside)'
+camp amp gnd 1u
 ramp amp gnd 1e15
 .ends phase_oscillator
 
@@ -101,9 +102,10 @@ ri raw_i div_i 200
 rq raw_q div_q 200
 .ends phase_divider
 
-* ilcm_logic in d_cosim for the settling run. Kit buffers drive only the outputs that reach a
-* transistor block (code, trim, inj_en) or the dividers (hold); every other input and output goes
-* straight through its bridge, which saves 48 device evaluations an iteration.
+* ilcm_logic in d_cosim for the settling run. Every input and output goes straight through its
+* bridge: the code, trim, inj_en and hold lines reach the DAC, the replica, the injector and the
+* dividers from the bridge's 50 ps edges rather than through kit buffers, which saves 32 PSP
+* evaluations an iteration.
 .subckt settle_logic clk_logic rst_n div_i div_q early cal_valid cal_band2 cal_band1 cal_band0 cal_code9
 + cal_code8 cal_code7 cal_code6 cal_code5 cal_code4 cal_code3 cal_code2 cal_code1 cal_code0
 + cal_trim3 cal_trim2 cal_trim1 cal_trim0 band2 band1 band0 code9 code8 code7 code6 code5 code4
@@ -125,23 +127,7 @@ artl [d_clk_logic d_rst_n d_div_i d_div_q d_early d_cal_valid d_cal_band2 d_cal_
 .model settle_dac dac_bridge(out_low=0 out_high={vdd_logic} out_undef={vdd_logic/2} t_rise=50p t_fall=50p)
 adac [d_band2 d_band1 d_band0 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2
 + d_code1 d_code0 d_trim3 d_trim2 d_trim1 d_trim0 d_inj_en d_hold d_locked d_lock_lost d_cal_fail]
-+ [band2 band1 band0 out_code9 out_code8 out_code7 out_code6 out_code5 out_code4
-+ out_code3 out_code2 out_code1 out_code0 out_trim3 out_trim2 out_trim1 out_trim0 out_inj_en
-+ out_hold locked lock_lost cal_fail] settle_dac
-xout_code9 code9 out_code9 vdd_logic gnd sg13g2_buf_1
-xout_code8 code8 out_code8 vdd_logic gnd sg13g2_buf_1
-xout_code7 code7 out_code7 vdd_logic gnd sg13g2_buf_1
-xout_code6 code6 out_code6 vdd_logic gnd sg13g2_buf_1
-xout_code5 code5 out_code5 vdd_logic gnd sg13g2_buf_1
-xout_code4 code4 out_code4 vdd_logic gnd sg13g2_buf_1
-xout_code3 code3 out_code3 vdd_logic gnd sg13g2_buf_1
-xout_code2 code2 out_code2 vdd_logic gnd sg13g2_buf_1
-xout_code1 code1 out_code1 vdd_logic gnd sg13g2_buf_1
-xout_code0 code0 out_code0 vdd_logic gnd sg13g2_buf_1
-xout_trim3 trim3 out_trim3 vdd_logic gnd sg13g2_buf_1
-xout_trim2 trim2 out_trim2 vdd_logic gnd sg13g2_buf_1
-xout_trim1 trim1 out_trim1 vdd_logic gnd sg13g2_buf_1
-xout_trim0 trim0 out_trim0 vdd_logic gnd sg13g2_buf_1
-xout_inj_en inj_en out_inj_en vdd_logic gnd sg13g2_buf_1
-xout_hold hold out_hold vdd_logic gnd sg13g2_buf_1
++ [band2 band1 band0 code9 code8 code7 code6 code5 code4
++ code3 code2 code1 code0 trim3 trim2 trim1 trim0 inj_en
++ hold locked lock_lost cal_fail] settle_dac
 .ends settle_logic
