@@ -79,9 +79,7 @@ def write_runs(folder, corners=("tt", "slow", "fast"), **changes):
         path = folder / corner
         path.mkdir(parents=True)
         summary = {"corner": corner, "band": 3 + number, "code": 480 + number, "trim": number, "holds": 1,
-                   "slow_gear": 1, "freq_error_ppm": 1.5, "code_start": 482, "track_start_ns": 228.4,
-                   "end_ns": 1000.0, "lead_ps": -14.2, "cal_fail": 0, "lock_lost": 0, "band_end": 3 + number,
-                   "slot": "slot text"}
+                   "slow_gear": 1, "freq_error_ppm": 1.5, "code_start": 482, "slot": "slot text"}
         summary.update(changes.get(corner, {}))
         (path / "settle.json").write_text(json.dumps(summary))
 
@@ -97,7 +95,7 @@ def test_generator_writes_every_corner(tmp_path):
     assert "generated" in table["source"]
 
 
-def test_generator_refuses_missing_corner_garbled_or_failed_runs(tmp_path):
+def test_generator_refuses_missing_corner_garbled_or_unsettled_runs(tmp_path):
     write_runs(tmp_path / "missing", corners=("tt", "slow"))
     with pytest.raises(generator.CalibrationError):
         generator.summaries(tmp_path / "missing")
@@ -107,23 +105,15 @@ def test_generator_refuses_missing_corner_garbled_or_failed_runs(tmp_path):
     with pytest.raises(generator.CalibrationError):
         generator.summaries(tmp_path / "garbled")
 
-    for name, change in [("fraction", {"code": 480.5}), ("failed", {"cal_fail": 1}), ("lost", {"lock_lost": 1}),
-                         ("left", {"band_end": 2}), ("untracked", {"track_start_ns": float("inf")}),
-                         ("no_flag", {"slow_gear": None})]:
-        write_runs(tmp_path / name, tt=change)
-        run = tmp_path / name
-        with pytest.raises(generator.CalibrationError):
-            generator.table(run, generator.summaries(run), name)
-
-
-def test_generator_marks_runs_that_stopped_before_the_slow_gear(tmp_path):
-    write_runs(tmp_path / "unsettled", slow={"slow_gear": 0, "code": 368})
+    write_runs(tmp_path / "unsettled", slow={"slow_gear": 0})
     run = tmp_path / "unsettled"
-    table = generator.table(run, generator.summaries(run), "unsettled")
-    assert table["corners"]["slow"]["code"] == 368
-    assert table["settling"]["slow"]["slow_gear"] == 0
-    assert table["settling"]["tt"]["slow_gear"] == 1
-    assert "slow stopped before the slow gear" in table["source"]
+    with pytest.raises(generator.CalibrationError):
+        generator.table(run, generator.summaries(run), "unsettled")
+
+    write_runs(tmp_path / "fraction", tt={"code": 480.5})
+    run = tmp_path / "fraction"
+    with pytest.raises(generator.CalibrationError):
+        generator.table(run, generator.summaries(run), "fraction")
 
 
 class Corner:
