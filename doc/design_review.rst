@@ -126,7 +126,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - major
      - The CI budget added up to 217 CPU minutes, but the loop needs about 390 ns from reset through one hold and the 64-cycle window (about 44 minutes, not 32), and a settling run with transistor injector, replica, flop and DAC could not be assumed at 6 minutes.
      - Loop at 40 minutes. Settle measured at one corner before its share was fixed. The whole of CI near 225 CPU minutes, recorded in the datasheet's CPU table from a clean-clone run.
-     - The datasheet's CPU table from the clean-clone run of ``.ci/run`` of commit 7ce32bd. Bench ``loop`` takes 27.8 CPU minutes at tt in that run (46.7 by hand beside five other runs). Bench ``settle`` takes 14.3 to 14.9 CPU minutes a corner at 1000 ns in CI (29 to 41 by hand at 2000 ns, beside other runs).
+     - The datasheet's CPU table from the clean-clone run of ``.ci/run`` of commit 83e67f1 (144.4 CPU minutes of user time, 29.7 minutes on 8 cores). Bench ``loop`` takes 27.0 CPU minutes at tt in that run (46.7 by hand beside five other runs). Bench ``settle`` takes 10.5 to 11.3 CPU minutes a corner at 1000 ns in CI (29 to 41 by hand at 2000 ns before its runs held the bias lines, beside other runs).
 
 Review of the first loop
 ------------------------
@@ -281,12 +281,12 @@ The calibrated loop locked at tt and ran every row at three corners, but the spu
      - blocker
      - CI took 364 CPU minutes (88 minutes on 8 cores) before the layout, the flow, the settling runs and three faults.
      - Whole-chain benches start from an operating point with the tank kicked, the replica's runs start from an operating point, ISF and .noise run at slow alone, bench ``locked`` drops the tracking filter, every bench runs its ngspice runs one after another, and every bench's ``minutes`` is at most twice its share.
-     - The datasheet's CPU table from the clean-clone run of ``.ci/run`` of commit 7ce32bd.
+     - The datasheet's CPU table from the clean-clone run of ``.ci/run`` of commit 83e67f1 (144.4 CPU minutes of user time, 29.7 minutes on 8 cores).
    * - R11
      - blocker
      - lock_corners did not run in CI, and the hand runs with a 5 GHz behavioural tank cost about 60 CPU minutes a corner and never settled.
      - Bench ``settle``: a phase-domain oscillator and dividers fitted in the bench's own runs at the corner, the injector, reference buffer, replica, flop and DAC as transistors, the logic in d_cosim, each corner's own trim.
-     - Bench ``settle`` at tt, slow and fast (14.3 to 14.9 CPU minutes a corner, no slow gear by 1000 ns in the clean-clone run of commit 7ce32bd, so no freq_error_ppm; lock_corners listed).
+     - Bench ``settle`` at tt, slow and fast (11.0 / 10.5 / 11.3 CPU minutes a corner with the bias lines held at their operating point, no slow gear by 1000 ns in the clean-clone run of commit 83e67f1, so no freq_error_ppm; lock_corners and settle_cpu listed, and rows S1 and S2 below).
    * - R12
      - blocker
      - Centring's down-edge look runs in whatever slot the up-edge's slip left, so some starts end in cal_fail (8 of 16 slots at fast, 309.75 MHz).
@@ -312,3 +312,28 @@ The calibrated loop locked at tt and ran every row at three corners, but the spu
      - Nothing switches the hold path's tails off after alignment.
      - Not made yet: the sequencer drives the hold path's enable.
      - Listed (hold_path_off).
+
+Found in the settling runs
+--------------------------
+
+Bench ``settle`` runs the loop's logic on transistor injector, replica, flop and DAC round a phase-domain tank, so it shows where the tracking itself settles. Two faults came out of its runs. Neither is mended yet, and both stand on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - S1
+     - blocker
+     - The flop decides well after mid-swing on the replica's slow clock edge (104 ps from 20 to 80% at tt). Its flip point is +5.25 / +0.25 / -6.25 ps for 15 / 40 / 100 ps clock edges, and the tracking settles at a lead of -14.2 ps at tt and -18.4 ps at fast. There the angle is about -19 ps at tt (bench ``locked`` at code 491: lead -15.9 ps, spur -27.4 dBc), and from that code the 32-LSB alignment offset takes bench ``loop`` out of lock (6 holds, no tracking by 520 ns). static_offset and flop_lead take the flop's zero at zero lead, so neither sees it.
+     - Not made yet: a sharp clock edge at the flop, with the replica's fixed delay taken down by what the buffer adds so that every corner's trim stays in range. A two-inverter clock input in bb_flop made the flip point depend more on the edge, and an inverter pair after the replica's last stage added 61 ps against a trim of 22 ps.
+     - ``make settle`` at tt, slow and fast, bench ``locked`` and bench ``loop`` at tt at code 491, and bench flop's deck with 15 to 100 ps clock edges, all by hand at commit dc0a22a. Listed (flop_clock_edge, settle_calibration).
+   * - S2
+     - blocker
+     - The fast gear walks several LSB instead of dithering one, so the window's 4-LSB excursion restarts it and no corner reaches the slow gear. At tt one code moves the phase about 0.5 ps, while the lead at one code varies by about ±0.7 ps between decisions. tspc_div4's load on ref_clk puts the injected phase kick on a four-cycle pattern (+3, 0, +7 and +11 millicycles, against an even +5 without it), and at slow and fast the code sits where the DAC barely tunes.
+     - Not made yet: ref_buffer's second output for tspc_div4 (ref_div) and the DAC repair (dac_linearity).
+     - Bench ``settle`` (2000 ns by hand at commit 7ce32bd, 1000 ns in CI), and a lock run at a fixed code with and without tspc_div4 (300 ns, tt, by hand at commit dc0a22a). Listed (lock_corners).

@@ -104,7 +104,7 @@ rq raw_q div_q 200
 
 * ilcm_logic in d_cosim for the settling run. Every input and output goes straight through its
 * bridge: the code, trim, inj_en and hold lines reach the DAC, the replica, the injector and the
-* dividers from the bridge's 50 ps edges rather than through kit buffers, which saves 32 PSP
+* dividers from the bridge's 50 ps edges rather than through kit buffers, which saves 64 PSP
 * evaluations an iteration.
 .subckt settle_logic clk_logic rst_n div_i div_q early cal_valid cal_band2 cal_band1 cal_band0 cal_code9
 + cal_code8 cal_code7 cal_code6 cal_code5 cal_code4 cal_code3 cal_code2 cal_code1 cal_code0

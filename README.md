@@ -17,14 +17,14 @@ The tank_buffer senses the tank's capacitor current, so the divider clocks at th
 
 ## Results
 
-Figures of every row, from the clean-clone run of `.ci/run` of commit 7ce32bd (2026-12-21), which ran `signoff run signoff/ilcm.toml` whole on 8 cores. The source of each row is schematic (ngspice on the xschem netlists; no block is drawn yet), model (the z-domain model with parameters measured by the same bench at that corner), behavioural (bench settle's phase-domain oscillator and dividers, fitted in its own run, with the rest schematic) or RTL (Icarus). `signoff/pending` lists every row that is missed or not built, with its best figure and attempts.
+Figures of every row, from the clean-clone run of `.ci/run` of commit 83e67f1 (2026-12-22), which ran `signoff run signoff/ilcm.toml` whole on 8 cores. The source of each row is schematic (ngspice on the xschem netlists; no block is drawn yet), model (the z-domain model with parameters measured by the same bench at that corner), behavioural (bench settle's phase-domain oscillator and dividers, fitted in its own run, with the rest schematic) or RTL (Icarus). `signoff/pending` lists every row that is missed or not built, with its best figure and attempts.
 
 | Row | Limit | tt | slow | fast | Source | Verdict |
 |---|---|---|---|---|---|---|
 | range_low | at most 4.9 GHz | 4.592 GHz | 4.426 GHz | 4.796 GHz | schematic | met |
 | range_high | at least 5.1 GHz | 5.432 GHz | 5.225 GHz | 5.657 GHz | schematic | met |
 | band_overlap | at least 20% | 75.5% | 73.0% | 78.0% | schematic | met |
-| static_offset | at most 10 ps | 4.84 ps | 192.7 ps | 7.71 ps | schematic, at the flop's zero | missed at slow (one slot off at the provisional calibration), listed |
+| static_offset | at most 10 ps | 4.84 ps | 192.7 ps | 7.71 ps | schematic, at zero lead (the flop's real zero lies 14 to 18 ps of lead away, listed) | missed at slow (one slot off at the provisional calibration), listed |
 | flop_offset_mismatch | within 10 ps, mean plus or minus 3 sigma | -0.46 to 0.96 ps (mean 0.25 ps) over 10 samples | | | schematic | met |
 | jitter | at most 1.5 ps, slow | | 0.049 ps | | model estimate, schematic bank, oscillator and reference buffer only | met |
 | spur | at most -40 dBc | -31.8 dBc | -33.1 dBc | -33.2 dBc | schematic | missed, listed |
@@ -36,7 +36,7 @@ Figures of every row, from the clean-clone run of `.ci/run` of commit 7ce32bd (2
 | ramp_fall | 0 cycles | 0 | 0 | 0 | model | met |
 | power | at most 25 mW | 24.24 mW | | | schematic | met |
 | lock_typical | at most 20 ppm | 18.30 ppm | | | schematic, RTL in d_cosim | met |
-| lock_corners | at most 20 ppm | no slow gear by 1000 ns | no slow gear by 1000 ns | no slow gear by 1000 ns | behavioural | no figure, listed |
+| lock_corners | at most 20 ppm | no slow gear by 1000 ns (-2.44 ppm unsettled) | no slow gear by 1000 ns (+6.60 ppm unsettled, one slot off) | no slow gear by 1000 ns (+3.75 ppm unsettled) | behavioural | no figure, listed |
 | lock_count | 0 | 0 | 0 | 0 | schematic | met |
 | lock_sign | 0 | 0 | 0 | 2 | schematic | missed at fast, listed |
 | agreement | at most 20% | 11.97% | 3.97% | 2.96% | schematic against model | met |
@@ -61,13 +61,13 @@ The datasheet (`doc/datasheet.md`) has the ports, every figure with its bench, t
 
 The whole-chain benches (locked, cycles, agree) and bench loop start from an operating point, not from empty capacitors. The tank is kicked to about its swing by a short current pulse, and the DAC lines and the logic's outputs are held at the stored calibration's levels through the operating point. In locked, cycles and agree the prescaler's latches start in a known state, the dividers' reset is released 6.5 output periods after the kick (between two edges of the converter's clock at every corner), and the reference starts so that the first injected pulse comes eight output periods after the kick's trough. That start leaves div_i one output period before the trough nearest the injected pulse (slot -1) at tt, slow and fast, and the bench then issues the stored number of holds.
 
-Band, code, trim and holds come from the stored calibration `benches/calibration.json`. `scripts/calibration.py` writes it from a named run of bench settle at each corner, and only from runs that reached the slow gear. No settling run has reached it yet, so the file is a provisional one, typed in from earlier hand runs, bench replica and bench settle's hand runs, and it is listed on `signoff/pending`.
+Band, code, trim and holds come from the stored calibration `benches/calibration.json`. `scripts/calibration.py` writes it from a named run of bench settle at each corner, and only from runs that reached the slow gear. No settling run has reached it yet, so the file is a provisional one, typed in from earlier hand runs, bench replica and bench settle's hand runs, and it is listed on `signoff/pending`. The codes where bench settle's tracking stopped could not stand in for it: at tt the loop could not align from there (next paragraph).
 
-static_offset is the injection angle at the flop's zero. Bench locked runs the chain at the stored code and measures two things in the same window: the injection angle (the injected current's centroid against the tank_p trough, each reference cycle) and the flop clock's lead on div_i. The tracking loop settles where the lead is zero, so the angle there is the measured angle less the lead. Half the DAC's limit cycle is added, taken as 0.5 ps, which is half of one DAC step's angle at the steepest code (the bound of the lead row). The lead is printed as its own figure and held at 1.0 ps by the row flop_lead, so a stale calibration fails instead of moving the offset unseen. At slow the provisional calibration's two holds leave div_i one slot before the flop's zero, which is why static_offset reads 192.7 ps there.
+static_offset is the injection angle at the flop's zero, taken as the row defines it. Bench locked runs the chain at the stored code and measures two things in the same window: the injection angle (the injected current's centroid against the tank_p trough, each reference cycle) and the flop clock's lead on div_i. It takes the flop's zero at zero lead, so the figure is the measured angle less the lead. Half the DAC's limit cycle is added, taken as 0.5 ps, which is half of one DAC step's angle at the steepest code (the bound of the lead row). The lead is printed as its own figure and held at 1.0 ps by the row flop_lead, so a stale calibration fails instead of moving the offset unseen. Bench settle shows that the flop's real zero is elsewhere. The flop decides well after mid-swing on the replica's slow clock edge, so the tracking settles at a lead of -14.2 ps at tt and -18.4 ps at fast. At tt the angle there is about -19 ps (bench locked at code 491, by hand), and from that code the alignment offset takes bench loop out of lock. This is listed as flop_clock_edge, with a failure note. At slow the provisional calibration's two holds leave div_i one slot before the flop's zero, which is why static_offset reads 192.7 ps there.
 
 ## Status
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off. The whole transistor loop on ilcm_logic locks at tt from an operating point with the straps of the stored calibration: the logic enables injection at 45.9 ns, issues one hold, starts tracking at 212.3 ns, and over the last 64 reference cycles the output is 18.30 ppm off 16 fref at 24.24 mW (bench loop in the clean-clone run). The phase had not quite settled to 3 ps when that window began (settle_ns 105.8), and the logic's locked flag is still low at 520 ns, because it follows the slow gear. The logic calibrates the oscillator from cold against the model at tt, slow and fast with each corner's parameter set from bench model, and the RTL, the model's copy of the sequencer and the C bring-up agree. The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is 11.3 MHz in the band the oscillator runs in, the worst cold start at tt takes 20.03 us against 20 and some at slow do not lock, the injection angle still drifts in the ten-cycle runs, and the flop's decision is of the wrong sign at fast. Bench settle runs at every corner in CI but reaches no slow gear within its 1000 ns, so lock_corners has no figure and the stored calibration is still typed in. The capbank layout, the logic's flow and the circuit faults are not built yet, and the repairs of the tuning element, the tank, the injector's timing and the calibration are the next work. `signoff/pending` lists each item with its reason.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off. The whole transistor loop on ilcm_logic locks at tt from an operating point with the straps of the stored calibration: the logic enables injection at 45.9 ns, issues one hold, starts tracking at 212.3 ns, and over the last 64 reference cycles the output is 18.30 ppm off 16 fref at 24.24 mW (bench loop in the clean-clone run). The phase had not quite settled to 3 ps when that window began (settle_ns 105.8), and the logic's locked flag is still low at 520 ns, because it follows the slow gear. The logic calibrates the oscillator from cold against the model at tt, slow and fast with each corner's parameter set from bench model, and the RTL, the model's copy of the sequencer and the C bring-up agree. The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is 11.3 MHz in the band the oscillator runs in, the worst cold start at tt takes 20.03 us against 20 and some at slow do not lock, the injection angle still drifts in the ten-cycle runs, and the flop's decision is of the wrong sign at fast. Bench settle runs at every corner in CI but reaches no slow gear within its 1000 ns, so lock_corners has no figure and the stored calibration is still typed in. Its tracking also shows that the flop decides well after mid-swing on the replica's slow clock edge, so the loop settles at a lead of -14.2 ps at tt and -18.4 ps at fast rather than at zero, where the angle is about -19 ps at tt and the alignment offset takes bench loop out of lock. The capbank layout, the logic's flow and the circuit faults are not built yet, and the repairs of the tuning element, the tank, the injector's timing and the calibration are the next work. `signoff/pending` lists each item with its reason.
 
 ## Using it
 

@@ -27,7 +27,7 @@ The analog core is `spice/core.sp` and the logic `rtl/ilcm_logic.sv`, which the 
 
 ## Results
 
-The rows of the specification from the clean-clone run of `.ci/run` of commit 7ce32bd (2026-12-21), which ran `signoff run signoff/ilcm.toml` whole. Rows that are missed or not built are on `signoff/pending` with their reasons and attempts. Behavioural means bench settle's phase-domain oscillator and dividers, fitted in its own run at the corner, with the rest schematic.
+The rows of the specification from the clean-clone run of `.ci/run` of commit 83e67f1 (2026-12-22), which ran `signoff run signoff/ilcm.toml` whole. Rows that are missed or not built are on `signoff/pending` with their reasons and attempts. Behavioural means bench settle's phase-domain oscillator and dividers, fitted in its own run at the corner, with the rest schematic.
 
 | Row | Limit | tt | slow | fast | Source, run |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The rows of the specification from the clean-clone run of `.ci/run` of commit 7c
 | ramp_fall | 0 cycles | 0 | 0 | 0 | model, bench model |
 | power | at most 25 mW | 24.24 mW | | | schematic, bench loop |
 | lock_typical | at most 20 ppm | 18.30 ppm | | | schematic with the RTL in d_cosim, bench loop |
-| lock_corners | at most 20 ppm | no slow gear by 1000 ns (no figure) | no slow gear by 1000 ns (no figure) | no slow gear by 1000 ns (no figure) | behavioural, bench settle |
+| lock_corners | at most 20 ppm | no slow gear by 1000 ns (no figure; -2.44 ppm unsettled) | no slow gear by 1000 ns (no figure; +6.60 ppm unsettled, one slot off) | no slow gear by 1000 ns (no figure; +3.75 ppm unsettled) | behavioural, bench settle |
 | lock_count | 0 | 0 | 0 | 0 | schematic, bench cycles |
 | lock_sign | 0 | 0 | 0 | 2 (missed) | schematic, bench cycles |
 | agreement | at most 20% | 11.97% | 3.97% | 2.96% | schematic against model, bench agree |
@@ -57,7 +57,7 @@ The rows of the specification from the clean-clone run of `.ci/run` of commit 7c
 
 The stretch rows (jitter at most 1.0 ps, spur at most -45 dBc) are printed by the same runs. The jitter figure counts the oscillator (ISF from 20 charge kicks and .noise at 16 bias points of the cycle) and the reference buffer's own noise; the injector's pulse stages and the output buffer are not estimated yet, so it is a lower bound and not the whole estimate. ISF and .noise run at slow alone, where the jitter row is.
 
-static_offset is the injection angle at the flop's zero: bench locked measures the injected current's centroid against the tank_p trough and the flop clock's lead on div_i in the same window, takes the angle less the lead (where the tracking loop settles), and adds half the DAC's limit cycle, 0.5 ps (half of one DAC step's angle at the steepest code). The lead is held at 1.0 ps by its own row, so a stale calibration fails. The whole-chain benches start from an operating point with the tank kicked, at the stored calibration `benches/calibration.json`; the README says how the start and the slot are defined. That file is still provisional and typed in, because `scripts/calibration.py` writes it only from settling runs that reached the slow gear, and none has yet.
+static_offset is the injection angle at the flop's zero as its row defines it: bench locked measures the injected current's centroid against the tank_p trough and the flop clock's lead on div_i in the same window, takes the angle less the lead (the flop's zero taken at zero lead), and adds half the DAC's limit cycle, 0.5 ps (half of one DAC step's angle at the steepest code). The lead is held at 1.0 ps by its own row, so a stale calibration fails. Bench settle shows that the flop's real zero lies elsewhere: the flop decides well after mid-swing on the replica's slow clock edge, and the tracking settles at a lead of -14.2 ps at tt and -18.4 ps at fast, where the angle is about -19 ps at tt (listed as flop_clock_edge). The whole-chain benches start from an operating point with the tank kicked, at the stored calibration `benches/calibration.json`; the README says how the start and the slot are defined. That file is still provisional and typed in, because `scripts/calibration.py` writes it only from settling runs that reached the slow gear, and none has yet.
 
 The block rows are the project's own, in `signoff/ilcm.toml`, for the figures that the loop and the model rest on. Bench model runs the injector, replica and DAC benches inside its own run at each corner.
 
@@ -86,7 +86,8 @@ Other figures of the same runs:
 | fref/4 spurs at clk_out | -38.7 dBc | -45.6 dBc | -41.1 dBc | schematic, bench locked |
 | flop clock's lead on div_i, start slot, holds | +1.72 ps, -1, 1 | -201.9 ps, -1, 2 | +2.88 ps, -1, 1 | schematic, bench locked |
 | span of the varactors over the band step, least | 3.35 | 3.06 | 3.69 | schematic, bench osc |
-| settling run: injection on, tracking start, holds, code start and at 1000 ns, trim found, last 64 cycles off 16 fref | 62.1 ns, 228.5 ns, 1, 487 to 483, 0, +6.94 ppm | 61.0 ns, 224.1 ns, 1, 374 to 380, 12, -2.94 ppm | 60.0 ns, 229.8 ns, 1, 610 to 604, 4, +5.57 ppm | behavioural, bench settle |
+| settling run: injection on, tracking start, holds, code start and at 1000 ns, trim found, last 64 cycles off 16 fref | 62.0 ns, 228.4 ns, 1, 487 to 491, 2, -2.44 ppm | 60.9 ns, 286.8 ns, 2, 374 to 368, 13, +6.60 ppm | 60.0 ns, 229.8 ns, 1, 610 to 604, 7, +3.75 ppm | behavioural, bench settle (bias lines held at their operating point) |
+| settling run: flop clock's lead on div_i over the last 64 reference cycles | -14.21 ps | -204.73 ps (one slot off) | -18.41 ps | behavioural, bench settle |
 | settling run: amplitude-to-frequency slope, start frequency off 16 fref | -263 MHz/V, -187 ppm | -150 MHz/V, -184 ppm | -355 MHz/V, -168 ppm | schematic oscillator runs inside bench settle |
 | loop: inj_en, tracking start, holds, code, flop clock against the divided edge, settling after tracking starts | 45.9 ns, 212.3 ns, 1, 479 to 477, +0.98 ps, 105.8 ns (the window began before the phase had settled to 3 ps) | | | schematic, bench loop |
 
@@ -98,6 +99,16 @@ Figures of the make targets, run by hand on the committed netlists:
 | lock-range estimate with Iosc at band 3 | 21.20 / 16.35 / 15.56 MHz | tt / slow / fast | `make injector` |
 | replica trim step, largest | 1.25 / 1.74 / 0.92 ps | tt / slow / fast | `make replica`, 2026-12-21 |
 | replica supply current (vdd) | 2.25 / 2.37 / 2.29 mA | tt / slow / fast | `make replica`, 2026-12-21 |
+
+Runs behind the flop's clock-edge finding, all at tt, each with its run (the failure notes on the flop clocked by a slow edge and on the settling run's walk have the details):
+
+| Figure | Value | Run |
+|---|---|---|
+| bb_flop's flip point, d leading, for clock edges of 15 / 25 / 40 / 100 ps (0 to 100%) | +5.25 / +3.25 / +0.25 / -6.25 ps | bench flop's deck with the clock's edge changed and 0.5 ps steps, by hand at commit dc0a22a |
+| replica_clk from 20 to 80% in the settling run; div_i | 104.6 ps; 20.9 ps | bench settle at tt in the clean-clone run of commit 83e67f1 (rising edges near 800 ns) |
+| bench locked at code 491 (where bench settle's tracking stopped): lead, angle, reference spur | -15.9 ps, -19.06 ps, -27.43 dBc | bench locked with a calibration written from `make settle` at commit dc0a22a, by hand (not kept) |
+| bench loop at code 491: holds by 520 ns, tracking | 6, never started | bench loop with the same calibration, by hand (not kept) |
+| injected phase kick a reference cycle at a fixed code, with / without tspc_div4 on ref_clk | +3, 0, +7, +11 / an even +5 millicycles | bench settle's lock deck with its window left open to 300 ns, by hand at commit dc0a22a |
 | divider chain supply current | 5.10 / 5.04 / 5.38 mA | tt / slow / fast | `make divider` |
 | one hold moves cml_div23's output by | 201.21 to 201.26 ps while hold is high, back by 1.21 to 1.23 ps when it falls | tt | bench hold |
 | output swing into 50 fF | 1.34 V | tt | `make output_buffer` |
@@ -122,23 +133,23 @@ The whole set took 147.6 CPU minutes on one core.
 
 ## Runs
 
-CPU time is that of one corner of a bench, from the bench's own `cpu_minutes` (the children's user and system time), in the clean-clone run of `.ci/run` of commit 7ce32bd on 8 cores, where signoff ran the benches side by side, one a core, and every bench ran its own ngspice runs one after another. The share is the plan's for that bench, and each bench's `minutes` in `signoff/ilcm.toml` is at most twice it. The whole `.ci/run` took 30.6 minutes of wall time and 157.2 CPU minutes of user time.
+CPU time is that of one corner of a bench, from the bench's own `cpu_minutes` (the children's user and system time), in the clean-clone run of `.ci/run` of commit 83e67f1 on 8 cores, where signoff ran the benches side by side, one a core, and every bench ran its own ngspice runs one after another. The share is the plan's for that bench, and each bench's `minutes` in `signoff/ilcm.toml` is at most twice it. The whole `.ci/run` took 29.7 minutes of wall time and 144.4 CPU minutes of user time.
 
 | Bench | What it does | tt | slow | fast | Share a corner |
 |---|---|---|---|---|---|
-| osc | 16 runs of 6 ns from a kick: every band at its DAC ends | 1.92 | 2.05 | 2.16 | 5 |
-| hold | cml_div23 behind tank_buffer, 8 holds an eighth of an input cycle apart in one run | 0.59 | 0.54 | 0.66 | 1 |
+| osc | 16 runs of 6 ns from a kick: every band at its DAC ends | 1.88 | 1.92 | 2.22 | 5 |
+| hold | cml_div23 behind tank_buffer, 8 holds an eighth of an input cycle apart in one run | 0.55 | 0.53 | 0.66 | 1 |
 | flop | one transient a mismatch sample, 10 samples | 2.4 in all (wall time; a deck bench prints no CPU time) | | | 5 in all |
-| model | bands, drift, tank, injector, replica from an operating point, DAC; ISF and .noise at slow; then the model | 7.03 | 8.30 | 7.33 | 8, 10 at slow |
-| agree | tank and injector for the model, then the whole chain from an operating point with a reference step at cycle 7 | 5.21 | 5.50 | 6.04 | 7 |
-| locked | whole chain from an operating point at the stored calibration, 16 reference cycles of window | 4.4 | 4.9 | 5.4 | 7 |
-| cycles | two runs of ten reference cycles either side of the stored code | 5.7 | 7.0 | 7.3 | 9 |
-| settle | oscillator, tank, injector, replica and divider runs for the fit, then the settling run to 1000 ns | 14.77 | 14.26 | 14.89 | 6 aimed, 15 at most |
-| loop | whole chain with ilcm_logic's warm start from an operating point, 520 ns | 27.8 | | | 40 |
-| reset, logic, bringup | Icarus, cocotb against the model | 0.04, 0.81, under 0.1 | | | 5 in all |
-| whole `.ci/run` | | 157.2, user time | | | near 225 with the flow, the layout and the faults |
+| model | bands, drift, tank, injector, replica from an operating point, DAC; ISF and .noise at slow; then the model | 6.99 | 8.33 | 6.92 | 8, 10 at slow |
+| agree | tank and injector for the model, then the whole chain from an operating point with a reference step at cycle 7 | 5.49 | 5.12 | 6.05 | 7 |
+| locked | whole chain from an operating point at the stored calibration, 16 reference cycles of window | 3.9 | 4.5 | 5.1 | 7 |
+| cycles | two runs of ten reference cycles either side of the stored code | 5.9 | 7.5 | 7.6 | 9 |
+| settle | oscillator, tank, injector, replica and divider runs for the fit, bias lines from an operating point, then the settling run to 1000 ns | 11.00 | 10.49 | 11.28 | 6 aimed, 15 at most |
+| loop | whole chain with ilcm_logic's warm start from an operating point, 520 ns | 27.0 | | | 40 |
+| reset, logic, bringup | Icarus, cocotb against the model | 0.05, 0.80, 0.02 | | | 5 in all |
+| whole `.ci/run` | | 144.4, user time | | | near 225 with the flow, the layout and the faults |
 
-The benches' own figures add up to about 157 CPU minutes, nearly all of the run's user time (the build and the tests take about a minute, and `time` gave 0.9 minutes of system time on top). The longest single run is bench loop (27.8 minutes). Bench settle takes 44 CPU minutes over its three corners against the 18 of its aim. The cuts against the plan's shares pay for that: loop 12 under its 40, osc 9 under its 15, cycles 7, locked 6, agree 4 and model 2 under theirs. Bench settle stops at 1000 ns, though, because the gear change needs more than 1.25 us from its start (29 to 41 CPU minutes a corner by hand to 2000 ns, beside other runs), so a settling run that reaches the gear change would cost about twice as much (listed).
+The benches' own figures add up to about 144 CPU minutes, nearly all of the run's user time (the build and the tests take about a minute, and `time` gave 0.9 minutes of system time on top). The longest single run is bench loop (27.0 minutes). Bench settle takes 32.8 CPU minutes over its three corners against the 18 of its aim. It fell from 44 in the previous clean-clone run (commit 7ce32bd) once its runs held the bias lines at their operating point and dropped the logic's output buffers and the enable tie cell, 109 fewer PSP devices and 7 fewer HBTs. PSP evaluation took about 70% of a settling run's time before the cut (perf, tt). The cuts against the plan's shares pay for the rest: loop 13 under its 40, osc 9 under its 15, cycles 6, locked 8, agree 4 and model 4 under theirs. Bench settle stops at 1000 ns, before any gear change (listed). The gear change needs more than 1.25 us from its start, so a settling run that reaches it would cost about 14 to 15 CPU minutes a corner at this rate.
 
 ## Power at typical
 
@@ -151,7 +162,7 @@ The loop figure is the whole transistor loop in lock, both supplies, from bench 
 | replica | 3.4 | `make replica`, tt (vdd only) |
 | output_buffer into 50 fF | 2.6 | `make output_buffer`, tt |
 | injector and ref_buffer | 1.1 | `make injector`, tt |
-| whole loop in lock | 24.24 | bench loop, tt, clean-clone run of commit 7ce32bd |
+| whole loop in lock | 24.24 | bench loop, tt, clean-clone run of commit 83e67f1 |
 | plan | 21.8 | against 25 |
 
 ## Known shortfalls
@@ -160,9 +171,10 @@ Each of these is on `signoff/pending`, with its attempts.
 
 - The reference spur is about -32 dBc at every corner against -40. The tank's frequency against amplitude, the pulse's tails and the output chain set it, and none is mended yet.
 - At slow the lock range in the band nearest 16 fref is 11.3 MHz, under 15, because the injector's pulse width and spacing follow gate delay. The model's cold start and rising ramp fail there, and the worst cold start at tt takes 20.03 us against 20, most of it in the centring step's edge search.
-- Bench settle reaches no slow gear within its 1000 ns at any corner, so lock_corners has no figure, and the stored calibration is still typed in. At slow its two holds leave div_i one slot before the flop's zero in bench locked, which puts static_offset and the lead row out there.
+- Bench settle reaches no slow gear within its 1000 ns at any corner: its fast gear walks several LSB instead of dithering one. So lock_corners has no figure, and the stored calibration is still typed in. At slow its two holds leave div_i one slot before the flop's zero in bench locked, which puts static_offset and the lead row out there.
+- The flop decides well after mid-swing on the replica's slow clock edge, so the tracking settles at a lead of -14.2 ps at tt and -18.4 ps at fast, not at zero. static_offset and flop_lead take the flop's zero at zero lead and do not see it. At tt the angle at the loop's own zero is about -19 ps, and from there the alignment offset takes bench loop out of lock.
 - The injection angle still drifts by 2.6 to 4.6 ps over ten reference cycles at tt and slow, and the flop's decision is of the wrong sign twice at fast, where the angle moves only about 0.03 ps a code.
 - Seven MOS devices pass a model card's limit at fast by up to 33 mV, and one in cml_div23 at tt.
-- Bench settle is within its 15-minute bound a corner only because it stops at 1000 ns, before any gear change.
+- Bench settle takes about 11 CPU minutes a corner against the 6 aimed, and it stops at 1000 ns, before any gear change.
 - The replica's trim does not reach zero at the crossings, and four block benches failed at one crossing each in the last crossing runs (the output buffer at slow_cold, the divider chain's hold at passives_slow, the injector bench at both ss crossings).
 - The bank switches' on-resistance limits the lossiest band's start-up gain to about 1.24 at slow against 2; every band starts in bench osc at tt, slow and fast.
