@@ -17,6 +17,8 @@ Effect:
 
 Tried at tt, not kept (commit dc0a22a netlists):
 - A two-inverter clock input in bb_flop (11/5.5 um, then 8/4 um). Alone, it moved the flip point below -28 ps at a 40 ps clock edge. With a matching inverter pair on d (7/3.5 um each), the flip point was +4.25 ps at a 40 ps clock edge and -9.25 ps at 100 ps (+8.75 and -4.25 ps with the d pair's second inverter at 4/2 um). It depended more on the clock edge, not less.
-- An inverter pair after the replica's last stage, driving the flop's clock, added 61 ps to the replica's delay (76 ps with that stage halved). The trim holds 22 ps, with tt at code 2 and slow at 13.
+- An inverter pair after the replica's last stage, driving the flop's clock, added 61 ps to the replica's delay (76 ps with that stage halved). The trim holds 22 ps, with tt at code 2 and slow at 13. The stage itself stayed slow with the light load: r5 to its output took 90.5 ps (113.8 ps into the flop), and the pair's first inverter then took 51.3 ps.
+- The replica's last stage at twice its size (8/4 um, 4 fingers) gave replica_clk a 79.7 ps edge from 20 to 80% (107.0 ps before) and 1.4 ps more delay at trim 0. At three times its size the edge stayed at 80.2 ps and the delay grew 13.4 ps, because the stage loads r5.
+- These runs were lock decks of bench settle at tt with the replica's netlist swapped, by hand at commit dc0a22a.
 
-Fix, not made yet: a sharp clock edge at the flop, with the replica's fixed delay taken down by what the buffer adds, so that each corner's best trim stays inside codes 0 to 15. Bench flop should also run with the replica's real output edge. Listed as flop_clock_edge.
+Fix, not made yet: a sharp clock edge at the flop, with the replica's fixed delay taken down by what the buffer adds, so that each corner's best trim stays inside codes 0 to 15. A buffer of the same size on div_i, ahead of the flop's d, would move the trim's target with it and leave the trim where it is, but it changes the divider's output and the logic's div_i. Bench flop should also run with the replica's real output edge. Listed as flop_clock_edge.
