@@ -68,8 +68,8 @@ bcap cap gnd v='ph_cinj*v(amp)*(ph_dwin(time)*cos(ph_theta(time, v(psi)))
 + - 100.5309649*ph_fref*v(win)*sin(ph_theta(time, v(psi))))'
 bdrive drive gnd v='v(sink_p) - v(sink_n) - v(cap)'
 
-* Phase and amplitude states, 1 uF each: on 1 pF the charge tolerance (chgtol, 1e-14 C) would
-* let the time step leave 0.01 of a cycle of error in the phase. The phase stands still until run
+* Phase and amplitude states, 1 uF each: on 1 pF the truncation check's charge tolerance
+* (chgtol, 1e-14 C) is 0.01 V, a hundredth of a cycle of phase, so it would not steer the step. The phase stands still until run
 * goes high, so that the start is defined at that instant whatever the varactor lines did before.
 bon on gnd v='0.5+0.5*tanh((v(run)-ph_vlogic/2)/0.05)'
 bpsi gnd psi i='1e-6*(v(on)*v(fdev) + v(drive)*sin(ph_theta(time, v(psi)))/(6.283185307*v(amp)*ph_cside))'
