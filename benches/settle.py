@@ -308,13 +308,10 @@ def trim_sources(corner, start):
     return "".join(lines)
 
 
-def bias_lines(corner, folder):
-    """Voltages of the bias cell's ib_cml and ib_inj lines at the operating point, under the injector
-    and replica that they feed. The lock and settling runs hold the lines there and leave the bias
-    cell out, which saves 41 PSP and 7 HBT evaluations an iteration; its start-up is not part of
-    either run."""
-    deck = f"""* bias lines under their loads at {corner.name}
-{ngrun.header(corner)}{ngrun.cells(["bias", "ref_buffer", "injector", "replica"])}
+def idle_injector(corner, title, more=()):
+    """Top of a deck with the bias cell, ref_buffer and the injector enabled under a still reference."""
+    return f"""* {title}
+{ngrun.header(corner)}{ngrun.cells(["bias", "ref_buffer", "injector", *more])}
 vdd vdd 0 {{vdd}}
 vddl vdd_logic 0 {{vdd_logic}}
 xbias vdd gnd vdd_logic ib_osc ib_cml ib_inj vbase bias
@@ -322,7 +319,15 @@ vref ref_in 0 0
 xref ref_in ref_clk vdd_logic gnd ref_buffer
 vinj inj_en 0 {{vdd_logic}}
 xinj ref_clk inj_en tank_p tank_n pulse_centre ib_inj vdd vdd_logic gnd injector
-vtp tank_p 0 {{vdd}}
+"""
+
+
+def bias_lines(corner, folder):
+    """Voltages of the bias cell's ib_cml and ib_inj lines at the operating point, under the injector
+    and replica that they feed. The lock and settling runs hold the lines there and leave the bias
+    cell out, which saves 41 PSP and 7 HBT evaluations an iteration; its start-up is not part of
+    either run."""
+    deck = f"""{idle_injector(corner, f"bias lines under their loads at {corner.name}", ["replica"])}vtp tank_p 0 {{vdd}}
 vtn tank_n 0 {{vdd}}
 xrep pulse_centre replica_clk 0 0 0 0 ib_cml vdd vdd_logic gnd replica
 .control
@@ -632,16 +637,7 @@ def fit_oscillator(corner, folder):
 def injector_load(corner, folder):
     """Capacitance the idle transistor injector puts on tank_p, from .ac at 16 fref."""
     f0 = 16 * corner.fref
-    deck = f"""* injector load on the tank
-{ngrun.header(corner)}{ngrun.cells(["bias", "ref_buffer", "injector"])}
-vdd vdd 0 {{vdd}}
-vddl vdd_logic 0 {{vdd_logic}}
-xbias vdd gnd vdd_logic ib_osc ib_cml ib_inj vbase bias
-vref ref_in 0 0
-xref ref_in ref_clk vdd_logic gnd ref_buffer
-vinj inj_en 0 {{vdd_logic}}
-xinj ref_clk inj_en tank_p tank_n pulse_centre ib_inj vdd vdd_logic gnd injector
-vtp tank_p 0 dc {{vdd}} ac 1
+    deck = f"""{idle_injector(corner, "injector load on the tank")}vtp tank_p 0 dc {{vdd}} ac 1
 vtn tank_n 0 dc {{vdd}}
 .control
 ac lin 1 {f0:.6e} {f0:.6e}
