@@ -8,7 +8,7 @@ RTL := $(addprefix rtl/,track_filter.sv freq_counter.sv band_search.sv lock_dete
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test signoff clean plots agree settle model_rows lock_range calibration logic_corners $(BENCHES)
+.PHONY: all netlist rtl test signoff clean plots agree settle settle_long model_rows lock_range calibration logic_corners $(BENCHES)
 all: netlist rtl
 
 # leaf netlists, one xschem at a time: parallel ones can pick the same temporary folder
@@ -39,10 +39,14 @@ flop: all
 agree settle: all
 	$(PYTHON) benches/model.py --$@
 
-# stored calibration from the last settling runs (make settle at tt, slow and fast), and the
-# logic bench's corner sets from the last model runs (make model at each corner)
+# settling runs to the gear change, up to 3000 ns (about 25 CPU minutes a corner), at ILCM_CORNER;
+# the stored calibration from the last of them at tt, slow and fast, and the logic bench's corner
+# sets from the last model runs (make model at each corner)
+settle_long: all
+	$(PYTHON) benches/settle.py --limit-ns 3000 --runs settle_long
+
 calibration:
-	$(PYTHON) scripts/calibration.py build/runs/settle
+	$(PYTHON) scripts/calibration.py build/runs/settle_long
 
 logic_corners:
 	$(PYTHON) scripts/logic_corners.py build/runs/model

@@ -1,12 +1,10 @@
 """Model bench: the blocks characterised at the corner, then the model's rows from those figures."""
 
 import argparse
-import datetime
 import importlib
 import json
 import math
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -87,18 +85,6 @@ def entry_point(name, corner):
     return int(status or 0)
 
 
-def run_record(corner):
-    """Bench, corner, commit and time of this run, for generators that read its parameters."""
-    def git(*arguments):
-        done = subprocess.run(["git", *arguments], cwd=ngrun.ROOT, capture_output=True, text=True)
-        return done.stdout.strip() if done.returncode == 0 else None
-
-    status = git("status", "--porcelain", "--untracked-files=no")
-    return {"bench": "model", "corner": corner.name, "commit": git("rev-parse", "HEAD"),
-            "modified": None if status is None else bool(status),
-            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
-
-
 def block_figures(figures):
     """The block figures that the plan budgets, as far as their parts were measured."""
     lines = []
@@ -166,7 +152,7 @@ def main():
     else:
         params = parameters(corner, figures)
         (folder / "parameters.json").write_text(params.to_json())
-        (folder / "run.json").write_text(json.dumps(run_record(corner), indent=1) + "\n")
+        (folder / "run.json").write_text(json.dumps(ngrun.run_record("model", corner), indent=1) + "\n")
         rows, seconds = loop.rows(params, jitter="noise" in figures)
         print("# model rows from the schematic's characterisation at this corner")
         for name in ("lock_range_mhz", "tracking_bw_khz", "cold_start_us", "ramp_rise_unlocked_cycles",

@@ -1,5 +1,6 @@
 """ngspice runs for the ilcm benches, under signoff or by hand."""
 
+import datetime
 import os
 import re
 import shutil
@@ -89,6 +90,18 @@ def work_dir(bench):
     folder = ROOT / "build/runs" / bench / corner_from_env().name
     folder.mkdir(parents=True, exist_ok=True)
     return folder
+
+
+def run_record(bench, corner):
+    """Bench, corner, commit and time of this run, for generators that read its results."""
+    def git(*arguments):
+        done = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+        return done.stdout.strip() if done.returncode == 0 else None
+
+    status = git("status", "--porcelain", "--untracked-files=no")
+    return {"bench": bench, "corner": corner.name, "commit": git("rev-parse", "HEAD"),
+            "modified": None if status is None else bool(status),
+            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
 
 
 def bus(name, width):

@@ -1,5 +1,6 @@
 """Settling run: phase-domain oscillator and dividers fitted at the corner, the rest transistors, logic in d_cosim."""
 
+import argparse
 import json
 import os
 import resource
@@ -17,7 +18,7 @@ import osc  # noqa: E402
 from agree import dac_levels, reference_source  # noqa: E402
 from characterise import measure_tank  # noqa: E402
 from logic_cosim import stage  # noqa: E402
-from measure.edges import MeasureError, crossings, frequency_error_ppm, phase_error, settled_at  # noqa: E402
+from measure.edges import MeasureError, crossings, frequency_error_ppm, phase_error, settled_at, transition_time  # noqa: E402
 from measure.harmonic import harmonic  # noqa: E402
 from measure.injection import harmonic_centre  # noqa: E402
 
@@ -85,6 +86,8 @@ MAX_STEP = "50p"
 PACE_STEP = 20e-12
 PACE_UNTIL = 40e-9
 SETTLED_PS = 3.0
+# div_i's edge in the lock run, where div_i only loads the flop; the settling run takes the
+# transistor divider's own rise (sharpness)
 SHARP = 40.0
 
 RECORDED = (["ref_in", "div_i", "replica_clk", "early", "hold", "inj_en", "locked", "lock_lost", "cal_fail", "psi",
@@ -208,7 +211,7 @@ def frequency_curve(runs_done, band):
 # divider delay
 
 def divider_delay(corner, folder, pulse_offset):
-    """Tank_p trough to div_i of the transistor divider chain in lock.
+    """Tank_p trough to div_i of the transistor divider chain in lock, and div_i's 20-80 % rise.
 
     The tank is a sine at 16 fref held through TANK_OHMS a side, as in the replica bench, with the
     transistor injector's pulses on its troughs and div_i loaded as in the core. The flop's input
@@ -238,7 +241,16 @@ def divider_delay(corner, folder, pulse_offset):
     ngrun.run(deck, run_folder, "divider")
     wave = ngrun.read_columns(run_folder / "wave.txt", names)
     delay, _ = divider.chain_delay(wave, corner, fin, tstop - 0.1e-9)
-    return delay
+    high = corner.vdd_logic
+    rise = transition_time(wave["time"], wave["div_i"], 0.2 * high, 0.8 * high, "rise", tstop - 2 * period)
+    return delay, rise
+
+
+def sharpness(corner, rise):
+    """ph_sharp that gives the phase-domain div_i the transistor div_i's 20-80 % rise.
+
+    div_i is vlogic*(0.5+0.5*tanh(ph_sharp*sin(2*pi*count/16))), and count runs at 16 fref."""
+    return 2 * np.arctanh(0.6) / (2 * np.pi * corner.fref * rise)
 
 
 # phase-domain deck
@@ -248,14 +260,14 @@ def pwl_function(curve):
     return f".func ph_f(code) {{pwl(code, {pairs})}}"
 
 
-def phase_parameters(corner, fit, t0, delay, slot, centre, half, gate):
+def phase_parameters(corner, fit, t0, delay, slot, centre, half, gate, sharp=SHARP):
     """The library's parameters and functions. Times of the window are in reference periods."""
     period = 1 / corner.fref
     values = {
         "ph_fref": corner.fref, "ph_t0": t0, "ph_vdc": fit["dc_v"], "ph_cside": fit["cside_f"],
         "ph_a0": fit["amplitude_v"], "ph_tau": fit["tau_s"], "ph_slope": fit["slope_hz_per_v"],
         "ph_cinj": fit["cinj_f"], "ph_delay": delay, "ph_slot": slot, "ph_vlogic": corner.vdd_logic,
-        "ph_centre": centre / period, "ph_half": half / period, "ph_soft": WINDOW_SOFT / period, "ph_sharp": SHARP,
+        "ph_centre": centre / period, "ph_half": half / period, "ph_soft": WINDOW_SOFT / period, "ph_sharp": sharp,
     }
     lines = [f".param {name}={value:.9e}" for name, value in values.items()]
     lines += [
@@ -465,7 +477,7 @@ def straps(name, value, width, high):
     return " ".join(nets), "\n".join(lines)
 
 
-def settle_deck(corner, fit, bias, delay, chosen, reference_start, record, limit_ns=LIMIT_NS):
+def settle_deck(corner, fit, bias, delay, rise, chosen, reference_start, record, limit_ns=LIMIT_NS):
     high = corner.vdd_logic
     strap_band, band_ties = straps("cal_band", chosen["band"], 3, high)
     strap_code, code_ties = straps("cal_code", chosen["code"], 10, high)
@@ -481,7 +493,7 @@ def settle_deck(corner, fit, bias, delay, chosen, reference_start, record, limit
     half = corner.vdd_logic / 2
     return f"""* ilcm settling run at {corner.name}: phase-domain oscillator and dividers, the rest transistors
 {ngrun.header(corner)}{ngrun.SOA_LINES}{ngrun.cells(CELLS)}.include "{ngrun.STDCELLS}"
-{phase_parameters(corner, fit, t0, delay, START_SLOT, WINDOW_CENTRE, WINDOW_HALF, "1")}
+{phase_parameters(corner, fit, t0, delay, START_SLOT, WINDOW_CENTRE, WINDOW_HALF, "1", sharpness(corner, rise))}
 * supplies ramp in 2 ns and the run starts with uic
 vdd vdd 0 pwl(0 0 2n {{vdd}})
 vddl vdd_logic 0 pwl(0 0 2n {{vdd_logic}})
@@ -654,7 +666,7 @@ print imag(i(vtp))
     raise MeasureError("no injector admittance in the .ac log")
 
 
-def main(corner, folder, characterise=None):
+def main(corner, folder, characterise=None, limit_ns=LIMIT_NS):
     folder = Path(folder)
     period = 1 / corner.fref
     reference_start = period / 4
@@ -668,12 +680,12 @@ def main(corner, folder, characterise=None):
         stop = SHUT + 0.75 * period + len(TRIM_CODES) * CYCLES_PER_TRIM * period
         ngrun.run(lock_deck(corner, fit, bias, reference_start, stop), lock_folder, "lock")
         lock = lock_figures(corner, ngrun.read_columns(lock_folder / "lock.txt", LOCK_SIGNALS), reference_start)
-        delay = divider_delay(corner, folder, lock["pulse_offset_s"])
+        delay, rise = divider_delay(corner, folder, lock["pulse_offset_s"])
         trim, trim_error, errors = trim_choice(lock["replica_delay_s"], lock["injector_delay_s"] + delay, period / 16)
         chosen = {"band": fit["band"], "code": fit["code"], "trim": trim, "pulse_offset_s": lock["pulse_offset_s"]}
 
         stage(folder)
-        log = ngrun.run(settle_deck(corner, fit, bias, delay, chosen, reference_start, "settle.txt"), folder, "settle")
+        log = ngrun.run(settle_deck(corner, fit, bias, delay, rise, chosen, reference_start, "settle.txt", limit_ns), folder, "settle")
         wave = ngrun.read_columns(folder / "settle.txt", SIGNALS)
         result = measure(corner, wave, fit["code"])
     except (MeasureError, ngrun.SimulationError) as failure:
@@ -704,6 +716,7 @@ def main(corner, folder, characterise=None):
     print(f"tank_cside_pf = {fit['cside_f'] * 1e12:.4f}")
     print(f"injector_load_ff = {fit['cinj_f'] * 1e15:.2f}")
     print(f"divider_delay_ps = {delay * 1e12:.2f}")
+    print(f"div_i_rise_ps = {rise * 1e12:.2f}")
     print(f"injector_delay_ps = {lock['injector_delay_s'] * 1e12:.2f}")
     print(f"i16_ma = {lock['i16_ma']:.4f}")
     print(f"charge_per_pulse_fc = {lock['charge_pc'] * 1e3:.1f}")
@@ -715,7 +728,8 @@ def main(corner, folder, characterise=None):
                "slow_gear": result["slow_gear"], "gear_ns": round(result["gear_ns"], 1),
                "track_start_ns": round(result["track_start_ns"], 1), "end_ns": round(result["end_ns"], 1),
                "lead_ps": round(result["phase_error_ps"], 2), "cal_fail": result["cal_fail"],
-               "lock_lost": result["lock_lost"], "band_end": result["band_end"], "slot": SLOT_TEXT}
+               "lock_lost": result["lock_lost"], "band_end": result["band_end"], "limit_ns": limit_ns,
+               "run": ngrun.run_record("settle", corner), "slot": SLOT_TEXT}
     (folder / "settle.json").write_text(json.dumps(summary, indent=1) + "\n")
     print_cpu()
     return 1 if result["cal_fail"] or result["band_end"] != fit["band"] else 0
@@ -727,4 +741,8 @@ def print_cpu():
 
 
 if __name__ == "__main__":
-    sys.exit(main(ngrun.corner_from_env(), ngrun.work_dir("settle")))
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--limit-ns", type=float, default=LIMIT_NS, help="longest settling run without a gear change")
+    parser.add_argument("--runs", default="settle", help="run folder under build/runs")
+    arguments = parser.parse_args()
+    sys.exit(main(ngrun.corner_from_env(), ngrun.work_dir(arguments.runs), limit_ns=arguments.limit_ns))
