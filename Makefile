@@ -39,11 +39,11 @@ flop: all
 agree settle: all
 	$(PYTHON) benches/model.py --$@
 
-# settling runs to the gear change, up to 3000 ns (about 25 CPU minutes a corner), at ILCM_CORNER;
+# settling runs to the gear change, up to 4000 ns (up to about 35 CPU minutes a corner), at ILCM_CORNER;
 # the stored calibration from the last of them at tt, slow and fast, and the logic bench's corner
 # sets from the last model runs (make model at each corner)
 settle_long: all
-	$(PYTHON) benches/settle.py --limit-ns 3000 --runs settle_long
+	$(PYTHON) benches/settle.py --limit-ns 4000 --runs settle_long
 
 calibration:
 	$(PYTHON) scripts/calibration.py build/runs/settle_long

@@ -668,6 +668,7 @@ print imag(i(vtp))
 
 def main(corner, folder, characterise=None, limit_ns=LIMIT_NS):
     folder = Path(folder)
+    record = ngrun.run_record("settle", corner)
     period = 1 / corner.fref
     reference_start = period / 4
     try:
@@ -729,7 +730,7 @@ def main(corner, folder, characterise=None, limit_ns=LIMIT_NS):
                "track_start_ns": round(result["track_start_ns"], 1), "end_ns": round(result["end_ns"], 1),
                "lead_ps": round(result["phase_error_ps"], 2), "cal_fail": result["cal_fail"],
                "lock_lost": result["lock_lost"], "band_end": result["band_end"], "limit_ns": limit_ns,
-               "run": ngrun.run_record("settle", corner), "slot": SLOT_TEXT}
+               "run": record, "slot": SLOT_TEXT}
     (folder / "settle.json").write_text(json.dumps(summary, indent=1) + "\n")
     print_cpu()
     return 1 if result["cal_fail"] or result["band_end"] != fit["band"] else 0

@@ -29,8 +29,13 @@ def table(run, runs, name):
             raise CalibrationError(f"{path}: no integer {', '.join(bad)}")
         if summary.get("slow_gear") != 1:
             raise CalibrationError(f"{path}: the run at {corner} did not reach the slow gear")
+        record = summary.get("run")
+        if not isinstance(record, dict) or not record.get("commit"):
+            raise CalibrationError(f"{path}: the run records no commit")
         corners[corner] = {field: summary[field] for field in FIELDS}
-        results[corner] = {key: summary[key] for key in ("code_start", "freq_error_ppm", "gear_ns") if key in summary}
+        results[corner] = {key: summary[key] for key in ("code_start", "freq_error_ppm", "gear_ns", "lead_ps", "limit_ns")
+                           if key in summary}
+        results[corner]["run"] = record
         slot = slot or summary.get("slot")
     if not slot:
         raise CalibrationError("no settling run states its slot")

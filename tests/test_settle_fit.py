@@ -79,7 +79,8 @@ def write_runs(folder, corners=("tt", "slow", "fast"), **changes):
         path = folder / corner
         path.mkdir(parents=True)
         summary = {"corner": corner, "band": 3 + number, "code": 480 + number, "trim": number, "holds": 1,
-                   "slow_gear": 1, "freq_error_ppm": 1.5, "code_start": 482, "slot": "slot text"}
+                   "slow_gear": 1, "freq_error_ppm": 1.5, "code_start": 482, "slot": "slot text",
+                   "run": {"bench": "settle", "corner": corner, "commit": "0" * 40, "modified": False}}
         summary.update(changes.get(corner, {}))
         (path / "settle.json").write_text(json.dumps(summary))
 
@@ -93,6 +94,7 @@ def test_generator_writes_every_corner(tmp_path):
     assert table["corners"]["fast"]["band"] == 5
     assert table["slot"] == "slot text"
     assert "generated" in table["source"]
+    assert table["settling"]["tt"]["run"]["commit"] == "0" * 40
 
 
 def test_generator_refuses_missing_corner_garbled_or_unsettled_runs(tmp_path):
@@ -109,6 +111,11 @@ def test_generator_refuses_missing_corner_garbled_or_unsettled_runs(tmp_path):
     run = tmp_path / "unsettled"
     with pytest.raises(generator.CalibrationError):
         generator.table(run, generator.summaries(run), "unsettled")
+
+    write_runs(tmp_path / "unrecorded", fast={"run": None})
+    run = tmp_path / "unrecorded"
+    with pytest.raises(generator.CalibrationError):
+        generator.table(run, generator.summaries(run), "unrecorded")
 
     write_runs(tmp_path / "fraction", tt={"code": 480.5})
     run = tmp_path / "fraction"

@@ -16,6 +16,9 @@ T {cross-coupled latch} 400 -340 0 0 0.2 0.2 {}
 T {large pair for offset} 640 40 0 0 0.2 0.2 {}
 T {fast evaluate on clk rise} 490 150 0 0 0.2 0.2 {}
 T {SR latch} 1280 -340 0 0 0.2 0.2 {}
+T {buffers: the SR latch's gate load
+follows its state, which left
+2 ps of hysteresis on out_n / out_p} 760 30 0 0 0.2 0.2 {}
 T {route to retiming flop} 1720 130 0 0 0.2 0.2 {}
 N -400 -400 1800 -400 {lab=vdd_logic}
 N -400 360 1800 360 {lab=gnd}
@@ -94,10 +97,10 @@ N 1040 -400 1040 -290 {lab=vdd_logic}
 N 1040 -290 1040 -260 {lab=vdd_logic}
 N 1200 -400 1200 -290 {lab=vdd_logic}
 N 1200 -290 1200 -260 {lab=vdd_logic}
-N 960 -160 1000 -160 {lab=out_n}
-N 1000 -260 1000 -160 {lab=out_n}
-N 1000 -160 1000 -140 {lab=out_n}
-N 1000 -140 1020 -140 {lab=out_n}
+N 960 -160 1000 -160 {lab=sn}
+N 1000 -260 1000 -160 {lab=sn}
+N 1000 -160 1000 -140 {lab=sn}
+N 1000 -140 1020 -140 {lab=sn}
 N 1040 -230 1040 -200 {lab=q}
 N 1200 -230 1200 -200 {lab=q}
 N 1040 -200 1060 -200 {lab=q}
@@ -132,10 +135,38 @@ N 1400 -40 1400 60 {lab=q}
 N 1400 60 1700 60 {lab=q}
 N 1700 60 1800 60 {lab=q}
 N 1700 120 1700 360 {lab=gnd}
-N 1640 -260 1640 -160 {lab=out_p}
-N 1640 -160 1640 -140 {lab=out_p}
-N 1620 -140 1640 -140 {lab=out_p}
-N 1640 -160 1680 -160 {lab=out_p}
+N 1640 -260 1640 -160 {lab=sp}
+N 1640 -160 1640 -140 {lab=sp}
+N 1620 -140 1640 -140 {lab=sp}
+N 1640 -160 1680 -160 {lab=sp}
+N 840 100 840 130 {lab=vdd_logic}
+N 840 160 840 190 {lab=bn}
+N 840 190 840 220 {lab=bn}
+N 840 250 840 280 {lab=gnd}
+N 800 130 800 190 {lab=out_n}
+N 800 190 800 250 {lab=out_n}
+N 960 100 960 130 {lab=vdd_logic}
+N 960 160 960 190 {lab=sn}
+N 960 190 960 220 {lab=sn}
+N 960 250 960 280 {lab=gnd}
+N 920 130 920 190 {lab=bn}
+N 920 190 920 250 {lab=bn}
+N 840 190 920 190 {lab=bn}
+N 960 190 1000 190 {lab=sn}
+N 1160 100 1160 130 {lab=vdd_logic}
+N 1160 160 1160 190 {lab=bp}
+N 1160 190 1160 220 {lab=bp}
+N 1160 250 1160 280 {lab=gnd}
+N 1120 130 1120 190 {lab=out_p}
+N 1120 190 1120 250 {lab=out_p}
+N 1280 100 1280 130 {lab=vdd_logic}
+N 1280 160 1280 190 {lab=sp}
+N 1280 190 1280 220 {lab=sp}
+N 1280 250 1280 280 {lab=gnd}
+N 1240 130 1240 190 {lab=bp}
+N 1240 190 1240 250 {lab=bp}
+N 1160 190 1240 190 {lab=bp}
+N 1280 190 1320 190 {lab=sp}
 C {ipin.sym} -520 -20 0 0 {name=p1 lab=d}
 C {ipin.sym} 300 100 0 0 {name=p2 lab=clk}
 C {opin.sym} 1800 60 0 0 {name=p3 lab=q}
@@ -179,7 +210,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 860 -110 0 1 {name=MRX2 l=0.13u w=1.0u ng=1 m=1 m
 C {lab_pin.sym} 880 -110 2 0 {name=l20 sig_type=std_logic lab=clk}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 100 0 0 {name=MTAIL l=0.13u w=12.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 410 40 0 0 {name=l21 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 960 -160 0 0 {name=l22 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 960 -160 0 0 {name=l22 sig_type=std_logic lab=sn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -260 0 0 {name=MPAS l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -260 0 1 {name=MPBS l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -140 0 0 {name=MNAS l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -193,5 +224,27 @@ C {lab_pin.sym} 1580 -140 0 0 {name=l25 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -40 0 0 {name=MNBR l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 1580 -90 0 0 {name=l26 sig_type=std_logic lab=r_mid}
 C {lab_wire.sym} 1340 -120 0 0 {name=l27 sig_type=std_logic lab=q_n}
-C {lab_pin.sym} 1680 -160 2 0 {name=l28 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 1680 -160 2 0 {name=l28 sig_type=std_logic lab=sp}
 C {capa.sym} 1700 90 0 0 {name=Cw1 m=1 value=2f}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 130 0 0 {name=MPBN1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 250 0 0 {name=MNBN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 100 2 0 {name=l29 sig_type=std_logic lab=vdd_logic}
+C {lab_pin.sym} 840 280 2 0 {name=l30 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 130 0 0 {name=MPBN2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 250 0 0 {name=MNBN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 100 2 0 {name=l31 sig_type=std_logic lab=vdd_logic}
+C {lab_pin.sym} 960 280 2 0 {name=l32 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 800 190 0 0 {name=l33 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 1000 190 2 0 {name=l34 sig_type=std_logic lab=sn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 130 0 0 {name=MPBP1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 250 0 0 {name=MNBP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 100 2 0 {name=l35 sig_type=std_logic lab=vdd_logic}
+C {lab_pin.sym} 1160 280 2 0 {name=l36 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 130 0 0 {name=MPBP2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 250 0 0 {name=MNBP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 100 2 0 {name=l37 sig_type=std_logic lab=vdd_logic}
+C {lab_pin.sym} 1280 280 2 0 {name=l38 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1120 190 0 0 {name=l39 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 1320 190 2 0 {name=l40 sig_type=std_logic lab=sp}
+C {lab_wire.sym} 880 190 0 0 {name=l41 sig_type=std_logic lab=bn}
+C {lab_wire.sym} 1200 190 0 0 {name=l42 sig_type=std_logic lab=bp}
