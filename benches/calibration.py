@@ -1,9 +1,13 @@
-"""Stored calibration of each corner (band, code, trim, slot), as scripts/calibration.py writes it."""
+"""Stored calibration of each corner (band, code, trim, slot), as scripts/calibration.py writes it.
+
+A corner whose settling run reached no slow gear has no generated calibration; it takes the typed-in
+provisional one, which signoff/pending lists."""
 
 import json
 from pathlib import Path
 
 PATH = Path(__file__).resolve().parent / "calibration.json"
+PROVISIONAL = Path(__file__).resolve().parent / "calibration_provisional.json"
 FIELDS = ("band", "code", "trim", "holds")
 
 
@@ -18,16 +22,26 @@ def corner_key(corner):
     return {"tt": "tt", "ss": "slow", "ff": "fast"}[corner.process]
 
 
-def stored(corner, path=PATH):
-    """The corner's stored band, code, trim and holds; a missing file, corner or field fails."""
+def _entry(path, corner):
     try:
         table = json.loads(Path(path).read_text())
     except (OSError, ValueError) as error:
         raise CalibrationError(f"{path}: {error}") from error
-    entry = table.get("corners", {}).get(corner_key(corner))
+    return table.get("corners", {}).get(corner_key(corner))
+
+
+def origin(corner, path=PATH, provisional=PROVISIONAL):
+    """Which file the corner's calibration comes from."""
+    return Path(path) if _entry(path, corner) is not None else Path(provisional)
+
+
+def stored(corner, path=PATH, provisional=PROVISIONAL):
+    """The corner's stored band, code, trim and holds; a missing file, corner or field fails."""
+    source = origin(corner, path, provisional)
+    entry = _entry(source, corner)
     if entry is None:
-        raise CalibrationError(f"{path} has no calibration for {corner.name}")
+        raise CalibrationError(f"neither {path} nor {provisional} has a calibration for {corner.name}")
     missing = [field for field in FIELDS if not isinstance(entry.get(field), int)]
     if missing:
-        raise CalibrationError(f"{path}: {corner.name} lacks {', '.join(missing)}")
+        raise CalibrationError(f"{source}: {corner.name} lacks {', '.join(missing)}")
     return {field: entry[field] for field in FIELDS}

@@ -89,9 +89,11 @@ HALF_LIMIT_CYCLE_S = 0.5e-12
 def setting(corner):
     """Band, code, trim and holds of the stored calibration."""
     try:
-        return calibration.stored(corner)
+        values = calibration.stored(corner)
     except calibration.CalibrationError as error:
         raise SystemExit(f"no stored calibration: {error}")
+    print(f"# stored calibration at {corner.name} from benches/{calibration.origin(corner).name}")
+    return values
 
 
 def reference_source(corner, steps=(), start=None):

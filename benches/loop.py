@@ -194,6 +194,7 @@ def main():
     behavioural = args.behavioural or os.environ.get("ILCM_BEHAVIOURAL") == "1"
     corner = ngrun.corner_from_env()
     straps = calibration.stored(corner)
+    print(f"# stored calibration at {corner.name} from benches/{calibration.origin(corner).name}")
     folder = ngrun.work_dir("loop")
     logic_cosim.stage(folder)
     period = 1 / corner.fref

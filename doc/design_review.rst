@@ -316,7 +316,7 @@ The calibrated loop locked at tt and ran every row at three corners, but the spu
 Found in the settling runs
 --------------------------
 
-Bench ``settle`` runs the loop's logic on transistor injector, replica, flop and DAC round a phase-domain tank, so it shows where the tracking itself settles. Two faults came out of its runs. Neither is mended yet, and both stand on ``signoff/pending``.
+Bench ``settle`` runs the loop's logic on transistor injector, replica, flop and DAC round a phase-domain tank, so it shows where the tracking itself settles. Three faults came out of its runs. S1 was the bench's own and S3 the flop's, and both are mended; S2 is not, and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -329,11 +329,16 @@ Bench ``settle`` runs the loop's logic on transistor injector, replica, flop and
      - Test or run
    * - S1
      - blocker
-     - The flop decides well after mid-swing on the replica's slow clock edge (104 ps from 20 to 80% at tt). Its flip point is +5.25 / +0.25 / -6.25 ps for 15 / 40 / 100 ps clock edges, and the tracking settles at a lead of -14.2 ps at tt and -18.4 ps at fast. There the angle is about -19 ps at tt (bench ``locked`` at code 491: lead -15.9 ps, spur -27.4 dBc), and from that code the 32-LSB alignment offset takes bench ``loop`` out of lock (6 holds, no tracking by 520 ns). static_offset and flop_lead take the flop's zero at zero lead, so neither sees it.
-     - Not made yet: a sharp clock edge at the flop, with the replica's fixed delay taken down by what the buffer adds so that every corner's trim stays in range. A two-inverter clock input in bb_flop made the flip point depend more on the edge, and an inverter pair after the replica's last stage added 61 ps against a trim of 22 ps.
-     - ``make settle`` at tt, slow and fast, bench ``locked`` and bench ``loop`` at tt at code 491, and bench flop's deck with 15 to 100 ps clock edges, all by hand at commit dc0a22a. Listed (flop_clock_edge, settle_calibration).
+     - The tracking settled at a lead of -14.2 ps at tt and -18.4 ps at fast, at codes 491 and 604, and from code 491 the 32-LSB alignment offset took bench ``loop`` out of lock (6 holds, no tracking by 520 ns). Read first as the flop deciding late on the replica's slow clock edge (104.6 ps from 20 to 80%). The cause was the bench's own: the phase-domain divider gave div_i a fixed 20.9 ps edge, while the transistor divider's div_i rises in 108.1 / 144.5 / 77.8 ps at tt / slow / fast, as slowly as replica_clk (106.8 / 142.8 / 79.2 ps).
+     - Made: bench ``settle`` measures div_i's rise in its own divider run and gives the phase-domain div_i the same 20-80% rise. The clock-edge changes tried by hand were not kept.
+     - ``make settle`` at tt, slow and fast at commits dc0a22a and 8d8a57d, bench ``locked`` and bench ``loop`` at tt at code 491 by hand, ``make settle`` at tt at commit ed9d90a (tracking from 487 towards 479, lead -5.1 ps at 1000 ns).
    * - S2
      - blocker
      - The fast gear walks several LSB instead of dithering one, so the window's 4-LSB excursion restarts it and no corner reaches the slow gear. At tt one code moves the phase about 0.5 ps, while the lead at one code varies by about ±0.7 ps between decisions. tspc_div4's load on ref_clk puts the injected phase kick on a four-cycle pattern (+3, 0, +7 and +11 millicycles, against an even +5 without it), and at slow and fast the code sits where the DAC barely tunes.
-     - Not made yet: ref_buffer's second output for tspc_div4 (ref_div) and the DAC repair (dac_linearity).
-     - Bench ``settle`` (2000 ns by hand at commit 7ce32bd, 1000 ns in CI), and a lock run at a fixed code with and without tspc_div4 (300 ns, tt, by hand at commit dc0a22a). Listed (lock_corners).
+     - Not made yet: ref_buffer's second output for tspc_div4 (ref_div) and the DAC repair (dac_linearity). With S1 and S3 mended, the walk reaches the flop's zero and dithers at tt and slow (slow gear at 3377 and 2972 ns); at fast the zero lies more than 25 codes from the start where one code moves the phase about 0.3 ps, and no slow gear comes by 4000 ns.
+     - Bench ``settle`` (2000 ns by hand at commit 7ce32bd, 1000 ns in CI), a lock run at a fixed code with and without tspc_div4 (300 ns, tt, by hand at commit dc0a22a), and ``make settle_long`` at commit 30de40f. Listed (lock_corners, settle_calibration).
+   * - S3
+     - blocker
+     - The flop has about 2 ps of hysteresis: its SR latch loads the sense amplifier's outputs according to its state. Bench flop's deck at tt flips at +0.25 ps with d leading more each cycle and at -1.75 ps with d leading less. In the settling runs the fast gear overshot the flop's zero by two to three LSB each way, so no 64-decision window held four sign changes.
+     - Made: an inverter pair (1 / 0.5 um) on each sense-amplifier output drives the SR latch; the deck flips at -0.25 ps both ways, and bench flop reads -0.50 ps at tt.
+     - Bench flop's deck swept both ways at tt, by hand; ``make settle_long`` at tt, slow and fast at commits ed9d90a and 30de40f; bench ``flop`` in CI.

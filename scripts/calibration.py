@@ -21,22 +21,28 @@ def summaries(run):
 
 
 def table(run, runs, name):
-    """The calibration file's contents. A corner whose run did not reach the slow gear fails."""
-    corners, results, slot = {}, {}, None
+    """The calibration file's contents. A corner whose run did not reach the slow gear gets no
+    calibration, only its run's figures under "unsettled"; a run with no corner settled fails."""
+    corners, results, unsettled, slot = {}, {}, {}, None
     for corner, (path, summary) in runs.items():
         bad = [field for field in FIELDS if not isinstance(summary.get(field), int)]
         if bad:
             raise CalibrationError(f"{path}: no integer {', '.join(bad)}")
-        if summary.get("slow_gear") != 1:
-            raise CalibrationError(f"{path}: the run at {corner} did not reach the slow gear")
         record = summary.get("run")
         if not isinstance(record, dict) or not record.get("commit"):
             raise CalibrationError(f"{path}: the run records no commit")
+        # a gear time the run never reached is NaN in settle.json and is left out here
+        figures = {key: summary[key] for key in ("code_start", "freq_error_ppm", "gear_ns", "lead_ps", "limit_ns")
+                   if key in summary and summary[key] == summary[key]}
+        figures["run"] = record
+        if summary.get("slow_gear") != 1:
+            unsettled[corner] = dict(figures, code_end=summary["code"], slow_gear=summary.get("slow_gear"))
+            continue
         corners[corner] = {field: summary[field] for field in FIELDS}
-        results[corner] = {key: summary[key] for key in ("code_start", "freq_error_ppm", "gear_ns", "lead_ps", "limit_ns")
-                           if key in summary}
-        results[corner]["run"] = record
+        results[corner] = figures
         slot = slot or summary.get("slot")
+    if not corners:
+        raise CalibrationError(f"no run in {run} reached the slow gear")
     if not slot:
         raise CalibrationError("no settling run states its slot")
     return {
@@ -45,6 +51,7 @@ def table(run, runs, name):
         "slot": slot,
         "corners": corners,
         "settling": results,
+        "unsettled": unsettled,
     }
 
 

@@ -97,7 +97,16 @@ def test_generator_writes_every_corner(tmp_path):
     assert table["settling"]["tt"]["run"]["commit"] == "0" * 40
 
 
-def test_generator_refuses_missing_corner_garbled_or_unsettled_runs(tmp_path):
+def test_generator_leaves_an_unsettled_corner_out(tmp_path):
+    write_runs(tmp_path / "run", fast={"slow_gear": 0, "code": 587})
+    run = tmp_path / "run"
+    table = generator.table(run, generator.summaries(run), "run")
+    assert set(table["corners"]) == {"tt", "slow"}
+    assert table["unsettled"]["fast"]["code_end"] == 587
+    assert "fast" not in table["settling"]
+
+
+def test_generator_refuses_missing_corner_garbled_unrecorded_or_wholly_unsettled_runs(tmp_path):
     write_runs(tmp_path / "missing", corners=("tt", "slow"))
     with pytest.raises(generator.CalibrationError):
         generator.summaries(tmp_path / "missing")
@@ -107,7 +116,7 @@ def test_generator_refuses_missing_corner_garbled_or_unsettled_runs(tmp_path):
     with pytest.raises(generator.CalibrationError):
         generator.summaries(tmp_path / "garbled")
 
-    write_runs(tmp_path / "unsettled", slow={"slow_gear": 0})
+    write_runs(tmp_path / "unsettled", tt={"slow_gear": 0}, slow={"slow_gear": 0}, fast={"slow_gear": 0})
     run = tmp_path / "unsettled"
     with pytest.raises(generator.CalibrationError):
         generator.table(run, generator.summaries(run), "unsettled")
