@@ -39,7 +39,7 @@ flop: all
 agree settle: all
 	$(PYTHON) benches/model.py --$@
 
-# settling runs to the gear change, up to 4000 ns (up to about 35 CPU minutes a corner), at ILCM_CORNER;
+# settling runs to the gear change, up to 4000 ns (up to about 45 CPU minutes a corner), at ILCM_CORNER;
 # the stored calibration from the last of them at tt, slow and fast, and the logic bench's corner
 # sets from the last model runs (make model at each corner)
 settle_long: all

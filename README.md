@@ -79,8 +79,9 @@ On a fresh machine `bash .ci/run` does all the set-up and runs the main job, and
 | `make test` | installs the Python packages and runs the tests (pytest: measurement code, model, runner, register map, and the RTL's Icarus testbenches) |
 | `make all` | netlists the xschem leaf cells into `build/netlist/`, compiles ilcm_logic for d_cosim and regenerates `c/ilcm_registers.h` from `doc/registers.md` |
 | `make osc`, `make loop`, `make model`, `make locked`, `make cycles` | one bench at one corner while designing (`ILCM_CORNER=slow make osc`) |
-| `make agree`, `make settle` | the phase-step comparison and the settling run at one corner |
-| `make calibration` | writes `benches/calibration.json`, the stored calibration of the whole-chain benches, from the last settling runs at tt, slow and fast (`build/runs/settle`) |
+| `make agree`, `make settle` | the phase-step comparison and the settling run at one corner (bench settle stops at 1000 ns, as in CI) |
+| `make settle_long` | bench settle at one corner up to 4000 ns, to the slow gear and its window (up to about 45 CPU minutes), into `build/runs/settle_long` |
+| `make calibration` | writes `benches/calibration.json`, the stored calibration of the whole-chain benches, from the last `make settle_long` runs at tt, slow and fast; a corner whose run reached no slow gear is left out and takes the typed-in `benches/calibration_provisional.json` |
 | `make logic_corners` | writes `tests/cases/logic_corners.json`, the logic bench's tt, slow and fast parameter sets, from the last model runs (`build/runs/model`) |
 | `make logic`, `make bringup`, `make reset` | the cocotb bench around the model, the C bring-up through ctypes, and the Icarus reset test |
 | `make divider`, `make hold` (cml_div23 alone, also in CI), `make replica`, `make injector`, `make dac`, `make output_buffer`, `make flop`, `make logic_cosim`, `make lock_range` | block benches |
