@@ -1,7 +1,7 @@
 """Stored calibration of each corner (band, code, trim, slot), as scripts/calibration.py writes it.
 
-A corner whose settling run reached no slow gear has no generated calibration; it takes the typed-in
-provisional one, which signoff/pending lists."""
+A corner with no generated calibration (no benches/calibration.json, or a settling run that reached no
+slow gear) takes the typed-in provisional one, which signoff/pending lists."""
 
 import json
 from pathlib import Path
@@ -32,7 +32,9 @@ def _entry(path, corner):
 
 def origin(corner, path=PATH, provisional=PROVISIONAL):
     """Which file the corner's calibration comes from."""
-    return Path(path) if _entry(path, corner) is not None else Path(provisional)
+    if Path(path).exists() and _entry(path, corner) is not None:
+        return Path(path)
+    return Path(provisional)
 
 
 def stored(corner, path=PATH, provisional=PROVISIONAL):

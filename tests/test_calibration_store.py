@@ -42,3 +42,10 @@ def test_missing_corner_garbled_file_or_fraction_fails(tmp_path):
     fraction = write(tmp_path / "fraction.json", {"tt": dict(ENTRY, code=470.5)})
     with pytest.raises(calibration.CalibrationError):
         calibration.stored(Corner("tt", "tt"), fraction, provisional)
+
+
+def test_no_generated_file_takes_the_provisional_one(tmp_path):
+    provisional = write(tmp_path / "provisional.json", {"slow": dict(ENTRY, band=0)})
+    missing = tmp_path / "calibration.json"
+    assert calibration.stored(Corner("slow", "ss"), missing, provisional)["band"] == 0
+    assert calibration.origin(Corner("slow", "ss"), missing, provisional) == provisional

@@ -54,4 +54,5 @@ Every schematic is drawn by hand, with wires, in signal-flow order.
 | cml_to_cmos | the ib_cml and vdd ports are not connected inside the cell |
 | tspc_div4 | clocked-inverter (C2MOS) flops in a synchronous Johnson counter, so div_i and div_q are valid only while clk runs; rst clears the counter over clock edges |
 | replica | a shaped first stage (the edge into the tank_buffer copy has the tank's slope), then copies of the divider stages at the real cells' current densities, and a full-size output stage into bb_flop's clock; out rises every 8 reference cycles; a 4-bit trim of binary cap_cmim on the gate-driver node, each switched to gnd by an NMOS, adds delay (code 0 shortest, 0.6 to 1.8 ps a step over corners), set by the logic's centring step; the fixed caps CTF on the gate-driver node and CR0 on r0 place the range, so that the best code is 2, 13 and 9 at tt, slow and fast |
+| bb_flop | a sense-amplifier flop: d through an inverter into a true side (inverter) and a complement side (pass gate), the pair's tail on clk; an inverter pair on each of the pair's outputs drives the SR latch, so the latch's state-dependent load does not reach the pair (it gave 2 ps of hysteresis) |
 | varactor_dac | the 4 MSBs switch 15 segments in groups of 8, 4, 2 and 1 through local drivers; the 6 LSBs set segment 15 from a 64-unit string of 2 kOhm units with half units at both ends, so the tap sits at (code + 1/2)/64 and is monotonic |
