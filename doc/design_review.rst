@@ -316,7 +316,7 @@ The calibrated loop locked at tt and ran every row at three corners, but the spu
 Found in the settling runs
 --------------------------
 
-Bench ``settle`` runs the loop's logic on transistor injector, replica, flop and DAC round a phase-domain tank, so it shows where the tracking itself settles. Three faults came out of its runs. S1 was the bench's own and S3 the flop's, and both are mended; S2 is not, and stands on ``signoff/pending``.
+Bench ``settle`` runs the loop's logic on transistor injector, replica, flop and DAC round a phase-domain tank, so it shows where the tracking itself settles. Four faults came out of its runs. S1 was the bench's own and S3 the flop's, and both are mended; S2 and S4 are not, and stand on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -342,3 +342,8 @@ Bench ``settle`` runs the loop's logic on transistor injector, replica, flop and
      - The flop has about 2 ps of hysteresis: its SR latch loads the sense amplifier's outputs according to its state. Bench flop's deck at tt flips at +0.25 ps with d leading more each cycle and at -1.75 ps with d leading less. In the settling runs the fast gear overshot the flop's zero by two to three LSB each way, so no 64-decision window held four sign changes.
      - Made: an inverter pair (1 / 0.5 um) on each sense-amplifier output drives the SR latch; the deck flips at -0.25 ps both ways, and bench flop reads -0.50 ps at tt.
      - Bench flop's deck swept both ways at tt, by hand; ``make settle_long`` at tt, slow and fast at commits ed9d90a and 30de40f; bench ``flop`` in CI.
+   * - S4
+     - major
+     - The settling run's zero lies off the transistor chain's. ``make settle_long`` reached the slow gear at code 468 at tt and 360 at slow, but from those codes bench ``locked`` reads a lead of +14 ps at both, and at tt bench ``agree`` misses its row (20.38% against 20) with the model's free-running offset at 12.8 MHz.
+     - Not made yet: the cause is not found (suspected: the phase-domain amplitude state's lift under in-phase injection). The generated calibration is not committed, and every corner keeps the typed-in one.
+     - ``make settle_long`` at commit 30de40f; benches ``locked``, ``cycles`` and ``loop`` by hand on the tree of commit a3929c1; bench ``agree`` in the clean-clone run of commit 12a3b09. Listed (settle_agreement, settle_calibration).

@@ -17,15 +17,15 @@ The tank_buffer senses the tank's capacitor current, so the divider clocks at th
 
 ## Results
 
-Figures of every row, from the clean-clone run of `.ci/run` of commit 83e67f1 (2026-12-22), which ran `signoff run signoff/ilcm.toml` whole on 8 cores. The source of each row is schematic (ngspice on the xschem netlists; no block is drawn yet), model (the z-domain model with parameters measured by the same bench at that corner), behavioural (bench settle's phase-domain oscillator and dividers, fitted in its own run, with the rest schematic) or RTL (Icarus). `signoff/pending` lists every row that is missed or not built, with its best figure and attempts.
+Figures of every row, from the clean-clone run of `.ci/run` of commit 97557c3 (2026-12-22), which ran `signoff run signoff/ilcm.toml` whole on 8 cores. The source of each row is schematic (ngspice on the xschem netlists; no block is drawn yet), model (the z-domain model with parameters measured by the same bench at that corner), behavioural (bench settle's phase-domain oscillator and dividers, fitted in its own run, with the rest schematic) or RTL (Icarus). `signoff/pending` lists every row that is missed or not built, with its best figure and attempts.
 
 | Row | Limit | tt | slow | fast | Source | Verdict |
 |---|---|---|---|---|---|---|
 | range_low | at most 4.9 GHz | 4.592 GHz | 4.426 GHz | 4.796 GHz | schematic | met |
 | range_high | at least 5.1 GHz | 5.432 GHz | 5.225 GHz | 5.657 GHz | schematic | met |
 | band_overlap | at least 20% | 75.5% | 73.0% | 78.0% | schematic | met |
-| static_offset | at most 10 ps | 4.84 ps | 192.7 ps | 7.71 ps | schematic, at zero lead (the flop's real zero lies 14 to 18 ps of lead away, listed) | missed at slow (one slot off at the provisional calibration), listed |
-| flop_offset_mismatch | within 10 ps, mean plus or minus 3 sigma | -0.46 to 0.96 ps (mean 0.25 ps) over 10 samples | | | schematic | met |
+| static_offset | at most 10 ps | 4.84 ps | 192.7 ps | 7.71 ps | schematic, at the provisional calibration | missed at slow (one slot off there), listed |
+| flop_offset_mismatch | within 10 ps, mean plus or minus 3 sigma | -1.21 to 0.21 ps (mean -0.50 ps) over 10 samples | | | schematic | met |
 | jitter | at most 1.5 ps, slow | | 0.049 ps | | model estimate, schematic bank, oscillator and reference buffer only | met |
 | spur | at most -40 dBc | -31.8 dBc | -33.1 dBc | -33.2 dBc | schematic | missed, listed |
 | soa | 0 | 1 | 0 | 7 | schematic | missed at tt and fast, listed |
@@ -35,8 +35,8 @@ Figures of every row, from the clean-clone run of `.ci/run` of commit 83e67f1 (2
 | ramp_rise | 0 cycles | 0 | 312500 | 0 | model | missed at slow, listed |
 | ramp_fall | 0 cycles | 0 | 0 | 0 | model | met |
 | power | at most 25 mW | 24.24 mW | | | schematic | met |
-| lock_typical | at most 20 ppm | 18.30 ppm | | | schematic, RTL in d_cosim | met |
-| lock_corners | at most 20 ppm | no slow gear by 1000 ns (-2.44 ppm unsettled) | no slow gear by 1000 ns (+6.60 ppm unsettled, one slot off) | no slow gear by 1000 ns (+3.75 ppm unsettled) | behavioural | no figure, listed |
+| lock_typical | at most 20 ppm | 6.88 ppm | | | schematic, RTL in d_cosim | met |
+| lock_corners | at most 20 ppm | no slow gear by 1000 ns (+11.32 ppm unsettled); 3.44 ppm at 3377 ns in `make settle_long` | no slow gear by 1000 ns (+5.85 ppm unsettled); 0.02 ppm at 2972 ns in `make settle_long` | no slow gear by 1000 ns (+6.98 ppm unsettled), none by 4000 ns | behavioural | no figure in CI, listed |
 | lock_count | 0 | 0 | 0 | 0 | schematic | met |
 | lock_sign | 0 | 0 | 0 | 2 | schematic | missed at fast, listed |
 | agreement | at most 20% | 11.97% | 3.97% | 2.96% | schematic against model | met |
@@ -61,13 +61,13 @@ The datasheet (`doc/datasheet.md`) has the ports, every figure with its bench, t
 
 The whole-chain benches (locked, cycles, agree) and bench loop start from an operating point, not from empty capacitors. The tank is kicked to about its swing by a short current pulse, and the DAC lines and the logic's outputs are held at the stored calibration's levels through the operating point. In locked, cycles and agree the prescaler's latches start in a known state, the dividers' reset is released 6.5 output periods after the kick (between two edges of the converter's clock at every corner), and the reference starts so that the first injected pulse comes eight output periods after the kick's trough. That start leaves div_i one output period before the trough nearest the injected pulse (slot -1) at tt, slow and fast, and the bench then issues the stored number of holds.
 
-Band, code, trim and holds come from the stored calibration `benches/calibration.json`. `scripts/calibration.py` writes it from a named run of bench settle at each corner, and only from runs that reached the slow gear. No settling run has reached it yet, so the file is a provisional one, typed in from earlier hand runs, bench replica and bench settle's hand runs, and it is listed on `signoff/pending`. The codes where bench settle's tracking stopped could not stand in for it: at tt the loop could not align from there (next paragraph).
+Band, code, trim and holds come from the stored calibration. `scripts/calibration.py` writes `benches/calibration.json` from a named run of bench settle at each corner, taking only the corners whose run reached the slow gear; a corner with no generated calibration takes `benches/calibration_provisional.json`, typed in from earlier hand runs, bench replica and bench settle's runs by hand (2026-12-21), and each whole-chain bench prints which file it took. `make settle_long` (bench settle to 4000 ns) at commit 30de40f reached the slow gear at tt, at code 468 after 3377 ns, and at slow, at code 360 after 2972 ns; at fast it was still walking at 4000 ns. The transistor chain does not agree with those codes. From code 468 at tt, bench agree's step error rose to 20.38% against its row's 20% (clean-clone run of commit 12a3b09), bench locked read a lead of +14.03 ps, and bench agree's characterisation puts that code 12.8 MHz of free-running offset from 16 fref (failure note on the settling run's zero off the chain's). So `benches/calibration.json` is not committed, every corner takes the provisional file, and both are listed on `signoff/pending`.
 
-static_offset is the injection angle at the flop's zero, taken as the row defines it. Bench locked runs the chain at the stored code and measures two things in the same window: the injection angle (the injected current's centroid against the tank_p trough, each reference cycle) and the flop clock's lead on div_i. It takes the flop's zero at zero lead, so the figure is the measured angle less the lead. Half the DAC's limit cycle is added, taken as 0.5 ps, which is half of one DAC step's angle at the steepest code (the bound of the lead row). The lead is printed as its own figure and held at 1.0 ps by the row flop_lead, so a stale calibration fails instead of moving the offset unseen. Bench settle shows that the flop's real zero is elsewhere. The flop decides well after mid-swing on the replica's slow clock edge, so the tracking settles at a lead of -14.2 ps at tt and -18.4 ps at fast. At tt the angle there is about -19 ps (bench locked at code 491, by hand), and from that code the alignment offset takes bench loop out of lock. This is listed as flop_clock_edge, with a failure note. At slow the provisional calibration's two holds leave div_i one slot before the flop's zero, which is why static_offset reads 192.7 ps there.
+static_offset is the injection angle at the flop's zero, taken as the row defines it. Bench locked runs the chain at the stored code and measures two things in the same window: the injection angle (the injected current's centroid against the tank_p trough, each reference cycle) and the flop clock's lead on div_i. It takes the flop's zero at zero lead, so the figure is the measured angle less the lead. Half the DAC's limit cycle is added, taken as 0.5 ps, which is half of one DAC step's angle at the steepest code (the bound of the lead row). The lead is printed as its own figure and held at 1.0 ps by the row flop_lead, so a stale calibration fails instead of moving the offset unseen. Bench settle's earlier runs put the loop's zero 14 to 18 ps of lead away from here. That came from the bench: its phase-domain div_i rose in 21 ps, while the transistor divider's div_i rises in 108 ps at tt, as slowly as replica_clk (failure note on the settling run's div_i edge). With the edge matched, and the flop's 2 ps of hysteresis removed by an inverter pair in front of each input of its SR latch, the settling run's tracking settles at a lead of +2.0 ps at tt and +0.19 ps at slow. At slow the provisional calibration's two holds leave div_i one slot before the flop's zero, which is why static_offset reads 192.7 ps there; the settling run's one hold gave 6.53 ps in bench locked (by hand on the tree of commit a3929c1).
 
 ## Status
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off. The whole transistor loop on ilcm_logic locks at tt from an operating point with the straps of the stored calibration: the logic enables injection at 45.9 ns, issues one hold, starts tracking at 212.3 ns, and over the last 64 reference cycles the output is 18.30 ppm off 16 fref at 24.24 mW (bench loop in the clean-clone run). The phase had not quite settled to 3 ps when that window began (settle_ns 105.8), and the logic's locked flag is still low at 520 ns, because it follows the slow gear. The logic calibrates the oscillator from cold against the model at tt, slow and fast with each corner's parameter set from bench model, and the RTL, the model's copy of the sequencer and the C bring-up agree. The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is 11.3 MHz in the band the oscillator runs in, the worst cold start at tt takes 20.03 us against 20 and some at slow do not lock, the injection angle still drifts in the ten-cycle runs, and the flop's decision is of the wrong sign at fast. Bench settle runs at every corner in CI but reaches no slow gear within its 1000 ns, so lock_corners has no figure and the stored calibration is still typed in. Its tracking also shows that the flop decides well after mid-swing on the replica's slow clock edge, so the loop settles at a lead of -14.2 ps at tt and -18.4 ps at fast rather than at zero, where the angle is about -19 ps at tt and the alignment offset takes bench loop out of lock. The capbank layout, the logic's flow and the circuit faults are not built yet, and the repairs of the tuning element, the tank, the injector's timing and the calibration are the next work. `signoff/pending` lists each item with its reason.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off; the last run's verdict was SIGNOFF OPEN. The whole transistor loop on ilcm_logic locks at tt from an operating point with the straps of the stored calibration: the logic enables injection at 45.9 ns, issues one hold, starts tracking at 212.3 ns, and over the last 64 reference cycles the output is 6.88 ppm off 16 fref at 24.24 mW (bench loop in the clean-clone run). The phase had not quite settled to 3 ps when that window began (settle_ns 105.8), and the logic's locked flag is still low at 520 ns, because it follows the slow gear. The logic calibrates the oscillator from cold against the model at tt, slow and fast with each corner's parameter set from bench model, and the RTL, the model's copy of the sequencer and the C bring-up agree. The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is 11.3 MHz in the band the oscillator runs in, the worst cold start at tt takes 20.03 us against 20 and some at slow do not lock, the injection angle still drifts in the ten-cycle runs, and the flop's decision is of the wrong sign at fast. Bench settle runs at every corner in CI but stops at 1000 ns, before any gear change, so lock_corners has no figure there. Run to 4000 ns by `make settle_long`, it reaches the slow gear at tt and slow (3.44 and 0.02 ppm off) once its div_i has the transistor divider's edge and the flop's latch no longer gives it hysteresis, and none at fast. Its codes do not agree with the transistor chain's, so the stored calibration is still typed in. The capbank layout, the logic's flow and the circuit faults are not built yet, and the repairs of the tuning element, the tank, the injector's timing and the calibration are the next work. `signoff/pending` lists each item with its reason.
 
 ## Using it
 

@@ -27,7 +27,7 @@ The analog core is `spice/core.sp` and the logic `rtl/ilcm_logic.sv`, which the 
 
 ## Results
 
-The rows of the specification from the clean-clone run of `.ci/run` of commit 83e67f1 (2026-12-22), which ran `signoff run signoff/ilcm.toml` whole. Rows that are missed or not built are on `signoff/pending` with their reasons and attempts. Behavioural means bench settle's phase-domain oscillator and dividers, fitted in its own run at the corner, with the rest schematic.
+The rows of the specification from the clean-clone run of `.ci/run` of commit 97557c3 (2026-12-22), which ran `signoff run signoff/ilcm.toml` whole. Rows that are missed or not built are on `signoff/pending` with their reasons and attempts. Behavioural means bench settle's phase-domain oscillator and dividers, fitted in its own run at the corner, with the rest schematic.
 
 | Row | Limit | tt | slow | fast | Source, run |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ The rows of the specification from the clean-clone run of `.ci/run` of commit 83
 | range_high | at least 5.1 GHz | 5.432 GHz | 5.225 GHz | 5.657 GHz | schematic, bench osc |
 | band_overlap | at least 20% | 75.5% | 73.0% | 78.0% | schematic, bench osc |
 | static_offset | at most 10 ps | 4.84 ps | 192.7 ps (missed, one slot off) | 7.71 ps | schematic, bench locked, injection angle at the flop's zero |
-| flop_offset_mismatch | within 10 ps, mean plus or minus 3 sigma | -0.46 to 0.96 ps (mean 0.25 ps) | | | schematic, bench flop, 10 samples |
+| flop_offset_mismatch | within 10 ps, mean plus or minus 3 sigma | -1.21 to 0.21 ps (mean -0.50 ps) | | | schematic, bench flop, 10 samples |
 | jitter | at most 1.5 ps, slow | | 0.049 ps (estimate) | | model, bench model (schematic bank) |
 | spur | at most -40 dBc | -31.8 dBc (missed) | -33.1 dBc (missed) | -33.2 dBc (missed) | schematic, bench locked |
 | soa | 0 | 1 (missed) | 0 | 7 (missed) | schematic, bench locked |
@@ -45,8 +45,8 @@ The rows of the specification from the clean-clone run of `.ci/run` of commit 83
 | ramp_rise | 0 cycles | 0 | 312500 (missed) | 0 | model, bench model |
 | ramp_fall | 0 cycles | 0 | 0 | 0 | model, bench model |
 | power | at most 25 mW | 24.24 mW | | | schematic, bench loop |
-| lock_typical | at most 20 ppm | 18.30 ppm | | | schematic with the RTL in d_cosim, bench loop |
-| lock_corners | at most 20 ppm | no slow gear by 1000 ns (no figure; -2.44 ppm unsettled) | no slow gear by 1000 ns (no figure; +6.60 ppm unsettled, one slot off) | no slow gear by 1000 ns (no figure; +3.75 ppm unsettled) | behavioural, bench settle |
+| lock_typical | at most 20 ppm | 6.88 ppm | | | schematic with the RTL in d_cosim, bench loop |
+| lock_corners | at most 20 ppm | no slow gear by 1000 ns (no figure; +11.32 ppm unsettled) | no slow gear by 1000 ns (no figure; +5.85 ppm unsettled) | no slow gear by 1000 ns (no figure; +6.98 ppm unsettled) | behavioural, bench settle; `make settle_long` reaches the slow gear at tt and slow (below) |
 | lock_count | 0 | 0 | 0 | 0 | schematic, bench cycles |
 | lock_sign | 0 | 0 | 0 | 2 (missed) | schematic, bench cycles |
 | agreement | at most 20% | 11.97% | 3.97% | 2.96% | schematic against model, bench agree |
@@ -57,7 +57,7 @@ The rows of the specification from the clean-clone run of `.ci/run` of commit 83
 
 The stretch rows (jitter at most 1.0 ps, spur at most -45 dBc) are printed by the same runs. The jitter figure counts the oscillator (ISF from 20 charge kicks and .noise at 16 bias points of the cycle) and the reference buffer's own noise; the injector's pulse stages and the output buffer are not estimated yet, so it is a lower bound and not the whole estimate. ISF and .noise run at slow alone, where the jitter row is.
 
-static_offset is the injection angle at the flop's zero as its row defines it: bench locked measures the injected current's centroid against the tank_p trough and the flop clock's lead on div_i in the same window, takes the angle less the lead (the flop's zero taken at zero lead), and adds half the DAC's limit cycle, 0.5 ps (half of one DAC step's angle at the steepest code). The lead is held at 1.0 ps by its own row, so a stale calibration fails. Bench settle shows that the flop's real zero lies elsewhere: the flop decides well after mid-swing on the replica's slow clock edge, and the tracking settles at a lead of -14.2 ps at tt and -18.4 ps at fast, where the angle is about -19 ps at tt (listed as flop_clock_edge). The whole-chain benches start from an operating point with the tank kicked, at the stored calibration `benches/calibration.json`; the README says how the start and the slot are defined. That file is still provisional and typed in, because `scripts/calibration.py` writes it only from settling runs that reached the slow gear, and none has yet.
+static_offset is the injection angle at the flop's zero as its row defines it: bench locked measures the injected current's centroid against the tank_p trough and the flop clock's lead on div_i in the same window, takes the angle less the lead (the flop's zero taken at zero lead), and adds half the DAC's limit cycle, 0.5 ps (half of one DAC step's angle at the steepest code). The lead is held at 1.0 ps by its own row, so a stale calibration fails. Bench settle's earlier runs put the loop's zero 14 to 18 ps of lead away; that was the bench's phase-domain div_i, whose edge took 21 ps against the transistor divider's 108 ps at tt (mended, failure note on the settling run's div_i edge). The whole-chain benches start from an operating point with the tank kicked, at the stored calibration; the README says how the start and the slot are defined. `scripts/calibration.py` writes `benches/calibration.json` from the corners of `make settle_long` that reached the slow gear (tt and slow at commit 30de40f), but the chain does not agree with those codes (failure note on the settling run's zero off the chain's), so that file is not committed and every corner takes the typed-in `benches/calibration_provisional.json`.
 
 The block rows are the project's own, in `signoff/ilcm.toml`, for the figures that the loop and the model rest on. Bench model runs the injector, replica and DAC benches inside its own run at each corner.
 
@@ -86,10 +86,10 @@ Other figures of the same runs:
 | fref/4 spurs at clk_out | -38.7 dBc | -45.6 dBc | -41.1 dBc | schematic, bench locked |
 | flop clock's lead on div_i, start slot, holds | +1.72 ps, -1, 1 | -201.9 ps, -1, 2 | +2.88 ps, -1, 1 | schematic, bench locked |
 | span of the varactors over the band step, least | 3.35 | 3.06 | 3.69 | schematic, bench osc |
-| settling run: injection on, tracking start, holds, code start and at 1000 ns, trim found, last 64 cycles off 16 fref | 62.0 ns, 228.4 ns, 1, 487 to 491, 2, -2.44 ppm | 60.9 ns, 286.8 ns, 2, 374 to 368, 13, +6.60 ppm | 60.0 ns, 229.8 ns, 1, 610 to 604, 7, +3.75 ppm | behavioural, bench settle (bias lines held at their operating point) |
-| settling run: flop clock's lead on div_i over the last 64 reference cycles | -14.21 ps | -204.73 ps (one slot off) | -18.41 ps | behavioural, bench settle |
+| settling run: injection on, tracking start, holds, code start and at 1000 ns, trim found, last 64 cycles off 16 fref | 62.0 ns, 228.4 ns, 1, 487 to 481, 2, +11.32 ppm | 60.9 ns, 224.0 ns, 1, 374 to 368, 13, +5.85 ppm | 60.0 ns, 229.8 ns, 1, 610 to 604, 7, +6.98 ppm | behavioural, bench settle (bias lines held at their operating point, div_i with the transistor divider's rise) |
+| settling run: flop clock's lead on div_i over the last 64 reference cycles, still walking | -5.24 ps | -7.83 ps | -19.26 ps | behavioural, bench settle |
 | settling run: amplitude-to-frequency slope, start frequency off 16 fref | -263 MHz/V, -187 ppm | -150 MHz/V, -184 ppm | -355 MHz/V, -168 ppm | schematic oscillator runs inside bench settle |
-| loop: inj_en, tracking start, holds, code, flop clock against the divided edge, settling after tracking starts | 45.9 ns, 212.3 ns, 1, 479 to 477, +0.98 ps, 105.8 ns (the window began before the phase had settled to 3 ps) | | | schematic, bench loop |
+| loop: inj_en, tracking start, holds, code, flop clock against the divided edge, settling after tracking starts | 45.9 ns, 212.3 ns, 1, 479 to 479, +0.54 ps, 105.8 ns (the window began before the phase had settled to 3 ps) | | | schematic, bench loop |
 
 Figures of the make targets, run by hand on the committed netlists:
 
@@ -100,15 +100,25 @@ Figures of the make targets, run by hand on the committed netlists:
 | replica trim step, largest | 1.25 / 1.74 / 0.92 ps | tt / slow / fast | `make replica`, 2026-12-21 |
 | replica supply current (vdd) | 2.25 / 2.37 / 2.29 mA | tt / slow / fast | `make replica`, 2026-12-21 |
 
-Runs behind the flop's clock-edge finding, all at tt, each with its run (the failure notes on the flop clocked by a slow edge and on the settling run's walk have the details):
+Runs behind the settling-run findings (failure notes on the settling run's div_i edge, the flop's hysteresis, the settling run's walk and the settling run's zero off the chain's):
 
 | Figure | Value | Run |
 |---|---|---|
-| bb_flop's flip point, d leading, for clock edges of 15 / 25 / 40 / 100 ps (0 to 100%) | +5.25 / +3.25 / +0.25 / -6.25 ps | bench flop's deck with the clock's edge changed and 0.5 ps steps, by hand at commit dc0a22a |
-| replica_clk from 20 to 80% in the settling run; div_i | 104.6 ps; 20.9 ps | bench settle at tt in the clean-clone run of commit 83e67f1 (rising edges near 800 ns) |
-| bench locked at code 491 (where bench settle's tracking stopped): lead, angle, reference spur | -15.9 ps, -19.06 ps, -27.43 dBc | bench locked with a calibration written from `make settle` at commit dc0a22a, by hand (not kept) |
-| bench loop at code 491: holds by 520 ns, tracking | 6, never started | bench loop with the same calibration, by hand (not kept) |
+| div_i's 20-80% rise in bench settle's own divider run, tt / slow / fast | 108.1 / 144.5 / 77.8 ps | `make settle` at commit 8d8a57d |
+| replica_clk's 20-80% rise in bench settle's lock run, tt / slow / fast | 106.8 / 142.8 / 79.2 ps | the same runs |
+| phase-domain div_i's 20-80% rise before the repair | 20.9 ps | bench settle at tt in the clean-clone run of commit 83e67f1 |
+| bb_flop's flip point with d leading more / less each cycle, 40 ps edges, tt, before / after the latch buffers | +0.25 / -1.75 ps, -0.25 / -0.25 ps | bench flop's deck swept both ways, by hand at commits ed9d90a and 30de40f |
+| settling run to 4000 ns: slow gear, code start to end, lead, last 64 cycles off 16 fref, tt | 3377 ns, 487 to 468, +2.0 ps, 3.44 ppm | `make settle_long` at commit 30de40f, 36.8 CPU minutes |
+| the same at slow | 2972 ns, 374 to 360, +0.19 ps, 0.02 ppm | the same, 32.0 CPU minutes |
+| the same at fast | no slow gear by 4000 ns, 610 to 579, -10.3 ps, 3.36 ppm unsettled | the same, 43.2 CPU minutes |
+| the chain at the settling run's codes, tt: lead, static offset, agreement, loop's error | +14.03 ps, 5.88 ps, 20.38% (missed), 4.25 ppm | benches locked and loop from code 468 by hand on the tree of commit a3929c1, bench agree in the clean-clone CI run of commit 12a3b09 |
+| the chain at the settling run's code, slow: lead, static offset, slot | +14.04 ps, 6.53 ps, right slot (one hold) | bench locked from code 360, by hand on the tree of commit a3929c1 |
 | injected phase kick a reference cycle at a fixed code, with / without tspc_div4 on ref_clk | +3, 0, +7, +11 / an even +5 millicycles | bench settle's lock deck with its window left open to 300 ns, by hand at commit dc0a22a |
+
+Other figures of the make targets:
+
+| Figure | Value | Corner | Run |
+|---|---|---|---|
 | divider chain supply current | 5.10 / 5.04 / 5.38 mA | tt / slow / fast | `make divider` |
 | one hold moves cml_div23's output by | 201.21 to 201.26 ps while hold is high, back by 1.21 to 1.23 ps when it falls | tt | bench hold |
 | output swing into 50 fF | 1.34 V | tt | `make output_buffer` |
@@ -133,23 +143,23 @@ The whole set took 147.6 CPU minutes on one core.
 
 ## Runs
 
-CPU time is that of one corner of a bench, from the bench's own `cpu_minutes` (the children's user and system time), in the clean-clone run of `.ci/run` of commit 83e67f1 on 8 cores, where signoff ran the benches side by side, one a core, and every bench ran its own ngspice runs one after another. The share is the plan's for that bench, and each bench's `minutes` in `signoff/ilcm.toml` is at most twice it. The whole `.ci/run` took 29.7 minutes of wall time and 144.4 CPU minutes of user time.
+CPU time is that of one corner of a bench, from the bench's own `cpu_minutes` (the children's user and system time), in the clean-clone run of `.ci/run` of commit 97557c3 on 8 cores, where signoff ran the benches side by side, one a core, and every bench ran its own ngspice runs one after another. The share is the plan's for that bench, and each bench's `minutes` in `signoff/ilcm.toml` is at most twice it. The whole `.ci/run` took 38.0 minutes of wall time and 178.9 CPU minutes of user time.
 
 | Bench | What it does | tt | slow | fast | Share a corner |
 |---|---|---|---|---|---|
-| osc | 16 runs of 6 ns from a kick: every band at its DAC ends | 1.88 | 1.92 | 2.22 | 5 |
-| hold | cml_div23 behind tank_buffer, 8 holds an eighth of an input cycle apart in one run | 0.55 | 0.53 | 0.66 | 1 |
-| flop | one transient a mismatch sample, 10 samples | 2.4 in all (wall time; a deck bench prints no CPU time) | | | 5 in all |
-| model | bands, drift, tank, injector, replica from an operating point, DAC; ISF and .noise at slow; then the model | 6.99 | 8.33 | 6.92 | 8, 10 at slow |
-| agree | tank and injector for the model, then the whole chain from an operating point with a reference step at cycle 7 | 5.49 | 5.12 | 6.05 | 7 |
-| locked | whole chain from an operating point at the stored calibration, 16 reference cycles of window | 3.9 | 4.5 | 5.1 | 7 |
-| cycles | two runs of ten reference cycles either side of the stored code | 5.9 | 7.5 | 7.6 | 9 |
-| settle | oscillator, tank, injector, replica and divider runs for the fit, bias lines from an operating point, then the settling run to 1000 ns | 11.00 | 10.49 | 11.28 | 6 aimed, 15 at most |
-| loop | whole chain with ilcm_logic's warm start from an operating point, 520 ns | 27.0 | | | 40 |
-| reset, logic, bringup | Icarus, cocotb against the model | 0.05, 0.80, 0.02 | | | 5 in all |
-| whole `.ci/run` | | 144.4, user time | | | near 225 with the flow, the layout and the faults |
+| osc | 16 runs of 6 ns from a kick: every band at its DAC ends | 1.90 | 1.93 | 2.21 | 5 |
+| hold | cml_div23 behind tank_buffer, 8 holds an eighth of an input cycle apart in one run | 0.70 | 0.65 | 0.82 | 1 |
+| flop | one transient a mismatch sample, 10 samples | not printed (a deck bench prints no CPU time) | | | 5 in all |
+| model | bands, drift, tank, injector, replica from an operating point, DAC; ISF and .noise at slow; then the model | 8.50 | 10.06 | 8.55 | 8, 10 at slow |
+| agree | tank and injector for the model, then the whole chain from an operating point with a reference step at cycle 7 | 6.99 | 7.15 | 7.81 | 7 |
+| locked | whole chain from an operating point at the stored calibration, 16 reference cycles of window | 4.2 | 5.2 | 5.3 | 7 |
+| cycles | two runs of ten reference cycles either side of the stored code | 7.6 | 10.1 | 8.6 | 9 |
+| settle | oscillator, tank, injector, replica and divider runs for the fit, bias lines from an operating point, then the settling run to 1000 ns | 13.40 | 13.11 | 14.58 | 6 aimed, 15 at most |
+| loop | whole chain with ilcm_logic's warm start from an operating point, 520 ns | 35.3 | | | 40 |
+| reset, logic, bringup | Icarus, cocotb against the model | 0.05, 0.99, not printed | | | 5 in all |
+| whole `.ci/run` | | 178.9, user time | | | near 225 with the flow, the layout and the faults |
 
-The benches' own figures add up to about 144 CPU minutes, nearly all of the run's user time (the build and the tests take about a minute, and `time` gave 0.9 minutes of system time on top). The longest single run is bench loop (27.0 minutes). Bench settle takes 32.8 CPU minutes over its three corners against the 18 of its aim. It fell from 44 in the previous clean-clone run (commit 7ce32bd) once its runs held the bias lines at their operating point and dropped the logic's output buffers and the enable tie cell, 109 fewer PSP devices and 7 fewer HBTs. PSP evaluation took about 70% of a settling run's time before the cut (perf, tt). The cuts against the plan's shares pay for the rest: loop 13 under its 40, osc 9 under its 15, cycles 6, locked 8, agree 4 and model 4 under theirs. Bench settle stops at 1000 ns, before any gear change (listed). The gear change needs more than 1.25 us from its start, so a settling run that reaches it would cost about 14 to 15 CPU minutes a corner at this rate.
+The benches' own figures add up to about 176 CPU minutes, nearly all of the run's user time (`time` gave 1.1 minutes of system time on top). The longest single run is bench loop (35.3 minutes). Every bench but osc took 20 to 30% more CPU time than in the clean-clone run of commit 83e67f1 (144.4 minutes of user time), although bench locked, cycles and agree ran the same decks but for the flop's eight buffer devices and printed the same figures; that run's loop took 27.0 minutes. Every bench is within 1.3 times its share. Bench settle takes 41.1 CPU minutes over its three corners against the 18 of its aim, and agree (1.0) and model (1.1) are over theirs. The cuts against the plan's shares in this run: osc 9.0, locked 6.3, loop 4.7, hold 0.8 and cycles 0.7 under theirs, 21.5 in all, and reset and logic took 1.0 of the 5 they share with bringup, whose time is not printed. That pays the 25.2 over if bringup took under 0.3 minutes (0.02 in the run of commit 83e67f1). Bench settle stops at 1000 ns, before any gear change (listed). Run on to the gear change and its window by `make settle_long`, it took 36.8 and 32.0 CPU minutes at tt and slow, and 43.2 at fast, which reached no gear change by 4000 ns.
 
 ## Power at typical
 
@@ -162,7 +172,7 @@ The loop figure is the whole transistor loop in lock, both supplies, from bench 
 | replica | 3.4 | `make replica`, tt (vdd only) |
 | output_buffer into 50 fF | 2.6 | `make output_buffer`, tt |
 | injector and ref_buffer | 1.1 | `make injector`, tt |
-| whole loop in lock | 24.24 | bench loop, tt, clean-clone run of commit 83e67f1 |
+| whole loop in lock | 24.24 | bench loop, tt, clean-clone run of commit 97557c3 |
 | plan | 21.8 | against 25 |
 
 ## Known shortfalls
@@ -171,10 +181,10 @@ Each of these is on `signoff/pending`, with its attempts.
 
 - The reference spur is about -32 dBc at every corner against -40. The tank's frequency against amplitude, the pulse's tails and the output chain set it, and none is mended yet.
 - At slow the lock range in the band nearest 16 fref is 11.3 MHz, under 15, because the injector's pulse width and spacing follow gate delay. The model's cold start and rising ramp fail there, and the worst cold start at tt takes 20.03 us against 20, most of it in the centring step's edge search.
-- Bench settle reaches no slow gear within its 1000 ns at any corner: its fast gear walks several LSB instead of dithering one. So lock_corners has no figure, and the stored calibration is still typed in. At slow its two holds leave div_i one slot before the flop's zero in bench locked, which puts static_offset and the lead row out there.
-- The flop decides well after mid-swing on the replica's slow clock edge, so the tracking settles at a lead of -14.2 ps at tt and -18.4 ps at fast, not at zero. static_offset and flop_lead take the flop's zero at zero lead and do not see it. At tt the angle at the loop's own zero is about -19 ps, and from there the alignment offset takes bench loop out of lock.
+- Bench settle in CI stops at 1000 ns, before any gear change, so lock_corners has no figure there. `make settle_long` (the same bench to 4000 ns) reaches the slow gear at tt and slow, 3.44 and 0.02 ppm off, and none at fast, where the start lies more than 25 codes from the flop's zero where the DAC barely tunes.
+- The transistor chain does not agree with the settling run's codes: from code 468 at tt bench agree missed its row and bench locked read a lead of 14 ps. So the stored calibration is still the typed-in one at every corner, and at slow its two holds leave div_i one slot before the flop's zero in bench locked, which puts static_offset and the lead row out there.
 - The injection angle still drifts by 2.6 to 4.6 ps over ten reference cycles at tt and slow, and the flop's decision is of the wrong sign twice at fast, where the angle moves only about 0.03 ps a code.
 - Seven MOS devices pass a model card's limit at fast by up to 33 mV, and one in cml_div23 at tt.
-- Bench settle takes about 11 CPU minutes a corner against the 6 aimed, and it stops at 1000 ns, before any gear change.
+- Bench settle takes 13 to 15 CPU minutes a corner against the 6 aimed, and it stops at 1000 ns, before any gear change; in the last run the cuts on the other benches paid for it only with the Icarus and cocotb benches' unused share.
 - The replica's trim does not reach zero at the crossings, and four block benches failed at one crossing each in the last crossing runs (the output buffer at slow_cold, the divider chain's hold at passives_slow, the injector bench at both ss crossings).
 - The bank switches' on-resistance limits the lossiest band's start-up gain to about 1.24 at slow against 2; every band starts in bench osc at tt, slow and fast.
