@@ -13,11 +13,13 @@ The benches are the block benches used at tt, slow and fast, with the corner set
 
 ## What was run
 
-Every figure here is from the schematic and comes from one run of `python3 scripts/crossings.py` on 2026-12-21 between 03:29 and 06:00 UTC. The runs began on commit 327b3b1 and went on after commit eddfa6a landed, which changed no cell and no bench. The schematics of every block except the injector and the replica were those of both commits. Other work went on in the same tree during the set, so the benches ran on the working tree as it stood:
+Every figure here is from the schematic and, but for the flop's (below), comes from one run of `python3 scripts/crossings.py` on 2026-12-21 between 03:29 and 06:00 UTC. The runs began on commit 327b3b1 and went on after commit eddfa6a landed, which changed no cell and no bench. The schematics of every block except the injector and the replica were those of both commits. Other work went on in the same tree during the set, so the benches ran on the working tree as it stood:
 
 - measure/ gained uncommitted changes during the set (its timing, terminals, injection and netlist modules).
 - benches/osc.py was the working tree's cheaper version, which checks that every band at both DAC ends grows from a 100 fC kick and no longer prints the start-up time or the DAC gain.
 - The injector and the replica were being redesigned, so their benches and schematics had uncommitted changes. Their runs used the injector netlist of 03:53 UTC and the replica netlist of 04:45 UTC.
+
+The flop's four runs are newer: `make crossings_flop` on commit 180c148 (2026-12-22, 06:07 to 06:08 UTC, a clean tree), after bb_flop gained the inverter pairs in front of its SR latch. Before them the flop read -0.25 / 0.50 / 1.25 / 0.00 ps at slow_cold / fast_hot_low / passives_slow / passives_fast, and 0.42 / 0.41 / 0.36 / 0.40 CPU minutes. The whole set's CPU time below is that of the set of 2026-12-21.
 
 The run folders under `build/runs/crossings/` keep each bench's output and a `run.json` with the list of changed files and the date of every netlist.
 
@@ -47,10 +49,10 @@ A verdict is against the specification's row where the bench has one, else again
 | | | fast_hot_low | 1.245 V swing, 47.5% duty, 29 and 27 ps edges | met |
 | | | passives_slow | 1.382 V swing, 47.3% duty, 24 and 21 ps edges, largest MOS voltage 1.53 V | met |
 | | | passives_fast | 1.280 V swing, 53.5% duty, 38 and 34 ps edges | met |
-| bb_flop | flop | slow_cold | offset -0.25 ps | met |
-| | | fast_hot_low | 0.50 ps | met |
-| | | passives_slow | 1.25 ps | met |
-| | | passives_fast | 0.00 ps | met |
+| bb_flop | flop | slow_cold | offset -1.00 ps | met |
+| | | fast_hot_low | -0.25 ps | met |
+| | | passives_slow | 0.50 ps | met |
+| | | passives_fast | -0.50 ps | met |
 | ref_buffer, injector | injector | slow_cold | no operating point | failed |
 | | | fast_hot_low | I16 0.171 mA, lock range estimate 20.7 MHz, pulse 91 ps wide, 50 ps off the trough | met at the pulse's phase (see below) |
 | | | passives_slow | I16 0.128 mA, 15.8 MHz, pulse 65 ps wide | met |
@@ -88,7 +90,7 @@ CPU minutes of each bench's four runs, from the script's accounting of its child
 | hold | 14.60 | 13.66 | 14.47 | 14.35 |
 | dac | 2.83 | 1.95 | 1.61 | 2.25 |
 | output_buffer | 0.14 (failed) | 0.11 | 0.12 | 0.12 |
-| flop | 0.42 | 0.41 | 0.36 | 0.40 |
+| flop | 0.38 | 0.34 | 0.32 | 0.44 |
 | osc | 3.17 | 3.56 | 3.53 | 3.50 |
 | injector | 0.10 (failed) | 1.62 | 1.56 | 0.08 (failed) |
 | replica | 13.67 | 14.90 | 13.91 | 13.17 |

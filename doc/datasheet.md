@@ -126,7 +126,7 @@ Other figures of the make targets:
 
 ## Crossings
 
-Each block's shortest bench at the four crossings of the specification's ranges, from `make crossings` on 2026-12-21 (schematic). `doc/crossings.md` gives the corners, every figure and the state of the tree for each run. The injector and replica runs predate their last changes of the day.
+Each block's shortest bench at the four crossings of the specification's ranges, from `make crossings` on 2026-12-21 (schematic), and bb_flop's from `make crossings_flop` on commit 180c148 after its latch buffers. `doc/crossings.md` gives the corners, every figure and the state of the tree for each run. The injector and replica runs predate their last changes of the day.
 
 | Block | Bench | slow_cold | fast_hot_low | passives_slow | passives_fast |
 |---|---|---|---|---|---|
@@ -135,7 +135,7 @@ Each block's shortest bench at the four crossings of the specification's ranges,
 | divider chain: one hold | hold | one cycle, 4.9 to 7.0 ps off while high (missed) | 204.10 to 204.16 ps | no swallow at 4 of 8 positions (failed) | 199.85 to 200.53 ps |
 | varactor_dac: settling, largest step over mean | dac | 24.6 ns, 2.6 | 13.4 ns, 1.7 | 17.0 ns, 1.5 | 18.2 ns, 2.1 |
 | output_buffer: swing, duty | output_buffer | 0.505 to 1.225 V, 88% (failed) | 1.245 V, 47.5% | 1.382 V, 47.3% | 1.280 V, 53.5% |
-| bb_flop: offset | flop | -0.25 ps | 0.50 ps | 1.25 ps | 0.00 ps |
+| bb_flop: offset | flop | -1.00 ps | -0.25 ps | 0.50 ps | -0.50 ps |
 | ref_buffer, injector: I16, lock range estimate | injector | no operating point (failed) | 0.171 mA, 20.7 MHz, pulse 50 ps off the trough | 0.128 mA, 15.8 MHz | no operating point (failed) |
 | replica: error at the best trim code | replica | -33.4 ps (missed) | +12.1 ps (missed) | +15.0 ps (missed) | -28.3 ps (missed) |
 
