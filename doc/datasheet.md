@@ -143,23 +143,23 @@ The whole set took 147.6 CPU minutes on one core.
 
 ## Runs
 
-CPU time is that of one corner of a bench, from the bench's own `cpu_minutes` (the children's user and system time), in the clean-clone run of `.ci/run` of commit 97557c3 on 8 cores, where signoff ran the benches side by side, one a core, and every bench ran its own ngspice runs one after another. The share is the plan's for that bench, and each bench's `minutes` in `signoff/ilcm.toml` is at most twice it. The whole `.ci/run` took 38.0 minutes of wall time and 178.9 CPU minutes of user time.
+CPU time is that of one corner of a bench, from the bench's own `cpu_minutes` (the children's user and system time), in the clean-clone run of `.ci/run` of commit 6feaa6b on 8 cores, where signoff ran the benches side by side, one a core, and every bench ran its own ngspice runs one after another. The share is the plan's for that bench, and each bench's `minutes` in `signoff/ilcm.toml` is at most twice it. The whole `.ci/run` took 34.1 minutes of wall time and 161.2 CPU minutes of user time. Its row figures are those of the run of commit 97557c3 that the tables above give; the commits between them change only documents, the pending list and bb_flop's crossing runs.
 
 | Bench | What it does | tt | slow | fast | Share a corner |
 |---|---|---|---|---|---|
-| osc | 16 runs of 6 ns from a kick: every band at its DAC ends | 1.90 | 1.93 | 2.21 | 5 |
-| hold | cml_div23 behind tank_buffer, 8 holds an eighth of an input cycle apart in one run | 0.70 | 0.65 | 0.82 | 1 |
+| osc | 16 runs of 6 ns from a kick: every band at its DAC ends | 2.98 | 2.81 | 3.15 | 5 |
+| hold | cml_div23 behind tank_buffer, 8 holds an eighth of an input cycle apart in one run | 0.58 | 0.55 | 0.74 | 1 |
 | flop | one transient a mismatch sample, 10 samples | not printed (a deck bench prints no CPU time) | | | 5 in all |
-| model | bands, drift, tank, injector, replica from an operating point, DAC; ISF and .noise at slow; then the model | 8.50 | 10.06 | 8.55 | 8, 10 at slow |
-| agree | tank and injector for the model, then the whole chain from an operating point with a reference step at cycle 7 | 6.99 | 7.15 | 7.81 | 7 |
-| locked | whole chain from an operating point at the stored calibration, 16 reference cycles of window | 4.2 | 5.2 | 5.3 | 7 |
-| cycles | two runs of ten reference cycles either side of the stored code | 7.6 | 10.1 | 8.6 | 9 |
-| settle | oscillator, tank, injector, replica and divider runs for the fit, bias lines from an operating point, then the settling run to 1000 ns | 13.40 | 13.11 | 14.58 | 6 aimed, 15 at most |
-| loop | whole chain with ilcm_logic's warm start from an operating point, 520 ns | 35.3 | | | 40 |
-| reset, logic, bringup | Icarus, cocotb against the model | 0.05, 0.99, not printed | | | 5 in all |
-| whole `.ci/run` | | 178.9, user time | | | near 225 with the flow, the layout and the faults |
+| model | bands, drift, tank, injector, replica from an operating point, DAC; ISF and .noise at slow; then the model | 8.08 | 9.30 | 7.62 | 8, 10 at slow |
+| agree | tank and injector for the model, then the whole chain from an operating point with a reference step at cycle 7 | 5.40 | 6.19 | 6.21 | 7 |
+| locked | whole chain from an operating point at the stored calibration, 16 reference cycles of window | 5.1 | 5.9 | 6.1 | 7 |
+| cycles | two runs of ten reference cycles either side of the stored code | 6.1 | 7.4 | 7.6 | 9 |
+| settle | oscillator, tank, injector, replica and divider runs for the fit, bias lines from an operating point, then the settling run to 1000 ns | 11.30 | 10.72 | 11.71 | 6 aimed, 15 at most |
+| loop | whole chain with ilcm_logic's warm start from an operating point, 520 ns | 30.2 | | | 40 |
+| reset, logic, bringup | Icarus, cocotb against the model | 0.05, 0.85, not printed | | | 5 in all |
+| whole `.ci/run` | | 161.2, user time | | | near 225 with the flow, the layout and the faults |
 
-The benches' own figures add up to about 176 CPU minutes, nearly all of the run's user time (`time` gave 1.1 minutes of system time on top). The longest single run is bench loop (35.3 minutes). Every bench but osc took 20 to 30% more CPU time than in the clean-clone run of commit 83e67f1 (144.4 minutes of user time), although bench locked, cycles and agree ran the same decks but for the flop's eight buffer devices and printed the same figures; that run's loop took 27.0 minutes. Every bench is within 1.3 times its share. Bench settle takes 41.1 CPU minutes over its three corners against the 18 of its aim, and agree (1.0) and model (1.1) are over theirs. The cuts against the plan's shares in this run: osc 9.0, locked 6.3, loop 4.7, hold 0.8 and cycles 0.7 under theirs, 21.5 in all, and reset and logic took 1.0 of the 5 they share with bringup, whose time is not printed. That pays the 25.2 over if bringup took under 0.3 minutes (0.02 in the run of commit 83e67f1). Bench settle stops at 1000 ns, before any gear change (listed). Run on to the gear change and its window by `make settle_long`, it took 36.8 and 32.0 CPU minutes at tt and slow, and 43.2 at fast, which reached no gear change by 4000 ns.
+The benches' own figures add up to about 157 CPU minutes, nearly all of the run's user time (`time` gave 1.0 minute of system time on top). The longest single run is bench loop (30.2 minutes). The same decks took 178.9 CPU minutes of user time in the clean-clone run of commit 97557c3 (loop 35.3, settle 13.1 to 14.6) and 144.4 in that of commit 83e67f1, so one bench's time moves by 20% or more from run to run on this machine. Every bench is within 1.3 times its share in both runs. Bench settle takes 33.7 CPU minutes over its three corners against the 18 of its aim; the cuts against the plan's shares in this run pay for the 15.7 over: loop 9.8, osc 6.1, cycles 5.9, locked 3.9, agree 3.2, hold 1.1 and model 1.0 under theirs. Bench settle stops at 1000 ns, before any gear change (listed). Run on to the gear change and its window by `make settle_long`, it took 36.8 and 32.0 CPU minutes at tt and slow, and 43.2 at fast, which reached no gear change by 4000 ns.
 
 ## Power at typical
 
@@ -185,6 +185,6 @@ Each of these is on `signoff/pending`, with its attempts.
 - The transistor chain does not agree with the settling run's codes: from code 468 at tt bench agree missed its row and bench locked read a lead of 14 ps. So the stored calibration is still the typed-in one at every corner, and at slow its two holds leave div_i one slot before the flop's zero in bench locked, which puts static_offset and the lead row out there.
 - The injection angle still drifts by 2.6 to 4.6 ps over ten reference cycles at tt and slow, and the flop's decision is of the wrong sign twice at fast, where the angle moves only about 0.03 ps a code.
 - Seven MOS devices pass a model card's limit at fast by up to 33 mV, and one in cml_div23 at tt.
-- Bench settle takes 13 to 15 CPU minutes a corner against the 6 aimed, and it stops at 1000 ns, before any gear change; in the last run the cuts on the other benches paid for it only with the Icarus and cocotb benches' unused share.
+- Bench settle takes 11 to 15 CPU minutes a corner against the 6 aimed (two clean-clone runs), and it stops at 1000 ns, before any gear change.
 - The replica's trim does not reach zero at the crossings, and four block benches failed at one crossing each in the last crossing runs (the output buffer at slow_cold, the divider chain's hold at passives_slow, the injector bench at both ss crossings).
 - The bank switches' on-resistance limits the lossiest band's start-up gain to about 1.24 at slow against 2; every band starts in bench osc at tt, slow and fast.
