@@ -51,7 +51,7 @@ calibration:
 logic_corners:
 	$(PYTHON) scripts/logic_corners.py build/runs/model
 
-# model rows from its own typed-in parameter sets, no ngspice
+# model rows from bench model's measured sets in tests/cases/logic_corners.json, no ngspice
 model_rows:
 	$(PYTHON) -m model tt
 	$(PYTHON) -m model slow

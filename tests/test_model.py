@@ -226,3 +226,27 @@ def test_characterisation_without_its_parts_fails():
     with pytest.raises(ValueError):
         Parameters.from_figures(broken)
     assert Parameters.from_figures(broken, buffer_jitter_s2_hz=1e-36).buffer_jitter_s2_hz == 1e-36
+
+
+# command line sets
+
+def test_command_line_takes_the_measured_sets_by_default():
+    from model.__main__ import parameter_set
+    from model.parameters import load_corner_sets
+
+    measured = load_corner_sets(CASES / "logic_corners.json")
+    for name in ("tt", "slow", "fast"):
+        params, origin = parameter_set(name)
+        assert params == measured[name] and "measured" in origin
+        typed, origin = parameter_set(name, typed=True)
+        assert typed == Parameters.corner_set(name) and "typed" in origin
+    assert parameter_set("slow")[0] != Parameters.slow()
+
+
+def test_command_line_fails_on_a_missing_or_foreign_set_file(tmp_path):
+    from model.__main__ import main
+
+    assert main(["model", "slow", "--sets", str(tmp_path / "none.json")]) == 1
+    foreign = tmp_path / "foreign.json"
+    foreign.write_text(json.dumps({"source": "typed by hand", "sets": {}, "runs": {}}))
+    assert main(["model", "slow", "--sets", str(foreign)]) == 1

@@ -46,24 +46,25 @@ Each row function takes a `Parameters` object alone. The logic's registers are t
 
 `phase_step_response` gives the output's delay against time after the reference is delayed by a step, with tracking frozen, for the agreement bench.
 
-### Figures with the schematic's sets
+### Figures from the measured sets
 
-These come from `python3 -m model tt` (and `slow`, `fast`), model, with the parameter sets typed in from the schematic's bench results. At slow and fast the ramps end early because the cold start at the ramp's first temperature fails, and the whole ramp is counted.
+`python3 -m model tt` (and `slow`, `fast`) takes the sets that bench model measured at each corner, as `scripts/logic_corners.py` wrote them into `tests/cases/logic_corners.json` (bench model by hand at tt, slow and fast on 2026-12-21). These are model figures on schematic parameters, run on 2026-12-22 from that file.
 
 | Row | tt | slow | fast | CPU s at tt, slow, fast |
 |---|---|---|---|---|
-| lock_range_mhz | 19.10 | 16.24 | 13.60 | under 0.01 each |
-| tracking_bw_khz | 64.8 | 66.1 | 63.5 | under 0.01 each |
-| cold_start_us | 20.85 | infinite | infinite | 4.9, 7.3, 8.3 |
-| ramp_rise_unlocked_cycles | 0 | 312500 | 312500 | 0.8, 0.02, 0.02 |
-| ramp_fall_unlocked_cycles | 0 | 312500 | 312500 | 0.8, 0.02, 0.02 |
-| jitter_ps | 0.51 | 0.49 | 0.47 | under 0.01 each |
+| lock_range_mhz | 21.26 | 11.31 | 18.46 | under 0.01 each |
+| tracking_bw_khz | 64.76 | 66.06 | 63.47 | under 0.01 each |
+| cold_start_us | 20.03 | infinite (some starts fail) | 19.3 | 5.0, 3.9, 4.5 |
+| ramp_rise_unlocked_cycles | 0 | 312500 | 0 | 0.7 each |
+| ramp_fall_unlocked_cycles | 0 | 0 | 0 | 0.7 to 0.8 |
 
-Note that the jitter figures are not estimates of the circuit. No noise run exists yet, so the noise fields of these sets are the plan's jitter budget turned back into densities (oscillator 0.1 ps, reference path 0.4 ps, output buffer 0.3 ps at 19 MHz of lock range). The model bench measures them at slow with its own .noise and ISF runs.
+The older typed-in sets (`Parameters.typical()`, `slow()`, `fast()`) stay as the unit tests' inputs and are taken by `python3 -m model CORNER --typed` only. At slow and fast every cold start and both ramps fail on them, because their bands and trims predate the replica's trim.
 
-At tt every one of the 416 cold starts locks, the median in 16.8 us and the worst in 20.85 us (310.75 MHz): 3.6 us of band search, 3.5 us of fine acquisition with four counts, 2.0 us in the two alignments, 10.9 us of centring (nearly all of it finding the lock edges) and 0.9 us of tracking. Centring leaves the code between 0.03 and 4.1 MHz below centre. The 32 runs beyond the spur's 3.06 MHz are at 312.25 and 312.75 MHz, where band 3's table changes its DAC gain at code 512. With centring off the worst cold start is 10.7 us.
+Note that the typed-in sets' jitter figures are not estimates of the circuit. The noise fields of those sets are the plan's jitter budget turned back into densities (oscillator 0.1 ps, reference path 0.4 ps, output buffer 0.3 ps at 19 MHz of lock range). The model bench measures them at slow with its own .noise and ISF runs.
 
-At slow and fast no cold start locks. The replica's error from bench replica, modulo one output period, is +73.5 ps at slow and -61.1 ps at fast, beyond the 50 ps that the stationary angle can cover, so the flop has no zero in the lock range. The failure notes on tracking at LATENCY 5, on centring in a slipped slot, on the fine window and on the replica error beyond the lock angle give each case.
+On the typed-in tt set every one of the 416 cold starts locks, the median in 16.8 us and the worst in 20.85 us (310.75 MHz): 3.6 us of band search, 3.5 us of fine acquisition with four counts, 2.0 us in the two alignments, 10.9 us of centring (nearly all of it finding the lock edges) and 0.9 us of tracking. Centring leaves the code between 0.03 and 4.1 MHz below centre. The 32 runs beyond the spur's 3.06 MHz are at 312.25 and 312.75 MHz, where band 3's table changes its DAC gain at code 512. With centring off the worst cold start is 10.7 us.
+
+On the typed-in slow and fast sets no cold start locks. The replica's error from bench replica, modulo one output period, is +73.5 ps at slow and -61.1 ps at fast, beyond the 50 ps that the stationary angle can cover, so the flop has no zero in the lock range. The failure notes on tracking at LATENCY 5, on centring in a slipped slot, on the fine window and on the replica error beyond the lock angle give each case.
 
 ### Parameter sets
 
