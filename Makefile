@@ -40,13 +40,15 @@ agree settle: all
 	$(PYTHON) benches/model.py --$@
 
 # settling runs to the gear change, up to 4000 ns (up to about 45 CPU minutes a corner), at ILCM_CORNER;
-# the stored calibration from the last of them at tt, slow and fast, and the logic bench's corner
-# sets from the last model runs (make model at each corner)
+# the logic bench's corner sets from the last model runs (make model at each corner)
 settle_long: all
 	$(PYTHON) benches/settle.py --limit-ns 4000 --runs settle_long
 
+# stored calibration from benches locked, cycles and model at tt, slow and fast of one commit,
+# by hand in build/runs or from a signoff run (make calibration RUN=build/signoff/ilcm)
+RUN ?= build/runs
 calibration:
-	$(PYTHON) scripts/calibration.py build/runs/settle_long
+	$(PYTHON) scripts/calibration.py $(RUN) --name $(RUN)
 
 logic_corners:
 	$(PYTHON) scripts/logic_corners.py build/runs/model

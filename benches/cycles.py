@@ -1,6 +1,7 @@
 """Ten reference cycles on transistors alone, started in lock, at a code on each side of the stored centre."""
 
 import argparse
+import json
 import resource
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import locked, ngrun  # noqa: E402
 from measure.edges import crossings, phase_error  # noqa: E402
-from measure.injection import angle_drift, trough_offsets, wrong_decisions  # noqa: E402
+from measure.injection import angle_drift, fold_lead, trough_offsets, wrong_decisions  # noqa: E402
 
 CYCLES = 10
 RATIO = 16
@@ -82,16 +83,26 @@ def main():
     parser.add_argument("--code", type=int, help="one run at this code instead of the two sides")
     args = parser.parse_args()
     corner = ngrun.corner_from_env()
-    straps = locked.setting(corner)
     folder = ngrun.work_dir("cycles")
+    (folder / "run.json").unlink(missing_ok=True)
+    record = ngrun.run_record("cycles", corner)
+    straps = locked.setting(corner)
 
     centre = straps["code"]
     start = locked.start_of(corner, straps, folder)
     codes = {"probe": args.code} if args.code is not None else {"low": centre - SIDE_LSB, "high": centre + SIDE_LSB}
+    results = {side: run(corner, folder, straps, start, code, f"code{code}") for side, code in codes.items()}
+
+    # one slot for every side, so the sides' leads stay comparable
+    output_period = 1 / (RATIO * corner.fref)
+    slot = fold_lead(np.concatenate([result["lead"] for result in results.values()]), output_period)[1]
+
     worst_count, sign_errors, decisions, violations = 0, 0, 0, set()
-    angles, drifts = {}, []
+    angles, drifts, leads = {}, [], {}
     for side, code in codes.items():
-        result = run(corner, folder, straps, start, code, f"code{code}")
+        result = results[side]
+        lead = fold_lead(result["lead"], output_period, slot)[0]
+        leads[side] = lead.mean() * 1e12
         error = result["count"] - CYCLES * RATIO
         if abs(error) > abs(worst_count):
             worst_count = error
@@ -107,11 +118,13 @@ def main():
               f"flop clock lead {np.round(result['lead'] * 1e12, 1).tolist()} ps")
         print(f"angle_{side}_ps = {offsets.mean():.2f}")
         print(f"angle_drift_{side}_ps = {result['drift'] * 1e12:.2f}")
-        print(f"lead_{side}_ps = {result['lead'].mean() * 1e12:.2f}")
+        print(f"lead_{side}_ps = {lead.mean() * 1e12:.2f}")
+        print(f"lead_{side}_unfolded_ps = {result['lead'].mean() * 1e12:.2f}")
         print(f"count_{side} = {result['count']}")
 
     print(f"# band {straps['band']}, trim {straps['trim']}, holds {straps['holds']}, centre code {centre} "
           "(stored calibration)")
+    print(f"slot_error = {slot}")
     print(f"count_error = {abs(worst_count)}")
     print(f"count_error_signed = {worst_count}")
     print(f"sign_errors = {sign_errors}")
@@ -122,6 +135,12 @@ def main():
     print(f"soa_violations = {len(violations)}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.1f}")
+
+    sides = {side: {"code": code, "lead_ps": round(leads[side], 3), "angle_ps": round(angles[side], 3),
+                    "leads_ps": [round(value * 1e12, 3) for value in results[side]["lead"]]}
+             for side, code in codes.items()}
+    summary = locked.run_summary(corner, record, straps, {"slot_error": slot, "sides": sides})
+    (folder / "run.json").write_text(json.dumps(summary, indent=1) + "\n")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Whole transistor chain in lock at the stored calibration: static offset, spurs and safe operating area."""
 
+import json
 import math
 import resource
 import sys
@@ -12,7 +13,7 @@ from benches import calibration, ngrun  # noqa: E402
 from measure import netlist  # noqa: E402
 from measure.edges import crossings, frequency_error_ppm, phase_error  # noqa: E402
 from measure.harmonic import centroid  # noqa: E402
-from measure.injection import flop_zero_angle, harmonic_centre, trough_offsets  # noqa: E402
+from measure.injection import flop_zero_angle, fold_lead, harmonic_centre, trough_offsets  # noqa: E402
 from measure.netlist import cell_instances  # noqa: E402
 from measure.raw import read_raw  # noqa: E402
 from measure.spur import reference_spurs  # noqa: E402
@@ -87,13 +88,20 @@ HALF_LIMIT_CYCLE_S = 0.5e-12
 
 
 def setting(corner):
-    """Band, code, trim and holds of the stored calibration."""
+    """Band, code, trim and holds of the stored calibration, with the file it came from."""
     try:
         values = calibration.stored(corner)
     except calibration.CalibrationError as error:
         raise SystemExit(f"no stored calibration: {error}")
-    print(f"# stored calibration at {corner.name} from benches/{calibration.origin(corner).name}")
-    return values
+    source = f"benches/{calibration.origin(corner).name}"
+    print(f"# stored calibration at {corner.name} from {source}")
+    return dict(values, source=source)
+
+
+def run_summary(corner, record, straps, figures):
+    """run.json: the run's record, the calibration it ran on and the figures the generator takes."""
+    return dict(record, **{field: straps[field] for field in calibration.FIELDS}, calibration=straps["source"],
+                **figures)
 
 
 def reference_source(corner, steps=(), start=None):
@@ -304,8 +312,10 @@ def deck(corner, straps, start, stop_ns, start_ns, saved):
 
 def main():
     corner = ngrun.corner_from_env()
-    straps = setting(corner)
     folder = ngrun.work_dir("locked")
+    (folder / "run.json").unlink(missing_ok=True)
+    record = ngrun.run_record("locked", corner)
+    straps = setting(corner)
     period = 1 / corner.fref
     start = start_of(corner, straps, folder)
     window = timeline(corner, straps["holds"], start)[-1]
@@ -322,7 +332,8 @@ def main():
     saved = list(dict.fromkeys(signals + [vector for vector in map(node_vector, nodes) if vector]))
     log = ngrun.run(deck(corner, straps, start, stop_ns, start_ns, saved), folder, "locked")
     print(f"# reference starts at {start * 1e9:.4f} ns, kick at {KICK_AT_S * 1e9:.3f} ns")
-    report(corner, straps, log, read_raw(Path(folder) / "locked.raw"), saved, sinks, devices, nodes)
+    figures = report(corner, straps, log, read_raw(Path(folder) / "locked.raw"), saved, sinks, devices, nodes)
+    (folder / "run.json").write_text(json.dumps(run_summary(corner, record, straps, figures), indent=1) + "\n")
 
 
 def report(corner, straps, log, raw, saved, sinks, devices, nodes):
@@ -357,9 +368,10 @@ def report(corner, straps, log, raw, saved, sinks, devices, nodes):
     clocks = clocks[(clocks >= edges[0]) & (clocks <= edges[-1])]
     if clocks.size == 0:
         raise SystemExit("no flop clock edge in the window")
-    lead = phase_error(crossings(time, wave["v(div_i)"], half), clocks, period)
-    # holds short of the flop's zero, and the slot the start left div_i in, the flop's zero being 0
-    slots = int(round(lead.mean() * 16 * corner.fref))
+    unfolded = phase_error(crossings(time, wave["v(div_i)"], half), clocks, period)
+
+    # the slot nearest the flop's zero; the slot error counts the holds short of it
+    lead, slots = fold_lead(unfolded, 1 / (16 * corner.fref))
 
     # static offset at the flop's zero
     zero = flop_zero_angle(angles, lead)
@@ -386,10 +398,10 @@ def report(corner, straps, log, raw, saved, sinks, devices, nodes):
     print(f"# band {straps['band']}, code {straps['code']}, trim {straps['trim']}, holds {straps['holds']} "
           f"(stored calibration); window from {edges[0] * 1e9:.2f} ns")
     print(f"# angle by cycle, ps: {' '.join(f'{value * 1e12:+.2f}' for value in angles)}")
-    print(f"# lead by flop clock, ps: {' '.join(f'{value * 1e12:+.1f}' for value in lead)}")
-    nearest = lead.mean() - slots / (16 * corner.fref)
-    print(f"# in the slot nearest the flop's zero: lead {nearest * 1e12:+.2f} ps, "
-          f"static offset {(abs(angles.mean() - nearest) + HALF_LIMIT_CYCLE_S) * 1e12:.2f} ps")
+    print(f"# lead by flop clock, ps: {' '.join(f'{value * 1e12:+.1f}' for value in unfolded)}")
+    if slots:
+        print(f"# div_i is {abs(slots)} output period{'s' * (abs(slots) > 1)} {'early' if slots > 0 else 'late'} "
+              "for the flop's zero, so lead_ps and static_offset_ps are taken in the slot nearest it")
     print(f"# {len(devices)} MOS devices checked over {WINDOW} reference cycles, {len(saved)} vectors saved")
     print(f"static_offset_ps = {static * 1e12:.2f}")
     print(f"static_offset_signed_ps = {zero * 1e12:.2f}")
@@ -397,6 +409,7 @@ def report(corner, straps, log, raw, saved, sinks, devices, nodes):
     print(f"angle_ps = {angles.mean() * 1e12:.2f}")
     print(f"angle_spread_ps = {np.ptp(angles) * 1e12:.2f}")
     print(f"lead_ps = {lead.mean() * 1e12:.2f}")
+    print(f"lead_unfolded_ps = {unfolded.mean() * 1e12:.2f}")
     print(f"lead_spread_ps = {np.ptp(lead) * 1e12:.2f}")
     print(f"slot_error = {slots}")
     print(f"start_slot = {-(straps['holds'] + slots)}")
@@ -415,6 +428,9 @@ def report(corner, straps, log, raw, saved, sinks, devices, nodes):
     print(f"code = {straps['code']}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.1f}")
+    return {"slot_error": slots, "leads_ps": [round(value * 1e12, 3) for value in unfolded],
+            "lead_ps": round(lead.mean() * 1e12, 3), "lead_unfolded_ps": round(unfolded.mean() * 1e12, 3),
+            "static_offset_ps": round(static * 1e12, 3), "static_offset_signed_ps": round(zero * 1e12, 3)}
 
 
 if __name__ == "__main__":

@@ -85,6 +85,13 @@ def entry_point(name, corner):
     return int(status or 0)
 
 
+def run_summary(corner, replica):
+    """The run's record with the replica trim and error, which the calibration's generator takes."""
+    trim = replica.get("trim_code")
+    return dict(ngrun.run_record("model", corner), replica_trim=None if trim is None else int(trim),
+                replica_error_ps=round(float(replica["error_ps"]), 3))
+
+
 def block_figures(figures):
     """The block figures that the plan budgets, as far as their parts were measured."""
     lines = []
@@ -152,7 +159,7 @@ def main():
     else:
         params = parameters(corner, figures)
         (folder / "parameters.json").write_text(params.to_json())
-        (folder / "run.json").write_text(json.dumps(ngrun.run_record("model", corner), indent=1) + "\n")
+        (folder / "run.json").write_text(json.dumps(run_summary(corner, figures["replica"]), indent=1) + "\n")
         rows, seconds = loop.rows(params, jitter="noise" in figures)
         print("# model rows from the schematic's characterisation at this corner")
         for name in ("lock_range_mhz", "tracking_bw_khz", "cold_start_us", "ramp_rise_unlocked_cycles",

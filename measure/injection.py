@@ -132,3 +132,22 @@ def flop_zero_angle(angle, lead):
     if angle.size == 0 or lead.size == 0 or not (np.all(np.isfinite(angle)) and np.all(np.isfinite(lead))):
         raise ValueError("angle and lead must be finite and not empty")
     return float(angle.mean() - lead.mean())
+
+
+def fold_lead(leads, output_period, slot=None):
+    """Flop clock leads on div_i folded by whole output periods into the slot nearest the flop's zero.
+
+    The slot error is the number of output periods taken off, from the mean lead unless slot is
+    given. A lead of a whole output period is one slot (div_i one period early), and a mean of
+    exactly half a period goes to the slot above, so the folded mean lies in [-T/2, T/2)."""
+    leads = np.asarray(leads, dtype=float)
+    if leads.ndim != 1 or leads.size == 0 or not np.all(np.isfinite(leads)):
+        raise ValueError("leads must be a finite, non-empty 1-D array")
+    if not (np.isfinite(output_period) and output_period > 0):
+        raise ValueError(f"output period must be positive, not {output_period}")
+    if slot is None:
+        slot = int(np.floor(leads.mean() / output_period + 0.5))
+    elif isinstance(slot, bool) or int(slot) != slot:
+        raise ValueError(f"slot must be a whole number, not {slot}")
+    slot = int(slot)
+    return leads - slot * output_period, slot

@@ -34,7 +34,7 @@ def generate(argv, description, default_run, output, build, error):
     """Command line of a generator: build(run, name) gives the file's contents; an error writes nothing."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("run", nargs="?", default=str(default_run),
-                        help=f"folder of the runs ({Path(default_run).name} under build/runs by hand, or a signoff run folder)")
+                        help=f"folder of the runs, {default_run} by default, or a signoff run folder (build/signoff/NAME)")
     parser.add_argument("--name", help="how the run is named in the file (the folder by default)")
     parser.add_argument("--output", default=str(output))
     arguments = parser.parse_args(argv)

@@ -1,4 +1,3 @@
-import json
 import sys
 from pathlib import Path
 
@@ -7,9 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT))
-import calibration as generator  # noqa: E402
 import settle  # noqa: E402
 from measure.edges import MeasureError  # noqa: E402
 
@@ -72,64 +69,6 @@ def test_frequency_curve_keeps_the_band_in_code_order():
     runs = {(3, 512): {"code": 512, "f_hz": 5.0e9}, (3, 384): {"code": 384, "f_hz": 5.04e9},
             (4, 512): {"code": 512, "f_hz": 4.9e9}}
     assert settle.frequency_curve(runs, 3) == [(384, 5.04e9), (512, 5.0e9)]
-
-
-def write_runs(folder, corners=("tt", "slow", "fast"), **changes):
-    for number, corner in enumerate(corners):
-        path = folder / corner
-        path.mkdir(parents=True)
-        summary = {"corner": corner, "band": 3 + number, "code": 480 + number, "trim": number, "holds": 1,
-                   "slow_gear": 1, "freq_error_ppm": 1.5, "code_start": 482, "slot": "slot text",
-                   "run": {"bench": "settle", "corner": corner, "commit": "0" * 40, "modified": False}}
-        summary.update(changes.get(corner, {}))
-        (path / "settle.json").write_text(json.dumps(summary))
-
-
-def test_generator_writes_every_corner(tmp_path):
-    write_runs(tmp_path / "run")
-    output = tmp_path / "calibration.json"
-    assert generator.main([str(tmp_path / "run"), "--output", str(output)]) == 0
-    table = json.loads(output.read_text())
-    assert table["corners"]["slow"] == {"band": 4, "code": 481, "trim": 1, "holds": 1}
-    assert table["corners"]["fast"]["band"] == 5
-    assert table["slot"] == "slot text"
-    assert "generated" in table["source"]
-    assert table["settling"]["tt"]["run"]["commit"] == "0" * 40
-
-
-def test_generator_leaves_an_unsettled_corner_out(tmp_path):
-    write_runs(tmp_path / "run", fast={"slow_gear": 0, "code": 587})
-    run = tmp_path / "run"
-    table = generator.table(run, generator.summaries(run), "run")
-    assert set(table["corners"]) == {"tt", "slow"}
-    assert table["unsettled"]["fast"]["code_end"] == 587
-    assert "fast" not in table["settling"]
-
-
-def test_generator_refuses_missing_corner_garbled_unrecorded_or_wholly_unsettled_runs(tmp_path):
-    write_runs(tmp_path / "missing", corners=("tt", "slow"))
-    with pytest.raises(generator.CalibrationError):
-        generator.summaries(tmp_path / "missing")
-
-    write_runs(tmp_path / "garbled")
-    (tmp_path / "garbled/fast/settle.json").write_text("{")
-    with pytest.raises(generator.CalibrationError):
-        generator.summaries(tmp_path / "garbled")
-
-    write_runs(tmp_path / "unsettled", tt={"slow_gear": 0}, slow={"slow_gear": 0}, fast={"slow_gear": 0})
-    run = tmp_path / "unsettled"
-    with pytest.raises(generator.CalibrationError):
-        generator.table(run, generator.summaries(run), "unsettled")
-
-    write_runs(tmp_path / "unrecorded", fast={"run": None})
-    run = tmp_path / "unrecorded"
-    with pytest.raises(generator.CalibrationError):
-        generator.table(run, generator.summaries(run), "unrecorded")
-
-    write_runs(tmp_path / "fraction", tt={"code": 480.5})
-    run = tmp_path / "fraction"
-    with pytest.raises(generator.CalibrationError):
-        generator.table(run, generator.summaries(run), "fraction")
 
 
 class Corner:

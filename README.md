@@ -61,9 +61,11 @@ The datasheet (`doc/datasheet.md`) has the ports, every figure with its bench, t
 
 The whole-chain benches (locked, cycles, agree) and bench loop start from an operating point, not from empty capacitors. The tank is kicked to about its swing by a short current pulse, and the DAC lines and the logic's outputs are held at the stored calibration's levels through the operating point. In locked, cycles and agree the prescaler's latches start in a known state, the dividers' reset is released 6.5 output periods after the kick (between two edges of the converter's clock at every corner), and the reference starts so that the first injected pulse comes eight output periods after the kick's trough. That start leaves div_i one output period before the trough nearest the injected pulse (slot -1) at tt, slow and fast, and the bench then issues the stored number of holds.
 
-Band, code, trim and holds come from the stored calibration. `scripts/calibration.py` writes `benches/calibration.json` from a named run of bench settle at each corner, taking only the corners whose run reached the slow gear; a corner with no generated calibration takes `benches/calibration_provisional.json`, typed in from earlier hand runs, bench replica and bench settle's runs by hand (2026-12-21), and each whole-chain bench prints which file it took. `make settle_long` (bench settle to 4000 ns) at commit 30de40f reached the slow gear at tt, at code 468 after 3377 ns, and at slow, at code 360 after 2972 ns; at fast it was still walking at 4000 ns. The transistor chain does not agree with those codes. From code 468 at tt, bench agree's step error rose to 20.38% against its row's 20% (clean-clone run of commit 12a3b09), bench locked read a lead of +14.03 ps, and bench agree's characterisation puts that code 12.8 MHz of free-running offset from 16 fref (failure note on the settling run's zero off the chain's). So `benches/calibration.json` is not committed, every corner takes the provisional file, and both are listed on `signoff/pending`.
+Band, code, trim and holds come from the stored calibration. `scripts/calibration.py` writes `benches/calibration.json` from one named run of benches locked, cycles and model at tt, slow and fast, either a signoff run folder or the hand runs in `build/runs`. Every record must come from HEAD on an unmodified tree, and a missing or garbled field stops the generator before it writes anything. At each corner it keeps the band and takes the trim from bench model's replica run (the trim code nearest zero error). The holds become the stored holds plus the chain's slot error, modulo 16, because each hold moves div_i one output period later. The code is where the folded lead crosses zero on a secant through the leads at the stored code (bench locked) and 15 LSB either side of it (bench cycles), rounded. For example, at slow on the provisional calibration the leads were -2.51, -5.79 and -6.28 ps at codes 371, 386 and 401, with a slot error of -1 (by hand on the tree of commit 062c537), which gives code 360 and one hold. That code is extrapolated, and the chain reads +8.98 ps there, so the generator flags an extrapolated code, and the chain is run again at it before the file is committed (failure note on the calibration secant at slow). The file names its run and keeps each corner's inputs. Where bench settle's summary lies in the same run folder, its code is printed against the chain's, and is not used.
 
-static_offset is the injection angle at the flop's zero, taken as the row defines it. Bench locked runs the chain at the stored code and measures two things in the same window: the injection angle (the injected current's centroid against the tank_p trough, each reference cycle) and the flop clock's lead on div_i. It takes the flop's zero at zero lead, so the figure is the measured angle less the lead. Half the DAC's limit cycle is added, taken as 0.5 ps, which is half of one DAC step's angle at the steepest code (the bound of the lead row). The lead is printed as its own figure and held at 1.0 ps by the row flop_lead, so a stale calibration fails instead of moving the offset unseen. Bench settle's earlier runs put the loop's zero 14 to 18 ps of lead away from here. That came from the bench: its phase-domain div_i rose in 21 ps, while the transistor divider's div_i rises in 108 ps at tt, as slowly as replica_clk (failure note on the settling run's div_i edge). With the edge matched, and the flop's 2 ps of hysteresis removed by an inverter pair in front of each input of its SR latch, the settling run's tracking settles at a lead of +2.0 ps at tt and +0.19 ps at slow. At slow the provisional calibration's two holds leave div_i one slot before the flop's zero, which is why static_offset reads 192.7 ps there; the settling run's one hold gave 6.53 ps in bench locked (by hand on the tree of commit a3929c1).
+The whole-chain benches refuse a `benches/calibration.json` that git does not hold exactly as committed at HEAD. A corner that the file lacks takes `benches/calibration_provisional.json`, typed in from earlier hand runs (2026-12-21). Each whole-chain bench prints which file it took, and benches locked and cycles name it in their `run.json`. No generated calibration is committed yet, so every corner takes the provisional file. The earlier generator took its codes from bench settle, and the transistor chain did not agree with them (failure note on the settling run's zero off the chain's).
+
+static_offset is the injection angle at the flop's zero, taken as the row defines it. Bench locked runs the chain at the stored code and measures two things in the same window: the injection angle (the injected current's centroid against the tank_p trough, each reference cycle) and the flop clock's lead on div_i. The lead is folded by whole output periods into the slot nearest the flop's zero. The periods taken off are the slot error (`slot_error`, positive where div_i comes early), and the lead before the fold is printed as `lead_unfolded_ps`. The flop's zero is taken at zero folded lead, so the figure is the measured angle less the folded lead. Half the DAC's limit cycle is added, taken as 0.5 ps, which is half of one DAC step's angle at the steepest code (the bound of the lead row). The folded lead is printed as its own figure and held at 1.0 ps by the row flop_lead, so a stale code fails instead of moving the offset unseen. Bench cycles folds the leads of both its sides by one slot, taken from both sides' leads. Bench settle's earlier runs put the loop's zero 14 to 18 ps of lead away from here. That came from the bench: its phase-domain div_i rose in 21 ps, while the transistor divider's div_i rises in 108 ps at tt, as slowly as replica_clk (failure note on the settling run's div_i edge). With the edge matched, and the flop's 2 ps of hysteresis removed by an inverter pair in front of each input of its SR latch, the settling run's tracking settles at a lead of +2.0 ps at tt and +0.19 ps at slow. At slow the provisional calibration's two holds are one too many. div_i comes one output period late there (slot error -1), which is why static_offset read 192.7 ps in the clean-clone run, before the lead was folded (failure note on the provisional holds at slow).
 
 ## Status
 
@@ -81,7 +83,7 @@ On a fresh machine `bash .ci/run` does all the set-up and runs the main job, and
 | `make osc`, `make loop`, `make model`, `make locked`, `make cycles` | one bench at one corner while designing (`ILCM_CORNER=slow make osc`) |
 | `make agree`, `make settle` | the phase-step comparison and the settling run at one corner (bench settle stops at 1000 ns, as in CI) |
 | `make settle_long` | bench settle at one corner up to 4000 ns, to the slow gear and its window (up to about 45 CPU minutes), into `build/runs/settle_long` |
-| `make calibration` | writes `benches/calibration.json`, the stored calibration of the whole-chain benches, from the last `make settle_long` runs at tt, slow and fast; a corner whose run reached no slow gear is left out and takes the typed-in `benches/calibration_provisional.json` |
+| `make calibration` | writes `benches/calibration.json`, the stored calibration of the whole-chain benches, from the runs of benches locked, cycles and model at tt, slow and fast in `build/runs`, or in a signoff run with `RUN=build/signoff/ilcm`; the file must be committed before the benches take it |
 | `make logic_corners` | writes `tests/cases/logic_corners.json`, the logic bench's tt, slow and fast parameter sets, from the last model runs (`build/runs/model`) |
 | `make logic`, `make bringup`, `make reset` | the cocotb bench around the model, the C bring-up through ctypes, and the Icarus reset test |
 | `make divider`, `make hold` (cml_div23 alone, also in CI), `make replica`, `make injector`, `make dac`, `make output_buffer`, `make flop`, `make logic_cosim`, `make lock_range` | block benches |
