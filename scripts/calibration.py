@@ -123,7 +123,15 @@ def corner_calibration(run, locked, cycles, model):
         if not isinstance(entry, dict):
             raise CalibrationError(f"{cycles_path}: no {side} side")
         points.append((whole(cycles_path, entry, "code"), number(cycles_path, entry, "lead_ps")))
-    zero, extrapolated = secant(points)
+    # where the DAC barely tunes the lead can turn back by a fraction of a ps between the codes; the
+    # stored code is then kept and marked, and the corner's lead row judges it
+    try:
+        zero, extrapolated = secant(points)
+        kept = None
+    except CalibrationError as error:
+        if "not monotonic" not in str(error):
+            raise
+        zero, extrapolated, kept = float(stored["code"]), False, str(error)
     code = int(math.floor(zero + 0.5))
     if not 0 <= code < CODES:
         raise CalibrationError(f"{locked_path.parent}: the lead's zero lies at code {zero:.1f}, outside the band's "
@@ -137,6 +145,7 @@ def corner_calibration(run, locked, cycles, model):
         "leads_ps": {str(at): lead for at, lead in sorted(points)},
         "zero_code": round(zero, 2),
         "extrapolated": extrapolated,
+        "code_kept": kept,
         "static_offset_ps": number(locked_path, centre, "static_offset_ps"),
         "replica_error_ps": number(model_path, replica, "replica_error_ps"),
         "runs": {bench: {"commit": record["commit"], "date": record["date"],
@@ -171,6 +180,8 @@ def table(run, name, commit=None):
         if inputs[corner]["extrapolated"]:
             print(f"# {corner}: the leads do not bracket zero, so code {corners[corner]['code']} is extrapolated; "
                   "run the chain again at it before the file is committed")
+        if inputs[corner]["code_kept"]:
+            print(f"# {corner}: {inputs[corner]['code_kept']}, so the stored code {corners[corner]['code']} is kept")
         if inputs[corner]["stored"]["trim"] != corners[corner]["trim"]:
             print(f"# {corner}: trim {corners[corner]['trim']} from bench model; the leads were taken at trim "
                   f"{inputs[corner]['stored']['trim']}")

@@ -198,3 +198,14 @@ def test_an_extrapolated_code_is_flagged(tmp_path, capsys):
     assert "slow: the leads do not bracket zero, so code 360 is extrapolated" in printed
     assert "tt: the leads do not bracket zero" not in printed
     assert result["inputs"]["slow"]["extrapolated"] and not result["inputs"]["tt"]["extrapolated"]
+
+
+def test_a_lead_that_turns_back_keeps_the_stored_code(tmp_path, capsys):
+    run = write_runs(tmp_path / "run", **{"cycles.fast": {"sides": {
+        "low": {"code": 560, "lead_ps": 4.21}, "high": {"code": 590, "lead_ps": 3.14}}}})
+    result = table(run)
+    assert result["corners"]["fast"]["code"] == 575
+    assert result["corners"]["fast"]["holds"] == 0
+    assert "not monotonic" in result["inputs"]["fast"]["code_kept"]
+    assert result["inputs"]["slow"]["code_kept"] is None
+    assert "fast: the lead is not monotonic" in capsys.readouterr().out
