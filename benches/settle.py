@@ -16,11 +16,12 @@ import divider  # noqa: E402
 import ngrun  # noqa: E402
 import osc  # noqa: E402
 from agree import dac_levels, reference_source  # noqa: E402
+from benches import locked  # noqa: E402
 from characterise import measure_tank  # noqa: E402
 from logic_cosim import stage  # noqa: E402
 from measure.edges import MeasureError, crossings, frequency_error_ppm, phase_error, settled_at, transition_time  # noqa: E402
 from measure.harmonic import harmonic  # noqa: E402
-from measure.injection import harmonic_centre  # noqa: E402
+from measure.injection import harmonic_centre, trough_offsets  # noqa: E402
 
 CELLS = ["varactor_dac", "ref_buffer", "injector", "tspc_div4", "replica", "bb_flop"]
 LIBRARY = ngrun.ROOT / "spice/phase_oscillator.sp"
@@ -33,6 +34,10 @@ SEARCH_STEP = 128
 F_TOLERANCE = 1e6
 # local curve: the code that the alignment offset puts on
 LOCAL = (32,)
+
+# transistor oscillator and injector in lock: run length, and the reference periods read at its end
+TRANSISTOR_LOCK = 40e-9
+TRANSISTOR_PERIODS = 4
 
 # divider run: bias start-up, then a few divided cycles of a sine tank at 16 fref
 DIVIDER_SETTLE = 8e-9
@@ -50,6 +55,12 @@ TRIM_CODES = (0, 3, 6, 9, 12, 15)
 CYCLES_PER_TRIM = 8
 GUESS_DELAY = 0.3e-9
 GUESS_HALF = 0.45e-9
+
+# Equilibrium of the settling run: lead decks at the fit's code and PREDICT_STEP towards the zero,
+# each PREDICT_STOP long, read over their last PREDICT_CYCLES reference cycles
+PREDICT_STEP = 16
+PREDICT_STOP = 100e-9
+PREDICT_CYCLES = 8
 
 # window round the measured pulse centre in the settling run: from 150 ps before to 250 ps after
 WINDOW_CENTRE = 50e-12
@@ -72,9 +83,9 @@ RESET_NS = 20.0
 ALIGN_OFFSET = 32
 WINDOW = 64
 # The run stops WINDOW reference cycles and a margin after the slow gear (locked) or at the limit.
-# With the logic's register defaults no corner reached the slow gear by 2000 ns, so the limit is
-# held to 1000 ns, about 10 CPU minutes a corner with the bias lines held and no output buffers.
-LIMIT_NS = 1000.0
+# From the predicted code the slow gear should come after a few fast-gear steps (115 ns a code)
+# and one 64-decision window (819 ns), so LIMIT_NS only caps a run whose prediction missed.
+LIMIT_NS = 2500.0
 CHUNK = 200e-9
 MARGIN_CYCLES = 3
 GEAR_AFTER = 100e-9
@@ -90,33 +101,47 @@ SETTLED_PS = 3.0
 # transistor divider's own rise (sharpness)
 SHARP = 40.0
 
-RECORDED = (["ref_in", "div_i", "replica_clk", "early", "hold", "inj_en", "locked", "lock_lost", "cal_fail", "psi",
+RECORDED = (["ref_in", "pulse_centre", "div_i", "replica_clk", "early", "hold", "inj_en", "locked", "lock_lost", "cal_fail", "psi",
              "amp", "xosc.code"] + ngrun.bus("band", 3) + ngrun.bus("code", 10) + ngrun.bus("trim", 4))
 SIGNALS = [name.replace("xosc.", "") for name in RECORDED]
 
 
 # oscillator fit
 
+def cycle_amplitudes(time, values, edges):
+    """Centre, frequency and fundamental amplitude of each cycle between successive edges.
+
+    The fundamental rather than half the peak to peak, because the phase-domain tank's amplitude is
+    that of a cosine and the injected pulses dent the troughs of a locked tank."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    centres, f, amplitude = [], [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time > start) & (time < stop)
+        t = np.concatenate([[start], time[inside], [stop]])
+        v = np.interp(t, time, values)
+        length = stop - start
+        phasor = 2 * np.trapezoid(v * np.exp(-2j * np.pi * (t - start) / length), t) / length
+        centres.append(0.5 * (start + stop))
+        f.append(1 / length)
+        amplitude.append(abs(phasor))
+    return np.array(centres), np.array(f), np.array(amplitude)
+
+
 def relaxation(time, differential, skip=SKIP, near=NEAR):
     """Settled frequency and swing of a tank relaxing towards its swing, with the slope of frequency
     against amplitude and the amplitude's time constant.
 
-    Each cycle between rising zero crossings gives a frequency and an amplitude (half its peak to
-    peak). The amplitude is fitted as a settled value plus a decaying exponential, and the frequency
-    as a line in the amplitude over the cycles within `near` of the settled amplitude."""
+    Each cycle between rising zero crossings gives a frequency and an amplitude. The amplitude is
+    fitted as a settled value plus a decaying exponential, and the frequency as a line in the
+    amplitude over the cycles within `near` of the settled amplitude."""
     time = np.asarray(time, dtype=float)
     differential = np.asarray(differential, dtype=float)
     edges = crossings(time, differential, 0.0, "rise")
     edges = edges[edges >= time[0] + skip]
     if edges.size < 8:
         raise MeasureError(f"{edges.size} cycles after {skip * 1e9:.2f} ns, 8 needed")
-    centres, f, amplitude = [], [], []
-    for start, stop in zip(edges[:-1], edges[1:]):
-        inside = (time >= start) & (time <= stop)
-        centres.append(0.5 * (start + stop))
-        f.append(1 / (stop - start))
-        amplitude.append(0.5 * np.ptp(differential[inside]))
-    centres, f, amplitude = np.array(centres), np.array(f), np.array(amplitude)
+    centres, f, amplitude = cycle_amplitudes(time, differential, edges)
 
     t = centres - centres[0]
     guess = (amplitude[-1], amplitude[0] - amplitude[-1], max(t[-1] / 5, 1e-12))
@@ -210,12 +235,12 @@ def frequency_curve(runs_done, band):
 
 # divider delay
 
-def divider_delay(corner, folder, pulse_offset):
+def divider_delay(corner, folder, pulse_offset, swing):
     """Tank_p trough to div_i of the transistor divider chain in lock, and div_i's 20-80 % rise.
 
-    The tank is a sine at 16 fref held through TANK_OHMS a side, as in the replica bench, with the
-    transistor injector's pulses on its troughs and div_i loaded as in the core. The flop's input
-    alone adds some 28 ps at tt to the delay into the divider bench's 6 fF."""
+    The tank is a sine at 16 fref and the locked swing a side, held through TANK_OHMS a side, as in
+    the replica bench, with the transistor injector's pulses on its troughs and div_i loaded as in
+    the core. The flop's input alone adds some 28 ps at tt to the delay into the divider bench's 6 fF."""
     fin = 16 * corner.fref
     period = 1 / corner.fref
     run_folder = Path(folder) / "divider"
@@ -233,7 +258,7 @@ def divider_delay(corner, folder, pulse_offset):
              "* div_i's loads in the core: the sampling flop's input and the logic's input buffer\n"
              "xflop div_i 0 early vdd_logic 0 bb_flop\n"
              "xlogic_div_i logic_div_i div_i vdd_logic 0 sg13g2_buf_1\n")
-    deck = divider.divider_deck(corner, fin, tstop, vectors=names, extra=extra)
+    deck = divider.divider_deck(corner, fin, tstop, vectors=names, extra=extra, amplitude=swing)
     for side in ("rtp src_p tank_p", "rtn src_n tank_n"):
         if f"{side} 50\n" not in deck:
             raise ngrun.SimulationError(f"the divider deck has no line {side} 50")
@@ -334,27 +359,23 @@ xinj ref_clk inj_en tank_p tank_n pulse_centre ib_inj vdd vdd_logic gnd injector
 """
 
 
-def bias_lines(corner, folder):
-    """Voltages of the bias cell's ib_cml and ib_inj lines at the operating point, under the injector
-    and replica that they feed. The lock and settling runs hold the lines there and leave the bias
-    cell out, which saves 41 PSP and 7 HBT evaluations an iteration; its start-up is not part of
-    either run."""
-    deck = f"""{idle_injector(corner, f"bias lines under their loads at {corner.name}", ["replica"])}vtp tank_p 0 {{vdd}}
-vtn tank_n 0 {{vdd}}
-xrep pulse_centre replica_clk 0 0 0 0 ib_cml vdd vdd_logic gnd replica
-.control
-op
-print v(ib_cml) v(ib_inj)
-.endc
-.end
-"""
+def bias_lines(corner, folder, band, code):
+    """Voltages of the bias cell's ib_cml and ib_inj lines at the whole chain's operating point, at the
+    fitted band and code with reset asserted. The lock and settling runs hold the lines there and
+    leave the bias cell out, which saves 41 PSP and 7 HBT evaluations an iteration; its start-up is
+    not part of either run."""
+    code_nets, code_ties = ngrun.ties("code", code, 10)
+    straps = {"band": band, "trim": 0, "holds": 0}
+    deck = (f"* bias lines at the chain's operating point at {corner.name}\n"
+            + locked.chain(corner, straps, code_ties, code_nets)
+            + ".control\nop\nprint v(xcore.ib_cml) v(xcore.ib_inj)\n.endc\n.end\n")
     run_folder = Path(folder) / "bias"
     run_folder.mkdir(parents=True, exist_ok=True)
     log = ngrun.run(deck, run_folder, "bias")
     found = {}
     for line in log.splitlines():
         for name in ("ib_cml", "ib_inj"):
-            if line.strip().startswith(f"v({name})"):
+            if line.strip().startswith(f"v(xcore.{name})"):
                 found[name] = float(line.split("=")[1])
     if set(found) != {"ib_cml", "ib_inj"}:
         raise MeasureError("no bias line voltages in the operating point log")
@@ -402,13 +423,41 @@ xflop div_i replica_clk early vdd_logic gnd bb_flop
 {pace()}.options klu xtrtol=2 method=gear
 .control
 tran 2p {stop:.6e} 0 {MAX_STEP} uic
-wrdata lock.txt v(ref_in) v(pulse_centre) v(replica_clk) v(div_i) v(psi) v(fdev) v(xosc.drive) v(xosc.win)
+wrdata lock.txt v(ref_in) v(pulse_centre) v(replica_clk) v(div_i) v(psi) v(fdev) v(xosc.drive) v(xosc.win) v(amp)
 .endc
 .end
 """
 
 
-LOCK_SIGNALS = ["ref_in", "pulse_centre", "replica_clk", "div_i", "psi", "fdev", "drive", "win"]
+LOCK_SIGNALS = ["ref_in", "pulse_centre", "replica_clk", "div_i", "psi", "fdev", "drive", "win", "amp"]
+
+
+def lock_terms(corner, fit, wave, t0, start, stop, centre):
+    """Angle, swing and the injection's averaged terms of the phase-domain tank in lock.
+
+    The angle is the injected current's centre less the tank_p trough before it, which lies where
+    16 fref (t - t0) + psi is a whole number. The terms are the injection's pull on the frequency
+    (Hz) and its push on the amplitude (V/s) as the library's phase and amplitude states take them,
+    averaged over the stretch."""
+    t = wave["time"]
+    inside = (t >= start) & (t <= stop)
+    t, psi, amp, drive, fdev = (t[inside], wave["psi"][inside], wave["amp"][inside], wave["drive"][inside],
+                                wave["fdev"][inside])
+    theta = 2 * np.pi * (16 * corner.fref * (t - t0) + psi) + np.pi
+    length = t[-1] - t[0]
+
+    def average(values):
+        return float(np.trapezoid(values, t) / length)
+
+    cycles = 16 * corner.fref * (centre - t0) + np.interp(centre, t, psi)
+    amplitude = average(amp)
+    return {
+        "angle_s": float((cycles - np.floor(cycles + 0.5)) / (16 * corner.fref)),
+        "amplitude_v": amplitude,
+        "pull_hz": average(drive * np.sin(theta) / (2 * np.pi * amp * fit["cside_f"])),
+        "push_v_per_s": average(-drive * np.cos(theta) / fit["cside_f"]),
+        "offset_hz": average(fdev) - fit["slope_hz_per_v"] * (amplitude - fit["amplitude_v"]),
+    }
 
 
 def lock_figures(corner, wave, reference_start):
@@ -433,6 +482,8 @@ def lock_figures(corner, wave, reference_start):
     centre = harmonic_centre(t[span], current[span], corner.fref, 16, near, periods=8)
     cause = centres[centres <= centre][-1]
     out["injector_delay_s"] = float(centre - cause)
+    out["centre_s"] = float(centre)
+    out["span_s"] = (float(start), float(stop))
     out["pulse_offset_s"] = float((centre - reference_start) % period)
     out["i16_ma"] = float(abs(harmonic(t[span], current[span], corner.fref, 16, periods=8)) * 1e3)
     last = (t >= stop - period) & (t <= stop)
@@ -458,6 +509,104 @@ def lock_figures(corner, wave, reference_start):
     out["replica_delay_s"] = np.interp(np.arange(16), TRIM_CODES, delays).tolist()
     out["replica_measured_s"] = delays
     return out
+
+
+def lead_deck(corner, fit, bias, delay, rise, chosen, reference_start, code, stop):
+    """The settling run's oscillator, dividers, window, start and trim at a fixed code, with no logic."""
+    t0 = reference_start + chosen["pulse_offset_s"]
+    ctrl = " ".join(ngrun.bus("ctrl", 16))
+    ctrl_sources = "\n".join(f"vctrl{line} ctrl{line} 0 {level:.5f}"
+                             for line, level in enumerate(dac_levels(code, corner.vdd_logic)))
+    trim_nets, trim_ties = ngrun.ties("trim", chosen["trim"], 4)
+    return f"""* lead at code {code} at {corner.name}: the settling run's phase-domain tank held at one code
+{ngrun.header(corner)}{ngrun.SOA_LINES}{ngrun.cells(["ref_buffer", "injector", "tspc_div4", "replica", "bb_flop"])}.include "{ngrun.STDCELLS}"
+{phase_parameters(corner, fit, t0, delay, START_SLOT, WINDOW_CENTRE, WINDOW_HALF, "1", sharpness(corner, rise))}
+* supplies ramp in 2 ns and the run starts with uic
+vdd vdd 0 pwl(0 0 2n {{vdd}})
+vddl vdd_logic 0 pwl(0 0 2n {{vdd_logic}})
+{bias_sources(bias)}{reference_source(corner, (), reference_start)}
+xref ref_in ref_clk vdd_logic gnd ref_buffer
+xlogicdiv ref_clk gnd clk_logic clk_logic_q vdd_logic gnd tspc_div4
+{ngrun.driven("inj_en", f"0 0 {INJECT * 1e9:.3f}n 0 {INJECT * 1e9 + 0.05:.3f}n {corner.vdd_logic}")}
+xinj ref_clk inj_en inj_p inj_n pulse_centre ib_inj vdd vdd_logic gnd injector
+
+{ctrl_sources}
+{oscillator_instance(ctrl, "inj_en")}xtie_hold hold vdd_logic gnd sg13g2_tielo
+xtie_rst rst vdd_logic gnd sg13g2_tielo
+{gate_levels(corner, code)}
+.ic v(psi)={START_ERROR} v(amp)={fit["amplitude_v"]:.5f}
+
+{trim_ties}
+xrep pulse_centre replica_clk {trim_nets} ib_cml vdd vdd_logic gnd replica
+xflop div_i replica_clk early vdd_logic gnd bb_flop
+{pace()}.options klu xtrtol=2 method=gear
+.control
+tran 2p {stop:.6e} 0 {MAX_STEP} uic
+wrdata lead.txt v(ref_in) v(pulse_centre) v(replica_clk) v(div_i) v(psi) v(fdev) v(xosc.drive) v(xosc.win) v(amp)
+.endc
+.end
+"""
+
+
+def wrapped_mean(values, period):
+    """Mean of values taken modulo period, in (-period/2, period/2]."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values to average")
+    first = values[0]
+    offsets = (values - first + period / 2) % period - period / 2
+    mean = first + offsets.mean()
+    return float((mean + period / 2) % period - period / 2)
+
+
+def lead_figures(corner, fit, wave, t0, replica):
+    """Flop clock's lead on div_i over the last PREDICT_CYCLES reference cycles, modulo one output period,
+    with the angle and swing of the phase-domain lock.
+
+    The flop clock of every cycle is taken as its pulse_centre rise plus the replica's delay at the
+    chosen trim from the lock run. replica_clk itself rises only once in 8 reference cycles, and at
+    100 ns its delay was still 3.4 ps short of the lock run's at tt, because the replica's input
+    coupling had not settled."""
+    period = 1 / corner.fref
+    half = corner.vdd_logic / 2
+    t = wave["time"]
+    stop = t[-1]
+    start = stop - PREDICT_CYCLES * period
+    div_edges = crossings(t, wave["div_i"], half)
+    centres = crossings(t, wave["pulse_centre"], half)
+    if div_edges.size == 0:
+        raise MeasureError("div_i never rose")
+    clocks = centres + replica
+    clocks = clocks[(clocks >= start) & (clocks <= stop)]
+    if clocks.size < PREDICT_CYCLES - 1:
+        raise MeasureError(f"{clocks.size} flop clocks in the last {PREDICT_CYCLES} reference cycles")
+    leads = phase_error(div_edges, clocks, period)
+    near = centres[centres < stop - 0.5 * period][-1] + 0.1e-9
+    span = t >= start
+    centre = harmonic_centre(t[span], 0.5 * wave["drive"][span], corner.fref, 16, near, periods=PREDICT_CYCLES - 1)
+    return {"lead_s": wrapped_mean(leads, period / 16), "lead_spread_s": float(np.ptp(leads)),
+            **lock_terms(corner, fit, wave, t0, start, stop, centre)}
+
+
+def second_code(code, lead):
+    """PREDICT_STEP codes from the first towards the lead's zero.
+
+    A higher code lowers the tank's frequency and so the flop clock's lead. At tt the lead per code
+    halved between 487 and 503, next to the 512 boundary where the DAC barely tunes, so a step away
+    from the zero put it 26 codes off."""
+    step = PREDICT_STEP if lead > 0 else -PREDICT_STEP
+    return min(max(code + step, 0), 1023)
+
+
+def zero_code(codes, leads):
+    """Code at which the lead is zero, on the line through two (code, lead) points."""
+    (low, high), (lead_low, lead_high) = codes, leads
+    if lead_high == lead_low:
+        raise MeasureError(f"the lead is the same at codes {low} and {high}")
+    code = round(low - lead_low * (high - low) / (lead_high - lead_low))
+    if not 0 <= code <= 1023:
+        raise MeasureError(f"the lead's zero lies at code {code}, outside the DAC")
+    return int(code)
 
 
 def trim_choice(delays, target, output_period):
@@ -666,29 +815,132 @@ print imag(i(vtp))
     raise MeasureError("no injector admittance in the .ac log")
 
 
+def transistor_lock(corner, folder, fit, pulse_offset, angle):
+    """Angle and swing of the transistor oscillator locked by the transistor injector at the fit's code.
+
+    The tank starts near its swing from the 400 fC kick, and the reference is placed so that the
+    pulses fall `angle` after the tank_p troughs that the kick sets up, which leaves only a small
+    pull-in. The angle is read as bench locked reads it, the swing as the cycles' fundamental."""
+    period = 1 / corner.fref
+    output_period = period / 16
+    # the kick moves charge from tank_p to tank_n, so tank_p's first trough is at the kick's centre
+    kick_at, _, kick_width = osc.FULL_KICK
+    trough = kick_at + kick_width / 2
+    start = (trough + angle - pulse_offset) % output_period + output_period
+
+    sinks = locked.injector_sinks()
+    currents = {side: [f"@q.xinjector.{name.lower()}.qnpn13g2[ic]" for name in names] for side, names in sinks.items()}
+    saved = ["v(tank_p)", "v(tank_n)"] + currents["tank_p"] + currents["tank_n"]
+    # Like bench locked, the run is halted on a clock node beyond which tstop lies: a breakpoint at
+    # tstop cut the step below 1e-23 s at 40 ns, where the bias cell's HBT stopped the run.
+    deck = osc.deck(corner, fit["band"], fit["code"], TRANSISTOR_LOCK + 1e-9, kicks=(osc.FULL_KICK,), vectors=saved,
+                    title=f"oscillator band {fit['band']} code {fit['code']} locked by the injector")
+    cells = "" if "SIGNOFF_NETLIST" in os.environ else ngrun.cells(["ref_buffer"])
+    swaps = {
+        "Xinjector ref_clk 0 ": "Xinjector ref_clk vdd_logic_loads ",
+        "Vref ref_clk 0 0\n": (f"{cells}{reference_source(corner, (), start)}\n"
+                               "Xref ref_in ref_clk vdd_logic_loads 0 ref_buffer\n"
+                               "Bclock clock_ns 0 v={time*1e9}\n"),
+        ".control\nrun\n": (f".control\nsave {' '.join(saved)} v(clock_ns)\n"
+                             f"stop when v(clock_ns) > {TRANSISTOR_LOCK * 1e9:g}\nrun\n"),
+    }
+    for old, new in swaps.items():
+        if old not in deck:
+            raise ngrun.SimulationError(f"the oscillator deck has no {old.strip()!r}")
+        deck = deck.replace(old, new)
+    run_folder = Path(folder) / "transistor_lock"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    ngrun.run(deck, run_folder, "lock")
+
+    names = ["tank_p", "tank_n"] + [f"sink{k}" for k in range(len(saved) - 2)]
+    wave = ngrun.read_columns(run_folder / "tank.txt", names)
+    t = wave["time"]
+    count = len(currents["tank_p"])
+    sink_p = sum(wave[name] for name in names[2:2 + count])
+    sink_n = sum(wave[name] for name in names[2 + count:])
+    stops = t[-1] - period * np.arange(TRANSISTOR_PERIODS + 2)[::-1]
+    angles = trough_offsets(t, sink_p, sink_n, wave["tank_p"], corner.fref, stops)
+    differential = wave["tank_p"] - wave["tank_n"]
+    edges = crossings(t, differential, 0.0, "rise")
+    edges = edges[edges >= stops[-TRANSISTOR_PERIODS - 1]]
+    _, _, amplitudes = cycle_amplitudes(t, differential, edges)
+    return {"angle_s": float(np.mean(angles[-TRANSISTOR_PERIODS:])),
+            "angle_drift_s": float(angles[-1] - angles[0]),
+            "amplitude_v": float(np.mean(amplitudes)), "reference_start_s": float(start)}
+
+
+def amplitude_term(fit, phase_lock, target, fref):
+    """Slope and time constant that put the phase-domain tank's lock at the target's angle and swing.
+
+    In lock the phase state's rate is zero, offset + slope (amp - a0) + pull = 0, and so is the
+    amplitude state's, (a0 - amp) / tau + push = 0. The injection's pull and push are the two parts
+    of one phasor that turns with the angle, so the phase-domain lock's phasor is turned to the
+    target's angle and both equations solved at the target's swing."""
+    a0 = fit["amplitude_v"]
+    lift = target["amplitude_v"] - a0
+    if abs(lift) < 1e-4 * a0:
+        raise MeasureError(f"the locked swing is within {abs(lift) * 1e3:.3f} mV of the free-running one")
+    phasor = phase_lock["push_v_per_s"] + 2j * np.pi * phase_lock["amplitude_v"] * phase_lock["pull_hz"]
+    phasor *= np.exp(-2j * np.pi * 16 * fref * (target["angle_s"] - phase_lock["angle_s"]))
+    push = phasor.real
+    pull = phasor.imag / (2 * np.pi * target["amplitude_v"])
+    tau = lift / push
+    if not 0 < tau < RUN:
+        raise MeasureError(f"amplitude time constant {tau:.3g} s from the lock is out of range")
+    return {"slope_hz_per_v": float(-(phase_lock["offset_hz"] + pull) / lift), "tau_s": float(tau)}
+
+
+def lead_at(corner, folder, fit, bias, delay, rise, chosen, reference_start, code):
+    """Lead, angle and swing of the lead deck at one code."""
+    run_folder = Path(folder) / "lead" / f"c{code}"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    ngrun.run(lead_deck(corner, fit, bias, delay, rise, chosen, reference_start, code, PREDICT_STOP), run_folder, "lead")
+    wave = ngrun.read_columns(run_folder / "lead.txt", LOCK_SIGNALS)
+    return lead_figures(corner, fit, wave, reference_start + chosen["pulse_offset_s"], chosen["replica_s"])
+
+
 def main(corner, folder, characterise=None, limit_ns=LIMIT_NS):
     folder = Path(folder)
+    (folder / "settle.json").unlink(missing_ok=True)
     record = ngrun.run_record("settle", corner)
     period = 1 / corner.fref
     reference_start = period / 4
     try:
         fit = fit_oscillator(corner, folder)
         fit["cinj_f"] = injector_load(corner, folder)
-        bias = bias_lines(corner, folder)
+        bias = bias_lines(corner, folder, fit["band"], fit["code"])
 
+        # phase-domain lock with the free decay's amplitude term
         lock_folder = folder / "lock"
         lock_folder.mkdir(exist_ok=True)
         stop = SHUT + 0.75 * period + len(TRIM_CODES) * CYCLES_PER_TRIM * period
         ngrun.run(lock_deck(corner, fit, bias, reference_start, stop), lock_folder, "lock")
-        lock = lock_figures(corner, ngrun.read_columns(lock_folder / "lock.txt", LOCK_SIGNALS), reference_start)
-        delay, rise = divider_delay(corner, folder, lock["pulse_offset_s"])
+        lock_wave = ngrun.read_columns(lock_folder / "lock.txt", LOCK_SIGNALS)
+        lock = lock_figures(corner, lock_wave, reference_start)
+        phase_lock = lock_terms(corner, fit, lock_wave, reference_start + GUESS_DELAY, *lock["span_s"], lock["centre_s"])
+
+        transistor = transistor_lock(corner, folder, fit, lock["pulse_offset_s"], phase_lock["angle_s"])
+        delay, rise = divider_delay(corner, folder, lock["pulse_offset_s"], transistor["amplitude_v"] / 2)
         trim, trim_error, errors = trim_choice(lock["replica_delay_s"], lock["injector_delay_s"] + delay, period / 16)
-        chosen = {"band": fit["band"], "code": fit["code"], "trim": trim, "pulse_offset_s": lock["pulse_offset_s"]}
+        chosen = {"band": fit["band"], "trim": trim, "pulse_offset_s": lock["pulse_offset_s"],
+                  "replica_s": lock["replica_delay_s"][trim]}
+
+        # The amplitude term is solved on a lead deck at the fit's code rather than on the lock run,
+        # because the settling run's narrower window moved the angle by 6.6 ps at tt.
+        decay = lead_at(corner, folder / "decay", fit, bias, delay, rise, chosen, reference_start, fit["code"])
+        fit["decay"] = {"slope_hz_per_v": fit["slope_hz_per_v"], "tau_s": fit["tau_s"]}
+        fit.update(amplitude_term(fit, decay, transistor, corner.fref))
+
+        # equilibrium from two lead decks, and the code strapped there
+        leads = [lead_at(corner, folder, fit, bias, delay, rise, chosen, reference_start, fit["code"])]
+        codes = (fit["code"], second_code(fit["code"], leads[0]["lead_s"]))
+        leads.append(lead_at(corner, folder, fit, bias, delay, rise, chosen, reference_start, codes[1]))
+        chosen["code"] = zero_code(codes, [lead["lead_s"] for lead in leads])
 
         stage(folder)
         log = ngrun.run(settle_deck(corner, fit, bias, delay, rise, chosen, reference_start, "settle.txt", limit_ns), folder, "settle")
         wave = ngrun.read_columns(folder / "settle.txt", SIGNALS)
-        result = measure(corner, wave, fit["code"])
+        result = measure(corner, wave, chosen["code"])
     except (MeasureError, ngrun.SimulationError) as failure:
         print(f"# {failure}")
         print_cpu()
@@ -703,7 +955,11 @@ def main(corner, folder, characterise=None, limit_ns=LIMIT_NS):
         result["unsettled_error_ppm"] = result.pop("freq_error_ppm")
     for key, value in result.items():
         print(f"{key} = {value:.3f}" if isinstance(value, float) else f"{key} = {value}")
-    print(f"code_start = {fit['code']}")
+    print(f"code_fit = {fit['code']}")
+    print(f"code_predicted = {chosen['code']}")
+    for name, code, lead in zip(("first", "second"), codes, leads):
+        print(f"prediction_code_{name} = {code}")
+        print(f"prediction_lead_{name}_ps = {lead['lead_s'] * 1e12:+.2f}")
     print(f"trim = {trim}")
     print(f"trim_error_ps = {trim_error * 1e12:.2f}")
     print(f"band = {fit['band']}")
@@ -712,7 +968,18 @@ def main(corner, folder, characterise=None, limit_ns=LIMIT_NS):
     print(f"gain_khz_per_lsb = {fit['gain_hz_per_lsb'] / 1e3:.1f}")
     print(f"swing_v = {fit['amplitude_v'] / 2:.4f}")
     print(f"amplitude_slope_mhz_per_v = {fit['slope_hz_per_v'] / 1e6:.1f}")
+    print(f"amplitude_slope_decay_mhz_per_v = {fit['decay']['slope_hz_per_v'] / 1e6:.1f}")
     print(f"amplitude_tau_ns = {fit['tau_s'] * 1e9:.3f}")
+    print(f"amplitude_tau_decay_ns = {fit['decay']['tau_s'] * 1e9:.3f}")
+    print(f"transistor_lock_angle_ps = {transistor['angle_s'] * 1e12:+.2f}")
+    print(f"transistor_lock_angle_drift_ps = {transistor['angle_drift_s'] * 1e12:+.2f}")
+    print(f"transistor_lock_swing_v = {transistor['amplitude_v'] / 2:.4f}")
+    print(f"lock_run_angle_decay_ps = {phase_lock['angle_s'] * 1e12:+.2f}")
+    print(f"lead_deck_angle_decay_ps = {decay['angle_s'] * 1e12:+.2f}")
+    print(f"lead_deck_swing_decay_v = {decay['amplitude_v'] / 2:.4f}")
+    print(f"prediction_lead_first_decay_ps = {decay['lead_s'] * 1e12:+.2f}")
+    print(f"lead_deck_angle_ps = {leads[0]['angle_s'] * 1e12:+.2f}")
+    print(f"lead_deck_swing_v = {leads[0]['amplitude_v'] / 2:.4f}")
     print(f"tank_l_nh = {fit['inductance_h'] * 1e9:.4f}")
     print(f"tank_cside_pf = {fit['cside_f'] * 1e12:.4f}")
     print(f"injector_load_ff = {fit['cinj_f'] * 1e15:.2f}")
@@ -725,7 +992,8 @@ def main(corner, folder, characterise=None, limit_ns=LIMIT_NS):
     print(f"charge_outside_window = {lock['outside_fraction']:.4f}")
     print(f"soa_violations = {len(ngrun.soa_violations(log))}")
     summary = {"corner": corner.name, "band": fit["band"], "code": result["code_end"], "trim": trim,
-               "holds": result["holds"], "code_start": fit["code"], "freq_error_ppm": round(abs(result["freq_error_signed_ppm"]), 3),
+               "holds": result["holds"], "code_start": chosen["code"], "code_fit": fit["code"],
+               "freq_error_ppm": round(abs(result["freq_error_signed_ppm"]), 3),
                "slow_gear": result["slow_gear"], "gear_ns": round(result["gear_ns"], 1),
                "track_start_ns": round(result["track_start_ns"], 1), "end_ns": round(result["end_ns"], 1),
                "lead_ps": round(result["phase_error_ps"], 2), "cal_fail": result["cal_fail"],

@@ -115,8 +115,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - 21
      - blocker
      - Injection lifts the amplitude, so with a slope S the lock range's midpoint sits at θc = atan(2Q·S/f0), which neither the model nor the settling run carried, and a static offset read at a hand preset says nothing of the spur at the loop's equilibrium.
-     - Whole-chain benches start from a stored calibration that ``scripts/calibration.py`` writes from a named run of bench ``settle``, and bench ``locked`` prints the flop clock's lead on div_i (project row lead, at most 1.0 ps), so a stale calibration fails. The amplitude state of the model and centring's θc correction are not made yet.
-     - Bench ``locked`` at every corner (lead +1.72 / -201.9 / +2.88 ps at tt / slow / fast in the clean-clone run of commit 7ce32bd, missed and listed; at slow the provisional calibration's holds are one short). Bench ``settle`` at every corner (no slow gear by 1000 ns at any corner in the clean-clone run of commit 7ce32bd, nor by 2000 ns by hand, so no freq_error_ppm; lock_corners listed). Amplitude state and θc listed (model_amplitude_state).
+     - Whole-chain benches start from a stored calibration that ``scripts/calibration.py`` writes from a named run of benches ``locked``, ``cycles`` and ``model`` (row SR3 below), and bench ``locked`` prints the flop clock's folded lead on div_i (row flop_lead, at most 1.0 ps) and its slot error (row flop_slot), so a stale calibration fails. The amplitude state of the model and centring's θc correction are not made yet.
+     - Bench ``locked`` at every corner (lead +1.72 / -201.9 / +2.88 ps at tt / slow / fast in the clean-clone run of commit 7ce32bd, missed and listed; at slow the provisional calibration's holds are one too many, row SR3; +1.72 / -0.68 / +2.88 ps at the generated calibration by hand). Bench ``settle`` at every corner (no slow gear by 1000 ns at any corner in the clean-clone run of commit 7ce32bd, nor by 2000 ns by hand, so no freq_error_ppm; lock_corners listed). Amplitude state and θc listed (model_amplitude_state).
    * - 22
      - major
      - A slot slip after locked keeps the output at exactly 16·fref, so no count sees it, and the slow gear walks the offset to the lock edge with locked high.
@@ -316,7 +316,7 @@ The calibrated loop locked at tt and ran every row at three corners, but the spu
 Found in the settling runs
 --------------------------
 
-Bench ``settle`` runs the loop's logic on transistor injector, replica, flop and DAC round a phase-domain tank, so it shows where the tracking itself settles. Four faults came out of its runs. S1 was the bench's own and S3 the flop's, and both are mended; S2 and S4 are not, and stand on ``signoff/pending``.
+Bench ``settle`` runs the loop's logic on transistor injector, replica, flop and DAC round a phase-domain tank, so it shows where the tracking itself settles. Four faults came out of its runs. S1 was the bench's own and S3 the flop's, and both are mended. S2 is mended by the settling run's own prediction (row SR2 below). S4 is not, and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -336,7 +336,7 @@ Bench ``settle`` runs the loop's logic on transistor injector, replica, flop and
      - blocker
      - The fast gear walks several LSB instead of dithering one, so the window's 4-LSB excursion restarts it and no corner reaches the slow gear. At tt one code moves the phase about 0.5 ps, while the lead at one code varies by about ±0.7 ps between decisions. tspc_div4's load on ref_clk puts the injected phase kick on a four-cycle pattern (+3, 0, +7 and +11 millicycles, against an even +5 without it), and at slow and fast the code sits where the DAC barely tunes.
      - Not made yet: ref_buffer's second output for tspc_div4 (ref_div) and the DAC repair (dac_linearity). With S1 and S3 mended, the walk reaches the flop's zero and dithers at tt and slow (slow gear at 3377 and 2972 ns); at fast the zero lies more than 25 codes from the start where one code moves the phase about 0.3 ps, and no slow gear comes by 4000 ns.
-     - Bench ``settle`` (2000 ns by hand at commit 7ce32bd, 1000 ns in CI), a lock run at a fixed code with and without tspc_div4 (300 ns, tt, by hand at commit dc0a22a), and ``make settle_long`` at commit 30de40f. Listed (lock_corners, settle_calibration).
+     - Bench ``settle`` (2000 ns by hand at commit 7ce32bd, 1000 ns in CI), a lock run at a fixed code with and without tspc_div4 (300 ns, tt, by hand at commit dc0a22a), and ``make settle_long`` at commit 30de40f. The run now presets its code at the equilibrium it predicts and reaches the slow gear at every corner (row SR2 below); ref_div and the DAC repair stay listed (ref_div, dac_linearity).
    * - S3
      - blocker
      - The flop has about 2 ps of hysteresis: its SR latch loads the sense amplifier's outputs according to its state. Bench flop's deck at tt flips at +0.25 ps with d leading more each cycle and at -1.75 ps with d leading less. In the settling runs the fast gear overshot the flop's zero by two to three LSB each way, so no 64-decision window held four sign changes.
@@ -345,5 +345,50 @@ Bench ``settle`` runs the loop's logic on transistor injector, replica, flop and
    * - S4
      - major
      - The settling run's zero lies off the transistor chain's. ``make settle_long`` reached the slow gear at code 468 at tt and 360 at slow, but from those codes bench ``locked`` reads a lead of +14 ps at both, and at tt bench ``agree`` misses its row (20.38% against 20) with the model's free-running offset at 12.8 MHz.
-     - Not made yet: the cause is not found (suspected: the phase-domain amplitude state's lift under in-phase injection). The generated calibration is not committed, and every corner keeps the typed-in one.
-     - ``make settle_long`` at commit 30de40f; benches ``locked``, ``cycles`` and ``loop`` by hand on the tree of commit a3929c1; bench ``agree`` in the clean-clone run of commit 12a3b09. Listed (settle_agreement, settle_calibration).
+     - Not made yet: the cause is not found. The amplitude state's lift was checked and is not it (row SR1 below). The stored calibration now comes from the chain's own benches (row SR3 below), not from the settling run.
+     - ``make settle_long`` at commit 30de40f; benches ``locked``, ``cycles`` and ``loop`` by hand on the tree of commit a3929c1; bench ``agree`` in the clean-clone run of commit 12a3b09. Listed (settle_agreement).
+
+Review of the settling run
+--------------------------
+
+With CI inside its budget, the settling run still stopped before its slow gear and the stored calibration was still typed in, so lock_corners had no figure and static_offset read 192.7 ps at slow. A reading of the benches, the RTL, the model and the cells, with small AC runs of the tank and model runs, traced both to the causes below. Rows SR1 to SR5 and SM1 are mended here, and SR1 did not close the gap it was thought to explain. The review's findings on centring, the trim range at slow, the alignment offset and the cells are the repairs of the tuning element, the injector's timing and the calibration above (R1 to R7, R12, R13, R15, R16), and stand on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - SR1
+     - blocker
+     - The settling run's amplitude term overstates the pull at zero angle. Bench ``settle`` fitted slope and time constant from a free decay after a 400 fC kick, -263 MHz/V at tt (-143 MHz per unit at 0.54 V differential), against -67 MHz per unit over the decay from +30% of the swing. At code 468 its angle carried about 1.3 MHz of the 12.8 MHz offset and the amplitude term the rest, which put its zero about 7 codes above the chain's.
+     - Made: the term is solved so that the phase block, under the settling run's own window, divider delay and trim, locks at the angle and swing of a 40 ns transistor oscillator-plus-injector lock at the fit code. The free-decay figures are still printed. At tt the solved term is -179.1 MHz/V and 0.777 ns against the decay's -268.0 MHz/V and 0.599 ns, and the lead deck locks at -15.39 ps and 0.2957 V against the transistor lock's -15.65 ps and 0.2958 V. The check the review asked for held: with the slope set to zero the lead at code 468 moved from -3.00 to +11.82 ps. But the decay's term already locked within 1.4 ps of the transistor's angle, and the solved term moved the zero by about one code, away from the chain's, so the gap between the two zeros is not the amplitude term (listed, settle_agreement).
+     - Bench ``settle`` at tt, slow and fast by hand on the work tree of commit 062c537 (lead decks with the slope at zero at tt; failure notes on the transistor lock halted at its stop time and on the amplitude term solved under the wrong window); bench ``settle`` in CI.
+   * - SR2
+     - blocker
+     - The slow gear came late because the run started far from its equilibrium. The fast gear steps once in 9 decisions (115 ns a code) and the gear changes after a 64-decision window with at most 4 LSB of excursion, so 19 LSB at tt took 3.38 us, and CI's 1000 ns run gave no figure.
+     - Made: after the fits the bench runs two 100 ns lead decks, at the fit code and 16 codes towards the zero, with the settling run's window, divider delay and trim, and straps its code where the lead crosses zero, keeping the phase error. The run goes on to the slow gear and its 64-cycle window, capped at 2500 ns, and prints freq_error_ppm only when the slow gear is reached, with its predicted and final codes. The prediction misses the run's own equilibrium by +8 / +3 / -4 codes at tt / slow / fast, partly because replica_clk follows one cycle of tspc_div4's four-cycle pattern on ref_clk (listed, settle_cpu).
+     - Bench ``settle`` by hand: slow gear at 1649 / 1052 / 1680 ns, codes 467 to 475, 361 to 364 and 573 to 569, 3.333 / 1.540 / 0.128 ppm, 19.96 / 15.01 / 22.17 CPU minutes at tt / slow / fast (failure notes on the lead decks' replica, the prediction stepped away from the zero and its miss); lock_corners in CI.
+   * - SR3
+     - blocker
+     - The provisional calibration's holds at slow were one too many, not one short. Bench ``locked`` read a lead of -201.9 ps (slot -1 with two holds), and one hold moves div_i 200.0 ps (bench ``hold``), so static_offset read 192.7 ps and flop_lead -201.9 ps from the slot, not from the circuit.
+     - Made: benches ``locked`` and ``cycles`` fold the lead by whole output periods into the slot nearest the flop's zero, hold flop_lead and static_offset on the folded lead, and print the slot error as its own figure, held at zero by row flop_slot. ``scripts/calibration.py`` writes ``benches/calibration.json`` from one named run of benches locked, cycles and model at tt, slow and fast: holds from the slot error, code from a secant on the chain's folded lead at the stored code and 15 LSB either side, trim from bench model. Its first run extrapolated slow to code 360 (lead +14.04 ps), and its second bracketed the zero at 374 (-0.68 ps). At fast the lead turns back on the DAC's flat stretch, so the stored code is kept and marked; at tt one code moves the lead 2.8 ps, so no code lies within 1.0 ps.
+     - Benches ``locked`` and ``cycles`` at tt, slow and fast by hand in clean clones of commits 51bbda5, 25e6f14 and 6d1e248: slot error 0 at every corner, static_offset 4.84 / 5.22 / 7.71 ps, flop_lead +1.72 / -0.68 / +2.88 ps (listed at tt and fast); ``tests/test_fold_lead.py``, ``tests/test_calibration_generator.py`` (failure notes on the provisional holds, the lead step at tt and the secant over two rounds).
+   * - SR4
+     - major
+     - About 4 to 5 ps of the gap between the settling run's zero and the chain's was timing. The run held the bias lines at an operating point solved with the replica and injector only (in the chain ib_cml also feeds tank_buffer, three dividers and output_buffer), and took the divider delay at a typed 0.27 V sine at every corner, against a swing of 0.271 / 0.307 / 0.260 V at tt / slow / fast.
+     - Made: the bias lines come from an operating point of the whole chain's netlist at the fit band and code, and the divider delay is taken at the transistor lock's swing. Both moved little at tt (0.04 mV on the bias lines, 412.70 against 412.22 ps of divider delay).
+     - Bench ``settle`` at tt by hand on the work tree of commit 062c537.
+   * - SR5
+     - major
+     - A stale result could become the calibration. Bench ``settle`` wrote settle.json only when a run succeeded and never removed the old one, the generator checked neither the commit nor a modified tree, and the whole-chain benches took benches/calibration.json silently when present, tracked or not.
+     - Made: bench ``settle`` removes its settle.json and benches ``locked``, ``cycles`` and ``model`` their run.json at their start; the generator refuses records of a modified tree, of several commits or of a commit other than HEAD; every whole-chain bench fails on a ``benches/calibration.json`` that git does not hold as committed at HEAD.
+     - ``tests/test_calibration_store.py`` (a throw-away git repository with an untracked, a modified and a committed file), ``tests/test_calibration_generator.py`` (refusals).
+   * - SM1
+     - major
+     - ``python3 -m model slow`` and ``fast`` ran typed-in parameter sets on which every cold start and both ramps fail, while bench ``model``'s measured sets lock.
+     - Made: the model's command line takes bench ``model``'s measured sets from ``tests/cases/logic_corners.json`` by default, and the typed-in sets only by name (``--typed``), as the unit tests' sets.
+     - ``tests/test_model.py`` (the measured set is the default, the typed set only by name, a missing set file fails); ``python3 -m model`` at tt, slow and fast at commit 062c537 (the model document, figures from the measured sets).

@@ -17,17 +17,17 @@ The tank_buffer senses the tank's capacitor current, so the divider clocks at th
 
 ## Results
 
-Figures of every row, from the clean-clone run of `.ci/run` of commit 97557c3 (2026-12-22), which ran `signoff run signoff/ilcm.toml` whole on 8 cores. The source of each row is schematic (ngspice on the xschem netlists; no block is drawn yet), model (the z-domain model with parameters measured by the same bench at that corner), behavioural (bench settle's phase-domain oscillator and dividers, fitted in its own run, with the rest schematic) or RTL (Icarus). `signoff/pending` lists every row that is missed or not built, with its best figure and attempts.
+Figures of every row, from the clean-clone run of `.ci/run` of commit 97557c3 (2026-12-22), which ran `signoff run signoff/ilcm.toml` whole on 8 cores. The source of each row is schematic (ngspice on the xschem netlists; no block is drawn yet), model (the z-domain model with parameters measured by the same bench at that corner), behavioural (bench settle's phase-domain oscillator and dividers, fitted in its own run, with the rest schematic) or RTL (Icarus). `signoff/pending` lists every row that is missed or not built, with its best figure and attempts. Rows marked at the generated calibration come from benches locked and cycles run by hand in clean clones of commit 51bbda5 (tt and fast, whose codes the generated file keeps) and of commit 6d1e248 (slow), on the netlists of that run.
 
 | Row | Limit | tt | slow | fast | Source | Verdict |
 |---|---|---|---|---|---|---|
 | range_low | at most 4.9 GHz | 4.592 GHz | 4.426 GHz | 4.796 GHz | schematic | met |
 | range_high | at least 5.1 GHz | 5.432 GHz | 5.225 GHz | 5.657 GHz | schematic | met |
 | band_overlap | at least 20% | 75.5% | 73.0% | 78.0% | schematic | met |
-| static_offset | at most 10 ps | 4.84 ps | 192.7 ps | 7.71 ps | schematic, at the provisional calibration | missed at slow (one slot off there), listed |
+| static_offset | at most 10 ps | 4.84 ps | 5.22 ps | 7.71 ps | schematic, at the generated calibration (runs by hand, below) | met |
 | flop_offset_mismatch | within 10 ps, mean plus or minus 3 sigma | -1.21 to 0.21 ps (mean -0.50 ps) over 10 samples | | | schematic | met |
 | jitter | at most 1.5 ps, slow | | 0.049 ps | | model estimate, schematic bank, oscillator and reference buffer only | met |
-| spur | at most -40 dBc | -31.8 dBc | -33.1 dBc | -33.2 dBc | schematic | missed, listed |
+| spur | at most -40 dBc | -31.8 dBc | -32.9 dBc | -33.2 dBc | schematic, at the generated calibration | missed, listed |
 | soa | 0 | 1 | 0 | 7 | schematic | missed at tt and fast, listed |
 | lock_range | 15 to 30.6 MHz | 21.26 MHz | 11.31 MHz | 18.46 MHz | model | missed at slow, listed |
 | tracking_bandwidth | at most 100 kHz | 64.8 kHz | 66.1 kHz | 63.5 kHz | model | met |
@@ -36,10 +36,10 @@ Figures of every row, from the clean-clone run of `.ci/run` of commit 97557c3 (2
 | ramp_fall | 0 cycles | 0 | 0 | 0 | model | met |
 | power | at most 25 mW | 24.24 mW | | | schematic | met |
 | lock_typical | at most 20 ppm | 6.88 ppm | | | schematic, RTL in d_cosim | met |
-| lock_corners | at most 20 ppm | no slow gear by 1000 ns (+11.32 ppm unsettled); 3.44 ppm at 3377 ns in `make settle_long` | no slow gear by 1000 ns (+5.85 ppm unsettled); 0.02 ppm at 2972 ns in `make settle_long` | no slow gear by 1000 ns (+6.98 ppm unsettled), none by 4000 ns | behavioural | no figure in CI, listed |
+| lock_corners | at most 20 ppm | 3.333 ppm | 1.540 ppm | 0.128 ppm | behavioural, bench settle by hand on the work tree of the settling run's repairs (commit 062c537 and those repairs) | met |
 | lock_count | 0 | 0 | 0 | 0 | schematic | met |
 | lock_sign | 0 | 0 | 0 | 2 | schematic | missed at fast, listed |
-| agreement | at most 20% | 11.97% | 3.97% | 2.96% | schematic against model | met |
+| agreement | at most 20% | 11.97% | 2.25% (at the generated calibration, by hand in a clean clone of commit 6d1e248) | 2.96% | schematic against model | met |
 | logic_bench | 0 failed checks | 0 (49 cases, 1 listed miss) | | | RTL against the model | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL | met |
 | bringup | 0 failed checks | 0 (7 cases) | | | C and RTL against the model | met |
@@ -50,8 +50,9 @@ Figures of every row, from the clean-clone run of `.ci/run` of commit 97557c3 (2
 | oscillator_swing (block) | 0.2 to 0.4 V a side | 0.271 V | 0.307 V | 0.260 V | schematic | met |
 | replica_error (block) | within 2 ps | +0.18 ps (trim 2) | -0.49 ps (trim 13) | -0.31 ps (trim 9) | schematic, at the trim nearest zero | met |
 | hold_swallow, hold_error (block) | 8 positions, within 2 ps | 8, 1.26 ps | 8, 1.35 ps | 8, 1.31 ps | schematic, cml_div23 alone | met |
-| flop_lead (block) | within 1.0 ps | +1.72 ps | -201.9 ps | +2.88 ps | schematic, at the provisional calibration | missed, listed |
-| angle_drift (block) | at most 2 ps | 4.56 ps | 2.58 ps | 1.36 ps | schematic | missed at tt and slow, listed |
+| flop_lead (block) | within 1.0 ps | +1.72 ps | -0.68 ps | +2.88 ps | schematic, at the generated calibration | missed at tt and fast, listed |
+| flop_slot (block) | 0 | 0 | 0 | 0 | schematic, at the generated calibration | met |
+| angle_drift (block) | at most 2 ps | 4.56 ps | 7.23 ps | 1.36 ps | schematic, at the generated calibration | missed at tt and slow, listed |
 
 Rows marked block are the project's own, in `signoff/ilcm.toml`, for the block figures that the loop and the model rest on. The logic's fault (slot alignment stopping on the wrong decision polarity) is caught by logic_bench. Every failed row stood on `signoff/pending`. The CPU time of each bench and of the whole `.ci/run` is in the datasheet's CPU table.
 
@@ -63,13 +64,13 @@ The whole-chain benches (locked, cycles, agree) and bench loop start from an ope
 
 Band, code, trim and holds come from the stored calibration. `scripts/calibration.py` writes `benches/calibration.json` from one named run of benches locked, cycles and model at tt, slow and fast, either a signoff run folder or the hand runs in `build/runs`. Every record must come from HEAD on an unmodified tree, and a missing or garbled field stops the generator before it writes anything. At each corner it keeps the band and takes the trim from bench model's replica run (the trim code nearest zero error). The holds become the stored holds plus the chain's slot error, modulo 16, because each hold moves div_i one output period later. The code is where the folded lead crosses zero on a secant through the leads at the stored code (bench locked) and 15 LSB either side of it (bench cycles), rounded. For example, at slow on the provisional calibration the leads were -2.51, -5.79 and -6.28 ps at codes 371, 386 and 401, with a slot error of -1 (by hand on the tree of commit 062c537), which gives code 360 and one hold. That code is extrapolated, and the chain reads +8.98 ps there, so the generator flags an extrapolated code, and the chain is run again at it before the file is committed (failure note on the calibration secant at slow). The file names its run and keeps each corner's inputs. Where bench settle's summary lies in the same run folder, its code is printed against the chain's, and is not used.
 
-The whole-chain benches refuse a `benches/calibration.json` that git does not hold exactly as committed at HEAD. A corner that the file lacks takes `benches/calibration_provisional.json`, typed in from earlier hand runs (2026-12-21). Each whole-chain bench prints which file it took, and benches locked and cycles name it in their `run.json`. No generated calibration is committed yet, so every corner takes the provisional file. The earlier generator took its codes from bench settle, and the transistor chain did not agree with them (failure note on the settling run's zero off the chain's).
+The whole-chain benches refuse a `benches/calibration.json` that git does not hold exactly as committed at HEAD. A corner that the file lacks takes `benches/calibration_provisional.json`, typed in from earlier hand runs (2026-12-21). Each whole-chain bench prints which file it took, and benches locked and cycles name it in their `run.json`. The committed `benches/calibration.json` comes from the generator's second run, on the records of commit 25e6f14 (band, code, trim and holds 3 / 479 / 2 / 1 at tt, 0 / 374 / 13 / 1 at slow and 7 / 575 / 9 / 1 at fast). Its first run, on the provisional calibration, extrapolated slow to code 360, where the lead was +14.04 ps, and the second run bracketed the zero at 374. At fast the leads turn back on the DAC's flat stretch near code 576, so the generator kept the stored code and marked it in the file (failure note on the calibration secant). At tt one code moves the lead 2.8 ps, so no code lies within flop_lead's 1.0 ps (failure note on the lead step at tt). The earlier generator took its codes from bench settle, and the transistor chain did not agree with them (failure note on the settling run's zero off the chain's).
 
 static_offset is the injection angle at the flop's zero, taken as the row defines it. Bench locked runs the chain at the stored code and measures two things in the same window: the injection angle (the injected current's centroid against the tank_p trough, each reference cycle) and the flop clock's lead on div_i. The lead is folded by whole output periods into the slot nearest the flop's zero. The periods taken off are the slot error (`slot_error`, positive where div_i comes early), and the lead before the fold is printed as `lead_unfolded_ps`. The flop's zero is taken at zero folded lead, so the figure is the measured angle less the folded lead. Half the DAC's limit cycle is added, taken as 0.5 ps, which is half of one DAC step's angle at the steepest code (the bound of the lead row). The folded lead is printed as its own figure and held at 1.0 ps by the row flop_lead, so a stale code fails instead of moving the offset unseen. Bench cycles folds the leads of both its sides by one slot, taken from both sides' leads. Bench settle's earlier runs put the loop's zero 14 to 18 ps of lead away from here. That came from the bench: its phase-domain div_i rose in 21 ps, while the transistor divider's div_i rises in 108 ps at tt, as slowly as replica_clk (failure note on the settling run's div_i edge). With the edge matched, and the flop's 2 ps of hysteresis removed by an inverter pair in front of each input of its SR latch, the settling run's tracking settles at a lead of +2.0 ps at tt and +0.19 ps at slow. At slow the provisional calibration's two holds are one too many. div_i comes one output period late there (slot error -1), which is why static_offset read 192.7 ps in the clean-clone run, before the lead was folded (failure note on the provisional holds at slow).
 
 ## Status
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off; the last run's verdict was SIGNOFF OPEN. The whole transistor loop on ilcm_logic locks at tt from an operating point with the straps of the stored calibration: the logic enables injection at 45.9 ns, issues one hold, starts tracking at 212.3 ns, and over the last 64 reference cycles the output is 6.88 ppm off 16 fref at 24.24 mW (bench loop in the clean-clone run). The phase had not quite settled to 3 ps when that window began (settle_ns 105.8), and the logic's locked flag is still low at 520 ns, because it follows the slow gear. The logic calibrates the oscillator from cold against the model at tt, slow and fast with each corner's parameter set from bench model, and the RTL, the model's copy of the sequencer and the C bring-up agree. The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is 11.3 MHz in the band the oscillator runs in, the worst cold start at tt takes 20.03 us against 20 and some at slow do not lock, the injection angle still drifts in the ten-cycle runs, and the flop's decision is of the wrong sign at fast. Bench settle runs at every corner in CI but stops at 1000 ns, before any gear change, so lock_corners has no figure there. Run to 4000 ns by `make settle_long`, it reaches the slow gear at tt and slow (3.44 and 0.02 ppm off) once its div_i has the transistor divider's edge and the flop's latch no longer gives it hysteresis, and none at fast. Its codes do not agree with the transistor chain's, so the stored calibration is still typed in. The capbank layout, the logic's flow and the circuit faults are not built yet, and the repairs of the tuning element, the tank, the injector's timing and the calibration are the next work. `signoff/pending` lists each item with its reason.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off; the last run's verdict was SIGNOFF OPEN. The whole transistor loop on ilcm_logic locks at tt from an operating point with the straps of the stored calibration: the logic enables injection at 45.9 ns, issues one hold, starts tracking at 212.3 ns, and over the last 64 reference cycles the output is 6.88 ppm off 16 fref at 24.24 mW (bench loop in the clean-clone run). The phase had not quite settled to 3 ps when that window began (settle_ns 105.8), and the logic's locked flag is still low at 520 ns, because it follows the slow gear. The logic calibrates the oscillator from cold against the model at tt, slow and fast with each corner's parameter set from bench model, and the RTL, the model's copy of the sequencer and the C bring-up agree. The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is 11.3 MHz in the band the oscillator runs in, the worst cold start at tt takes 20.03 us against 20 and some at slow do not lock, the injection angle still drifts in the ten-cycle runs, and the flop's decision is of the wrong sign at fast. Bench settle presets its code at the equilibrium it predicts from two lead decks and reaches the slow gear at every corner (3.333 / 1.540 / 0.128 ppm off at tt / slow / fast, by hand), but its zero lies 4 and 10 codes below the transistor chain's at tt and slow. The stored calibration is generated from the chain's own benches, which puts static_offset within its row at every corner (4.84 / 5.22 / 7.71 ps); the flop's lead stays outside 1.0 ps at tt and fast, where the DAC's step is uneven. The capbank layout, the logic's flow and the circuit faults are not built yet, and the repairs of the tuning element, the tank, the injector's timing and the calibration are the next work. `signoff/pending` lists each item with its reason.
 
 ## Using it
 

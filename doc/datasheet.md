@@ -34,10 +34,10 @@ The rows of the specification from the clean-clone run of `.ci/run` of commit 97
 | range_low | at most 4.9 GHz | 4.592 GHz | 4.426 GHz | 4.796 GHz | schematic, bench osc |
 | range_high | at least 5.1 GHz | 5.432 GHz | 5.225 GHz | 5.657 GHz | schematic, bench osc |
 | band_overlap | at least 20% | 75.5% | 73.0% | 78.0% | schematic, bench osc |
-| static_offset | at most 10 ps | 4.84 ps | 192.7 ps (missed, one slot off) | 7.71 ps | schematic, bench locked, injection angle at the flop's zero |
+| static_offset | at most 10 ps | 4.84 ps | 5.22 ps | 7.71 ps | schematic, bench locked at the generated calibration, injection angle at the flop's zero; by hand in clean clones of commits 51bbda5 (tt, fast) and 6d1e248 (slow) |
 | flop_offset_mismatch | within 10 ps, mean plus or minus 3 sigma | -1.21 to 0.21 ps (mean -0.50 ps) | | | schematic, bench flop, 10 samples |
 | jitter | at most 1.5 ps, slow | | 0.049 ps (estimate) | | model, bench model (schematic bank) |
-| spur | at most -40 dBc | -31.8 dBc (missed) | -33.1 dBc (missed) | -33.2 dBc (missed) | schematic, bench locked |
+| spur | at most -40 dBc | -31.8 dBc (missed) | -32.9 dBc (missed) | -33.2 dBc (missed) | schematic, bench locked at the generated calibration, the same runs |
 | soa | 0 | 1 (missed) | 0 | 7 (missed) | schematic, bench locked |
 | lock_range | 15 to 30.6 MHz | 21.26 MHz | 11.31 MHz (missed) | 18.46 MHz | model, bench model |
 | tracking_bandwidth | at most 100 kHz | 64.8 kHz | 66.1 kHz | 63.5 kHz | model, bench model |
@@ -46,10 +46,10 @@ The rows of the specification from the clean-clone run of `.ci/run` of commit 97
 | ramp_fall | 0 cycles | 0 | 0 | 0 | model, bench model |
 | power | at most 25 mW | 24.24 mW | | | schematic, bench loop |
 | lock_typical | at most 20 ppm | 6.88 ppm | | | schematic with the RTL in d_cosim, bench loop |
-| lock_corners | at most 20 ppm | no slow gear by 1000 ns (no figure; +11.32 ppm unsettled) | no slow gear by 1000 ns (no figure; +5.85 ppm unsettled) | no slow gear by 1000 ns (no figure; +6.98 ppm unsettled) | behavioural, bench settle; `make settle_long` reaches the slow gear at tt and slow (below) |
+| lock_corners | at most 20 ppm | 3.333 ppm (slow gear at 1649 ns) | 1.540 ppm (1052 ns) | 0.128 ppm (1680 ns) | behavioural, bench settle from its predicted code, by hand on the work tree of commit 062c537 with the settling run's repairs |
 | lock_count | 0 | 0 | 0 | 0 | schematic, bench cycles |
-| lock_sign | 0 | 0 | 0 | 2 (missed) | schematic, bench cycles |
-| agreement | at most 20% | 11.97% | 3.97% | 2.96% | schematic against model, bench agree |
+| lock_sign | 0 | 0 | 0 | 2 (missed) | schematic, bench cycles at the generated calibration, the same runs |
+| agreement | at most 20% | 11.97% | 2.25% | 2.96% | schematic against model, bench agree (slow at the generated calibration, by hand in a clean clone of commit 6d1e248) |
 | logic_bench | 0 failed checks | 0 (49 cases, 1 listed miss) | | | RTL against the model, bench logic |
 | logic_reset | 0 unknown outputs | 0 (10 of 10 states) | | | RTL, bench reset |
 | bringup | 0 failed checks | 0 (7 cases) | | | C and RTL against the model, bench bringup |
@@ -57,7 +57,7 @@ The rows of the specification from the clean-clone run of `.ci/run` of commit 97
 
 The stretch rows (jitter at most 1.0 ps, spur at most -45 dBc) are printed by the same runs. The jitter figure counts the oscillator (ISF from 20 charge kicks and .noise at 16 bias points of the cycle) and the reference buffer's own noise; the injector's pulse stages and the output buffer are not estimated yet, so it is a lower bound and not the whole estimate. ISF and .noise run at slow alone, where the jitter row is.
 
-static_offset is the injection angle at the flop's zero as its row defines it: bench locked measures the injected current's centroid against the tank_p trough and the flop clock's lead on div_i in the same window, takes the angle less the lead (the flop's zero taken at zero lead), and adds half the DAC's limit cycle, 0.5 ps (half of one DAC step's angle at the steepest code). The lead is held at 1.0 ps by its own row, so a stale calibration fails. Bench settle's earlier runs put the loop's zero 14 to 18 ps of lead away; that was the bench's phase-domain div_i, whose edge took 21 ps against the transistor divider's 108 ps at tt (mended, failure note on the settling run's div_i edge). The whole-chain benches start from an operating point with the tank kicked, at the stored calibration; the README says how the start and the slot are defined. `scripts/calibration.py` writes `benches/calibration.json` from the corners of `make settle_long` that reached the slow gear (tt and slow at commit 30de40f), but the chain does not agree with those codes (failure note on the settling run's zero off the chain's), so that file is not committed and every corner takes the typed-in `benches/calibration_provisional.json`.
+static_offset is the injection angle at the flop's zero as its row defines it: bench locked measures the injected current's centroid against the tank_p trough and the flop clock's lead on div_i in the same window, takes the angle less the lead (the flop's zero taken at zero lead), and adds half the DAC's limit cycle, 0.5 ps (half of one DAC step's angle at the steepest code). The lead is held at 1.0 ps by its own row, so a stale calibration fails. Bench settle's earlier runs put the loop's zero 14 to 18 ps of lead away; that was the bench's phase-domain div_i, whose edge took 21 ps against the transistor divider's 108 ps at tt (mended, failure note on the settling run's div_i edge). The whole-chain benches start from an operating point with the tank kicked, at the stored calibration; the README says how the start and the slot are defined. `scripts/calibration.py` writes `benches/calibration.json` from one named run of benches locked, cycles and model at tt, slow and fast (holds from the chain's slot error, code from a secant on its folded lead, trim from bench model); the README gives the method and the committed file's two runs.
 
 The block rows are the project's own, in `signoff/ilcm.toml`, for the figures that the loop and the model rest on. Bench model runs the injector, replica and DAC benches inside its own run at each corner.
 
@@ -69,8 +69,9 @@ The block rows are the project's own, in `signoff/ilcm.toml`, for the figures th
 | oscillator_swing | 0.2 to 0.4 V a side | 0.271 V | 0.307 V | 0.260 V | schematic, bench model |
 | replica_error | within 2 ps | +0.18 ps (trim 2) | -0.49 ps (trim 13) | -0.31 ps (trim 9) | schematic, bench model |
 | hold_swallow, hold_error | 8 positions, within 2 ps | 8, 1.26 ps | 8, 1.35 ps | 8, 1.31 ps | schematic, bench hold (cml_div23 behind tank_buffer) |
-| flop_lead | within 1.0 ps | +1.72 ps (missed) | -201.9 ps (missed) | +2.88 ps (missed) | schematic, bench locked, provisional calibration |
-| angle_drift | at most 2 ps | 4.56 ps (missed) | 2.58 ps (missed) | 1.36 ps | schematic, bench cycles |
+| flop_lead | within 1.0 ps | +1.72 ps (missed) | -0.68 ps | +2.88 ps (missed) | schematic, bench locked at the generated calibration, the same runs |
+| flop_slot | 0 | 0 | 0 | 0 | schematic, bench locked at the generated calibration, the same runs |
+| angle_drift | at most 2 ps | 4.56 ps (missed) | 7.23 ps (missed) | 1.36 ps | schematic, bench cycles at the generated calibration, the same runs |
 | logic_cases, bringup_cases, logic_reset_states | at least 49, 7, 10 | 49, 7, 10 | | | RTL, benches logic, bringup, reset |
 
 Other figures of the same runs:
@@ -84,11 +85,11 @@ Other figures of the same runs:
 | oscillator phase noise at 1 MHz, free running | | -114.4 dBc/Hz | | schematic, bench model (ISF and .noise, slow only) |
 | reference buffer timing noise a rising edge | | 121 fs | | schematic, bench model (.noise along the edge, slow only) |
 | fref/4 spurs at clk_out | -38.7 dBc | -45.6 dBc | -41.1 dBc | schematic, bench locked |
-| flop clock's lead on div_i, start slot, holds | +1.72 ps, -1, 1 | -201.9 ps, -1, 2 | +2.88 ps, -1, 1 | schematic, bench locked |
+| flop clock's lead on div_i, start slot, holds | +1.72 ps, -1, 1 | -0.68 ps, -1, 1 | +2.88 ps, -1, 1 | schematic, bench locked at the generated calibration, by hand in clean clones of commits 51bbda5 (tt, fast) and 6d1e248 (slow) |
 | span of the varactors over the band step, least | 3.35 | 3.06 | 3.69 | schematic, bench osc |
-| settling run: injection on, tracking start, holds, code start and at 1000 ns, trim found, last 64 cycles off 16 fref | 62.0 ns, 228.4 ns, 1, 487 to 481, 2, +11.32 ppm | 60.9 ns, 224.0 ns, 1, 374 to 368, 13, +5.85 ppm | 60.0 ns, 229.8 ns, 1, 610 to 604, 7, +6.98 ppm | behavioural, bench settle (bias lines held at their operating point, div_i with the transistor divider's rise) |
-| settling run: flop clock's lead on div_i over the last 64 reference cycles, still walking | -5.24 ps | -7.83 ps | -19.26 ps | behavioural, bench settle |
-| settling run: amplitude-to-frequency slope, start frequency off 16 fref | -263 MHz/V, -187 ppm | -150 MHz/V, -184 ppm | -355 MHz/V, -168 ppm | schematic oscillator runs inside bench settle |
+| settling run: tracking start, holds, code fitted, predicted and at the end, trim found, last 64 cycles off 16 fref | 228.4 ns, 1, 487, 467, 475, 2, 3.333 ppm | 224.0 ns, 1, 374, 361, 364, 13, 1.540 ppm | 229.8 ns, 1, 610, 573, 569, 7, 0.128 ppm | behavioural, bench settle by hand on the work tree of commit 062c537 with the settling run's repairs (bias lines from the whole chain's operating point, div_i with the transistor divider's rise) |
+| settling run: flop clock's lead on div_i over the last 64 reference cycles, slow gear at | +1.14 ps, 1649 ns | -0.35 ps, 1052 ns | +2.72 ps, 1680 ns | behavioural, the same runs |
+| settling run: amplitude-to-frequency slope used (solved on the transistor lock) | -179.1 MHz/V | -85.9 MHz/V | -224.8 MHz/V | schematic oscillator and injector lock inside bench settle, the same runs |
 | loop: inj_en, tracking start, holds, code, flop clock against the divided edge, settling after tracking starts | 45.9 ns, 212.3 ns, 1, 479 to 479, +0.54 ps, 105.8 ns (the window began before the phase had settled to 3 ps) | | | schematic, bench loop |
 
 Figures of the make targets, run by hand on the committed netlists:
@@ -108,9 +109,10 @@ Runs behind the settling-run findings (failure notes on the settling run's div_i
 | replica_clk's 20-80% rise in bench settle's lock run, tt / slow / fast | 106.8 / 142.8 / 79.2 ps | the same runs |
 | phase-domain div_i's 20-80% rise before the repair | 20.9 ps | bench settle at tt in the clean-clone run of commit 83e67f1 |
 | bb_flop's flip point with d leading more / less each cycle, 40 ps edges, tt, before / after the latch buffers | +0.25 / -1.75 ps, -0.25 / -0.25 ps | bench flop's deck swept both ways, by hand at commits ed9d90a and 30de40f |
-| settling run to 4000 ns: slow gear, code start to end, lead, last 64 cycles off 16 fref, tt | 3377 ns, 487 to 468, +2.0 ps, 3.44 ppm | `make settle_long` at commit 30de40f, 36.8 CPU minutes |
-| the same at slow | 2972 ns, 374 to 360, +0.19 ps, 0.02 ppm | the same, 32.0 CPU minutes |
-| the same at fast | no slow gear by 4000 ns, 610 to 579, -10.3 ps, 3.36 ppm unsettled | the same, 43.2 CPU minutes |
+| settling run from its predicted code: code fitted, predicted and at the slow gear, tt / slow / fast | 487, 467, 475 / 374, 361, 364 / 610, 573, 569 | bench settle by hand on the work tree of commit 062c537 with the settling run's repairs |
+| the same: slow gear, last 64 cycles off 16 fref | 1649 ns, 3.333 ppm / 1052 ns, 1.540 ppm / 1680 ns, 0.128 ppm | the same runs, 19.96 / 15.01 / 22.17 CPU minutes |
+| the same: amplitude slope and time constant solved on the transistor lock, and from the free decay | -179.1 / -85.9 / -224.8 MHz/V, 0.777 / 0.739 / 0.709 ns; -268.0 / -150.6 / -361.4 MHz/V, 0.599 / 0.646 / 0.669 ns | the same runs |
+| settling run to 4000 ns before the repairs: slow gear, code start to end, tt / slow | 3377 ns, 487 to 468 / 2972 ns, 374 to 360 | `make settle_long` at commit 30de40f |
 | the chain at the settling run's codes, tt: lead, static offset, agreement, loop's error | +14.03 ps, 5.88 ps, 20.38% (missed), 4.25 ppm | benches locked and loop from code 468 by hand on the tree of commit a3929c1, bench agree in the clean-clone CI run of commit 12a3b09 |
 | the chain at the settling run's code, slow: lead, static offset, slot | +14.04 ps, 6.53 ps, right slot (one hold) | bench locked from code 360, by hand on the tree of commit a3929c1 |
 | injected phase kick a reference cycle at a fixed code, with / without tspc_div4 on ref_clk | +3, 0, +7, +11 / an even +5 millicycles | bench settle's lock deck with its window left open to 300 ns, by hand at commit dc0a22a |
@@ -181,10 +183,9 @@ Each of these is on `signoff/pending`, with its attempts.
 
 - The reference spur is about -32 dBc at every corner against -40. The tank's frequency against amplitude, the pulse's tails and the output chain set it, and none is mended yet.
 - At slow the lock range in the band nearest 16 fref is 11.3 MHz, under 15, because the injector's pulse width and spacing follow gate delay. The model's cold start and rising ramp fail there, and the worst cold start at tt takes 20.03 us against 20, most of it in the centring step's edge search.
-- Bench settle in CI stops at 1000 ns, before any gear change, so lock_corners has no figure there. `make settle_long` (the same bench to 4000 ns) reaches the slow gear at tt and slow, 3.44 and 0.02 ppm off, and none at fast, where the start lies more than 25 codes from the flop's zero where the DAC barely tunes.
-- The transistor chain does not agree with the settling run's codes: from code 468 at tt bench agree missed its row and bench locked read a lead of 14 ps. So the stored calibration is still the typed-in one at every corner, and at slow its two holds leave div_i one slot before the flop's zero in bench locked, which puts static_offset and the lead row out there.
-- The injection angle still drifts by 2.6 to 4.6 ps over ten reference cycles at tt and slow, and the flop's decision is of the wrong sign twice at fast, where the angle moves only about 0.03 ps a code.
+- The settling run's zero lies 4 and 10 codes below the transistor chain's at tt and slow (475 against 479, 364 against 374), and the cause is not found. The stored calibration comes from the chain's own benches. flop_lead misses at tt, where one code moves the lead 2.8 ps, and at fast, where the lead turns back on the DAC's flat stretch and the generator kept the stored code.
+- The injection angle still drifts by 4.6 and 7.2 ps over ten reference cycles at tt and slow, and the flop's decision is of the wrong sign twice at fast, where the angle moves only about 0.03 ps a code.
 - Seven MOS devices pass a model card's limit at fast by up to 33 mV, and one in cml_div23 at tt.
-- Bench settle takes 11 to 15 CPU minutes a corner against the 6 aimed (two clean-clone runs), and it stops at 1000 ns, before any gear change.
+- Bench settle takes 15 to 22 CPU minutes a corner against the 16 aimed, because its predicted code misses its own equilibrium by 3 to 8 codes.
 - The replica's trim does not reach zero at the crossings, and four block benches failed at one crossing each in the last crossing runs (the output buffer at slow_cold, the divider chain's hold at passives_slow, the injector bench at both ss crossings).
 - The bank switches' on-resistance limits the lossiest band's start-up gain to about 1.24 at slow against 2; every band starts in bench osc at tt, slow and fast.

@@ -17,3 +17,5 @@ Cause: not found. The settling run's tank is a phase-domain block fitted in its 
 Bench agree's own characterisation (the tank and injector runs it makes for the model at the stored code) puts code 468 at tt 12.8 MHz of free-running offset from 16 fref, against a lock range of 21.2 MHz, so the settling run's flop zero sits where the chain needs a large angle. The settling run's own fit put its 16-fref code at 486 and its tracking settled 18 codes below it at a lead of +2.0 ps. Its tank's frequency falls with amplitude (-263 MHz/V fitted at tt), and in-phase injection lifts the amplitude, so a larger lift in the phase-domain block than in the chain would move its zero this way (suspected, not checked).
 
 Effect: bench locked reads a lead of 14 ps at tt and slow, over flop_lead's 1.0 ps; bench loop tracks up from 468; bench agree's step error at tt rises from 11.97% (code 479) to 20.38%, over its row's 20%, which a committed calibration may not break. So benches/calibration.json is not committed, and every corner still takes the typed-in provisional calibration. Listed as settle_agreement and settle_calibration.
+
+Later runs: the amplitude term solved on a transistor oscillator-plus-injector lock moved the settling run's zero by about one code, away from the chain's, and the whole chain's bias lines and the divider delay at the measured swing moved it by less (failure note on the amplitude term). From its predicted code the settling run now reaches the slow gear at 475 at tt and 364 at slow, against the chain's zeros at 479 and 374 (generated calibration), so the gap is smaller at tt but its cause is still not found. The stored calibration comes from the chain's own benches.
