@@ -17,14 +17,14 @@ The tank_buffer senses the tank's capacitor current, so the divider clocks at th
 
 ## Results
 
-Figures of every row, from the clean-clone run of `.ci/run` of commit 97557c3 (2026-12-22), which ran `signoff run signoff/ilcm.toml` whole on 8 cores. The source of each row is schematic (ngspice on the xschem netlists; no block is drawn yet), model (the z-domain model with parameters measured by the same bench at that corner), behavioural (bench settle's phase-domain oscillator and dividers, fitted in its own run, with the rest schematic) or RTL (Icarus). `signoff/pending` lists every row that is missed or not built, with its best figure and attempts. Rows marked at the generated calibration come from benches locked and cycles run by hand in clean clones of commit 51bbda5 (tt and fast, whose codes the generated file keeps) and of commit 6d1e248 (slow), on the netlists of that run.
+Figures of every row, from the clean-clone run of `.ci/run` of commit 3a93435 (2026-12-22), which ran `signoff run signoff/ilcm.toml` whole on 8 cores. The source of each row is schematic (ngspice on the xschem netlists; no block is drawn yet), model (the z-domain model with parameters measured by the same bench at that corner), behavioural (bench settle's phase-domain oscillator and dividers, fitted in its own run, with the rest schematic) or RTL (Icarus). `signoff/pending` lists every row that is missed or not built, with its best figure and attempts.
 
 | Row | Limit | tt | slow | fast | Source | Verdict |
 |---|---|---|---|---|---|---|
 | range_low | at most 4.9 GHz | 4.592 GHz | 4.426 GHz | 4.796 GHz | schematic | met |
 | range_high | at least 5.1 GHz | 5.432 GHz | 5.225 GHz | 5.657 GHz | schematic | met |
 | band_overlap | at least 20% | 75.5% | 73.0% | 78.0% | schematic | met |
-| static_offset | at most 10 ps | 4.84 ps | 5.22 ps | 7.71 ps | schematic, at the generated calibration (runs by hand, below) | met |
+| static_offset | at most 10 ps | 4.84 ps | 5.22 ps | 7.71 ps | schematic, at the generated calibration | met |
 | flop_offset_mismatch | within 10 ps, mean plus or minus 3 sigma | -1.21 to 0.21 ps (mean -0.50 ps) over 10 samples | | | schematic | met |
 | jitter | at most 1.5 ps, slow | | 0.049 ps | | model estimate, schematic bank, oscillator and reference buffer only | met |
 | spur | at most -40 dBc | -31.8 dBc | -32.9 dBc | -33.2 dBc | schematic, at the generated calibration | missed, listed |
@@ -36,10 +36,10 @@ Figures of every row, from the clean-clone run of `.ci/run` of commit 97557c3 (2
 | ramp_fall | 0 cycles | 0 | 0 | 0 | model | met |
 | power | at most 25 mW | 24.24 mW | | | schematic | met |
 | lock_typical | at most 20 ppm | 6.88 ppm | | | schematic, RTL in d_cosim | met |
-| lock_corners | at most 20 ppm | 3.333 ppm | 1.540 ppm | 0.128 ppm | behavioural, bench settle by hand on the work tree of the settling run's repairs (commit 062c537 and those repairs) | met |
+| lock_corners | at most 20 ppm | 3.333 ppm | 1.540 ppm | 0.128 ppm | behavioural, bench settle from its predicted code | met |
 | lock_count | 0 | 0 | 0 | 0 | schematic | met |
 | lock_sign | 0 | 0 | 0 | 2 | schematic | missed at fast, listed |
-| agreement | at most 20% | 11.97% | 2.25% (at the generated calibration, by hand in a clean clone of commit 6d1e248) | 2.96% | schematic against model | met |
+| agreement | at most 20% | 11.97% | 2.25% (at the generated calibration) | 2.96% | schematic against model | met |
 | logic_bench | 0 failed checks | 0 (49 cases, 1 listed miss) | | | RTL against the model | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL | met |
 | bringup | 0 failed checks | 0 (7 cases) | | | C and RTL against the model | met |
@@ -70,7 +70,7 @@ static_offset is the injection angle at the flop's zero, taken as the row define
 
 ## Status
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off; the last run's verdict was SIGNOFF OPEN. The whole transistor loop on ilcm_logic locks at tt from an operating point with the straps of the stored calibration: the logic enables injection at 45.9 ns, issues one hold, starts tracking at 212.3 ns, and over the last 64 reference cycles the output is 6.88 ppm off 16 fref at 24.24 mW (bench loop in the clean-clone run). The phase had not quite settled to 3 ps when that window began (settle_ns 105.8), and the logic's locked flag is still low at 520 ns, because it follows the slow gear. The logic calibrates the oscillator from cold against the model at tt, slow and fast with each corner's parameter set from bench model, and the RTL, the model's copy of the sequencer and the C bring-up agree. The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is 11.3 MHz in the band the oscillator runs in, the worst cold start at tt takes 20.03 us against 20 and some at slow do not lock, the injection angle still drifts in the ten-cycle runs, and the flop's decision is of the wrong sign at fast. Bench settle presets its code at the equilibrium it predicts from two lead decks and reaches the slow gear at every corner (3.333 / 1.540 / 0.128 ppm off at tt / slow / fast, by hand), but its zero lies 4 and 10 codes below the transistor chain's at tt and slow. The stored calibration is generated from the chain's own benches, which puts static_offset within its row at every corner (4.84 / 5.22 / 7.71 ps); the flop's lead stays outside 1.0 ps at tt and fast, where the DAC's step is uneven. The capbank layout, the logic's flow and the circuit faults are not built yet, and the repairs of the tuning element, the tank, the injector's timing and the calibration are the next work. `signoff/pending` lists each item with its reason.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off; the last run's verdict was SIGNOFF OPEN. The whole transistor loop on ilcm_logic locks at tt from an operating point with the straps of the stored calibration: the logic enables injection at 45.9 ns, issues one hold, starts tracking at 212.3 ns, and over the last 64 reference cycles the output is 6.88 ppm off 16 fref at 24.24 mW (bench loop in the clean-clone run). The phase had not quite settled to 3 ps when that window began (settle_ns 105.8), and the logic's locked flag is still low at 520 ns, because it follows the slow gear. The logic calibrates the oscillator from cold against the model at tt, slow and fast with each corner's parameter set from bench model, and the RTL, the model's copy of the sequencer and the C bring-up agree. The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is 11.3 MHz in the band the oscillator runs in, the worst cold start at tt takes 20.03 us against 20 and some at slow do not lock, the injection angle still drifts in the ten-cycle runs, and the flop's decision is of the wrong sign at fast. Bench settle presets its code at the equilibrium it predicts from two lead decks and reaches the slow gear at every corner (3.333 / 1.540 / 0.128 ppm off at tt / slow / fast), but its zero lies 4 and 10 codes below the transistor chain's at tt and slow. The stored calibration is generated from the chain's own benches, which puts static_offset within its row at every corner (4.84 / 5.22 / 7.71 ps); the flop's lead stays outside 1.0 ps at tt and fast, where the DAC's step is uneven. The capbank layout, the logic's flow and the circuit faults are not built yet, and the repairs of the tuning element, the tank, the injector's timing and the calibration are the next work. `signoff/pending` lists each item with its reason.
 
 ## Using it
 

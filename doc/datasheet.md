@@ -27,14 +27,14 @@ The analog core is `spice/core.sp` and the logic `rtl/ilcm_logic.sv`, which the 
 
 ## Results
 
-The rows of the specification from the clean-clone run of `.ci/run` of commit 97557c3 (2026-12-22), which ran `signoff run signoff/ilcm.toml` whole. Rows that are missed or not built are on `signoff/pending` with their reasons and attempts. Behavioural means bench settle's phase-domain oscillator and dividers, fitted in its own run at the corner, with the rest schematic.
+The rows of the specification from the clean-clone run of `.ci/run` of commit 3a93435 (2026-12-22), which ran `signoff run signoff/ilcm.toml` whole. Rows that are missed or not built are on `signoff/pending` with their reasons and attempts. Behavioural means bench settle's phase-domain oscillator and dividers, fitted in its own run at the corner, with the rest schematic.
 
 | Row | Limit | tt | slow | fast | Source, run |
 |---|---|---|---|---|---|
 | range_low | at most 4.9 GHz | 4.592 GHz | 4.426 GHz | 4.796 GHz | schematic, bench osc |
 | range_high | at least 5.1 GHz | 5.432 GHz | 5.225 GHz | 5.657 GHz | schematic, bench osc |
 | band_overlap | at least 20% | 75.5% | 73.0% | 78.0% | schematic, bench osc |
-| static_offset | at most 10 ps | 4.84 ps | 5.22 ps | 7.71 ps | schematic, bench locked at the generated calibration, injection angle at the flop's zero; by hand in clean clones of commits 51bbda5 (tt, fast) and 6d1e248 (slow) |
+| static_offset | at most 10 ps | 4.84 ps | 5.22 ps | 7.71 ps | schematic, bench locked at the generated calibration, injection angle at the flop's zero; in the clean-clone run of commit 3a93435 |
 | flop_offset_mismatch | within 10 ps, mean plus or minus 3 sigma | -1.21 to 0.21 ps (mean -0.50 ps) | | | schematic, bench flop, 10 samples |
 | jitter | at most 1.5 ps, slow | | 0.049 ps (estimate) | | model, bench model (schematic bank) |
 | spur | at most -40 dBc | -31.8 dBc (missed) | -32.9 dBc (missed) | -33.2 dBc (missed) | schematic, bench locked at the generated calibration, the same runs |
@@ -46,10 +46,10 @@ The rows of the specification from the clean-clone run of `.ci/run` of commit 97
 | ramp_fall | 0 cycles | 0 | 0 | 0 | model, bench model |
 | power | at most 25 mW | 24.24 mW | | | schematic, bench loop |
 | lock_typical | at most 20 ppm | 6.88 ppm | | | schematic with the RTL in d_cosim, bench loop |
-| lock_corners | at most 20 ppm | 3.333 ppm (slow gear at 1649 ns) | 1.540 ppm (1052 ns) | 0.128 ppm (1680 ns) | behavioural, bench settle from its predicted code, by hand on the work tree of commit 062c537 with the settling run's repairs |
+| lock_corners | at most 20 ppm | 3.333 ppm (slow gear at 1649 ns) | 1.540 ppm (1052 ns) | 0.128 ppm (1680 ns) | behavioural, bench settle from its predicted code |
 | lock_count | 0 | 0 | 0 | 0 | schematic, bench cycles |
 | lock_sign | 0 | 0 | 0 | 2 (missed) | schematic, bench cycles at the generated calibration, the same runs |
-| agreement | at most 20% | 11.97% | 2.25% | 2.96% | schematic against model, bench agree (slow at the generated calibration, by hand in a clean clone of commit 6d1e248) |
+| agreement | at most 20% | 11.97% | 2.25% | 2.96% | schematic against model, bench agree (slow at the generated calibration) |
 | logic_bench | 0 failed checks | 0 (49 cases, 1 listed miss) | | | RTL against the model, bench logic |
 | logic_reset | 0 unknown outputs | 0 (10 of 10 states) | | | RTL, bench reset |
 | bringup | 0 failed checks | 0 (7 cases) | | | C and RTL against the model, bench bringup |
@@ -85,9 +85,9 @@ Other figures of the same runs:
 | oscillator phase noise at 1 MHz, free running | | -114.4 dBc/Hz | | schematic, bench model (ISF and .noise, slow only) |
 | reference buffer timing noise a rising edge | | 121 fs | | schematic, bench model (.noise along the edge, slow only) |
 | fref/4 spurs at clk_out | -38.7 dBc | -45.6 dBc | -41.1 dBc | schematic, bench locked |
-| flop clock's lead on div_i, start slot, holds | +1.72 ps, -1, 1 | -0.68 ps, -1, 1 | +2.88 ps, -1, 1 | schematic, bench locked at the generated calibration, by hand in clean clones of commits 51bbda5 (tt, fast) and 6d1e248 (slow) |
+| flop clock's lead on div_i, start slot, holds | +1.72 ps, -1, 1 | -0.68 ps, -1, 1 | +2.88 ps, -1, 1 | schematic, bench locked at the generated calibration, in the clean-clone run of commit 3a93435 |
 | span of the varactors over the band step, least | 3.35 | 3.06 | 3.69 | schematic, bench osc |
-| settling run: tracking start, holds, code fitted, predicted and at the end, trim found, last 64 cycles off 16 fref | 228.4 ns, 1, 487, 467, 475, 2, 3.333 ppm | 224.0 ns, 1, 374, 361, 364, 13, 1.540 ppm | 229.8 ns, 1, 610, 573, 569, 7, 0.128 ppm | behavioural, bench settle by hand on the work tree of commit 062c537 with the settling run's repairs (bias lines from the whole chain's operating point, div_i with the transistor divider's rise) |
+| settling run: tracking start, holds, code fitted, predicted and at the end, trim found, last 64 cycles off 16 fref | 228.4 ns, 1, 487, 467, 475, 2, 3.333 ppm | 224.0 ns, 1, 374, 361, 364, 13, 1.540 ppm | 229.8 ns, 1, 610, 573, 569, 7, 0.128 ppm | behavioural, bench settle in the clean-clone run of commit 3a93435 (bias lines from the whole chain's operating point, div_i with the transistor divider's rise) |
 | settling run: flop clock's lead on div_i over the last 64 reference cycles, slow gear at | +1.14 ps, 1649 ns | -0.35 ps, 1052 ns | +2.72 ps, 1680 ns | behavioural, the same runs |
 | settling run: amplitude-to-frequency slope used (solved on the transistor lock) | -179.1 MHz/V | -85.9 MHz/V | -224.8 MHz/V | schematic oscillator and injector lock inside bench settle, the same runs |
 | loop: inj_en, tracking start, holds, code, flop clock against the divided edge, settling after tracking starts | 45.9 ns, 212.3 ns, 1, 479 to 479, +0.54 ps, 105.8 ns (the window began before the phase had settled to 3 ps) | | | schematic, bench loop |
@@ -109,7 +109,7 @@ Runs behind the settling-run findings (failure notes on the settling run's div_i
 | replica_clk's 20-80% rise in bench settle's lock run, tt / slow / fast | 106.8 / 142.8 / 79.2 ps | the same runs |
 | phase-domain div_i's 20-80% rise before the repair | 20.9 ps | bench settle at tt in the clean-clone run of commit 83e67f1 |
 | bb_flop's flip point with d leading more / less each cycle, 40 ps edges, tt, before / after the latch buffers | +0.25 / -1.75 ps, -0.25 / -0.25 ps | bench flop's deck swept both ways, by hand at commits ed9d90a and 30de40f |
-| settling run from its predicted code: code fitted, predicted and at the slow gear, tt / slow / fast | 487, 467, 475 / 374, 361, 364 / 610, 573, 569 | bench settle by hand on the work tree of commit 062c537 with the settling run's repairs |
+| settling run from its predicted code: code fitted, predicted and at the slow gear, tt / slow / fast | 487, 467, 475 / 374, 361, 364 / 610, 573, 569 | bench settle in the clean-clone run of commit 3a93435 |
 | the same: slow gear, last 64 cycles off 16 fref | 1649 ns, 3.333 ppm / 1052 ns, 1.540 ppm / 1680 ns, 0.128 ppm | the same runs, 19.96 / 15.01 / 22.17 CPU minutes |
 | the same: amplitude slope and time constant solved on the transistor lock, and from the free decay | -179.1 / -85.9 / -224.8 MHz/V, 0.777 / 0.739 / 0.709 ns; -268.0 / -150.6 / -361.4 MHz/V, 0.599 / 0.646 / 0.669 ns | the same runs |
 | settling run to 4000 ns before the repairs: slow gear, code start to end, tt / slow | 3377 ns, 487 to 468 / 2972 ns, 374 to 360 | `make settle_long` at commit 30de40f |
@@ -145,23 +145,23 @@ The whole set took 147.6 CPU minutes on one core.
 
 ## Runs
 
-CPU time is that of one corner of a bench, from the bench's own `cpu_minutes` (the children's user and system time), in the clean-clone run of `.ci/run` of commit 6feaa6b on 8 cores, where signoff ran the benches side by side, one a core, and every bench ran its own ngspice runs one after another. The share is the plan's for that bench, and each bench's `minutes` in `signoff/ilcm.toml` is at most twice it. The whole `.ci/run` took 34.1 minutes of wall time and 161.2 CPU minutes of user time. Its row figures are those of the run of commit 97557c3 that the tables above give; the commits between them change only documents, the pending list and bb_flop's crossing runs.
+CPU time is that of one corner of a bench, from the bench's own `cpu_minutes` (the children's user and system time), in the clean-clone run of `.ci/run` of commit 3a93435 on 8 cores, where signoff ran the benches side by side, one a core, and every bench ran its own ngspice runs one after another. The share is the plan's for that bench, and each bench's `minutes` in `signoff/ilcm.toml` is at most twice it. The whole `.ci/run` took 28.9 minutes of wall time and 154.0 CPU minutes of user time (1.0 of system time on top).
 
 | Bench | What it does | tt | slow | fast | Share a corner |
 |---|---|---|---|---|---|
-| osc | 16 runs of 6 ns from a kick: every band at its DAC ends | 2.98 | 2.81 | 3.15 | 5 |
-| hold | cml_div23 behind tank_buffer, 8 holds an eighth of an input cycle apart in one run | 0.58 | 0.55 | 0.74 | 1 |
+| osc | 16 runs of 6 ns from a kick: every band at its DAC ends | 1.73 | 1.75 | 1.99 | 5 |
+| hold | cml_div23 behind tank_buffer, 8 holds an eighth of an input cycle apart in one run | 0.60 | 0.55 | 0.68 | 1 |
 | flop | one transient a mismatch sample, 10 samples | not printed (a deck bench prints no CPU time) | | | 5 in all |
-| model | bands, drift, tank, injector, replica from an operating point, DAC; ISF and .noise at slow; then the model | 8.08 | 9.30 | 7.62 | 8, 10 at slow |
-| agree | tank and injector for the model, then the whole chain from an operating point with a reference step at cycle 7 | 5.40 | 6.19 | 6.21 | 7 |
-| locked | whole chain from an operating point at the stored calibration, 16 reference cycles of window | 5.1 | 5.9 | 6.1 | 7 |
-| cycles | two runs of ten reference cycles either side of the stored code | 6.1 | 7.4 | 7.6 | 9 |
-| settle | oscillator, tank, injector, replica and divider runs for the fit, bias lines from an operating point, then the settling run to 1000 ns | 11.30 | 10.72 | 11.71 | 6 aimed, 15 at most |
-| loop | whole chain with ilcm_logic's warm start from an operating point, 520 ns | 30.2 | | | 40 |
+| model | bands, drift, tank, injector, replica from an operating point, DAC; ISF and .noise at slow; then the model | 6.43 | 7.53 | 6.42 | 8, 10 at slow |
+| agree | tank and injector for the model, then the whole chain from an operating point with a reference step at cycle 7 | 4.65 | 4.70 | 5.69 | 7 |
+| locked | whole chain from an operating point at the stored calibration, 16 reference cycles of window | 3.4 | 3.3 | 4.3 | 7 |
+| cycles | two runs of ten reference cycles either side of the stored code | 5.0 | 4.8 | 6.4 | 9 |
+| settle | oscillator and tank runs, a transistor oscillator-plus-injector lock, bias lines from the whole chain's operating point, divider and lock runs, two lead decks for the predicted code, then the settling run to its slow gear and 64-cycle window | 19.20 | 14.34 | 20.40 | 16 aimed, 32 at most |
+| loop | whole chain with ilcm_logic's warm start from an operating point, 520 ns | 26.4 | | | 40 |
 | reset, logic, bringup | Icarus, cocotb against the model | 0.05, 0.85, not printed | | | 5 in all |
-| whole `.ci/run` | | 161.2, user time | | | near 225 with the flow, the layout and the faults |
+| whole `.ci/run` | | 154.0, user time | | | near 225 with the flow, the layout and the faults |
 
-The benches' own figures add up to about 157 CPU minutes, nearly all of the run's user time (`time` gave 1.0 minute of system time on top). The longest single run is bench loop (30.2 minutes). The same decks took 178.9 CPU minutes of user time in the clean-clone run of commit 97557c3 (loop 35.3, settle 13.1 to 14.6) and 144.4 in that of commit 83e67f1, so one bench's time moves by 20% or more from run to run on this machine. Every bench is within 1.3 times its share in both runs. Bench settle takes 33.7 CPU minutes over its three corners against the 18 of its aim; the cuts against the plan's shares in this run pay for the 15.7 over: loop 9.8, osc 6.1, cycles 5.9, locked 3.9, agree 3.2, hold 1.1 and model 1.0 under theirs. Bench settle stops at 1000 ns, before any gear change (listed). Run on to the gear change and its window by `make settle_long`, it took 36.8 and 32.0 CPU minutes at tt and slow, and 43.2 at fast, which reached no gear change by 4000 ns.
+The benches' own figures add up to about 151 CPU minutes, nearly all of the run's user time. The longest single run is bench loop (26.4 minutes). One bench's time moves by 20% or more from run to run on this machine (the same decks took 161.2 CPU minutes of user time in the clean-clone run of commit 6feaa6b and 178.9 in that of commit 97557c3). Bench settle now runs to its slow gear and window at every corner and takes 53.9 CPU minutes over its three corners against the 48 of its aim, 5.9 over; the shares that other benches leave unused pay for it: loop 13.6, osc 9.5, agree 6.0, locked 10.0, cycles 10.8, model 5.6 and hold 1.2 under theirs. About 6 CPU minutes a corner of bench settle go to its fits and lead decks, and its predicted code misses its own equilibrium by 3 to 8 codes (listed, settle_cpu).
 
 ## Power at typical
 
@@ -174,7 +174,7 @@ The loop figure is the whole transistor loop in lock, both supplies, from bench 
 | replica | 3.4 | `make replica`, tt (vdd only) |
 | output_buffer into 50 fF | 2.6 | `make output_buffer`, tt |
 | injector and ref_buffer | 1.1 | `make injector`, tt |
-| whole loop in lock | 24.24 | bench loop, tt, clean-clone run of commit 97557c3 |
+| whole loop in lock | 24.24 | bench loop, tt, clean-clone run of commit 3a93435 |
 | plan | 21.8 | against 25 |
 
 ## Known shortfalls
