@@ -301,16 +301,20 @@ class BandSearch:
 
 
 class LockDetect:
-    """lock_detect: back-to-back long counts while armed, each within 2 of 16384."""
+    """lock_detect: back-to-back long counts while armed, each within 2 of 16384, and a
+    slip after a run of one decision longer than slip_limit(slow_k) cycles."""
 
     def __init__(self):
         self.waiting = False
         self.lost = False
+        self.run = 0
+        self.previous = 0
+        self.slipped = False
 
     def count_start(self, arm):
         return arm and not self.waiting
 
-    def clock(self, arm, count_done, count):
+    def clock(self, arm, count_done, count, decision=0, slow_k=192):
         start = arm and not self.waiting
         self.lost = False
         if not arm:
@@ -320,6 +324,23 @@ class LockDetect:
         elif self.waiting and count_done:
             self.waiting = False
             self.lost = abs(count - MONITOR_TARGET) > 2
+
+        # slot slip
+        self.slipped = False
+        if not arm or decision != self.previous:
+            self.run = 0
+        elif self.run == slip_limit(slow_k):
+            self.run = 0
+            self.slipped = True
+        else:
+            self.run += 1
+        self.previous = decision
+
+
+def slip_limit(slow_k):
+    """Cycles of one decision after the first that end lock: about twice the longest run
+    in lock, 2 K + 12, over the model's cold starts and thermal ramps."""
+    return 4 * slow_k + 64
 
 
 FINE_COUNTS = 4
@@ -443,21 +464,22 @@ class Logic:
         search_band = self.search.band
         search_code = self.search.code
         frequency_lost = self.detect.lost
+        slipped = self.detect.slipped
         slow_gear = self.filter.slow_gear
 
         self._sequence(decision, search_done, fine_done, fine_fail, search_band,
-                       search_code, slow_gear, filter_code, frequency_lost)
+                       search_code, slow_gear, filter_code, frequency_lost, slipped)
         self.search.clock(self._search_in, self._fine_in, self._start_band_in,
                           registers.settle_wait, registers.fine_gain,
                           count_done and not arm, count)
         self.counter.clock(divider_count, counter_start, arm)
-        self.detect.clock(arm, count_done, count)
+        self.detect.clock(arm, count_done, count, decision, registers.slow_k)
         self.filter.clock(early, tracking, self._preset_in)
         self.early_sync = [early, self.early_sync[0]]
         self._outputs()
 
     def _sequence(self, decision, search_done, fine_done, fine_fail, search_band,
-                  search_code, slow_gear, filter_code, frequency_lost):
+                  search_code, slow_gear, filter_code, frequency_lost, slipped):
         registers = self.registers
         state = self.state
         pause = self.pause
@@ -529,6 +551,8 @@ class Logic:
         elif state == "LOCKED":
             if frequency_lost:
                 following = "FINE"
+            elif slipped:
+                following = "INJECT"
         elif state != "CAL_FAIL":
             following = "RESET"
         if over_limit:
@@ -545,7 +569,7 @@ class Logic:
         self.cal_fail = 1 if following == "CAL_FAIL" else 0
         if following in ("LOCKED", "RESET"):
             self.lock_lost = 0
-        elif state == "LOCKED" and following == "FINE":
+        elif state == "LOCKED" and following != "LOCKED":
             self.lock_lost = 1
         if pause:
             self.pause = pause - 1
@@ -657,6 +681,12 @@ class Logic:
 
         if state in ("TRACK", "LOCKED") and following != state:
             self.code_held = filter_code
+
+        # a slot slip aligns again from the tracked code, offset as in a warm start
+        if state == "LOCKED" and following == "INJECT":
+            self.code_base = filter_code
+            self.code_held = min(1023, filter_code + registers.align_offset)
+            self.pause = _wait_load(registers.lock_wait)
 
         if following == "RESET" and state != "RESET":
             self.holds = 0

@@ -1,5 +1,5 @@
 // Top of the ilcm logic: sequencer, band search, frequency counter, tracking filter,
-// frequency and reference monitors and the register block, all on clk_logic except the
+// lock and reference monitors and the register block, all on clk_logic except the
 // counter's and the reference monitor's div_i halves. The reference monitor's flag
 // gates inj_en, locked and lock_lost directly, because it must act while clk_logic
 // is stopped.
@@ -171,7 +171,7 @@ module ilcm_logic (
     );
 
     // monitors
-    logic frequency_lost, reference_lost, reference_lost_seen;
+    logic frequency_lost, slipped, reference_lost, reference_lost_seen;
 
     lock_detect lock_detect (
         .clk(clk_logic),
@@ -179,8 +179,11 @@ module ilcm_logic (
         .arm(monitor_arm),
         .count_done(count_done),
         .count(count),
+        .decision(decision),
+        .slow_k(slow_k),
         .count_start(monitor_start),
-        .lost(frequency_lost)
+        .lost(frequency_lost),
+        .slipped(slipped)
     );
 
     ref_monitor ref_monitor (
@@ -217,6 +220,7 @@ module ilcm_logic (
         .slow_gear(slow_gear),
         .filter_code(filter_code),
         .frequency_lost(frequency_lost),
+        .slipped(slipped),
         .reference_lost(reference_lost_seen),
         .state(state),
         .search(search),

@@ -2,7 +2,8 @@
 // with injection off, a warm start takes band, code and trim from the registers. Both
 // then enable injection, move the divider's slot by holds until the flop reads late
 // with the DAC offset, and hand the code to the tracking filter; the slow gear marks
-// lock and arms the monitors. Every waiting state has a limit that ends in CAL_FAIL.
+// lock and arms the monitors. A slot slip in lock goes back to the holds from the
+// tracked code. Every waiting state has a limit that ends in CAL_FAIL.
 
 `timescale 1ns / 1ps
 
@@ -30,6 +31,7 @@ module sequencer (
     input  logic        slow_gear,
     input  logic [9:0]  filter_code,
     input  logic        frequency_lost,
+    input  logic        slipped,
     input  logic        reference_lost,
     output logic [3:0]  state,
     output logic        search,
@@ -197,6 +199,7 @@ module sequencer (
                          else if (trim_done) state_next = TRACK;
             TRACK:       if (slow_gear) state_next = LOCKED;
             LOCKED:      if (frequency_lost || reference_lost) state_next = FINE;
+                         else if (slipped) state_next = INJECT;
             CAL_FAIL:    state_next = CAL_FAIL;
             default:     state_next = RESET;
         endcase
@@ -250,7 +253,7 @@ module sequencer (
             locked     <= state_next == LOCKED;
             cal_fail   <= state_next == CAL_FAIL;
             if (state_next == LOCKED || state_next == RESET) lock_lost <= 1'b0;
-            else if (state == LOCKED && state_next == FINE)  lock_lost <= 1'b1;
+            else if (state == LOCKED && state_next != LOCKED) lock_lost <= 1'b1;
 
             if (pause != 0) pause <= pause - 1'b1;
 
@@ -378,6 +381,14 @@ module sequencer (
 
             // code left where tracking stopped
             if ((state == TRACK || state == LOCKED) && state_next != state) code_held <= filter_code;
+
+            // Slot slip: the offset goes on at the tracked code, as in a warm start, and
+            // INJECT waits for it before the holds.
+            if (state == LOCKED && state_next == INJECT) begin
+                code_base <= filter_code;
+                code_held <= code_up(filter_code, align_offset);
+                pause     <= wait_load(lock_wait);
+            end
 
             if (state_next == RESET && state != RESET) begin
                 holds    <= '0;

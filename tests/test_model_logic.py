@@ -3,8 +3,9 @@ import dataclasses
 import pytest
 
 from model import loop
-from model.logic import BandSearch, FreqCounter, Registers, Straps, TrackFilter
+from model.logic import BandSearch, FreqCounter, Logic, LockDetect, Registers, Straps, TrackFilter, slip_limit
 from model.parameters import Parameters
+from model.plant import Plant
 
 
 def linear_bands(params, mid_ghz):
@@ -60,6 +61,81 @@ def test_preset_passes_while_disabled():
     track.clock(1, 0, 321)
     assert track.output(0, 321) == 321
     assert track.code_register == 321
+
+
+# slot slip
+
+def slip_after(detect, decisions, arm=True, slow_k=192):
+    """Clock of the first slip over a sequence of decisions, or None."""
+    for cycle, decision in enumerate(decisions):
+        detect.clock(arm, False, 0, decision, slow_k)
+        if detect.slipped:
+            return cycle
+    return None
+
+
+@pytest.mark.parametrize("slow_k", [192, 16, 1023])
+def test_slip_after_one_cycle_more_than_the_limit(slow_k):
+    # the first cycle of a run starts it, so the limit counts the repeats after it
+    assert slip_after(LockDetect(), [0, 1] + [1] * 5000, slow_k=slow_k) == 1 + slip_limit(slow_k) + 1
+
+
+def test_runs_of_the_slow_gear_in_lock_do_not_slip():
+    # 2 K + 12 cycles, the longest run in lock over the model's starts and ramps
+    run = 2 * 192 + 12
+    decisions = ([1] * run + [0] * run) * 10
+    assert slip_after(LockDetect(), decisions) is None
+
+
+def test_no_slip_while_disarmed():
+    detect = LockDetect()
+    assert slip_after(detect, [1] * 5000, arm=False) is None
+    # a run already on counts from the first armed cycle
+    assert slip_after(detect, [1] * (slip_limit(192) + 2)) == slip_limit(192)
+
+
+def run_until(plant, logic, cycles, until):
+    """Plant and logic from where they stand, one reference cycle a step, as model.loop runs them."""
+    states = []
+    for k in range(cycles):
+        clocked = plant.cycle % 4 == 0
+        if clocked:
+            logic.clock(logic.flop, plant.count)
+            states.append(logic.state)
+        early = plant.advance(logic.band, logic.dac_code, logic.inj_en, logic.hold, logic.trim)
+        if plant.cycle % 8 == 1:
+            logic.flop = early
+        if clocked and until(logic):
+            return k, states
+    return None, states
+
+
+@pytest.mark.parametrize("slots", [1, -1])
+def test_slot_slip_is_aligned_again(slots):
+    params = Parameters.typical()
+    registers = loop.registers_for(params)
+    plant = Plant(params, slot=5)
+    logic = Logic(registers, Straps(cal_valid=True, cal_band=3, cal_code=488, cal_trim=8))
+    logic.flop = 0
+    locked_at, _ = run_until(plant, logic, 20000, lambda run: run.locked)
+    assert locked_at is not None
+    run_until(plant, logic, 2000, lambda run: False)
+    assert logic.state == "LOCKED"
+
+    # the reference jumps by one output period: the divider is a slot off, the count on target
+    plant.shift_reference(slots / params.fout_hz)
+    lead = plant.lead(logic.trim)
+    assert abs(abs(lead) - 1 / params.fout_hz) < 0.5 / params.fout_hz
+    limit = 4 * (slip_limit(registers.slow_k) + 8)
+    fell, states = run_until(plant, logic, limit, lambda run: not run.locked)
+    assert fell is not None and logic.lock_lost and logic.state == "INJECT"
+    assert "FINE" not in states
+
+    relocked, states = run_until(plant, logic, 20000, lambda run: run.locked)
+    assert relocked is not None and (fell + relocked) / params.fref_hz < 20e-6
+    assert "ALIGN" in states and "FINE" not in states and "BAND_SEARCH" not in states
+    assert not logic.lock_lost
+    assert -0.5 / params.fout_hz < plant.lead(logic.trim) <= 0.5 / params.fout_hz
 
 
 # counters and fine acquisition

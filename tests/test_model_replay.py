@@ -12,8 +12,13 @@ ROOT = Path(__file__).parent.parent
 BENCH = Path(__file__).parent / "cases" / "model_replay_tb.sv"
 
 
-def closed_loop(params, cycles, slot=0, straps=None, registers=None):
-    """The model's own run, with the plant's waveforms kept for the RTL."""
+def closed_loop(params, cycles, slot=0, straps=None, registers=None, hit_at=None):
+    """The model's own run, with the plant's waveforms kept for the RTL.
+
+    hit_at delays the reference by one output period at that reference cycle, which
+    leaves the divider one slot behind. The divider then repeats a quarter it has
+    already passed, which moves no Johnson state and no count.
+    """
     plant = Plant(params, slot=slot)
     logic = Logic(registers, straps)
     period_fs = round(1e15 / params.fref_hz)
@@ -24,6 +29,8 @@ def closed_loop(params, cycles, slot=0, straps=None, registers=None):
             logic.clock(flop, plant.count)
             outputs.append([k, STATES.index(logic.state), logic.band, logic.dac_code, logic.trim,
                             logic.inj_en, logic.hold, logic.locked, logic.cal_fail])
+        if k == hit_at:
+            plant.shift_reference(-1.0 / params.fout_hz)
         edges, early = plant.step(logic.band, logic.dac_code, logic.inj_en, logic.hold, logic.trim)
         for time, index in edges:
             at = k * period_fs + round((time - params.divider_delay_s) * 1e15)
@@ -59,19 +66,23 @@ def replay(simulator, name, period_fs, events, edges, registers, straps):
     return [[int(field) for field in line.split()] for line in record.read_text().splitlines()]
 
 
-@pytest.mark.parametrize("name, fref_hz, slot, cycles, warm, final", [
-    ("cold", 312.5e6, 0, 12000, False, "LOCKED"),
-    ("cold_low", 306.25e6, 5, 12000, False, "LOCKED"),
-    ("cold_secant", 317.0e6, 11, 12000, False, "LOCKED"),
-    ("outside", 250e6, 0, 6000, False, "CAL_FAIL"),
-    ("warm", 312.5e6, 7, 3000, True, "LOCKED"),
+@pytest.mark.parametrize("name, fref_hz, slot, cycles, warm, final, hit_at", [
+    ("cold", 312.5e6, 0, 12000, False, "LOCKED", None),
+    ("cold_low", 306.25e6, 5, 12000, False, "LOCKED", None),
+    ("cold_secant", 317.0e6, 11, 12000, False, "LOCKED", None),
+    ("outside", 250e6, 0, 6000, False, "CAL_FAIL", None),
+    ("warm", 312.5e6, 7, 3000, True, "LOCKED", None),
+    ("slot_slip", 312.5e6, 7, 9000, True, "LOCKED", 3001),
 ])
-def test_logic_matches_the_rtl_edge_for_edge(simulator, name, fref_hz, slot, cycles, warm, final):
+def test_logic_matches_the_rtl_edge_for_edge(simulator, name, fref_hz, slot, cycles, warm, final, hit_at):
     params = Parameters.typical().replace(fref_hz=fref_hz)
     registers = Registers()
     straps = Straps(cal_valid=warm, cal_band=3, cal_code=488 if warm else 512, cal_trim=8)
-    period_fs, events, outputs = closed_loop(params, cycles, slot, straps, registers)
+    period_fs, events, outputs = closed_loop(params, cycles, slot, straps, registers, hit_at)
     assert STATES[outputs[-1][1]] == final
+    if hit_at is not None:
+        after = [STATES[row[1]] for row in outputs if row[0] > hit_at]
+        assert after[0] == "LOCKED" and "ALIGN" in after, "the slip was not realigned"
     recorded = replay(simulator, name, period_fs, events, len(outputs), registers, straps)
     assert len(recorded) == len(outputs)
     for ours, theirs in zip(outputs, recorded):

@@ -12,6 +12,7 @@ import cocotb
 
 sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parents[2])]
 from link import CYCLES_PER_TICK, Link, reset  # noqa: E402
+from model.logic import Registers, slip_limit  # noqa: E402
 from model.parameters import load_corner_sets  # noqa: E402
 from model.plant import Plant  # noqa: E402
 
@@ -33,6 +34,10 @@ COUNT_TARGET = 1024
 COUNT_WINDOW = 64
 COUNT_TOLERANCE = 1.5
 OUTSIDE_HZ = 100e6
+# a slip ends lock once the run of one decision passes the limit, which the hit's own
+# decisions reach within a few cycles (flop clock, retiming and the monitor's register)
+SLIP_LIMIT = slip_limit(Registers().slow_k)
+SLIP_CYCLES = SLIP_LIMIT + 16
 
 STATES = ["RESET", "START", "BAND_SEARCH", "FINE", "INJECT", "ALIGN", "CENTRE", "TRACK", "LOCKED",
           "CAL_FAIL"]
@@ -120,7 +125,8 @@ async def until_locked(link, limit_us):
 
 
 class Watch:
-    """Counts clk_logic cycles in which the logic or the plant is out of lock."""
+    """Counts clk_logic cycles in which the logic or the plant is out of lock, and the
+    longest run of one retimed decision."""
 
     def __init__(self, link):
         self.band = link.drive.band
@@ -130,6 +136,10 @@ class Watch:
         self.band_moves = 0
         self.failed = 0
         self.offsets = []
+        self.decision = link.dut.dut.decision
+        self.previous = None
+        self.run = 0
+        self.longest_run = 0
         link.watchers.append(self)
 
     def __call__(self, link):
@@ -140,6 +150,10 @@ class Watch:
         self.band_moves += drive.band != self.band
         self.failed += drive.cal_fail
         self.offsets.append(link.plant.offset_hz)
+        decision = str(self.decision.value)
+        self.run = self.run + 1 if decision == self.previous else 1
+        self.previous = decision
+        self.longest_run = max(self.longest_run, self.run)
 
 
 async def hold_lock(case, link, microseconds=HOLD_US, after=""):
@@ -156,6 +170,8 @@ async def hold_lock(case, link, microseconds=HOLD_US, after=""):
     case.check("lock held" + suffix, watch.logic_out == 0 and watch.lost == 0 and watch.failed == 0,
                f"{watch.logic_out} cycles unlocked, {watch.lost} with lock_lost in {microseconds} us")
     case.check("plant locked" + suffix, watch.plant_out == 0, f"{watch.plant_out} cycles out of lock")
+    case.check("decision runs below the slip limit" + suffix, watch.longest_run <= SLIP_LIMIT,
+               f"longest {watch.longest_run} cycles against {SLIP_LIMIT}")
     tail = watch.offsets[len(watch.offsets) // 2:]
     mean = sum(tail) / len(tail)
     case.check("centred within the spur budget" + suffix, abs(mean) <= SPUR_RATIO * plant.fref,
@@ -439,6 +455,8 @@ async def thermal_ramp(dut, direction):
     case.check("locked through the ramp", watch.logic_out == 0 and watch.lost == 0 and watch.failed == 0,
                f"{watch.logic_out} cycles unlocked, {watch.lost} with lock_lost, ended at {plant.temperature:.1f} C")
     case.check("plant locked through the ramp", watch.plant_out == 0, f"{watch.plant_out} cycles out of lock")
+    case.check("decision runs below the slip limit through the ramp", watch.longest_run <= SLIP_LIMIT,
+               f"longest {watch.longest_run} cycles against {SLIP_LIMIT}")
     case.check("start band kept", watch.band_moves == 0, f"band {link.drive.band}, code {link.drive.code}")
     worst = max(abs(offset) for offset in watch.offsets)
     case.check("offset within the lock range", worst < plant.fl, f"worst {worst / 1e6:.2f} MHz")
@@ -470,4 +488,41 @@ async def gear_change(dut, extra):
         track_us = (link.ticks - entered["track"]) * CYCLES_PER_TICK / link.fref * 1e6
         case.check("gear change within 2 us of tracking", track_us <= GEAR_CHANGE_US, f"{track_us:.2f} us")
         await hold_lock(case, link)
+    case.done()
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS, side=["ahead", "behind"])
+async def slot_slip(dut, corner, side):
+    case = Case(f"slot_slip {corner} one slot {side}")
+    plant, link, locked_us = await cold_start_checks(case, dut, SETS[corner])
+    if locked_us is None:
+        case.done()
+        return
+
+    # The reference jumps by one output period, faster than the lock can follow, so the
+    # oscillator keeps its phase and the divider is left one slot ahead or behind.
+    alignments = Alignments(dut, link)
+    states = set()
+
+    def visited(run):
+        states.add(state(dut))
+
+    link.watchers.append(visited)
+    plant.shift_reference((1 if side == "ahead" else -1) / plant.fout)
+    begin = link.ticks
+    await link.run(SLIP_CYCLES, until=lambda run: not run.drive.locked)
+    case.check(f"locked low within {SLIP_CYCLES} cycles of the hit", not link.drive.locked,
+               f"{link.ticks - begin} cycles, {(link.ticks - begin) * CYCLES_PER_TICK / link.fref * 1e6:.1f} us, "
+               f"lock_lost {link.drive.lock_lost}, state {state(dut)}")
+    await link.run(ticks(link, RELOCK_US) - (link.ticks - begin),
+                   until=lambda run: run.drive.locked and not run.drive.lock_lost and run.plant.locked)
+    relock_us = (link.ticks - begin) * CYCLES_PER_TICK / link.fref * 1e6
+    case.check("locked again within 20 us of the hit", link.drive.locked and not link.drive.lock_lost,
+               f"{relock_us:.1f} us, state {state(dut)}")
+    case.check("aligned again by holds, no band search", "ALIGN" in states and not states & {"BAND_SEARCH", "FINE"},
+               "states " + ", ".join(sorted(states)))
+    link.watchers.remove(visited)
+    alignments.check(case, link, "after the slip")
+    await hold_lock(case, link, after="after the slip")
     case.done()

@@ -8,7 +8,7 @@ The logic (`rtl/ilcm_logic.sv`) brings the oscillator into lock and keeps it the
 | band_search | binary band search and fine acquisition by count, with injection off |
 | freq_counter | 1.25 GHz cycles over 256 or 4096 reference cycles |
 | track_filter | fast and slow gear from the flop's decisions to the DAC code |
-| lock_detect | frequency monitor in LOCKED |
+| lock_detect | frequency and slot-slip monitor in LOCKED |
 | ref_monitor | reference monitor in the div_i domain |
 | registers | register bus, reset values from the straps |
 
@@ -56,7 +56,11 @@ In LOCKED the frequency counter runs back-to-back windows of 4096 reference cycl
 
 The reference monitor watches a flop that clk_logic toggles every cycle. Its div_i side resynchronizes the toggle and counts div_i cycles between toggles. In lock a toggle arrives every 4 div_i cycles. After 11 quiet cycles beyond the synchronizer the flag rises, 15 div_i cycles after the last clk_logic edge in the monitor testbench. The flag clears `locked`, sets `lock_lost` and drops `inj_en` directly, since the sequencer has no clock while the reference is gone.
 
-Either monitor makes the sequencer leave LOCKED for FINE in the current band, which first takes a count at code 512 and then proceeds as a cold start's fine acquisition. `lock_lost` stays set until LOCKED is reached again. CAL_FAIL drops injection and holds band and code until reset or a write of CTRL.START. Illegal state encodings go to RESET.
+A slot slip is a different kind of loss. A reference phase hit, or a supply step near the lock edge, can move the divider to a neighbouring slot while the oscillator stays locked, so the output is still exactly 16 fref and no count sees it. The flop then reads one sign only, and the slow gear would walk the code towards the lock edge with `locked` high until the oscillator slips there. lock_detect therefore also counts clk_logic cycles of one retimed decision. In lock the slow gear turns the decision over at least every few SLOW_K cycles: the longest run we found in the model's cold starts and 1 ms thermal ramps with the tt, slow and fast sets is 2 SLOW_K + 12 cycles (396 at the default SLOW_K of 192), and the logic bench's holds of lock agree (394 at most, in the rising ramp). A run of more than 4 SLOW_K + 64 cycles (832 by default, 10.6 us at 312.5 MHz) is taken as a slip. The sequencer then clears `locked`, sets `lock_lost` and goes to INJECT with the alignment offset added to the tracked code, as a warm start does, so ALIGN finds the slot again by holds and TRACK continues from the tracked code. No band search or count is needed.
+
+For example, in the logic bench at tt a hit that leaves the divider a slot ahead clears `locked` 8.8 us after the hit, and one hold brings lock back at 10.4 us. A slot behind reads late, so it needs nearly a whole turn of holds and relocks at 13.5 us. The bench holds every slip case to 848 cycles from the hit to `locked` low and 20 us to lock again.
+
+Either the frequency monitor or the reference monitor makes the sequencer leave LOCKED for FINE in the current band, which first takes a count at code 512 and then proceeds as a cold start's fine acquisition. `lock_lost` stays set until LOCKED is reached again. CAL_FAIL drops injection and holds band and code until reset or a write of CTRL.START. Illegal state encodings go to RESET.
 
 ## Frequency counter
 
@@ -70,6 +74,8 @@ DECISION_WAIT of 4 after a hold assumes the flop clock falls just after a clk_lo
 
 At LATENCY 9 the gear rule asks for 4 sign changes in 64 decisions, which a slow beat can also show. The frequency monitor is then the guard.
 
+The slip limit rests on the model's frequency tables, which have no flat DAC stretch. On a stretch where one code barely moves the angle, or in a temperature ramp faster than the slow gear's slope, a run in lock can pass the limit. The sequencer then aligns a slot that was right all along, which costs a whole turn of holds (the first read is late) and `locked` is low for a few microseconds, but the slot is kept.
+
 ## Verification
 
 | Check | Command | What it shows |
@@ -77,6 +83,7 @@ At LATENCY 9 the gear rule asks for 4 sign changes in 64 decisions, which a slow
 | RTL tests | `python3 -m pytest -q tests/test_rtl.py tests/test_registers.py` | track_filter cases, frequency counts at known periods and at fraction boundaries, reference stop, register reset values and read-back, header up to date, synthesis without latches |
 | reset bench | `python3 benches/reset.py` | every sequencer state reached in Icarus with the behavioural plant of tests/rtl/plant.sv, reset asserted in each, outputs counted for x and z |
 | d_cosim bench | `python3 benches/logic_cosim.py` | the co-simulated logic behind the kit's buffers against the same RTL alone in Icarus, cycle by cycle |
+| logic bench | `python3 benches/logic.py` | the logic in Icarus around the model's plant with the tt, slow and fast sets: cold and warm starts, every starting slot, reference loss, frequency steps, thermal ramps, one-slot phase hits after lock, and the longest run of one decision in lock against the slip limit |
 | loop bench | `python3 benches/loop.py` | the whole transistor loop at tt, warm start from the stored calibration and an operating point with the tank kicked |
 
 The behavioural plant steps Adler's equation every 100 ps with a lock range of 19 MHz and 0.3 MHz per LSB, places the replica clock just after a clk_logic edge and swallows an output cycle 0.5 ns after a hold rises. It is a test fixture and carries none of the characterised figures.
