@@ -409,6 +409,7 @@ class Logic:
         self.lock_lost = 0
         self.cal_fail = 0
         self.holds = 0
+        self.slips = 0
         self._outputs()
 
     # combinational outputs of the sequencer
@@ -687,7 +688,9 @@ class Logic:
             self.code_base = filter_code
             self.code_held = min(1023, filter_code + registers.align_offset)
             self.pause = _wait_load(registers.lock_wait)
+            self.slips = min(7, self.slips + 1)
 
         if following == "RESET" and state != "RESET":
             self.holds = 0
+            self.slips = 0
             self.cal_fail = 0

@@ -65,6 +65,7 @@ module ilcm_logic (
     logic        locked_state, lock_lost_state, cal_fail_state, inj_en_state;
     logic        slow_gear;
     logic [4:0]  holds;
+    logic [2:0]  slips;
     logic [15:0] count;
     logic        band_write, code_write, trim_write;
     logic [2:0]  start_band;
@@ -94,6 +95,7 @@ module ilcm_logic (
         .cal_fail(cal_fail),
         .slow_gear(slow_gear),
         .holds(holds),
+        .slips(slips),
         .dac_code(dac_code),
         .count(count),
         .restart(restart),
@@ -239,6 +241,7 @@ module ilcm_logic (
         .lock_lost(lock_lost_state),
         .cal_fail(cal_fail_state),
         .holds(holds),
+        .slips(slips),
         .band_write(band_write),
         .code_write(code_write),
         .trim_write(trim_write)

@@ -30,6 +30,7 @@ module registers (
     input  logic        cal_fail,
     input  logic        slow_gear,
     input  logic [4:0]  holds,
+    input  logic [2:0]  slips,
     input  logic [9:0]  dac_code,
     input  logic [15:0] count,
 
@@ -164,7 +165,7 @@ module registers (
     always_comb begin
         case (reg_addr)
             CTRL:         read_value = {13'd0, centre_enable, warm, 1'b0};
-            STATUS:       read_value = {3'd0, holds, slow_gear, cal_fail, lock_lost, locked, state};
+            STATUS:       read_value = {slips, holds, slow_gear, cal_fail, lock_lost, locked, state};
             BAND:         read_value = {13'd0, band};
             CODE:         read_value = {6'd0, code};
             TRIM:         read_value = {12'd0, trim};

@@ -50,6 +50,7 @@ module sequencer (
     output logic        lock_lost,
     output logic        cal_fail,
     output logic [4:0]  holds,
+    output logic [2:0]  slips,
     output logic        band_write,
     output logic        code_write,
     output logic        trim_write
@@ -236,6 +237,7 @@ module sequencer (
             lock_lost           <= 1'b0;
             cal_fail            <= 1'b0;
             holds               <= '0;
+            slips               <= '0;
             band_write          <= 1'b0;
             code_write          <= 1'b0;
             trim_write          <= 1'b0;
@@ -388,10 +390,12 @@ module sequencer (
                 code_base <= filter_code;
                 code_held <= code_up(filter_code, align_offset);
                 pause     <= wait_load(lock_wait);
+                if (slips != 3'd7) slips <= slips + 1'b1;
             end
 
             if (state_next == RESET && state != RESET) begin
                 holds    <= '0;
+                slips    <= '0;
                 cal_fail <= 1'b0;
             end
         end

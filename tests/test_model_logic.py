@@ -134,7 +134,7 @@ def test_slot_slip_is_aligned_again(slots):
     relocked, states = run_until(plant, logic, 20000, lambda run: run.locked)
     assert relocked is not None and (fell + relocked) / params.fref_hz < 20e-6
     assert "ALIGN" in states and "FINE" not in states and "BAND_SEARCH" not in states
-    assert not logic.lock_lost
+    assert not logic.lock_lost and logic.slips == 1
     assert -0.5 / params.fout_hz < plant.lead(logic.trim) <= 0.5 / params.fout_hz
 
 

@@ -522,6 +522,8 @@ async def slot_slip(dut, corner, side):
                f"{relock_us:.1f} us, state {state(dut)}")
     case.check("aligned again by holds, no band search", "ALIGN" in states and not states & {"BAND_SEARCH", "FINE"},
                "states " + ", ".join(sorted(states)))
+    slips = dut.dut.slips.value.to_unsigned()
+    case.check("one slip in STATUS.SLIPS", slips == 1, f"SLIPS {slips}")
     link.watchers.remove(visited)
     alignments.check(case, link, "after the slip")
     await hold_lock(case, link, after="after the slip")

@@ -56,7 +56,7 @@ In LOCKED the frequency counter runs back-to-back windows of 4096 reference cycl
 
 The reference monitor watches a flop that clk_logic toggles every cycle. Its div_i side resynchronizes the toggle and counts div_i cycles between toggles. In lock a toggle arrives every 4 div_i cycles. After 11 quiet cycles beyond the synchronizer the flag rises, 15 div_i cycles after the last clk_logic edge in the monitor testbench. The flag clears `locked`, sets `lock_lost` and drops `inj_en` directly, since the sequencer has no clock while the reference is gone.
 
-A slot slip is a different kind of loss. A reference phase hit, or a supply step near the lock edge, can move the divider to a neighbouring slot while the oscillator stays locked, so the output is still exactly 16 fref and no count sees it. The flop then reads one sign only, and the slow gear would walk the code towards the lock edge with `locked` high until the oscillator slips there. lock_detect therefore also counts clk_logic cycles of one retimed decision. In lock the slow gear turns the decision over at least every few SLOW_K cycles: the longest run we found in the model's cold starts and 1 ms thermal ramps with the tt, slow and fast sets is 2 SLOW_K + 12 cycles (396 at the default SLOW_K of 192), and the logic bench's holds of lock agree (394 at most, in the rising ramp). A run of more than 4 SLOW_K + 64 cycles (832 by default, 10.6 us at 312.5 MHz) is taken as a slip. The sequencer then clears `locked`, sets `lock_lost` and goes to INJECT with the alignment offset added to the tracked code, as a warm start does, so ALIGN finds the slot again by holds and TRACK continues from the tracked code. No band search or count is needed.
+A slot slip is a different kind of loss. A reference phase hit, or a supply step near the lock edge, can move the divider to a neighbouring slot while the oscillator stays locked, so the output is still exactly 16 fref and no count sees it. The flop then reads one sign only, and the slow gear would walk the code towards the lock edge with `locked` high until the oscillator slips there. lock_detect therefore also counts clk_logic cycles of one retimed decision. In lock the slow gear turns the decision over at least every few SLOW_K cycles: the longest run we found in the model's cold starts and 1 ms thermal ramps with the tt, slow and fast sets is 2 SLOW_K + 12 cycles (396 at the default SLOW_K of 192), and the logic bench's holds of lock agree (394 at most, in the rising ramp). A run of more than 4 SLOW_K + 64 cycles (832 by default, 10.6 us at 312.5 MHz) is taken as a slip. The sequencer then clears `locked`, sets `lock_lost`, counts the slip in STATUS.SLIPS and goes to INJECT with the alignment offset added to the tracked code, as a warm start does, so ALIGN finds the slot again by holds and TRACK continues from the tracked code. No band search or count is needed.
 
 For example, in the logic bench at tt a hit that leaves the divider a slot ahead clears `locked` 8.8 us after the hit, and one hold brings lock back at 10.4 us. A slot behind reads late, so it needs nearly a whole turn of holds and relocks at 13.5 us. The bench holds every slip case to 848 cycles from the hit to `locked` low and 20 us to lock again.
 

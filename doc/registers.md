@@ -17,6 +17,7 @@ The straps give the reset values of WARM, BAND, CODE and TRIM, so a part with a 
 | 0x1 | STATUS | RO | CAL_FAIL | 6 | 0 | the `cal_fail` output |
 | 0x1 | STATUS | RO | SLOW_GEAR | 7 | 0 | tracking filter in its slow gear |
 | 0x1 | STATUS | RO | HOLDS | 12:8 | 0 | holds issued by the last slot alignment |
+| 0x1 | STATUS | RO | SLIPS | 15:13 | 0 | slot slips that ended LOCKED since reset or CTRL.START, held at 7 |
 | 0x2 | BAND | RW | BAND | 2:0 | cal_band | capacitor bank band, 0 highest frequency |
 | 0x3 | CODE | RW | CODE | 9:0 | cal_code | DAC code to start tracking from |
 | 0x4 | TRIM | RW | TRIM | 3:0 | cal_trim | replica trim, 0 shortest delay |
