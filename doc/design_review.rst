@@ -120,8 +120,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - 22
      - major
      - A slot slip after locked keeps the output at exactly 16·fref, so no count sees it, and the slow gear walks the offset to the lock edge with locked high.
-     - lock_detect clears locked after a run of same-sign decisions longer than the slow gear makes in lock, and the sequencer aligns the slot again.
-     - Not made yet. Listed (slot_slip).
+     - Made: lock_detect counts the clk_logic cycles in LOCKED over which the flop's decision keeps one sign, and a run longer than 4·SLOW_K + 64 cycles (832 at the default SLOW_K of 192, about twice the longest run of 396 found in lock in the model's cold starts and thermal ramps at tt, slow and fast) ends lock. The sequencer clears locked, sets lock_lost, and aligns the slot again by holds from the tracked code, with no band search; STATUS.SLIPS counts the slips. TRACK going back to alignment when the fast gear runs far from its start is not made (listed, align_offset).
+     - Bench ``logic``: six slot_slip cases, a one-slot phase hit ahead and behind after locked at tt, slow and fast (locked falls within 848 cycles, alignment by holds ends on the right slot, SLIPS reads 1, lock again within 20 us); against the RTL before the change all six failed. ``tests/test_model_logic.py`` and the model's replay against the RTL through a slip (failure note on the slot slip held locked).
    * - 23
      - major
      - The CI budget added up to 217 CPU minutes, but the loop needs about 390 ns from reset through one hold and the 64-cycle window (about 44 minutes, not 32), and a settling run with transistor injector, replica, flop and DAC could not be assumed at 6 minutes.

@@ -50,7 +50,7 @@ The rows of the specification from the clean-clone run of `.ci/run` of commit 3a
 | lock_count | 0 | 0 | 0 | 0 | schematic, bench cycles |
 | lock_sign | 0 | 0 | 0 | 2 (missed) | schematic, bench cycles at the generated calibration, the same runs |
 | agreement | at most 20% | 11.97% | 2.25% | 2.96% | schematic against model, bench agree (slow at the generated calibration) |
-| logic_bench | 0 failed checks | 0 (49 cases, 1 listed miss) | | | RTL against the model, bench logic |
+| logic_bench | 0 failed checks | 0 (55 cases, 1 listed miss) | | | RTL against the model, bench logic |
 | logic_reset | 0 unknown outputs | 0 (10 of 10 states) | | | RTL, bench reset |
 | bringup | 0 failed checks | 0 (7 cases) | | | C and RTL against the model, bench bringup |
 | setup_slack, hold_slack, route_violations | | not built | | | |
