@@ -394,13 +394,23 @@ def lock_deck(corner, fit, bias, reference_start, stop):
     period = 1 / corner.fref
     t0 = reference_start + GUESS_DELAY
     gate = f"0.5-0.5*tanh((t-{SHUT:.4e})/50p)"
-    ctrl = " ".join(ngrun.bus("ctrl", 16))
-    levels = dac_levels(fit["code"], corner.vdd_logic)
-    ctrl_sources = "\n".join(f"vctrl{line} ctrl{line} 0 {level:.5f}" for line, level in enumerate(levels))
     sweep = SHUT + 0.75 * period
-    return f"""* lock run at {corner.name}: fitted tank, transistor injector and replica
+    return fixed_code_deck(
+        corner, fit, bias, reference_start, fit["code"],
+        f"lock run at {corner.name}: fitted tank, transistor injector and replica",
+        phase_parameters(corner, fit, t0, 0.0, 0, WINDOW_CENTRE, GUESS_HALF, gate),
+        "vdd_logic", "0", trim_sources(corner, sweep), "trim3 trim2 trim1 trim0", "lock.txt", stop)
+
+
+def fixed_code_deck(corner, fit, bias, reference_start, code, title, parameters, enable, psi, trim_lines, trim_nets,
+                    record, stop):
+    """Phase-domain tank at a fixed code with the transistor reference path, injector, replica and flop."""
+    ctrl = " ".join(ngrun.bus("ctrl", 16))
+    ctrl_sources = "\n".join(f"vctrl{line} ctrl{line} 0 {level:.5f}"
+                             for line, level in enumerate(dac_levels(code, corner.vdd_logic)))
+    return f"""* {title}
 {ngrun.header(corner)}{ngrun.SOA_LINES}{ngrun.cells(["ref_buffer", "injector", "tspc_div4", "replica", "bb_flop"])}.include "{ngrun.STDCELLS}"
-{phase_parameters(corner, fit, t0, 0.0, 0, WINDOW_CENTRE, GUESS_HALF, gate)}
+{parameters}
 * supplies ramp in 2 ns and the run starts with uic
 vdd vdd 0 pwl(0 0 2n {{vdd}})
 vddl vdd_logic 0 pwl(0 0 2n {{vdd_logic}})
@@ -410,20 +420,20 @@ xlogicdiv ref_clk gnd clk_logic clk_logic_q vdd_logic gnd tspc_div4
 {ngrun.driven("inj_en", f"0 0 {INJECT * 1e9:.3f}n 0 {INJECT * 1e9 + 0.05:.3f}n {corner.vdd_logic}")}
 xinj ref_clk inj_en inj_p inj_n pulse_centre ib_inj vdd vdd_logic gnd injector
 
-* static code at the start, its varactor lines at their settled levels
+* static code, its varactor lines at their settled levels
 {ctrl_sources}
-{oscillator_instance(ctrl, "vdd_logic")}xtie_hold hold vdd_logic gnd sg13g2_tielo
+{oscillator_instance(ctrl, enable)}xtie_hold hold vdd_logic gnd sg13g2_tielo
 xtie_rst rst vdd_logic gnd sg13g2_tielo
-{gate_levels(corner, fit["code"])}
-.ic v(psi)=0 v(amp)={fit["amplitude_v"]:.5f}
+{gate_levels(corner, code)}
+.ic v(psi)={psi} v(amp)={fit["amplitude_v"]:.5f}
 
-{trim_sources(corner, sweep)}
-xrep pulse_centre replica_clk trim3 trim2 trim1 trim0 ib_cml vdd vdd_logic gnd replica
+{trim_lines}
+xrep pulse_centre replica_clk {trim_nets} ib_cml vdd vdd_logic gnd replica
 xflop div_i replica_clk early vdd_logic gnd bb_flop
 {pace()}.options klu xtrtol=2 method=gear
 .control
 tran 2p {stop:.6e} 0 {MAX_STEP} uic
-wrdata lock.txt v(ref_in) v(pulse_centre) v(replica_clk) v(div_i) v(psi) v(fdev) v(xosc.drive) v(xosc.win) v(amp)
+wrdata {record} v(ref_in) v(pulse_centre) v(replica_clk) v(div_i) v(psi) v(fdev) v(xosc.drive) v(xosc.win) v(amp)
 .endc
 .end
 """
@@ -514,38 +524,12 @@ def lock_figures(corner, wave, reference_start):
 def lead_deck(corner, fit, bias, delay, rise, chosen, reference_start, code, stop):
     """The settling run's oscillator, dividers, window, start and trim at a fixed code, with no logic."""
     t0 = reference_start + chosen["pulse_offset_s"]
-    ctrl = " ".join(ngrun.bus("ctrl", 16))
-    ctrl_sources = "\n".join(f"vctrl{line} ctrl{line} 0 {level:.5f}"
-                             for line, level in enumerate(dac_levels(code, corner.vdd_logic)))
     trim_nets, trim_ties = ngrun.ties("trim", chosen["trim"], 4)
-    return f"""* lead at code {code} at {corner.name}: the settling run's phase-domain tank held at one code
-{ngrun.header(corner)}{ngrun.SOA_LINES}{ngrun.cells(["ref_buffer", "injector", "tspc_div4", "replica", "bb_flop"])}.include "{ngrun.STDCELLS}"
-{phase_parameters(corner, fit, t0, delay, START_SLOT, WINDOW_CENTRE, WINDOW_HALF, "1", sharpness(corner, rise))}
-* supplies ramp in 2 ns and the run starts with uic
-vdd vdd 0 pwl(0 0 2n {{vdd}})
-vddl vdd_logic 0 pwl(0 0 2n {{vdd_logic}})
-{bias_sources(bias)}{reference_source(corner, (), reference_start)}
-xref ref_in ref_clk vdd_logic gnd ref_buffer
-xlogicdiv ref_clk gnd clk_logic clk_logic_q vdd_logic gnd tspc_div4
-{ngrun.driven("inj_en", f"0 0 {INJECT * 1e9:.3f}n 0 {INJECT * 1e9 + 0.05:.3f}n {corner.vdd_logic}")}
-xinj ref_clk inj_en inj_p inj_n pulse_centre ib_inj vdd vdd_logic gnd injector
-
-{ctrl_sources}
-{oscillator_instance(ctrl, "inj_en")}xtie_hold hold vdd_logic gnd sg13g2_tielo
-xtie_rst rst vdd_logic gnd sg13g2_tielo
-{gate_levels(corner, code)}
-.ic v(psi)={START_ERROR} v(amp)={fit["amplitude_v"]:.5f}
-
-{trim_ties}
-xrep pulse_centre replica_clk {trim_nets} ib_cml vdd vdd_logic gnd replica
-xflop div_i replica_clk early vdd_logic gnd bb_flop
-{pace()}.options klu xtrtol=2 method=gear
-.control
-tran 2p {stop:.6e} 0 {MAX_STEP} uic
-wrdata lead.txt v(ref_in) v(pulse_centre) v(replica_clk) v(div_i) v(psi) v(fdev) v(xosc.drive) v(xosc.win) v(amp)
-.endc
-.end
-"""
+    return fixed_code_deck(
+        corner, fit, bias, reference_start, code,
+        f"lead at code {code} at {corner.name}: the settling run's phase-domain tank held at one code",
+        phase_parameters(corner, fit, t0, delay, START_SLOT, WINDOW_CENTRE, WINDOW_HALF, "1", sharpness(corner, rise)),
+        "inj_en", f"{START_ERROR}", trim_ties, trim_nets, "lead.txt", stop)
 
 
 def wrapped_mean(values, period):
