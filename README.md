@@ -40,7 +40,7 @@ Figures of every row, from the clean-clone run of `.ci/run` of commit 3a93435 (2
 | lock_count | 0 | 0 | 0 | 0 | schematic | met |
 | lock_sign | 0 | 0 | 0 | 2 | schematic | missed at fast, listed |
 | agreement | at most 20% | 11.97% | 2.25% (at the generated calibration) | 2.96% | schematic against model | met |
-| logic_bench | 0 failed checks | 0 (55 cases, 1 listed miss) | | | RTL against the model | met |
+| logic_bench | 0 failed checks | 0 (55 cases, 1 listed miss, clean-clone run of commit 31b17bd) | | | RTL against the model | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL | met |
 | bringup | 0 failed checks | 0 (7 cases) | | | C and RTL against the model | met |
 | setup_slack, hold_slack, route_violations | | | | | | not built, listed |
