@@ -8,6 +8,8 @@ WINDOW = 64
 MONITOR_WINDOW = 1024
 # a whole turn of the 16 slots and one more, as the RTL
 MAX_HOLDS = 17
+# half of fL_min (15 MHz) in sixteenths of a fine count (4.88 MHz at the output)
+HALF_LOCK_RANGE = 25
 
 
 @dataclasses.dataclass
@@ -16,7 +18,6 @@ class Registers:
     settle_wait: int = 4
     fine_gain: int = 16
     lock_wait: int = 4
-    align_offset: int = 32
     decision_wait: int = 4
     centre: bool = True
     centre_limit: int = 1024
@@ -180,6 +181,19 @@ class BandSearch:
     @property
     def count_start(self):
         return self.phase == "SETTLE" and self.settle_left == 0
+
+    # last step, for the sequencer's alignment offset
+    @property
+    def stepped(self):
+        return not self.first_step
+
+    @property
+    def code_step(self):
+        return abs(self.code - self.code_previous)
+
+    @property
+    def count_step(self):
+        return abs(self.error - self.error_previous) & 0x1FFFF
 
     def clock(self, search, fine, start_band, settle_wait, fine_gain, count_done, count):
         settle = settle_wait - 1 if settle_wait else 0
@@ -401,6 +415,7 @@ class Logic:
         self.edge_up = 0
         self.first_read = True
         self.first_decision = 0
+        self.offset = 0
         self.search_pulse = False
         self.fine_pulse = False
         self.inj_en = 0
@@ -519,6 +534,18 @@ class Logic:
         edges_done = (state == "CENTRE" and self.centre_phase == "DOWN" and pause == 0 and look_end
                       and (beat or self.code_held == 0))
 
+        # alignment offsets
+        gain_offset = min(1023, registers.fine_gain * HALF_LOCK_RANGE >> 4)
+        search = self.search
+        divisor = search.count_step << 4
+        secant_offset = (search.code_step * HALF_LOCK_RANGE) // divisor if divisor else 0
+        if search.stepped and secant_offset:
+            fine_offset = min(1023, secant_offset)
+        else:
+            fine_offset = gain_offset
+        span_offset = (self.edge_up - self.code_held) >> 2 if self.edge_up > self.code_held else 0
+        runaway = state == "TRACK" and abs(filter_code - self.code_base) > 2 * self.offset
+
         following = state
         if state == "RESET":
             following = "START"
@@ -549,6 +576,8 @@ class Logic:
         elif state == "TRACK":
             if slow_gear:
                 following = "LOCKED"
+            elif runaway:
+                following = "INJECT"
         elif state == "LOCKED":
             if frequency_lost:
                 following = "FINE"
@@ -581,6 +610,7 @@ class Logic:
             self.code_held = self.code_register if self.warm else 512
             self.trim_held = self.trim_register
             self.cold = not self.warm
+            self.offset = gain_offset
             self.edges_found = False
             self.trimmed = False
             self.holds = 0
@@ -590,7 +620,7 @@ class Logic:
             if pause == 0 and self.warm:
                 self.pause = _wait_load(registers.lock_wait)
                 self.code_base = self.code_held
-                self.code_held = min(1023, self.code_held + registers.align_offset)
+                self.code_held = min(1023, self.code_held + self.offset)
 
         elif state == "FINE":
             if fine_fail:
@@ -598,8 +628,9 @@ class Logic:
                 self.code_held = search_code
             elif fine_done:
                 self.band_held = search_band
-                self.code_held = min(1023, search_code + registers.align_offset)
+                self.code_held = min(1023, search_code + fine_offset)
                 self.code_base = search_code
+                self.offset = fine_offset
                 self.pause = _wait_load(registers.lock_wait)
                 self.band_register = search_band
                 self.code_register = search_code
@@ -675,7 +706,9 @@ class Logic:
 
         # second alignment at the centre code, after the slips at the lock edges
         if edges_done:
-            self.code_held = min(1023, ((self.edge_up + self.code_held) >> 1) + registers.align_offset)
+            if span_offset:
+                self.offset = span_offset
+            self.code_held = min(1023, ((self.edge_up + self.code_held) >> 1) + (span_offset or self.offset))
             self.pause = relock_wait
             self.seen_early = False
             self.holds = 0
@@ -686,9 +719,14 @@ class Logic:
         # a slot slip aligns again from the tracked code, offset as in a warm start
         if state == "LOCKED" and following == "INJECT":
             self.code_base = filter_code
-            self.code_held = min(1023, filter_code + registers.align_offset)
+            self.code_held = min(1023, filter_code + self.offset)
             self.pause = _wait_load(registers.lock_wait)
             self.slips = min(7, self.slips + 1)
+
+        # a fast gear that runs more than half the edge span has slipped a slot
+        if state == "TRACK" and following == "INJECT":
+            self.code_held = min(1023, self.code_base + self.offset)
+            self.pause = _wait_load(registers.lock_wait)
 
         if following == "RESET" and state != "RESET":
             self.holds = 0

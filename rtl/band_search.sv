@@ -21,7 +21,10 @@ module band_search (
     output logic [9:0]  code,
     output logic        search_done,
     output logic        fine_done,
-    output logic        fine_fail
+    output logic        fine_fail,
+    output logic        stepped,
+    output logic [9:0]  code_step,
+    output logic [16:0] count_step
 );
 
     localparam logic [15:0] TARGET = 16'd1024;
@@ -106,6 +109,11 @@ module band_search (
 
     assign gain_clamped   = clamp(code_target);
     assign secant_clamped = clamp(quotient[27:26] != 2'b00 ? (negative ? 27'sd2047 : -27'sd2047) : secant_target);
+
+    // last step, for the sequencer's alignment offset
+    assign stepped    = !first_step;
+    assign code_step  = code > code_previous ? code - code_previous : code_previous - code;
+    assign count_step = denominator < 0 ? 17'(-denominator) : 17'(denominator);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin

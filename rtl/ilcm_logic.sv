@@ -57,7 +57,7 @@ module ilcm_logic (
     logic [9:0]  code_register;
     logic [3:0]  trim_register;
     logic [3:0]  start_wait, settle_wait, lock_wait, decision_wait, latency;
-    logic [9:0]  align_offset, slow_k;
+    logic [9:0]  slow_k;
     logic [7:0]  fine_gain;
     logic [15:0] centre_limit, track_limit;
 
@@ -108,7 +108,6 @@ module ilcm_logic (
         .settle_wait(settle_wait),
         .lock_wait(lock_wait),
         .decision_wait(decision_wait),
-        .align_offset(align_offset),
         .fine_gain(fine_gain),
         .latency(latency),
         .slow_k(slow_k),
@@ -137,6 +136,9 @@ module ilcm_logic (
     logic [2:0] search_band;
     logic [9:0] search_code;
     logic       search_done, fine_done, fine_fail;
+    logic       search_stepped;
+    logic [9:0] search_code_step;
+    logic [16:0] search_count_step;
 
     band_search band_search (
         .clk(clk_logic),
@@ -153,7 +155,10 @@ module ilcm_logic (
         .code(search_code),
         .search_done(search_done),
         .fine_done(fine_done),
-        .fine_fail(fine_fail)
+        .fine_fail(fine_fail),
+        .stepped(search_stepped),
+        .code_step(search_code_step),
+        .count_step(search_count_step)
     );
 
     // tracking
@@ -210,7 +215,7 @@ module ilcm_logic (
         .start_wait(start_wait),
         .lock_wait(lock_wait),
         .decision_wait(decision_wait),
-        .align_offset(align_offset),
+        .fine_gain(fine_gain),
         .centre_limit(centre_limit),
         .track_limit(track_limit),
         .decision(decision),
@@ -219,6 +224,9 @@ module ilcm_logic (
         .fine_fail(fine_fail),
         .search_band(search_band),
         .search_code(search_code),
+        .search_stepped(search_stepped),
+        .search_code_step(search_code_step),
+        .search_count_step(search_count_step),
         .slow_gear(slow_gear),
         .filter_code(filter_code),
         .frequency_lost(frequency_lost),

@@ -44,7 +44,6 @@ module registers (
     output logic [3:0]  settle_wait,
     output logic [3:0]  lock_wait,
     output logic [3:0]  decision_wait,
-    output logic [9:0]  align_offset,
     output logic [7:0]  fine_gain,
     output logic [3:0]  latency,
     output logic [9:0]  slow_k,
@@ -59,7 +58,6 @@ module registers (
     localparam logic [3:0] CODE = 4'h3;
     localparam logic [3:0] TRIM = 4'h4;
     localparam logic [3:0] WAITS = 4'h5;
-    localparam logic [3:0] ALIGN_OFFSET = 4'h6;
     localparam logic [3:0] FINE_GAIN = 4'h7;
     localparam logic [3:0] LATENCY = 4'h8;
     localparam logic [3:0] SLOW_K = 4'h9;
@@ -70,7 +68,6 @@ module registers (
 
     // reset values
     localparam logic [15:0] WAITS_RESET = 16'h4441;
-    localparam logic [9:0] ALIGN_OFFSET_RESET = 10'd32;
     localparam logic [7:0] FINE_GAIN_RESET = 8'd16;
     localparam logic [3:0] LATENCY_RESET = 4'd9;
     localparam logic [9:0] SLOW_K_RESET = 10'd192;
@@ -108,7 +105,6 @@ module registers (
             trim_value    <= '0;
             trim_written  <= 1'b0;
             waits         <= WAITS_RESET;
-            align_offset  <= ALIGN_OFFSET_RESET;
             fine_gain     <= FINE_GAIN_RESET;
             latency       <= LATENCY_RESET;
             slow_k        <= SLOW_K_RESET;
@@ -148,7 +144,6 @@ module registers (
             if (reg_write) begin
                 case (reg_addr)
                     WAITS:        waits        <= reg_wdata;
-                    ALIGN_OFFSET: align_offset <= reg_wdata[9:0];
                     FINE_GAIN:    fine_gain    <= reg_wdata[7:0];
                     LATENCY:      latency      <= reg_wdata[3:0];
                     SLOW_K:       slow_k       <= reg_wdata[9:0];
@@ -170,7 +165,6 @@ module registers (
             CODE:         read_value = {6'd0, code};
             TRIM:         read_value = {12'd0, trim};
             WAITS:        read_value = waits;
-            ALIGN_OFFSET: read_value = {6'd0, align_offset};
             FINE_GAIN:    read_value = {8'd0, fine_gain};
             LATENCY:      read_value = {12'd0, latency};
             SLOW_K:       read_value = {6'd0, slow_k};

@@ -2,8 +2,10 @@
 // with injection off, a warm start takes band, code and trim from the registers. Both
 // then enable injection, move the divider's slot by holds until the flop reads late
 // with the DAC offset, and hand the code to the tracking filter; the slow gear marks
-// lock and arms the monitors. A slot slip in lock goes back to the holds from the
-// tracked code. Every waiting state has a limit that ends in CAL_FAIL.
+// lock and arms the monitors. The offset is half the smallest lock range in the band's
+// own codes until centring has measured the lock edges, and a quarter of their span
+// afterwards. A slot slip in lock, or a fast gear that runs away in TRACK, goes back
+// to the holds. Every waiting state has a limit that ends in CAL_FAIL.
 
 `timescale 1ns / 1ps
 
@@ -19,7 +21,7 @@ module sequencer (
     input  logic [3:0]  start_wait,
     input  logic [3:0]  lock_wait,
     input  logic [3:0]  decision_wait,
-    input  logic [9:0]  align_offset,
+    input  logic [7:0]  fine_gain,
     input  logic [15:0] centre_limit,
     input  logic [15:0] track_limit,
     input  logic        decision,
@@ -28,6 +30,9 @@ module sequencer (
     input  logic        fine_fail,
     input  logic [2:0]  search_band,
     input  logic [9:0]  search_code,
+    input  logic        search_stepped,
+    input  logic [9:0]  search_code_step,
+    input  logic [16:0] search_count_step,
     input  logic        slow_gear,
     input  logic [9:0]  filter_code,
     input  logic        frequency_lost,
@@ -74,6 +79,10 @@ module sequencer (
     // needs all 16 holds to come round, and the lock may still move it by one.
     localparam logic [4:0] MAX_HOLDS = 5'd17;
 
+    // Half of fL_min (15 MHz) in sixteenths of a fine count, which is 4.88 MHz at the
+    // output: 25 is 7.6 MHz.
+    localparam logic [4:0] HALF_LOCK_RANGE = 5'd25;
+
     localparam logic [1:0] CENTRE_UP = 2'd0;
     localparam logic [1:0] CENTRE_DOWN = 2'd1;
     localparam logic [1:0] CENTRE_TRIM = 2'd2;
@@ -90,6 +99,7 @@ module sequencer (
     logic        seen_late_decision, seen_early_decision;
     logic [9:0]  edge_up;
     logic        first_read, first_decision;
+    logic [9:0]  offset;
 
     function automatic logic [5:0] wait_load(input logic [3:0] cycles);
         return cycles == 0 ? 6'd0 : 6'(cycles - 1'b1);
@@ -110,6 +120,35 @@ module sequencer (
     function automatic logic [9:0] code_down(input logic [9:0] code, input logic [9:0] step);
         return code < step ? 10'd0 : code - step;
     endfunction
+
+    // alignment offsets
+    logic [12:0] gain_offset;
+    logic [14:0] secant_product;
+    logic [20:0] secant_divisor;
+    logic [14:0] secant_offset;
+    logic [9:0]  fine_offset, span_offset, lower_edge;
+    logic [10:0] track_distance;
+    logic        runaway;
+
+    function automatic logic [9:0] offset_clamp(input logic [14:0] value);
+        return value > 15'd1023 ? 10'd1023 : value[9:0];
+    endfunction
+
+    assign gain_offset    = 13'(({5'd0, fine_gain} * HALF_LOCK_RANGE) >> 4);
+    assign secant_product = 15'({5'd0, search_code_step} * HALF_LOCK_RANGE);
+    assign secant_divisor = {search_count_step, 4'd0};
+    assign secant_offset  = secant_divisor == 0 ? 15'd0 : 15'({6'd0, secant_product} / secant_divisor);
+
+    // A flat last step or a count on target at once leaves no slope, so the first
+    // step's gain stands in.
+    assign fine_offset = search_stepped && secant_offset != 0 ? offset_clamp(secant_offset)
+                                                              : offset_clamp({2'b00, gain_offset});
+
+    assign lower_edge  = code_held;
+    assign span_offset = edge_up > lower_edge ? 10'((edge_up - lower_edge) >> 2) : 10'd0;
+
+    assign track_distance = filter_code > code_base ? 11'(filter_code - code_base) : 11'(code_base - filter_code);
+    assign runaway        = state == TRACK && track_distance > {offset, 1'b0};
 
     // state limits
     logic        over_limit;
@@ -199,6 +238,7 @@ module sequencer (
             CENTRE:      if (edges_done) state_next = ALIGN;
                          else if (trim_done) state_next = TRACK;
             TRACK:       if (slow_gear) state_next = LOCKED;
+                         else if (runaway) state_next = INJECT;
             LOCKED:      if (frequency_lost || reference_lost) state_next = FINE;
                          else if (slipped) state_next = INJECT;
             CAL_FAIL:    state_next = CAL_FAIL;
@@ -229,6 +269,7 @@ module sequencer (
             edge_armed          <= 1'b0;
             first_read          <= 1'b1;
             first_decision      <= 1'b0;
+            offset              <= '0;
             search              <= 1'b0;
             fine                <= 1'b0;
             inj_en              <= 1'b0;
@@ -266,6 +307,7 @@ module sequencer (
                     code_held <= warm ? code_register : MID_CODE;
                     trim_held <= trim_register;
                     cold      <= !warm;
+                    offset    <= offset_clamp({2'b00, gain_offset});
                     edges_found <= 1'b0;
                     trimmed     <= 1'b0;
                     holds     <= '0;
@@ -277,7 +319,7 @@ module sequencer (
                     if (pause == 0 && warm) begin
                         pause     <= wait_load(lock_wait);
                         code_base <= code_held;
-                        code_held <= code_up(code_held, align_offset);
+                        code_held <= code_up(code_held, offset);
                     end
 
                 FINE:
@@ -286,8 +328,9 @@ module sequencer (
                         code_held <= search_code;
                     end else if (fine_done) begin
                         band_held  <= search_band;
-                        code_held  <= code_up(search_code, align_offset);
+                        code_held  <= code_up(search_code, fine_offset);
                         code_base  <= search_code;
+                        offset     <= fine_offset;
                         pause      <= wait_load(lock_wait);
                         band_write <= 1'b1;
                         code_write <= 1'b1;
@@ -375,7 +418,9 @@ module sequencer (
             // Entry into ALIGN at the centre code. The oscillator slipped at the lock edge
             // and must lock again before the first read.
             if (edges_done) begin
-                code_held  <= code_up(10'(({1'b0, edge_up} + {1'b0, code_held}) >> 1), align_offset);
+                if (span_offset != 0) offset <= span_offset;
+                code_held  <= code_up(10'(({1'b0, edge_up} + {1'b0, code_held}) >> 1),
+                                      span_offset != 0 ? span_offset : offset);
                 pause      <= relock_wait;
                 seen_early <= 1'b0;
                 holds      <= '0;
@@ -388,9 +433,16 @@ module sequencer (
             // INJECT waits for it before the holds.
             if (state == LOCKED && state_next == INJECT) begin
                 code_base <= filter_code;
-                code_held <= code_up(filter_code, align_offset);
+                code_held <= code_up(filter_code, offset);
                 pause     <= wait_load(lock_wait);
                 if (slips != 3'd7) slips <= slips + 1'b1;
+            end
+
+            // A fast gear that runs more than half the edge span from its start has
+            // slipped into a neighbouring slot, so the holds start again from there.
+            if (state == TRACK && state_next == INJECT) begin
+                code_held <= code_up(code_base, offset);
+                pause     <= wait_load(lock_wait);
             end
 
             if (state_next == RESET && state != RESET) begin

@@ -271,3 +271,51 @@ def test_ramp_counts_cycles_out_of_lock():
     steep = params.replace(drift_hz_per_k=10 * params.drift_hz_per_k)
     unlocked = loop.ramp_rise_unlocked_cycles(steep)
     assert 0 < unlocked < loop.RAMP_CYCLES
+
+
+# alignment offset in the band's own codes
+
+@pytest.mark.parametrize("fine_gain, offset", [(16, 25), (32, 50), (8, 12)])
+def test_warm_start_offset_from_the_first_step_gain(fine_gain, offset):
+    params = Parameters.typical()
+    registers = dataclasses.replace(loop.registers_for(params), fine_gain=fine_gain)
+    straps = Straps(cal_valid=True, cal_band=3, cal_code=488, cal_trim=8)
+    result = loop.run(params, 200, registers=registers, straps=straps, trace=True)
+    assert result.logic.offset == offset
+    assert 488 + offset in result.trace["code"]
+
+
+@pytest.mark.parametrize("fref_hz", [309e6, 316e6])
+def test_cold_start_offset_from_the_secant_gain(fref_hz):
+    params = Parameters.typical()
+    registers = dataclasses.replace(loop.registers_for(params), centre=False)
+    result = loop.run(params, 20000, fref_hz=fref_hz, registers=registers, stop_when_locked=True)
+    search = result.logic.search
+    assert result.logic.state == "LOCKED" and search.stepped and search.count_step
+    assert result.logic.offset == search.code_step * 25 // (16 * search.count_step)
+
+
+def test_offset_after_centring_is_a_quarter_of_the_edge_span():
+    params = Parameters.typical()
+    result = loop.run(params, 20000, registers=loop.registers_for(params), stop_when_locked=True)
+    logic = result.logic
+    assert logic.state == "LOCKED" and logic.edges_found
+    half_span = logic.edge_up - logic.code_register
+    assert abs(half_span - 2 * logic.offset) <= 2
+
+
+def test_runaway_in_track_aligns_again():
+    params = Parameters.typical()
+    registers = loop.registers_for(params)
+    plant = Plant(params, slot=5)
+    logic = Logic(registers, Straps(cal_valid=True, cal_band=3, cal_code=488, cal_trim=8))
+    logic.flop = 0
+    tracking, _ = run_until(plant, logic, 20000, lambda run: run.state == "TRACK")
+    assert tracking is not None
+
+    # the reference jumps by one output period before the slow gear
+    plant.shift_reference(1 / params.fout_hz)
+    locked_at, states = run_until(plant, logic, 40000, lambda run: run.locked)
+    assert locked_at is not None
+    assert states.index("INJECT") < states.index("LOCKED") and "CAL_FAIL" not in states
+    assert abs(plant.lead(logic.trim)) < 0.5 / params.fout_hz

@@ -32,15 +32,29 @@ The logic (`rtl/ilcm_logic.sv`) brings the oscillator into lock and keeps it the
 
 ## Warm start
 
-A part with a stored calibration has cal_valid tied high, so WARM comes out of reset set. The sequencer spends one cycle in RESET and START_WAIT cycles in START with band, code and trim from the registers. It then enables injection and, in the same cycle, raises the code by ALIGN_OFFSET (32 LSB, about 9.6 MHz lower). The oscillator locks straight at the offset's stationary angle, which puts the divided edge about 16 ps late in the right slot.
+A part with a stored calibration has cal_valid tied high, so WARM comes out of reset set. The sequencer spends one cycle in RESET and START_WAIT cycles in START with band, code and trim from the registers. It then enables injection and, in the same cycle, raises the code by the alignment offset. The oscillator locks straight at the offset's stationary angle, which puts the divided edge about 16 ps late in the right slot.
 
 ALIGN reads the retimed decision LOCK_WAIT + DECISION_WAIT cycles after injection is enabled. An early read means the divided edge is still ahead, so a hold is issued and the next read comes DECISION_WAIT cycles after the hold falls. The first late read that follows an early one ends alignment. A late read with no early read before it also issues a hold, because a late slot is up to half a reference period behind and only a full turn of holds brings it back. A read after the 17th hold that does not end alignment gives CAL_FAIL: a first read just past the edge needs all 16 holds to come round (failure note on the alignment one hold short). The offset comes off as ALIGN ends and TRACK starts.
 
 For example, the whole-loop run at tt starts from an operating point with the tank kicked, and the reference's phase against the kick leaves the divided edge one slot ahead. Injection comes on 46 ns into the run, the first read at 148 ns is early, one hold moves the edge by 195 ps, the next read is late and tracking starts at the stored code at 212 ns.
 
-A warm start skips none of these waits. The flop is clocked once every 8 reference cycles (two clk_logic cycles) and its decision passes two retiming flops, so a read shows the phase of two to four cycles earlier. The first read must also wait for the 32-LSB step to pass the varactor gates (about 27 ns) and for the lock, and a read after a hold for the swallowed cycle to reach the flop.
+A warm start skips none of these waits. The flop is clocked once every 8 reference cycles (two clk_logic cycles) and its decision passes two retiming flops, so a read shows the phase of two to four cycles earlier. The first read must also wait for the offset's step to pass the varactor gates (about 27 ns) and for the lock, and a read after a hold for the swallowed cycle to reach the flop.
+
+## Alignment offset
+
+The offset must be near half the lock range, which is about 11 MHz at slow and 21 MHz at tt, so a fixed number of LSB is too large at one corner or too small at another. It is therefore counted in the band's own codes. Until the lock edges are known it is half of fL_min (15 MHz, the smallest lock range the design allows) through the gain of fine acquisition's last secant step. One count is 4.88 MHz at the output, so the sequencer takes 25 sixteenths of a count times the step's codes per count. For example, a step of 48 codes that moved the count by 3 gives 25 codes. A warm start, or a fine acquisition whose first count was already on target, has no measured slope and uses FINE_GAIN instead (25 codes at the default of 16). Once centring has found both lock edges the offset becomes a quarter of their span, which is half the lock range at the corner itself. The second alignment, a slot slip in LOCKED and a return from TRACK all use the latest offset.
+
+| Situation | Offset |
+|---|---|
+| warm start | 25 · FINE_GAIN / 16 |
+| cold start, after fine acquisition | 25 · Δcode / (16 · Δcount) of the last secant step, or as a warm start |
+| after centring | (upper edge − lower edge) / 4 |
+
+## Tracking
 
 In TRACK the tracking filter starts from the aligned code. Its fast gear steps one LSB every LATENCY cycles, and after a 64-decision window with enough sign changes and at most 4 LSB of excursion it drops into the slow gear (a ±SLOW_K accumulator). The slow gear makes the sequencer go to LOCKED, which asserts `locked` and arms both monitors. TRACK_LIMIT cycles in TRACK without the slow gear give CAL_FAIL.
+
+A slot that alignment got wrong reads one sign only, so the fast gear walks away from the start code instead of settling. When it is more than twice the offset (half the edge span) from where TRACK started, the sequencer goes back to INJECT with the offset added to that start code and aligns again by holds. The TRACK_LIMIT count starts again with each entry into TRACK.
 
 ## Cold start
 
@@ -48,7 +62,7 @@ With WARM clear the sequencer searches the band with injection off and the code 
 
 Fine acquisition then moves the code by secant steps, the first one FINE_GAIN LSB per count of error (16 by default) and later ones from the slope of the last two counts, until a count lies within 1 of 1024. Four counts that never get there, or a code clamped at 0 or 1023 whose count is still out, give CAL_FAIL. The band and code found are written into BAND and CODE, and the sequence goes on through INJECT and ALIGN as in a warm start.
 
-With CTRL.CENTRE set, a cold start centres the code and trims the replica after the first alignment. Tracking is frozen. The code steps up 8 LSB at a time, each step followed by LOCK_WAIT + DECISION_WAIT cycles and a 32-cycle look at the decisions. Above the centre the decisions read late in lock, so the first look of all-late decisions arms the search and the next look with an early decision marks the upper lock edge, where the oscillator slips and the decisions alternate at the beat. The lower edge is found the same way going down from the aligned code. The code is set to the midpoint, the slot is aligned again (the slips have moved it), and the trim then steps one at a time towards the flip of the decision at that code. The trim and the code are written into TRIM and CODE, and TRACK follows. CENTRE_LIMIT cycles in CENTRE give CAL_FAIL.
+With CTRL.CENTRE set, a cold start centres the code and trims the replica after the first alignment. Tracking is frozen. The code steps up 8 LSB at a time, each step followed by LOCK_WAIT + DECISION_WAIT cycles and a 32-cycle look at the decisions. Above the centre the decisions read late in lock, so the first look of all-late decisions arms the search and the next look with an early decision marks the upper lock edge, where the oscillator slips and the decisions alternate at the beat. The lower edge is found the same way going down from the aligned code. The code is set to the midpoint, the offset becomes a quarter of the edge span, the slot is aligned again (the slips have moved it), and the trim then steps one at a time towards the flip of the decision at that code. The trim and the code are written into TRIM and CODE, and TRACK follows. CENTRE_LIMIT cycles in CENTRE give CAL_FAIL.
 
 ## Monitors
 
@@ -69,6 +83,8 @@ The whole count is the number of div_i edges, kept in Gray code in the div_i dom
 ## Known limits
 
 The midpoint of the two lock-edge codes is not the frequency centre, because the DAC's gain differs on the two sides (failure note "Centring steps the trim in a slot that the edge search has slipped"). With 8 LSB steps the edges are also only known to 8 LSB.
+
+Fine acquisition stops within one count of target, which is ±4.9 MHz at the output, so before centring the net offset at the flop can be anywhere from about 2.6 to 12.4 MHz. At tt the low end is too small to tell the right slot from its neighbour, and the first alignment can end a slot off (failure note "The fine count's residual ate the alignment offset at tt"). Centring's second alignment, or TRACK's return to alignment, then finds the right slot.
 
 DECISION_WAIT of 4 after a hold assumes the flop clock falls just after a clk_logic edge, as in the core, where both come from the same reference edge. A flop clock just before a clk_logic edge needs 5.
 
