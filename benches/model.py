@@ -165,6 +165,9 @@ def main():
         for name in ("lock_range_mhz", "tracking_bw_khz", "cold_start_us", "ramp_rise_unlocked_cycles",
                      "ramp_fall_unlocked_cycles"):
             print(f"{name} = {rows[name]:.4g}")
+        print(f"# cold_start_us is the worst of {len(loop.cold_start_references())} references and 16 slots, a start "
+              f"that never locked counted as {loop.COLD_START_LIMIT_US:g} us")
+        print(f"cold_start_failed = {rows['cold_start_failed']}")
         if "noise" in figures:
             print("# jitter_ps is an estimate from .noise and the ISF (oscillator: 20 kicks and 16 bias points of "
                   "the cycle; ref_buffer: its rising edge), schematic bank, reference source excluded; the "

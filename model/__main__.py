@@ -33,7 +33,9 @@ def main(argv):
         return 1
     registers = loop.registers_for(params)
     figures, seconds = loop.rows(params, registers)
-    print(f"# model rows at {arguments.corner} from the {origin}, register defaults with LATENCY {registers.latency}")
+    print(f"# model rows at {arguments.corner} from the {origin}, register defaults with LATENCY {registers.latency}"
+          f" and CENTRE_ANGLE {registers.centre_angle}")
+    print(f"# {params.amplitude_note}")
     for row, value in figures.items():
         print(f"{row} = {value:.4g}" if isinstance(value, float) else f"{row} = {value}")
     for term, value in loop.jitter_terms_ps(params).items():

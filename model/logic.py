@@ -6,6 +6,10 @@ TARGET = 1024
 MONITOR_TARGET = 16384
 WINDOW = 64
 MONITOR_WINDOW = 1024
+# last fine count, twice the search's window: one count is 2.44 MHz at the output
+REFINE_SCALE = 2
+REFINE_TARGET = REFINE_SCALE * TARGET
+REFINE_WINDOW = REFINE_SCALE * WINDOW
 # a whole turn of the 16 slots and one more, as the RTL
 MAX_HOLDS = 17
 # half of fL_min (15 MHz) in sixteenths of a fine count (4.88 MHz at the output)
@@ -15,6 +19,7 @@ HALF_LOCK_RANGE = 25
 @dataclasses.dataclass
 class Registers:
     start_wait: int = 1
+    centre_angle: int = 0
     settle_wait: int = 4
     fine_gain: int = 16
     lock_wait: int = 4
@@ -118,7 +123,7 @@ class TrackFilter:
 
 
 class FreqCounter:
-    """freq_counter: a window of 64 or 1024 clk_logic cycles on the divider's count.
+    """freq_counter: a window of 64, 256 or 1024 clk_logic cycles on the divider's count.
 
     The divider's count reaches clk_logic through two flops, so each sample is two
     cycles old. A start while busy begins a new window.
@@ -129,19 +134,19 @@ class FreqCounter:
         self.busy = False
         self.done = False
         self.cycles = 0
-        self.long_count = False
+        self.window = WINDOW
         self.first = 0
         self.count = 0
 
-    def clock(self, divider_count, start, long_window):
+    def clock(self, divider_count, start, window):
         total = self.samples[1]
         self.done = False
         if start:
             self.busy = True
-            self.long_count = long_window
+            self.window = window
             self.cycles = 0
             self.first = total
-        elif self.busy and self.cycles == (MONITOR_WINDOW if self.long_count else WINDOW) - 1:
+        elif self.busy and self.cycles == self.window - 1:
             self.busy = False
             self.done = True
             self.count = (total - self.first) & 0xFFFF
@@ -173,6 +178,9 @@ class BandSearch:
         self.first_step = True
         self.clamped = False
         self.initial_count = False
+        self.refine = False
+        self.error_first = 0
+        self.residual = 0
         self.divide_left = 0
         self.search_done = False
         self.fine_done = False
@@ -182,18 +190,19 @@ class BandSearch:
     def count_start(self):
         return self.phase == "SETTLE" and self.settle_left == 0
 
-    # last step, for the sequencer's alignment offset
     @property
-    def stepped(self):
-        return not self.first_step
+    def count_window(self):
+        return REFINE_WINDOW if self.refine else WINDOW
+
+    # whole fine acquisition, for the sequencer's centre code and offset
+    @property
+    def code_span(self):
+        return abs(self.code - 512)
 
     @property
-    def code_step(self):
-        return abs(self.code - self.code_previous)
-
-    @property
-    def count_step(self):
-        return abs(self.error - self.error_previous) & 0x1FFFF
+    def count_span(self):
+        """From the first fine count to the long one, in long counts."""
+        return abs(REFINE_SCALE * self.error_first - self.residual) & 0x7FFFF
 
     def clock(self, search, fine, start_band, settle_wait, fine_gain, count_done, count):
         settle = settle_wait - 1 if settle_wait else 0
@@ -221,6 +230,7 @@ class BandSearch:
             self.fine_counts = 0
             self.first_step = True
             self.clamped = False
+            self.refine = False
             if self.have_search_count:
                 self.band = self.best_band
                 self.error = self.best_error
@@ -246,6 +256,11 @@ class BandSearch:
                 return
             error_now = count - TARGET
             size = abs(error_now)
+            if self.refine:
+                self.residual = count - REFINE_TARGET
+                self.fine_done = True
+                self.phase = "IDLE"
+                return
             if not self.searching:
                 self.error = error_now
                 if self.initial_count:
@@ -278,9 +293,12 @@ class BandSearch:
             self.settle_left = settle
 
         elif phase == "DECIDE":
+            if self.first_step:
+                self.error_first = self.error
             if -FINE_WINDOW <= self.error <= FINE_WINDOW:
-                self.fine_done = True
-                self.phase = "IDLE"
+                self.refine = True
+                self.phase = "SETTLE"
+                self.settle_left = settle
             elif self.fine_counts == FINE_COUNTS or self.clamped:
                 self.fine_fail = True
                 self.phase = "IDLE"
@@ -361,13 +379,52 @@ FINE_COUNTS = 4
 FINE_WINDOW = 1
 DIVIDE_CYCLES = 28
 SEARCH_LIMIT = 4095
-CENTRE_STEP = 8
+# edge search: coarse steps, then two halvings
+COARSE_STEP = 16
+FINE_STEP = 4
+# A slope over fewer long counts than this is too coarse, because the first count is only
+# known to one short count, and FINE_GAIN stands in.
+SPAN_COUNTS = 6 * REFINE_SCALE
 STATES = ("RESET", "START", "BAND_SEARCH", "FINE", "INJECT", "ALIGN", "CENTRE", "TRACK",
           "LOCKED", "CAL_FAIL")
 
 
 def _wait_load(cycles):
     return cycles - 1 if cycles else 0
+
+
+def _clamp(code):
+    return min(1023, max(0, code))
+
+
+def fine_result(search_code, code_span, count_span, residual, fine_gain):
+    """Centre code and alignment offset after fine acquisition, as the sequencer works them out.
+
+    The slope is the whole acquisition's, from the first count at code 512 to the long count,
+    in codes per long count; the long count's residual moves the code onto target and half of
+    fL_min (25 sixteenths of a short count) sets the offset.
+    """
+    span_half = (HALF_LOCK_RANGE * REFINE_SCALE * code_span) // (16 * count_span) if count_span else 0
+    if count_span >= SPAN_COUNTS and span_half:
+        half = span_half
+        shift = (abs(residual) * code_span) // count_span
+    else:
+        half = fine_gain * HALF_LOCK_RANGE >> 4
+        shift = (abs(residual) * fine_gain) // REFINE_SCALE
+    centre = _clamp(search_code + shift if residual > 0 else search_code - shift)
+    return centre, min(1023, max(1, half))
+
+
+def start_distance(offset):
+    """Edge search's first look, 0.75 fL_min from the centre."""
+    return min(1023, offset + (offset >> 1))
+
+
+def angle_shift(span, centre_angle):
+    """Codes from the lock edges' midpoint to the zero angle: half the span times sin(theta_c),
+    with CENTRE_ANGLE in 128ths."""
+    size = (span * abs(centre_angle)) >> 8
+    return -size if centre_angle < 0 else size
 
 
 class Logic:
@@ -406,12 +463,17 @@ class Logic:
         self.cold = False
         self.edges_found = False
         self.trimmed = False
-        self.edge_armed = False
         self.seen_early = False
         self.centre_phase = "UP"
         self.look = 0
-        self.seen_late_decision = False
-        self.seen_early_decision = False
+        self.seen_opposite = False
+        self.step = COARSE_STEP
+        self.have_inside = False
+        self.have_outside = False
+        self.inside_code = 0
+        self.outside_code = 0
+        self.look_code = 512
+        self.align_code = 512
         self.edge_up = 0
         self.first_read = True
         self.first_decision = 0
@@ -419,6 +481,7 @@ class Logic:
         self.search_pulse = False
         self.fine_pulse = False
         self.inj_en = 0
+        self.hold_en = 0
         self.hold = 0
         self.locked = 0
         self.lock_lost = 0
@@ -472,6 +535,7 @@ class Logic:
         arm = self.monitor_arm
         filter_code = self.filter.output(tracking, self.code_held)
         counter_start = self.search.count_start or self.detect.count_start(arm)
+        window = MONITOR_WINDOW if arm else self.search.count_window
         count_done = self.counter.done
         count = self.counter.count
         search_done = self.search.search_done
@@ -488,7 +552,7 @@ class Logic:
         self.search.clock(self._search_in, self._fine_in, self._start_band_in,
                           registers.settle_wait, registers.fine_gain,
                           count_done and not arm, count)
-        self.counter.clock(divider_count, counter_start, arm)
+        self.counter.clock(divider_count, counter_start, window)
         self.detect.clock(arm, count_done, count, decision, registers.slow_k)
         self.filter.clock(early, tracking, self._preset_in)
         self.early_sync = [early, self.early_sync[0]]
@@ -517,33 +581,55 @@ class Logic:
         align_done = align_read and not decision and self.seen_early
         align_fail = align_read and not align_done and self.holds == MAX_HOLDS
 
-        # Near the centre the decisions may dither in lock, so a side is armed by a whole
-        # look of its own sign before the other sign counts as the beat.
+        # Edge looks. Above the centre the decisions read late in lock and below it early.
+        # A side is armed by a look of its own sign only, after which the first decision of
+        # the other sign is the beat and ends the look; an unarmed look has to run its 32
+        # decisions, because near the flop's zero a locked oscillator can dither.
         up = self.centre_phase == "UP"
+        searching = state == "CENTRE" and self.centre_phase != "TRIM" and pause == 0
+        opposite = bool(decision) if up else not decision
+        any_opposite = self.seen_opposite or opposite
         look_end = self.look == 31
-        any_late = self.seen_late_decision or not decision
-        any_early = self.seen_early_decision or bool(decision)
-        beat = self.edge_armed and (any_early if up else any_late)
-        armed_next = self.edge_armed or (not any_early if up else not any_late)
+        beat_now = self.have_inside and opposite
+        look_done = searching and (beat_now or look_end)
+        outside = beat_now or any_opposite
+
+        direction = 1 if up else -1
+        inside_next = self.inside_code if outside else self.code_held
+        outside_next = self.code_held if outside else self.outside_code
+        have_inside = self.have_inside or not outside
+        have_outside = self.have_outside or outside
+        at_end = self.code_held == (1023 if up else 0)
+        side_done = False
+        edge = 0
+        step_next = self.step
+        if not outside and at_end:
+            side_done, edge = True, self.code_held
+        elif self.step == COARSE_STEP and not (have_inside and have_outside):
+            look_next = _clamp(self.code_held + direction * (COARSE_STEP if not outside else -COARSE_STEP))
+        elif self.step > FINE_STEP:
+            step_next = self.step // 2
+            look_next = _clamp(inside_next + direction * step_next)
+        else:
+            side_done, edge = True, (inside_next + outside_next) >> 1
+        edges_done = look_done and side_done and not up
+        realign = look_done and outside and not edges_done
 
         first_read = self.first_read
         trim_read = state == "CENTRE" and self.centre_phase == "TRIM" and pause == 0
         trim_direction = decision if first_read else self.first_decision
         trim_end = self.trim_held == 0 if trim_direction else self.trim_held == 15
         trim_done = trim_read and ((not first_read and decision != self.first_decision) or trim_end)
-        edges_done = (state == "CENTRE" and self.centre_phase == "DOWN" and pause == 0 and look_end
-                      and (beat or self.code_held == 0))
 
-        # alignment offsets
+        # offsets and codes
         gain_offset = min(1023, registers.fine_gain * HALF_LOCK_RANGE >> 4)
         search = self.search
-        divisor = search.count_step << 4
-        secant_offset = (search.code_step * HALF_LOCK_RANGE) // divisor if divisor else 0
-        if search.stepped and secant_offset:
-            fine_offset = min(1023, secant_offset)
-        else:
-            fine_offset = gain_offset
-        span_offset = (self.edge_up - self.code_held) >> 2 if self.edge_up > self.code_held else 0
+        fine_centre, fine_offset = fine_result(search_code, search.code_span, search.count_span,
+                                               search.residual, registers.fine_gain)
+        span = self.edge_up - edge if self.edge_up > edge else 0
+        span_offset = span >> 2
+        midpoint = (self.edge_up + edge) >> 1
+        centre_code = _clamp(midpoint + angle_shift(span, registers.centre_angle))
         runaway = state == "TRACK" and abs(filter_code - self.code_base) > 2 * self.offset
 
         following = state
@@ -569,7 +655,7 @@ class Logic:
             elif align_done:
                 following = "CENTRE" if centre and not self.trimmed else "TRACK"
         elif state == "CENTRE":
-            if edges_done:
+            if edges_done or realign:
                 following = "ALIGN"
             elif trim_done:
                 following = "TRACK"
@@ -595,6 +681,7 @@ class Logic:
         self.fine_pulse = following == "FINE" and state != "FINE"
         self.hold = 0
         self.inj_en = 1 if following in ("INJECT", "ALIGN", "CENTRE", "TRACK", "LOCKED") else 0
+        self.hold_en = 1 if following in ("INJECT", "ALIGN", "CENTRE") else 0
         self.locked = 1 if following == "LOCKED" else 0
         self.cal_fail = 1 if following == "CAL_FAIL" else 0
         if following in ("LOCKED", "RESET"):
@@ -613,6 +700,7 @@ class Logic:
             self.offset = gain_offset
             self.edges_found = False
             self.trimmed = False
+            self.centre_phase = "UP"
             self.holds = 0
 
         # The alignment offset goes on with injection, so the first read is fresh.
@@ -628,12 +716,18 @@ class Logic:
                 self.code_held = search_code
             elif fine_done:
                 self.band_held = search_band
-                self.code_held = min(1023, search_code + fine_offset)
-                self.code_base = search_code
+                self.code_held = min(1023, fine_centre + fine_offset)
+                self.code_base = fine_centre
                 self.offset = fine_offset
                 self.pause = _wait_load(registers.lock_wait)
                 self.band_register = search_band
-                self.code_register = search_code
+                self.code_register = fine_centre
+                self.look_code = min(1023, fine_centre + start_distance(fine_offset))
+                self.align_code = min(1023, fine_centre + fine_offset)
+                self.centre_phase = "UP"
+                self.step = COARSE_STEP
+                self.have_inside = False
+                self.have_outside = False
 
         elif state == "INJECT":
             if pause == 0:
@@ -649,47 +743,48 @@ class Logic:
                     self.seen_early = True
                 if align_done:
                     self.code_held = self.code_base
-                    self.centre_phase = "UP"
                     self.look = 0
-                    self.seen_late_decision = False
-                    self.seen_early_decision = False
+                    self.seen_opposite = False
                     self.first_read = True
-                    self.edge_armed = False
                     self.pause = code_wait
                     if centre and not self.edges_found:
-                        self.code_held = min(1023, self.code_base + CENTRE_STEP)
+                        self.code_held = self.look_code
                     elif centre:
                         self.centre_phase = "TRIM"
                 elif not align_fail:
                     self.hold = 1
                     self.holds += 1
 
-        # lock edges by 8-LSB steps from the aligned code, up and then down
+        # lock edges, out from 0.75 fL_min by 16 LSB, then halved to 8 and 4
         elif state == "CENTRE" and pause == 0:
             if self.centre_phase != "TRIM":
                 self.look += 1
-                self.seen_late_decision = any_late
-                self.seen_early_decision = any_early
-                if look_end:
+                self.seen_opposite = any_opposite
+                if look_done:
                     self.look = 0
-                    self.seen_late_decision = False
-                    self.seen_early_decision = False
-                    self.pause = code_wait
-                    self.edge_armed = armed_next
-                    if up:
-                        if beat or self.code_held == 1023:
-                            self.edge_up = self.code_held
-                            self.centre_phase = "DOWN"
-                            self.code_held = max(0, self.code_base - CENTRE_STEP)
-                            self.pause = relock_wait
-                            self.edge_armed = False
-                        else:
-                            self.code_held = min(1023, self.code_held + CENTRE_STEP)
-                    elif beat or self.code_held == 0:
-                        self.code_base = (self.edge_up + self.code_held) >> 1
+                    self.seen_opposite = False
+                    self.inside_code = inside_next
+                    self.outside_code = outside_next
+                    self.have_inside = have_inside
+                    self.have_outside = have_outside
+                    self.step = step_next
+                    if side_done and up:
+                        self.edge_up = edge
+                        self.align_code = (self.code_base + edge) >> 1
+                        self.centre_phase = "DOWN"
+                        self.step = COARSE_STEP
+                        self.have_inside = False
+                        self.have_outside = False
+                        self.look_code = max(0, self.code_base - start_distance(self.offset))
+                        self.code_held = self.look_code
+                        self.pause = relock_wait
+                    elif side_done:
+                        self.code_base = centre_code
                         self.edges_found = True
                     else:
-                        self.code_held = max(0, self.code_held - CENTRE_STEP)
+                        self.look_code = look_next
+                        self.code_held = look_next
+                        self.pause = code_wait
 
             # trim towards the flip of the decision at the centre code
             else:
@@ -704,11 +799,20 @@ class Logic:
                     self.trim_held = (self.trim_held - 1 if trim_direction else self.trim_held + 1) & 15
                     self.pause = _wait_load(registers.decision_wait)
 
-        # second alignment at the centre code, after the slips at the lock edges
+        # A slip at an edge leaves the divider in any slot, so the holds find it again before
+        # the next look: at the aligned code until the upper edge is known, and then halfway
+        # to it, where the right slot reads late by a third of the lock range's angle.
+        if realign:
+            self.code_held = self.align_code
+            self.pause = relock_wait
+            self.seen_early = False
+            self.holds = 0
+
+        # last alignment at the centre code, with the offset from the edge span
         if edges_done:
-            if span_offset:
-                self.offset = span_offset
-            self.code_held = min(1023, ((self.edge_up + self.code_held) >> 1) + (span_offset or self.offset))
+            offset = span_offset or self.offset
+            self.offset = offset
+            self.code_held = min(1023, centre_code + offset)
             self.pause = relock_wait
             self.seen_early = False
             self.holds = 0

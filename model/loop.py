@@ -100,8 +100,11 @@ def decision_latency(params):
 
 
 def registers_for(params):
-    """Register defaults, with LATENCY set to the decision latency."""
-    return Registers(latency=min(15, decision_latency(params)))
+    """Register defaults, with LATENCY set to the decision latency and CENTRE_ANGLE to
+    sin(theta_c) in 128ths where the set has a slope."""
+    angle = params.centre_angle_rad
+    centre_angle = 0 if angle is None else max(-128, min(127, round(128 * math.sin(angle))))
+    return Registers(latency=min(15, decision_latency(params)), centre_angle=centre_angle)
 
 
 # rows
@@ -134,13 +137,29 @@ def cold_start_sweep(params, references=None, slots=range(16), registers=None):
             for fref in references for slot in slots}
 
 
-def cold_start_us(params, registers=None, references=None, slots=range(16)):
-    """Worst time to lock over the reference grid and all 16 slots; inf if any fails."""
+# two references off the 0.5 MHz grid, as in the logic bench
+OFF_GRID_HZ = (309.1e6, 316.3e6)
+
+
+def cold_start_references():
+    return reference_grid() + list(OFF_GRID_HZ)
+
+
+def cold_start_figures(params, registers=None, references=None, slots=range(16), limit_us=COLD_START_LIMIT_US):
+    """Worst time to lock over the references and slots, and the starts that never locked.
+
+    A start that never locks counts as the run's limit in the worst time, so the figure is
+    always finite and the failures are a figure of their own.
+    """
+    references = cold_start_references() if references is None else references
     results = cold_start_sweep(params, references, slots, registers)
     times = [value[0] for value in results.values()]
-    if any(value is None for value in times):
-        return math.inf
-    return max(times)
+    failed = sum(1 for value in times if value is None)
+    return max(limit_us if value is None else value for value in times), failed
+
+
+def cold_start_us(params, registers=None, references=None, slots=range(16)):
+    return cold_start_figures(params, registers, references, slots)[0]
 
 
 def ramp_unlocked_cycles(params, rising, registers=None):
@@ -207,10 +226,18 @@ def phase_step_response(params, step_s, cycles=64, offset_hz=0.0):
 def rows(params, registers=None, jitter=True):
     """Every model row with its CPU seconds; jitter=False leaves out the jitter row, for a set
     without noise figures."""
+    cold = {}
+
+    def cold_start(index):
+        if not cold:
+            cold["figures"] = cold_start_figures(params, registers)
+        return cold["figures"][index]
+
     functions = {
         "lock_range_mhz": lambda: lock_range_mhz(params),
         "tracking_bw_khz": lambda: tracking_bw_khz(params, registers),
-        "cold_start_us": lambda: cold_start_us(params, registers),
+        "cold_start_us": lambda: cold_start(0),
+        "cold_start_failed": lambda: cold_start(1),
         "ramp_rise_unlocked_cycles": lambda: ramp_rise_unlocked_cycles(params, registers),
         "ramp_fall_unlocked_cycles": lambda: ramp_fall_unlocked_cycles(params, registers),
         "jitter_ps": lambda: jitter_ps(params),

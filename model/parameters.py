@@ -46,6 +46,8 @@ class Parameters:
     reference_jitter_s2_hz: float
     reference_flicker_corner_hz: float
     buffer_jitter_s2_hz: float
+    # None where the set's run measured no slope: the model then runs without its amplitude state
+    amplitude_slope_hz: float = None
 
     def __post_init__(self):
         self.validate()
@@ -63,6 +65,19 @@ class Parameters:
     @property
     def lock_range_hz(self):
         return self.fout_hz / (2.0 * self.q) * self.i16_a / self.iosc_a
+
+    @property
+    def centre_angle_rad(self):
+        """Where the lock range's midpoint sits, atan(2 Q S / f0); None without a measured slope."""
+        if self.amplitude_slope_hz is None:
+            return None
+        return math.atan(2.0 * self.q * self.amplitude_slope_hz / self.fout_hz)
+
+    @property
+    def amplitude_note(self):
+        if self.amplitude_slope_hz is None:
+            return "no amplitude slope in this set, so the model runs without its amplitude state"
+        return f"amplitude slope {self.amplitude_slope_hz / 1e6:+.1f} MHz per unit from bench model"
 
     def frequency(self, band, code, temperature_c=None):
         """Free-running frequency in Hz, interpolated in code from the band table."""
@@ -104,6 +119,9 @@ class Parameters:
                     raise ValueError("corner must be a non-empty string")
             elif field.name == "bands":
                 self._check_bands(value)
+            elif field.name == "amplitude_slope_hz":
+                if value is not None:
+                    _number(value, field.name)
             elif field.name == "replica_error_s":
                 if not isinstance(value, (list, tuple)) or len(value) != TRIMS:
                     raise ValueError(f"replica_error_s needs {TRIMS} values, one a trim code")
@@ -154,7 +172,8 @@ class Parameters:
         if not isinstance(data, dict):
             raise ValueError("parameters JSON must be an object")
         names = {field.name for field in dataclasses.fields(cls)}
-        missing = names - data.keys()
+        # sets written before the slope was measured lack it, which means not measured
+        missing = names - data.keys() - {"amplitude_slope_hz"}
         extra = data.keys() - names
         if missing:
             raise ValueError(f"parameters JSON lacks {sorted(missing)}")
@@ -305,7 +324,9 @@ class Parameters:
                 raise ValueError("no output buffer jitter in the figures and none given")
             buffer_jitter_s2_hz = (float(buffer_fs) * 1e-15) ** 2 / (8.0 * fref)
 
+        amplitude_slope = figures.get("slope", {}).get("amplitude_slope_mhz")
         return cls(
+            amplitude_slope_hz=None if amplitude_slope is None else float(amplitude_slope) * 1e6,
             corner=str(corner["name"]),
             fref_hz=fref,
             temperature_c=temperature,

@@ -28,6 +28,15 @@ class Plant:
         self.flop_offset = params.flop_offset_s
         self.divider_delay = params.divider_delay_s
 
+        # amplitude state: each pulse lifts the relative amplitude by 2Q fL/f0 cos(theta), it
+        # decays with 2Q/w0 and moves the frequency by S times itself
+        self.slope = params.amplitude_slope_hz
+        tau = params.q / (math.pi * self.fout)
+        self.decay = math.exp(-self.period / tau)
+        self.lift = 2.0 * params.q * self.fl / self.fout
+        self.amplitude_phase = 0.0 if self.slope is None else TWO_PI * self.slope * tau * (1.0 - self.decay)
+        self.amplitude = 0.0
+
         self.theta = phase
         self.holds = 0
         self.start = float(slot)
@@ -101,6 +110,12 @@ class Plant:
         step = TWO_PI * offset / self.fref
         if inj_en:
             step -= self.beta * math.sin(self.theta)
+            if self.slope is not None:
+                self.amplitude += self.lift * math.cos(self.theta)
+        if self.slope is not None:
+            # the phase that S a gathers until the next pulse
+            step += self.amplitude_phase * self.amplitude
+            self.amplitude *= self.decay
         self.theta += step
         self.cycle += 1
         return early

@@ -2,7 +2,8 @@
 // a binary search over the eight bands at code 512 (three counts) followed by one count
 // of the neighbour that the search left uncounted; the band whose count came nearest
 // 1024 is kept. Fine acquisition then takes secant steps on the code, the first one at
-// FINE_GAIN LSB per count, until a count lies within 1 of 1024.
+// FINE_GAIN LSB per count, until a count lies within 1 of 1024, and ends with one count
+// over twice the window, whose residual the sequencer takes off the code.
 
 `timescale 1ns / 1ps
 
@@ -22,12 +23,14 @@ module band_search (
     output logic        search_done,
     output logic        fine_done,
     output logic        fine_fail,
-    output logic        stepped,
-    output logic [9:0]  code_step,
-    output logic [16:0] count_step
+    output logic        count_refine,
+    output logic [9:0]  code_span,
+    output logic [18:0] count_span,
+    output logic signed [16:0] residual
 );
 
     localparam logic [15:0] TARGET = 16'd1024;
+    localparam logic [15:0] REFINE_TARGET = 16'd2048;
     localparam logic [9:0] MID_CODE = 10'd512;
     localparam int FINE_COUNTS = 4;
 
@@ -71,7 +74,8 @@ module band_search (
     logic signed [16:0] error, error_previous;
     logic        [9:0]  code_previous;
     logic        [2:0]  fine_counts;
-    logic               first_step, clamped, initial_count;
+    logic               first_step, clamped, initial_count, refine;
+    logic signed [16:0] error_first;
 
     logic               on_target;
     logic signed [26:0] gain_step;
@@ -110,10 +114,13 @@ module band_search (
     assign gain_clamped   = clamp(code_target);
     assign secant_clamped = clamp(quotient[27:26] != 2'b00 ? (negative ? 27'sd2047 : -27'sd2047) : secant_target);
 
-    // last step, for the sequencer's alignment offset
-    assign stepped    = !first_step;
-    assign code_step  = code > code_previous ? code - code_previous : code_previous - code;
-    assign count_step = denominator < 0 ? 17'(-denominator) : 17'(denominator);
+    // whole acquisition, from the first count at code 512 to the long count
+    logic signed [18:0] count_distance;
+
+    assign count_refine   = refine;
+    assign code_span      = code > MID_CODE ? code - MID_CODE : MID_CODE - code;
+    assign count_distance = 19'(2 * error_first) - 19'(residual);
+    assign count_span     = count_distance < 0 ? 19'(-count_distance) : 19'(count_distance);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -137,6 +144,9 @@ module band_search (
             first_step        <= 1'b1;
             clamped           <= 1'b0;
             initial_count     <= 1'b0;
+            refine            <= 1'b0;
+            error_first       <= '0;
+            residual          <= '0;
             quotient          <= '0;
             remainder         <= '0;
             divisor           <= '0;
@@ -169,6 +179,7 @@ module band_search (
                 fine_counts   <= '0;
                 first_step    <= 1'b1;
                 clamped       <= 1'b0;
+                refine        <= 1'b0;
                 if (have_search_count) begin
                     band              <= best_band;
                     error             <= best_error;
@@ -188,7 +199,11 @@ module band_search (
                         else                  settle_left <= settle_left - 1'b1;
 
                     COUNT:
-                        if (count_done) begin
+                        if (count_done && refine) begin
+                            residual  <= $signed({1'b0, count}) - $signed({1'b0, REFINE_TARGET});
+                            fine_done <= 1'b1;
+                            phase     <= IDLE;
+                        end else if (count_done) begin
                             if (searching) begin
                                 if (error_size < best_size) begin
                                     best_band  <= band;
@@ -219,10 +234,12 @@ module band_search (
                             end
                         end
 
-                    DECIDE:
+                    DECIDE: begin
+                        if (first_step) error_first <= error;
                         if (on_target) begin
-                            fine_done <= 1'b1;
-                            phase     <= IDLE;
+                            refine      <= 1'b1;
+                            phase       <= SETTLE;
+                            settle_left <= settle_wait == 0 ? 4'd0 : settle_wait - 1'b1;
                         end else if (fine_counts == 3'(FINE_COUNTS) || clamped) begin
                             fine_fail <= 1'b1;
                             phase     <= IDLE;
@@ -242,6 +259,7 @@ module band_search (
                             bits_left <= 5'd28;
                             phase     <= DIVIDE;
                         end
+                    end
 
                     DIVIDE:
                         if (bits_left != 0) begin

@@ -13,7 +13,7 @@ module freq_counter (
     input  logic        div_i,
     input  logic        div_q,
     input  logic        start,
-    input  logic        long_window,
+    input  logic [1:0]  window,
     output logic [15:0] count,
     output logic        done,
     output logic        busy
@@ -100,18 +100,29 @@ module freq_counter (
     assign whole = q_seen ? rises_seen : (i_seen ? falls_seen + 1'b1 : falls_seen);
     assign total = {whole, fraction};
 
-    // window of 64 or 1024 clk_logic cycles (256 or 4096 reference cycles)
+    // window of 64, 128 or 1024 clk_logic cycles (256, 512 or 4096 reference cycles)
     // A start while busy begins a new window, so a user never waits on a count that
     // another user left running.
+    localparam logic [1:0] WINDOW_SHORT = 2'd0;
+    localparam logic [1:0] WINDOW_REFINE = 2'd1;
+
     logic [15:0] first;
-    logic [9:0]  cycles;
-    logic        long_count;
+    logic [9:0]  cycles, last_cycle;
+    logic [1:0]  window_count;
+
+    always_comb begin
+        case (window_count)
+            WINDOW_SHORT:  last_cycle = 10'd63;
+            WINDOW_REFINE: last_cycle = 10'd127;
+            default:       last_cycle = 10'd1023;
+        endcase
+    end
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             busy       <= 1'b0;
             done       <= 1'b0;
-            long_count <= 1'b0;
+            window_count <= WINDOW_SHORT;
             cycles     <= '0;
             first      <= '0;
             count      <= '0;
@@ -119,10 +130,10 @@ module freq_counter (
             done <= 1'b0;
             if (start) begin
                 busy       <= 1'b1;
-                long_count <= long_window;
+                window_count <= window;
                 cycles     <= '0;
                 first      <= total;
-            end else if (busy && cycles == (long_count ? 10'd1023 : 10'd63)) begin
+            end else if (busy && cycles == last_cycle) begin
                 busy  <= 1'b0;
                 done  <= 1'b1;
                 count <= total - first;

@@ -25,6 +25,7 @@ module ilcm_logic (
     output logic [9:0]  dac_code,
     output logic [3:0]  trim,
     output logic        inj_en,
+    output logic        hold_en,
     output logic        hold,
     output logic        locked,
     output logic        lock_lost,
@@ -59,10 +60,11 @@ module ilcm_logic (
     logic [3:0]  start_wait, settle_wait, lock_wait, decision_wait, latency;
     logic [9:0]  slow_k;
     logic [7:0]  fine_gain;
+    logic signed [7:0] centre_angle;
     logic [15:0] centre_limit, track_limit;
 
     logic [3:0]  state;
-    logic        locked_state, lock_lost_state, cal_fail_state, inj_en_state;
+    logic        locked_state, lock_lost_state, cal_fail_state, inj_en_state, hold_en_state;
     logic        slow_gear;
     logic [4:0]  holds;
     logic [2:0]  slips;
@@ -109,6 +111,7 @@ module ilcm_logic (
         .lock_wait(lock_wait),
         .decision_wait(decision_wait),
         .fine_gain(fine_gain),
+        .centre_angle(centre_angle),
         .latency(latency),
         .slow_k(slow_k),
         .centre_limit(centre_limit),
@@ -118,6 +121,7 @@ module ilcm_logic (
     // frequency counter, shared by the band search, fine acquisition and the monitor
     logic        search, fine, monitor_arm;
     logic        search_start, monitor_start, count_done, count_busy;
+    logic        search_refine;
 
     freq_counter counter (
         .clk(clk_logic),
@@ -126,7 +130,7 @@ module ilcm_logic (
         .div_i(div_i),
         .div_q(div_q),
         .start(search_start || monitor_start),
-        .long_window(monitor_arm),
+        .window(monitor_arm ? 2'd2 : {1'b0, search_refine}),
         .count(count),
         .done(count_done),
         .busy(count_busy)
@@ -136,9 +140,9 @@ module ilcm_logic (
     logic [2:0] search_band;
     logic [9:0] search_code;
     logic       search_done, fine_done, fine_fail;
-    logic       search_stepped;
-    logic [9:0] search_code_step;
-    logic [16:0] search_count_step;
+    logic [9:0]  search_code_span;
+    logic [18:0] search_count_span;
+    logic signed [16:0] search_residual;
 
     band_search band_search (
         .clk(clk_logic),
@@ -156,9 +160,10 @@ module ilcm_logic (
         .search_done(search_done),
         .fine_done(fine_done),
         .fine_fail(fine_fail),
-        .stepped(search_stepped),
-        .code_step(search_code_step),
-        .count_step(search_count_step)
+        .count_refine(search_refine),
+        .code_span(search_code_span),
+        .count_span(search_count_span),
+        .residual(search_residual)
     );
 
     // tracking
@@ -216,6 +221,7 @@ module ilcm_logic (
         .lock_wait(lock_wait),
         .decision_wait(decision_wait),
         .fine_gain(fine_gain),
+        .centre_angle(centre_angle),
         .centre_limit(centre_limit),
         .track_limit(track_limit),
         .decision(decision),
@@ -224,9 +230,9 @@ module ilcm_logic (
         .fine_fail(fine_fail),
         .search_band(search_band),
         .search_code(search_code),
-        .search_stepped(search_stepped),
-        .search_code_step(search_code_step),
-        .search_count_step(search_count_step),
+        .search_code_span(search_code_span),
+        .search_count_span(search_count_span),
+        .search_residual(search_residual),
         .slow_gear(slow_gear),
         .filter_code(filter_code),
         .frequency_lost(frequency_lost),
@@ -244,6 +250,7 @@ module ilcm_logic (
         .dac_code(dac_code),
         .trim(trim),
         .inj_en(inj_en_state),
+        .hold_en(hold_en_state),
         .hold(hold),
         .locked(locked_state),
         .lock_lost(lock_lost_state),
@@ -256,6 +263,7 @@ module ilcm_logic (
     );
 
     assign inj_en    = inj_en_state && !reference_lost;
+    assign hold_en   = hold_en_state;
     assign locked    = locked_state && !reference_lost;
     assign lock_lost = lock_lost_state || reference_lost;
     assign cal_fail  = cal_fail_state;

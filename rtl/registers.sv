@@ -45,6 +45,7 @@ module registers (
     output logic [3:0]  lock_wait,
     output logic [3:0]  decision_wait,
     output logic [7:0]  fine_gain,
+    output logic signed [7:0] centre_angle,
     output logic [3:0]  latency,
     output logic [9:0]  slow_k,
     output logic [15:0] centre_limit,
@@ -58,6 +59,7 @@ module registers (
     localparam logic [3:0] CODE = 4'h3;
     localparam logic [3:0] TRIM = 4'h4;
     localparam logic [3:0] WAITS = 4'h5;
+    localparam logic [3:0] CENTRE_ANGLE = 4'h6;
     localparam logic [3:0] FINE_GAIN = 4'h7;
     localparam logic [3:0] LATENCY = 4'h8;
     localparam logic [3:0] SLOW_K = 4'h9;
@@ -106,6 +108,7 @@ module registers (
             trim_written  <= 1'b0;
             waits         <= WAITS_RESET;
             fine_gain     <= FINE_GAIN_RESET;
+            centre_angle  <= '0;
             latency       <= LATENCY_RESET;
             slow_k        <= SLOW_K_RESET;
             centre_limit  <= CENTRE_LIMIT_RESET;
@@ -144,6 +147,7 @@ module registers (
             if (reg_write) begin
                 case (reg_addr)
                     WAITS:        waits        <= reg_wdata;
+                    CENTRE_ANGLE: centre_angle <= reg_wdata[7:0];
                     FINE_GAIN:    fine_gain    <= reg_wdata[7:0];
                     LATENCY:      latency      <= reg_wdata[3:0];
                     SLOW_K:       slow_k       <= reg_wdata[9:0];
@@ -165,6 +169,7 @@ module registers (
             CODE:         read_value = {6'd0, code};
             TRIM:         read_value = {12'd0, trim};
             WAITS:        read_value = waits;
+            CENTRE_ANGLE: read_value = {8'd0, centre_angle};
             FINE_GAIN:    read_value = {8'd0, fine_gain};
             LATENCY:      read_value = {12'd0, latency};
             SLOW_K:       read_value = {6'd0, slow_k};

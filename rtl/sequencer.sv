@@ -2,10 +2,10 @@
 // with injection off, a warm start takes band, code and trim from the registers. Both
 // then enable injection, move the divider's slot by holds until the flop reads late
 // with the DAC offset, and hand the code to the tracking filter; the slow gear marks
-// lock and arms the monitors. The offset is half the smallest lock range in the band's
-// own codes until centring has measured the lock edges, and a quarter of their span
-// afterwards. A slot slip in lock, or a fast gear that runs away in TRACK, goes back
-// to the holds. Every waiting state has a limit that ends in CAL_FAIL.
+// lock and arms the monitors. A cold start first centres the code between the two lock
+// edges, aligning the slot again after every look that made the oscillator slip, and
+// trims the replica there. A slot slip in lock, or a fast gear that runs away in TRACK,
+// goes back to the holds. Every waiting state has a limit that ends in CAL_FAIL.
 
 `timescale 1ns / 1ps
 
@@ -22,6 +22,7 @@ module sequencer (
     input  logic [3:0]  lock_wait,
     input  logic [3:0]  decision_wait,
     input  logic [7:0]  fine_gain,
+    input  logic signed [7:0] centre_angle,
     input  logic [15:0] centre_limit,
     input  logic [15:0] track_limit,
     input  logic        decision,
@@ -30,9 +31,9 @@ module sequencer (
     input  logic        fine_fail,
     input  logic [2:0]  search_band,
     input  logic [9:0]  search_code,
-    input  logic        search_stepped,
-    input  logic [9:0]  search_code_step,
-    input  logic [16:0] search_count_step,
+    input  logic [9:0]  search_code_span,
+    input  logic [18:0] search_count_span,
+    input  logic signed [16:0] search_residual,
     input  logic        slow_gear,
     input  logic [9:0]  filter_code,
     input  logic        frequency_lost,
@@ -50,6 +51,7 @@ module sequencer (
     output logic [9:0]  dac_code,
     output logic [3:0]  trim,
     output logic        inj_en,
+    output logic        hold_en,
     output logic        hold,
     output logic        locked,
     output logic        lock_lost,
@@ -74,7 +76,8 @@ module sequencer (
 
     localparam logic [15:0] SEARCH_LIMIT = 16'd4095;
     localparam logic [9:0] MID_CODE = 10'd512;
-    localparam logic [9:0] CENTRE_STEP = 10'd8;
+    localparam logic [4:0] COARSE_STEP = 5'd16;
+    localparam logic [4:0] FINE_STEP = 5'd4;
     // A whole turn of the 16 slots and one more: a first read just past the edge
     // needs all 16 holds to come round, and the lock may still move it by one.
     localparam logic [4:0] MAX_HOLDS = 5'd17;
@@ -82,6 +85,12 @@ module sequencer (
     // Half of fL_min (15 MHz) in sixteenths of a fine count, which is 4.88 MHz at the
     // output: 25 is 7.6 MHz.
     localparam logic [4:0] HALF_LOCK_RANGE = 5'd25;
+
+    // The long count runs over twice the fine window. A slope over fewer long counts
+    // than SPAN_COUNTS is too coarse, because the first count is only known to one short
+    // count, and FINE_GAIN stands in.
+    localparam int REFINE_SCALE = 2;
+    localparam logic [18:0] SPAN_COUNTS = 19'd12;
 
     localparam logic [1:0] CENTRE_UP = 2'd0;
     localparam logic [1:0] CENTRE_DOWN = 2'd1;
@@ -96,7 +105,10 @@ module sequencer (
     logic        cold, edges_found, trimmed, seen_early;
     logic [1:0]  centre_phase;
     logic [4:0]  look;
-    logic        seen_late_decision, seen_early_decision;
+    logic        seen_opposite;
+    logic [4:0]  step;
+    logic        have_inside, have_outside;
+    logic [9:0]  inside_code, outside_code, look_code, align_code;
     logic [9:0]  edge_up;
     logic        first_read, first_decision;
     logic [9:0]  offset;
@@ -121,31 +133,50 @@ module sequencer (
         return code < step ? 10'd0 : code - step;
     endfunction
 
-    // alignment offsets
-    logic [12:0] gain_offset;
-    logic [14:0] secant_product;
-    logic [20:0] secant_divisor;
-    logic [14:0] secant_offset;
-    logic [9:0]  fine_offset, span_offset, lower_edge;
-    logic [10:0] track_distance;
-    logic        runaway;
+    // centre code and alignment offset after fine acquisition
+    // The slope is the whole acquisition's, in codes per long count. The long count's
+    // residual moves the code onto target, and half of fL_min sets the offset.
+    logic [16:0] residual_size;
+    logic [14:0] gain_offset;
+    logic [19:0] span_product;
+    logic [22:0] span_divisor;
+    logic [19:0] span_half;
+    logic        span_slope;
+    logic [26:0] shift_product, gain_shift;
+    logic [26:0] shift;
+    logic [9:0]  fine_centre, fine_offset;
 
-    function automatic logic [9:0] offset_clamp(input logic [14:0] value);
-        return value > 15'd1023 ? 10'd1023 : value[9:0];
+    function automatic logic [9:0] offset_clamp(input logic [19:0] value);
+        return value > 20'd1023 ? 10'd1023 : (value == 0 ? 10'd1 : value[9:0]);
     endfunction
 
-    assign gain_offset    = 13'(({5'd0, fine_gain} * HALF_LOCK_RANGE) >> 4);
-    assign secant_product = 15'({5'd0, search_code_step} * HALF_LOCK_RANGE);
-    assign secant_divisor = {search_count_step, 4'd0};
-    assign secant_offset  = secant_divisor == 0 ? 15'd0 : 15'({6'd0, secant_product} / secant_divisor);
+    assign residual_size = search_residual < 0 ? 17'(-search_residual) : 17'(search_residual);
+    assign gain_offset   = 15'(({7'd0, fine_gain} * HALF_LOCK_RANGE) >> 4);
+    assign span_product  = 20'(HALF_LOCK_RANGE * REFINE_SCALE * {10'd0, search_code_span});
+    assign span_divisor  = {search_count_span, 4'd0};
+    assign span_half     = search_count_span == 0 ? 20'd0 : 20'({3'd0, span_product} / span_divisor);
+    assign span_slope    = search_count_span >= SPAN_COUNTS && span_half != 0;
+    assign shift_product = 27'({10'd0, residual_size} * {17'd0, search_code_span});
+    assign gain_shift    = 27'({10'd0, residual_size} * {19'd0, fine_gain}) / REFINE_SCALE;
+    assign shift         = span_slope ? 27'(shift_product / {8'd0, search_count_span}) : gain_shift;
+    assign fine_offset   = offset_clamp(span_slope ? span_half : {5'd0, gain_offset});
 
-    // A flat last step or a count on target at once leaves no slope, so the first
-    // step's gain stands in.
-    assign fine_offset = search_stepped && secant_offset != 0 ? offset_clamp(secant_offset)
-                                                              : offset_clamp({2'b00, gain_offset});
+    always_comb begin
+        if (search_residual > 0)
+            fine_centre = {17'd0, search_code} + shift > 27'd1023 ? 10'd1023 : 10'({17'd0, search_code} + shift);
+        else
+            fine_centre = {17'd0, search_code} < shift ? 10'd0 : 10'({17'd0, search_code} - shift);
+    end
 
-    assign lower_edge  = code_held;
-    assign span_offset = edge_up > lower_edge ? 10'((edge_up - lower_edge) >> 2) : 10'd0;
+    // edge search starts 0.75 fL_min from the centre, 1.5 times the offset
+    function automatic logic [9:0] start_distance(input logic [9:0] value);
+        logic [10:0] distance;
+        distance = {1'b0, value} + {2'b00, value[9:1]};
+        return distance > 11'd1023 ? 10'd1023 : distance[9:0];
+    endfunction
+
+    logic [10:0] track_distance;
+    logic        runaway;
 
     assign track_distance = filter_code > code_base ? 11'(filter_code - code_base) : 11'(code_base - filter_code);
     assign runaway        = state == TRACK && track_distance > {offset, 1'b0};
@@ -200,29 +231,84 @@ module sequencer (
 
     // next state
     logic align_read, align_done, align_fail;
-    logic look_end, any_late, any_early, beat, edge_armed, armed_next;
-    logic trim_read, trim_direction, trim_end, trim_done, edges_done;
+    logic up, searching, opposite, any_opposite, look_end, beat_now, look_done, outside;
+    logic [9:0] inside_next, outside_next, look_next, side_edge;
+    logic       have_inside_next, have_outside_next, at_end, side_done;
+    logic [4:0] step_next;
+    logic       edges_done, realign;
+    logic trim_read, trim_direction, trim_end, trim_done;
 
     assign align_read = state == ALIGN && !hold && pause == 0;
     assign align_done = align_read && !decision && seen_early;
     assign align_fail = align_read && !align_done && holds == MAX_HOLDS;
 
-    assign look_end = look == 5'd31;
-    assign any_late  = seen_late_decision || !decision;
-    assign any_early = seen_early_decision || decision;
+    // Edge looks. Above the centre the decisions read late in lock and below it early.
+    // A side is armed by a look of its own sign only, after which the first decision of
+    // the other sign is the beat and ends the look; an unarmed look has to run its 32
+    // decisions, because near the flop's zero a locked oscillator can dither.
+    assign up           = centre_phase == CENTRE_UP;
+    assign searching    = state == CENTRE && centre_phase != CENTRE_TRIM && pause == 0;
+    assign opposite     = up ? decision : !decision;
+    assign any_opposite = seen_opposite || opposite;
+    assign look_end     = look == 5'd31;
+    assign beat_now     = have_inside && opposite;
+    assign look_done    = searching && (beat_now || look_end);
+    assign outside      = beat_now || any_opposite;
 
-    // Near the centre the decisions may dither in lock, so an edge only counts once a
-    // whole look has read the side's own sign (late above the centre, early below), and
-    // then the other sign shows the beat.
-    assign beat       = edge_armed && (centre_phase == CENTRE_UP ? any_early : any_late);
-    assign armed_next = edge_armed || (centre_phase == CENTRE_UP ? !any_early : !any_late);
+    assign inside_next       = outside ? inside_code : code_held;
+    assign outside_next      = outside ? code_held : outside_code;
+    assign have_inside_next  = have_inside || !outside;
+    assign have_outside_next = have_outside || outside;
+    assign at_end            = code_held == (up ? 10'd1023 : 10'd0);
+
+    // out by 16 LSB until the edge is bracketed, then halve the bracket to 8 and 4
+    always_comb begin
+        side_done = 1'b0;
+        side_edge = '0;
+        step_next = step;
+        look_next = code_held;
+        if (!outside && at_end) begin
+            side_done = 1'b1;
+            side_edge = code_held;
+        end else if (step == COARSE_STEP && !(have_inside_next && have_outside_next)) begin
+            look_next = (up != outside) ? code_up(code_held, {5'd0, COARSE_STEP})
+                                        : code_down(code_held, {5'd0, COARSE_STEP});
+        end else if (step > FINE_STEP) begin
+            step_next = step >> 1;
+            look_next = up ? code_up(inside_next, {5'd0, step >> 1}) : code_down(inside_next, {5'd0, step >> 1});
+        end else begin
+            side_done = 1'b1;
+            side_edge = 10'(({1'b0, inside_next} + {1'b0, outside_next}) >> 1);
+        end
+    end
+
+    assign edges_done = look_done && side_done && !up;
+    assign realign    = look_done && outside && !edges_done;
+
+    // realignment code once the upper edge is known, halfway between it and the centre
+    logic [9:0] upper_align;
+
+    assign upper_align = 10'(({1'b0, code_base} + {1'b0, side_edge}) >> 1);
+
+    // centre code from the edges, moved from their midpoint to the zero angle by half the
+    // span times sin(theta_c), CENTRE_ANGLE being that sine in 128ths
+    logic [9:0]  span, span_offset, midpoint, centre_code;
+    logic [7:0]  angle_size;
+    logic [17:0] angle_product;
+    logic [9:0]  angle_shift;
+
+    assign span          = edge_up > side_edge ? edge_up - side_edge : 10'd0;
+    assign span_offset   = span >> 2;
+    assign midpoint      = 10'(({1'b0, edge_up} + {1'b0, side_edge}) >> 1);
+    assign angle_size    = centre_angle < 0 ? 8'(-centre_angle) : 8'(centre_angle);
+    assign angle_product = {8'd0, span} * {10'd0, angle_size};
+    assign angle_shift   = 10'(angle_product >> 8);
+    assign centre_code   = centre_angle < 0 ? code_down(midpoint, angle_shift) : code_up(midpoint, angle_shift);
 
     assign trim_read      = state == CENTRE && centre_phase == CENTRE_TRIM && pause == 0;
     assign trim_direction = first_read ? decision : first_decision;
     assign trim_end       = trim_direction ? trim_held == 4'd0 : trim_held == 4'd15;
     assign trim_done      = trim_read && ((!first_read && decision != first_decision) || trim_end);
-    assign edges_done     = state == CENTRE && centre_phase == CENTRE_DOWN && pause == 0 && look_end
-                            && (beat || code_held == 10'd0);
 
     always_comb begin
         state_next = state;
@@ -235,7 +321,7 @@ module sequencer (
             INJECT:      if (pause == 0) state_next = ALIGN;
             ALIGN:       if (align_fail) state_next = CAL_FAIL;
                          else if (align_done) state_next = (cold && centre_enable && !trimmed) ? CENTRE : TRACK;
-            CENTRE:      if (edges_done) state_next = ALIGN;
+            CENTRE:      if (edges_done || realign) state_next = ALIGN;
                          else if (trim_done) state_next = TRACK;
             TRACK:       if (slow_gear) state_next = LOCKED;
                          else if (runaway) state_next = INJECT;
@@ -250,38 +336,44 @@ module sequencer (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            state               <= RESET;
-            timer               <= '0;
-            pause               <= '0;
-            band_held           <= '0;
-            code_held           <= MID_CODE;
-            code_base           <= MID_CODE;
-            trim_held           <= '0;
-            cold                <= 1'b0;
-            edges_found         <= 1'b0;
-            trimmed             <= 1'b0;
-            seen_early          <= 1'b0;
-            centre_phase        <= CENTRE_UP;
-            look                <= '0;
-            seen_late_decision  <= 1'b0;
-            seen_early_decision <= 1'b0;
-            edge_up             <= '0;
-            edge_armed          <= 1'b0;
-            first_read          <= 1'b1;
-            first_decision      <= 1'b0;
-            offset              <= '0;
-            search              <= 1'b0;
-            fine                <= 1'b0;
-            inj_en              <= 1'b0;
-            hold                <= 1'b0;
-            locked              <= 1'b0;
-            lock_lost           <= 1'b0;
-            cal_fail            <= 1'b0;
-            holds               <= '0;
-            slips               <= '0;
-            band_write          <= 1'b0;
-            code_write          <= 1'b0;
-            trim_write          <= 1'b0;
+            state          <= RESET;
+            timer          <= '0;
+            pause          <= '0;
+            band_held      <= '0;
+            code_held      <= MID_CODE;
+            code_base      <= MID_CODE;
+            trim_held      <= '0;
+            cold           <= 1'b0;
+            edges_found    <= 1'b0;
+            trimmed        <= 1'b0;
+            seen_early     <= 1'b0;
+            centre_phase   <= CENTRE_UP;
+            look           <= '0;
+            seen_opposite  <= 1'b0;
+            step           <= COARSE_STEP;
+            have_inside    <= 1'b0;
+            have_outside   <= 1'b0;
+            inside_code    <= '0;
+            outside_code   <= '0;
+            look_code      <= MID_CODE;
+            align_code     <= MID_CODE;
+            edge_up        <= '0;
+            first_read     <= 1'b1;
+            first_decision <= 1'b0;
+            offset         <= '0;
+            search         <= 1'b0;
+            fine           <= 1'b0;
+            inj_en         <= 1'b0;
+            hold_en        <= 1'b0;
+            hold           <= 1'b0;
+            locked         <= 1'b0;
+            lock_lost      <= 1'b0;
+            cal_fail       <= 1'b0;
+            holds          <= '0;
+            slips          <= '0;
+            band_write     <= 1'b0;
+            code_write     <= 1'b0;
+            trim_write     <= 1'b0;
         end else begin
             state      <= state_next;
             timer      <= state_next != state ? 16'd0 : (timer == 16'hffff ? timer : timer + 1'b1);
@@ -293,6 +385,8 @@ module sequencer (
             trim_write <= 1'b0;
             inj_en     <= state_next == INJECT || state_next == ALIGN || state_next == CENTRE
                           || state_next == TRACK || state_next == LOCKED;
+            // the hold path's tails only while holds can come
+            hold_en    <= state_next == INJECT || state_next == ALIGN || state_next == CENTRE;
             locked     <= state_next == LOCKED;
             cal_fail   <= state_next == CAL_FAIL;
             if (state_next == LOCKED || state_next == RESET) lock_lost <= 1'b0;
@@ -302,15 +396,16 @@ module sequencer (
 
             case (state)
                 RESET: begin
-                    pause     <= wait_load(start_wait);
-                    band_held <= band_register;
-                    code_held <= warm ? code_register : MID_CODE;
-                    trim_held <= trim_register;
-                    cold      <= !warm;
-                    offset    <= offset_clamp({2'b00, gain_offset});
-                    edges_found <= 1'b0;
-                    trimmed     <= 1'b0;
-                    holds     <= '0;
+                    pause        <= wait_load(start_wait);
+                    band_held    <= band_register;
+                    code_held    <= warm ? code_register : MID_CODE;
+                    trim_held    <= trim_register;
+                    cold         <= !warm;
+                    offset       <= gain_offset[9:0];
+                    edges_found  <= 1'b0;
+                    trimmed      <= 1'b0;
+                    centre_phase <= CENTRE_UP;
+                    holds        <= '0;
                 end
 
                 // The alignment offset goes on with injection, so that the oscillator
@@ -327,13 +422,19 @@ module sequencer (
                         band_held <= search_band;
                         code_held <= search_code;
                     end else if (fine_done) begin
-                        band_held  <= search_band;
-                        code_held  <= code_up(search_code, fine_offset);
-                        code_base  <= search_code;
-                        offset     <= fine_offset;
-                        pause      <= wait_load(lock_wait);
-                        band_write <= 1'b1;
-                        code_write <= 1'b1;
+                        band_held    <= search_band;
+                        code_held    <= code_up(fine_centre, fine_offset);
+                        code_base    <= fine_centre;
+                        offset       <= fine_offset;
+                        pause        <= wait_load(lock_wait);
+                        band_write   <= 1'b1;
+                        code_write   <= 1'b1;
+                        look_code    <= code_up(fine_centre, start_distance(fine_offset));
+                        align_code   <= code_up(fine_centre, fine_offset);
+                        centre_phase <= CENTRE_UP;
+                        step         <= COARSE_STEP;
+                        have_inside  <= 1'b0;
+                        have_outside <= 1'b0;
                     end
 
                 INJECT:
@@ -349,15 +450,12 @@ module sequencer (
                     end else if (align_read) begin
                         if (decision) seen_early <= 1'b1;
                         if (align_done) begin
-                            code_held           <= code_base;
-                            centre_phase        <= CENTRE_UP;
-                            look                <= '0;
-                            seen_late_decision  <= 1'b0;
-                            seen_early_decision <= 1'b0;
-                            first_read          <= 1'b1;
-                            edge_armed          <= 1'b0;
-                            pause               <= code_wait;
-                            if (cold && centre_enable && !edges_found) code_held <= code_up(code_base, CENTRE_STEP);
+                            code_held     <= code_base;
+                            look          <= '0;
+                            seen_opposite <= 1'b0;
+                            first_read    <= 1'b1;
+                            pause         <= code_wait;
+                            if (cold && centre_enable && !edges_found) code_held <= look_code;
                             else if (cold && centre_enable)            centre_phase <= CENTRE_TRIM;
                         end else if (!align_fail) begin
                             hold  <= 1'b1;
@@ -365,36 +463,37 @@ module sequencer (
                         end
                     end
 
-                // Lock edges: step out from the aligned code until the beat shows within a
-                // 32-cycle look, first up, then down.
+                // lock edges, out from 0.75 fL_min by 16 LSB, then halved to 8 and 4
                 CENTRE:
                     if (pause == 0) begin
                         if (centre_phase != CENTRE_TRIM) begin
-                            look                <= look + 1'b1;
-                            seen_late_decision  <= seen_late_decision || !decision;
-                            seen_early_decision <= seen_early_decision || decision;
-                            if (look_end) begin
-                                look                <= '0;
-                                seen_late_decision  <= 1'b0;
-                                seen_early_decision <= 1'b0;
-                                pause               <= code_wait;
-                                edge_armed          <= armed_next;
-                                if (centre_phase == CENTRE_UP) begin
-                                    // back across the lock range: the oscillator must lock again first
-                                    if (beat || code_held == 10'd1023) begin
-                                        edge_up      <= code_held;
-                                        centre_phase <= CENTRE_DOWN;
-                                        code_held    <= code_down(code_base, CENTRE_STEP);
-                                        pause        <= relock_wait;
-                                        edge_armed   <= 1'b0;
-                                    end else begin
-                                        code_held <= code_up(code_held, CENTRE_STEP);
-                                    end
-                                end else if (beat || code_held == 10'd0) begin
-                                    code_base   <= 10'(({1'b0, edge_up} + {1'b0, code_held}) >> 1);
+                            look          <= look + 1'b1;
+                            seen_opposite <= any_opposite;
+                            if (look_done) begin
+                                look          <= '0;
+                                seen_opposite <= 1'b0;
+                                inside_code   <= inside_next;
+                                outside_code  <= outside_next;
+                                have_inside   <= have_inside_next;
+                                have_outside  <= have_outside_next;
+                                step          <= step_next;
+                                if (side_done && up) begin
+                                    edge_up      <= side_edge;
+                                    align_code   <= upper_align;
+                                    centre_phase <= CENTRE_DOWN;
+                                    step         <= COARSE_STEP;
+                                    have_inside  <= 1'b0;
+                                    have_outside <= 1'b0;
+                                    look_code    <= code_down(code_base, start_distance(offset));
+                                    code_held    <= code_down(code_base, start_distance(offset));
+                                    pause        <= relock_wait;
+                                end else if (side_done) begin
+                                    code_base   <= centre_code;
                                     edges_found <= 1'b1;
                                 end else begin
-                                    code_held <= code_down(code_held, CENTRE_STEP);
+                                    look_code <= look_next;
+                                    code_held <= look_next;
+                                    pause     <= code_wait;
                                 end
                             end
                         end else begin
@@ -415,12 +514,20 @@ module sequencer (
                 default: ;
             endcase
 
-            // Entry into ALIGN at the centre code. The oscillator slipped at the lock edge
-            // and must lock again before the first read.
+            // A slip at an edge leaves the divider in any slot, so the holds find it again before
+            // the next look: at the aligned code until the upper edge is known, and then halfway
+            // to it, where the right slot reads late by a third of the lock range's angle.
+            if (realign) begin
+                code_held  <= side_done && up ? upper_align : align_code;
+                pause      <= relock_wait;
+                seen_early <= 1'b0;
+                holds      <= '0;
+            end
+
+            // last alignment at the centre code, with the offset from the edge span
             if (edges_done) begin
-                if (span_offset != 0) offset <= span_offset;
-                code_held  <= code_up(10'(({1'b0, edge_up} + {1'b0, code_held}) >> 1),
-                                      span_offset != 0 ? span_offset : offset);
+                offset     <= span_offset != 0 ? span_offset : offset;
+                code_held  <= code_up(centre_code, span_offset != 0 ? span_offset : offset);
                 pause      <= relock_wait;
                 seen_early <= 1'b0;
                 holds      <= '0;

@@ -99,3 +99,21 @@ def test_swapped_sets_fail(runs, tmp_path):
 def test_committed_file_loads():
     sets = load_corner_sets(Path(__file__).parent / "cases" / "logic_corners.json")
     assert set(sets) == {"tt", "slow", "fast"}
+
+
+def test_slope_from_the_characterisation(runs, tmp_path):
+    (runs / "model" / "slow" / "characterised.json").write_text(json.dumps({"slope": {"amplitude_slope_mhz": -67.0}}))
+    (runs / "model" / "fast" / "characterised.json").write_text(json.dumps({"tank": {}}))
+    output = tmp_path / "corners.json"
+    assert logic_corners.main([str(runs), "--output", str(output)]) == 0
+    data = json.loads(output.read_text())
+    loaded = load_corner_sets(output)
+    assert loaded["slow"].amplitude_slope_hz == -67e6
+    assert loaded["fast"].amplitude_slope_hz is None and loaded["tt"].amplitude_slope_hz is None
+    assert "not measured" in data["amplitude_slope"]["fast"] and "missing" in data["amplitude_slope"]["tt"]
+
+
+def test_garbled_slope_fails(runs, tmp_path):
+    (runs / "model" / "tt" / "characterised.json").write_text(json.dumps({"slope": {"amplitude_slope_mhz": "steep"}}))
+    assert logic_corners.main([str(runs), "--output", str(tmp_path / "corners.json")]) != 0
+    assert not (tmp_path / "corners.json").exists()

@@ -250,3 +250,39 @@ def test_command_line_fails_on_a_missing_or_foreign_set_file(tmp_path):
     foreign = tmp_path / "foreign.json"
     foreign.write_text(json.dumps({"source": "typed by hand", "sets": {}, "runs": {}}))
     assert main(["model", "slow", "--sets", str(foreign)]) == 1
+
+
+# amplitude state
+
+def test_a_set_without_a_slope_says_so():
+    params = Parameters.typical()
+    assert params.amplitude_slope_hz is None and params.centre_angle_rad is None
+    assert "without its amplitude state" in params.amplitude_note
+    text = json.loads(params.to_json())
+    del text["amplitude_slope_hz"]
+    assert Parameters.from_json(json.dumps(text)).amplitude_slope_hz is None
+
+
+def test_slope_must_be_a_number():
+    with pytest.raises(ValueError, match="amplitude_slope_hz"):
+        Parameters.typical().replace(amplitude_slope_hz=float("nan"))
+
+
+def locked_angle(params, offset_hz, cycles=4000):
+    plant = Plant(params)
+    code = min(range(1024), key=lambda c: abs(plant.free_running_hz(3, c) - plant.fout - offset_hz))
+    for _ in range(cycles):
+        plant.advance(3, code, 1, 0, 8)
+    return math.remainder(plant.theta, 2 * math.pi), plant.offset_hz
+
+
+@pytest.mark.parametrize("slope", [-67e6, 67e6])
+def test_amplitude_moves_the_midpoint_angle(slope):
+    """Lifted by 2Q fL/f0 cos(theta) at each pulse and decaying with 2Q/w0, the amplitude pulls
+    the angle at zero offset to the side of the slope's sign."""
+    params = Parameters.typical()
+    plain, offset = locked_angle(params, 0.0)
+    pulled, _ = locked_angle(params.replace(amplitude_slope_hz=slope), 0.0)
+    expected = math.asin(offset / params.lock_range_hz)
+    assert plain == pytest.approx(expected, abs=1e-3)
+    assert (pulled - plain) * slope > 0

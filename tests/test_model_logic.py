@@ -3,7 +3,8 @@ import dataclasses
 import pytest
 
 from model import loop
-from model.logic import BandSearch, FreqCounter, Logic, LockDetect, Registers, Straps, TrackFilter, slip_limit
+from model.logic import (BandSearch, FreqCounter, Logic, LockDetect, Registers, Straps, TrackFilter, fine_result,
+                         slip_limit)
 from model.parameters import Parameters
 from model.plant import Plant
 
@@ -145,7 +146,7 @@ def test_frequency_count_over_64_cycles(per_cycle, expected):
     counter = FreqCounter()
     total = 0.0
     for cycle in range(80):
-        counter.clock(int(total), cycle == 10, False)
+        counter.clock(int(total), cycle == 10, 64)
         total += per_cycle
         if counter.done:
             assert counter.count == expected
@@ -237,12 +238,18 @@ def test_phase_step_response():
         loop.phase_step_response(params, step, offset_hz=2 * params.lock_range_hz)
 
 
-@pytest.mark.parametrize("times, worst", [([3.0, 5.0], 5.0), ([5.0, 3.0], 5.0), ([3.0, None], float("inf"))])
-def test_cold_start_row_takes_the_worst(monkeypatch, times, worst):
+@pytest.mark.parametrize("times, worst, failed", [([3.0, 5.0], 5.0, 0), ([5.0, 3.0], 5.0, 0),
+                                                 ([3.0, None], loop.COLD_START_LIMIT_US, 1)])
+def test_cold_start_row_takes_the_worst(monkeypatch, times, worst, failed):
     answers = iter(times)
     monkeypatch.setattr(loop, "cold_start", lambda *args: (next(answers), "LOCKED"))
     params = Parameters.typical()
-    assert loop.cold_start_us(params, references=[306.25e6, 318.75e6], slots=[0]) == worst
+    assert loop.cold_start_figures(params, references=[306.25e6, 318.75e6], slots=[0]) == (worst, failed)
+
+
+def test_cold_start_covers_the_grid_and_two_references_off_it():
+    references = loop.cold_start_references()
+    assert len(references) == 28 and set(loop.OFF_GRID_HZ) <= set(references)
 
 
 def test_warm_start_skips_the_search():
@@ -286,13 +293,29 @@ def test_warm_start_offset_from_the_first_step_gain(fine_gain, offset):
 
 
 @pytest.mark.parametrize("fref_hz", [309e6, 316e6])
-def test_cold_start_offset_from_the_secant_gain(fref_hz):
+def test_cold_start_offset_from_the_long_count(fref_hz):
+    """The first alignment sits about half of fL_min (7.5 MHz) below target, whatever the fine
+    count's residual, and the offset is the one the sequencer works out from the counts."""
     params = Parameters.typical()
-    registers = dataclasses.replace(loop.registers_for(params), centre=False)
-    result = loop.run(params, 20000, fref_hz=fref_hz, registers=registers, stop_when_locked=True)
-    search = result.logic.search
-    assert result.logic.state == "LOCKED" and search.stepped and search.count_step
-    assert result.logic.offset == search.code_step * 25 // (16 * search.count_step)
+    registers = loop.registers_for(params)
+    plant = Plant(params.replace(fref_hz=fref_hz))
+    logic = Logic(registers)
+    logic.flop = 0
+    at, _ = run_until(plant, logic, 20000, lambda run: run.state == "INJECT")
+    assert at is not None
+    search = logic.search
+    centre, offset = fine_result(search.code, search.code_span, search.count_span, search.residual,
+                                 registers.fine_gain)
+    assert (logic.code_base, logic.offset) == (centre, offset)
+    aligned = plant.free_running_hz(logic.band, logic.code_held) - plant.fout
+    assert -10e6 < aligned < -5e6
+
+
+@pytest.mark.parametrize("residual, code_span, count_span, centre, offset", [
+    (3, 64, 20, 509, 10), (-3, 64, 20, 491, 10), (2, 8, 4, 516, 25), (0, 0, 0, 500, 25)])
+def test_fine_result(residual, code_span, count_span, centre, offset):
+    # a slope over 20 long counts is the acquisition's own, over 4 FINE_GAIN's
+    assert fine_result(500, code_span, count_span, residual, 16) == (centre, offset)
 
 
 def test_offset_after_centring_is_a_quarter_of_the_edge_span():

@@ -28,7 +28,7 @@ def closed_loop(params, cycles, slot=0, straps=None, registers=None, hit_at=None
         if k % 4 == 0:
             logic.clock(flop, plant.count)
             outputs.append([k, STATES.index(logic.state), logic.band, logic.dac_code, logic.trim,
-                            logic.inj_en, logic.hold, logic.locked, logic.cal_fail])
+                            logic.inj_en, logic.hold_en, logic.hold, logic.locked, logic.cal_fail])
         if k == hit_at:
             plant.shift_reference(-1.0 / params.fout_hz)
         edges, early = plant.step(logic.band, logic.dac_code, logic.inj_en, logic.hold, logic.trim)
@@ -62,21 +62,22 @@ def replay(simulator, name, period_fs, events, edges, registers, straps):
     subprocess.run(["vvp", "-n", str(binary), f"+stimulus={stimulus}", f"+record={record}",
                     f"+period={period_fs}", f"+edges={edges}", f"+latency={registers.latency}",
                     f"+decision_wait={registers.decision_wait}", f"+warm={int(straps.cal_valid)}",
-                    f"+code={straps.cal_code}"], check=True, capture_output=True, text=True)
+                    f"+code={straps.cal_code}", f"+angle={registers.centre_angle}"], check=True, capture_output=True, text=True)
     return [[int(field) for field in line.split()] for line in record.read_text().splitlines()]
 
 
-@pytest.mark.parametrize("name, fref_hz, slot, cycles, warm, final, hit_at", [
-    ("cold", 312.5e6, 0, 12000, False, "LOCKED", None),
-    ("cold_low", 306.25e6, 5, 12000, False, "LOCKED", None),
-    ("cold_secant", 317.0e6, 11, 12000, False, "LOCKED", None),
-    ("outside", 250e6, 0, 6000, False, "CAL_FAIL", None),
-    ("warm", 312.5e6, 7, 3000, True, "LOCKED", None),
-    ("slot_slip", 312.5e6, 7, 9000, True, "LOCKED", 3001),
+@pytest.mark.parametrize("name, fref_hz, slot, cycles, warm, final, hit_at, angle", [
+    ("cold", 312.5e6, 0, 12000, False, "LOCKED", None, 0),
+    ("cold_angle", 312.5e6, 3, 12000, False, "LOCKED", None, -37),
+    ("cold_low", 306.25e6, 5, 12000, False, "LOCKED", None, 0),
+    ("cold_secant", 317.0e6, 11, 12000, False, "LOCKED", None, 0),
+    ("outside", 250e6, 0, 6000, False, "CAL_FAIL", None, 0),
+    ("warm", 312.5e6, 7, 3000, True, "LOCKED", None, 0),
+    ("slot_slip", 312.5e6, 7, 9000, True, "LOCKED", 3001, 0),
 ])
-def test_logic_matches_the_rtl_edge_for_edge(simulator, name, fref_hz, slot, cycles, warm, final, hit_at):
+def test_logic_matches_the_rtl_edge_for_edge(simulator, name, fref_hz, slot, cycles, warm, final, hit_at, angle):
     params = Parameters.typical().replace(fref_hz=fref_hz)
-    registers = Registers()
+    registers = Registers(centre_angle=angle)
     straps = Straps(cal_valid=warm, cal_band=3, cal_code=488 if warm else 512, cal_trim=8)
     period_fs, events, outputs = closed_loop(params, cycles, slot, straps, registers, hit_at)
     assert STATES[outputs[-1][1]] == final

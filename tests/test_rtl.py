@@ -141,6 +141,10 @@ def test_counter_long_window(counter):
     assert counts(counter, "3200", "0.5", "+long", "+counts=1") == [16384]
 
 
+def test_counter_refine_window(counter):
+    assert counts(counter, "3200", "0.5", "+refine", "+counts=2") == [2048, 2048]
+
+
 # div_i's rising edge, then div_q's, a picosecond either side of the sampling edge
 @pytest.mark.parametrize("offset_ps", ["-0.001", "0.001", "-800.001", "-799.999"],
                          ids=["i-before", "i-after", "q-before", "q-after"])

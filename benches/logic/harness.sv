@@ -28,7 +28,7 @@ module logic_harness;
     logic [2:0] band;
     logic [9:0] dac_code;
     logic [3:0] trim;
-    logic       inj_en, hold, locked, lock_lost, cal_fail;
+    logic       inj_en, hold_en, hold, locked, lock_lost, cal_fail;
 
     // one read a tick for the plant, -1 while any bit is unknown
     logic [21:0] drive;
@@ -55,6 +55,7 @@ module logic_harness;
         .dac_code(dac_code),
         .trim(trim),
         .inj_en(inj_en),
+        .hold_en(hold_en),
         .hold(hold),
         .locked(locked),
         .lock_lost(lock_lost),

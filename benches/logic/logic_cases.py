@@ -32,6 +32,8 @@ RAMP_ENDS_C = (-40.0, 125.0)
 COUNT_HZ = 4.88e6
 COUNT_TARGET = 1024
 COUNT_WINDOW = 64
+# the counter's window codes: 64, 128 (the long fine count) and 1024 cycles
+WINDOWS = {0: 64, 1: 128, 2: 1024}
 COUNT_TOLERANCE = 1.5
 OUTSIDE_HZ = 100e6
 # a slip ends lock once the run of one decision passes the limit, which the hit's own
@@ -44,11 +46,7 @@ STATES = ["RESET", "START", "BAND_SEARCH", "FINE", "INJECT", "ALIGN", "CENTRE", 
 
 # Checks that fail for a known reason and stay in as listed misses: a pattern that the
 # whole case name matches, the check, and the reason. The first match gives the reason.
-GEAR_LATE = ("with bench model's tt set and one logic cycle more loop latency than the register's L, the fast gear "
-             "needs 2.48 us to change gear against the case's 2 us (the gear rule at L + 1)")
-LISTED = [
-    (r"gear_change latency \+1", "gear change within 2 us of tracking", GEAR_LATE),
-]
+LISTED = []
 
 
 class Case:
@@ -135,6 +133,8 @@ class Watch:
         self.lost = 0
         self.band_moves = 0
         self.failed = 0
+        self.hold_path_on = 0
+        self.hold_en = link.dut.hold_en
         self.offsets = []
         self.decision = link.dut.dut.decision
         self.previous = None
@@ -149,6 +149,7 @@ class Watch:
         self.lost += drive.lock_lost
         self.band_moves += drive.band != self.band
         self.failed += drive.cal_fail
+        self.hold_path_on += str(self.hold_en.value) != "0"
         self.offsets.append(link.plant.offset_hz)
         decision = str(self.decision.value)
         self.run = self.run + 1 if decision == self.previous else 1
@@ -170,6 +171,7 @@ async def hold_lock(case, link, microseconds=HOLD_US, after=""):
     case.check("lock held" + suffix, watch.logic_out == 0 and watch.lost == 0 and watch.failed == 0,
                f"{watch.logic_out} cycles unlocked, {watch.lost} with lock_lost in {microseconds} us")
     case.check("plant locked" + suffix, watch.plant_out == 0, f"{watch.plant_out} cycles out of lock")
+    case.check("hold path off in lock" + suffix, watch.hold_path_on == 0, f"hold_en high for {watch.hold_path_on} cycles")
     case.check("decision runs below the slip limit" + suffix, watch.longest_run <= SLIP_LIMIT,
                f"longest {watch.longest_run} cycles against {SLIP_LIMIT}")
     tail = watch.offsets[len(watch.offsets) // 2:]
@@ -186,15 +188,19 @@ class Counts:
     def __init__(self, dut, link):
         self.done = dut.dut.counter.done
         self.count = dut.dut.count
-        self.offsets = deque(maxlen=COUNT_WINDOW // 2)
+        self.window = dut.dut.counter.window_count
+        self.offsets = deque(maxlen=max(WINDOWS.values()) // 2)
         self.errors = []
+        self.long_counts = 0
         link.watchers.append(self)
 
     def __call__(self, link):
         self.offsets.append(link.plant.offset_hz)
         if link.drive.inj_en or self.done.value != 1:
             return
-        expected = COUNT_TARGET * (1 + self.offsets[0] / (16 * link.fref))
+        window = WINDOWS[self.window.value.to_unsigned()]
+        self.long_counts += window != COUNT_WINDOW
+        expected = COUNT_TARGET * window / COUNT_WINDOW * (1 + self.offsets[-(window // 2)] / (16 * link.fref))
         self.errors.append(self.count.value.to_unsigned() - expected)
 
 
@@ -234,6 +240,7 @@ async def cold_start_checks(case, dut, params, fref=None, slot=0, temperature=No
     worst = max(counts.errors, key=abs, default=math.inf)
     case.check("counts match the plant's frequency", len(counts.errors) >= 3 and abs(worst) <= COUNT_TOLERANCE,
                f"{len(counts.errors)} counts, worst {worst:+.2f}")
+    case.check("one long fine count", counts.long_counts == 1, f"{counts.long_counts} long counts")
     case.check("locked within 20 us", locked_us is not None and locked_us <= COLD_START_US,
                f"locked at {locked_us} us, state {state(dut)}")
     case.check("no cal_fail", not link.drive.cal_fail, f"state {state(dut)}")
@@ -402,10 +409,10 @@ async def reset_in_state(dut, target):
 
 
 @cocotb.test()
-@cocotb.parametrize(slot=list(range(16)))
-async def slot_alignment(dut, slot):
-    case = Case(f"slot_alignment from slot {slot}")
-    await cold_start_checks(case, dut, SETS["tt"], slot=slot)
+@cocotb.parametrize(corner=CORNERS, slot=list(range(16)))
+async def slot_alignment(dut, corner, slot):
+    case = Case(f"slot_alignment {corner} from slot {slot}")
+    await cold_start_checks(case, dut, SETS[corner], slot=slot)
     case.check("holds within 16", dut.dut.sequencer.holds.value.to_unsigned() <= 16,
                f"{dut.dut.sequencer.holds.value.to_unsigned()} holds in the last alignment")
     case.done()

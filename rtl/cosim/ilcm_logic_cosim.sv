@@ -4,7 +4,8 @@
 
 // One input and one output vector, most significant bit first in the d_cosim
 // instance, because the co-simulation maps ports by position and not by name.
-// The register bus is held idle here: a transistor deck has no bus master.
+// The register bus is held idle here: a transistor deck has no bus master. hold_en is
+// left open, because the decks' hold path has no enable pin yet.
 module ilcm_logic_cosim (
     input  logic [22:0] pins_in,
     output logic [21:0] pins_out
@@ -39,6 +40,7 @@ module ilcm_logic_cosim (
         .dac_code(dac_code),
         .trim(trim),
         .inj_en(inj_en),
+        .hold_en(),
         .hold(hold),
         .locked(locked),
         .lock_lost(lock_lost),

@@ -7,7 +7,7 @@ module model_replay_tb;
 
     string       stimulus_file, record_file;
     longint      period;
-    int          edges, latency, decision_wait, warm, code;
+    int          edges, latency, decision_wait, warm, code, angle;
 
     logic        clk_logic = 1'b0, rst_n = 1'b1, div_i = 1'b1, div_q = 1'b0, early = 1'b0;
     logic        cal_valid = 1'b0;
@@ -19,12 +19,12 @@ module model_replay_tb;
     logic [2:0]  band;
     logic [9:0]  dac_code;
     logic [3:0]  trim;
-    logic        inj_en, hold, locked, lock_lost, cal_fail;
+    logic        inj_en, hold_en, hold, locked, lock_lost, cal_fail;
 
     ilcm_logic dut (
         .clk_logic, .rst_n, .div_i, .div_q, .early, .cal_valid, .cal_band(3'd3), .cal_code,
         .cal_trim(4'd8), .reg_addr, .reg_wdata, .reg_write, .reg_read, .reg_rdata, .band,
-        .dac_code, .trim, .inj_en, .hold, .locked, .lock_lost, .cal_fail
+        .dac_code, .trim, .inj_en, .hold_en, .hold, .locked, .lock_lost, .cal_fail
     );
 
     // The model's first clk_logic edge falls at `start`; the logic sees two edges of
@@ -35,7 +35,8 @@ module model_replay_tb;
         if (!$value$plusargs("stimulus=%s", stimulus_file) || !$value$plusargs("record=%s", record_file)
             || !$value$plusargs("period=%d", period) || !$value$plusargs("edges=%d", edges)
             || !$value$plusargs("latency=%d", latency) || !$value$plusargs("decision_wait=%d", decision_wait)
-            || !$value$plusargs("warm=%d", warm) || !$value$plusargs("code=%d", code)) begin
+            || !$value$plusargs("warm=%d", warm) || !$value$plusargs("code=%d", code)
+            || !$value$plusargs("angle=%d", angle)) begin
             $display("missing plusargs");
             $fatal(1);
         end
@@ -83,7 +84,8 @@ module model_replay_tb;
         #(start - 2 * period - 1) rst_n = 1'b1;
     endtask
 
-    // LATENCY, then WAITS with DECISION_WAIT, while the sequencer is still in the band search
+    // LATENCY, WAITS with DECISION_WAIT and CENTRE_ANGLE, while the sequencer is still in
+    // the band search
     task automatic configure;
         #(start + 13 * period);
         reg_addr = 4'h8;
@@ -93,6 +95,9 @@ module model_replay_tb;
         reg_addr = 4'h5;
         reg_wdata = {4'(decision_wait), 4'd4, 4'd4, 4'd1};
         #(4 * period);
+        reg_addr = 4'h6;
+        reg_wdata = 16'(angle);
+        #(4 * period);
         reg_write = 1'b0;
     endtask
 
@@ -101,8 +106,8 @@ module model_replay_tb;
         file = $fopen(record_file, "w");
         #(start + 1000);
         for (int k = 0; k < edges; k++) begin
-            $fwrite(file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d\n", 4 * k, dut.sequencer.state, band,
-                    dac_code, trim, inj_en, hold, locked, cal_fail);
+            $fwrite(file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", 4 * k, dut.sequencer.state, band,
+                    dac_code, trim, inj_en, hold_en, hold, locked, cal_fail);
             #(4 * period);
         end
         $fclose(file);

@@ -11,7 +11,7 @@ module freq_counter_tb;
     logic        div_i = 1'b0;
     logic        div_q = 1'b0;
     logic        start = 1'b0;
-    logic        long_window = 1'b0;
+    logic [1:0]  window = 2'd0;
     logic [15:0] count;
     logic        done, busy;
 
@@ -21,7 +21,7 @@ module freq_counter_tb;
 
     freq_counter dut (
         .clk(clk), .rst_n(rst_n), .div_rst_n(rst_n), .div_i(div_i), .div_q(div_q), .start(start),
-        .long_window(long_window), .count(count), .done(done), .busy(busy)
+        .window(window), .count(count), .done(done), .busy(busy)
     );
 
     always #(CLOCK_NS / 2) clk = ~clk;
@@ -34,7 +34,8 @@ module freq_counter_tb;
             $finish;
         end
         void'($value$plusargs("counts=%d", counts));
-        long_window = $test$plusargs("long");
+        if ($test$plusargs("long")) window = 2'd2;
+        else if ($test$plusargs("refine")) window = 2'd1;
         period_ns = period_ps / 1000.0;
         offset_ns = offset_ps / 1000.0;
         #(offset_ns + 2.0 * period_ns);

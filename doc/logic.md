@@ -27,6 +27,7 @@ The logic (`rtl/ilcm_logic.sv`) brings the oscillator into lock and keeps it the
 | dac_code | out | 10 | varactor DAC |
 | trim | out | 4 | replica trim |
 | inj_en | out | 1 | injector enable |
+| hold_en | out | 1 | hold path enable, high from INJECT to the end of the last alignment (INJECT, ALIGN and CENTRE) |
 | hold | out | 1 | one clk_logic cycle high per swallowed output cycle |
 | locked, lock_lost, cal_fail | out | 1 each | status |
 
@@ -42,12 +43,14 @@ A warm start skips none of these waits. The flop is clocked once every 8 referen
 
 ## Alignment offset
 
-The offset must be near half the lock range, which is about 11 MHz at slow and 21 MHz at tt, so a fixed number of LSB is too large at one corner or too small at another. It is therefore counted in the band's own codes. Until the lock edges are known it is half of fL_min (15 MHz, the smallest lock range the design allows) through the gain of fine acquisition's last secant step. One count is 4.88 MHz at the output, so the sequencer takes 25 sixteenths of a count times the step's codes per count. For example, a step of 48 codes that moved the count by 3 gives 25 codes. A warm start, or a fine acquisition whose first count was already on target, has no measured slope and uses FINE_GAIN instead (25 codes at the default of 16). Once centring has found both lock edges the offset becomes a quarter of their span, which is half the lock range at the corner itself. The second alignment, a slot slip in LOCKED and a return from TRACK all use the latest offset.
+The offset must be near half the lock range, which is about 11 MHz at slow and 21 MHz at tt, so a fixed number of LSB is too large at one corner or too small at another. It is therefore counted in the band's own codes. Until the lock edges are known it is half of fL_min (15 MHz, the smallest lock range the design allows), that is 25 sixteenths of a count, through the slope of fine acquisition. Once centring has found both lock edges the offset becomes a quarter of their span, which is half the lock range at the corner itself. The second alignment, a slot slip in LOCKED and a return from TRACK all use the latest offset.
+
+The slope is taken over the whole of fine acquisition, from the first count at code 512 to the long count at the end (see Cold start), because the first count is only known to one count and a short step would give a slope that is off by half. When the counts between the two ends differ by fewer than 6 short counts, FINE_GAIN stands in. For example, a run that started 8 counts fast and ended 128 codes higher, 1 long count fast, has a slope of 128 codes over 15 long counts, so the offset is 25 · 2 · 128 / (16 · 15) = 26 codes and the centre code moves up by 1 · 128 / 15 = 8 codes.
 
 | Situation | Offset |
 |---|---|
 | warm start | 25 · FINE_GAIN / 16 |
-| cold start, after fine acquisition | 25 · Δcode / (16 · Δcount) of the last secant step, or as a warm start |
+| cold start, after fine acquisition | 25 · 2 · Δcode / (16 · Δlong counts) over the whole acquisition, or as a warm start when that spans fewer than 12 long counts |
 | after centring | (upper edge − lower edge) / 4 |
 
 ## Tracking
@@ -60,9 +63,17 @@ A slot that alignment got wrong reads one sign only, so the fast gear walks away
 
 With WARM clear the sequencer searches the band with injection off and the code at 512. Each count waits SETTLE_WAIT cycles after a band or code change and then counts 1.25 GHz cycles over 64 clk_logic cycles (256 reference cycles), so the target is 1024 and one count is about 4.9 MHz at the output. A count above 1024 means the band is too fast and the search goes to a higher band number. Three counts of a binary search over bands 0 to 7 (starting at band 3) leave two neighbouring bands, one of which is still uncounted, and a fourth count takes it. The band whose count came nearest 1024 is kept.
 
-Fine acquisition then moves the code by secant steps, the first one FINE_GAIN LSB per count of error (16 by default) and later ones from the slope of the last two counts, until a count lies within 1 of 1024. Four counts that never get there, or a code clamped at 0 or 1023 whose count is still out, give CAL_FAIL. The band and code found are written into BAND and CODE, and the sequence goes on through INJECT and ALIGN as in a warm start.
+Fine acquisition then moves the code by secant steps, the first one FINE_GAIN LSB per count of error (16 by default) and later ones from the slope of the last two counts, until a count lies within 1 of 1024. Four counts that never get there, or a code clamped at 0 or 1023 whose count is still out, give CAL_FAIL. A count within 1 of target still leaves the oscillator anywhere within ±4.9 MHz, which is as large as the alignment offset itself, so one more count is taken over 128 clk_logic cycles (target 2048, 2.44 MHz a count). The sequencer moves the code by that count's residual through the acquisition's slope, which leaves the code within about 2.5 MHz of target, and offsets it from there. The band and that code are written into BAND and CODE, and the sequence goes on through INJECT and ALIGN as in a warm start.
 
-With CTRL.CENTRE set, a cold start centres the code and trims the replica after the first alignment. Tracking is frozen. The code steps up 8 LSB at a time, each step followed by LOCK_WAIT + DECISION_WAIT cycles and a 32-cycle look at the decisions. Above the centre the decisions read late in lock, so the first look of all-late decisions arms the search and the next look with an early decision marks the upper lock edge, where the oscillator slips and the decisions alternate at the beat. The lower edge is found the same way going down from the aligned code. The code is set to the midpoint, the offset becomes a quarter of the edge span, the slot is aligned again (the slips have moved it), and the trim then steps one at a time towards the flip of the decision at that code. The trim and the code are written into TRIM and CODE, and TRACK follows. CENTRE_LIMIT cycles in CENTRE give CAL_FAIL.
+With CTRL.CENTRE set, a cold start centres the code and trims the replica after the first alignment. Tracking is frozen. Each edge search starts 1.5 offsets (0.75 fL_min) from the aligned code's centre, above it for the upper edge and below it for the lower one, and looks at the decisions for up to 32 cycles after LOCK_WAIT + DECISION_WAIT. Above the centre the decisions read late in lock and below it early, so a look of the side's own sign only is inside the lock range and arms the side. Once the side is armed, the first decision of the other sign is the beat, which ends the look at once. An unarmed look has to run its 32 decisions, because near the flop's zero a locked oscillator can dither, and any decision of the other sign makes it outside. The search steps out by 16 LSB while inside and in by 16 while outside until the edge is bracketed, then halves the bracket to 8 and 4 LSB and takes the edge in the middle of the last one.
+
+Every look that is outside lets the oscillator slip, and the slip leaves the divider in any slot. The sequencer therefore goes back to ALIGN after such a look, waits 2 (LOCK_WAIT + DECISION_WAIT) cycles for the lock, finds the slot by holds and only then sets the code of the next look. Until the upper edge is known the holds are made at the centre code plus the offset, as in the first alignment. From then on they are made halfway between the centre code and the upper edge, where the right slot reads late by a third of the lock range's angle at every corner, so a first alignment that ended a slot off cannot carry into the lower search. Once both edges are known, the centre code is their midpoint moved by half their span times CENTRE_ANGLE / 128, the offset becomes a quarter of the span, and the slot is aligned once more. The trim then steps one at a time towards the flip of the decision at the centre code. The trim and the code are written into TRIM and CODE, and TRACK follows. CENTRE_LIMIT cycles in CENTRE give CAL_FAIL.
+
+For example, with bench model's tt set at 306.75 MHz from slot 0 the fine code is 544 and the offset 25 codes. The upper search looks inside at 581, 597, 613 and 629, outside at 645, inside at 637 and outside at 641, so the upper edge is 639. The slot is aligned again at 591, halfway to that edge, and the lower search looks inside from 507 down to 459, outside at 443, inside at 451 and outside at 447, so the lower edge is 449. The centre code is 544 and the offset becomes 47 codes. This start locks at 17.98 us.
+
+CENTRE_ANGLE corrects for the oscillator's amplitude. In-phase injection lifts the tank's amplitude, and a tank whose frequency moves with amplitude by S locks over a range whose midpoint sits at the angle θc = atan(2Q·S/f0), not at zero. Half the span times sin θc is the distance in codes from the midpoint to the zero angle, where the flop's zero belongs. Software writes sin θc in 128ths from the slope that bench model measures; the reset value of 0 makes no correction.
+
+The hold path's tails are only needed while holds can come. `hold_en` is high in INJECT, ALIGN and CENTRE (the realignments within centring included) and low in every other state, so the path is off in TRACK and LOCKED. The transistor decks have no enable pin on cml_div23 yet, so `hold_en` is not wired there.
 
 ## Monitors
 
@@ -78,13 +89,13 @@ Either the frequency monitor or the reference monitor makes the sequencer leave 
 
 ## Frequency counter
 
-The whole count is the number of div_i edges, kept in Gray code in the div_i domain and sampled by clk_logic together with div_i and div_q through two flops. The pair gives the fraction: after a rising edge of div_i it reads 10, 11, 01, 00 for 0 to 3 quarters. The rising-edge count changes while div_q is low, so a sample with div_q low takes the whole count from a second counter on div_i's falling edge instead (plus one while div_i is high). Each counter is therefore read half a div_i cycle away from its own edge, and a sample never pairs a new fraction with an old whole count.
+The counter's window is 64 clk_logic cycles for the band search and fine acquisition, 128 for the long count at the end of fine acquisition and 1024 for the monitor. The whole count is the number of div_i edges, kept in Gray code in the div_i domain and sampled by clk_logic together with div_i and div_q through two flops. The pair gives the fraction: after a rising edge of div_i it reads 10, 11, 01, 00 for 0 to 3 quarters. The rising-edge count changes while div_q is low, so a sample with div_q low takes the whole count from a second counter on div_i's falling edge instead (plus one while div_i is high). Each counter is therefore read half a div_i cycle away from its own edge, and a sample never pairs a new fraction with an old whole count.
 
 ## Known limits
 
-The midpoint of the two lock-edge codes is not the frequency centre, because the DAC's gain differs on the two sides (failure note "Centring steps the trim in a slot that the edge search has slipped"). With 8 LSB steps the edges are also only known to 8 LSB.
+The midpoint of the two lock-edge codes is not the frequency centre where the DAC's gain differs on the two sides (failure note "Centring steps the trim in a slot that the edge search has slipped"). The edges are known to 2 LSB after the halvings.
 
-Fine acquisition stops within one count of target, which is ±4.9 MHz at the output, so before centring the net offset at the flop can be anywhere from about 2.6 to 12.4 MHz. At tt the low end is too small to tell the right slot from its neighbour, and the first alignment can end a slot off (failure note "The fine count's residual ate the alignment offset at tt"). Centring's second alignment, or TRACK's return to alignment, then finds the right slot.
+The long fine count still leaves up to about 2.5 MHz, and the slope behind the offset carries the count's quantization too. Over bench model's three sets, the 28 references and 16 slots in the model, the first alignment's offset lies between 4.6 and 10.2 MHz below target and every first alignment ends in the right slot, but at tt the right slot's lead comes within 0.6 ps of the flop's zero, because the replica's error at the strapped trim 8 (+6.8 ps) takes most of the stationary angle. A first alignment that ends a slot off is put right by centring's realignments halfway to the upper edge, or with CTRL.CENTRE clear by TRACK's return to alignment.
 
 DECISION_WAIT of 4 after a hold assumes the flop clock falls just after a clk_logic edge, as in the core, where both come from the same reference edge. A flop clock just before a clk_logic edge needs 5.
 
@@ -99,7 +110,7 @@ The slip limit rests on the model's frequency tables, which have no flat DAC str
 | RTL tests | `python3 -m pytest -q tests/test_rtl.py tests/test_registers.py` | track_filter cases, frequency counts at known periods and at fraction boundaries, reference stop, register reset values and read-back, header up to date, synthesis without latches |
 | reset bench | `python3 benches/reset.py` | every sequencer state reached in Icarus with the behavioural plant of tests/rtl/plant.sv, reset asserted in each, outputs counted for x and z |
 | d_cosim bench | `python3 benches/logic_cosim.py` | the co-simulated logic behind the kit's buffers against the same RTL alone in Icarus, cycle by cycle |
-| logic bench | `python3 benches/logic.py` | the logic in Icarus around the model's plant with the tt, slow and fast sets: cold and warm starts, every starting slot, reference loss, frequency steps, thermal ramps, one-slot phase hits after lock, and the longest run of one decision in lock against the slip limit |
+| logic bench | `python3 benches/logic.py` | the logic in Icarus around the model's plant with the tt, slow and fast sets: cold and warm starts, all 16 starting slots at every corner, the hold path off in lock, reference loss, frequency steps, thermal ramps, one-slot phase hits after lock, and the longest run of one decision in lock against the slip limit |
 | loop bench | `python3 benches/loop.py` | the whole transistor loop at tt, warm start from the stored calibration and an operating point with the tank kicked |
 
 The behavioural plant steps Adler's equation every 100 ps with a lock range of 19 MHz and 0.3 MHz per LSB, places the replica clock just after a clk_logic edge and swallows an output cycle 0.5 ns after a hold rises. It is a test fixture and carries none of the characterised figures.

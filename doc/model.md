@@ -10,6 +10,8 @@ We track theta, the oscillator's phase against the sixteenth harmonic of the ref
 
 where df is the free-running frequency minus 16 fref and fL = (f0 / 2Q)(I16 / Iosc) with Iosc = V0 / Rp. Inside the lock range the phase settles at the stationary angle, sin phi = df / fL. Outside it the phase slips at the beat sqrt(df^2 - fL^2). With injection off, beta is zero and the phase walks freely. At fL = 19.1 MHz (tt) the lock settles with a time constant of 8.3 ns, about 2.6 reference cycles.
 
+Where the set has an amplitude slope S (Hz per unit of relative amplitude), the plant also carries the tank's relative amplitude a. Each pulse lifts it by 2Q·fL/f0·cos theta, it decays with the time constant 2Q/w0 between pulses, and it moves the frequency by S·a, so each cycle adds the phase that S·a gathers until the next pulse. A set without a slope says so (`amplitude_note`) and runs without this state. The sets in tests/cases/logic_corners.json have none yet.
+
 The free-running frequency comes from the band table, measured at the corner's temperature and interpolated linearly in code, plus a linear or quadratic drift in temperature. A code reaches the frequency after ceil(dac_settle_s fref) reference cycles (9 at tt), a pure delay that stands for the DAC's settling.
 
 The divider's position against the reference is theta / 2 pi, minus one output cycle for each rising edge of `hold`, plus the starting slot. The counters see floor((16 k + position) / 4) 1.25 GHz cycles after k reference cycles, so a count over 256 reference cycles is 1024 on target and moves in steps of one 1.25 GHz cycle (4.9 MHz at the output).
@@ -22,7 +24,7 @@ The divided edge leads the flop's clock by position / f0 plus the replica error 
 
 `model/logic.py` is the RTL of `ilcm_logic` written again in Python, register for register: the sequencer, band_search with its restoring divider for the secant step, freq_counter with its two-cycle sampling delay, track_filter and lock_detect. The register block is replaced by a `Registers` object and the straps by `Straps`, and the reference monitor is left out because the model's reference never stops.
 
-The test `tests/test_model_replay.py` keeps the two in step. It runs the model closed loop, writes the plant's div_i, div_q and early edges to a file, replays them into the RTL in Icarus, and compares band, code, trim, inj_en, hold, locked, cal_fail and the sequencer state at every clk_logic edge. Its cases are cold starts at 312.5, 306.25 and 317.0 MHz (the last takes secant steps), a reference outside every band and a warm start. Any difference in any of these outputs at any edge of these cases fails it.
+The test `tests/test_model_replay.py` keeps the two in step. It runs the model closed loop, writes the plant's div_i, div_q and early edges to a file, replays them into the RTL in Icarus, and compares band, code, trim, inj_en, hold_en, hold, locked, cal_fail and the sequencer state at every clk_logic edge. Its cases are cold starts at 312.5, 306.25 and 317.0 MHz (the last takes secant steps), a cold start with CENTRE_ANGLE at -37, a reference outside every band, a warm start and a slot slip. Any difference in any of these outputs at any edge of these cases fails it.
 
 ## Phase noise and jitter
 
@@ -40,7 +42,8 @@ Each row function takes a `Parameters` object alone. The logic's registers are t
 |---|---|
 | lock_range_mhz | fL from I16, V0, Rp and Q |
 | tracking_bw_khz | from the slow gear's slope: it moves one LSB every SLOW_K clk_logic cycles at most, so a one-LSB disturbance is followed up to f_logic / (2 pi SLOW_K); not measured from a simulated response |
-| cold_start_us | reset release to `locked`, worst over 306.25 to 318.75 MHz in 0.5 MHz steps and all 16 starting slots (416 runs, each stopped at 60 us); infinite if any run fails |
+| cold_start_us | reset release to `locked`, worst over 306.25 to 318.75 MHz in 0.5 MHz steps, 309.1 and 316.3 MHz, and all 16 starting slots (448 runs, each stopped at 60 us); a run that never locks counts as 60 us |
+| cold_start_failed | the runs of cold_start_us that never locked |
 | ramp_rise_unlocked_cycles, ramp_fall_unlocked_cycles | cold start at one end of -40 to 125 C, then a 1 ms ramp to the other (312,500 reference cycles); cycles in which the plant slips, `locked` is low or the band differs from the one chosen at start |
 | jitter_ps | integrated jitter at the centre of the lock range (phi = 0) |
 
@@ -48,15 +51,20 @@ Each row function takes a `Parameters` object alone. The logic's registers are t
 
 ### Figures from the measured sets
 
-`python3 -m model tt` (and `slow`, `fast`) takes the sets that bench model measured at each corner, as `scripts/logic_corners.py` wrote them into `tests/cases/logic_corners.json` (bench model by hand at tt, slow and fast on 2026-12-21). These are model figures on schematic parameters, run on 2026-12-22 from that file.
+`python3 -m model tt` (and `slow`, `fast`) takes the sets that bench model measured at each corner, as `scripts/logic_corners.py` wrote them into `tests/cases/logic_corners.json` (bench model by hand at tt, slow and fast on 2026-12-21). These are model figures on schematic parameters from `make model_rows` on 2026-12-22, with the long fine count, the realigning edge search and the 448 starts. The sets have no amplitude slope, so the amplitude state is off and CENTRE_ANGLE is 0.
 
 | Row | tt | slow | fast | CPU s at tt, slow, fast |
 |---|---|---|---|---|
 | lock_range_mhz | 21.26 | 11.31 | 18.46 | under 0.01 each |
 | tracking_bw_khz | 64.76 | 66.06 | 63.47 | under 0.01 each |
-| cold_start_us | 20.03 | infinite (some starts fail) | 19.3 | 5.0, 3.9, 4.5 |
-| ramp_rise_unlocked_cycles | 0 | 312500 | 0 | 0.7 each |
-| ramp_fall_unlocked_cycles | 0 | 0 | 0 | 0.7 to 0.8 |
+| cold_start_us | 18.59 | 16.56 | 18.06 | 7.4, 6.1, 6.4 |
+| cold_start_failed | 0 | 0 | 0 | with cold_start_us |
+| ramp_rise_unlocked_cycles | 0 | 0 | 0 | 1.0 to 1.2 |
+| ramp_fall_unlocked_cycles | 0 | 0 | 0 | 1.0 to 1.2 |
+
+At tt the slowest start (308.75 MHz, slot 3) spends 3.6 us in the band search, 2.7 us in fine acquisition with its long count, 4.9 us in six alignments, 6.5 us in centring and 0.9 us in tracking. Over the 448 starts at each corner the first alignment's offset lies between 4.6 and 10.2 MHz below target and every alignment ends in the right slot.
+
+With a slope, `registers_for` sets CENTRE_ANGLE to 128 sin(atan(2Q·S/f0)). Note that the plant's own midpoint angle is smaller than that formula by about Q fref / (pi f0), about a sixth, because the lift decays within 0.55 ns of each 3.2 ns reference period. For example, the tt set with S = -67 MHz per unit locks at -2.3 degrees at zero offset in the plant, against -13.0 degrees from the formula, so a CENTRE_ANGLE from the formula (-29) moves the model's centring past the zero angle (+2.5 degrees after tracking, against -3.9 without it). Which of the two the tank follows is for bench model's slope and bench locked to show.
 
 The older typed-in sets (`Parameters.typical()`, `slow()`, `fast()`) stay as the unit tests' inputs and are taken by `python3 -m model CORNER --typed` only. At slow and fast every cold start and both ramps fail on them, because their bands and trims predate the replica's trim.
 
@@ -113,7 +121,7 @@ The logic and bring-up benches read their tt, slow and fast sets from `tests/cas
 
     python3 scripts/logic_corners.py build/runs/model --name "runs by hand on 9dc7f72"
 
-The argument is a folder holding the three runs at any depth (`build/runs/model` by hand, or a signoff run folder). The file's `source` line names the generator and the run, and `runs` gives each corner's bench, commit, date and folder. A corner without a finished run, or with two, stops the generator.
+The argument is a folder holding the three runs at any depth (`build/runs/model` by hand, or a signoff run folder). The file's `source` line names the generator and the run, and `runs` gives each corner's bench, commit, date and folder. A corner without a finished run, or with two, stops the generator. Each set takes the amplitude slope from the figure amplitude_slope_mhz in the run's `characterised.json` where it is there, and `amplitude_slope` says for every corner whether it was measured; a set without it carries none rather than a typed-in value.
 
 ## API
 
@@ -146,6 +154,8 @@ The package needs NumPy and SciPy only. Units are SI throughout (Hz, s, A, V, Oh
 | buffer_jitter_s2_hz | output buffer's timing-jitter density (s^2/Hz, white) |
 
 Derived: `fout_hz` (16 fref), `iosc_a` (v0_v / rp_ohm), `lock_range_hz` = (fout/2Q)(i16/iosc), `frequency(band, code, temperature_c=None)`, `drift_hz(temperature_c)`, `frequency_table()`.
+
+`amplitude_slope_hz` is bench model's amplitude slope (figure amplitude_slope_mhz of its slope part), or None where the run measured none; a file written before the field existed reads as None. `centre_angle_rad` gives atan(2Q·S/f0), None without a slope.
 
 `Parameters.typical()`, `Parameters.slow()` and `Parameters.fast()` give the schematic's figures at tt, slow and fast (`Parameters.corner_set(name)` picks one). `to_json()` and `Parameters.from_json(text)` round-trip exactly; a missing, unknown or garbled field raises `ValueError`. `replace(**changes)` returns a copy with fields changed.
 
@@ -183,7 +193,7 @@ logic = Logic(registers=Registers(), straps=Straps())
 logic.clock(early, count)       # one clk_logic cycle (4 reference cycles)
 ```
 
-`early` is the flop's output at this clk_logic edge, before the logic's two retiming flops; `count` is `plant.count`. The outputs after the edge are attributes: `band`, `dac_code`, `trim`, `inj_en`, `hold`, `locked`, `lock_lost`, `cal_fail`, `slow_gear`, `holds` and `state` (the name of the sequencer state, as in the register map). `Registers` holds the register values, by default the RTL's reset values (start_wait 1, settle_wait 4, fine_gain 16, lock_wait 4, align_offset 32, decision_wait 4, centre on, centre_limit 1024, latency 9, slow_k 192, track_limit 1024). `Straps` holds the stored calibration (cal_valid, cal_band, cal_code, cal_trim), and cal_valid gives a warm start.
+`early` is the flop's output at this clk_logic edge, before the logic's two retiming flops; `count` is `plant.count`. The outputs after the edge are attributes: `band`, `dac_code`, `trim`, `inj_en`, `hold_en`, `hold`, `locked`, `lock_lost`, `cal_fail`, `slow_gear`, `holds` and `state` (the name of the sequencer state, as in the register map). `Registers` holds the register values, by default the RTL's reset values (start_wait 1, centre_angle 0, settle_wait 4, fine_gain 16, lock_wait 4, decision_wait 4, centre on, centre_limit 1024, latency 9, slow_k 192, track_limit 1024). `Straps` holds the stored calibration (cal_valid, cal_band, cal_code, cal_trim), and cal_valid gives a warm start.
 
 ### Runs and rows (`model/loop.py`, `model/noise.py`)
 
@@ -191,10 +201,10 @@ logic.clock(early, count)       # one clk_logic cycle (4 reference cycles)
 |---|---|
 | `run(params, cycles, fref_hz=None, slot=0, phase=0.0, registers=None, straps=None, temperature=None, stop_when_locked=False, trace=False)` | a `Run` with the final `plant` and `logic`, `locked_at` (first reference cycle with `locked`), `unlocked_cycles` after it, and with `trace` a dict of per-clk_logic series (state, band, code, offset, lead, plant locked); `temperature` may be a function of the reference cycle; registers default to the RTL's |
 | `cold_start(params, fref_hz=None, slot=0, registers=None)` | `(time_us, state)`: reset release to `locked`, or `None` and the final state (for example `CAL_FAIL`) |
-| `decision_latency(params)`, `registers_for(params)` | the decision latency in clk_logic cycles, and the reset values with LATENCY set to it, which the rows use unless given other registers |
+| `decision_latency(params)`, `registers_for(params)` | the decision latency in clk_logic cycles, and the reset values with LATENCY set to it and CENTRE_ANGLE from the set's slope, which the rows use unless given other registers |
 | `lock_range_mhz(params)` | fL in MHz |
 | `tracking_bw_khz(params, registers=None)` | slow gear's slope over 2 pi times a one-LSB disturbance, kHz |
-| `cold_start_us(params, registers=None, references=None, slots=range(16))` | worst time to lock over the reference range and the starting slots; infinity when any run fails |
+| `cold_start_figures(params, registers=None, references=None, slots=range(16))` | `(worst_us, failed)` over the grid, the two off-grid references (`cold_start_references()`) and the slots, a run that never locks counted as 60 us; `cold_start_us` returns the first |
 | `ramp_rise_unlocked_cycles(params)`, `ramp_fall_unlocked_cycles(params)` | reference cycles out of lock or out of the start band during a 1 ms ramp from -40 to 125 C and back |
 | `jitter_ps(params)` | integrated jitter 10 kHz to 100 MHz, reference source excluded |
 | `jitter_terms_ps(params)` | the same by source: `oscillator`, `reference_path`, `output_buffer`, `total` |

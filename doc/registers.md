@@ -25,6 +25,7 @@ The straps give the reset values of WARM, BAND, CODE and TRIM, so a part with a 
 | 0x5 | WAITS | RW | SETTLE_WAIT | 7:4 | 4 | clk_logic cycles from a band or code change to a count |
 | 0x5 | WAITS | RW | LOCK_WAIT | 11:8 | 4 | clk_logic cycles in INJECT, and added to DECISION_WAIT after a code change |
 | 0x5 | WAITS | RW | DECISION_WAIT | 15:12 | 4 | clk_logic cycles from a hold or trim step to a decision read |
+| 0x6 | CENTRE_ANGLE | RW | CENTRE_ANGLE | 7:0 | 0 | sin θc of the lock range's midpoint in 128ths, two's complement; centring moves the centre code from the edges' midpoint by half their span times this |
 | 0x7 | FINE_GAIN | RW | FINE_GAIN | 7:0 | 16 | first fine step in LSB per count |
 | 0x8 | LATENCY | RW | LATENCY | 3:0 | 9 | tracking filter's fast-gear step interval in clk_logic cycles (1 to 15) |
 | 0x9 | SLOW_K | RW | SLOW_K | 9:0 | 192 | slow-gear accumulator limit |
