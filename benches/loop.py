@@ -18,8 +18,8 @@ CELLS = ["bias", "colpitts", "capbank", "varactor_dac", "ref_buffer", "injector"
          "cml_div2", "cml_to_cmos", "tspc_div4", "replica", "bb_flop", "output_buffer"]
 LEVELS = ["coil_pi.sp", "oscillator.sp", "divider.sp", "core.sp", "logic.sp"]
 
-# the logic's alignment offset (register ALIGN_OFFSET at its reset value)
-ALIGN_OFFSET = 32
+# a warm start's alignment offset: half of fL_min through FINE_GAIN's reset value (16 * 25 / 16)
+ALIGN_OFFSET = 25
 
 # The operating point goes straight to gmin stepping: the first plain Newton solve of the whole
 # chain meets a singular matrix in the replica's latches.

@@ -39,6 +39,7 @@ def parameters(corner, figures):
     replica = figures["replica"]
     errors = replica["error_by_trim_ps"] if len(replica["trims"]) == TRIMS else [replica["error_ps"]] * TRIMS
     tank = figures["tank"]
+    slope = figures.get("slope", {}).get("amplitude_slope_mhz")
     if "isf" in figures and "noise" in figures:
         noise = {"isf_rms": figures["isf"]["gamma_rms"],
                  "tank_noise_a2_hz": figures["noise"]["tank_noise_a2_hz"],
@@ -67,6 +68,7 @@ def parameters(corner, figures):
         dac_settle_s=figures["dac"]["gate_settle_ns"] * 1e-9,
         reference_flicker_corner_hz=0.0,
         buffer_jitter_s2_hz=0.0,
+        amplitude_slope_hz=slope * 1e6 if slope is not None else None,
         **noise,
     )
 

@@ -80,7 +80,8 @@ SLOT_TEXT = ("holds counts the holds that the logic issued from the start of ben
              "period later. A whole-chain bench reproduces the slot by starting its divider so that div_i "
              "follows that trough and issuing the same number of holds.")
 RESET_NS = 20.0
-ALIGN_OFFSET = 32
+# a warm start's alignment offset: half of fL_min through FINE_GAIN's reset value
+ALIGN_OFFSET = 25
 WINDOW = 64
 # The run stops WINDOW reference cycles and a margin after the slow gear (locked) or at the limit.
 # From the predicted code the slow gear should come after a few fast-gear steps (115 ns a code)
