@@ -290,13 +290,13 @@ The calibrated loop locked at tt and ran every row at three corners, but the spu
    * - R12
      - blocker
      - Centring's down-edge look runs in whatever slot the up-edge's slip left, so some starts end in cal_fail (8 of 16 slots at fast, 309.75 MHz).
-     - Not made yet: align again after each edge's relock, end a look at the first beat decision.
-     - Listed (cold_start, centring_slot).
+     - After every look that made the oscillator slip, the slot is aligned again by holds before the next look, and an armed look ends at the first beat decision.
+     - Bench ``model``'s cold starts from all 16 slots over the reference grid and two references off it (448 starts a corner, none failed at tt, slow or fast, the clean-clone run of commit 980eb7a), and bench ``logic``'s slot cases at every corner's set.
    * - R13
      - blocker
      - The alignment offset is a fixed 32 LSB, about 11.6 MHz at slow against fL 11.3 MHz, and TRACK cannot leave a wrong slot.
-     - Not made yet: the offset in the band's own codes, TRACK back to alignment after a run of half the edge span.
-     - Listed (cold_start, align_offset).
+     - The offset is half of fL_min through fine acquisition's slope before the edges are known, and a quarter of the edge span after. Fine acquisition ends with a 128-cycle count whose residual comes off the code first (a ±1-count residual of the short count had eaten the offset). TRACK goes back to alignment when the fast gear runs more than half the edge span.
+     - Bench ``model``: cold_start and ramp_rise met at every corner (the clean-clone run of commit 980eb7a). Bench ``logic`` (87 cases, 0 failures, 0 listed misses).
    * - R14
      - major
      - The logic bench's slow and fast parameter sets were typed in from before the replica's trim, so every slow and fast cold start was a listed miss.
@@ -305,13 +305,13 @@ The calibrated loop locked at tt and ran every row at three corners, but the spu
    * - R15
      - major
      - Centring's edge search takes most of the cold-start budget (worst 20.85 us over the grid at tt).
-     - Not made yet: edge searches from 0.75 fL_min, 16-LSB steps, then bisection by 8 and 4.
-     - Listed (cold_start).
+     - Each edge search starts 0.75 fL_min from the centre, steps 16 LSB, then halves to 8 and 4.
+     - Bench ``model``'s cold_start (the clean-clone run of commit 980eb7a).
    * - R16
      - minor
      - Nothing switches the hold path's tails off after alignment.
-     - Not made yet: the sequencer drives the hold path's enable.
-     - Listed (hold_path_off).
+     - The sequencer drives hold_en, high only in injection, alignment and centring. cml_div23's hold path draws nothing while hold is low, so no cell takes hold_en yet.
+     - Bench ``logic`` checks hold_en low in lock. Listed (hold_path_off).
 
 Found in the settling runs
 --------------------------

@@ -31,8 +31,8 @@ Figures of every row, from the clean-clone run of `.ci/run` of commit 3a93435 (2
 | soa | 0 | 1 | 0 | 7 | schematic | missed at tt and fast, listed |
 | lock_range | 15 to 30.6 MHz | 21.26 MHz | 11.31 MHz | 18.46 MHz | model | missed at slow, listed |
 | tracking_bandwidth | at most 100 kHz | 64.8 kHz | 66.1 kHz | 63.5 kHz | model | met |
-| cold_start | at most 20 us | 20.03 us | no lock in some starts | 19.3 us | model | missed at tt and slow, listed |
-| ramp_rise | 0 cycles | 0 | 312500 | 0 | model | missed at slow, listed |
+| cold_start | at most 20 us | 18.59 us | 16.56 us | 18.06 us | model | met (448 starts a corner, none failed, the clean-clone run of commit 980eb7a) |
+| ramp_rise | 0 cycles | 0 | 0 | 0 | model | met (the clean-clone run of commit 980eb7a) |
 | ramp_fall | 0 cycles | 0 | 0 | 0 | model | met |
 | power | at most 25 mW | 24.24 mW | | | schematic | met |
 | lock_typical | at most 20 ppm | 6.88 ppm | | | schematic, RTL in d_cosim | met |
@@ -40,7 +40,7 @@ Figures of every row, from the clean-clone run of `.ci/run` of commit 3a93435 (2
 | lock_count | 0 | 0 | 0 | 0 | schematic | met |
 | lock_sign | 0 | 0 | 0 | 2 | schematic | missed at fast, listed |
 | agreement | at most 20% | 11.97% | 2.25% (at the generated calibration) | 2.96% | schematic against model | met |
-| logic_bench | 0 failed checks | 0 (55 cases, 1 listed miss, clean-clone run of commit 31b17bd) | | | RTL against the model | met |
+| logic_bench | 0 failed checks | 0 (87 cases, 1145 checks, 0 listed misses, the clean-clone run of commit 980eb7a) | | | RTL against the model | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL | met |
 | bringup | 0 failed checks | 0 (7 cases) | | | C and RTL against the model | met |
 | setup_slack, hold_slack, route_violations | | | | | | not built, listed |

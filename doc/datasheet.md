@@ -41,8 +41,8 @@ The rows of the specification from the clean-clone run of `.ci/run` of commit 3a
 | soa | 0 | 1 (missed) | 0 | 7 (missed) | schematic, bench locked |
 | lock_range | 15 to 30.6 MHz | 21.26 MHz | 11.31 MHz (missed) | 18.46 MHz | model, bench model |
 | tracking_bandwidth | at most 100 kHz | 64.8 kHz | 66.1 kHz | 63.5 kHz | model, bench model |
-| cold_start | at most 20 us | 20.03 us (missed) | no lock in some starts (missed) | 19.3 us | model, bench model |
-| ramp_rise | 0 cycles | 0 | 312500 (missed) | 0 | model, bench model |
+| cold_start | at most 20 us | 18.59 us | 16.56 us | 18.06 us | model, bench model (the clean-clone run of commit 980eb7a; 448 starts a corner over the grid, two references off it and 16 slots, none failed) |
+| ramp_rise | 0 cycles | 0 | 0 | 0 | model, bench model (the clean-clone run of commit 980eb7a) |
 | ramp_fall | 0 cycles | 0 | 0 | 0 | model, bench model |
 | power | at most 25 mW | 24.24 mW | | | schematic, bench loop |
 | lock_typical | at most 20 ppm | 6.88 ppm | | | schematic with the RTL in d_cosim, bench loop |
@@ -50,7 +50,7 @@ The rows of the specification from the clean-clone run of `.ci/run` of commit 3a
 | lock_count | 0 | 0 | 0 | 0 | schematic, bench cycles |
 | lock_sign | 0 | 0 | 0 | 2 (missed) | schematic, bench cycles at the generated calibration, the same runs |
 | agreement | at most 20% | 11.97% | 2.25% | 2.96% | schematic against model, bench agree (slow at the generated calibration) |
-| logic_bench | 0 failed checks | 0 (55 cases, 1 listed miss, clean-clone run of commit 31b17bd) | | | RTL against the model, bench logic |
+| logic_bench | 0 failed checks | 0 (87 cases, 1145 checks, 0 listed misses, the clean-clone run of commit 980eb7a) | | | RTL against the model, bench logic |
 | logic_reset | 0 unknown outputs | 0 (10 of 10 states) | | | RTL, bench reset |
 | bringup | 0 failed checks | 0 (7 cases) | | | C and RTL against the model, bench bringup |
 | setup_slack, hold_slack, route_violations | | not built | | | |
@@ -161,7 +161,7 @@ CPU time is that of one corner of a bench, from the bench's own `cpu_minutes` (t
 | reset, logic, bringup | Icarus, cocotb against the model | 0.05, 0.85, not printed | | | 5 in all |
 | whole `.ci/run` | | 154.0, user time | | | near 225 with the flow, the layout and the faults |
 
-The benches' own figures add up to about 151 CPU minutes, nearly all of the run's user time. The longest single run is bench loop (26.4 minutes). One bench's time moves by 20% or more from run to run on this machine (the same decks took 161.2 CPU minutes of user time in the clean-clone run of commit 6feaa6b and 178.9 in that of commit 97557c3). The clean-clone runs of commits 31b17bd and 199c882, whose decks give the same figures, took 172.0 and 187.2 CPU minutes of user time (32.1 and 33.6 minutes of wall time), with bench settle at 20.2 to 22.7 CPU minutes at tt and fast; 187.2 leaves 13 under the 200 that CI must stay within. Bench settle now runs to its slow gear and window at every corner and takes 53.9 CPU minutes over its three corners against the 48 of its aim, 5.9 over; the shares that other benches leave unused pay for it: loop 13.6, osc 9.5, agree 6.0, locked 10.0, cycles 10.8, model 5.6 and hold 1.2 under theirs. About 6 CPU minutes a corner of bench settle go to its fits and lead decks, and its predicted code misses its own equilibrium by 3 to 8 codes (listed, settle_cpu).
+The benches' own figures add up to about 151 CPU minutes, nearly all of the run's user time. The longest single run is bench loop (26.4 minutes). One bench's time moves by 20% or more from run to run on this machine (the same decks took 161.2 CPU minutes of user time in the clean-clone run of commit 6feaa6b and 178.9 in that of commit 97557c3). The clean-clone runs of commits 31b17bd and 199c882, whose decks give the same figures, took 172.0 and 187.2 CPU minutes of user time (32.1 and 33.6 minutes of wall time), with bench settle at 20.2 to 22.7 CPU minutes at tt and fast; 187.2 leaves 13 under the 200 that CI must stay within. The clean-clone run of commit 980eb7a (the calibration's new alignment and centring) took 158.6 CPU minutes of user time and 30.9 minutes of wall time, with bench model at 6.46 / 7.66 / 6.43, bench settle at 21.19 / 14.31 / 20.62 and bench loop at 26.6 CPU minutes. Bench settle now runs to its slow gear and window at every corner and takes 53.9 CPU minutes over its three corners against the 48 of its aim, 5.9 over; the shares that other benches leave unused pay for it: loop 13.6, osc 9.5, agree 6.0, locked 10.0, cycles 10.8, model 5.6 and hold 1.2 under theirs. About 6 CPU minutes a corner of bench settle go to its fits and lead decks, and its predicted code misses its own equilibrium by 3 to 8 codes (listed, settle_cpu).
 
 ## Power at typical
 
