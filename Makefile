@@ -8,7 +8,7 @@ RTL := $(addprefix rtl/,track_filter.sv freq_counter.sv band_search.sv lock_dete
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test signoff clean plots agree settle settle_long model_rows lock_range calibration logic_corners $(BENCHES)
+.PHONY: all netlist rtl test signoff clean plots agree settle settle_long model_rows lock_range calibration logic_corners loop_corners $(BENCHES)
 all: netlist rtl
 
 # leaf netlists, one xschem at a time: parallel ones can pick the same temporary folder
@@ -43,6 +43,12 @@ agree settle: all
 # the logic bench's corner sets from the last model runs (make model at each corner)
 settle_long: all
 	$(PYTHON) benches/settle.py --limit-ns 4000 --runs settle_long
+
+# whole transistor loop run to lock at slow and fast from two reference phases one output period
+# apart (hours of CPU a run), results in build/runs/loop_corners/table.md; LOOP_JOBS runs at a time
+LOOP_JOBS ?= 1
+loop_corners: all
+	$(PYTHON) scripts/loop_corners.py --jobs $(LOOP_JOBS)
 
 # stored calibration from benches locked, cycles and model at tt, slow and fast of one commit,
 # by hand in build/runs or from a signoff run (make calibration RUN=build/signoff/ilcm)

@@ -37,18 +37,6 @@ def reference_edges(corner, cycles, start):
     return start + np.arange(cycles) / corner.fref
 
 
-def dac_levels(code, vdd_logic):
-    """Settled ctrl levels of the varactor DAC: segments at the rails, segment 15 on the string tap."""
-    levels = [0.0] * 16
-    groups = {6: [14], 7: [13, 12], 8: [11, 10, 9, 8], 9: [7, 6, 5, 4, 3, 2, 1, 0]}
-    for bit, lines in groups.items():
-        if (code >> bit) & 1:
-            for line in lines:
-                levels[line] = vdd_logic
-    levels[15] = vdd_logic * ((code & 63) + 0.5) / 64
-    return levels
-
-
 def deck(corner, straps, start, record):
     code_nets, code_ties = ngrun.ties("code", straps["code"], 10)
     stop = reference_edges(corner, DOWN + SPAN + 1, start)[-1]
@@ -62,7 +50,7 @@ def deck(corner, straps, start, record):
 
 def simulate(corner, folder, straps, name="agree"):
     start = locked.start_of(corner, straps, folder)
-    log = ngrun.run(deck(corner, straps, start, f"{name}.txt"), folder, name)
+    log = ngrun.run_guided(deck(corner, straps, start, f"{name}.txt"), folder, name)
     locked.transient_log(log)
     wave = ngrun.read_columns(Path(folder) / f"{name}.txt", SIGNALS)
     return log, wave, start

@@ -16,11 +16,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ngrun  # noqa: E402
 import osc  # noqa: E402
+import tuning  # noqa: E402
 from measure.edges import MeasureError, crossings  # noqa: E402
 from measure.netlist import with_ports  # noqa: E402
 from measure.oscillation import edge_jitter, fundamental_swing, kick_phase_shifts, phase_noise, resonance  # noqa: E402
 
-PARTS = ("bands", "drift", "tank", "injector", "divider", "replica", "dac", "isf", "noise")
+PARTS = ("bands", "drift", "tank", "injector", "divider", "replica", "dac", "tuning", "isf", "noise")
 BAND_CODES = (0, 512, 1023)
 HOME_CODE = 512
 # Every band is run at code 512, where the band search counts. Both ends of the DAC are run only in
@@ -58,8 +59,9 @@ OFFSETS = (1e4, 1e5, 1e6, 1e7, 1e8)
 # noise currents into the forced tank nodes reach the output through 1 MOhm, so its own noise is negligible
 SENSE_OHMS = 1e6
 
+# the model takes no leak figure from the injector, so its third run (no reference) is left out
 BENCH_FIGURES = {
-    "injector": ("injector.py", ["i16_ma", "pulse_width_ps", "peak_ma", "centre_to_current_ps", "power_mw"]),
+    "injector": ("injector.py --no-leak", ["i16_ma", "pulse_width_ps", "peak_ma", "centre_to_current_ps", "power_mw"]),
     "replica": ("replica.py", ["replica_error_ps", "replica_delay_ps", "divider_delay_ps", "injector_delay_ps"]),
     "dac": ("dac.py", ["dac_settle_ns", "dac_gate_settle_ns", "dac_lsb_mv_mean"]),
 }
@@ -105,7 +107,8 @@ def bench_figures(corner, script, folder, names):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     if "SIGNOFF_CORNER" not in env:
         env["ILCM_CORNER"] = corner.name
-    done = subprocess.run([sys.executable, str(ngrun.ROOT / "benches" / script)], cwd=ngrun.ROOT, env=env,
+    name, *arguments = script.split()
+    done = subprocess.run([sys.executable, str(ngrun.ROOT / "benches" / name), *arguments], cwd=ngrun.ROOT, env=env,
                           capture_output=True, text=True)
     (folder / "bench.out").write_text(done.stdout)
     (folder / "bench.err").write_text(done.stderr)
@@ -129,6 +132,17 @@ def frequency_run(corner, folder, band, code, head=None, name=None):
 
 def home_band(f_at_home, target):
     return int(min(range(len(f_at_home)), key=lambda band: abs(f_at_home[band] - target)))
+
+
+def tuning_figures(folder, table, home, segments):
+    """The tuning fitted to every band's runs, with the segment deck's curve and the dac part's levels."""
+    levels = tuning.read_levels(folder / "dac")
+    curve = segments.result()
+    measured = {band: {} for band in range(8)}
+    for (band, code), run in table.items():
+        measured[band][code] = run["f"]
+    fitted, residuals = tuning.fit(measured, home[0], curve["volts"], curve["line_f"], levels)
+    return tuning.figures(fitted, residuals, home[0], curve, levels)
 
 
 def end_runs(f_at_home):
@@ -486,7 +500,11 @@ def characterise(corner, folder, parts=PARTS, points=(), home=None, workers=1):
     home is the (band, code) at which tank, drift, isf and noise are measured. Without it, the band
     nearest 16 fref at code 512 is taken from the band runs; when the bands are not asked, the
     first of points serves, and only with neither are the bands run at code 512 to find it.
-    Every part is run even when another fails; then CharacterisationError carries both."""
+    The tuning part needs the bands and dac parts beside it. It runs the home band at four more
+    codes about the 64-code boundary nearest 16 fref, and the segment deck at the home run's
+    frequency and swing on the levels of the dac part's static sweep, and fits the tuning to
+    every band run. Every part is run even when another fails; then CharacterisationError
+    carries both."""
     folder = Path(folder)
     parts = tuple(parts)
     unknown = [part for part in parts if part not in PARTS]
@@ -509,6 +527,8 @@ def characterise(corner, folder, parts=PARTS, points=(), home=None, workers=1):
             return None
 
     bands_folder = folder / "bands"
+    composed = "tuning" in parts and "bands" in parts and "dac" in parts
+    boundary_runs = set()
     try:
         # the long block benches go first, so with two workers the short oscillator runs fill the other
         benches = {}
@@ -547,6 +567,14 @@ def characterise(corner, folder, parts=PARTS, points=(), home=None, workers=1):
                 for code in CURVE_CODES:
                     if (home[0], code) not in runs:
                         runs[home[0], code] = runner.submit("bands", frequency_run, corner, bands_folder, home[0], code)
+            if composed:
+                def boundary():
+                    curve = [runs[home[0], code].result()["f"] for code in CURVE_CODES]
+                    return tuning.boundary_codes(CURVE_CODES, curve, target)
+                for code in take("tuning", boundary) or ():
+                    if (home[0], code) not in runs:
+                        runs[home[0], code] = runner.submit("tuning", frequency_run, corner, bands_folder, home[0], code)
+                        boundary_runs.add((home[0], code))
             if "drift" in parts:
                 for temperature in (value for value in DRIFT_TEMPS if value != corner.temp):
                     later[temperature] = runner.submit("drift", frequency_run, corner, folder / "drift", *home,
@@ -557,16 +585,39 @@ def characterise(corner, folder, parts=PARTS, points=(), home=None, workers=1):
                 if isf_bias:
                     isf, bias = isf_bias
                     later["noise"] = runner.submit("noise", run_noise, corner, folder, *home, isf["f_hz"], bias, isf)
+            if composed:
+                # The segment deck is driven at the home run's frequency and swing, and steps the
+                # levels of the dac part's own static sweep, so both must be done first.
+                def segments():
+                    home_run = runs[home].result()
+                    benches["dac"].result()
+                    levels = tuning.read_levels(folder / "dac")
+                    return runner.submit("tuning", tuning.run_segments, corner, folder / "tuning", home_run["f"],
+                                         home_run["swing"], levels.off_v, tuning.sweep_voltages(levels))
+                segment_run = take("tuning", segments)
+                if segment_run:
+                    later["tuning"] = segment_run
         else:
-            for part in ("bands", "drift", "tank", "isf", "noise"):
+            for part in ("bands", "drift", "tank", "tuning", "isf", "noise"):
                 if part in parts:
                     failures.setdefault(part, "no band and code to measure at, because a band run failed")
+        if "tuning" in parts and not composed:
+            failures.setdefault("tuning", "the tuning needs the bands and dac parts in the same run")
 
         table = {}
         for key, run in runs.items():
-            result = take("points" if key in points and "bands" not in parts else "bands", run.result)
+            if key in boundary_runs:
+                part = "tuning"
+            else:
+                part = "points" if key in points and "bands" not in parts else "bands"
+            result = take(part, run.result)
             if result:
                 table[key] = result
+        if "tuning" in later:
+            if "bands" in failures:
+                failures.setdefault("tuning", "a band run failed")
+            else:
+                figures["tuning"] = take("tuning", lambda: tuning_figures(folder, table, home, later["tuning"]))
 
         if "bands" in parts and "bands" not in failures:
             curve = [table[home[0], code]["f"] for code in CURVE_CODES]

@@ -40,7 +40,7 @@ def run(corner, folder, straps, start, code, name):
     window = locked.timeline(corner, straps["holds"], start)[-1]
     stop_ns = (window + (CYCLES + 0.6) * period) * 1e9
     start_ns = (window - 0.5 * period) * 1e9
-    log = ngrun.run(deck(corner, straps, start, code, stop_ns, start_ns, f"{name}.txt", saved), folder, name)
+    log = ngrun.run_guided(deck(corner, straps, start, code, stop_ns, start_ns, f"{name}.txt", saved), folder, name)
     wave = ngrun.read_columns(Path(folder) / f"{name}.txt", names)
     return dict(analyse(corner, wave, names, name), soa=ngrun.soa_violations(locked.transient_log(log)))
 

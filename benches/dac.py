@@ -17,16 +17,20 @@ BITS = 10
 SEGMENTS = 16
 EDGE = 100e-12
 WINDOW = 100e-9
+FIRST_EDGE = 20e-9
 MOS_LIMIT = 1.6
+# every ctrl line swings from gnd to LINE_SPAN of vdd_logic, so one LSB is LINE_SPAN * vdd_logic / 64
+LINE_SPAN = 0.45
 # (code, measured): the unmeasured steps only set up the next one
 STEPS = [(489, True), (488, True), (479, False), (480, True), (479, True),
-         (511, False), (512, True), (511, True), (480, False)]
+         (511, False), (512, True), (511, True)]
 START_CODE = 488
 REPORT_CODES = (0, 256, 488, 512, 768, 1023)
 
 CODE_NETS = [f"code{k}" for k in range(BITS - 1, -1, -1)]
 CTRL_NETS = [f"ctrl{k}" for k in range(SEGMENTS - 1, -1, -1)]
-GATES = [f"xbank.gate_p{k}" for k in range(SEGMENTS - 1, -1, -1)]
+# both varactor gates of each line on the tank_p side; their sources and drains are the line
+GATES = [f"xbank.gate_p{kind}{k}" for k in range(SEGMENTS - 1, -1, -1) for kind in "ab"]
 
 
 def common(corner, cells=None, load=True):
@@ -74,7 +78,7 @@ wrdata static.txt {" ".join(f"v({net})" for net in CTRL_NETS)} i(vdac)
 
 def code_times():
     """Input edge time of every step; the inputs start at START_CODE."""
-    return [(k + 1) * WINDOW - 80e-9 for k in range(len(STEPS))]
+    return [FIRST_EDGE + k * WINDOW for k in range(len(STEPS))]
 
 
 def pwl(bit_index):
@@ -98,7 +102,8 @@ def transient_deck(corner, vectors, cells=None):
 
 * 1 TOhm shunts let the first Newton step of the operating point through, where every driver starts off
 .option method=gear rshunt=1e12
-.tran 20p {stop * 1e9:.1f}n
+* 100 ps steps: settling within 0.13 ns of 20 ps steps at slow, at a third of the CPU time
+.tran 100p {stop * 1e9:.1f}n 0 100p
 .control
 run
 wrdata steps.txt {" ".join(vectors)}
@@ -126,14 +131,15 @@ def measure_static(folder):
         raise ngrun.SimulationError("static.txt does not hold codes 0 to 1023 in order")
     ctrl = data[:, 1:2 * SEGMENTS:2]
     current = -data[:, 2 * SEGMENTS + 1]
-    steps = code_steps(ctrl.sum(axis=1))
+    # a higher code pulls the lines lower
+    steps = -code_steps(ctrl.sum(axis=1))
     return ctrl, current, steps
 
 
 def measure_steps(folder, corner, vectors):
     data = ngrun.read_columns(folder / "steps.txt", vectors)
     time = data["time"]
-    lsb = corner.vdd_logic / 64
+    lsb = LINE_SPAN * corner.vdd_logic / 64
     settle, gate_settle, half = [], [], []
     for start, (code, measured) in zip(code_times(), STEPS):
         if not measured:
@@ -146,12 +152,14 @@ def measure_steps(folder, corner, vectors):
 
 
 def gate_sum_excursions(data, corner):
-    """Peak and area of the varactor gates' summed error after each measured step, in LSB and LSB ns.
+    """Peak and area of the varactors' summed gate-to-line error after each measured step, in LSB and LSB ns.
 
-    Segments are alike, so the sum stands in for the oscillator's frequency error while lines cross."""
+    Segments are alike, so the sum of every varactor's gate-to-line voltage stands in for the oscillator's
+    frequency error while lines cross; it is divided by the two varactors a line carries on a side."""
     time = data["time"]
-    total = sum(data[f"v({gate})"] for gate in GATES)
-    lsb = corner.vdd_logic / 64
+    lines = {gate: f"ctrl{int(gate[len('xbank.gate_pa'):])}" for gate in GATES}
+    total = sum(data[f"v({gate})"] - data[f"v({line})"] for gate, line in lines.items()) / 2
+    lsb = LINE_SPAN * corner.vdd_logic / 64
     found = []
     for start, (code, measured) in zip(code_times(), STEPS):
         inside = (time >= start) & (time < start + WINDOW - 1e-9)
@@ -192,7 +200,7 @@ def main():
         print(f"# step to {code}: ctrl within one LSB after {time * 1e9:.2f} ns, within half after {within_half * 1e9:.2f} ns, "
               f"varactor gates within one LSB after {gate * 1e9:.2f} ns")
     for code, peak, area in gate_sum_excursions(data, corner):
-        print(f"# step to {code}: summed gate error peaks at {peak:.1f} LSB, {area:.1f} LSB ns in all")
+        print(f"# step to {code}: summed gate-to-line error peaks at {peak:.1f} LSB, {area:.1f} LSB ns in all")
     print(f"dac_settle_ns = {worst * 1e9:.3f}")
     print(f"dac_gate_settle_ns = {max(gate_settle) * 1e9:.3f}")
     print(f"dac_lsb_mv_mean = {lsb_mv.mean():.4f}")

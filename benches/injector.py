@@ -191,7 +191,7 @@ def lock_range():
     return 0
 
 
-def main():
+def main(leak=True):
     if not COIL.exists():
         raise SystemExit(f"{COIL} is missing")
     corner = ngrun.corner_from_env()
@@ -208,8 +208,9 @@ def main():
     violations.update(soa)
     off, soa = simulate(corner, folder, "off", False)
     violations.update(soa)
-    quiet, soa = simulate(corner, folder, "quiet", False, reference=False)
-    violations.update(soa)
+    if leak:
+        quiet, soa = simulate(corner, folder, "quiet", False, reference=False)
+        violations.update(soa)
     time = on["time"]
     stop = time[-1]
     start = stop - period
@@ -222,8 +223,9 @@ def main():
     i16 = abs(harmonic.harmonic(time, differential, corner.fref, 16, periods=2))
 
     # with injection off only the reference edges may reach the tank
-    leak = ((off["ip"] - off["in"]) - np.interp(off["time"], quiet["time"], quiet["ip"] - quiet["in"])) / 2
-    i16_off = abs(harmonic.harmonic(off["time"], leak, corner.fref, 16, periods=2))
+    if leak:
+        edges = ((off["ip"] - off["in"]) - np.interp(off["time"], quiet["time"], quiet["ip"] - quiet["in"])) / 2
+        i16_off = abs(harmonic.harmonic(off["time"], edges, corner.fref, 16, periods=2))
 
     rises = [t for t in crossings(time, on["centre"], corner.vdd_logic / 2, "rise") if start <= t < stop]
     if not rises:
@@ -259,7 +261,8 @@ def main():
 
     print(f"i16_ma = {i16 * 1e3:.4f}")
     print(f"fl_mhz_estimate = {fl / 1e6:.2f}")
-    print(f"i16_off_ma = {i16_off * 1e3:.5f}")
+    if leak:
+        print(f"i16_off_ma = {i16_off * 1e3:.5f}")
     print(f"pulse_width_ps = {width * 1e12:.2f}")
     print(f"peak_ma = {peak * 1e3:.3f}")
     print(f"centre_to_current_ps = {(centre - edge) * 1e12:.2f}")
@@ -284,4 +287,6 @@ def main():
 if __name__ == "__main__":
     if sys.argv[1:] == ["lock_range"]:
         sys.exit(lock_range())
-    main()
+    if sys.argv[1:] not in ([], ["--no-leak"]):
+        raise SystemExit("usage: injector.py [lock_range | --no-leak]")
+    main(leak=not sys.argv[1:])

@@ -28,12 +28,29 @@ STEP = 4e-12
 EDGE_S = 150e-12
 
 # The operating point goes straight to gmin stepping: the first plain Newton solve of the whole
-# chain meets a singular matrix in the replica's latches.
-OPTIONS = ".option noopiter"
+# chain meets a singular matrix in the replica's latches. Gmin stepping itself needed more than
+# the default 100 iterations a step at slow code 312 on the redrawn capbank.
+OPTIONS = ".option noopiter itl1=500 itl6=500"
 
-# Bias nodes from an operating point of the chain at fast. Without them gmin and source stepping
-# both failed at fast code 590.
+# Bias nodes from an operating point of the chain at each corner. Without them gmin and source
+# stepping failed at fast code 590, and at tt code 401 and slow code 297 on the redrawn capbank.
 NODESETS = {
+    "tt": {"xbias.en_b": 4.6469e-06, "xbias.en_high": 1.5, "xbias.quiet": 1.4782,
+             "xbias.gate_ptat": 0.98295, "xbias.kick": 1.4377, "xbias.gate_ctat": 1.0197,
+             "xbias.kick_en": 0.0024032, "xbias.kick_high": 3.6849e-07, "xbias.base": 0.75667,
+             "xbias.ptat": 0.056229, "xbias.drive": 1.152, "xbias.vbe": 0.74445,
+             "xbias.headroom": 0.64712, "vbase": 1.4054, "xbias.collector_osc": 0.38447,
+             "ib_osc": 0.99781, "xbias.emitter_osc": 0.20577, "xbias.collector_cml": 0.38421,
+             "ib_cml": 0.99782, "xbias.emitter_cml": 0.20577, "xbias.collector_inj": 0.3793,
+             "ib_inj": 0.99788, "xbias.emitter_inj": 0.20581},
+    "slow": {"xbias.en_b": 1.0968e-05, "xbias.en_high": 1.425, "xbias.quiet": 1.4063,
+             "xbias.gate_ptat": 0.87651, "xbias.kick": 1.3595, "xbias.gate_ctat": 0.96993,
+             "xbias.kick_en": 0.0027915, "xbias.kick_high": 2.5998e-06, "xbias.base": 0.66251,
+             "xbias.ptat": 0.075651, "xbias.drive": 0.99633, "xbias.vbe": 0.62991,
+             "xbias.headroom": 0.68528, "vbase": 1.3196, "xbias.collector_osc": 0.31399,
+             "ib_osc": 0.94686, "xbias.emitter_osc": 0.23461, "xbias.collector_cml": 0.31438,
+             "ib_cml": 0.94675, "xbias.emitter_cml": 0.2346, "xbias.collector_inj": 0.30003,
+             "ib_inj": 0.9523, "xbias.emitter_inj": 0.23501},
     "fast": {"xbias.en_b": 0.0, "xbias.en_high": 1.575, "xbias.quiet": 1.5493, "xbias.gate_ptat": 1.1049,
              "xbias.kick": 1.5096, "xbias.gate_ctat": 1.1092, "xbias.kick_en": 0.0023746, "xbias.kick_high": 0.0,
              "xbias.base": 0.81932, "xbias.ptat": 0.043301, "xbias.drive": 1.2261, "xbias.vbe": 0.81715,
@@ -180,7 +197,7 @@ def pulse_delay(corner, straps, folder):
     text = (f"* ilcm chain at {corner.name}, first injected pulse\n"
             + chain(corner, straps, code_ties, code_nets)
             + control(stop * 1e9, saved, "pulse.txt"))
-    transient_log(ngrun.run(text, folder, "pulse"))
+    transient_log(ngrun.run_guided(text, folder, "pulse"))
     names = [f"sink{k}" for k in range(len(saved))]
     wave = ngrun.read_columns(Path(folder) / "pulse.txt", names)
     count = len(sinks["tank_p"])
@@ -217,14 +234,17 @@ def sink_vectors(sinks):
     return {side: [f"@q.xcore.xinj.{name.lower()}.qnpn13g2[ic]" for name in names] for side, names in sinks.items()}
 
 
+def nodeset_line(corner):
+    guide = NODESETS.get(corner_key(corner), {})
+    return ".nodeset " + " ".join(f"v(xcore.{node})={value}" for node, value in guide.items()) + "\n" if guide else ""
+
+
 def chain(corner, straps, code_lines, code_nets, reference=None, start=None):
     """The analog core with its supplies, reference, start, ties and loads; the codes come from the caller."""
     band_nets, band_ties = ngrun.ties("band", straps["band"], 3)
     trim_nets, trim_ties = ngrun.ties("trim", straps["trim"], 4)
-    guide = NODESETS.get(corner_key(corner), {})
-    nodesets = ".nodeset " + " ".join(f"v(xcore.{node})={value}" for node, value in guide.items()) + "\n" if guide else ""
     return f"""{ngrun.header(corner)}{ngrun.SOA_LINES}{OPTIONS}
-{nodesets}
+{nodeset_line(corner)}
 {models()}
 * DC supplies: the run starts from the operating point, so the bias and DAC nodes start settled
 vdd vdd 0 {{vdd}}
@@ -255,17 +275,25 @@ bclock clock_ns 0 v={{time*1e9}}
 """
 
 
+def quoted(vector):
+    """A bracketed node (the capbank's ctrl[k]) quoted, which ngspice would read as an index."""
+    if vector.startswith("v(") and "[" in vector:
+        return f'"{vector[2:-1]}"'
+    return vector
+
+
 def control(stop_ns, saved, record, start_ns=0.0, writer="wrdata"):
     """Transient from the operating point, halted by a stop condition.
 
     A breakpoint, tstop's or that of a stop on time, cuts the step below 1e-23 s, where the bias
     cell's HBT stops the run. So the halt watches the bench's clock_ns node, which sets none, and
     tstop lies beyond it. The quit keeps batch mode from resuming the halted run."""
+    listed = " ".join(map(quoted, saved))
     return f""".control
-save {" ".join(saved)} v(clock_ns)
+save {listed} v(clock_ns)
 stop when v(clock_ns) > {stop_ns}
 tran {STEP} {stop_ns + 1}n {start_ns}n {STEP}
-{writer} {record} {" ".join(saved)}
+{writer} {record} {listed}
 quit
 .endc
 .end
@@ -330,7 +358,7 @@ def main():
     devices = mos_devices(draft)
     nodes = sorted({node for device in devices for node in device.nodes})
     saved = list(dict.fromkeys(signals + [vector for vector in map(node_vector, nodes) if vector]))
-    log = ngrun.run(deck(corner, straps, start, stop_ns, start_ns, saved), folder, "locked")
+    log = ngrun.run_guided(deck(corner, straps, start, stop_ns, start_ns, saved), folder, "locked")
     print(f"# reference starts at {start * 1e9:.4f} ns, kick at {KICK_AT_S * 1e9:.3f} ns")
     figures = report(corner, straps, log, read_raw(Path(folder) / "locked.raw"), saved, sinks, devices, nodes)
     (folder / "run.json").write_text(json.dumps(run_summary(corner, record, straps, figures), indent=1) + "\n")

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ngrun  # noqa: E402
 from characterise import PARTS, CharacterisationError, characterise  # noqa: E402
 from model import loop  # noqa: E402
-from model.parameters import TRIMS, Parameters  # noqa: E402
+from model.parameters import CODES, TRIMS, Parameters, Tuning  # noqa: E402
 
 ENTRY_POINTS = {"agree": "agree", "settle": "settle"}
 # the jitter row is judged at slow only, so ISF and .noise run there alone
@@ -69,6 +69,7 @@ def parameters(corner, figures):
         reference_flicker_corner_hz=0.0,
         buffer_jitter_s2_hz=0.0,
         amplitude_slope_hz=slope * 1e6 if slope is not None else None,
+        tuning=Tuning.from_figures(figures["tuning"]) if "tuning" in figures else None,
         **noise,
     )
 
@@ -118,6 +119,8 @@ def block_figures(figures):
         lines.append(f"fl_mhz_estimate = {fl / 1e6:.2f}")
     if "divider" in figures:
         lines.append(f"divider_delay_ps = {figures['divider']['delay_ps']:.2f}")
+    if "tuning" in figures:
+        lines += tuning_lines(figures["tuning"])
     if "drift" in figures:
         lines.append(f"drift_mhz_per_k = {figures['drift']['df_dt_hz_per_c'] / 1e6:.4f}")
     if "isf" in figures:
@@ -129,6 +132,30 @@ def block_figures(figures):
         lines += [f"tank_noise_a2_hz = {noise['tank_noise_a2_hz']:.4g}",
                   f"flicker_corner_khz = {noise['flicker_corner_hz'] / 1e3:.2f}",
                   f"ref_jitter_fs = {noise['ref_jitter_fs']:.2f}"]
+    return lines
+
+
+def tuning_lines(found):
+    """The composed tuning's figures: the home band's steps at every code and the fit's residuals."""
+    steps = found["steps"]
+    lines = [f"# tuning of band {found['band']}: L {found['inductance_h'] * 1e9:.4f} nH, C_band "
+             f"{found['band_capacitance_f'][found['band']] * 1e15:.2f} fF, fitted to codes "
+             f"{', '.join(str(code) for code in found['codes'])}",
+             f"# single-code steps {steps['smallest_step_hz'] / 1e3:.1f} to {steps['largest_step_hz'] / 1e3:.1f} kHz, "
+             f"mean {steps['mean_step_hz'] / 1e3:.1f} kHz, {steps['not_falling']} of {CODES - 1} not falling",
+             "# smallest steps (code to code + 1, kHz): " + ", ".join(f"{code} {step / 1e3:.1f}" for code, step in steps["smallest"]),
+             "# largest steps (code to code + 1, kHz): " + ", ".join(f"{code} {step / 1e3:.1f}" for code, step in steps["largest"]),
+             "# mean step by code % 64 (kHz): " + " ".join(f"{step / 1e3:.0f}" for step in steps["mean_step_by_lsb_hz"])]
+    for residual in found["residuals"]:
+        lines.append(f"# tuning fit band {residual['band']} code {residual['code']}: {residual['f_hz'] / 1e9:.5f} GHz measured, "
+                     f"composed {residual['residual_hz'] / 1e6:+.3f} MHz off")
+    lines += [f"dac_gain_ratio = {steps['gain_ratio']:.4g}",
+              f"dac_step_ratio = {steps['step_ratio']:.4g}",
+              f"tuning_fit_error_mhz = {found['fit_error_hz'] / 1e6:.4f}",
+              f"tuning_home_fit_error_mhz = {found['home_fit_error_hz'] / 1e6:.4f}",
+              f"tuning_span_mhz = {found['span_hz'] / 1e6:.2f}",
+              f"tuning_level_deviation_mv = {found['level_deviation_mv']:.4f}",
+              f"tuning_segment_cpu_minutes = {found['segment_cpu_s'] / 60:.3f}"]
     return lines
 
 

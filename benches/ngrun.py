@@ -159,6 +159,55 @@ def run(deck, folder, name, timeout=None):
     return log
 
 
+OP_FAILED = re.compile(r"(?i)operating point could not be simulated|transient op failed")
+CONTROL = re.compile(r"(?ms)^\.control\b.*?^\.endc\b")
+
+
+def operating_point_deck(deck, raw):
+    """The deck with its control block replaced by a plain operating point written to raw."""
+    if not CONTROL.search(deck):
+        raise SimulationError("the deck has no .control block")
+    return CONTROL.sub(f".control\nop\nset filetype=binary\nwrite {raw} all\nquit\n.endc", deck, count=1)
+
+
+def nodeset_lines(voltages, per_line=8):
+    """A .nodeset card, continued over lines, from {vector: volts}; branch currents and device-internal
+    nodes (names with #) are left out."""
+    items = [f"{name}={value:.6g}" for name, value in voltages.items()
+             if name.startswith("v(") and "#" not in name]
+    if not items:
+        raise SimulationError("the operating point has no node voltages")
+    rows = [" ".join(items[k:k + per_line]) for k in range(0, len(items), per_line)]
+    return ".nodeset " + "\n+ ".join(rows) + "\n"
+
+
+def with_nodeset(deck, card):
+    """The card placed just before the deck's control block."""
+    found = CONTROL.search(deck)
+    if not found:
+        raise SimulationError("the deck has no .control block")
+    return deck[:found.start()] + card + deck[found.start():]
+
+
+def run_guided(deck, folder, name, timeout=None):
+    """Run a deck whose transient starts from an operating point with .ic. Where that operating point
+    fails, the plain one (which ignores .ic) is solved first, and the deck runs again with every node
+    set to it. Gmin stepping of the whole chain's operating point with .ic failed at some codes at
+    slow although the plain one solved."""
+    folder = Path(folder)
+    try:
+        return run(deck, folder, name, timeout)
+    except SimulationError:
+        log = (folder / f"{name}.log").read_text()
+        if not OP_FAILED.search(log):
+            raise
+        (folder / f"{name}_unguided.log").write_text(log)
+    from measure.raw import read_raw
+    run(operating_point_deck(deck, f"{name}_op.raw"), folder, f"{name}_op", timeout)
+    point = {vector: values[0] for vector, values in read_raw(folder / f"{name}_op.raw").items() if vector != "time"}
+    return run(with_nodeset(deck, nodeset_lines(point)), folder, name, timeout)
+
+
 def soa_violations(log):
     """Distinct device and quantity pairs beyond the kit's limits at accepted transient points.
 

@@ -106,7 +106,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - blocker
      - A fine string spanning only the steep part of C(V), with the coarse segments at the rails, leaves about 14 LSB (3.8 MHz) on one code at every segment boundary, and the loop dithers across that jump.
      - Every code moves the frequency by about the same step: taps spaced by C(V) along a rail-to-rail string, or a separate fine varactor over its whole C(V) with coarse steps that overlap by 30%.
-     - Not made yet: the varactor DAC is redesigned with the tuning element, before the capbank is drawn. Listed on ``signoff/pending`` (dac_linearity).
+     - Made: the varactors take the ctrl line on their sources and drains, with their gates biased at two staggered fixed levels, so that every line's C(V) is nearly straight over its gnd to 0.45 vdd_logic swing, and the fine string spans one coarse swing. Bench ``model`` composes the frequency at every code and holds the gain ratio (at most 3) and the largest step (at most twice the mean) as rows dac_gain_ratio and dac_step_ratio at tt, slow and fast.
    * - 20
      - blocker
      - The spur budget added its terms as powers, but they are tones at fref locked to the pulse and add as amplitudes at their worst phase (-35.9 dBc all in phase).
@@ -235,8 +235,8 @@ The calibrated loop locked at tt and ran every row at three corners, but the spu
    * - R1
      - blocker
      - The varactor DAC barely tunes near every 64-code boundary: 0.05 MHz a code over codes 371 to 401 at slow band 0 against 0.30 to 0.36 elsewhere, 0.02 over 560 to 590 at fast band 7. The slow and fast presets sat there.
-     - Not made yet: taps spaced by C(V) along a rail-to-rail string, or a separate fine varactor (finding 19).
-     - Listed (dac_linearity).
+     - Made with finding 19: lines on the varactors' sources and drains over gnd to 0.45 vdd_logic, gates at staggered fixed biases, and string resistors that carry their bypass gates' on-resistance.
+     - Bench ``model`` rows dac_gain_ratio and dac_step_ratio; ``make loop_corners`` (the whole transistor loop run to lock at slow and fast).
    * - R2
      - blocker
      - The tank's frequency falls with amplitude (-67 MHz per unit over the decay from +30%), set by the Colpitts divider shunted by the emitters' large-signal conductance. That sets most of the -31.7 dBc spur at tt.

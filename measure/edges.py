@@ -179,3 +179,24 @@ def transition_time(time, value, start_level, stop_level, edge, after=-np.inf):
     if not spans:
         raise MeasureError(f"no whole {edge} edge after {after:.4e} s")
     return float(np.mean(spans))
+
+
+def grid_phase(edges, period, start, stop):
+    """Edges against an ideal grid of the given period over [start, stop].
+
+    Returns the frequency error in ppm (a line through the edge times against their cycle
+    numbers) and the peak-to-peak wander of their phase against the grid, in seconds."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError("edge times must be a finite 1-D array")
+    if not period > 0:
+        raise MeasureError(f"period must be positive, not {period}")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise MeasureError(f"only {edges.size} edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    cycles = np.rint((edges - edges[0]) / period)
+    if np.any(np.diff(cycles) != 1):
+        raise MeasureError("the edges skip or repeat a grid cycle")
+    measured = np.polyfit(cycles, edges, 1)[0]
+    phase = edges - edges[0] - cycles * period
+    return (period / measured - 1.0) * 1e6, float(np.ptp(phase))

@@ -5,6 +5,13 @@ from pathlib import Path
 import numpy as np
 
 
+def unquoted(name):
+    """v(a[0]) for the v("a[0]") that ngspice writes where the deck quoted a bracketed node."""
+    if name.startswith('v("') and name.endswith('")'):
+        return f"v({name[3:-2]})"
+    return name
+
+
 def read_raw(path):
     """Vectors of a binary raw file as {name: array}; names are lower case, the scale comes first."""
     data = Path(path).read_bytes()
@@ -17,7 +24,7 @@ def read_raw(path):
     lines = data[:at].decode("ascii", errors="replace").splitlines()
     for index, line in enumerate(lines):
         if line.startswith("Variables:"):
-            names = [entry.split()[1].lower() for entry in lines[index + 1:] if entry.strip()]
+            names = [unquoted(entry.split()[1].lower()) for entry in lines[index + 1:] if entry.strip()]
             break
         key, _, value = line.partition(":")
         fields[key.strip().lower()] = value.strip()

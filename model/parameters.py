@@ -1,15 +1,122 @@
 """Corner parameters of the model and their JSON form."""
 
 import dataclasses
+import functools
 import json
 import math
 import pathlib
 
 import numpy
+from scipy.interpolate import PchipInterpolator
 
 BANDS = 8
 CODES = 1024
 TRIMS = 16
+LINES = 16
+FINE = 64
+
+# the ctrl lines that each of the 4 MSBs switches on; line 15 is the fine line
+SWITCHED = {6: (14,), 7: (12, 13), 8: (8, 9, 10, 11), 9: (0, 1, 2, 3, 4, 5, 6, 7)}
+
+
+def line_levels(codes, off_v, on_v, fine_v):
+    """The 16 ctrl lines' levels at each code, line 0 first, shaped codes.shape + (16,)."""
+    codes = numpy.asarray(codes)
+    levels = numpy.empty(codes.shape + (LINES,))
+    for bit, lines in SWITCHED.items():
+        levels[..., list(lines)] = numpy.where((codes >> bit) & 1, on_v, off_v)[..., None]
+    levels[..., LINES - 1] = numpy.asarray(fine_v)[codes % FINE]
+    return levels
+
+
+def summed_line_capacitance(codes, curve_v, curve_f, off_v, on_v, fine_v):
+    """Sum over the 16 lines of C_line(V_line(code)).
+
+    The curve is interpolated by monotone cubic pieces (PCHIP), which keep a flat or falling
+    stretch of the measured points flat or falling, and which follow the varactor's smooth C(V)
+    between points much more closely than straight lines do."""
+    line = PchipInterpolator(curve_v, curve_f, extrapolate=False)
+    return line(line_levels(codes, off_v, on_v, fine_v)).sum(axis=-1)
+
+
+@dataclasses.dataclass(frozen=True)
+class Tuning:
+    """The oscillator's frequency at every band and code, composed from measured parts.
+
+        f(band, code) = 1 / (2 pi sqrt(L (C_band + sum over the 16 lines of C_line(V_line(code)))))
+
+    Every ctrl line drives an identical varactor network, whose large-signal capacitance
+    against the line's level is the curve (curve_v rising, curve_f, interpolated by PCHIP).
+    Lines 0 to 14 sit at off_v or on_v as the code's 4 MSBs switch them, and line 15 at
+    fine_v[code % 64]. Every level must lie within the curve, which is never extrapolated.
+    The lists are held as tuples, so that a tuning never changes after its tables are made.
+    """
+
+    inductance_h: float
+    band_capacitance_f: tuple
+    curve_v: tuple
+    curve_f: tuple
+    off_v: float
+    on_v: float
+    fine_v: tuple
+
+    def __post_init__(self):
+        for name in ("inductance_h", "off_v", "on_v"):
+            object.__setattr__(self, name, _plain(getattr(self, name), f"tuning {name}"))
+        for name in ("band_capacitance_f", "curve_v", "curve_f", "fine_v"):
+            value = getattr(self, name)
+            if isinstance(value, numpy.ndarray):
+                value = value.tolist()
+            if not isinstance(value, (list, tuple)):
+                raise ValueError(f"tuning {name} must be a list")
+            object.__setattr__(self, name, tuple(_plain(item, f"tuning {name}") for item in value))
+
+        if self.inductance_h <= 0:
+            raise ValueError("tuning inductance_h must be positive")
+        if len(self.band_capacitance_f) != BANDS or min(self.band_capacitance_f) <= 0:
+            raise ValueError(f"tuning band_capacitance_f needs {BANDS} positive values, one a band")
+        if len(self.curve_v) < 2 or len(self.curve_f) != len(self.curve_v):
+            raise ValueError("tuning curve needs two points or more, one capacitance a voltage")
+        if any(high <= low for low, high in zip(self.curve_v, self.curve_v[1:])):
+            raise ValueError("tuning curve_v must rise")
+        if min(self.curve_f) <= 0:
+            raise ValueError("tuning curve_f must be positive")
+        if len(self.fine_v) != FINE:
+            raise ValueError(f"tuning fine_v needs {FINE} levels, one an LSB value")
+        outside = [level for level in (self.off_v, self.on_v) + self.fine_v
+                   if not self.curve_v[0] <= level <= self.curve_v[-1]]
+        if outside:
+            raise ValueError(f"tuning level {outside[0]} V lies off the curve ({self.curve_v[0]} to {self.curve_v[-1]} V)")
+
+    def capacitance(self, band, codes):
+        lines = summed_line_capacitance(codes, self.curve_v, self.curve_f, self.off_v, self.on_v, self.fine_v)
+        return self.band_capacitance_f[band] + lines
+
+    def frequency(self, band, codes):
+        return 1.0 / (2.0 * math.pi * numpy.sqrt(self.inductance_h * self.capacitance(band, codes)))
+
+    @functools.cached_property
+    def tables(self):
+        return numpy.array([self.frequency(band, numpy.arange(CODES)) for band in range(BANDS)])
+
+    def table(self, band):
+        return self.tables[band].tolist()
+
+    @classmethod
+    def from_figures(cls, found):
+        """The tuning from bench model's tuning figures, which hold its fields among others."""
+        try:
+            return cls(**{field.name: found[field.name] for field in dataclasses.fields(cls)})
+        except (KeyError, TypeError) as error:
+            raise ValueError(f"tuning figures incomplete or garbled: {error!r}") from error
+
+    @classmethod
+    def from_dict(cls, data):
+        names = {field.name for field in dataclasses.fields(cls)}
+        if not isinstance(data, dict) or data.keys() != names:
+            found = sorted(data) if isinstance(data, dict) else type(data).__name__
+            raise ValueError(f"tuning needs exactly the fields {sorted(names)}, not {found}")
+        return cls(**data)
 
 
 @dataclasses.dataclass
@@ -19,6 +126,7 @@ class Parameters:
     bands holds, for each of the 8 bands, measured (code, frequency in Hz) pairs at
     temperature_c; the model interpolates linearly in code and clamps at the ends. A band
     that no cold start can settle in may hold code 512 alone, where the band search counts.
+    Where the set has a tuning, the frequency at every code comes from it instead.
     replica_error_s is the replica's delay minus the divider path's, one value a trim
     code. flop_offset_s is the lead of the divided edge at which the flop's decision
     flips. The three noise groups are the oscillator's (ISF and tank noise), the
@@ -48,8 +156,12 @@ class Parameters:
     buffer_jitter_s2_hz: float
     # None where the set's run measured no slope: the model then runs without its amplitude state
     amplitude_slope_hz: float = None
+    # None where the run composed no tuning: the band table is interpolated in code instead
+    tuning: Tuning = None
 
     def __post_init__(self):
+        if isinstance(self.tuning, dict):
+            self.tuning = Tuning.from_dict(self.tuning)
         self.validate()
 
     # derived figures
@@ -80,20 +192,26 @@ class Parameters:
         return f"amplitude slope {self.amplitude_slope_hz / 1e6:+.1f} MHz per unit from bench model"
 
     def frequency(self, band, code, temperature_c=None):
-        """Free-running frequency in Hz, interpolated in code from the band table."""
+        """Free-running frequency in Hz: composed from the tuning where the set has one, else
+        interpolated in code from the band table; with temperature_c, the drift added."""
+        if self.tuning is not None:
+            base = float(self.tuning.tables[band][min(max(int(code), 0), CODES - 1)])
+        else:
+            base = self._interpolated(band, code)
+        if temperature_c is None:
+            return base
+        return base + self.drift_hz(temperature_c)
+
+    def _interpolated(self, band, code):
         points = self.bands[band]
         codes = [point[0] for point in points]
         freqs = [point[1] for point in points]
         code = min(max(code, codes[0]), codes[-1])
-        base = freqs[0]
         for i in range(1, len(codes)):
             if code <= codes[i]:
                 share = (code - codes[i - 1]) / (codes[i] - codes[i - 1])
-                base = freqs[i - 1] + share * (freqs[i] - freqs[i - 1])
-                break
-        if temperature_c is None:
-            return base
-        return base + self.drift_hz(temperature_c)
+                return freqs[i - 1] + share * (freqs[i] - freqs[i - 1])
+        return freqs[0]
 
     def drift_hz(self, temperature_c):
         delta = temperature_c - self.temperature_c
@@ -101,6 +219,8 @@ class Parameters:
 
     def frequency_table(self):
         """Every band's 1024 codes at the corner temperature, as plain lists."""
+        if self.tuning is not None:
+            return [self.tuning.table(band) for band in range(BANDS)]
         codes = numpy.arange(CODES)
         table = []
         for points in self.bands:
@@ -122,6 +242,9 @@ class Parameters:
             elif field.name == "amplitude_slope_hz":
                 if value is not None:
                     _number(value, field.name)
+            elif field.name == "tuning":
+                if value is not None and not isinstance(value, Tuning):
+                    raise ValueError("tuning must be a Tuning, a dict of its fields or None")
             elif field.name == "replica_error_s":
                 if not isinstance(value, (list, tuple)) or len(value) != TRIMS:
                     raise ValueError(f"replica_error_s needs {TRIMS} values, one a trim code")
@@ -172,8 +295,8 @@ class Parameters:
         if not isinstance(data, dict):
             raise ValueError("parameters JSON must be an object")
         names = {field.name for field in dataclasses.fields(cls)}
-        # sets written before the slope was measured lack it, which means not measured
-        missing = names - data.keys() - {"amplitude_slope_hz"}
+        # sets written before the slope or the tuning was measured lack them, which means not measured
+        missing = names - data.keys() - {"amplitude_slope_hz", "tuning"}
         extra = data.keys() - names
         if missing:
             raise ValueError(f"parameters JSON lacks {sorted(missing)}")
@@ -327,6 +450,7 @@ class Parameters:
         amplitude_slope = figures.get("slope", {}).get("amplitude_slope_mhz")
         return cls(
             amplitude_slope_hz=None if amplitude_slope is None else float(amplitude_slope) * 1e6,
+            tuning=Tuning.from_figures(figures["tuning"]) if "tuning" in figures else None,
             corner=str(corner["name"]),
             fref_hz=fref,
             temperature_c=temperature,
@@ -382,6 +506,13 @@ def load_corner_sets(path, names=("tt", "slow", "fast")):
 def _number(value, name):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise ValueError(f"{name} must be a finite number, not {value!r}")
+
+
+def _plain(value, name):
+    if isinstance(value, numpy.generic) and not isinstance(value, numpy.bool_):
+        value = value.item()
+    _number(value, name)
+    return float(value)
 
 
 def _drift_fit(temperatures, frequencies, reference):

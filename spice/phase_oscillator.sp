@@ -1,5 +1,5 @@
 * ilcm phase-domain oscillator and dividers for the settling run
-* The bench writes every ph_* figure and the function ph_f(code) from its own runs at the corner.
+* The bench writes every ph_* figure and the function ph_cline(v) from its own runs at the corner.
 *
 * psi is the tank's phase in cycles ahead of 16 fref counted from ph_t0, so its node stays near
 * zero in lock, and theta = 2 pi (16 fref (time - ph_t0) + psi) + pi is the angle of
@@ -14,39 +14,43 @@
 * move, so a divided edge inside it comes late by up to the move and never twice.
 .model ph_count dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=400p t_fall=400p)
 
-* one varactor line: the bank's two bias resistors into its gate capacitance
-.subckt phase_gate ctrl gate gnd
-xrp ctrl gate gnd rppd w=0.5u l=97.04u m=1 b=0
-xrn ctrl gate gnd rppd w=0.5u l=97.04u m=1 b=0
-xcp gate gnd cap_cmim w=8.2u l=8.2u m=1
-xcn gate gnd cap_cmim w=8.2u l=8.2u m=1
+* One ctrl line's load as the DAC sees it, fitted to the capbank's own line admittance: the part
+* that follows the line at once, and the part behind the varactors' bias resistors.
+.subckt phase_gate ctrl gnd
+cfast ctrl gnd {ph_cfast}
+rslow ctrl slow {ph_rslow}
+cslow slow gnd {ph_cslow}
 .ends phase_gate
 
 .subckt phase_oscillator tank_p tank_n ctrl15 ctrl14 ctrl13 ctrl12 ctrl11 ctrl10 ctrl9 ctrl8 ctrl7
 + ctrl6 ctrl5 ctrl4 ctrl3 ctrl2 ctrl1 ctrl0 inj_p inj_n run psi amp fdev vdd_logic gnd
 
-* varactor gates and the code they stand for
-xg15 ctrl15 gate15 gnd phase_gate
-xg14 ctrl14 gate14 gnd phase_gate
-xg13 ctrl13 gate13 gnd phase_gate
-xg12 ctrl12 gate12 gnd phase_gate
-xg11 ctrl11 gate11 gnd phase_gate
-xg10 ctrl10 gate10 gnd phase_gate
-xg9 ctrl9 gate9 gnd phase_gate
-xg8 ctrl8 gate8 gnd phase_gate
-xg7 ctrl7 gate7 gnd phase_gate
-xg6 ctrl6 gate6 gnd phase_gate
-xg5 ctrl5 gate5 gnd phase_gate
-xg4 ctrl4 gate4 gnd phase_gate
-xg3 ctrl3 gate3 gnd phase_gate
-xg2 ctrl2 gate2 gnd phase_gate
-xg1 ctrl1 gate1 gnd phase_gate
-xg0 ctrl0 gate0 gnd phase_gate
-bcode code gnd v='64*(v(gate0)+v(gate1)+v(gate2)+v(gate3)+v(gate4)+v(gate5)+v(gate6)+v(gate7)
-+ +v(gate8)+v(gate9)+v(gate10)+v(gate11)+v(gate12)+v(gate13)+v(gate14)+v(gate15))/ph_vlogic-0.5'
+* line loads
+xg15 ctrl15 gnd phase_gate
+xg14 ctrl14 gnd phase_gate
+xg13 ctrl13 gnd phase_gate
+xg12 ctrl12 gnd phase_gate
+xg11 ctrl11 gnd phase_gate
+xg10 ctrl10 gnd phase_gate
+xg9 ctrl9 gnd phase_gate
+xg8 ctrl8 gnd phase_gate
+xg7 ctrl7 gnd phase_gate
+xg6 ctrl6 gnd phase_gate
+xg5 ctrl5 gnd phase_gate
+xg4 ctrl4 gnd phase_gate
+xg3 ctrl3 gnd phase_gate
+xg2 ctrl2 gnd phase_gate
+xg1 ctrl1 gnd phase_gate
+xg0 ctrl0 gnd phase_gate
+
+* summed line capacitance in pF, each line's from its own level
+bcline cline gnd v='ph_cline(v(ctrl0))+ph_cline(v(ctrl1))+ph_cline(v(ctrl2))+ph_cline(v(ctrl3))
++ +ph_cline(v(ctrl4))+ph_cline(v(ctrl5))+ph_cline(v(ctrl6))+ph_cline(v(ctrl7))
++ +ph_cline(v(ctrl8))+ph_cline(v(ctrl9))+ph_cline(v(ctrl10))+ph_cline(v(ctrl11))
++ +ph_cline(v(ctrl12))+ph_cline(v(ctrl13))+ph_cline(v(ctrl14))+ph_cline(v(ctrl15))'
 
 * free-running frequency less 16 fref, with the amplitude's pull
-bfdev fdev gnd v='ph_f(v(code)) + ph_slope*(v(amp)-ph_a0) - 16*ph_fref'
+bfdev fdev gnd v='0.15915494309189535/sqrt(ph_l*(ph_cband+1e-12*v(cline))) + ph_slope*(v(amp)-ph_a0) - 16*ph_fref'
 
 * window round each pulse pair, and the tank voltage the injector's collectors see
 bwin win gnd v='ph_gate(time)*0.25*(1+tanh((ph_u(time)-ph_centre+ph_half)/ph_soft))*(1-tanh((ph_u(time)-ph_centre-ph_half)/ph_soft))'
@@ -62,8 +66,9 @@ fsn sink_n gnd vsn -1
 rsn sink_n gnd 1
 
 * The injector's own capacitance draws C d(v(tank_p)-v(tank_n))/dt from the window's voltage, and
-* the oscillator runs that fit ph_f already carry it, so it is taken off the differential current.
-* It is worked out here rather than measured on a copy capacitor, whose current rings under trap.
+* the oscillator runs that the tuning is fitted to already carry it, so it is taken off the
+* differential current. It is worked out here rather than measured on a copy capacitor, whose
+* current rings under trap.
 bcap cap gnd v='ph_cinj*v(amp)*(ph_dwin(time)*cos(ph_theta(time, v(psi)))
 + - 100.5309649*ph_fref*v(win)*sin(ph_theta(time, v(psi))))'
 bdrive drive gnd v='v(sink_p) - v(sink_n) - v(cap)'

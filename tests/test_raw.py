@@ -32,3 +32,12 @@ def test_refuses_a_truncated_or_missing_file(tmp_path):
         read_raw(text)
     with pytest.raises(FileNotFoundError):
         read_raw(tmp_path / "absent.raw")
+
+
+def test_names_a_quoted_bracketed_node_as_the_deck_wrote_it(tmp_path):
+    header = b'Title: t\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\n\t1\tv("x1.n[0]")\tvoltage\nBinary:\n'
+    case = tmp_path / "quoted.raw"
+    case.write_bytes(header + np.array([1e-9, 0.5], dtype="<f8").tobytes())
+    wave = read_raw(case)
+    assert list(wave) == ["time", "v(x1.n[0])"]
+    assert wave["v(x1.n[0])"][0] == 0.5

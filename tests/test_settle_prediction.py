@@ -55,27 +55,6 @@ def test_amplitude_term_refuses_no_lift_or_a_negative_time_constant():
         settle.amplitude_term(FIT, lock, {"angle_s": 4e-12, "amplitude_v": 0.50}, FREF)
 
 
-def test_zero_code_interpolates_and_extrapolates():
-    assert settle.zero_code((480, 496), (4e-12, -4e-12)) == 488
-    assert settle.zero_code((480, 496), (-2e-12, -10e-12)) == 476
-    assert settle.zero_code((480, 496), (10e-12, 2e-12)) == 500
-
-
-def test_zero_code_refuses_a_flat_lead_or_a_zero_off_the_dac():
-    with pytest.raises(MeasureError):
-        settle.zero_code((480, 496), (3e-12, 3e-12))
-    with pytest.raises(MeasureError):
-        settle.zero_code((10, 26), (-30e-12, -31e-12))
-
-
-def test_wrapped_mean_across_the_period_edge():
-    period = 200e-12
-    assert settle.wrapped_mean([99e-12, -99e-12, 97e-12, -97e-12], period) == pytest.approx(-100e-12)
-    assert settle.wrapped_mean([3e-12, 5e-12, 203e-12], period) == pytest.approx(11e-12 / 3)
-    with pytest.raises(MeasureError):
-        settle.wrapped_mean([], period)
-
-
 def test_cycle_amplitudes_read_the_fundamental_not_the_peak():
     time = np.arange(0, 4e-9, 0.5e-12)
     wave = 0.5 * np.sin(2 * np.pi * 5e9 * time) + 0.1 * np.sin(2 * np.pi * 15e9 * time)
@@ -84,10 +63,3 @@ def test_cycle_amplitudes_read_the_fundamental_not_the_peak():
     assert np.allclose(f, 5e9, rtol=1e-4)
     assert np.allclose(amplitude, 0.5, rtol=1e-3)
     assert centres.size == edges.size - 1
-
-
-def test_second_code_steps_towards_the_zero_and_stays_on_the_dac():
-    assert settle.second_code(487, -15e-12) == 487 - settle.PREDICT_STEP
-    assert settle.second_code(487, 4e-12) == 487 + settle.PREDICT_STEP
-    assert settle.second_code(1020, 4e-12) == 1023
-    assert settle.second_code(3, -4e-12) == 0

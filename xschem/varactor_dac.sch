@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Varactor DAC: 4 MSBs switch 15 segments in groups of 8, 4, 2 and 1, the 6 LSBs set segment 15 from a 64-unit string} -1040 -960 0 0 0.4 0.4 {}
-T {Each ctrl line has about 3.5 kOhm of source resistance into 100 fF and the capbank's 25 kOhm / 200 fF, so segments leave and enter an MSB boundary together} -1040 -920 0 0 0.25 0.25 {}
+T {Varactor DAC: 4 MSBs switch 15 segments in groups of 8, 4, 2 and 1, the 6 LSBs set segment 15 from a resistor string} -1040 -960 0 0 0.4 0.4 {}
+T {Every ctrl line swings between gnd and 0.45 vdd_logic, and a higher code pulls lines lower} -1040 -920 0 0 0.25 0.25 {}
 C {ipin.sym} -1040 -860 0 0 {name=p1 lab=code[9:0]}
 C {opin.sym} -940 -860 0 0 {name=p2 lab=ctrl[15:0]}
 C {iopin.sym} -840 -860 0 0 {name=p3 lab=vdd_logic}
@@ -102,18 +102,18 @@ C {lab_pin.sym} -180 -760 0 1 {name=l34 sig_type=std_logic lab=vdd_logic}
 C {lab_pin.sym} -180 -680 0 1 {name=l35 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} -180 -650 0 1 {name=l36 sig_type=std_logic lab=gnd}
 
-T {String from vdd_logic to gnd: 2 kOhm units, 9 uA, and the tap's source resistance at most 33 kOhm} -420 -640 0 0 0.2 0.2 {}
-T {Half a unit at each end puts the tap at (code + 1/2) / 64, so the step into the next segment is one unit too} -420 -620 0 0 0.2 0.2 {}
-T {Bit k shorts 2^k units above the tap when set and below it when clear, so 64 units always carry the current} -420 -600 0 0 0.2 0.2 {}
-T {half unit} -80 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -560 0 0 {name=RTOP w=1u l=3.60u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -590 0 0 {name=l40 sig_type=std_logic lab=vdd_logic}
+T {String from gnd at RTOP to vtop at RBOT: 2 kOhm units, about 4 uA, and the tap's source resistance at most 33 kOhm} -420 -640 0 0 0.2 0.2 {}
+T {The short ends (0.5u, about 0.2 kOhm) let the tap run from near vtop at code 0 to near gnd at code 63} -420 -620 0 0 0.2 0.2 {}
+T {Bit k shorts 2^k units above the tap when set and below it when clear, so 63 units always carry the current} -420 -600 0 0 0.2 0.2 {}
+T {short end} -80 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -560 0 0 {name=RTOP w=1u l=0.50u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -590 0 0 {name=l40 sig_type=std_logic lab=gnd}
 N 0 -530 0 -510 {lab=top}
-T {Bypass switches 12u N and 12u P: 0.55 kOhm at mid-rail at tt (0.77 at slow), under half a unit,} 240 -540 0 0 0.2 0.2 {}
-T {and their equal gate charges cancel at the tap} 240 -520 0 0 0.2 0.2 {}
+T {Bypass switches 12u N and 12u P. Each resistor is lengthened by its switch's on-resistance (50 to 300 Ohm, most in the lower half near vtop),} 240 -540 0 0 0.2 0.2 {}
+T {so a set bit and a clear bit add the same resistance and the tap does not follow the count of set bits} 240 -520 0 0 0.2 0.2 {}
 
 T {32 units} -90 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -480 0 0 {name=RU5 w=1u l=247.36u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -480 0 0 {name=RU5 w=1u l=247.58u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -480 0 1 {name=MU5N w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -480 0 1 {name=MU5P w=12u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 0 -510 40 -510 {lab=top}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 200 -480 0 1 {name=l47 sig_type=std_logic lab=code_b5}
 N 0 -450 0 -430 {lab=up5}
 
 T {16 units} -90 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RU4 w=1u l=123.54u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RU4 w=1u l=123.84u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -400 0 1 {name=MU4N w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -400 0 1 {name=MU4P w=12u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 0 -430 40 -430 {lab=up5}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 200 -400 0 1 {name=l51 sig_type=std_logic lab=code_b4}
 N 0 -370 0 -350 {lab=up4}
 
 T {8 units} -90 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -320 0 0 {name=RU3 w=1u l=61.64u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -320 0 0 {name=RU3 w=1u l=61.97u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -320 0 1 {name=MU3N w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -320 0 1 {name=MU3P w=12u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 0 -350 40 -350 {lab=up4}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 200 -320 0 1 {name=l55 sig_type=std_logic lab=code_b3}
 N 0 -290 0 -270 {lab=up3}
 
 T {4 units} -90 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -240 0 0 {name=RU2 w=1u l=30.68u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -240 0 0 {name=RU2 w=1u l=31.03u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -240 0 1 {name=MU2N w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -240 0 1 {name=MU2P w=12u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 0 -270 40 -270 {lab=up3}
@@ -169,7 +169,7 @@ C {lab_pin.sym} 200 -240 0 1 {name=l59 sig_type=std_logic lab=code_b2}
 N 0 -210 0 -190 {lab=up2}
 
 T {2 units} -90 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -160 0 0 {name=RU1 w=1u l=15.21u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -160 0 0 {name=RU1 w=1u l=15.57u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -160 0 1 {name=MU1N w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -160 0 1 {name=MU1P w=12u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 0 -190 40 -190 {lab=up2}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 200 -160 0 1 {name=l63 sig_type=std_logic lab=code_b1}
 N 0 -130 0 -110 {lab=up1}
 
 T {1 unit} -90 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -80 0 0 {name=RU0 w=1u l=7.47u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -80 0 0 {name=RU0 w=1u l=7.83u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -80 0 1 {name=MU0N w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -80 0 1 {name=MU0P w=12u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 0 -110 40 -110 {lab=up1}
@@ -204,7 +204,7 @@ C {lab_pin.sym} 260 -30 0 1 {name=l69 sig_type=std_logic lab=tap}
 T {tap wiring to RF15} 280 -10 0 0 0.2 0.2 {}
 
 T {32 units} -90 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 20 0 0 {name=RL5 w=1u l=247.36u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 20 0 0 {name=RL5 w=1u l=247.98u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 20 0 1 {name=ML5N w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 20 0 1 {name=ML5P w=12u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 0 -10 40 -10 {lab=tap}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 200 20 0 1 {name=l73 sig_type=std_logic lab=code[5]}
 N 0 50 0 70 {lab=low5}
 
 T {16 units} -90 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RL4 w=1u l=123.54u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RL4 w=1u l=124.41u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 100 0 1 {name=ML4N w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 100 0 1 {name=ML4P w=12u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 0 70 40 70 {lab=low5}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 200 100 0 1 {name=l77 sig_type=std_logic lab=code[4]}
 N 0 130 0 150 {lab=low4}
 
 T {8 units} -90 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 180 0 0 {name=RL3 w=1u l=61.64u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 180 0 0 {name=RL3 w=1u l=62.69u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 180 0 1 {name=ML3N w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 180 0 1 {name=ML3P w=12u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 0 150 40 150 {lab=low4}
@@ -246,7 +246,7 @@ C {lab_pin.sym} 200 180 0 1 {name=l81 sig_type=std_logic lab=code[3]}
 N 0 210 0 230 {lab=low3}
 
 T {4 units} -90 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RL2 w=1u l=30.68u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RL2 w=1u l=31.82u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 260 0 1 {name=ML2N w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 260 0 1 {name=ML2P w=12u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 0 230 40 230 {lab=low3}
@@ -260,7 +260,7 @@ C {lab_pin.sym} 200 260 0 1 {name=l85 sig_type=std_logic lab=code[2]}
 N 0 290 0 310 {lab=low2}
 
 T {2 units} -90 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 340 0 0 {name=RL1 w=1u l=15.21u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 340 0 0 {name=RL1 w=1u l=16.37u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 340 0 1 {name=ML1N w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 340 0 1 {name=ML1P w=12u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 0 310 40 310 {lab=low2}
@@ -274,7 +274,7 @@ C {lab_pin.sym} 200 340 0 1 {name=l89 sig_type=std_logic lab=code[1]}
 N 0 370 0 390 {lab=low1}
 
 T {1 unit} -90 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 420 0 0 {name=RL0 w=1u l=7.47u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 420 0 0 {name=RL0 w=1u l=8.58u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 420 0 1 {name=ML0N w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 420 0 1 {name=ML0P w=12u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 0 390 40 390 {lab=low1}
@@ -287,29 +287,18 @@ C {lab_pin.sym} 160 420 0 0 {name=l92 sig_type=std_logic lab=vdd_logic}
 C {lab_pin.sym} 200 420 0 1 {name=l93 sig_type=std_logic lab=code[0]}
 N 0 450 0 470 {lab=bottom}
 
-T {half unit} -80 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RBOT w=1u l=3.60u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 530 0 0 {name=l94 sig_type=std_logic lab=gnd}
+T {short end} -80 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RBOT w=1u l=0.50u model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 0 530 0 750 {lab=vtop}
 
-T {MSB drivers: the second inverter grows with the segments it drives, about 0.5 kOhm per line} 400 -640 0 0 0.2 0.2 {}
+T {MSB drivers: one inverter a group on code[k], sized with the segments it drives, about 0.5 kOhm per line} 400 -640 0 0 0.2 0.2 {}
 T {code[6], 1 segment} 400 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -520 0 0 {name=MAP6 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -440 0 0 {name=MAN6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 440 -520 440 -480 {lab=code[6]}
-N 440 -480 440 -440 {lab=code[6]}
-N 410 -480 440 -480 {lab=code[6]}
-N 480 -490 480 -480 {lab=drive_b6}
-N 480 -480 480 -470 {lab=drive_b6}
-N 480 -480 580 -480 {lab=drive_b6}
-C {lab_pin.sym} 410 -480 0 0 {name=l100 sig_type=std_logic lab=code[6]}
-C {lab_pin.sym} 480 -550 0 1 {name=l101 sig_type=std_logic lab=vdd_logic}
-C {lab_pin.sym} 480 -520 0 1 {name=l102 sig_type=std_logic lab=vdd_logic}
-C {lab_pin.sym} 480 -440 0 1 {name=l103 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 480 -410 0 1 {name=l104 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -520 0 0 {name=MBP6 w=2.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -440 0 0 {name=MBN6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 580 -520 580 -480 {lab=drive_b6}
-N 580 -480 580 -440 {lab=drive_b6}
+N 520 -480 580 -480 {lab=code[6]}
+N 580 -520 580 -480 {lab=code[6]}
+N 580 -480 580 -440 {lab=code[6]}
+C {lab_pin.sym} 520 -480 0 0 {name=l100 sig_type=std_logic lab=code[6]}
 N 620 -490 620 -480 {lab=segment6}
 N 620 -480 620 -470 {lab=segment6}
 N 620 -480 680 -480 {lab=segment6}
@@ -320,23 +309,12 @@ C {lab_pin.sym} 620 -440 0 1 {name=l108 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 620 -410 0 1 {name=l109 sig_type=std_logic lab=gnd}
 
 T {code[7], 2 segments} 400 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -340 0 0 {name=MAP7 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -260 0 0 {name=MAN7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 440 -340 440 -300 {lab=code[7]}
-N 440 -300 440 -260 {lab=code[7]}
-N 410 -300 440 -300 {lab=code[7]}
-N 480 -310 480 -300 {lab=drive_b7}
-N 480 -300 480 -290 {lab=drive_b7}
-N 480 -300 580 -300 {lab=drive_b7}
-C {lab_pin.sym} 410 -300 0 0 {name=l110 sig_type=std_logic lab=code[7]}
-C {lab_pin.sym} 480 -370 0 1 {name=l111 sig_type=std_logic lab=vdd_logic}
-C {lab_pin.sym} 480 -340 0 1 {name=l112 sig_type=std_logic lab=vdd_logic}
-C {lab_pin.sym} 480 -260 0 1 {name=l113 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 480 -230 0 1 {name=l114 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -340 0 0 {name=MBP7 w=5u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -260 0 0 {name=MBN7 w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 580 -340 580 -300 {lab=drive_b7}
-N 580 -300 580 -260 {lab=drive_b7}
+N 520 -300 580 -300 {lab=code[7]}
+N 580 -340 580 -300 {lab=code[7]}
+N 580 -300 580 -260 {lab=code[7]}
+C {lab_pin.sym} 520 -300 0 0 {name=l110 sig_type=std_logic lab=code[7]}
 N 620 -310 620 -300 {lab=segment7}
 N 620 -300 620 -290 {lab=segment7}
 N 620 -300 680 -300 {lab=segment7}
@@ -347,23 +325,12 @@ C {lab_pin.sym} 620 -260 0 1 {name=l118 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 620 -230 0 1 {name=l119 sig_type=std_logic lab=gnd}
 
 T {code[8], 4 segments} 400 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -160 0 0 {name=MAP8 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -80 0 0 {name=MAN8 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 440 -160 440 -120 {lab=code[8]}
-N 440 -120 440 -80 {lab=code[8]}
-N 410 -120 440 -120 {lab=code[8]}
-N 480 -130 480 -120 {lab=drive_b8}
-N 480 -120 480 -110 {lab=drive_b8}
-N 480 -120 580 -120 {lab=drive_b8}
-C {lab_pin.sym} 410 -120 0 0 {name=l120 sig_type=std_logic lab=code[8]}
-C {lab_pin.sym} 480 -190 0 1 {name=l121 sig_type=std_logic lab=vdd_logic}
-C {lab_pin.sym} 480 -160 0 1 {name=l122 sig_type=std_logic lab=vdd_logic}
-C {lab_pin.sym} 480 -80 0 1 {name=l123 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 480 -50 0 1 {name=l124 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -160 0 0 {name=MBP8 w=10u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -80 0 0 {name=MBN8 w=4u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 580 -160 580 -120 {lab=drive_b8}
-N 580 -120 580 -80 {lab=drive_b8}
+N 520 -120 580 -120 {lab=code[8]}
+N 580 -160 580 -120 {lab=code[8]}
+N 580 -120 580 -80 {lab=code[8]}
+C {lab_pin.sym} 520 -120 0 0 {name=l120 sig_type=std_logic lab=code[8]}
 N 620 -130 620 -120 {lab=segment8}
 N 620 -120 620 -110 {lab=segment8}
 N 620 -120 680 -120 {lab=segment8}
@@ -374,23 +341,12 @@ C {lab_pin.sym} 620 -80 0 1 {name=l128 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 620 -50 0 1 {name=l129 sig_type=std_logic lab=gnd}
 
 T {code[9], 8 segments} 400 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 20 0 0 {name=MAP9 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 100 0 0 {name=MAN9 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 440 20 440 60 {lab=code[9]}
-N 440 60 440 100 {lab=code[9]}
-N 410 60 440 60 {lab=code[9]}
-N 480 50 480 60 {lab=drive_b9}
-N 480 60 480 70 {lab=drive_b9}
-N 480 60 580 60 {lab=drive_b9}
-C {lab_pin.sym} 410 60 0 0 {name=l130 sig_type=std_logic lab=code[9]}
-C {lab_pin.sym} 480 -10 0 1 {name=l131 sig_type=std_logic lab=vdd_logic}
-C {lab_pin.sym} 480 20 0 1 {name=l132 sig_type=std_logic lab=vdd_logic}
-C {lab_pin.sym} 480 100 0 1 {name=l133 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 480 130 0 1 {name=l134 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 20 0 0 {name=MBP9 w=20u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MBN9 w=8u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 580 20 580 60 {lab=drive_b9}
-N 580 60 580 100 {lab=drive_b9}
+N 520 60 580 60 {lab=code[9]}
+N 580 20 580 60 {lab=code[9]}
+N 580 60 580 100 {lab=code[9]}
+C {lab_pin.sym} 520 60 0 0 {name=l130 sig_type=std_logic lab=code[9]}
 N 620 50 620 60 {lab=segment9}
 N 620 60 620 70 {lab=segment9}
 N 620 60 680 60 {lab=segment9}
@@ -400,65 +356,75 @@ C {lab_pin.sym} 620 20 0 1 {name=l137 sig_type=std_logic lab=vdd_logic}
 C {lab_pin.sym} 620 100 0 1 {name=l138 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 620 130 0 1 {name=l139 sig_type=std_logic lab=gnd}
 
-T {Line filters: 3 kOhm after a driver and 2.2 kOhm after the string's ends give every line about 3.5 kOhm, so the segments that} 700 -680 0 0 0.2 0.2 {}
-T {change at an MSB boundary move together; 100 fF (0.35 ns) soaks up the switch kicks without slowing the line} 700 -660 0 0 0.2 0.2 {}
+T {Coarse lines: RA (44.4 kOhm less the driver's resistance) and RB (36.4 kOhm) put a line at 0.45 vdd_logic while its driver is high} 700 -700 0 0 0.2 0.2 {}
+T {and at gnd while it is low, with 20 kOhm into the line. CF 4 um square MIM (24 fF) on each coarse line} 700 -680 0 0 0.2 0.2 {}
+T {Fine line: RF15 0.5 kOhm into CF15 8.16 um square MIM (100 fF), which takes up the bypass switches' charge kicks} 700 -660 0 0 0.2 0.2 {}
 T {ctrl wiring to the capbank, 5 fF a line} 960 -620 0 0 0.2 0.2 {}
 
 C {lab_pin.sym} 720 -560 0 0 {name=l140 sig_type=std_logic lab=tap}
 N 720 -560 790 -560 {lab=tap}
-C {sg13g2_pr/rppd.sym} 820 -560 3 0 {name=RF15 w=1u l=8.24u model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 850 -560 920 -560 {lab=ctrl[15]}
-N 920 -560 980 -560 {lab=ctrl[15]}
-N 980 -560 1020 -560 {lab=ctrl[15]}
-C {sg13g2_pr/cap_cmim.sym} 920 -530 0 0 {name=CF15 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {capa.sym} 980 -530 0 0 {name=Cw_ctrl15 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 920 -500 0 0 {name=l141 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 980 -500 0 0 {name=l142 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1020 -560 0 1 {name=l143 sig_type=std_logic lab=ctrl[15]}
+C {sg13g2_pr/rppd.sym} 820 -560 3 0 {name=RF15 w=1u l=1.7u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 940 -530 0 0 {name=CF15 model=cap_cmim w=8.16u l=8.16u m=1 spiceprefix=X}
+C {capa.sym} 1000 -530 0 0 {name=Cw_ctrl15 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N 850 -560 940 -560 {lab=ctrl[15]}
+N 940 -560 1000 -560 {lab=ctrl[15]}
+N 1000 -560 1040 -560 {lab=ctrl[15]}
+C {lab_pin.sym} 940 -500 0 0 {name=l141 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1000 -500 0 0 {name=l142 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1040 -560 0 1 {name=l143 sig_type=std_logic lab=ctrl[15]}
 
 C {lab_pin.sym} 720 -480 0 0 {name=l144 sig_type=std_logic lab=segment6}
 C {capa.sym} 720 -450 0 0 {name=Cw_segment6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 720 -420 0 0 {name=l145 sig_type=std_logic lab=gnd}
 N 720 -480 790 -480 {lab=segment6}
-C {sg13g2_pr/rppd.sym} 820 -480 3 0 {name=RF14 w=1u l=11.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 850 -480 920 -480 {lab=ctrl[14]}
-N 920 -480 980 -480 {lab=ctrl[14]}
-N 980 -480 1020 -480 {lab=ctrl[14]}
-C {sg13g2_pr/cap_cmim.sym} 920 -450 0 0 {name=CF14 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {capa.sym} 980 -450 0 0 {name=Cw_ctrl14 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 920 -420 0 0 {name=l146 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 980 -420 0 0 {name=l147 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1020 -480 0 1 {name=l148 sig_type=std_logic lab=ctrl[14]}
+C {sg13g2_pr/rppd.sym} 820 -480 3 0 {name=RA14 w=0.5u l=86.66u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 -450 0 0 {name=RB14 w=0.5u l=71.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 940 -450 0 0 {name=CF14 model=cap_cmim w=4.00u l=4.00u m=1 spiceprefix=X}
+C {capa.sym} 1000 -450 0 0 {name=Cw_ctrl14 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N 850 -480 880 -480 {lab=ctrl[14]}
+N 880 -480 940 -480 {lab=ctrl[14]}
+N 940 -480 1000 -480 {lab=ctrl[14]}
+N 1000 -480 1040 -480 {lab=ctrl[14]}
+C {lab_pin.sym} 880 -420 0 0 {name=l146 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 940 -420 0 0 {name=l147 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1000 -420 0 0 {name=l148 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1040 -480 0 1 {name=l149 sig_type=std_logic lab=ctrl[14]}
 
-C {lab_pin.sym} 720 -400 0 0 {name=l149 sig_type=std_logic lab=segment7}
+C {lab_pin.sym} 720 -400 0 0 {name=l150 sig_type=std_logic lab=segment7}
 C {capa.sym} 720 -370 0 0 {name=Cw_segment7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 720 -340 0 0 {name=l150 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 720 -340 0 0 {name=l151 sig_type=std_logic lab=gnd}
 N 720 -400 760 -400 {lab=segment7}
 N 760 -400 760 -320 {lab=segment7}
 N 760 -400 790 -400 {lab=segment7}
 N 760 -320 790 -320 {lab=segment7}
-C {sg13g2_pr/rppd.sym} 820 -400 3 0 {name=RF13 w=1u l=11.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 850 -400 920 -400 {lab=ctrl[13]}
-N 920 -400 980 -400 {lab=ctrl[13]}
-N 980 -400 1020 -400 {lab=ctrl[13]}
-C {sg13g2_pr/cap_cmim.sym} 920 -370 0 0 {name=CF13 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {capa.sym} 980 -370 0 0 {name=Cw_ctrl13 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 920 -340 0 0 {name=l151 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 980 -340 0 0 {name=l152 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1020 -400 0 1 {name=l153 sig_type=std_logic lab=ctrl[13]}
-C {sg13g2_pr/rppd.sym} 820 -320 3 0 {name=RF12 w=1u l=11.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 850 -320 920 -320 {lab=ctrl[12]}
-N 920 -320 980 -320 {lab=ctrl[12]}
-N 980 -320 1020 -320 {lab=ctrl[12]}
-C {sg13g2_pr/cap_cmim.sym} 920 -290 0 0 {name=CF12 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {capa.sym} 980 -290 0 0 {name=Cw_ctrl12 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 920 -260 0 0 {name=l154 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 980 -260 0 0 {name=l155 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1020 -320 0 1 {name=l156 sig_type=std_logic lab=ctrl[12]}
+C {sg13g2_pr/rppd.sym} 820 -400 3 0 {name=RA13 w=0.5u l=86.66u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 -370 0 0 {name=RB13 w=0.5u l=71.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 940 -370 0 0 {name=CF13 model=cap_cmim w=4.00u l=4.00u m=1 spiceprefix=X}
+C {capa.sym} 1000 -370 0 0 {name=Cw_ctrl13 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N 850 -400 880 -400 {lab=ctrl[13]}
+N 880 -400 940 -400 {lab=ctrl[13]}
+N 940 -400 1000 -400 {lab=ctrl[13]}
+N 1000 -400 1040 -400 {lab=ctrl[13]}
+C {lab_pin.sym} 880 -340 0 0 {name=l152 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 940 -340 0 0 {name=l153 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1000 -340 0 0 {name=l154 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1040 -400 0 1 {name=l155 sig_type=std_logic lab=ctrl[13]}
+C {sg13g2_pr/rppd.sym} 820 -320 3 0 {name=RA12 w=0.5u l=86.66u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 -290 0 0 {name=RB12 w=0.5u l=71.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 940 -290 0 0 {name=CF12 model=cap_cmim w=4.00u l=4.00u m=1 spiceprefix=X}
+C {capa.sym} 1000 -290 0 0 {name=Cw_ctrl12 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N 850 -320 880 -320 {lab=ctrl[12]}
+N 880 -320 940 -320 {lab=ctrl[12]}
+N 940 -320 1000 -320 {lab=ctrl[12]}
+N 1000 -320 1040 -320 {lab=ctrl[12]}
+C {lab_pin.sym} 880 -260 0 0 {name=l156 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 940 -260 0 0 {name=l157 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1000 -260 0 0 {name=l158 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1040 -320 0 1 {name=l159 sig_type=std_logic lab=ctrl[12]}
 
-C {lab_pin.sym} 720 -240 0 0 {name=l157 sig_type=std_logic lab=segment8}
+C {lab_pin.sym} 720 -240 0 0 {name=l160 sig_type=std_logic lab=segment8}
 C {capa.sym} 720 -210 0 0 {name=Cw_segment8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 720 -180 0 0 {name=l158 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 720 -180 0 0 {name=l161 sig_type=std_logic lab=gnd}
 N 720 -240 760 -240 {lab=segment8}
 N 760 -240 760 -160 {lab=segment8}
 N 760 -160 760 -80 {lab=segment8}
@@ -467,46 +433,58 @@ N 760 -240 790 -240 {lab=segment8}
 N 760 -160 790 -160 {lab=segment8}
 N 760 -80 790 -80 {lab=segment8}
 N 760 0 790 0 {lab=segment8}
-C {sg13g2_pr/rppd.sym} 820 -240 3 0 {name=RF11 w=1u l=11.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 850 -240 920 -240 {lab=ctrl[11]}
-N 920 -240 980 -240 {lab=ctrl[11]}
-N 980 -240 1020 -240 {lab=ctrl[11]}
-C {sg13g2_pr/cap_cmim.sym} 920 -210 0 0 {name=CF11 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {capa.sym} 980 -210 0 0 {name=Cw_ctrl11 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 920 -180 0 0 {name=l159 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 980 -180 0 0 {name=l160 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1020 -240 0 1 {name=l161 sig_type=std_logic lab=ctrl[11]}
-C {sg13g2_pr/rppd.sym} 820 -160 3 0 {name=RF10 w=1u l=11.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 850 -160 920 -160 {lab=ctrl[10]}
-N 920 -160 980 -160 {lab=ctrl[10]}
-N 980 -160 1020 -160 {lab=ctrl[10]}
-C {sg13g2_pr/cap_cmim.sym} 920 -130 0 0 {name=CF10 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {capa.sym} 980 -130 0 0 {name=Cw_ctrl10 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 920 -100 0 0 {name=l162 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 980 -100 0 0 {name=l163 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1020 -160 0 1 {name=l164 sig_type=std_logic lab=ctrl[10]}
-C {sg13g2_pr/rppd.sym} 820 -80 3 0 {name=RF9 w=1u l=11.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 850 -80 920 -80 {lab=ctrl[9]}
-N 920 -80 980 -80 {lab=ctrl[9]}
-N 980 -80 1020 -80 {lab=ctrl[9]}
-C {sg13g2_pr/cap_cmim.sym} 920 -50 0 0 {name=CF9 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {capa.sym} 980 -50 0 0 {name=Cw_ctrl9 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 920 -20 0 0 {name=l165 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 980 -20 0 0 {name=l166 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1020 -80 0 1 {name=l167 sig_type=std_logic lab=ctrl[9]}
-C {sg13g2_pr/rppd.sym} 820 0 3 0 {name=RF8 w=1u l=11.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 850 0 920 0 {lab=ctrl[8]}
-N 920 0 980 0 {lab=ctrl[8]}
-N 980 0 1020 0 {lab=ctrl[8]}
-C {sg13g2_pr/cap_cmim.sym} 920 30 0 0 {name=CF8 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {capa.sym} 980 30 0 0 {name=Cw_ctrl8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 920 60 0 0 {name=l168 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 980 60 0 0 {name=l169 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1020 0 0 1 {name=l170 sig_type=std_logic lab=ctrl[8]}
+C {sg13g2_pr/rppd.sym} 820 -240 3 0 {name=RA11 w=0.5u l=86.66u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 -210 0 0 {name=RB11 w=0.5u l=71.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 940 -210 0 0 {name=CF11 model=cap_cmim w=4.00u l=4.00u m=1 spiceprefix=X}
+C {capa.sym} 1000 -210 0 0 {name=Cw_ctrl11 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N 850 -240 880 -240 {lab=ctrl[11]}
+N 880 -240 940 -240 {lab=ctrl[11]}
+N 940 -240 1000 -240 {lab=ctrl[11]}
+N 1000 -240 1040 -240 {lab=ctrl[11]}
+C {lab_pin.sym} 880 -180 0 0 {name=l162 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 940 -180 0 0 {name=l163 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1000 -180 0 0 {name=l164 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1040 -240 0 1 {name=l165 sig_type=std_logic lab=ctrl[11]}
+C {sg13g2_pr/rppd.sym} 820 -160 3 0 {name=RA10 w=0.5u l=86.66u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 -130 0 0 {name=RB10 w=0.5u l=71.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 940 -130 0 0 {name=CF10 model=cap_cmim w=4.00u l=4.00u m=1 spiceprefix=X}
+C {capa.sym} 1000 -130 0 0 {name=Cw_ctrl10 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N 850 -160 880 -160 {lab=ctrl[10]}
+N 880 -160 940 -160 {lab=ctrl[10]}
+N 940 -160 1000 -160 {lab=ctrl[10]}
+N 1000 -160 1040 -160 {lab=ctrl[10]}
+C {lab_pin.sym} 880 -100 0 0 {name=l166 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 940 -100 0 0 {name=l167 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1000 -100 0 0 {name=l168 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1040 -160 0 1 {name=l169 sig_type=std_logic lab=ctrl[10]}
+C {sg13g2_pr/rppd.sym} 820 -80 3 0 {name=RA9 w=0.5u l=86.66u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 -50 0 0 {name=RB9 w=0.5u l=71.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 940 -50 0 0 {name=CF9 model=cap_cmim w=4.00u l=4.00u m=1 spiceprefix=X}
+C {capa.sym} 1000 -50 0 0 {name=Cw_ctrl9 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N 850 -80 880 -80 {lab=ctrl[9]}
+N 880 -80 940 -80 {lab=ctrl[9]}
+N 940 -80 1000 -80 {lab=ctrl[9]}
+N 1000 -80 1040 -80 {lab=ctrl[9]}
+C {lab_pin.sym} 880 -20 0 0 {name=l170 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 940 -20 0 0 {name=l171 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1000 -20 0 0 {name=l172 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1040 -80 0 1 {name=l173 sig_type=std_logic lab=ctrl[9]}
+C {sg13g2_pr/rppd.sym} 820 0 3 0 {name=RA8 w=0.5u l=86.66u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 30 0 0 {name=RB8 w=0.5u l=71.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 940 30 0 0 {name=CF8 model=cap_cmim w=4.00u l=4.00u m=1 spiceprefix=X}
+C {capa.sym} 1000 30 0 0 {name=Cw_ctrl8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N 850 0 880 0 {lab=ctrl[8]}
+N 880 0 940 0 {lab=ctrl[8]}
+N 940 0 1000 0 {lab=ctrl[8]}
+N 1000 0 1040 0 {lab=ctrl[8]}
+C {lab_pin.sym} 880 60 0 0 {name=l174 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 940 60 0 0 {name=l175 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1000 60 0 0 {name=l176 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1040 0 0 1 {name=l177 sig_type=std_logic lab=ctrl[8]}
 
-C {lab_pin.sym} 720 80 0 0 {name=l171 sig_type=std_logic lab=segment9}
+C {lab_pin.sym} 720 80 0 0 {name=l178 sig_type=std_logic lab=segment9}
 C {capa.sym} 720 110 0 0 {name=Cw_segment9 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 720 140 0 0 {name=l172 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 720 140 0 0 {name=l179 sig_type=std_logic lab=gnd}
 N 720 80 760 80 {lab=segment9}
 N 760 80 760 160 {lab=segment9}
 N 760 160 760 240 {lab=segment9}
@@ -523,75 +501,143 @@ N 760 400 790 400 {lab=segment9}
 N 760 480 790 480 {lab=segment9}
 N 760 560 790 560 {lab=segment9}
 N 760 640 790 640 {lab=segment9}
-C {sg13g2_pr/rppd.sym} 820 80 3 0 {name=RF7 w=1u l=11.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 850 80 920 80 {lab=ctrl[7]}
-N 920 80 980 80 {lab=ctrl[7]}
-N 980 80 1020 80 {lab=ctrl[7]}
-C {sg13g2_pr/cap_cmim.sym} 920 110 0 0 {name=CF7 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {capa.sym} 980 110 0 0 {name=Cw_ctrl7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 920 140 0 0 {name=l173 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 980 140 0 0 {name=l174 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1020 80 0 1 {name=l175 sig_type=std_logic lab=ctrl[7]}
-C {sg13g2_pr/rppd.sym} 820 160 3 0 {name=RF6 w=1u l=11.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 850 160 920 160 {lab=ctrl[6]}
-N 920 160 980 160 {lab=ctrl[6]}
-N 980 160 1020 160 {lab=ctrl[6]}
-C {sg13g2_pr/cap_cmim.sym} 920 190 0 0 {name=CF6 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {capa.sym} 980 190 0 0 {name=Cw_ctrl6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 920 220 0 0 {name=l176 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 980 220 0 0 {name=l177 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1020 160 0 1 {name=l178 sig_type=std_logic lab=ctrl[6]}
-C {sg13g2_pr/rppd.sym} 820 240 3 0 {name=RF5 w=1u l=11.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 850 240 920 240 {lab=ctrl[5]}
-N 920 240 980 240 {lab=ctrl[5]}
-N 980 240 1020 240 {lab=ctrl[5]}
-C {sg13g2_pr/cap_cmim.sym} 920 270 0 0 {name=CF5 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {capa.sym} 980 270 0 0 {name=Cw_ctrl5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 920 300 0 0 {name=l179 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 980 300 0 0 {name=l180 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1020 240 0 1 {name=l181 sig_type=std_logic lab=ctrl[5]}
-C {sg13g2_pr/rppd.sym} 820 320 3 0 {name=RF4 w=1u l=11.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 850 320 920 320 {lab=ctrl[4]}
-N 920 320 980 320 {lab=ctrl[4]}
-N 980 320 1020 320 {lab=ctrl[4]}
-C {sg13g2_pr/cap_cmim.sym} 920 350 0 0 {name=CF4 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {capa.sym} 980 350 0 0 {name=Cw_ctrl4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 920 380 0 0 {name=l182 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 980 380 0 0 {name=l183 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1020 320 0 1 {name=l184 sig_type=std_logic lab=ctrl[4]}
-C {sg13g2_pr/rppd.sym} 820 400 3 0 {name=RF3 w=1u l=11.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 850 400 920 400 {lab=ctrl[3]}
-N 920 400 980 400 {lab=ctrl[3]}
-N 980 400 1020 400 {lab=ctrl[3]}
-C {sg13g2_pr/cap_cmim.sym} 920 430 0 0 {name=CF3 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {capa.sym} 980 430 0 0 {name=Cw_ctrl3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 920 460 0 0 {name=l185 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 980 460 0 0 {name=l186 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1020 400 0 1 {name=l187 sig_type=std_logic lab=ctrl[3]}
-C {sg13g2_pr/rppd.sym} 820 480 3 0 {name=RF2 w=1u l=11.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 850 480 920 480 {lab=ctrl[2]}
-N 920 480 980 480 {lab=ctrl[2]}
-N 980 480 1020 480 {lab=ctrl[2]}
-C {sg13g2_pr/cap_cmim.sym} 920 510 0 0 {name=CF2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {capa.sym} 980 510 0 0 {name=Cw_ctrl2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 920 540 0 0 {name=l188 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 980 540 0 0 {name=l189 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1020 480 0 1 {name=l190 sig_type=std_logic lab=ctrl[2]}
-C {sg13g2_pr/rppd.sym} 820 560 3 0 {name=RF1 w=1u l=11.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 850 560 920 560 {lab=ctrl[1]}
-N 920 560 980 560 {lab=ctrl[1]}
-N 980 560 1020 560 {lab=ctrl[1]}
-C {sg13g2_pr/cap_cmim.sym} 920 590 0 0 {name=CF1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {capa.sym} 980 590 0 0 {name=Cw_ctrl1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 920 620 0 0 {name=l191 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 980 620 0 0 {name=l192 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1020 560 0 1 {name=l193 sig_type=std_logic lab=ctrl[1]}
-C {sg13g2_pr/rppd.sym} 820 640 3 0 {name=RF0 w=1u l=11.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 850 640 920 640 {lab=ctrl[0]}
-N 920 640 980 640 {lab=ctrl[0]}
-N 980 640 1020 640 {lab=ctrl[0]}
-C {sg13g2_pr/cap_cmim.sym} 920 670 0 0 {name=CF0 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {capa.sym} 980 670 0 0 {name=Cw_ctrl0 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 920 700 0 0 {name=l194 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 980 700 0 0 {name=l195 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1020 640 0 1 {name=l196 sig_type=std_logic lab=ctrl[0]}
+C {sg13g2_pr/rppd.sym} 820 80 3 0 {name=RA7 w=0.5u l=86.66u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 110 0 0 {name=RB7 w=0.5u l=71.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 940 110 0 0 {name=CF7 model=cap_cmim w=4.00u l=4.00u m=1 spiceprefix=X}
+C {capa.sym} 1000 110 0 0 {name=Cw_ctrl7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N 850 80 880 80 {lab=ctrl[7]}
+N 880 80 940 80 {lab=ctrl[7]}
+N 940 80 1000 80 {lab=ctrl[7]}
+N 1000 80 1040 80 {lab=ctrl[7]}
+C {lab_pin.sym} 880 140 0 0 {name=l180 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 940 140 0 0 {name=l181 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1000 140 0 0 {name=l182 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1040 80 0 1 {name=l183 sig_type=std_logic lab=ctrl[7]}
+C {sg13g2_pr/rppd.sym} 820 160 3 0 {name=RA6 w=0.5u l=86.66u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 190 0 0 {name=RB6 w=0.5u l=71.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 940 190 0 0 {name=CF6 model=cap_cmim w=4.00u l=4.00u m=1 spiceprefix=X}
+C {capa.sym} 1000 190 0 0 {name=Cw_ctrl6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N 850 160 880 160 {lab=ctrl[6]}
+N 880 160 940 160 {lab=ctrl[6]}
+N 940 160 1000 160 {lab=ctrl[6]}
+N 1000 160 1040 160 {lab=ctrl[6]}
+C {lab_pin.sym} 880 220 0 0 {name=l184 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 940 220 0 0 {name=l185 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1000 220 0 0 {name=l186 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1040 160 0 1 {name=l187 sig_type=std_logic lab=ctrl[6]}
+C {sg13g2_pr/rppd.sym} 820 240 3 0 {name=RA5 w=0.5u l=86.66u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 270 0 0 {name=RB5 w=0.5u l=71.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 940 270 0 0 {name=CF5 model=cap_cmim w=4.00u l=4.00u m=1 spiceprefix=X}
+C {capa.sym} 1000 270 0 0 {name=Cw_ctrl5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N 850 240 880 240 {lab=ctrl[5]}
+N 880 240 940 240 {lab=ctrl[5]}
+N 940 240 1000 240 {lab=ctrl[5]}
+N 1000 240 1040 240 {lab=ctrl[5]}
+C {lab_pin.sym} 880 300 0 0 {name=l188 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 940 300 0 0 {name=l189 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1000 300 0 0 {name=l190 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1040 240 0 1 {name=l191 sig_type=std_logic lab=ctrl[5]}
+C {sg13g2_pr/rppd.sym} 820 320 3 0 {name=RA4 w=0.5u l=86.66u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 350 0 0 {name=RB4 w=0.5u l=71.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 940 350 0 0 {name=CF4 model=cap_cmim w=4.00u l=4.00u m=1 spiceprefix=X}
+C {capa.sym} 1000 350 0 0 {name=Cw_ctrl4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N 850 320 880 320 {lab=ctrl[4]}
+N 880 320 940 320 {lab=ctrl[4]}
+N 940 320 1000 320 {lab=ctrl[4]}
+N 1000 320 1040 320 {lab=ctrl[4]}
+C {lab_pin.sym} 880 380 0 0 {name=l192 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 940 380 0 0 {name=l193 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1000 380 0 0 {name=l194 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1040 320 0 1 {name=l195 sig_type=std_logic lab=ctrl[4]}
+C {sg13g2_pr/rppd.sym} 820 400 3 0 {name=RA3 w=0.5u l=86.66u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 430 0 0 {name=RB3 w=0.5u l=71.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 940 430 0 0 {name=CF3 model=cap_cmim w=4.00u l=4.00u m=1 spiceprefix=X}
+C {capa.sym} 1000 430 0 0 {name=Cw_ctrl3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N 850 400 880 400 {lab=ctrl[3]}
+N 880 400 940 400 {lab=ctrl[3]}
+N 940 400 1000 400 {lab=ctrl[3]}
+N 1000 400 1040 400 {lab=ctrl[3]}
+C {lab_pin.sym} 880 460 0 0 {name=l196 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 940 460 0 0 {name=l197 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1000 460 0 0 {name=l198 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1040 400 0 1 {name=l199 sig_type=std_logic lab=ctrl[3]}
+C {sg13g2_pr/rppd.sym} 820 480 3 0 {name=RA2 w=0.5u l=86.66u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 510 0 0 {name=RB2 w=0.5u l=71.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 940 510 0 0 {name=CF2 model=cap_cmim w=4.00u l=4.00u m=1 spiceprefix=X}
+C {capa.sym} 1000 510 0 0 {name=Cw_ctrl2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N 850 480 880 480 {lab=ctrl[2]}
+N 880 480 940 480 {lab=ctrl[2]}
+N 940 480 1000 480 {lab=ctrl[2]}
+N 1000 480 1040 480 {lab=ctrl[2]}
+C {lab_pin.sym} 880 540 0 0 {name=l200 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 940 540 0 0 {name=l201 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1000 540 0 0 {name=l202 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1040 480 0 1 {name=l203 sig_type=std_logic lab=ctrl[2]}
+C {sg13g2_pr/rppd.sym} 820 560 3 0 {name=RA1 w=0.5u l=86.66u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 590 0 0 {name=RB1 w=0.5u l=71.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 940 590 0 0 {name=CF1 model=cap_cmim w=4.00u l=4.00u m=1 spiceprefix=X}
+C {capa.sym} 1000 590 0 0 {name=Cw_ctrl1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N 850 560 880 560 {lab=ctrl[1]}
+N 880 560 940 560 {lab=ctrl[1]}
+N 940 560 1000 560 {lab=ctrl[1]}
+N 1000 560 1040 560 {lab=ctrl[1]}
+C {lab_pin.sym} 880 620 0 0 {name=l204 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 940 620 0 0 {name=l205 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1000 620 0 0 {name=l206 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1040 560 0 1 {name=l207 sig_type=std_logic lab=ctrl[1]}
+C {sg13g2_pr/rppd.sym} 820 640 3 0 {name=RA0 w=0.5u l=86.66u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 670 0 0 {name=RB0 w=0.5u l=71.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 940 670 0 0 {name=CF0 model=cap_cmim w=4.00u l=4.00u m=1 spiceprefix=X}
+C {capa.sym} 1000 670 0 0 {name=Cw_ctrl0 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N 850 640 880 640 {lab=ctrl[0]}
+N 880 640 940 640 {lab=ctrl[0]}
+N 940 640 1000 640 {lab=ctrl[0]}
+N 1000 640 1040 640 {lab=ctrl[0]}
+C {lab_pin.sym} 880 700 0 0 {name=l208 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 940 700 0 0 {name=l209 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1000 700 0 0 {name=l210 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1040 640 0 1 {name=l211 sig_type=std_logic lab=ctrl[0]}
+
+T {vtop: four copies of a coarse line's off path, MVT always on like MBP6 and RVA as RA, hold the string's end at the coarse off level and track it over corners} 100 850 0 0 0.2 0.2 {}
+T {RVB is lengthened to 39.3 kOhm so that the four copies together also carry the string's current and the tap spans one coarse step} 100 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 620 0 0 {name=MVT0 w=2.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 120 700 0 0 {name=RVA0 w=0.5u l=86.66u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 120 780 0 0 {name=RVB0 w=0.5u l=77.24u model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 120 650 120 670 {lab=top0}
+N 120 730 120 750 {lab=vtop}
+C {lab_pin.sym} 80 620 0 0 {name=l212 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 120 590 0 1 {name=l213 sig_type=std_logic lab=vdd_logic}
+C {lab_pin.sym} 120 620 0 1 {name=l214 sig_type=std_logic lab=vdd_logic}
+C {lab_pin.sym} 120 810 0 0 {name=l215 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 620 0 0 {name=MVT1 w=2.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 280 700 0 0 {name=RVA1 w=0.5u l=86.66u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 280 780 0 0 {name=RVB1 w=0.5u l=77.24u model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 280 650 280 670 {lab=top1}
+N 280 730 280 750 {lab=vtop}
+C {lab_pin.sym} 240 620 0 0 {name=l216 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 280 590 0 1 {name=l217 sig_type=std_logic lab=vdd_logic}
+C {lab_pin.sym} 280 620 0 1 {name=l218 sig_type=std_logic lab=vdd_logic}
+C {lab_pin.sym} 280 810 0 0 {name=l219 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 620 0 0 {name=MVT2 w=2.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 440 700 0 0 {name=RVA2 w=0.5u l=86.66u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 440 780 0 0 {name=RVB2 w=0.5u l=77.24u model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 440 650 440 670 {lab=top2}
+N 440 730 440 750 {lab=vtop}
+C {lab_pin.sym} 400 620 0 0 {name=l220 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 440 590 0 1 {name=l221 sig_type=std_logic lab=vdd_logic}
+C {lab_pin.sym} 440 620 0 1 {name=l222 sig_type=std_logic lab=vdd_logic}
+C {lab_pin.sym} 440 810 0 0 {name=l223 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 620 0 0 {name=MVT3 w=2.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 600 700 0 0 {name=RVA3 w=0.5u l=86.66u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 780 0 0 {name=RVB3 w=0.5u l=77.24u model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 600 650 600 670 {lab=top3}
+N 600 730 600 750 {lab=vtop}
+C {lab_pin.sym} 560 620 0 0 {name=l224 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 600 590 0 1 {name=l225 sig_type=std_logic lab=vdd_logic}
+C {lab_pin.sym} 600 620 0 1 {name=l226 sig_type=std_logic lab=vdd_logic}
+C {lab_pin.sym} 600 810 0 0 {name=l227 sig_type=std_logic lab=gnd}
+N 0 750 120 750 {lab=vtop}
+N 120 750 280 750 {lab=vtop}
+N 280 750 440 750 {lab=vtop}
+N 440 750 600 750 {lab=vtop}
+C {lab_wire.sym} 60 750 0 0 {name=l228 sig_type=std_logic lab=vtop}

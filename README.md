@@ -58,19 +58,34 @@ Rows marked block are the project's own, in `signoff/ilcm.toml`, for the block f
 
 The datasheet (`doc/datasheet.md`) has the ports, every figure with its bench, the CPU time of each bench, the power by block, the crossings and the known shortfalls. `doc/logic.md` and `doc/registers.md` describe the logic and its registers, `doc/model.md` the model, `doc/cells.md` each leaf cell's ports and levels, `doc/crossings.md` the crossing runs, `doc/design_review.rst` the faults found in the plan, in the first loop and in the calibrated loop with their fixes and runs, and `doc/failures/` one short note for each design failure met on the way. The plots `doc/tuning_curves.png` and `doc/lock_transient.png` are made by `scripts/plots.py`.
 
+### Tuning after the DAC repair
+
+The varactor DAC and the capbank were redrawn after the run above, so that every code moves the free-running frequency the same way with a bounded step. The figures below come from bench model (schematic, and the model for cold_start and the ramps) by hand in a clean clone of commit 419d043, the runs that the stored calibration was generated from. The rows of the table above that rest on the DAC and the tank have not been run on the redrawn netlists in a clean-clone run of `.ci/run` yet.
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| single-code step of the free-running frequency, band nearest 16 fref | | 190.0 to 350.7 kHz | 170.2 to 426.4 kHz | 159.5 to 363.4 kHz |
+| dac_gain_ratio (largest over smallest step) | at most 3 | 1.846 | 2.506 | 2.278 |
+| dac_step_ratio (largest step over the mean) | at most 2 | 1.203 | 1.477 | 1.299 |
+| tuning span of the band | | 298.10 MHz | 295.25 MHz | 286.10 MHz |
+| dac_settling | at most 25.6 ns | 23.900 ns | 20.119 ns | 24.260 ns |
+| cold_start (worst of 28 references and 16 slots) | at most 20 us | 18.26 us | 17.5 us | 18.84 us |
+| ramp_rise, ramp_fall | 0 unlocked cycles | 0, 0 | 0, 0 | 0, 0 |
+| injection_lock_range | 15 to 22 MHz | 21.07 MHz | 11.22 MHz | 18.45 MHz |
+
 ### How the whole-chain figures are measured
 
 The whole-chain benches (locked, cycles, agree) and bench loop start from an operating point, not from empty capacitors. The tank is kicked to about its swing by a short current pulse, and the DAC lines and the logic's outputs are held at the stored calibration's levels through the operating point. In locked, cycles and agree the prescaler's latches start in a known state, the dividers' reset is released 6.5 output periods after the kick (between two edges of the converter's clock at every corner), and the reference starts so that the first injected pulse comes eight output periods after the kick's trough. That start leaves div_i one output period before the trough nearest the injected pulse (slot -1) at tt, slow and fast, and the bench then issues the stored number of holds.
 
-Band, code, trim and holds come from the stored calibration. `scripts/calibration.py` writes `benches/calibration.json` from one named run of benches locked, cycles and model at tt, slow and fast, either a signoff run folder or the hand runs in `build/runs`. Every record must come from HEAD on an unmodified tree, and a missing or garbled field stops the generator before it writes anything. At each corner it keeps the band and takes the trim from bench model's replica run (the trim code nearest zero error). The holds become the stored holds plus the chain's slot error, modulo 16, because each hold moves div_i one output period later. The code is where the folded lead crosses zero on a secant through the leads at the stored code (bench locked) and 15 LSB either side of it (bench cycles), rounded. For example, at slow on the provisional calibration the leads were -2.51, -5.79 and -6.28 ps at codes 371, 386 and 401, with a slot error of -1 (by hand on the tree of commit 062c537), which gives code 360 and one hold. That code is extrapolated, and the chain reads +8.98 ps there, so the generator flags an extrapolated code, and the chain is run again at it before the file is committed (failure note on the calibration secant at slow). The file names its run and keeps each corner's inputs. Where bench settle's summary lies in the same run folder, its code is printed against the chain's, and is not used.
+Band, code, trim and holds come from the stored calibration. `scripts/calibration.py` writes `benches/calibration.json` from one named run of benches locked, cycles and model at tt, slow and fast, either a signoff run folder or the hand runs in `build/runs`. Every record must come from HEAD on an unmodified tree, and a missing or garbled field stops the generator before it writes anything. At each corner it keeps the band and takes the trim from bench model's replica run (the trim code nearest zero error). The holds become the stored holds plus the chain's slot error, modulo 16, because each hold moves div_i one output period later. The code is where the folded lead crosses zero on a secant through the leads at the stored code (bench locked) and 15 LSB either side of it (bench cycles), rounded. A zero outside the three measured codes is flagged as extrapolated, and the chain is run again at that code before the file is committed (failure note on the calibration secant at slow). The file names its run and keeps each corner's inputs. Where bench settle's summary lies in the same run folder, its code is printed against the chain's, and is not used.
 
-The whole-chain benches refuse a `benches/calibration.json` that git does not hold exactly as committed at HEAD. A corner that the file lacks takes `benches/calibration_provisional.json`, typed in from earlier hand runs (2026-12-21). Each whole-chain bench prints which file it took, and benches locked and cycles name it in their `run.json`. The committed `benches/calibration.json` comes from the generator's second run, on the records of commit 25e6f14 (band, code, trim and holds 3 / 479 / 2 / 1 at tt, 0 / 374 / 13 / 1 at slow and 7 / 575 / 9 / 1 at fast). Its first run, on the provisional calibration, extrapolated slow to code 360, where the lead was +14.04 ps, and the second run bracketed the zero at 374. At fast the leads turn back on the DAC's flat stretch near code 576, so the generator kept the stored code and marked it in the file (failure note on the calibration secant). At tt one code moves the lead 2.8 ps, so no code lies within flop_lead's 1.0 ps (failure note on the lead step at tt). The earlier generator took its codes from bench settle, and the transistor chain did not agree with them (failure note on the settling run's zero off the chain's).
+The whole-chain benches refuse a `benches/calibration.json` that git does not hold exactly as committed at HEAD. A corner that the file lacks takes `benches/calibration_provisional.json`, typed in from hand runs of benches locked and cycles (2026-12-24). Each whole-chain bench prints which file it took, and benches locked and cycles name it in their `run.json`. The committed `benches/calibration.json` comes from the generator's run on the records of commit 419d043, by hand in a clean clone (band, code, trim and holds 3 / 373 / 2 / 1 at tt, 0 / 293 / 13 / 1 at slow and 7 / 427 / 9 / 1 at fast). Every zero lay between two measured leads. At tt, for example, the leads were +10.56, +1.76 and -6.69 ps at codes 355, 370 and 385, so one code moves the lead about 0.56 ps there and the zero falls at 373. The earlier generator took its codes from bench settle, and the transistor chain did not agree with them (failure note on the settling run's zero off the chain's).
 
 static_offset is the injection angle at the flop's zero, taken as the row defines it. Bench locked runs the chain at the stored code and measures two things in the same window: the injection angle (the injected current's centroid against the tank_p trough, each reference cycle) and the flop clock's lead on div_i. The lead is folded by whole output periods into the slot nearest the flop's zero. The periods taken off are the slot error (`slot_error`, positive where div_i comes early), and the lead before the fold is printed as `lead_unfolded_ps`. The flop's zero is taken at zero folded lead, so the figure is the measured angle less the folded lead. Half the DAC's limit cycle is added, taken as 0.5 ps, which is half of one DAC step's angle at the steepest code (the bound of the lead row). The folded lead is printed as its own figure and held at 1.0 ps by the row flop_lead, so a stale code fails instead of moving the offset unseen. Bench cycles folds the leads of both its sides by one slot, taken from both sides' leads. Bench settle's earlier runs put the loop's zero 14 to 18 ps of lead away from here. That came from the bench: its phase-domain div_i rose in 21 ps, while the transistor divider's div_i rises in 108 ps at tt, as slowly as replica_clk (failure note on the settling run's div_i edge). With the edge matched, and the flop's 2 ps of hysteresis removed by an inverter pair in front of each input of its SR latch, the settling run's tracking settles at a lead of +2.0 ps at tt and +0.19 ps at slow. At slow the provisional calibration's two holds are one too many. div_i comes one output period late there (slot error -1), which is why static_offset read 192.7 ps in the clean-clone run, before the lead was folded (failure note on the provisional holds at slow).
 
 ## Status
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off; the last run's verdict was SIGNOFF OPEN. The whole transistor loop on ilcm_logic locks at tt from an operating point with the straps of the stored calibration: the logic enables injection at 45.9 ns, issues one hold, starts tracking at 212.3 ns, and over the last 64 reference cycles the output is 6.88 ppm off 16 fref at 24.24 mW (bench loop in the clean-clone run). The phase had not quite settled to 3 ps when that window began (settle_ns 105.8), and the logic's locked flag is still low at 520 ns, because it follows the slow gear. The logic calibrates the oscillator from cold against the model at tt, slow and fast with each corner's parameter set from bench model, and the RTL, the model's copy of the sequencer and the C bring-up agree. The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is 11.3 MHz in the band the oscillator runs in, the worst cold start at tt takes 20.03 us against 20 and some at slow do not lock, the injection angle still drifts in the ten-cycle runs, and the flop's decision is of the wrong sign at fast. Bench settle presets its code at the equilibrium it predicts from two lead decks and reaches the slow gear at every corner (3.333 / 1.540 / 0.128 ppm off at tt / slow / fast), but its zero lies 4 and 10 codes below the transistor chain's at tt and slow. The stored calibration is generated from the chain's own benches, which puts static_offset within its row at every corner (4.84 / 5.22 / 7.71 ps); the flop's lead stays outside 1.0 ps at tt and fast, where the DAC's step is uneven. The capbank layout, the logic's flow and the circuit faults are not built yet, and the repairs of the tuning element, the tank, the injector's timing and the calibration are the next work. `signoff/pending` lists each item with its reason.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off; the last run's verdict was SIGNOFF OPEN. The whole transistor loop on ilcm_logic locks at tt from an operating point with the straps of the stored calibration: the logic enables injection at 45.9 ns, issues one hold, starts tracking at 212.3 ns, and over the last 64 reference cycles the output is 6.88 ppm off 16 fref at 24.24 mW (bench loop in the clean-clone run). The phase had not quite settled to 3 ps when that window began (settle_ns 105.8), and the logic's locked flag is still low at 520 ns, because it follows the slow gear. The logic calibrates the oscillator from cold against the model at tt, slow and fast with each corner's parameter set from bench model, and the RTL, the model's copy of the sequencer and the C bring-up agree. The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is about 11.2 MHz in the band the oscillator runs in, the injection angle still drifts in the ten-cycle runs, and at fast one side of the ten-cycle runs reads the slot next to the flop's zero. The varactor DAC and the capbank were redrawn so that every code moves the frequency the same way with a bounded step (section on the tuning after the DAC repair), and with them bench model's cold starts and ramps lock at every corner by hand. Bench settle presets its code from its own search and reaches the slow gear in its first window at every corner (2.564 / 1.381 / 0.180 ppm off at tt / slow / fast, by hand on the work tree of commit 545405d), but it settles at codes 364 / 279 / 403, 9, 14 and 24 codes below the transistor chain's zero. The stored calibration is generated from the chain's own benches, which puts static_offset within its row at every corner (3.96 / 4.52 / 7.78 ps by hand in a clean clone of commit 545405d). The whole transistor loop at slow and fast on the redrawn netlists (make loop_corners) and a clean-clone run of `.ci/run` on them are not made yet. The capbank layout, the logic's flow and the circuit faults are not built yet, and the repairs of the tank, the injector's timing and the calibration are the next work. `signoff/pending` lists each item with its reason.
 
 ## Using it
 
@@ -82,9 +97,10 @@ On a fresh machine `bash .ci/run` does all the set-up and runs the main job, and
 | `make test` | installs the Python packages and runs the tests (pytest: measurement code, model, runner, register map, and the RTL's Icarus testbenches) |
 | `make all` | netlists the xschem leaf cells into `build/netlist/`, compiles ilcm_logic for d_cosim and regenerates `c/ilcm_registers.h` from `doc/registers.md` |
 | `make osc`, `make loop`, `make model`, `make locked`, `make cycles` | one bench at one corner while designing (`ILCM_CORNER=slow make osc`) |
-| `make agree`, `make settle` | the phase-step comparison and the settling run at one corner (bench settle stops at 1000 ns, as in CI) |
+| `make agree`, `make settle` | the phase-step comparison and the settling run at one corner (bench settle runs to its slow gear and 64 reference cycles after it, up to 2500 ns, as in CI) |
 | `make settle_long` | bench settle at one corner up to 4000 ns, to the slow gear and its window (up to about 45 CPU minutes), into `build/runs/settle_long` |
 | `make calibration` | writes `benches/calibration.json`, the stored calibration of the whole-chain benches, from the runs of benches locked, cycles and model at tt, slow and fast in `build/runs`, or in a signoff run with `RUN=build/signoff/ilcm`; the file must be committed before the benches take it |
+| `make loop_corners` | the whole transistor loop with ilcm_logic in d_cosim, warm-started from the stored calibration, run until LOCKED or CAL_FAIL at slow and fast from two reference phases one output period apart (hours of CPU a run, `LOOP_JOBS` at a time), results in `build/runs/loop_corners/table.md` |
 | `make logic_corners` | writes `tests/cases/logic_corners.json`, the logic bench's tt, slow and fast parameter sets, from the last model runs (`build/runs/model`) |
 | `make logic`, `make bringup`, `make reset` | the cocotb bench around the model, the C bring-up through ctypes, and the Icarus reset test |
 | `make divider`, `make hold` (cml_div23 alone, also in CI), `make replica`, `make injector`, `make dac`, `make output_buffer`, `make flop`, `make logic_cosim`, `make lock_range` | block benches |

@@ -76,7 +76,7 @@ Each failure has a note in doc/failures, with its cause as far as the run shows,
 - The injector bench has no operating point at slow_cold and passives_fast ("Injector bench without an operating point at the ss crossings"). At fast_hot_low it takes its tank swing and trough delay from the fast corner, so the pulse sits 50 ps off the trough and its figures hold for that phase only. Both ff crossings also drive the tank at the fast corner's 0.313 V a side, while the oscillator bench gives 0.357 V at fast_hot_low and 0.234 V at passives_slow.
 - The replica's error is outside its 16-code trim at every crossing, with 12.1 to 33.4 ps left at the best code, and at passives_fast the upper trim codes slip an edge ("Replica trim too short at the crossings"). The replica was being redesigned during the set, and replica_error is already listed as missed at tt, slow and fast.
 - tank_buffer's tail saturates at slow_cold ("tank_buffer's tail saturates at slow_cold"). The chain still divides.
-- The DAC's mid-string step grows to 2.6 times its mean LSB at slow_cold ("The DAC's mid-string step grows at slow_cold").
+- The DAC's mid-string step grows to 2.6 times its mean LSB at slow_cold ("The DAC's mid-string step grows at slow_cold"). The varactor_dac rows, and the gate figures below, come from the DAC and capbank before their redesign ("The varactor DAC turned back at every 64-code boundary") and have not been run again.
 - The varactor gates settle in 31.0 ns at slow_cold and 31.3 ns at passives_slow, beyond the 25.6 ns of two logic cycles, as at slow (32.1 ns). The ctrl lines settle in time at every crossing. This is the shortfall of the varactor gates already listed.
 - The divider runs at 16 fref at the passives crossings, which is 5.0 GHz and not the band's upper end. At passives_fast (ss) the chain's delay is that of slow, so 5.1 GHz there has not been run.
 

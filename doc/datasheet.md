@@ -65,7 +65,9 @@ The block rows are the project's own, in `signoff/ilcm.toml`, for the figures th
 |---|---|---|---|---|---|
 | injection_current | at least 0.07 mA | 0.148 mA | 0.086 mA | 0.128 mA | schematic, bench model |
 | injection_lock_range | 15 to 22 MHz | 21.26 MHz | 11.31 MHz (missed) | 18.46 MHz | schematic, bench model |
-| dac_settling | at most 25.6 ns | 16.5 ns | 18.7 ns | 14.0 ns | schematic, bench model |
+| dac_settling | at most 25.6 ns | 23.9 ns | 20.1 ns | 24.3 ns | schematic, bench model by hand in a clean clone of commit 419d043 (the redrawn DAC) |
+| dac_gain_ratio | at most 3 | 1.846 | 2.506 | 2.278 | schematic, bench model by hand in a clean clone of commit 419d043 |
+| dac_step_ratio | at most 2 | 1.203 | 1.477 | 1.299 | schematic, bench model by hand in a clean clone of commit 419d043 |
 | oscillator_swing | 0.2 to 0.4 V a side | 0.271 V | 0.307 V | 0.260 V | schematic, bench model |
 | replica_error | within 2 ps | +0.18 ps (trim 2) | -0.49 ps (trim 13) | -0.31 ps (trim 9) | schematic, bench model |
 | hold_swallow, hold_error | 8 positions, within 2 ps | 8, 1.26 ps | 8, 1.35 ps | 8, 1.31 ps | schematic, bench hold (cml_div23 behind tank_buffer) |
@@ -135,7 +137,7 @@ Each block's shortest bench at the four crossings of the specification's ranges,
 | bias, colpitts, capbank, tank_buffer: range, overlap, swing a side | osc | 4.423 to 5.257 GHz, 73.3%, 0.208 V | 4.787 to 5.612 GHz, 77.6%, 0.357 V | 4.418 to 5.275 GHz, 74.4%, 0.234 V | 4.789 to 5.608 GHz, 76.9%, 0.318 V |
 | divider chain: divides, delay | divider | at 5.1 GHz, 570 ps | at 4.9 GHz, 323 ps | at 5.0 GHz, 318 ps | at 5.0 GHz, 506 ps |
 | divider chain: one hold | hold | one cycle, 4.9 to 7.0 ps off while high (missed) | 204.10 to 204.16 ps | no swallow at 4 of 8 positions (failed) | 199.85 to 200.53 ps |
-| varactor_dac: settling, largest step over mean | dac | 24.6 ns, 2.6 | 13.4 ns, 1.7 | 17.0 ns, 1.5 | 18.2 ns, 2.1 |
+| varactor_dac before its redesign: settling, largest step over mean | dac | 24.6 ns, 2.6 | 13.4 ns, 1.7 | 17.0 ns, 1.5 | 18.2 ns, 2.1 |
 | output_buffer: swing, duty | output_buffer | 0.505 to 1.225 V, 88% (failed) | 1.245 V, 47.5% | 1.382 V, 47.3% | 1.280 V, 53.5% |
 | bb_flop: offset | flop | -1.00 ps | -0.25 ps | 0.50 ps | -0.50 ps |
 | ref_buffer, injector: I16, lock range estimate | injector | no operating point (failed) | 0.171 mA, 20.7 MHz, pulse 50 ps off the trough | 0.128 mA, 15.8 MHz | no operating point (failed) |

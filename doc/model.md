@@ -12,7 +12,13 @@ where df is the free-running frequency minus 16 fref and fL = (f0 / 2Q)(I16 / Io
 
 Where the set has an amplitude slope S (Hz per unit of relative amplitude), the plant also carries the tank's relative amplitude a. Each pulse lifts it by 2Q·fL/f0·cos theta, it decays with the time constant 2Q/w0 between pulses, and it moves the frequency by S·a, so each cycle adds the phase that S·a gathers until the next pulse. A set without a slope says so (`amplitude_note`) and runs without this state. The sets in tests/cases/logic_corners.json have none yet.
 
-The free-running frequency comes from the band table, measured at the corner's temperature and interpolated linearly in code, plus a linear or quadratic drift in temperature. A code reaches the frequency after ceil(dac_settle_s fref) reference cycles (9 at tt), a pure delay that stands for the DAC's settling.
+The free-running frequency at every band and code comes from the tuning table, plus a linear or quadratic drift in temperature. The table treats the tank as one coil and one capacitance,
+
+    f(band, code) = 1 / (2 pi sqrt(L (C_band + sum over the 16 ctrl lines of C_line(V_line(code)))))
+
+Every ctrl line drives an identical varactor network, and C_line is its large-signal capacitance against the line's level, measured with the capbank alone at the home band's swing and frequency and interpolated by PCHIP between the measured levels. V_line comes from the DAC's static sweep: lines 0 to 14 sit at the off or on level as the code's 4 MSBs switch them, and line 15 at the fine level of code % 64. L and the home band's C_band are fitted to 8 or more oscillator runs of that band, and every other band's C_band to its own runs with L fixed. The model therefore sees every single-code step of the transistor oscillator, including the stretches where it barely tunes or turns back. A set without a tuning (the typed-in sets, and the sets in tests/cases/logic_corners.json until they are generated again) interpolates its band table linearly in code instead.
+
+A code reaches the frequency after ceil(dac_settle_s fref) reference cycles (9 at tt), a pure delay that stands for the DAC's settling.
 
 The divider's position against the reference is theta / 2 pi, minus one output cycle for each rising edge of `hold`, plus the starting slot. The counters see floor((16 k + position) / 4) 1.25 GHz cycles after k reference cycles, so a count over 256 reference cycles is 1024 on target and moves in steps of one 1.25 GHz cycle (4.9 MHz at the output).
 
@@ -92,6 +98,7 @@ Bench model (`benches/model.py`) measures every parameter at its corner with ngs
 |---|---|---|
 | bands | every band at code 512 (5 ns from a kick near the swing), then codes 0 and 1023 of each band within one band spacing of 16 times 306.25 to 318.75 MHz, the top band's code 0 and the bottom band's code 1023 | band search counts at code 512, fine acquisition and centring in the bands a cold start can settle in, the range ends for the case outside every band |
 | bands, DAC curve | codes 256 and 768 of the band nearest 16 fref | the DAC's curve where the loop tracks |
+| tuning | the home band at four more codes about the 64-code boundary B nearest 16 fref (B - 32, B - 1, B, B + 32); the capbank alone, driven at the home run's frequency and swing, with line 15 stepped through the off and on levels and every second fine level of the dac part's static sweep (35 transients of 16 cycles) | the tuning table, fitted to every band run |
 | drift | the same band and code at -40 and 125 C (one run at slow and fast, where the corner sits at one end) | the thermal ramps |
 | tank | .ac of the tank with the core off | Rp and Q, with the swing of the code-512 run the fL estimate |
 | injector | bench injector | I16 |
@@ -109,6 +116,8 @@ The runs by hand on 2026-12-21, one corner at a time beside other benches on the
 | slow | 166 | 106 | 118 | 183 | 14 | 4 | 131 | 63 | 13.23 |
 | fast | 178 | 78 | 96 | 209 | 12 | 2 | | | 9.77 |
 
+The tuning part was first run at tt on 2026-12-23, after the runs in the table. Its segment deck took 0.75 CPU minutes and its four more oscillator runs about 40 wall seconds. The fit put L at 0.934 nH and came within 0.16 MHz of the home band's eight runs and within 1.1 MHz of every other band run. The composed table of band 3 turns back over the first 14 single-code steps of every 64-code segment, by up to 27 kHz a step, and its largest step is 1.40 MHz (code 31 to 32) against a mean of 293 kHz. Oscillator runs of 12 ns at codes 512, 520 and 527 of band 3, outside the bench, confirm the turn: code 527 lies 0.259 MHz above code 512 in the transistors and in the table.
+
 The bands took 22, 17 and 19 oscillator runs of 5 ns at tt, slow and fast: eight at code 512, both ends of five, three and four bands, the range ends, and two more codes for the DAC's curve. Before these cuts (two workers, ISF and .noise at every corner, the replica's runs from 115 ns of uic start, every band at three codes) the bench took 28.8 CPU minutes at tt by hand.
 
 The replica's code run holds each trim code for two reference periods and reads it at r3, ahead of the converter copy's input coupling, in the second period. That coupling has a time constant near 20 ns, so a code read at replica_clk depends on how long the run has been going, and the first period after a code change reads up to 0.8 ps off (failure note on trim codes read while the coupling settled). The full run, with the tank at 16 fref, the divider, the injector and the flop's d input on div_i, is read from five reference periods on and lasts ten. It gives the error at code 8, and the code run the step from code 8 to each other code.
@@ -121,7 +130,7 @@ The logic and bring-up benches read their tt, slow and fast sets from `tests/cas
 
     python3 scripts/logic_corners.py build/runs/model --name "runs by hand on 9dc7f72"
 
-The argument is a folder holding the three runs at any depth (`build/runs/model` by hand, or a signoff run folder). The file's `source` line names the generator and the run, and `runs` gives each corner's bench, commit, date and folder. A corner without a finished run, or with two, stops the generator. Each set takes the amplitude slope from the figure amplitude_slope_mhz in the run's `characterised.json` where it is there, and `amplitude_slope` says for every corner whether it was measured; a set without it carries none rather than a typed-in value.
+The argument is a folder holding the three runs at any depth (`build/runs/model` by hand, or a signoff run folder). The file's `source` line names the generator and the run, and `runs` gives each corner's bench, commit, date and folder. A corner without a finished run, or with two, stops the generator. Each set takes the amplitude slope from the figure amplitude_slope_mhz in the run's `characterised.json` where it is there, and `amplitude_slope` says for every corner whether it was measured; a set without it carries none rather than a typed-in value. The sets carry the run's tuning as it is, and `tuning` says for every corner whether there is one.
 
 ## API
 
@@ -152,8 +161,11 @@ The package needs NumPy and SciPy only. Units are SI throughout (Hz, s, A, V, Oh
 | reference_jitter_s2_hz | timing-jitter density of the injector and ref_buffer (s^2/Hz, single-sided, white) |
 | reference_flicker_corner_hz | its 1/f corner (0 for none) |
 | buffer_jitter_s2_hz | output buffer's timing-jitter density (s^2/Hz, white) |
+| tuning | optional `Tuning`: L (inductance_h), C_band of bands 0 to 7 (band_capacitance_f), one line's curve (curve_v rising, curve_f), off_v, on_v and the 64 fine levels (fine_v); every level must lie within the curve. Where it is given, `frequency()` and `frequency_table()` come from it at every code of every band |
 
 Derived: `fout_hz` (16 fref), `iosc_a` (v0_v / rp_ohm), `lock_range_hz` = (fout/2Q)(i16/iosc), `frequency(band, code, temperature_c=None)`, `drift_hz(temperature_c)`, `frequency_table()`.
+
+`tuning` is None in a file written before the field existed, and the band table is used. A tuning round-trips through `to_json()` and `from_json()` with the rest, and a missing, unknown or garbled field of it raises `ValueError`.
 
 `amplitude_slope_hz` is bench model's amplitude slope (figure amplitude_slope_mhz of its slope part), or None where the run measured none; a file written before the field existed reads as None. `centre_angle_rad` gives atan(2Q·S/f0), None without a slope.
 
@@ -161,7 +173,7 @@ Derived: `fout_hz` (16 fref), `iosc_a` (v0_v / rp_ohm), `lock_range_hz` = (fout/
 
 `load_corner_sets(path)` reads the tt, slow and fast sets of a case file written by `scripts/logic_corners.py` and raises `ValueError` for a file that the generator did not write, a missing set, or a set of another corner.
 
-`Parameters.from_figures(figures, flop_offset_s=0.0, buffer_jitter_s2_hz=None)` builds a set from the dict that `characterise()` returns. It merges the DAC curve into its band, fits the drift through the three temperatures (linear where only two differ), interpolates the replica error over the trims measured (one value for every trim where there are none), weights the ISF by the noise current over the 16 bias points, takes the 1/f^3 corner from the oscillator's noise at 10 kHz and 1 MHz, and spreads an rms jitter white over half the rate of its edges (fref / 2 for the reference path, 8 fref for the output buffer). An incomplete or garbled dict raises `ValueError`.
+`Parameters.from_figures(figures, flop_offset_s=0.0, buffer_jitter_s2_hz=None)` builds a set from the dict that `characterise()` returns. It merges the DAC curve into its band, fits the drift through the three temperatures (linear where only two differ), interpolates the replica error over the trims measured (one value for every trim where there are none), weights the ISF by the noise current over the 16 bias points, takes the 1/f^3 corner from the oscillator's noise at 10 kHz and 1 MHz, and spreads an rms jitter white over half the rate of its edges (fref / 2 for the reference path, 8 fref for the output buffer). It takes the tuning where the dict has one. An incomplete or garbled dict raises `ValueError`.
 
 ### Plant (`model/plant.py`)
 
