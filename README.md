@@ -17,61 +17,62 @@ The tank_buffer senses the tank's capacitor current, so the divider clocks at th
 
 ## Results
 
-Figures of every row, from the clean-clone run of `.ci/run` of commit 3a93435 (2026-12-22), which ran `signoff run signoff/ilcm.toml` whole on 8 cores. The source of each row is schematic (ngspice on the xschem netlists; no block is drawn yet), model (the z-domain model with parameters measured by the same bench at that corner), behavioural (bench settle's phase-domain oscillator and dividers, fitted in its own run, with the rest schematic) or RTL (Icarus). `signoff/pending` lists every row that is missed or not built, with its best figure and attempts.
+Figures of every row, from the clean-clone run of `.ci/run` of commit 8bf3691 (2026-12-24), which ran `signoff run signoff/ilcm.toml` whole on 8 cores and ended SIGNOFF OPEN. The source of each row is schematic (ngspice on the xschem netlists; no block is drawn yet), model (the z-domain model with parameters measured by the same bench at that corner), behavioural (bench settle's phase-domain oscillator and dividers, fitted in its own run, with the rest schematic) or RTL (Icarus). `signoff/pending` lists every row that is missed or not built, with its best figure and attempts.
 
 | Row | Limit | tt | slow | fast | Source | Verdict |
 |---|---|---|---|---|---|---|
-| range_low | at most 4.9 GHz | 4.592 GHz | 4.426 GHz | 4.796 GHz | schematic | met |
-| range_high | at least 5.1 GHz | 5.432 GHz | 5.225 GHz | 5.657 GHz | schematic | met |
-| band_overlap | at least 20% | 75.5% | 73.0% | 78.0% | schematic | met |
-| static_offset | at most 10 ps | 4.84 ps | 5.22 ps | 7.71 ps | schematic, at the generated calibration | met |
+| range_low | at most 4.9 GHz | 4.566 GHz | 4.410 GHz | 4.748 GHz | schematic | met |
+| range_high | at least 5.1 GHz | 5.390 GHz | 5.190 GHz | 5.594 GHz | schematic | met |
+| band_overlap | at least 20% | 74.9% | 71.0% | 78.4% | schematic | met |
+| static_offset | at most 10 ps | 3.96 ps | 4.52 ps | 7.78 ps | schematic, at the generated calibration | met |
 | flop_offset_mismatch | within 10 ps, mean plus or minus 3 sigma | -1.21 to 0.21 ps (mean -0.50 ps) over 10 samples | | | schematic | met |
 | jitter | at most 1.5 ps, slow | | 0.049 ps | | model estimate, schematic bank, oscillator and reference buffer only | met |
-| spur | at most -40 dBc | -31.8 dBc | -32.9 dBc | -33.2 dBc | schematic, at the generated calibration | missed, listed |
+| spur | at most -40 dBc | -31.0 dBc | -32.3 dBc | -32.3 dBc | schematic, at the generated calibration | missed, listed |
 | soa | 0 | 1 | 0 | 7 | schematic | missed at tt and fast, listed |
-| lock_range | 15 to 30.6 MHz | 21.26 MHz | 11.31 MHz | 18.46 MHz | model | missed at slow, listed |
+| lock_range | 15 to 30.6 MHz | 21.07 MHz | 11.22 MHz | 18.45 MHz | model | missed at slow, listed |
 | tracking_bandwidth | at most 100 kHz | 64.8 kHz | 66.1 kHz | 63.5 kHz | model | met |
-| cold_start | at most 20 us | 18.59 us | 16.56 us | 18.06 us | model | met (448 starts a corner, none failed, the clean-clone run of commit 980eb7a) |
-| ramp_rise | 0 cycles | 0 | 0 | 0 | model | met (the clean-clone run of commit 980eb7a) |
+| cold_start | at most 20 us | 18.26 us | 17.5 us | 18.84 us | model, with the measured tuning of the band nearest 16 fref | met |
+| ramp_rise | 0 cycles | 0 | 0 | 0 | model | met |
 | ramp_fall | 0 cycles | 0 | 0 | 0 | model | met |
-| power | at most 25 mW | 24.24 mW | | | schematic | met |
-| lock_typical | at most 20 ppm | 6.88 ppm | | | schematic, RTL in d_cosim | met |
-| lock_corners | at most 20 ppm | 3.333 ppm | 1.540 ppm | 0.128 ppm | behavioural, bench settle from its predicted code | met |
+| power | at most 25 mW | 24.47 mW | | | schematic | met |
+| lock_typical | at most 20 ppm | 6.75 ppm | | | schematic, RTL in d_cosim | met |
+| lock_corners | at most 20 ppm | 2.564 ppm | 1.381 ppm | 0.180 ppm | behavioural, bench settle from its searched code | met |
 | lock_count | 0 | 0 | 0 | 0 | schematic | met |
-| lock_sign | 0 | 0 | 0 | 2 | schematic | missed at fast, listed |
-| agreement | at most 20% | 11.97% | 2.25% (at the generated calibration) | 2.96% | schematic against model | met |
-| logic_bench | 0 failed checks | 0 (87 cases, 1145 checks, 0 listed misses, the clean-clone run of commit 980eb7a) | | | RTL against the model | met |
-| logic_reset | 0 unknown outputs | 0 | | | RTL | met |
+| lock_sign | 0 | 0 | 0 | 3 | schematic | missed at fast, listed |
+| agreement | at most 20% | 7.68% | 6.20% | 9.20% | schematic against model | met |
+| logic_bench | 0 failed checks | 0 (87 cases, 0 listed misses) | | | RTL against the model | met |
+| logic_reset | 0 unknown outputs | 0 (10 states) | | | RTL | met |
 | bringup | 0 failed checks | 0 (7 cases) | | | C and RTL against the model | met |
 | setup_slack, hold_slack, route_violations | | | | | | not built, listed |
 | injection_current (block) | at least 0.07 mA | 0.148 mA | 0.086 mA | 0.128 mA | schematic | met |
-| injection_lock_range (block) | 15 to 22 MHz | 21.26 MHz | 11.31 MHz | 18.46 MHz | schematic | missed at slow, listed |
-| dac_settling (block) | at most 25.6 ns | 16.5 ns | 18.7 ns | 14.0 ns | schematic | met |
-| oscillator_swing (block) | 0.2 to 0.4 V a side | 0.271 V | 0.307 V | 0.260 V | schematic | met |
-| replica_error (block) | within 2 ps | +0.18 ps (trim 2) | -0.49 ps (trim 13) | -0.31 ps (trim 9) | schematic, at the trim nearest zero | met |
+| injection_lock_range (block) | 15 to 22 MHz | 21.07 MHz | 11.22 MHz | 18.45 MHz | schematic | missed at slow, listed |
+| dac_settling (block) | at most 25.6 ns | 23.4 ns | 20.0 ns | 24.4 ns | schematic | met |
+| dac_gain_ratio (block) | at most 3 | 1.846 | 2.506 | 2.278 | schematic, every code of the band nearest 16 fref | met |
+| dac_step_ratio (block) | at most 2 | 1.203 | 1.477 | 1.299 | schematic, every code of the band nearest 16 fref | met |
+| oscillator_swing (block) | 0.2 to 0.4 V a side | 0.272 V | 0.308 V | 0.258 V | schematic | met |
+| replica_error (block) | within 2 ps | +0.17 ps (trim 2) | -0.49 ps (trim 13) | -0.31 ps (trim 9) | schematic, at the trim nearest zero | met |
 | hold_swallow, hold_error (block) | 8 positions, within 2 ps | 8, 1.26 ps | 8, 1.35 ps | 8, 1.31 ps | schematic, cml_div23 alone | met |
-| flop_lead (block) | within 1.0 ps | +1.72 ps | -0.68 ps | +2.88 ps | schematic, at the generated calibration | missed at tt and fast, listed |
+| flop_lead (block) | within 1.0 ps | -0.48 ps | -1.51 ps | -0.24 ps | schematic, at the generated calibration | missed at slow, listed |
 | flop_slot (block) | 0 | 0 | 0 | 0 | schematic, at the generated calibration | met |
-| angle_drift (block) | at most 2 ps | 4.56 ps | 7.23 ps | 1.36 ps | schematic, at the generated calibration | missed at tt and slow, listed |
+| angle_drift (block) | at most 2 ps | 4.42 ps | 13.31 ps | 2.61 ps | schematic, at the generated calibration | missed, listed |
 
 Rows marked block are the project's own, in `signoff/ilcm.toml`, for the block figures that the loop and the model rest on. The logic's fault (slot alignment stopping on the wrong decision polarity) is caught by logic_bench. Every failed row stood on `signoff/pending`. The CPU time of each bench and of the whole `.ci/run` is in the datasheet's CPU table.
 
 The datasheet (`doc/datasheet.md`) has the ports, every figure with its bench, the CPU time of each bench, the power by block, the crossings and the known shortfalls. `doc/logic.md` and `doc/registers.md` describe the logic and its registers, `doc/model.md` the model, `doc/cells.md` each leaf cell's ports and levels, `doc/crossings.md` the crossing runs, `doc/design_review.rst` the faults found in the plan, in the first loop and in the calibrated loop with their fixes and runs, and `doc/failures/` one short note for each design failure met on the way. The plots `doc/tuning_curves.png` and `doc/lock_transient.png` are made by `scripts/plots.py`.
 
-### Tuning after the DAC repair
+### Tuning
 
-The varactor DAC and the capbank were redrawn after the run above, so that every code moves the free-running frequency the same way with a bounded step. The figures below come from bench model (schematic, and the model for cold_start and the ramps) by hand in a clean clone of commit 419d043, the runs that the stored calibration was generated from. The rows of the table above that rest on the DAC and the tank have not been run on the redrawn netlists in a clean-clone run of `.ci/run` yet.
+Every code of the varactor DAC moves the free-running frequency the same way with a bounded step. Bench model measures the band nearest 16 fref at the codes below, runs a segment deck of the varactor lines' large-signal capacitance against ctrl, and composes the tuning at every code from both; the figures come from the same clean-clone run of commit 8bf3691 (schematic).
 
-| Figure | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| single-code step of the free-running frequency, band nearest 16 fref | | 190.0 to 350.7 kHz | 170.2 to 426.4 kHz | 159.5 to 363.4 kHz |
-| dac_gain_ratio (largest over smallest step) | at most 3 | 1.846 | 2.506 | 2.278 |
-| dac_step_ratio (largest step over the mean) | at most 2 | 1.203 | 1.477 | 1.299 |
-| tuning span of the band | | 298.10 MHz | 295.25 MHz | 286.10 MHz |
-| dac_settling | at most 25.6 ns | 23.900 ns | 20.119 ns | 24.260 ns |
-| cold_start (worst of 28 references and 16 slots) | at most 20 us | 18.26 us | 17.5 us | 18.84 us |
-| ramp_rise, ramp_fall | 0 unlocked cycles | 0, 0 | 0, 0 | 0, 0 |
-| injection_lock_range | 15 to 22 MHz | 21.07 MHz | 11.22 MHz | 18.45 MHz |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| band, codes run | 3: 0, 256, 352, 383, 384, 416, 512, 768, 1023 | 0: 0, 256, 288, 319, 320, 352, 512, 768, 1023 | 7: 0, 256, 416, 447, 448, 480, 512, 768, 1023 |
+| single-code step, least to largest (mean) | 190.0 to 350.7 kHz (291.4) | 170.2 to 426.4 kHz (288.6) | 159.5 to 363.4 kHz (279.7) |
+| codes whose step does not lower the frequency | 0 of 1023 | 0 of 1023 | 0 of 1023 |
+| tuning span of the band | 298.10 MHz | 295.25 MHz | 286.10 MHz |
+| largest misfit of the composed tuning at a run code | 3.85 MHz | 3.94 MHz | 4.52 MHz |
+
+The whole transistor loop with ilcm_logic, warm-started from the stored calibration at slow and fast, is run by `make loop_corners`; its recorded result is in the section on the loop at the corners below.
 
 ### How the whole-chain figures are measured
 
@@ -85,7 +86,7 @@ static_offset is the injection angle at the flop's zero, taken as the row define
 
 ## Status
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off; the last run's verdict was SIGNOFF OPEN. The whole transistor loop on ilcm_logic locks at tt from an operating point with the straps of the stored calibration: the logic enables injection at 45.9 ns, issues one hold, starts tracking at 212.3 ns, and over the last 64 reference cycles the output is 6.88 ppm off 16 fref at 24.24 mW (bench loop in the clean-clone run). The phase had not quite settled to 3 ps when that window began (settle_ns 105.8), and the logic's locked flag is still low at 520 ns, because it follows the slow gear. The logic calibrates the oscillator from cold against the model at tt, slow and fast with each corner's parameter set from bench model, and the RTL, the model's copy of the sequencer and the C bring-up agree. The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is about 11.2 MHz in the band the oscillator runs in, the injection angle still drifts in the ten-cycle runs, and at fast one side of the ten-cycle runs reads the slot next to the flop's zero. The varactor DAC and the capbank were redrawn so that every code moves the frequency the same way with a bounded step (section on the tuning after the DAC repair), and with them bench model's cold starts and ramps lock at every corner by hand. Bench settle presets its code from its own search and reaches the slow gear in its first window at every corner (2.564 / 1.381 / 0.180 ppm off at tt / slow / fast, by hand on the work tree of commit 545405d), but it settles at codes 364 / 279 / 403, 9, 14 and 24 codes below the transistor chain's zero. The stored calibration is generated from the chain's own benches, which puts static_offset within its row at every corner (3.96 / 4.52 / 7.78 ps by hand in a clean clone of commit 545405d). The whole transistor loop at slow and fast on the redrawn netlists (make loop_corners) and a clean-clone run of `.ci/run` on them are not made yet. The capbank layout, the logic's flow and the circuit faults are not built yet, and the repairs of the tank, the injector's timing and the calibration are the next work. `signoff/pending` lists each item with its reason.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off; the last run's verdict was SIGNOFF OPEN (the clean-clone run of commit 8bf3691). The whole transistor loop on ilcm_logic locks at tt from an operating point with the straps of the stored calibration: the logic enables injection at 45.9 ns, issues one hold, starts tracking at 212.3 ns, and over the last 64 reference cycles the output is 6.75 ppm off 16 fref at 24.47 mW (bench loop). The logic's locked flag is still low at 520 ns, because it follows the slow gear. The logic calibrates the oscillator from cold against the model at tt, slow and fast with each corner's parameter set from bench model, whose band nearest 16 fref carries the measured tuning at every code, and the RTL, the model's copy of the sequencer and the C bring-up agree. Bench settle searches its code with the flop and reaches the slow gear in its first window at every corner (2.564 / 1.381 / 0.180 ppm off at tt / slow / fast), but it settles at codes 364 / 279 / 403, 9, 14 and 24 codes below the transistor chain's zero. The stored calibration is generated from the chain's own benches, which puts static_offset within its row at tt, slow and fast (3.96 / 4.52 / 7.78 ps); at slow the flop clock's lead at the stored code is -1.51 ps, outside its 1.0 ps row. The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is about 11.2 MHz in the band the oscillator runs in, the injection angle drifts in the ten-cycle runs at every corner, and at fast one side of the ten-cycle runs reads the slot next to the flop's zero. The capbank layout, the logic's flow and the circuit faults are not built yet, and the repairs of the tank, the injector's timing and the calibration are the next work. The whole `.ci/run` took 212.8 CPU minutes of user time, tests and faults included, and the benches' own figures add up to about 205, over the 200 that CI must stay within before the layout, flow and faults (listed, ci_cpu). `signoff/pending` lists each item with its reason.
 
 ## Using it
 

@@ -27,30 +27,30 @@ The analog core is `spice/core.sp` and the logic `rtl/ilcm_logic.sv`, which the 
 
 ## Results
 
-The rows of the specification from the clean-clone run of `.ci/run` of commit 3a93435 (2026-12-22), which ran `signoff run signoff/ilcm.toml` whole. Rows that are missed or not built are on `signoff/pending` with their reasons and attempts. Behavioural means bench settle's phase-domain oscillator and dividers, fitted in its own run at the corner, with the rest schematic.
+The rows of the specification from the clean-clone run of `.ci/run` of commit 8bf3691 (2026-12-24), which ran `signoff run signoff/ilcm.toml` whole and ended SIGNOFF OPEN. Rows that are missed or not built are on `signoff/pending` with their reasons and attempts. Behavioural means bench settle's phase-domain oscillator and dividers, fitted in its own run at the corner, with the rest schematic.
 
 | Row | Limit | tt | slow | fast | Source, run |
 |---|---|---|---|---|---|
-| range_low | at most 4.9 GHz | 4.592 GHz | 4.426 GHz | 4.796 GHz | schematic, bench osc |
-| range_high | at least 5.1 GHz | 5.432 GHz | 5.225 GHz | 5.657 GHz | schematic, bench osc |
-| band_overlap | at least 20% | 75.5% | 73.0% | 78.0% | schematic, bench osc |
-| static_offset | at most 10 ps | 4.84 ps | 5.22 ps | 7.71 ps | schematic, bench locked at the generated calibration, injection angle at the flop's zero; in the clean-clone run of commit 3a93435 |
+| range_low | at most 4.9 GHz | 4.566 GHz | 4.410 GHz | 4.748 GHz | schematic, bench osc |
+| range_high | at least 5.1 GHz | 5.390 GHz | 5.190 GHz | 5.594 GHz | schematic, bench osc |
+| band_overlap | at least 20% | 74.9% | 71.0% | 78.4% | schematic, bench osc |
+| static_offset | at most 10 ps | 3.96 ps | 4.52 ps | 7.78 ps | schematic, bench locked at the generated calibration, injection angle at the flop's zero |
 | flop_offset_mismatch | within 10 ps, mean plus or minus 3 sigma | -1.21 to 0.21 ps (mean -0.50 ps) | | | schematic, bench flop, 10 samples |
 | jitter | at most 1.5 ps, slow | | 0.049 ps (estimate) | | model, bench model (schematic bank) |
-| spur | at most -40 dBc | -31.8 dBc (missed) | -32.9 dBc (missed) | -33.2 dBc (missed) | schematic, bench locked at the generated calibration, the same runs |
+| spur | at most -40 dBc | -31.0 dBc (missed) | -32.3 dBc (missed) | -32.3 dBc (missed) | schematic, bench locked at the generated calibration |
 | soa | 0 | 1 (missed) | 0 | 7 (missed) | schematic, bench locked |
-| lock_range | 15 to 30.6 MHz | 21.26 MHz | 11.31 MHz (missed) | 18.46 MHz | model, bench model |
+| lock_range | 15 to 30.6 MHz | 21.07 MHz | 11.22 MHz (missed) | 18.45 MHz | model, bench model |
 | tracking_bandwidth | at most 100 kHz | 64.8 kHz | 66.1 kHz | 63.5 kHz | model, bench model |
-| cold_start | at most 20 us | 18.59 us | 16.56 us | 18.06 us | model, bench model (the clean-clone run of commit 980eb7a; 448 starts a corner over the grid, two references off it and 16 slots, none failed) |
-| ramp_rise | 0 cycles | 0 | 0 | 0 | model, bench model (the clean-clone run of commit 980eb7a) |
+| cold_start | at most 20 us | 18.26 us | 17.5 us | 18.84 us | model with the measured tuning of the band nearest 16 fref, bench model (448 starts a corner over the grid, two references off it and 16 slots, none failed) |
+| ramp_rise | 0 cycles | 0 | 0 | 0 | model, bench model |
 | ramp_fall | 0 cycles | 0 | 0 | 0 | model, bench model |
-| power | at most 25 mW | 24.24 mW | | | schematic, bench loop |
-| lock_typical | at most 20 ppm | 6.88 ppm | | | schematic with the RTL in d_cosim, bench loop |
-| lock_corners | at most 20 ppm | 3.333 ppm (slow gear at 1649 ns) | 1.540 ppm (1052 ns) | 0.128 ppm (1680 ns) | behavioural, bench settle from its predicted code |
+| power | at most 25 mW | 24.47 mW | | | schematic, bench loop |
+| lock_typical | at most 20 ppm | 6.75 ppm | | | schematic with the RTL in d_cosim, bench loop |
+| lock_corners | at most 20 ppm | 2.564 ppm (slow gear at 1073 ns) | 1.381 ppm (1052 ns) | 0.180 ppm (1092 ns) | behavioural, bench settle from its searched code |
 | lock_count | 0 | 0 | 0 | 0 | schematic, bench cycles |
-| lock_sign | 0 | 0 | 0 | 2 (missed) | schematic, bench cycles at the generated calibration, the same runs |
-| agreement | at most 20% | 11.97% | 2.25% | 2.96% | schematic against model, bench agree (slow at the generated calibration) |
-| logic_bench | 0 failed checks | 0 (87 cases, 1145 checks, 0 listed misses, the clean-clone run of commit 980eb7a) | | | RTL against the model, bench logic |
+| lock_sign | 0 | 0 | 0 | 3 (missed) | schematic, bench cycles at the generated calibration |
+| agreement | at most 20% | 7.68% | 6.20% | 9.20% | schematic against model, bench agree at the generated calibration |
+| logic_bench | 0 failed checks | 0 (87 cases, 0 listed misses) | | | RTL against the model, bench logic |
 | logic_reset | 0 unknown outputs | 0 (10 of 10 states) | | | RTL, bench reset |
 | bringup | 0 failed checks | 0 (7 cases) | | | C and RTL against the model, bench bringup |
 | setup_slack, hold_slack, route_violations | | not built | | | |
@@ -64,35 +64,35 @@ The block rows are the project's own, in `signoff/ilcm.toml`, for the figures th
 | Row | Limit | tt | slow | fast | Source, run |
 |---|---|---|---|---|---|
 | injection_current | at least 0.07 mA | 0.148 mA | 0.086 mA | 0.128 mA | schematic, bench model |
-| injection_lock_range | 15 to 22 MHz | 21.26 MHz | 11.31 MHz (missed) | 18.46 MHz | schematic, bench model |
-| dac_settling | at most 25.6 ns | 23.9 ns | 20.1 ns | 24.3 ns | schematic, bench model by hand in a clean clone of commit 419d043 (the redrawn DAC) |
-| dac_gain_ratio | at most 3 | 1.846 | 2.506 | 2.278 | schematic, bench model by hand in a clean clone of commit 419d043 |
-| dac_step_ratio | at most 2 | 1.203 | 1.477 | 1.299 | schematic, bench model by hand in a clean clone of commit 419d043 |
-| oscillator_swing | 0.2 to 0.4 V a side | 0.271 V | 0.307 V | 0.260 V | schematic, bench model |
-| replica_error | within 2 ps | +0.18 ps (trim 2) | -0.49 ps (trim 13) | -0.31 ps (trim 9) | schematic, bench model |
+| injection_lock_range | 15 to 22 MHz | 21.07 MHz | 11.22 MHz (missed) | 18.45 MHz | schematic, bench model |
+| dac_settling | at most 25.6 ns | 23.4 ns | 20.0 ns | 24.4 ns | schematic, bench model |
+| dac_gain_ratio | at most 3 | 1.846 | 2.506 | 2.278 | schematic, bench model, every code of the band nearest 16 fref |
+| dac_step_ratio | at most 2 | 1.203 | 1.477 | 1.299 | schematic, bench model, every code of the band nearest 16 fref |
+| oscillator_swing | 0.2 to 0.4 V a side | 0.272 V | 0.308 V | 0.258 V | schematic, bench model |
+| replica_error | within 2 ps | +0.17 ps (trim 2) | -0.49 ps (trim 13) | -0.31 ps (trim 9) | schematic, bench model |
 | hold_swallow, hold_error | 8 positions, within 2 ps | 8, 1.26 ps | 8, 1.35 ps | 8, 1.31 ps | schematic, bench hold (cml_div23 behind tank_buffer) |
-| flop_lead | within 1.0 ps | +1.72 ps (missed) | -0.68 ps | +2.88 ps (missed) | schematic, bench locked at the generated calibration, the same runs |
-| flop_slot | 0 | 0 | 0 | 0 | schematic, bench locked at the generated calibration, the same runs |
-| angle_drift | at most 2 ps | 4.56 ps (missed) | 7.23 ps (missed) | 1.36 ps | schematic, bench cycles at the generated calibration, the same runs |
-| logic_cases, bringup_cases, logic_reset_states | at least 49, 7, 10 | 49, 7, 10 | | | RTL, benches logic, bringup, reset |
+| flop_lead | within 1.0 ps | -0.48 ps | -1.51 ps (missed) | -0.24 ps | schematic, bench locked at the generated calibration |
+| flop_slot | 0 | 0 | 0 | 0 | schematic, bench locked at the generated calibration |
+| angle_drift | at most 2 ps | 4.42 ps (missed) | 13.31 ps (missed) | 2.61 ps (missed) | schematic, bench cycles at the generated calibration |
+| logic_cases, bringup_cases, logic_reset_states | at least 55, 7, 10 | 87, 7, 10 | | | RTL, benches logic, bringup, reset |
 
 Other figures of the same runs:
 
 | Figure | tt | slow | fast | Source, run |
 |---|---|---|---|---|
-| replica error at trim 8 | +6.82 ps | -8.55 ps | -1.16 ps | schematic, bench model |
+| replica error at trim 8 | +6.81 ps | -8.56 ps | -1.17 ps | schematic, bench model |
 | divider delay, tank_p trough to div_i | 412.9 ps | 537.7 ps | 315.0 ps | schematic, bench model |
-| tank Rp (differential), Q, from .ac | 268.7 Ohm, 8.61 | 283.5 Ohm, 8.91 | 263.5 Ohm, 8.62 | schematic, bench model |
-| drift at the band nearest 16 fref | -0.112 MHz/K | -0.143 MHz/K | -0.101 MHz/K | schematic, bench model |
-| oscillator phase noise at 1 MHz, free running | | -114.4 dBc/Hz | | schematic, bench model (ISF and .noise, slow only) |
+| tank Rp (differential), Q, from .ac | 265.6 Ohm, 8.55 | 279.9 Ohm, 8.82 | 259.2 Ohm, 8.54 | schematic, bench model |
+| drift at the band nearest 16 fref | -0.299 MHz/K | -0.379 MHz/K | -0.221 MHz/K | schematic, bench model |
+| oscillator phase noise at 1 MHz, free running | | -114.6 dBc/Hz | | schematic, bench model (ISF and .noise, slow only) |
 | reference buffer timing noise a rising edge | | 121 fs | | schematic, bench model (.noise along the edge, slow only) |
-| fref/4 spurs at clk_out | -38.7 dBc | -45.6 dBc | -41.1 dBc | schematic, bench locked |
-| flop clock's lead on div_i, start slot, holds | +1.72 ps, -1, 1 | -0.68 ps, -1, 1 | +2.88 ps, -1, 1 | schematic, bench locked at the generated calibration, in the clean-clone run of commit 3a93435 |
-| span of the varactors over the band step, least | 3.35 | 3.06 | 3.69 | schematic, bench osc |
-| settling run: tracking start, holds, code fitted, predicted and at the end, trim found, last 64 cycles off 16 fref | 228.4 ns, 1, 487, 467, 475, 2, 3.333 ppm | 224.0 ns, 1, 374, 361, 364, 13, 1.540 ppm | 229.8 ns, 1, 610, 573, 569, 7, 0.128 ppm | behavioural, bench settle in the clean-clone run of commit 3a93435 (bias lines from the whole chain's operating point, div_i with the transistor divider's rise) |
-| settling run: flop clock's lead on div_i over the last 64 reference cycles, slow gear at | +1.14 ps, 1649 ns | -0.35 ps, 1052 ns | +2.72 ps, 1680 ns | behavioural, the same runs |
-| settling run: amplitude-to-frequency slope used (solved on the transistor lock) | -179.1 MHz/V | -85.9 MHz/V | -224.8 MHz/V | schematic oscillator and injector lock inside bench settle, the same runs |
-| loop: inj_en, tracking start, holds, code, flop clock against the divided edge, settling after tracking starts | 45.9 ns, 212.3 ns, 1, 479 to 479, +0.54 ps, 105.8 ns (the window began before the phase had settled to 3 ps) | | | schematic, bench loop |
+| fref/4 spurs at clk_out | -37.6 dBc | -33.9 dBc | -39.6 dBc | schematic, bench locked |
+| flop clock's lead on div_i, start slot, holds | -0.48 ps, -1, 1 | -1.51 ps, -1, 1 | -0.24 ps, -1, 1 | schematic, bench locked at the generated calibration |
+| span of the varactors over the band step, least | 3.41 | 3.03 | 3.88 | schematic, bench osc |
+| settling run: tracking start, holds, code fitted, searched and at the end, trim found, last 64 cycles off 16 fref | 228.4 ns, 1, 401, 363, 364, 0, 2.564 ppm | 224.0 ns, 1, 299, 280, 279, 12, 1.381 ppm | 229.8 ns, 1, 458, 402, 403, 3, 0.180 ppm | behavioural, bench settle |
+| settling run: flop clock's lead on div_i over the last 64 reference cycles, slow gear at | +1.19 ps, 1073 ns | +0.75 ps, 1052 ns | +1.71 ps, 1092 ns | behavioural, the same runs |
+| settling run: amplitude-to-frequency slope used (solved on the transistor lock) | -231.2 MHz/V | -190.9 MHz/V | -262.3 MHz/V | schematic oscillator and injector lock inside bench settle, the same runs |
+| loop: inj_en, tracking start, holds, code, flop clock against the divided edge, settling after tracking starts | 45.9 ns, 212.3 ns, 1, 373 to 371, -2.81 ps, 29.1 ns | | | schematic, bench loop |
 
 Figures of the make targets, run by hand on the committed netlists:
 
@@ -147,23 +147,23 @@ The whole set took 147.6 CPU minutes on one core.
 
 ## Runs
 
-CPU time is that of one corner of a bench, from the bench's own `cpu_minutes` (the children's user and system time), in the clean-clone run of `.ci/run` of commit 3a93435 on 8 cores, where signoff ran the benches side by side, one a core, and every bench ran its own ngspice runs one after another. The share is the plan's for that bench, and each bench's `minutes` in `signoff/ilcm.toml` is at most twice it. The whole `.ci/run` took 28.9 minutes of wall time and 154.0 CPU minutes of user time (1.0 of system time on top).
+CPU time is that of one corner of a bench, from the bench's own `cpu_minutes` (the children's user and system time), in the clean-clone run of `.ci/run` of commit 8bf3691 on 8 cores, where signoff ran the benches side by side, one a core, and every bench ran its own ngspice runs one after another. The share is the plan's for that bench, and each bench's `minutes` in `signoff/ilcm.toml` is at most twice it. The whole `.ci/run` took 43.9 minutes of wall time and 212.8 CPU minutes of user time (1.2 of system time on top); for its last 8 minutes four runs of `make loop_corners` shared the machine.
 
 | Bench | What it does | tt | slow | fast | Share a corner |
 |---|---|---|---|---|---|
-| osc | 16 runs of 6 ns from a kick: every band at its DAC ends | 1.73 | 1.75 | 1.99 | 5 |
-| hold | cml_div23 behind tank_buffer, 8 holds an eighth of an input cycle apart in one run | 0.60 | 0.55 | 0.68 | 1 |
+| osc | 16 runs of 6 ns from a kick: every band at its DAC ends | 2.98 | 2.98 | 3.62 | 5 |
+| hold | cml_div23 behind tank_buffer, 8 holds an eighth of an input cycle apart in one run | 0.66 | 0.64 | 0.78 | 1 |
 | flop | one transient a mismatch sample, 10 samples | not printed (a deck bench prints no CPU time) | | | 5 in all |
-| model | bands, drift, tank, injector, replica from an operating point, DAC; ISF and .noise at slow; then the model | 6.43 | 7.53 | 6.42 | 8, 10 at slow |
-| agree | tank and injector for the model, then the whole chain from an operating point with a reference step at cycle 7 | 4.65 | 4.70 | 5.69 | 7 |
-| locked | whole chain from an operating point at the stored calibration, 16 reference cycles of window | 3.4 | 3.3 | 4.3 | 7 |
-| cycles | two runs of ten reference cycles either side of the stored code | 5.0 | 4.8 | 6.4 | 9 |
-| settle | oscillator and tank runs, a transistor oscillator-plus-injector lock, bias lines from the whole chain's operating point, divider and lock runs, two lead decks for the predicted code, then the settling run to its slow gear and 64-cycle window | 19.20 | 14.34 | 20.40 | 16 aimed, 32 at most |
-| loop | whole chain with ilcm_logic's warm start from an operating point, 520 ns | 26.4 | | | 40 |
-| reset, logic, bringup | Icarus, cocotb against the model | 0.05, 0.85, not printed | | | 5 in all |
-| whole `.ci/run` | | 154.0, user time | | | near 225 with the flow, the layout and the faults |
+| model | bands, the band nearest 16 fref at 9 codes and its segment deck, drift, tank, injector, replica from an operating point, DAC; ISF and .noise at slow; then the model | 9.20 | 10.92 | 10.22 | 8, 10 at slow |
+| agree | tank and injector for the model, then the whole chain from an operating point with a reference step at cycle 7 | 6.21 | 6.52 | 7.65 | 7 |
+| locked | whole chain from an operating point at the stored calibration, 16 reference cycles of window | 6.5 | 6.1 | 8.2 | 7 |
+| cycles | two runs of ten reference cycles either side of the stored code | 7.7 | 8.7 | 9.4 | 9 |
+| settle | oscillator, tank and segment runs, a transistor oscillator-plus-injector lock, bias lines from the whole chain's operating point, divider and lock runs, a search run for the code, then the settling run to its slow gear and 64-cycle window | 19.01 | 17.42 | 21.13 | 16 aimed, 32 at most |
+| loop | whole chain with ilcm_logic's warm start from an operating point, 520 ns | 38.2 | | | 40 |
+| reset, logic, bringup | Icarus, cocotb against the model | 0.10, not printed, not printed | | | 5 in all |
+| whole `.ci/run` | | 212.8, user time | | | near 225 with the flow, the layout and the faults |
 
-The benches' own figures add up to about 151 CPU minutes, nearly all of the run's user time. The longest single run is bench loop (26.4 minutes). One bench's time moves by 20% or more from run to run on this machine (the same decks took 161.2 CPU minutes of user time in the clean-clone run of commit 6feaa6b and 178.9 in that of commit 97557c3). The clean-clone runs of commits 31b17bd and 199c882, whose decks give the same figures, took 172.0 and 187.2 CPU minutes of user time (32.1 and 33.6 minutes of wall time), with bench settle at 20.2 to 22.7 CPU minutes at tt and fast; 187.2 leaves 13 under the 200 that CI must stay within. The clean-clone run of commit 980eb7a (the calibration's new alignment and centring) took 158.6 CPU minutes of user time and 30.9 minutes of wall time, with bench model at 6.46 / 7.66 / 6.43, bench settle at 21.19 / 14.31 / 20.62 and bench loop at 26.6 CPU minutes. Bench settle now runs to its slow gear and window at every corner and takes 53.9 CPU minutes over its three corners against the 48 of its aim, 5.9 over; the shares that other benches leave unused pay for it: loop 13.6, osc 9.5, agree 6.0, locked 10.0, cycles 10.8, model 5.6 and hold 1.2 under theirs. About 6 CPU minutes a corner of bench settle go to its fits and lead decks, and its predicted code misses its own equilibrium by 3 to 8 codes (listed, settle_cpu).
+The benches' printed figures add up to about 205 CPU minutes, over the 200 that CI must stay within before the layout, flow and faults (listed, ci_cpu). Against the clean-clone run of commit 980eb7a (158.6 CPU minutes), the loop took 38.2 against 26.6, bench osc 3.0 to 3.6 a corner against 1.7 to 2.0, and bench settle 57.6 over its three corners against 56.1, with its new segment deck; one oscillator run on the redrawn capbank took about 35% longer than on the earlier one, by hand. Bench model's DAC step deck runs at 100 ps steps and its injector part leaves out the leak run, which the model does not take; before those two cuts it ran past its 20-minute time-out at tt and slow in a CI run. One bench's time moves by 20% or more from run to run on this machine, and more with the machine's load.
 
 ## Power at typical
 
@@ -176,7 +176,7 @@ The loop figure is the whole transistor loop in lock, both supplies, from bench 
 | replica | 3.4 | `make replica`, tt (vdd only) |
 | output_buffer into 50 fF | 2.6 | `make output_buffer`, tt |
 | injector and ref_buffer | 1.1 | `make injector`, tt |
-| whole loop in lock | 24.24 | bench loop, tt, clean-clone run of commit 3a93435 |
+| whole loop in lock | 24.47 | bench loop, tt, clean-clone run of commit 8bf3691 |
 | plan | 21.8 | against 25 |
 
 ## Known shortfalls
@@ -184,10 +184,10 @@ The loop figure is the whole transistor loop in lock, both supplies, from bench 
 Each of these is on `signoff/pending`, with its attempts.
 
 - The reference spur is about -32 dBc at every corner against -40. The tank's frequency against amplitude, the pulse's tails and the output chain set it, and none is mended yet.
-- At slow the lock range in the band nearest 16 fref is 11.3 MHz, under 15, because the injector's pulse width and spacing follow gate delay. The model's cold start and rising ramp fail there, and the worst cold start at tt takes 20.03 us against 20, most of it in the centring step's edge search.
-- The settling run's zero lies 4 and 10 codes below the transistor chain's at tt and slow (475 against 479, 364 against 374), and the cause is not found. The stored calibration comes from the chain's own benches. flop_lead misses at tt, where one code moves the lead 2.8 ps, and at fast, where the lead turns back on the DAC's flat stretch and the generator kept the stored code.
-- The injection angle still drifts by 4.6 and 7.2 ps over ten reference cycles at tt and slow, and the flop's decision is of the wrong sign twice at fast, where the angle moves only about 0.03 ps a code.
+- At slow the lock range in the band nearest 16 fref is 11.2 MHz, under 15, because the injector's pulse width and spacing follow gate delay.
+- The settling run's zero lies 9, 14 and 24 codes below the transistor chain's at tt, slow and fast (364 against 373, 279 against 293, 403 against 427), and the cause is not found. The stored calibration comes from the chain's own benches. flop_lead misses at slow (-1.51 ps), where one code moves the lead about 0.72 ps and the lead is not straight in the code.
+- The injection angle still drifts by 4.4, 13.3 and 2.6 ps over ten reference cycles at tt, slow and fast, and the flop's decision is of the wrong sign three times at fast, where one side of the ten-cycle runs reads the slot next to the flop's zero.
 - Seven MOS devices pass a model card's limit at fast by up to 33 mV, and one in cml_div23 at tt.
-- Bench settle takes 15 to 22 CPU minutes a corner against the 16 aimed, because its predicted code misses its own equilibrium by 3 to 8 codes.
+- Bench settle takes 17 to 21 CPU minutes a corner against the 16 aimed, and the whole CI about 205 CPU minutes of benches against 200.
 - The replica's trim does not reach zero at the crossings, and four block benches failed at one crossing each in the last crossing runs (the output buffer at slow_cold, the divider chain's hold at passives_slow, the injector bench at both ss crossings).
 - The bank switches' on-resistance limits the lossiest band's start-up gain to about 1.24 at slow against 2; every band starts in bench osc at tt, slow and fast.

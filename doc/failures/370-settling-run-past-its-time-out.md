@@ -22,3 +22,5 @@ Runs of `benches/settle.py --runs settle_final` at each corner on the netlists i
 | fast | 402 | 403 | 1091.8 ns | 1310.6 ns | 0.180 | 14.53 | 24.30 | 38.83 |
 
 Every corner now reaches the slow gear in the first window, but no corner comes under 24 CPU minutes. The settling run itself cannot be much shorter than 1260 to 1310 ns (tracking starts 228 ns in, the window takes 64 decisions of four reference periods, and the run stops 67 reference cycles after the gear), and it cost 1.0 to 1.1 CPU s a simulated ns under this load, against 0.7 to 0.8 with the load near 5. With that load the fits at tt took about 9.3 CPU minutes (each part timed on its own in the work runs, not in one bench run), so we estimate about 25 minutes for tt there.
+
+A later CI run on the redrawn DAC and capbank stopped bench settle at tt again, and bench model at tt and slow, both past their time-outs on a machine that ran the benches side by side. Bench model's DAC step deck now runs at 100 ps steps (settling within 0.13 ns of the 20 ps steps at slow, by hand) and its injector part leaves out the leak run, which the model does not take. In the clean-clone run of commit 8bf3691, with 8 benches at once on 8 cores, bench settle took 19.01 / 17.42 / 21.13 CPU minutes at tt / slow / fast (fits 6.5 to 8, settling run 14.6 to 15.1) and bench model 9.20 / 10.92 / 10.22, all within their time-outs; bench settle is still over its aim (settle_cpu).
