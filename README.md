@@ -72,7 +72,16 @@ Every code of the varactor DAC moves the free-running frequency the same way wit
 | tuning span of the band | 298.10 MHz | 295.25 MHz | 286.10 MHz |
 | largest misfit of the composed tuning at a run code | 3.85 MHz | 3.94 MHz | 4.52 MHz |
 
-The whole transistor loop with ilcm_logic, warm-started from the stored calibration at slow and fast, is run by `make loop_corners`; its recorded result is in the section on the loop at the corners below.
+### The loop at the corners
+
+`make loop_corners` runs the whole transistor loop with ilcm_logic in d_cosim, warm-started from the stored calibration, until LOCKED (then 64 reference cycles more) or CAL_FAIL or 3000 ns, at slow and fast, with the reference's first edge at 1 ns and one output period later. The tank is judged from its zero crossings against 16 fref. It ran by hand in a clean clone of commit 8bf3691, four runs at once on 8 cores (2026-12-24). At slow the loop locks from both phases. At fast the two runs had not ended after 158 CPU minutes each (roughly 2500 ns at slow's 3.8 CPU s a simulated ns, an estimate), so whether the loop locks at fast on transistors is not shown (listed, loop_corners).
+
+| Corner, phase | Outcome | locked rose | holds | code start, end (least to largest on the way) | tank off 16 fref, wander | CPU minutes |
+|---|---|---|---|---|---|---|
+| slow, 0 | LOCKED | 1664.4 ns | 2 | 293, 289 (288 to 319) | -2.30 ppm, 6.51 ps | 117.4 |
+| slow, 1 | LOCKED | 1727.3 ns | 3 | 293, 289 (288 to 319) | -2.30 ppm, 6.51 ps | 122.1 |
+| fast, 0 | not finished: stopped by hand after 158 CPU minutes with neither LOCKED, CAL_FAIL nor the 3000 ns limit reached | | | | | 158 |
+| fast, 1 | not finished, as fast 0 | | | | | 158 |
 
 ### How the whole-chain figures are measured
 
@@ -86,7 +95,7 @@ static_offset is the injection angle at the flop's zero, taken as the row define
 
 ## Status
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off; the last run's verdict was SIGNOFF OPEN (the clean-clone run of commit 8bf3691). The whole transistor loop on ilcm_logic locks at tt from an operating point with the straps of the stored calibration: the logic enables injection at 45.9 ns, issues one hold, starts tracking at 212.3 ns, and over the last 64 reference cycles the output is 6.75 ppm off 16 fref at 24.47 mW (bench loop). The logic's locked flag is still low at 520 ns, because it follows the slow gear. The logic calibrates the oscillator from cold against the model at tt, slow and fast with each corner's parameter set from bench model, whose band nearest 16 fref carries the measured tuning at every code, and the RTL, the model's copy of the sequencer and the C bring-up agree. Bench settle searches its code with the flop and reaches the slow gear in its first window at every corner (2.564 / 1.381 / 0.180 ppm off at tt / slow / fast), but it settles at codes 364 / 279 / 403, 9, 14 and 24 codes below the transistor chain's zero. The stored calibration is generated from the chain's own benches, which puts static_offset within its row at tt, slow and fast (3.96 / 4.52 / 7.78 ps); at slow the flop clock's lead at the stored code is -1.51 ps, outside its 1.0 ps row. The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is about 11.2 MHz in the band the oscillator runs in, the injection angle drifts in the ten-cycle runs at every corner, and at fast one side of the ten-cycle runs reads the slot next to the flop's zero. The capbank layout, the logic's flow and the circuit faults are not built yet, and the repairs of the tank, the injector's timing and the calibration are the next work. The whole `.ci/run` took 212.8 CPU minutes of user time, tests and faults included, and the benches' own figures add up to about 205, over the 200 that CI must stay within before the layout, flow and faults (listed, ci_cpu). `signoff/pending` lists each item with its reason.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off; the last run's verdict was SIGNOFF OPEN (the clean-clone run of commit 8bf3691). The whole transistor loop on ilcm_logic locks at tt from an operating point with the straps of the stored calibration: the logic enables injection at 45.9 ns, issues one hold, starts tracking at 212.3 ns, and over the last 64 reference cycles the output is 6.75 ppm off 16 fref at 24.47 mW (bench loop). The logic's locked flag is still low at 520 ns, because it follows the slow gear. The logic calibrates the oscillator from cold against the model at tt, slow and fast with each corner's parameter set from bench model, whose band nearest 16 fref carries the measured tuning at every code, and the RTL, the model's copy of the sequencer and the C bring-up agree. Bench settle searches its code with the flop and reaches the slow gear in its first window at every corner (2.564 / 1.381 / 0.180 ppm off at tt / slow / fast), but it settles at codes 364 / 279 / 403, 9, 14 and 24 codes below the transistor chain's zero. The stored calibration is generated from the chain's own benches, which puts static_offset within its row at tt, slow and fast (3.96 / 4.52 / 7.78 ps); at slow the flop clock's lead at the stored code is -1.51 ps, outside its 1.0 ps row. Warm-started from the stored calibration, the whole transistor loop with the logic reaches LOCKED at slow from two reference phases one output period apart (make loop_corners, by hand); its two runs at fast were stopped unfinished (section on the loop at the corners). The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is about 11.2 MHz in the band the oscillator runs in, the injection angle drifts in the ten-cycle runs at every corner, and at fast one side of the ten-cycle runs reads the slot next to the flop's zero. The capbank layout, the logic's flow and the circuit faults are not built yet, and the repairs of the tank, the injector's timing and the calibration are the next work. The whole `.ci/run` took 212.8 CPU minutes of user time, tests and faults included, and the benches' own figures add up to about 205, over the 200 that CI must stay within before the layout, flow and faults (listed, ci_cpu). `signoff/pending` lists each item with its reason.
 
 ## Using it
 

@@ -7,3 +7,5 @@ The cause was the tuning element. Each ctrl line drove its varactor gates throug
 On that netlist make loop_corners, which runs the same loop until LOCKED or CAL_FAIL, reached LOCKED at slow from both of its reference phases (at 1099.7 and 1162.6 ns, after 2 and 3 holds, with the code moving between 335 and 502 on the way), and its two fast runs were stopped unfinished. None of the benches in CI saw the fault. The settling run turned the 16 gate voltages linearly into an equivalent code, and the model interpolated its band tables between a few codes.
 
 Fix: the varactors' sources and drains are now the ctrl line, and their gates are coupled to the tank through their own cap_cmim and biased from fixed levels (0.34 and 0.64 vdd_logic, staggered so that the sum of the two C(V) curves is nearly straight). Every line swings only from gnd to 0.45 vdd_logic, the fine string spans exactly one coarse line's swing, and a higher code pulls lines lower. Bench model now composes the frequency at every code from one line's measured large-signal capacitance and the DAC's static levels, and holds the gain ratio and the largest step in rows. The settling run takes the same curve through each line's level.
+
+On the redrawn netlists (commit 8bf3691, by hand, four runs at once) make loop_corners reached LOCKED at slow from both reference phases, at 1664.4 and 1727.3 ns after 2 and 3 holds, with the code moving between 288 and 319 and the tank 2.30 ppm off 16 fref; each run took about 120 CPU minutes. The two fast runs had reached neither LOCKED nor CAL_FAIL after 158 CPU minutes each and were stopped unfinished.
