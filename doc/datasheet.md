@@ -147,7 +147,7 @@ The whole set took 147.6 CPU minutes on one core.
 
 ## Runs
 
-CPU time is that of one corner of a bench, from the bench's own `cpu_minutes` (the children's user and system time), in the clean-clone run of `.ci/run` of commit 8bf3691 on 8 cores, where signoff ran the benches side by side, one a core, and every bench ran its own ngspice runs one after another. The share is the plan's for that bench, and each bench's `minutes` in `signoff/ilcm.toml` is at most twice it. The whole `.ci/run` took 43.9 minutes of wall time and 212.8 CPU minutes of user time (1.2 of system time on top); for its last 8 minutes four runs of `make loop_corners` shared the machine.
+CPU time is that of one corner of a bench, from the bench's own `cpu_minutes` (the children's user and system time), in the clean-clone run of `.ci/run` of commit 8bf3691 on 8 cores, where signoff ran the benches side by side, one a core, and every bench ran its own ngspice runs one after another. The share is the plan's for that bench, and each bench's `minutes` in `signoff/ilcm.toml` is at most twice it. The whole `.ci/run` took 43.9 minutes of wall time and 212.8 CPU minutes of user time (1.2 of system time on top); for its last 14 minutes four runs of `make loop_corners` shared the machine.
 
 | Bench | What it does | tt | slow | fast | Share a corner |
 |---|---|---|---|---|---|
