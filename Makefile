@@ -3,7 +3,7 @@ export PDK_ROOT := /opt/pdk
 export PDK := ihp-sg13g2
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-BENCHES := osc loop divider hold replica injector output_buffer logic_cosim dac locked cycles model reset logic bringup
+BENCHES := osc loop divider hold replica injector output_buffer logic_cosim dac locked cycles drift model reset logic bringup
 RTL := $(addprefix rtl/,track_filter.sv freq_counter.sv band_search.sv lock_detect.sv ref_monitor.sv registers.sv sequencer.sv ilcm_logic.sv)
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -34,6 +34,8 @@ $(BENCHES): all
 
 flop: all
 	$(PYTHON) benches/flop_local.py
+
+# drift at another temperature: ILCM_TEMP=125 make drift (typical by default)
 
 # agreement and settling runs of the model bench
 agree settle: all

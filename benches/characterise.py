@@ -31,6 +31,10 @@ HOME_CODE = 512
 REFERENCE_RANGE_HZ = (306.25e6, 318.75e6)
 CURVE_CODES = (0, 256, 512, 768, 1023)
 DRIFT_TEMPS = (-40.0, 125.0)
+# The replica's error at trim 8 at each of these besides the corner's own. bench replica finds no
+# operating point at ss below 125 C or at ff 125 C; such a run is recorded as failed, and the fit
+# takes the temperatures that ran.
+REPLICA_DRIFT_TEMPS = (-40.0, 27.0, 125.0)
 COIL_DIFF_H = 1.0e-9
 # the model wants only frequencies, so its oscillator runs start near the swing and stay short;
 # bench osc holds the start-up check of every band
@@ -101,10 +105,15 @@ def corner_header(corner, temperature):
     return text if text.endswith("\n") else text + "\n"
 
 
-def bench_figures(corner, script, folder, names):
-    """Run another block bench at this corner in its own folder and read the figures it prints."""
+def bench_figures(corner, script, folder, names, header=None):
+    """Run another block bench at this corner in its own folder and read the figures it prints.
+
+    header, where given, replaces the corner's model lines (another temperature)."""
     folder.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    if header is not None:
+        (folder / "header.sp").write_text(header)
+        env["SIGNOFF_HEADER"] = str(folder / "header.sp")
     if "SIGNOFF_CORNER" not in env:
         env["ILCM_CORNER"] = corner.name
     name, *arguments = script.split()
@@ -536,6 +545,12 @@ def characterise(corner, folder, parts=PARTS, points=(), home=None, workers=1):
             if part in parts or (part == "replica" and "divider" in parts):
                 script, names = BENCH_FIGURES[part]
                 benches[part] = runner.submit(part, bench_figures, corner, script, folder / part, names)
+        replica_drift = {}
+        if "replica" in parts:
+            for temperature in (value for value in REPLICA_DRIFT_TEMPS if value != corner.temp):
+                replica_drift[temperature] = runner.submit(
+                    "replica", bench_figures, corner, "replica.py --full", folder / f"replica_t{temperature:g}",
+                    ["replica_error_untrimmed_ps"], corner_header(corner, temperature))
 
         needs_home = any(part in parts for part in ("drift", "tank", "isf", "noise"))
         codes = (HOME_CODE,) if "bands" in parts or (needs_home and home is None) else ()
@@ -673,6 +688,17 @@ def characterise(corner, folder, parts=PARTS, points=(), home=None, workers=1):
                                       "error_by_trim_ps": [replica[f"replica_error_code{code}_ps"] for code in trims],
                                       "trim_code": replica.get("trim_code"),
                                       "untrimmed_error_ps": replica.get("replica_error_untrimmed_ps")}
+            if replica and "replica" in parts:
+                temps, errors, failed = [corner.temp], [replica["replica_error_untrimmed_ps"]], {}
+                for temperature, run in replica_drift.items():
+                    try:
+                        errors.append(run.result()["replica_error_untrimmed_ps"])
+                        temps.append(temperature)
+                    except FAILURES as error:
+                        failed[f"{temperature:g}"] = str(error)
+                order = np.argsort(temps)
+                figures["replica_drift"] = {"trim": 8, "temps_c": [float(temps[k]) for k in order],
+                                            "error_ps": [float(errors[k]) for k in order], "failed": failed}
             elif "divider" in parts and "replica" not in parts:
                 failures.setdefault("divider", failures.pop("replica", "replica run failed"))
         if "dac" in parts:

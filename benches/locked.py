@@ -235,7 +235,9 @@ def sink_vectors(sinks):
 
 
 def nodeset_line(corner):
-    guide = NODESETS.get(corner_key(corner), {})
+    # solved at the corner's own temperature; at tt -40 C they stopped the operating point
+    key = corner_key(corner)
+    guide = NODESETS.get(key, {}) if corner.temp == ngrun.CORNERS[key].temp else {}
     return ".nodeset " + " ".join(f"v(xcore.{node})={value}" for node, value in guide.items()) + "\n" if guide else ""
 
 

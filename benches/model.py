@@ -8,6 +8,8 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ngrun  # noqa: E402
@@ -38,6 +40,11 @@ def parameters(corner, figures):
 
     replica = figures["replica"]
     errors = replica["error_by_trim_ps"] if len(replica["trims"]) == TRIMS else [replica["error_ps"]] * TRIMS
+    replica_drift = [0.0, 0.0]
+    if len(figures.get("replica_drift", {}).get("temps_c", ())) >= 2:
+        shifted = np.array(figures["replica_drift"]["temps_c"]) - corner.temp
+        errors_s = np.array(figures["replica_drift"]["error_ps"]) * 1e-12
+        replica_drift = np.polyfit(shifted, errors_s, 2)[:2] if shifted.size > 2 else [0.0, np.polyfit(shifted, errors_s, 1)[0]]
     tank = figures["tank"]
     slope = figures.get("slope", {}).get("amplitude_slope_mhz")
     if "isf" in figures and "noise" in figures:
@@ -64,6 +71,8 @@ def parameters(corner, figures):
         q=tank["q"],
         divider_delay_s=figures["divider"]["delay_ps"] * 1e-12,
         replica_error_s=[error * 1e-12 for error in errors],
+        replica_drift_s_per_k=float(replica_drift[1]),
+        replica_drift_s_per_k2=float(replica_drift[0]),
         flop_offset_s=0.0,
         dac_settle_s=figures["dac"]["gate_settle_ns"] * 1e-9,
         reference_flicker_corner_hz=0.0,
@@ -110,6 +119,13 @@ def block_figures(figures):
             lines.append(f"replica_error_untrimmed_ps = {replica['untrimmed_error_ps']:.2f}")
         if replica.get("trim_code") is not None:
             lines.append(f"replica_trim_code = {replica['trim_code']:g}")
+    if "replica_drift" in figures:
+        drift = figures["replica_drift"]
+        for temperature, error in zip(drift["temps_c"], drift["error_ps"]):
+            lines.append(f"replica_error_t{temperature:g}_ps = {error:.2f}".replace("t-", "t_minus_"))
+        for temperature, reason in drift["failed"].items():
+            lines.append(f"# replica at {temperature} C failed: {reason.split('SimulationError: ')[-1]}")
+        lines.append(f"replica_drift_temps = {len(drift['temps_c'])}")
     if "dac" in figures:
         lines += [f"dac_settle_ns = {figures['dac']['settle_ns']:.3f}",
                   f"dac_gate_settle_ns = {figures['dac']['gate_settle_ns']:.3f}"]

@@ -1,5 +1,6 @@
 """ngspice runs for the ilcm benches, under signoff or by hand."""
 
+import dataclasses
 import datetime
 import os
 import re
@@ -45,7 +46,11 @@ CORNERS = {
 def corner_from_env(default="tt"):
     """The corner signoff gives through SIGNOFF_*, or a named one for runs by hand."""
     if "SIGNOFF_CORNER" not in os.environ:
-        return CORNERS[os.environ.get("ILCM_CORNER", default)]
+        corner = CORNERS[os.environ.get("ILCM_CORNER", default)]
+        # ILCM_TEMP runs the corner at another temperature (make drift)
+        if "ILCM_TEMP" in os.environ:
+            corner = dataclasses.replace(corner, temp=float(os.environ["ILCM_TEMP"]))
+        return corner
     env = os.environ
     return Corner(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], float(env["SIGNOFF_VDD"]),
                   float(env["SIGNOFF_VDD_LOGIC"]), float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_FREF"]),
@@ -87,7 +92,9 @@ def cell_netlist(name):
 def work_dir(bench):
     if "SIGNOFF_DIR" in os.environ:
         return Path(os.environ["SIGNOFF_DIR"])
-    folder = ROOT / "build/runs" / bench / corner_from_env().name
+    corner = corner_from_env()
+    name = f"{corner.name}_t{corner.temp:g}" if "ILCM_TEMP" in os.environ else corner.name
+    folder = ROOT / "build/runs" / bench / name
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 

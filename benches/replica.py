@@ -249,21 +249,25 @@ def main():
     period = 1 / corner.fref
     half = corner.vdd_logic / 2
     folder = ngrun.work_dir("replica")
+    # --full: the run at code 8 alone, for the error at another temperature
+    full_only = "--full" in sys.argv[1:]
 
     # every trim code, two reference periods each
-    starts, length = code_windows(corner)
-    names = code_vector_names()
-    code_log = ngrun.run(code_deck(corner, starts[-1] + length, names), folder, "codes")
-    codes = ngrun.read_columns(folder / "codes.txt", names)
-    soa = transient_soa(code_log)
-    centres = crossings(codes["time"], codes["pulse_centre"], half, "rise")
-    try:
-        node, kind = CODE_STAGE
-        delays = window_delays(centres, stage_events(codes, node, kind, corner, 0.0), starts + period, period)
-    except MeasureError as failure:
-        print(f"# code run: {failure}")
-        print(f"soa_violations = {len(soa)}")
-        return 1
+    soa = set()
+    if not full_only:
+        starts, length = code_windows(corner)
+        names = code_vector_names()
+        code_log = ngrun.run(code_deck(corner, starts[-1] + length, names), folder, "codes")
+        codes = ngrun.read_columns(folder / "codes.txt", names)
+        soa = transient_soa(code_log)
+        centres = crossings(codes["time"], codes["pulse_centre"], half, "rise")
+        try:
+            node, kind = CODE_STAGE
+            delays = window_delays(centres, stage_events(codes, node, kind, corner, 0.0), starts + period, period)
+        except MeasureError as failure:
+            print(f"# code run: {failure}")
+            print(f"soa_violations = {len(soa)}")
+            return 1
 
     # tank at 16 fref, divider, injector and replica at code 8
     tstop = FULL_PERIODS * period
@@ -316,6 +320,10 @@ def main():
         print(f"soa_violations = {len(soa)}")
         return 1
     print(f"replica_vdd_ma = {np.mean(wave['i(vrep)'][t >= since]) * 1e3:.3f}")
+    if full_only:
+        print(f"replica_error_untrimmed_ps = {error * 1e12:.2f}")
+        print(f"soa_violations = {len(soa)}")
+        return 0
 
     # the code run gives each code's delay against code 8, read at r3 ahead of the converter copy's
     # coupling; the full run, with the flop's d input on div_i as in lock, gives code 8 itself

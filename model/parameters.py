@@ -158,6 +158,9 @@ class Parameters:
     amplitude_slope_hz: float = None
     # None where the run composed no tuning: the band table is interpolated in code instead
     tuning: Tuning = None
+    # replica error against temperature, about temperature_c, the same at every trim code
+    replica_drift_s_per_k: float = 0.0
+    replica_drift_s_per_k2: float = 0.0
 
     def __post_init__(self):
         if isinstance(self.tuning, dict):
@@ -216,6 +219,10 @@ class Parameters:
     def drift_hz(self, temperature_c):
         delta = temperature_c - self.temperature_c
         return self.drift_hz_per_k * delta + self.drift_hz_per_k2 * delta * delta
+
+    def replica_drift_s(self, temperature_c):
+        delta = temperature_c - self.temperature_c
+        return self.replica_drift_s_per_k * delta + self.replica_drift_s_per_k2 * delta * delta
 
     def frequency_table(self):
         """Every band's 1024 codes at the corner temperature, as plain lists."""
@@ -295,8 +302,10 @@ class Parameters:
         if not isinstance(data, dict):
             raise ValueError("parameters JSON must be an object")
         names = {field.name for field in dataclasses.fields(cls)}
-        # sets written before the slope or the tuning was measured lack them, which means not measured
-        missing = names - data.keys() - {"amplitude_slope_hz", "tuning"}
+        # sets written before the slope, the tuning or the replica's drift was measured lack them,
+        # which means not measured
+        missing = names - data.keys() - {"amplitude_slope_hz", "tuning", "replica_drift_s_per_k",
+                                          "replica_drift_s_per_k2"}
         extra = data.keys() - names
         if missing:
             raise ValueError(f"parameters JSON lacks {sorted(missing)}")
@@ -432,6 +441,12 @@ class Parameters:
         else:
             replica_error = [float(replica["error_ps"]) * 1e-12] * TRIMS
 
+        replica_slope, replica_curvature = 0.0, 0.0
+        if len(figures.get("replica_drift", {}).get("temps_c", ())) >= 2:
+            replica_drift = figures["replica_drift"]
+            replica_slope, replica_curvature = _drift_fit(
+                replica_drift["temps_c"], [float(error) * 1e-12 for error in replica_drift["error_ps"]], temperature)
+
         isf = figures["isf"]
         noise = figures["noise"]
         charge = float(isf["qmax_c"])
@@ -463,6 +478,8 @@ class Parameters:
             q=float(tank["q"]),
             divider_delay_s=float(figures["divider"]["delay_ps"]) * 1e-12,
             replica_error_s=replica_error,
+            replica_drift_s_per_k=replica_slope,
+            replica_drift_s_per_k2=replica_curvature,
             flop_offset_s=flop_offset_s,
             dac_settle_s=float(figures["dac"]["gate_settle_ns"]) * 1e-9,
             isf_rms=isf_rms,

@@ -68,9 +68,12 @@ class Plant:
     def locked(self):
         return bool(self.inj_en) and abs(self.offset_hz) < self.fl
 
+    def replica_error(self, trim):
+        return self.replica[trim] + self.params.replica_drift_s(self.temperature)
+
     def lead(self, trim):
         """Divided edge ahead of the flop's clock, wrapped to half a reference period."""
-        lead = self.position / self.fout + self.replica[trim]
+        lead = self.position / self.fout + self.replica_error(trim)
         return lead - self.period * math.floor(lead / self.period + 0.5)
 
     def decision(self, trim):
@@ -99,7 +102,7 @@ class Plant:
         self.band = band
         self.inj_en = inj_en
 
-        lead = (self.theta / TWO_PI - self.holds + self.start) / self.fout + self.replica[trim]
+        lead = (self.theta / TWO_PI - self.holds + self.start) / self.fout + self.replica_error(trim)
         lead -= self.period * math.floor(lead / self.period + 0.5)
         early = 1 if lead > self.flop_offset else 0
 

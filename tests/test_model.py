@@ -286,3 +286,34 @@ def test_amplitude_moves_the_midpoint_angle(slope):
     expected = math.asin(offset / params.lock_range_hz)
     assert plain == pytest.approx(expected, abs=1e-3)
     assert (pulled - plain) * slope > 0
+
+
+# replica drift
+
+def test_replica_drift_from_characterisation():
+    found = figures()
+    # +0.2 ps/K and +1 fs/K^2 about 27 C
+    temps = [-40.0, 27.0, 125.0]
+    found["replica_drift"] = {"trim": 8, "temps_c": temps, "failed": {},
+                              "error_ps": [6.0 + 0.2 * (t - 27) + 1e-3 * (t - 27) ** 2 for t in temps]}
+    params = Parameters.from_figures(found)
+    assert params.replica_drift_s_per_k == pytest.approx(0.2e-12, rel=1e-6)
+    assert params.replica_drift_s_per_k2 == pytest.approx(1e-15, rel=1e-6)
+    assert params.replica_drift_s(125.0) == pytest.approx((19.6 + 9.604) * 1e-12, rel=1e-6)
+
+    found["replica_drift"] = {"trim": 8, "temps_c": [27.0, -40.0], "error_ps": [6.0, -7.4], "failed": {}}
+    params = Parameters.from_figures(found)
+    assert params.replica_drift_s_per_k == pytest.approx(0.2e-12, rel=1e-6)
+    assert params.replica_drift_s_per_k2 == 0.0
+
+    del found["replica_drift"]
+    assert Parameters.from_figures(found).replica_drift_s(125.0) == 0.0
+
+
+def test_plant_lead_follows_the_replica_drift():
+    params = Parameters.typical().replace(replica_drift_s_per_k=0.2e-12, replica_drift_s_per_k2=0.0)
+    cool = Plant(params, temperature=params.temperature_c)
+    hot = Plant(params, temperature=params.temperature_c + 100.0)
+    assert hot.lead(8) - cool.lead(8) == pytest.approx(20e-12, rel=1e-6)
+    cold = Plant(params, temperature=params.temperature_c - 50.0)
+    assert cold.lead(3) - cool.lead(3) == pytest.approx(-10e-12, rel=1e-6)
