@@ -19,18 +19,15 @@ C {lab_pin.sym} 2800 -360 0 1 {name=l280 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2800 360 0 1 {name=l281 sig_type=std_logic lab=gnd}
 T {gate driver and tail switch at a twelfth: r0 steps on the rising edge of pulse_centre} 0 -1520 0 0 0.25 0.25 {}
 T {gate driver} 560 -1330 0 0 0.2 0.2 {}
-T {switch and steering device, 0.29 mA into RR0 (667 Ohm): a 0.19 V step} 680 -680 0 0 0.2 0.2 {}
 T {CR0 (3.6 fF) with the pair's own input load sets the r0 edge; it is kept small because its delay grows less at slow than a trim step, so cutting it narrows the spread of best codes over corners} 760 -1500 0 0 0.2 0.2 {}
-T {vref0 sits at the middle of the r0 step} 900 -660 0 0 0.2 0.2 {}
 T {tank_buffer copy: limiting pair (0.5 mA tail, 1 kOhm, 0.5 V swing); it drives the div23 copy's clock pairs directly, and with less swing they no longer switch cleanly cold at fast} 1080 -1470 0 0 0.2 0.2 {}
 N 0 -1400 120 -1400 {lab=vdd_logic}
 N 120 -1400 420 -1400 {lab=vdd_logic}
 N 420 -1400 620 -1400 {lab=vdd_logic}
-N 700 -1400 740 -1400 {lab=vdd}
-N 740 -1400 780 -1400 {lab=vdd}
 N 780 -1400 860 -1400 {lab=vdd}
 N 860 -1400 960 -1400 {lab=vdd}
-N 960 -1400 1120 -1400 {lab=vdd}
+N 960 -1400 1040 -1400 {lab=vdd}
+N 1040 -1400 1120 -1400 {lab=vdd}
 N 1120 -1400 1240 -1400 {lab=vdd}
 N 1240 -1400 1700 -1400 {lab=vdd}
 N 1700 -1400 2100 -1400 {lab=vdd}
@@ -55,15 +52,14 @@ N 560 -1040 580 -1040 {lab=in}
 N 620 -1150 660 -1150 {lab=sw}
 N 660 -1150 700 -1150 {lab=sw}
 N 660 -1150 660 -1120 {lab=sw}
-N 700 -1150 700 -860 {lab=sw}
-N 700 -860 740 -860 {lab=sw}
-N 780 -860 810 -860 {lab=gnd}
-N 780 -930 780 -890 {lab=sw_d}
-N 780 -830 780 -790 {lab=sw_s}
-N 780 -730 780 -600 {lab=gnd}
+N 700 -1150 700 -700 {lab=sw}
+N 700 -700 740 -700 {lab=sw}
+N 780 -700 810 -700 {lab=gnd}
+N 780 -930 780 -900 {lab=sw_e}
+N 780 -840 780 -820 {lab=sw_t}
+N 780 -760 780 -730 {lab=sw_d}
+N 780 -670 780 -600 {lab=gnd}
 N 780 -960 810 -960 {lab=gnd}
-N 700 -1400 700 -1280 {lab=vdd}
-N 740 -1400 740 -1280 {lab=vdd}
 N 700 -1220 720 -1220 {lab=sw_b}
 N 720 -1220 740 -1220 {lab=sw_b}
 N 720 -1220 720 -960 {lab=sw_b}
@@ -81,25 +77,25 @@ N 1300 -900 1300 -1000 {lab=r0}
 N 1300 -1000 1280 -1000 {lab=r0}
 N 960 -1400 960 -1280 {lab=vdd}
 N 960 -1220 960 -1000 {lab=vref0}
-N 960 -1000 960 -790 {lab=vref0}
+N 960 -1000 960 -880 {lab=vref0}
+N 960 -820 960 -790 {lab=swd_s}
 N 960 -730 960 -600 {lab=gnd}
-N 960 -1000 1080 -1000 {lab=vref0}
+N 960 -1000 1040 -1000 {lab=vref0}
+N 1040 -1000 1080 -1000 {lab=vref0}
+N 1040 -1400 1040 -1280 {lab=vdd}
+N 1040 -1220 1040 -1000 {lab=vref0}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -1260 0 0 {name=MPPG l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -1040 0 0 {name=MNPG l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 0 -1150 560 -1150 {lab=in}
 C {lab_pin.sym} 660 -1120 0 1 {name=l107 sig_type=std_logic lab=sw}
 T {trim: binary caps on sw, switched to gnd by trim3..trim0; the centring step sets the code, 8 nominal} 80 -1010 0 0 0.2 0.2 {}
-T {about 2 fF a step (CT0 at the kit's smallest cmim) and a 0.45u switch a step: 1.3 ps a step at tt, under 3 ps at slow} 80 -985 0 0 0.2 0.2 {}
+T {about 2 fF a step (CT0 at the kit's smallest cmim) and a 0.45u switch a step: 1.5 to 1.8 ps a step at tt, 2.4 ps at slow} 80 -985 0 0 0.2 0.2 {}
 N 120 -960 160 -960 {lab=sw}
 N 160 -960 280 -960 {lab=sw}
 N 280 -960 400 -960 {lab=sw}
 N 400 -960 520 -960 {lab=sw}
 C {lab_pin.sym} 120 -960 0 0 {name=l400 sig_type=std_logic lab=sw}
-N 120 -960 120 -930 {lab=sw}
-C {sg13g2_pr/cap_cmim.sym} 120 -900 0 0 {name=CTF model=cap_cmim w=2.3e-6 l=2.3e-6 m=1 spiceprefix=X}
-N 120 -870 120 -850 {lab=gnd}
-C {lab_pin.sym} 120 -850 0 0 {name=l420 sig_type=std_logic lab=gnd}
-T {CTF, 8.3 fF fixed: moves every corner later by about the same number of codes, and places the range} 80 -1060 0 0 0.2 0.2 {}
+T {no fixed cap on sw: with the r0 step and vref0 tracking the injector, every corner sits near mid-range without one} 80 -1060 0 0 0.2 0.2 {}
 N 160 -960 160 -930 {lab=sw}
 C {sg13g2_pr/cap_cmim.sym} 160 -900 0 0 {name=CT3 model=cap_cmim w=3.03e-6 l=3.03e-6 m=1 spiceprefix=X}
 N 160 -870 160 -840 {lab=tk3}
@@ -132,18 +128,36 @@ N 480 -810 440 -810 {lab=trim0}
 N 520 -780 520 -750 {lab=gnd}
 C {lab_pin.sym} 520 -750 0 0 {name=l407 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 520 -810 0 1 {name=l408 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 760 -960 0 0 {name=QSW model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 760 -960 0 0 {name=QSW model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 810 -960 0 1 {name=l103 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 -860 0 0 {name=MSW l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 810 -860 0 1 {name=l104 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 780 -760 0 0 {name=RSW w=1.25e-6 l=3.0e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 700 -1250 0 0 {name=RSWB w=0.5e-6 l=46.44e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 -870 0 0 {name=RSW w=1.0e-6 l=1.12e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 780 -790 0 0 {name=RSWT w=1.0e-6 l=19.4e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -700 0 0 {name=MSW l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 810 -700 0 1 {name=l104 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 700 -1250 0 0 {name=RSWB w=0.5e-6 l=8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -1280 0 0 {name=l109 sig_type=std_logic lab=ib_cml}
 C {sg13g2_pr/cap_cmim.sym} 740 -1250 0 0 {name=CSWB model=cap_cmim w=8.94e-6 l=8.94e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 740 -1280 0 1 {name=l114 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 780 -1250 0 0 {name=RR0 w=1.0e-6 l=2.31e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 860 -1250 0 0 {name=CR0 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
 C {lab_wire.sym} 820 -1100 0 0 {name=l105 sig_type=std_logic lab=r0}
-C {sg13g2_pr/rppd.sym} 960 -1250 0 0 {name=RV1 w=0.5e-6 l=7.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 960 -760 0 0 {name=RV2 w=0.5e-6 l=107.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 960 -1250 0 0 {name=RV1 w=0.5e-6 l=69e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {r0 tail and vref0
+QSW (Nx 3) mirrors 0.3 mA from ib_cml as the CML tails do, so the r0 step stays at 0.18 to 0.19 V at every corner.
+RSWB (4 kOhm) and CSWB keep QSW's switching kick off ib_cml.
+RSW and RSWT make up the degeneration with the on MSW. RSWT is rsil (+3100 ppm/K), about a quarter of it,
+and takes out most of the step's rise with temperature.
+MSW (3u) only switches. It is wide so that its on drop stays small, and it lets go near its threshold,
+late in the sw fall, so the r0 edge slows at slow MOS as the injector does.
+MSWD (0.5u over RSWD) is the old MOS-set tail at a third: about 0.1 mA into RV1, a 0.09 V drop at tt.
+RV1 is rsil, so the drop grows hot against the flat step and the r1 pair flips earlier hot.
+At slow MOS the drop shrinks and the pair flips later, which again follows the injector.
+CV0 holds vref0 against the pair's kick.} 1300 -880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 -1250 0 0 {name=CV0 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 -850 0 0 {name=MSWD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -850 0 0 {name=l118 sig_type=std_logic lab=vdd_logic}
+C {lab_pin.sym} 960 -850 0 1 {name=l119 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 960 -760 0 0 {name=RSWD w=1.0e-6 l=7.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 1020 -1000 0 0 {name=l106 sig_type=std_logic lab=vref0}
 N 1120 -1400 1120 -1280 {lab=vdd}
 N 1240 -1400 1240 -1280 {lab=vdd}

@@ -54,6 +54,6 @@ Every schematic is drawn by hand, with wires, in signal-flow order.
 | cml_div2 | AC-coupled clock, NMOS tails mirrored from ib_cml |
 | cml_to_cmos | the ib_cml and vdd ports are not connected inside the cell |
 | tspc_div4 | clocked-inverter (C2MOS) flops in a synchronous Johnson counter, so div_i and div_q are valid only while clk runs; rst clears the counter over clock edges |
-| replica | a shaped first stage (the edge into the tank_buffer copy has the tank's slope), then copies of the divider stages at the real cells' current densities, and a full-size output stage into bb_flop's clock; out rises every 8 reference cycles; a 4-bit trim of binary cap_cmim on the gate-driver node, each switched to gnd by an NMOS, adds delay (code 0 shortest, 0.6 to 1.8 ps a step over corners), set by the logic's centring step; the fixed caps CTF on the gate-driver node and CR0 on r0 place the range, so that the best code is 2, 13 and 9 at tt, slow and fast |
+| replica | a shaped first stage (the edge into the tank_buffer copy has the tank's slope), whose r0 step comes from an npn13G2 tail mirrored from ib_cml and switched by an NMOS, against a vref0 drop from an NMOS-set current into rsil, so that the first edge follows the injector over temperature and MOS corner, then copies of the divider stages at the real cells' current densities, and a full-size output stage into bb_flop's clock; out rises every 8 reference cycles; a 4-bit trim of binary cap_cmim on the gate-driver node, each switched to gnd by an NMOS, adds delay (code 0 shortest, 1.3 to 2.4 ps a step over the signoff corners), set by the logic's centring step; the fixed cap CR0 on r0 places the range, so that the best code is 5, 9 and 5 at tt, slow and fast |
 | bb_flop | a sense-amplifier flop: d through an inverter into a true side (inverter) and a complement side (pass gate), the pair's tail on clk; an inverter pair on each of the pair's outputs drives the SR latch, so the latch's state-dependent load does not reach the pair (it gave 2 ps of hysteresis) |
 | varactor_dac | the 4 MSBs switch ctrl[14:0] in groups of 8, 4, 2 and 1. Each group has one inverter on its code bit, and each line a divider from that inverter (RA, 44.4 kOhm less the driver's resistance, and RB, 36.4 kOhm to gnd). A line sits at 0.45 vdd_logic while its bit is clear and at gnd while it is set, with 20 kOhm into the line. The 6 LSBs set ctrl[15] from a string of 2 kOhm units with 0.2 kOhm ends that runs from gnd to vtop, and the tap falls as the LSBs rise. Bit k either shorts 2^k units with a 12u/12u transmission gate or leaves them in, and each of those resistors is lengthened by its gate's on-resistance at the tap's usual level (50 to 300 Ohm, most near vtop where the gates are weakest), so a set and a clear bit add the same resistance and the tap does not follow the count of set bits. vtop comes from four copies of a coarse line's off path, with the lower resistors lengthened to 39.3 kOhm to carry the string's 4 uA too and to make the string span one coarse step, and tracks the coarse off level over corners. CF is 24 fF on a coarse line and 100 fF behind 0.5 kOhm on the fine line, where it takes up the bypass switches' charge kicks |
