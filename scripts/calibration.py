@@ -10,6 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 from run_records import CORNERS, generate, one_a_corner  # noqa: E402
 
+sys.path.insert(0, str(ROOT))
+from benches.ngrun import CORNERS as BENCH_CORNERS  # noqa: E402
+
 OUTPUT = ROOT / "benches/calibration.json"
 FIELDS = ("band", "code", "trim", "holds")
 BENCHES = ("locked", "cycles", "model")
@@ -114,15 +117,27 @@ def corner_calibration(run, locked, cycles, model):
             raise CalibrationError(f"{cycles_path}: {field} {sides[field]} is not the {stored[field]} "
                                    "that bench locked ran on")
     slot = whole(locked_path, centre, "slot_error")
-    if whole(cycles_path, sides, "slot_error") != slot:
-        raise CalibrationError(f"{cycles_path}: slot error {sides['slot_error']} against bench locked's {slot}")
 
+    # Each side of bench cycles starts at its own code, so its divider can settle a slot away from
+    # bench locked's. Its lead is taken in the slot nearest the flop's zero; the holds come from
+    # bench locked alone, and a side more than one slot away is refused.
+    if centre.get("corner") not in BENCH_CORNERS:
+        raise CalibrationError(f"{locked_path}: corner {centre.get('corner')!r} is not one of the benches' corners")
+    period_ps = 1e12 / (16 * BENCH_CORNERS[centre["corner"]].fref)
+    common = whole(cycles_path, sides, "slot_error")
     points = [(stored["code"], number(locked_path, centre, "lead_ps"))]
+    side_slots = {}
     for side in SIDES:
         entry = sides.get("sides", {}).get(side) if isinstance(sides.get("sides"), dict) else None
         if not isinstance(entry, dict):
             raise CalibrationError(f"{cycles_path}: no {side} side")
-        points.append((whole(cycles_path, entry, "code"), number(cycles_path, entry, "lead_ps")))
+        unfolded = number(cycles_path, entry, "lead_ps") + common * period_ps
+        own = math.floor(unfolded / period_ps + 0.5)
+        if abs(own - slot) > 1:
+            raise CalibrationError(f"{cycles_path}: the {side} side's div_i lies {own} slots off, "
+                                   f"bench locked's {slot}")
+        side_slots[side] = own
+        points.append((whole(cycles_path, entry, "code"), round(unfolded - own * period_ps, 3)))
     # where the DAC barely tunes the lead can turn back by a fraction of a ps between the codes; the
     # stored code is then kept and marked, and the corner's lead row judges it
     try:
@@ -142,6 +157,7 @@ def corner_calibration(run, locked, cycles, model):
     inputs = {
         "stored": dict(stored, file=centre.get("calibration")),
         "slot_error": slot,
+        "side_slot_errors": side_slots,
         "leads_ps": {str(at): lead for at, lead in sorted(points)},
         "zero_code": round(zero, 2),
         "extrapolated": extrapolated,

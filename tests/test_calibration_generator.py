@@ -133,7 +133,8 @@ def test_refusal_writes_nothing(tmp_path, monkeypatch):
     {"locked.slow": {"lead_ps": float("nan")}},
     {"locked.slow": {"slot_error": -1.0}},
     {"locked.slow": {"holds": 16}},
-    {"cycles.slow": {"slot_error": 0}},
+    {"cycles.slow": {"slot_error": 1}},
+    {"cycles.slow": {"slot_error": -3}},
     {"cycles.slow": {"code": 390}},
     {"cycles.slow": {"sides": {"low": {"code": 371, "lead_ps": -2.51}}}},
     {"cycles.slow": {"sides": None}},
@@ -209,3 +210,21 @@ def test_a_lead_that_turns_back_keeps_the_stored_code(tmp_path, capsys):
     assert "not monotonic" in result["inputs"]["fast"]["code_kept"]
     assert result["inputs"]["slow"]["code_kept"] is None
     assert "fast: the lead is not monotonic" in capsys.readouterr().out
+
+
+def test_each_side_is_folded_into_its_own_slot(tmp_path):
+    # fast: bench cycles folds both sides with one slot, and its upper side's div_i sits one slot late
+    period = 1e12 / (16 * 306.25e6)
+    run = write_runs(tmp_path / "run", **{
+        "locked.fast": {"slot_error": 0, "holds": 1, "lead_ps": 4.33},
+        "cycles.fast": {"slot_error": 1, "holds": 1, "sides": {
+            "low": {"code": 560, "lead_ps": round(10.88 - period, 3)},
+            "high": {"code": 590, "lead_ps": -1.84}}}})
+    result = table(run)
+    inputs = result["inputs"]["fast"]
+    assert inputs["side_slot_errors"] == {"low": 0, "high": 1}
+    assert inputs["leads_ps"]["560"] == pytest.approx(10.88, abs=1e-3)
+    assert inputs["leads_ps"]["590"] == pytest.approx(-1.84, abs=1e-3)
+    assert result["corners"]["fast"]["holds"] == 1
+    # between 4.33 at 575 and -1.84 at 590
+    assert result["corners"]["fast"]["code"] == 586

@@ -24,7 +24,7 @@ The divider's position against the reference is theta / 2 pi, minus one output c
 
 ## Flop
 
-The divided edge leads the flop's clock by position / f0 plus the replica error at the current trim code, wrapped to half a reference period. The flop reads early (1) when that lead is larger than its offset. An early decision raises the code, which lowers the frequency, so the loop settles where the divided edge meets the replica's clock. One hold moves the edge 1 / f0 later (200 ps at 5 GHz). The flop clocks once every 8 reference cycles, and the loop keeps only those decisions.
+The divided edge leads the flop's clock by position / f0 plus the replica error at the current trim code and temperature, wrapped to half a reference period. The flop reads early (1) when that lead is larger than its offset. An early decision raises the code, which lowers the frequency, so the loop settles where the divided edge meets the replica's clock. One hold moves the edge 1 / f0 later (200 ps at 5 GHz). The flop clocks once every 8 reference cycles, and the loop keeps only those decisions.
 
 ## Logic
 
@@ -103,6 +103,7 @@ Bench model (`benches/model.py`) measures every parameter at its corner with ngs
 | tank | .ac of the tank with the core off | Rp and Q, with the swing of the code-512 run the fL estimate |
 | injector | bench injector | I16 |
 | replica | bench replica: a code run and a full run, both from the operating point | divider delay, replica error at every trim code |
+| replica drift | bench replica's full run alone (trim 8) at -40, 27 and 125 C besides the corner's own; a run without an operating point (ss below 125 C) is printed as failed and left out of the fit | the replica error against temperature in the ramps |
 | dac | bench dac | DAC and varactor-gate settling |
 | isf, noise | 20 ISF kicks in one transient, .noise at 16 bias points, ref_buffer .noise along its edge; slow only | jitter_ps, which is judged at slow only |
 
@@ -152,6 +153,7 @@ The package needs NumPy and SciPy only. Units are SI throughout (Hz, s, A, V, Oh
 | rp_ohm, q | tank's differential parallel resistance and quality factor |
 | divider_delay_s | tank extreme to div_i edge (only shifts the edge times that `Plant.step` reports) |
 | replica_error_s | 16 values, trim code 0 to 15: replica delay minus divider path; positive moves the flop's clock later, so the divided edge reads earlier |
+| replica_drift_s_per_k, replica_drift_s_per_k2 | the replica error's change with temperature, r1 (T - Tc) + r2 (T - Tc)^2, added at every trim code; 0 in a file written before the fields existed, which means not measured |
 | flop_offset_s | lead of the divided edge over the flop clock at which the decision flips |
 | dac_settle_s | code change to frequency within one LSB; the plant applies each code after ceil(dac_settle_s fref) reference cycles |
 | isf_rms | Gamma_rms of the oscillator's impulse sensitivity function |
@@ -163,7 +165,7 @@ The package needs NumPy and SciPy only. Units are SI throughout (Hz, s, A, V, Oh
 | buffer_jitter_s2_hz | output buffer's timing-jitter density (s^2/Hz, white) |
 | tuning | optional `Tuning`: L (inductance_h), C_band of bands 0 to 7 (band_capacitance_f), one line's curve (curve_v rising, curve_f), off_v, on_v and the 64 fine levels (fine_v); every level must lie within the curve. Where it is given, `frequency()` and `frequency_table()` come from it at every code of every band |
 
-Derived: `fout_hz` (16 fref), `iosc_a` (v0_v / rp_ohm), `lock_range_hz` = (fout/2Q)(i16/iosc), `frequency(band, code, temperature_c=None)`, `drift_hz(temperature_c)`, `frequency_table()`.
+Derived: `fout_hz` (16 fref), `iosc_a` (v0_v / rp_ohm), `lock_range_hz` = (fout/2Q)(i16/iosc), `frequency(band, code, temperature_c=None)`, `drift_hz(temperature_c)`, `replica_drift_s(temperature_c)`, `frequency_table()`.
 
 `tuning` is None in a file written before the field existed, and the band table is used. A tuning round-trips through `to_json()` and `from_json()` with the rest, and a missing, unknown or garbled field of it raises `ValueError`.
 
@@ -173,7 +175,7 @@ Derived: `fout_hz` (16 fref), `iosc_a` (v0_v / rp_ohm), `lock_range_hz` = (fout/
 
 `load_corner_sets(path)` reads the tt, slow and fast sets of a case file written by `scripts/logic_corners.py` and raises `ValueError` for a file that the generator did not write, a missing set, or a set of another corner.
 
-`Parameters.from_figures(figures, flop_offset_s=0.0, buffer_jitter_s2_hz=None)` builds a set from the dict that `characterise()` returns. It merges the DAC curve into its band, fits the drift through the three temperatures (linear where only two differ), interpolates the replica error over the trims measured (one value for every trim where there are none), weights the ISF by the noise current over the 16 bias points, takes the 1/f^3 corner from the oscillator's noise at 10 kHz and 1 MHz, and spreads an rms jitter white over half the rate of its edges (fref / 2 for the reference path, 8 fref for the output buffer). It takes the tuning where the dict has one. An incomplete or garbled dict raises `ValueError`.
+`Parameters.from_figures(figures, flop_offset_s=0.0, buffer_jitter_s2_hz=None)` builds a set from the dict that `characterise()` returns. It merges the DAC curve into its band, fits the drift through the three temperatures (linear where only two differ) and the replica's error at trim 8 the same way where two or more temperatures ran, interpolates the replica error over the trims measured (one value for every trim where there are none), weights the ISF by the noise current over the 16 bias points, takes the 1/f^3 corner from the oscillator's noise at 10 kHz and 1 MHz, and spreads an rms jitter white over half the rate of its edges (fref / 2 for the reference path, 8 fref for the output buffer). It takes the tuning where the dict has one. An incomplete or garbled dict raises `ValueError`.
 
 ### Plant (`model/plant.py`)
 
