@@ -101,7 +101,8 @@ def run_summary(corner, replica):
     """The run's record with the replica trim and error, which the calibration's generator takes."""
     trim = replica.get("trim_code")
     return dict(ngrun.run_record("model", corner), replica_trim=None if trim is None else int(trim),
-                replica_error_ps=round(float(replica["error_ps"]), 3))
+                replica_error_ps=round(float(replica["error_ps"]), 3),
+                replica_error_by_trim_ps=[round(float(error), 3) for error in replica["error_by_trim_ps"]])
 
 
 def block_figures(figures):

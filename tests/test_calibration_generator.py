@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import calibration as generator  # noqa: E402
 
 COMMIT = "a" * 40
+STEP_PS = 1.5
 DROP = object()
 
 # the slow corner's chain on the provisional calibration: div_i one slot late, the zero below the low side
@@ -36,12 +37,15 @@ def write_runs(run, signoff=True, corners=CORNERS, **changes):
         stored = {field: case[field] for field in ("band", "code", "trim", "holds")}
         common = dict(stored, calibration="benches/calibration_provisional.json", slot_error=case["slot_error"])
         records = {
+            # the chain's flop zero where the replica's 1.5 ps steps put it at replica_trim
             "locked": record("locked", corner, **common, lead_ps=case["lead_ps"], static_offset_ps=4.34,
+                             static_offset_signed_ps=STEP_PS * (case["replica_trim"] - case["trim"]),
                              leads_ps=[case["lead_ps"] - 200.0] * 16),
             "cycles": record("cycles", corner, **common, sides={
                 "low": {"code": case["code"] - 15, "lead_ps": case["low_ps"], "angle_ps": -8.0},
                 "high": {"code": case["code"] + 15, "lead_ps": case["high_ps"], "angle_ps": -12.0}}),
-            "model": record("model", corner, replica_trim=case["replica_trim"], replica_error_ps=-0.49),
+            "model": record("model", corner, replica_trim=case["replica_trim"], replica_error_ps=-0.49,
+                            replica_error_by_trim_ps=[STEP_PS * (code - case["replica_trim"]) for code in range(16)]),
         }
         for bench, values in records.items():
             values.update(changes.get(f"{bench}.{corner}", {}))
@@ -85,12 +89,14 @@ def test_secant_refuses_a_lead_that_turns_or_repeats_a_code(points):
 
 def test_every_corner_from_signoff_layout(tmp_path):
     result = table(write_runs(tmp_path / "build/signoff/ilcm"))
-    assert result["corners"]["slow"] == {"band": 0, "code": 360, "trim": 12, "holds": 1}
+    # slow's leads move by the 1.5 ps of trim 13 to 12 before the secant
+    assert result["corners"]["slow"] == {"band": 0, "code": 353, "trim": 12, "holds": 1}
     assert result["corners"]["tt"] == {"band": 3, "code": 488, "trim": 2, "holds": 1}
     inputs = result["inputs"]["slow"]
     assert inputs["stored"] == {"band": 0, "code": 386, "trim": 13, "holds": 2,
                                 "file": "benches/calibration_provisional.json"}
     assert inputs["leads_ps"] == {"371": -2.51, "386": -5.79, "401": -6.28}
+    assert inputs["leads_at_trim_ps"] == {"371": -4.01, "386": -7.29, "401": -7.78}
     assert inputs["extrapolated"] and inputs["slot_error"] == -1
     assert inputs["runs"]["locked"] == {"commit": COMMIT, "date": "2026-12-22 18:00 UTC", "folder": "spec/locked/slow"}
     assert "test run" in result["source"] and COMMIT in result["source"]
@@ -141,6 +147,10 @@ def test_refusal_writes_nothing(tmp_path, monkeypatch):
     {"model.slow": {"replica_trim": None}},
     {"model.slow": {"replica_trim": 16}},
     {"model.slow": {"replica_error_ps": "small"}},
+    {"model.slow": {"replica_error_by_trim_ps": DROP}},
+    {"model.slow": {"replica_error_by_trim_ps": [0.0] * 15}},
+    {"model.slow": {"replica_error_by_trim_ps": [0.0] * 15 + [float("nan")]}},
+    {"locked.slow": {"static_offset_signed_ps": DROP}},
 ])
 def test_refuses_mixed_modified_or_garbled_records(tmp_path, changes):
     run = write_runs(tmp_path / "run", **changes)
@@ -179,9 +189,9 @@ def test_settling_run_is_printed_and_never_used(tmp_path, capsys):
     (run / "spec/settle/tt").mkdir(parents=True)
     (run / "spec/settle/tt/settle.json").write_text("{")
     result = table(run)
-    assert result["corners"]["slow"]["code"] == 360
+    assert result["corners"]["slow"]["code"] == 353
     printed = capsys.readouterr().out
-    assert "slow: settling run's code 366, the chain's 360, difference +6" in printed
+    assert "slow: settling run's code 366, the chain's 353, difference +13" in printed
     assert "unreadable settling run" in printed
     assert "settle" not in json.dumps(result)
 
@@ -190,13 +200,13 @@ def test_other_benches_in_the_folder_are_not_read(tmp_path):
     run = write_runs(tmp_path / "build/runs", signoff=False)
     (run / "crossings/divider_slow_cold").mkdir(parents=True)
     (run / "crossings/divider_slow_cold/run.json").write_text("{")
-    assert table(run)["corners"]["slow"]["code"] == 360
+    assert table(run)["corners"]["slow"]["code"] == 353
 
 
 def test_an_extrapolated_code_is_flagged(tmp_path, capsys):
     result = table(write_runs(tmp_path / "run"))
     printed = capsys.readouterr().out
-    assert "slow: the leads do not bracket zero, so code 360 is extrapolated" in printed
+    assert "slow: the leads do not bracket zero, so code 353 is extrapolated" in printed
     assert "tt: the leads do not bracket zero" not in printed
     assert result["inputs"]["slow"]["extrapolated"] and not result["inputs"]["tt"]["extrapolated"]
 
@@ -228,3 +238,15 @@ def test_each_side_is_folded_into_its_own_slot(tmp_path):
     assert result["corners"]["fast"]["holds"] == 1
     # between 4.33 at 575 and -1.84 at 590
     assert result["corners"]["fast"]["code"] == 586
+
+
+@pytest.mark.parametrize("zero_angle, trim, shift", [(-4.5, 0, -3.0), (-1.0, 1, -1.5), (4.6, 5, 4.5), (40.0, 15, 19.5)])
+def test_trim_puts_the_chain_zero_nearest_zero_angle(tmp_path, zero_angle, trim, shift):
+    # tt stored at trim 2, replica steps of 1.5 ps, leads 5.0 / 1.72 / -1.0 at 464 / 479 / 494
+    run = write_runs(tmp_path / "run", **{"locked.tt": {"static_offset_signed_ps": zero_angle}})
+    result = table(run)
+    assert result["corners"]["tt"]["trim"] == trim
+    inputs = result["inputs"]["tt"]
+    assert inputs["leads_at_trim_ps"]["479"] == pytest.approx(1.72 + shift)
+    assert inputs["zero_angle_at_trim_ps"] == pytest.approx(zero_angle - shift)
+    assert inputs["replica_trim"] == 2
