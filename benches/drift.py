@@ -71,19 +71,21 @@ def trim_delays(corner, folder):
     return window_delays(centres, replica.stage_events(codes, node, kind, corner, 0.0), starts + period, period)
 
 
-def cold_start_trim(lead, delays, held):
-    """Trim a cold start takes at the centre code, and the lead at every trim.
+def cold_start_trim(angle, lead, delays, held):
+    """Trim a cold start takes, and the lead at every trim.
 
-    lead is the flop clock's mean lead on div_i at the held trim, delays the replica's delay at
-    each trim code. Centring steps the trim towards the flip of the decision, so it ends at the
-    code whose lead is nearest zero."""
+    angle and lead are the chain's mean injection angle and flop clock lead at the held trim,
+    delays the replica's delay at each trim code. Centring trims at the lock range's centre, where
+    the angle is zero, so it ends at the code that puts the flop's zero (angle less lead) nearest
+    zero angle."""
     delays = np.asarray(delays, dtype=float)
-    if delays.ndim != 1 or delays.size == 0 or not np.all(np.isfinite(delays)) or not np.isfinite(lead):
-        raise ValueError("lead and delays must be finite, with one delay a trim code")
+    if (delays.ndim != 1 or delays.size == 0 or not np.all(np.isfinite(delays))
+            or not np.isfinite(lead) or not np.isfinite(angle)):
+        raise ValueError("angle, lead and delays must be finite, with one delay a trim code")
     if not 0 <= held < delays.size:
         raise ValueError(f"held trim {held} outside the {delays.size} codes")
     leads = lead + delays - delays[held]
-    return int(np.argmin(np.abs(leads))), leads
+    return int(np.argmin(np.abs(angle - leads))), leads
 
 
 def locked_run(corner, straps, folder):
@@ -132,6 +134,7 @@ def main():
     held = dict(straps, code=code)
 
     # chain in lock there, band and trim held
+    locked.bias_guide(corner, folder)
     angles, lead, slots, error_ppm = locked_run(corner, held, folder)
     print(f"# angle by cycle, ps: {' '.join(f'{value * 1e12:+.2f}' for value in angles)}")
     if abs(error_ppm) > LOCKED_PPM or np.ptp(angles) > LOCKED_SPREAD_S:
@@ -142,7 +145,7 @@ def main():
     # trim a cold start takes: the decision's flip at the centre code
     (folder / "trim").mkdir(exist_ok=True)
     delays = trim_delays(corner, folder / "trim")
-    trim, leads = cold_start_trim(lead.mean(), delays, straps["trim"])
+    trim, leads = cold_start_trim(angles.mean(), lead.mean(), delays, straps["trim"])
     retrimmed = angles.mean() - leads[trim]
 
     half_cycle = locked.HALF_LIMIT_CYCLE_S

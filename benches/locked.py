@@ -234,10 +234,55 @@ def sink_vectors(sinks):
     return {side: [f"@q.xcore.xinj.{name.lower()}.qnpn13g2[ic]" for name in names] for side, names in sinks.items()}
 
 
-def nodeset_line(corner):
-    # solved at the corner's own temperature; at tt -40 C they stopped the operating point
+# bias nodes solved with the bias cell alone at another temperature (bias_guide), by corner and temperature
+GUIDES = {}
+
+
+def bias_guide(corner, folder):
+    """Bias nodes from the bias cell's own operating point at this corner and temperature.
+
+    The chain's operating point at tt -40 C failed in the bias cell's HBT, both with the nodesets
+    solved at 27 C and without any."""
+    text = f"""* bias cell alone at {corner.name}, {corner.temp:g} C
+{ngrun.header(corner)}{ngrun.cells(["bias"])}
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd_logic}}
+xbias vdd 0 en ib_osc ib_cml ib_inj vbase bias
+.control
+op
+set filetype=binary
+write bias_op.raw all
+quit
+.endc
+.end
+"""
+    from measure.raw import read_raw
+    ngrun.run(text, folder, "bias_op")
+    point = read_raw(Path(folder) / "bias_op.raw")
+    names = set(NODESETS["tt"])
+    guide = {name: float(values[0]) for name, values in
+             ((vector[2:-1], values) for vector, values in point.items() if vector.startswith("v("))
+             if name in names}
+    if len(guide) != len(names):
+        raise ngrun.SimulationError(f"the bias cell's operating point lacks {sorted(names - set(guide))}")
+    GUIDES[corner_key(corner), corner.temp] = guide
+    return guide
+
+
+def options_line(corner):
+    # plain Newton first away from the corner's own temperature: at tt -40 C gmin stepping alone
+    # failed in the bias cell's HBT, with any nodesets
     key = corner_key(corner)
-    guide = NODESETS.get(key, {}) if corner.temp == ngrun.CORNERS[key].temp else {}
+    return OPTIONS if corner.temp == ngrun.CORNERS[key].temp else OPTIONS.replace(" noopiter", "")
+
+
+def nodeset_line(corner):
+    # solved at the corner's own temperature, or with the bias cell alone at another
+    key = corner_key(corner)
+    if corner.temp == ngrun.CORNERS[key].temp:
+        guide = NODESETS.get(key, {})
+    else:
+        guide = GUIDES.get((key, corner.temp), {})
     return ".nodeset " + " ".join(f"v(xcore.{node})={value}" for node, value in guide.items()) + "\n" if guide else ""
 
 
@@ -245,7 +290,7 @@ def chain(corner, straps, code_lines, code_nets, reference=None, start=None):
     """The analog core with its supplies, reference, start, ties and loads; the codes come from the caller."""
     band_nets, band_ties = ngrun.ties("band", straps["band"], 3)
     trim_nets, trim_ties = ngrun.ties("trim", straps["trim"], 4)
-    return f"""{ngrun.header(corner)}{ngrun.SOA_LINES}{OPTIONS}
+    return f"""{ngrun.header(corner)}{ngrun.SOA_LINES}{options_line(corner)}
 {nodeset_line(corner)}
 {models()}
 * DC supplies: the run starts from the operating point, so the bias and DAC nodes start settled

@@ -15,32 +15,36 @@ CORNER = ngrun.CORNERS["tt"]
 
 # trim choice
 
-def test_trim_moves_the_lead_to_zero():
+def test_trim_puts_the_flop_zero_at_zero_angle():
     delays = np.arange(16) * 1.2 * PS
-    trim, leads = drift.cold_start_trim(6.1 * PS, delays, 2)
+    trim, leads = drift.cold_start_trim(0.0, 6.1 * PS, delays, 2)
     assert trim == 0
     assert leads[2] == pytest.approx(6.1 * PS)
     assert leads[0] == pytest.approx(3.7 * PS)
-    trim, _ = drift.cold_start_trim(-6.1 * PS, delays, 2)
-    assert trim == 7
+    assert drift.cold_start_trim(0.0, -6.1 * PS, delays, 2)[0] == 7
+    # the flop's zero sits at angle less lead
+    assert drift.cold_start_trim(-16.2 * PS, -6.2 * PS, delays, 9)[0] == 1
+    assert drift.cold_start_trim(16.2 * PS, -6.2 * PS, delays, 0)[0] == 15
 
 
 def test_trim_takes_the_nearest_either_side():
     delays = np.array([0.0, 1.0, 3.0, 4.0]) * PS
-    assert drift.cold_start_trim(-2.3 * PS, delays, 0)[0] == 2
-    assert drift.cold_start_trim(-1.8 * PS, delays, 0)[0] == 1
-    assert drift.cold_start_trim(2.3 * PS, delays, 3)[0] == 1
+    assert drift.cold_start_trim(0.0, -2.3 * PS, delays, 0)[0] == 2
+    assert drift.cold_start_trim(0.0, -1.8 * PS, delays, 0)[0] == 1
+    assert drift.cold_start_trim(0.0, 2.3 * PS, delays, 3)[0] == 1
+    assert drift.cold_start_trim(1.0 * PS, -1.2 * PS, delays, 0)[0] == 2
 
 
-@pytest.mark.parametrize("lead, delays, held", [
-    (float("nan"), [0.0, 1e-12], 0),
-    (1e-12, [], 0),
-    (1e-12, [0.0, float("inf")], 0),
-    (1e-12, [0.0, 1e-12], 2),
+@pytest.mark.parametrize("angle, lead, delays, held", [
+    (0.0, float("nan"), [0.0, 1e-12], 0),
+    (float("inf"), 1e-12, [0.0, 1e-12], 0),
+    (0.0, 1e-12, [], 0),
+    (0.0, 1e-12, [0.0, float("inf")], 0),
+    (0.0, 1e-12, [0.0, 1e-12], 2),
 ])
-def test_trim_refuses_garbled_input(lead, delays, held):
+def test_trim_refuses_garbled_input(angle, lead, delays, held):
     with pytest.raises(ValueError):
-        drift.cold_start_trim(lead, delays, held)
+        drift.cold_start_trim(angle, lead, delays, held)
 
 
 # zero-detuning search
