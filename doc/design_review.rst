@@ -392,3 +392,8 @@ With CI inside its budget, the settling run still stopped before its slow gear a
      - ``python3 -m model slow`` and ``fast`` ran typed-in parameter sets on which every cold start and both ramps fail, while bench ``model``'s measured sets lock.
      - Made: the model's command line takes bench ``model``'s measured sets from ``tests/cases/logic_corners.json`` by default, and the typed-in sets only by name (``--typed``), as the unit tests' sets.
      - ``tests/test_model.py`` (the measured set is the default, the typed set only by name, a missing set file fails); ``python3 -m model`` at tt, slow and fast at commit 062c537 (the model document, figures from the measured sets).
+   * - SM2
+     - blocker
+     - A 27 C calibration left 23.9 ps of static offset at tt 125 C, because the replica's error rose 30 ps with temperature.
+     - Made: the replica's front end follows the injector.
+     - Bench ``drift`` in CI.

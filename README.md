@@ -17,29 +17,31 @@ The tank_buffer senses the tank's capacitor current, so the divider clocks at th
 
 ## Results
 
-Figures of every row, from the clean-clone run of `.ci/run` of commit 8bf3691 (2026-12-24), which ran `signoff run signoff/ilcm.toml` whole on 8 cores and ended SIGNOFF OPEN. The source of each row is schematic (ngspice on the xschem netlists; no block is drawn yet), model (the z-domain model with parameters measured by the same bench at that corner), behavioural (bench settle's phase-domain oscillator and dividers, fitted in its own run, with the rest schematic) or RTL (Icarus). `signoff/pending` lists every row that is missed or not built, with its best figure and attempts.
+Figures of every row, from the clean-clone run of `.ci/run` of commit 95673cc (2026-12-25), which ran `signoff run signoff/ilcm.toml` whole on 8 cores and ended SIGNOFF OPEN. The source of each row is schematic (ngspice on the xschem netlists; no block is drawn yet), model (the z-domain model with parameters measured by the same bench at that corner), behavioural (bench settle's phase-domain oscillator and dividers, fitted in its own run, with the rest schematic) or RTL (Icarus). `signoff/pending` lists every row that is missed or not built, with its best figure and attempts.
 
 | Row | Limit | tt | slow | fast | Source | Verdict |
 |---|---|---|---|---|---|---|
 | range_low | at most 4.9 GHz | 4.566 GHz | 4.410 GHz | 4.748 GHz | schematic | met |
 | range_high | at least 5.1 GHz | 5.390 GHz | 5.190 GHz | 5.594 GHz | schematic | met |
 | band_overlap | at least 20% | 74.9% | 71.0% | 78.4% | schematic | met |
-| static_offset | at most 10 ps | 3.96 ps | 4.52 ps | 7.78 ps | schematic, at the generated calibration | met |
+| static_offset | at most 10 ps | 1.24 ps | 0.60 ps | 2.84 ps | schematic, at the generated calibration | met |
+| static_offset_held | at most 10 ps | 3.48 ps at -40 C, 6.89 ps at 125 C | | | schematic, tt with the 27 C calibration held | met |
+| static_offset_retrimmed | at most 10 ps | 0.89 ps at -40 C, 2.09 ps at 125 C | | | schematic, tt with a cold start's trim | met |
 | flop_offset_mismatch | within 10 ps, mean plus or minus 3 sigma | -1.21 to 0.21 ps (mean -0.50 ps) over 10 samples | | | schematic | met |
 | jitter | at most 1.5 ps, slow | | 0.049 ps | | model estimate, schematic bank, oscillator and reference buffer only | met |
-| spur | at most -40 dBc | -31.0 dBc | -32.3 dBc | -32.3 dBc | schematic, at the generated calibration | missed, listed |
+| spur | at most -40 dBc | -31.3 dBc | -33.1 dBc | -32.6 dBc | schematic, at the generated calibration | missed, listed |
 | soa | 0 | 1 | 0 | 7 | schematic | missed at tt and fast, listed |
 | lock_range | 15 to 30.6 MHz | 21.07 MHz | 11.22 MHz | 18.45 MHz | model | missed at slow, listed |
 | tracking_bandwidth | at most 100 kHz | 64.8 kHz | 66.1 kHz | 63.5 kHz | model | met |
-| cold_start | at most 20 us | 18.26 us | 17.5 us | 18.84 us | model, with the measured tuning of the band nearest 16 fref | met |
-| ramp_rise | 0 cycles | 0 | 0 | 0 | model | met |
-| ramp_fall | 0 cycles | 0 | 0 | 0 | model | met |
-| power | at most 25 mW | 24.47 mW | | | schematic | met |
-| lock_typical | at most 20 ppm | 6.75 ppm | | | schematic, RTL in d_cosim | met |
-| lock_corners | at most 20 ppm | 2.564 ppm | 1.381 ppm | 0.180 ppm | behavioural, bench settle from its searched code | met |
+| cold_start | at most 20 us | 18.1 us | 17.34 us | 17.0 us | model, with the measured tuning of the band nearest 16 fref | met |
+| ramp_rise | 0 cycles | 0 | 0 | 0 | model, the replica's error against temperature from bench replica (at slow held at its 125 C value) | met |
+| ramp_fall | 0 cycles | 0 | 0 | 0 | model, as ramp_rise | met |
+| power | at most 25 mW | 24.58 mW | | | schematic | met |
+| lock_typical | at most 20 ppm | 3.25 ppm | | | schematic, RTL in d_cosim | met |
+| lock_corners | at most 20 ppm | 0.526 ppm | 1.844 ppm | 1.662 ppm | behavioural, bench settle from its searched code | met |
 | lock_count | 0 | 0 | 0 | 0 | schematic | met |
-| lock_sign | 0 | 0 | 0 | 3 | schematic | missed at fast, listed |
-| agreement | at most 20% | 7.68% | 6.20% | 9.20% | schematic against model | met |
+| lock_sign | 0 | 0 | 0 | 0 | schematic | met |
+| agreement | at most 20% | 7.93% | 5.85% | 11.09% | schematic against model | met |
 | logic_bench | 0 failed checks | 0 (87 cases, 0 listed misses) | | | RTL against the model | met |
 | logic_reset | 0 unknown outputs | 0 (10 states) | | | RTL | met |
 | bringup | 0 failed checks | 0 (7 cases) | | | C and RTL against the model | met |
@@ -50,11 +52,11 @@ Figures of every row, from the clean-clone run of `.ci/run` of commit 8bf3691 (2
 | dac_gain_ratio (block) | at most 3 | 1.846 | 2.506 | 2.278 | schematic, every code of the band nearest 16 fref | met |
 | dac_step_ratio (block) | at most 2 | 1.203 | 1.477 | 1.299 | schematic, every code of the band nearest 16 fref | met |
 | oscillator_swing (block) | 0.2 to 0.4 V a side | 0.272 V | 0.308 V | 0.258 V | schematic | met |
-| replica_error (block) | within 2 ps | +0.17 ps (trim 2) | -0.49 ps (trim 13) | -0.31 ps (trim 9) | schematic, at the trim nearest zero | met |
+| replica_error (block) | within 2 ps | +0.22 ps (trim 5) | -0.65 ps (trim 9) | 0.00 ps (trim 5) | schematic, at the trim nearest zero | met |
 | hold_swallow, hold_error (block) | 8 positions, within 2 ps | 8, 1.26 ps | 8, 1.35 ps | 8, 1.31 ps | schematic, cml_div23 alone | met |
-| flop_lead (block) | within 1.0 ps | -0.48 ps | -1.51 ps | -0.24 ps | schematic, at the generated calibration | missed at slow, listed |
+| flop_lead (block) | within 1.0 ps | -0.47 ps | +0.03 ps | -0.28 ps | schematic, at the generated calibration | met |
 | flop_slot (block) | 0 | 0 | 0 | 0 | schematic, at the generated calibration | met |
-| angle_drift (block) | at most 2 ps | 4.42 ps | 13.31 ps | 2.61 ps | schematic, at the generated calibration | missed, listed |
+| angle_drift (block) | at most 2 ps | 4.14 ps | 11.56 ps | 2.53 ps | schematic, at the generated calibration | missed, listed |
 
 Rows marked block are the project's own, in `signoff/ilcm.toml`, for the block figures that the loop and the model rest on. The logic's fault (slot alignment stopping on the wrong decision polarity) is caught by logic_bench. Every failed row stood on `signoff/pending`. The CPU time of each bench and of the whole `.ci/run` is in the datasheet's CPU table.
 
@@ -62,7 +64,7 @@ The datasheet (`doc/datasheet.md`) has the ports, every figure with its bench, t
 
 ### Tuning
 
-Every code of the varactor DAC moves the free-running frequency the same way with a bounded step. Bench model measures the band nearest 16 fref at the codes below, runs a segment deck of the varactor lines' large-signal capacitance against ctrl, and composes the tuning at every code from both; the figures come from the same clean-clone run of commit 8bf3691 (schematic).
+Every code of the varactor DAC moves the free-running frequency the same way with a bounded step. Bench model measures the band nearest 16 fref at the codes below, runs a segment deck of the varactor lines' large-signal capacitance against ctrl, and composes the tuning at every code from both; the figures come from the same clean-clone run of commit 95673cc (schematic).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -74,7 +76,7 @@ Every code of the varactor DAC moves the free-running frequency the same way wit
 
 ### The loop at the corners
 
-`make loop_corners` runs the whole transistor loop with ilcm_logic in d_cosim, warm-started from the stored calibration, until LOCKED (then 64 reference cycles more) or CAL_FAIL or 3000 ns, at slow and fast, with the reference's first edge at 1 ns and one output period later. The tank is judged from its zero crossings against 16 fref. It ran by hand in a clean clone of commit 8bf3691, four runs at once on 8 cores (2026-12-24). At slow the loop locks from both phases. At fast the two runs had not ended after 158 CPU minutes each (roughly 2500 ns at slow's 3.8 CPU s a simulated ns, an estimate), so whether the loop locks at fast on transistors is not shown (listed, loop_corners).
+`make loop_corners` runs the whole transistor loop with ilcm_logic in d_cosim, warm-started from the stored calibration, until LOCKED (then 64 reference cycles more) or CAL_FAIL or 3000 ns, at slow and fast, with the reference's first edge at 1 ns and one output period later. The tank is judged from its zero crossings against 16 fref. It ran by hand in a clean clone of commit 8bf3691, four runs at once on 8 cores (2026-12-24), on the replica front end and calibration before the present ones, and has not been run on these. At slow the loop locks from both phases. At fast the two runs had not ended after 158 CPU minutes each (roughly 2500 ns at slow's 3.8 CPU s a simulated ns, an estimate), so whether the loop locks at fast on transistors is not shown (listed, loop_corners).
 
 | Corner, phase | Outcome | locked rose | holds | code start, end (least to largest on the way) | tank off 16 fref, wander | CPU minutes |
 |---|---|---|---|---|---|---|
@@ -87,15 +89,17 @@ Every code of the varactor DAC moves the free-running frequency the same way wit
 
 The whole-chain benches (locked, cycles, agree) and bench loop start from an operating point, not from empty capacitors. The tank is kicked to about its swing by a short current pulse, and the DAC lines and the logic's outputs are held at the stored calibration's levels through the operating point. In locked, cycles and agree the prescaler's latches start in a known state, the dividers' reset is released 6.5 output periods after the kick (between two edges of the converter's clock at every corner), and the reference starts so that the first injected pulse comes eight output periods after the kick's trough. That start leaves div_i one output period before the trough nearest the injected pulse (slot -1) at tt, slow and fast, and the bench then issues the stored number of holds.
 
-Band, code, trim and holds come from the stored calibration. `scripts/calibration.py` writes `benches/calibration.json` from one named run of benches locked, cycles and model at tt, slow and fast, either a signoff run folder or the hand runs in `build/runs`. Every record must come from HEAD on an unmodified tree, and a missing or garbled field stops the generator before it writes anything. At each corner it keeps the band and takes the trim from bench model's replica run (the trim code nearest zero error). The holds become the stored holds plus the chain's slot error, modulo 16, because each hold moves div_i one output period later. The code is where the folded lead crosses zero on a secant through the leads at the stored code (bench locked) and 15 LSB either side of it (bench cycles), rounded. A zero outside the three measured codes is flagged as extrapolated, and the chain is run again at that code before the file is committed (failure note on the calibration secant at slow). The file names its run and keeps each corner's inputs. Where bench settle's summary lies in the same run folder, its code is printed against the chain's, and is not used.
+Band, code, trim and holds come from the stored calibration. `scripts/calibration.py` writes `benches/calibration.json` from one named run of benches locked, cycles and model at tt, slow and fast, either a signoff run folder or the hand runs in `build/runs`. Every record must come from HEAD on an unmodified tree, and a missing or garbled field stops the generator before it writes anything. At each corner it keeps the band and takes the trim that puts the chain's flop zero (bench locked's angle less lead) nearest zero angle, where a cold start's centring puts it, from bench model's replica error at every trim code. Every lead is moved by the replica's change from the trim the runs were made at, so a new trim needs no further round. The holds become the stored holds plus the chain's slot error, modulo 16, because each hold moves div_i one output period later. The code is where the folded lead crosses zero on a secant through the leads at the stored code (bench locked) and 15 LSB either side of it (bench cycles), rounded. Each side of bench cycles starts at its own code, so its divider can settle a slot away from bench locked's, and its lead is taken in the slot nearest the flop's zero; a side more than one slot away stops the generator. A zero outside the three measured codes is flagged as extrapolated, and the chain is run again at that code before the file is committed (failure note on the calibration secant at slow). The file names its run and keeps each corner's inputs. Where bench settle's summary lies in the same run folder, its code is printed against the chain's, and is not used.
 
-The whole-chain benches refuse a `benches/calibration.json` that git does not hold exactly as committed at HEAD. A corner that the file lacks takes `benches/calibration_provisional.json`, typed in from hand runs of benches locked and cycles (2026-12-24). Each whole-chain bench prints which file it took, and benches locked and cycles name it in their `run.json`. The committed `benches/calibration.json` comes from the generator's run on the records of commit 419d043, by hand in a clean clone (band, code, trim and holds 3 / 373 / 2 / 1 at tt, 0 / 293 / 13 / 1 at slow and 7 / 427 / 9 / 1 at fast). Every zero lay between two measured leads. At tt, for example, the leads were +10.56, +1.76 and -6.69 ps at codes 355, 370 and 385, so one code moves the lead about 0.56 ps there and the zero falls at 373. The earlier generator took its codes from bench settle, and the transistor chain did not agree with them (failure note on the settling run's zero off the chain's).
+The whole-chain benches refuse a `benches/calibration.json` that git does not hold exactly as committed at HEAD. A corner that the file lacks takes `benches/calibration_provisional.json`, typed in from hand runs of benches locked and cycles (2026-12-24). Each whole-chain bench prints which file it took, and benches locked and cycles name it in their `run.json`. The committed `benches/calibration.json` comes from the generator's run on the records of commit d031ece, by hand in a clean clone (band, code, trim and holds 3 / 368 / 3 / 1 at tt, 0 / 287 / 7 / 1 at slow and 7 / 416 / 0 / 1 at fast). The runs were made at trims 5 / 9 / 5, where the chain's flop zero sat at -3.71 / -4.18 / -7.69 ps of angle, and every zero lay between two measured leads. At tt, for example, the leads moved to trim 3 were +5.93, -3.21 and -10.58 ps at codes 358, 373 and 388, so one code moves the lead about 0.61 ps there and the zero falls at 368. The earlier generator took its codes from bench settle, and the transistor chain did not agree with them (failure note on the settling run's zero off the chain's).
+
+Each corner's stored calibration is made at that corner's own temperature. Bench drift holds typical's while the temperature moves: it runs the chain at tt at -40 and 125 C with the stored band, trim and holds, at the code where the free-running frequency is 16 fref there (a secant over 5 ns kicked oscillator runs with the tank's loads), from bench locked's start, and takes the static offset as bench locked does (static_offset_held). It then takes the trim a cold start at that temperature would choose, the one that puts the flop's zero nearest zero angle, from bench replica's code deck at that temperature, and moves the lead by the replica's change (static_offset_retrimmed). At both temperatures the chain's angle at the free-running zero-detuning code is about -17 ps, so the lock range's centre does not sit at zero detuning there.
 
 static_offset is the injection angle at the flop's zero, taken as the row defines it. Bench locked runs the chain at the stored code and measures two things in the same window: the injection angle (the injected current's centroid against the tank_p trough, each reference cycle) and the flop clock's lead on div_i. The lead is folded by whole output periods into the slot nearest the flop's zero. The periods taken off are the slot error (`slot_error`, positive where div_i comes early), and the lead before the fold is printed as `lead_unfolded_ps`. The flop's zero is taken at zero folded lead, so the figure is the measured angle less the folded lead. Half the DAC's limit cycle is added, taken as 0.5 ps, which is half of one DAC step's angle at the steepest code (the bound of the lead row). The folded lead is printed as its own figure and held at 1.0 ps by the row flop_lead, so a stale code fails instead of moving the offset unseen. Bench cycles folds the leads of both its sides by one slot, taken from both sides' leads. Bench settle's earlier runs put the loop's zero 14 to 18 ps of lead away from here. That came from the bench: its phase-domain div_i rose in 21 ps, while the transistor divider's div_i rises in 108 ps at tt, as slowly as replica_clk (failure note on the settling run's div_i edge). With the edge matched, and the flop's 2 ps of hysteresis removed by an inverter pair in front of each input of its SR latch, the settling run's tracking settles at a lead of +2.0 ps at tt and +0.19 ps at slow. At slow the provisional calibration's two holds are one too many. div_i comes one output period late there (slot error -1), which is why static_offset read 192.7 ps in the clean-clone run, before the lead was folded (failure note on the provisional holds at slow).
 
 ## Status
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off; the last run's verdict was SIGNOFF OPEN (the clean-clone run of commit 8bf3691). The whole transistor loop on ilcm_logic locks at tt from an operating point with the straps of the stored calibration: the logic enables injection at 45.9 ns, issues one hold, starts tracking at 212.3 ns, and over the last 64 reference cycles the output is 6.75 ppm off 16 fref at 24.47 mW (bench loop). The logic's locked flag is still low at 520 ns, because it follows the slow gear. The logic calibrates the oscillator from cold against the model at tt, slow and fast with each corner's parameter set from bench model, whose band nearest 16 fref carries the measured tuning at every code, and the RTL, the model's copy of the sequencer and the C bring-up agree. Bench settle searches its code with the flop and reaches the slow gear in its first window at every corner (2.564 / 1.381 / 0.180 ppm off at tt / slow / fast), but it settles at codes 364 / 279 / 403, 9, 14 and 24 codes below the transistor chain's zero. The stored calibration is generated from the chain's own benches, which puts static_offset within its row at tt, slow and fast (3.96 / 4.52 / 7.78 ps); at slow the flop clock's lead at the stored code is -1.51 ps, outside its 1.0 ps row. Warm-started from the stored calibration, the whole transistor loop with the logic reaches LOCKED at slow from two reference phases one output period apart (make loop_corners, by hand); its two runs at fast were stopped unfinished (section on the loop at the corners). The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is about 11.2 MHz in the band the oscillator runs in, the injection angle drifts in the ten-cycle runs at every corner, and at fast one side of the ten-cycle runs reads the slot next to the flop's zero. The capbank layout, the logic's flow and the circuit faults are not built yet, and the repairs of the tank, the injector's timing and the calibration are the next work. The whole `.ci/run` took 212.8 CPU minutes of user time, tests and faults included, and the benches' own figures add up to about 205, over the 200 that CI must stay within before the layout, flow and faults (listed, ci_cpu). `signoff/pending` lists each item with its reason.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off; the last run's verdict was SIGNOFF OPEN (the clean-clone run of commit 95673cc). The whole transistor loop on ilcm_logic locks at tt from an operating point with the straps of the stored calibration: the logic enables injection at 45.9 ns, issues one hold, starts tracking at 212.3 ns, and over the last 64 reference cycles the output is 3.25 ppm off 16 fref at 24.58 mW (bench loop). The logic's locked flag is still low at 520 ns, because it follows the slow gear. The logic calibrates the oscillator from cold against the model at tt, slow and fast with each corner's parameter set from bench model, whose band nearest 16 fref carries the measured tuning at every code and whose replica error follows temperature, and the RTL, the model's copy of the sequencer and the C bring-up agree. Bench settle searches its code with the flop and reaches the slow gear in its first window at every corner (0.526 / 1.844 / 1.662 ppm off at tt / slow / fast), but it settles at codes 349 / 274 / 408, 19, 13 and 8 codes below the transistor chain's zero. The replica's front end follows the injector over temperature and MOS corner, and the stored calibration is generated from the chain's own benches, which puts static_offset within its row at tt, slow and fast (1.24 / 0.60 / 2.84 ps) and the flop clock's lead within its row at every corner. With typical's 27 C calibration held, the chain's static offset is 3.48 ps at -40 C and 6.89 ps at 125 C (bench drift). Warm-started from the calibration before the present one, the whole transistor loop with the logic reached LOCKED at slow from two reference phases one output period apart, and its two runs at fast were stopped unfinished (section on the loop at the corners); make loop_corners has not been run since. The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is about 11.2 MHz in the band the oscillator runs in, and the injection angle drifts in the ten-cycle runs at every corner. The capbank layout, the logic's flow and the circuit faults are not built yet, and the repairs of the tank, the injector's timing and the calibration are the next work. The whole `.ci/run` took 205.4 CPU minutes of user time, tests and faults included, and the benches' own figures add up to 198.3, close to the 200 that CI must stay within before the layout, flow and faults (listed, ci_cpu). `signoff/pending` lists each item with its reason.
 
 ## Using it
 
@@ -107,6 +111,7 @@ On a fresh machine `bash .ci/run` does all the set-up and runs the main job, and
 | `make test` | installs the Python packages and runs the tests (pytest: measurement code, model, runner, register map, and the RTL's Icarus testbenches) |
 | `make all` | netlists the xschem leaf cells into `build/netlist/`, compiles ilcm_logic for d_cosim and regenerates `c/ilcm_registers.h` from `doc/registers.md` |
 | `make osc`, `make loop`, `make model`, `make locked`, `make cycles` | one bench at one corner while designing (`ILCM_CORNER=slow make osc`) |
+| `make drift` | the whole chain at tt away from 27 C with the stored calibration held (`ILCM_TEMP=125 make drift`) |
 | `make agree`, `make settle` | the phase-step comparison and the settling run at one corner (bench settle runs to its slow gear and 64 reference cycles after it, up to 2500 ns, as in CI) |
 | `make settle_long` | bench settle at one corner up to 4000 ns, to the slow gear and its window (up to about 45 CPU minutes), into `build/runs/settle_long` |
 | `make calibration` | writes `benches/calibration.json`, the stored calibration of the whole-chain benches, from the runs of benches locked, cycles and model at tt, slow and fast in `build/runs`, or in a signoff run with `RUN=build/signoff/ilcm`; the file must be committed before the benches take it |

@@ -95,7 +95,7 @@ The counter's window is 64 clk_logic cycles for the band search and fine acquisi
 
 The midpoint of the two lock-edge codes is not the frequency centre where the DAC's gain differs on the two sides (failure note "Centring steps the trim in a slot that the edge search has slipped"). The edges are known to 2 LSB after the halvings.
 
-The long fine count still leaves up to about 2.5 MHz, and the slope behind the offset carries the count's quantization too. Over bench model's three sets, the 28 references and 16 slots in the model, the first alignment's offset lies between 4.6 and 10.2 MHz below target and every first alignment ends in the right slot, but at tt the right slot's lead comes within 0.6 ps of the flop's zero, because the replica's error at the strapped trim 8 (+6.8 ps) takes most of the stationary angle. A first alignment that ends a slot off is put right by centring's realignments halfway to the upper edge, or with CTRL.CENTRE clear by TRACK's return to alignment.
+The long fine count still leaves up to about 2.5 MHz, and the slope behind the offset carries the count's quantization too. On bench model's three sets of 2026-12-21, over the 28 references and 16 slots in the model, the first alignment's offset lay between 4.6 and 10.2 MHz below target and every first alignment ended in the right slot, but at tt the right slot's lead came within 0.6 ps of the flop's zero, because the replica's error at the strapped trim 8 (+6.8 ps) took most of the stationary angle; the present sets (replica error +4.34 ps at trim 8 at tt) were not run for these figures. A first alignment that ends a slot off is put right by centring's realignments halfway to the upper edge, or with CTRL.CENTRE clear by TRACK's return to alignment.
 
 DECISION_WAIT of 4 after a hold assumes the flop clock falls just after a clk_logic edge, as in the core, where both come from the same reference edge. A flop clock just before a clk_logic edge needs 5.
 

@@ -57,18 +57,18 @@ Each row function takes a `Parameters` object alone. The logic's registers are t
 
 ### Figures from the measured sets
 
-`python3 -m model tt` (and `slow`, `fast`) takes the sets that bench model measured at each corner, as `scripts/logic_corners.py` wrote them into `tests/cases/logic_corners.json` (bench model by hand at tt, slow and fast on 2026-12-21). These are model figures on schematic parameters from `make model_rows` on 2026-12-22, with the long fine count, the realigning edge search and the 448 starts. The sets have no amplitude slope, so the amplitude state is off and CENTRE_ANGLE is 0.
+`python3 -m model tt` (and `slow`, `fast`) takes the sets that bench model measured at each corner, as `scripts/logic_corners.py` wrote them into `tests/cases/logic_corners.json` (bench model by hand at tt, slow and fast on commit d031ece, 2026-12-25). These are model figures on schematic parameters from `python3 -m model` on 2026-12-25, with the long fine count, the realigning edge search, the 448 starts and the replica's error against temperature (at tt and fast from -40, 27 and 125 C, at slow its 125 C value alone). The sets have no amplitude slope, so the amplitude state is off and CENTRE_ANGLE is 0.
 
 | Row | tt | slow | fast | CPU s at tt, slow, fast |
 |---|---|---|---|---|
-| lock_range_mhz | 21.26 | 11.31 | 18.46 | under 0.01 each |
+| lock_range_mhz | 21.07 | 11.22 | 18.45 | under 0.01 each |
 | tracking_bw_khz | 64.76 | 66.06 | 63.47 | under 0.01 each |
-| cold_start_us | 18.59 | 16.56 | 18.06 | 7.4, 6.1, 6.4 |
+| cold_start_us | 18.1 | 17.34 | 17.0 | 7.4, 6.8, 8.3 |
 | cold_start_failed | 0 | 0 | 0 | with cold_start_us |
-| ramp_rise_unlocked_cycles | 0 | 0 | 0 | 1.0 to 1.2 |
-| ramp_fall_unlocked_cycles | 0 | 0 | 0 | 1.0 to 1.2 |
+| ramp_rise_unlocked_cycles | 0 | 0 | 0 | 1.1 to 1.2 |
+| ramp_fall_unlocked_cycles | 0 | 0 | 0 | 1.1 to 1.2 |
 
-At tt the slowest start (308.75 MHz, slot 3) spends 3.6 us in the band search, 2.7 us in fine acquisition with its long count, 4.9 us in six alignments, 6.5 us in centring and 0.9 us in tracking. Over the 448 starts at each corner the first alignment's offset lies between 4.6 and 10.2 MHz below target and every alignment ends in the right slot.
+On the sets of 2026-12-21, the slowest start at tt (308.75 MHz, slot 3) spent 3.6 us in the band search, 2.7 us in fine acquisition with its long count, 4.9 us in six alignments, 6.5 us in centring and 0.9 us in tracking, and over the 448 starts at each corner the first alignment's offset lay between 4.6 and 10.2 MHz below target with every alignment in the right slot; these were not run again on the present sets.
 
 With a slope, `registers_for` sets CENTRE_ANGLE to 128 sin(atan(2Q·S/f0)). Note that the plant's own midpoint angle is smaller than that formula by about Q fref / (pi f0), about a sixth, because the lift decays within 0.55 ns of each 3.2 ns reference period. For example, the tt set with S = -67 MHz per unit locks at -2.3 degrees at zero offset in the plant, against -13.0 degrees from the formula, so a CENTRE_ANGLE from the formula (-29) moves the model's centring past the zero angle (+2.5 degrees after tracking, against -3.9 without it). Which of the two the tank follows is for bench model's slope and bench locked to show.
 
