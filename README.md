@@ -99,7 +99,7 @@ static_offset is the injection angle at the flop's zero, taken as the row define
 
 ## Status
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off; the last run's verdict was SIGNOFF OPEN (the clean-clone run of commit 95673cc). The whole transistor loop on ilcm_logic locks at tt from an operating point with the straps of the stored calibration: the logic enables injection at 45.9 ns, issues one hold, starts tracking at 212.3 ns, and over the last 64 reference cycles the output is 3.25 ppm off 16 fref at 24.58 mW (bench loop). The logic's locked flag is still low at 520 ns, because it follows the slow gear. The logic calibrates the oscillator from cold against the model at tt, slow and fast with each corner's parameter set from bench model, whose band nearest 16 fref carries the measured tuning at every code and whose replica error follows temperature, and the RTL, the model's copy of the sequencer and the C bring-up agree. Bench settle searches its code with the flop and reaches the slow gear in its first window at every corner (0.526 / 1.844 / 1.662 ppm off at tt / slow / fast), but it settles at codes 349 / 274 / 408, 19, 13 and 8 codes below the transistor chain's zero. The replica's front end follows the injector over temperature and MOS corner, and the stored calibration is generated from the chain's own benches, which puts static_offset within its row at tt, slow and fast (1.24 / 0.60 / 2.84 ps) and the flop clock's lead within its row at every corner. With typical's 27 C calibration held, the chain's static offset is 3.48 ps at -40 C and 6.89 ps at 125 C (bench drift). Warm-started from the calibration before the present one, the whole transistor loop with the logic reached LOCKED at slow from two reference phases one output period apart, and its two runs at fast were stopped unfinished (section on the loop at the corners); make loop_corners has not been run since. The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is about 11.2 MHz in the band the oscillator runs in, and the injection angle drifts in the ten-cycle runs at every corner. The capbank layout, the logic's flow and the circuit faults are not built yet, and the repairs of the tank, the injector's timing and the calibration are the next work. The whole `.ci/run` took 205.4 CPU minutes of user time, tests and faults included, and the benches' own figures add up to 198.3, close to the 200 that CI must stay within before the layout, flow and faults (listed, ci_cpu). `signoff/pending` lists each item with its reason.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The project is not signed off; the last run's verdict was SIGNOFF OPEN (the clean-clone run of commit 95673cc). The whole transistor loop on ilcm_logic locks at tt from an operating point with the straps of the stored calibration: the logic enables injection at 45.9 ns, issues one hold, starts tracking at 212.3 ns, and over the last 64 reference cycles the output is 3.25 ppm off 16 fref at 24.58 mW (bench loop). The logic's locked flag is still low at 520 ns, because it follows the slow gear. The logic calibrates the oscillator from cold against the model at tt, slow and fast with each corner's parameter set from bench model, whose band nearest 16 fref carries the measured tuning at every code and whose replica error follows temperature, and the RTL, the model's copy of the sequencer and the C bring-up agree. Bench settle searches its code with the flop and reaches the slow gear in its first window at every corner (0.526 / 1.844 / 1.662 ppm off at tt / slow / fast), but it settles at codes 349 / 274 / 408, 19, 13 and 8 codes below the transistor chain's zero. The replica's front end follows the injector over temperature and MOS corner, and the stored calibration is generated from the chain's own benches, which puts static_offset within its row at tt, slow and fast (1.24 / 0.60 / 2.84 ps) and the flop clock's lead within its row at every corner. With typical's 27 C calibration held, the chain's static offset is 3.48 ps at -40 C and 6.89 ps at 125 C (bench drift). With slow's calibration held at 27 C the chain's flop zero sits about 12 ps of angle off (by hand), so the front end does not yet follow the divider at slow MOS over temperature (listed, drift_corners). Warm-started from the calibration before the present one, the whole transistor loop with the logic reached LOCKED at slow from two reference phases one output period apart, and its two runs at fast were stopped unfinished (section on the loop at the corners); make loop_corners has not been run since. The corners show what is left: the reference spur is about -32 dBc at every corner, the lock range at slow is about 11.2 MHz in the band the oscillator runs in, and the injection angle drifts in the ten-cycle runs at every corner. The capbank layout, the logic's flow and the circuit faults are not built yet, and the repairs of the tank, the injector's timing and the calibration are the next work. The whole `.ci/run` took 205.4 CPU minutes of user time, tests and faults included, and the benches' own figures add up to 198.3, close to the 200 that CI must stay within before the layout, flow and faults (listed, ci_cpu). `signoff/pending` lists each item with its reason.
 
 ## Using it
 

@@ -191,6 +191,7 @@ Each of these is on `signoff/pending`, with its attempts.
 - At slow the lock range in the band nearest 16 fref is 11.2 MHz, under 15, because the injector's pulse width and spacing follow gate delay.
 - The settling run's zero lies 19, 13 and 8 codes below the transistor chain's at tt, slow and fast (349 against 368, 274 against 287, 408 against 416), and the cause is not found. The stored calibration comes from the chain's own benches.
 - The injection angle still drifts by 4.1, 11.6 and 2.5 ps over ten reference cycles at tt, slow and fast.
+- With slow's calibration held at 27 C the chain's flop zero sits +11.8 ps of angle off, by hand; bench drift runs tt alone, and at slow below 125 C neither the chain at -40 C nor bench replica finds an operating point.
 - Seven MOS devices pass a model card's limit at fast by up to 33 mV, and one in cml_div23 at tt.
 - Bench settle takes 16 to 18 CPU minutes a corner against the 16 aimed, and the benches of CI 198.3 CPU minutes against 200, with little room left.
 - The redrawn replica front end is not run at the crossings yet (on the earlier one the trim did not reach zero there), and four block benches failed at one crossing each in the last crossing runs (the output buffer at slow_cold, the divider chain's hold at passives_slow, the injector bench at both ss crossings).

@@ -13,3 +13,5 @@ Fix: the r0 step now comes from QSW as an npn13G2 tail mirrored from ib_cml (Nx 
 The chain's angle at the free-running zero-detuning code sits near -17 ps at both -40 and 125 C, so a trim that zeroes the lead there does not put the flop's zero at the centre of the injection angle. Bench drift now takes the trim that puts the flop's zero nearest zero angle, where a cold start's centring puts it. The calibration generator takes the stored trim the same way from the chain's own flop zero, because bench replica's best trim left the chain's zero 3.7 to 7.7 ps of angle off at the corners.
 
 In the clean-clone run of commit 95673cc (schematic), bench drift read 3.48 ps at -40 C and 6.89 ps at 125 C with typical's calibration held (trim 3), and 0.89 and 2.09 ps with a cold start's trim (1 and 0). The ramps counted no unlocked cycle at any corner.
+
+Not mended at slow. By hand on commit 10fde8f with each corner's own calibration held, the chain's flop zero sat at -8.01 and -4.84 ps of angle at fast at 27 and 125 C (within the 10 ps), and at +11.81 ps at slow at 27 C, still pulling in over the window. At slow at -40 C the chain's operating point fails in the bias cell's HBT, and bench replica has no operating point at ss below 125 C, so the front end's drift at slow MOS has not been measured on the replica alone.
