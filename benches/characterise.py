@@ -31,8 +31,8 @@ HOME_CODE = 512
 REFERENCE_RANGE_HZ = (306.25e6, 318.75e6)
 CURVE_CODES = (0, 256, 512, 768, 1023)
 DRIFT_TEMPS = (-40.0, 125.0)
-# The replica's error at trim 8 at each of these besides the corner's own. bench replica finds no
-# operating point at ss below 125 C or at ff 125 C; such a run is recorded as failed, and the fit
+# The replica's error at trim 8 at each of these besides the corner's own. bench replica's run at
+# code 8 finds no operating point at ss below 125 C; such a run is recorded as failed, and the fit
 # takes the temperatures that ran.
 REPLICA_DRIFT_TEMPS = (-40.0, 27.0, 125.0)
 COIL_DIFF_H = 1.0e-9
