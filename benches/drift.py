@@ -13,8 +13,8 @@ import locked  # noqa: E402
 import ngrun  # noqa: E402
 import osc  # noqa: E402
 import replica  # noqa: E402
-from measure.edges import MeasureError, crossings, frequency_error_ppm, phase_error  # noqa: E402
-from measure.injection import flop_zero_angle, fold_lead, trough_offsets  # noqa: E402
+from measure.edges import crossings  # noqa: E402
+from measure.injection import flop_zero_angle  # noqa: E402
 from measure.raw import read_raw  # noqa: E402
 from measure.timing import window_delays  # noqa: E402
 
@@ -101,23 +101,8 @@ def locked_run(corner, straps, folder):
     ngrun.run_guided(locked.deck(corner, straps, start, stop_ns, start_ns, saved), folder, "locked")
     raw = read_raw(Path(folder) / "locked.raw")
     wave = {name.lower(): raw[name.lower() if name.lower() in raw else f"i({name.lower()})"] for name in saved}
-    time = raw["time"]
-    half = corner.vdd_logic / 2
-
-    ref_edges = crossings(time, wave["v(ref_in)"], half)
-    if ref_edges.size < locked.WINDOW + 1:
-        raise MeasureError(f"{ref_edges.size} reference edges in the record, {locked.WINDOW + 1} needed")
-    edges = ref_edges[-locked.WINDOW - 1:]
-    error_ppm = frequency_error_ppm(crossings(time, wave["v(clk_out)"], half), ref_edges, 16, locked.WINDOW)
-    sink_p = sum(wave[vector.lower()] for vector in sinks["tank_p"])
-    sink_n = sum(wave[vector.lower()] for vector in sinks["tank_n"])
-    angles = trough_offsets(time, sink_p, sink_n, wave["v(tank_p)"], corner.fref, edges[1:], 16)
-    clocks = crossings(time, wave["v(xcore.replica_clk)"], half)
-    clocks = clocks[(clocks >= edges[0]) & (clocks <= edges[-1])]
-    if clocks.size == 0:
-        raise MeasureError("no flop clock edge in the window")
-    unfolded = phase_error(crossings(time, wave["v(div_i)"], half), clocks, period)
-    lead, slots = fold_lead(unfolded, 1 / (16 * corner.fref))
+    wave["time"] = raw["time"]
+    _, error_ppm, angles, _, lead, slots = locked.window_figures(corner, wave, sinks)
     return angles, lead, slots, error_ppm
 
 

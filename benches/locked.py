@@ -411,16 +411,10 @@ def main():
     (folder / "run.json").write_text(json.dumps(run_summary(corner, record, straps, figures), indent=1) + "\n")
 
 
-def report(corner, straps, log, raw, saved, sinks, devices, nodes):
+def window_figures(corner, wave, sinks):
+    """Reference edges, frequency error, injection angles and flop clock leads over the last WINDOW
+    reference cycles of a record of the chain's vectors (lower case)."""
     period = 1 / corner.fref
-
-    # the raw file names a device quantity as a current
-    wave = {"time": raw["time"]}
-    for name in saved:
-        key = name.lower() if name.lower() in raw else f"i({name.lower()})"
-        if key not in raw:
-            raise SystemExit(f"{name} is missing from the raw file")
-        wave[name.lower()] = raw[key]
     time = wave["time"]
     half = corner.vdd_logic / 2
 
@@ -429,9 +423,7 @@ def report(corner, straps, log, raw, saved, sinks, devices, nodes):
     if ref_edges.size < WINDOW + 1:
         raise SystemExit(f"{ref_edges.size} reference edges in the record, {WINDOW + 1} needed")
     edges = ref_edges[-WINDOW - 1:]
-    out_edges = crossings(time, wave["v(clk_out)"], half)
-    error_ppm = frequency_error_ppm(out_edges, ref_edges, 16, WINDOW)
-    inside = (time >= edges[0]) & (time <= edges[-1])
+    error_ppm = frequency_error_ppm(crossings(time, wave["v(clk_out)"], half), ref_edges, 16, WINDOW)
 
     # injection angle: injected current against the tank_p trough, each reference cycle
     sink_p = sum(wave[vector.lower()] for vector in sinks["tank_p"])
@@ -447,6 +439,21 @@ def report(corner, straps, log, raw, saved, sinks, devices, nodes):
 
     # the slot nearest the flop's zero; the slot error counts the holds short of it
     lead, slots = fold_lead(unfolded, 1 / (16 * corner.fref))
+    return edges, error_ppm, angles, unfolded, lead, slots
+
+
+def report(corner, straps, log, raw, saved, sinks, devices, nodes):
+    # the raw file names a device quantity as a current
+    wave = {"time": raw["time"]}
+    for name in saved:
+        key = name.lower() if name.lower() in raw else f"i({name.lower()})"
+        if key not in raw:
+            raise SystemExit(f"{name} is missing from the raw file")
+        wave[name.lower()] = raw[key]
+    time = wave["time"]
+
+    edges, error_ppm, angles, unfolded, lead, slots = window_figures(corner, wave, sinks)
+    inside = (time >= edges[0]) & (time <= edges[-1])
 
     # static offset at the flop's zero
     zero = flop_zero_angle(angles, lead)
